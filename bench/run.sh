@@ -1,0 +1,33 @@
+#!/usr/bin/env bash
+# Runs a hand bench at one corner of the design's range:
+#   bench/run.sh bench/DECK.sp CORNER [temp=T] [vdd=V]
+# The run folder build/bench/DECK/CORNER gets header.spice (models, .temp,
+# .param vdd), a link "root" to the project and .spiceinit with one thread.
+set -euo pipefail
+
+deck=${1:?usage: bench/run.sh DECK CORNER [temp=T] [vdd=V]}
+corner=${2:?usage: bench/run.sh DECK CORNER [temp=T] [vdd=V]}
+shift 2
+options=()
+for arg in "$@"; do
+  case $arg in
+    temp=*) options+=(--temp "${arg#temp=}") ;;
+    vdd=*)  options+=(--vdd "${arg#vdd=}") ;;
+    *) echo "run.sh: unknown argument '$arg'" >&2; exit 2 ;;
+  esac
+done
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+name=$(basename "$deck" .sp)
+dir=$root/build/bench/$name/$corner
+[ $# -gt 0 ] && dir=$dir/$(echo "$*" | tr ' =' '__')
+mkdir -p "$dir"
+ln -sfn "$root" "$dir/root"
+if [ -f "$root/$deck" ]; then cp "$root/$deck" "$dir/deck.sp"; else cp "$deck" "$dir/deck.sp"; fi
+PYTHONPATH=$root/python python3 -m ladclk.corner "$corner" "${options[@]}" > "$dir/header.spice"
+
+cd "$dir"
+echo "set num_threads=1" > .spiceinit
+ngspice -b deck.sp > run.log 2>&1 || { tail -20 run.log; echo "run.sh: ngspice failed in $dir" >&2; exit 1; }
+grep -E '^[a-z_0-9]+ *= *[-+0-9.eE]+' run.log || true
+echo "run.sh: log in $dir/run.log"

@@ -1,0 +1,287 @@
+import argparse
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from ladclk import measure
+from ladclk.corner import header as corner_header
+
+ROOT = Path(__file__).resolve().parents[2]
+BLOCKS = ("pfd", "cp", "lpf", "vco", "div", "buf")
+FREF = 40e6
+TREF = 1 / FREF
+PHASE_STEP = 2.5e-9
+SETTLE = 1.5e-6
+MEASURE_CYCLES = 20
+MAX_STEP = 30e-12
+VREF_SHARE = 0.47
+WINDOW = 0.40
+ICP_TYPICAL = 16
+BAND_TYPICAL = 4
+
+# the last lines of a failed ngspice run
+NGSPICE_ERRORS = ("Error", "error:", "Timestep too small", "simulation(s) aborted",
+                  "Simulation interrupted", "doAnalyses", "singular matrix")
+
+
+class LoopError(RuntimeError):
+    pass
+
+
+def kit_cells():
+    path = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    if not path.is_file():
+        raise LoopError(f"no kit cell netlist at {path}")
+    return path
+
+
+def bits(value, width):
+    return [(value >> index) & 1 for index in range(width)]
+
+
+class Setup:
+    """Where a run's models and blocks come from, and where it works."""
+
+    def __init__(self, standins=()):
+        self.standins = set(standins)
+        if os.environ.get("SIGNOFF_HEADER") and not self.standins:
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.blocks = [Path(os.environ["SIGNOFF_NETLIST"])]
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.corner = os.environ["SIGNOFF_CORNER"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+        else:
+            self.corner = os.environ.get("LADCLK_CORNER", "tt")
+            self.folder = ROOT / "build/loop" / (self.corner + ("_standin" if self.standins else ""))
+            self.folder.mkdir(parents=True, exist_ok=True)
+            text = corner_header(self.corner)
+            self.header = self.folder / "header.spice"
+            self.header.write_text(text)
+            self.vdd = float(text.rsplit("vdd=", 1)[1])
+            self.blocks = [ROOT / ("model/standin" if block in self.standins else "spice") / f"ladclk_{block}.spice"
+                           for block in BLOCKS]
+        for path in [self.header, *self.blocks]:
+            if not path.is_file():
+                raise LoopError(f"missing input {path}")
+        (self.folder / ".spiceinit").write_text("set num_threads=1\n")
+
+    def preamble(self, title):
+        lines = [title, f".include {self.header}", f".include {kit_cells()}"]
+        lines += [f".include {path}" for path in self.blocks]
+        lines += [f".include {ROOT / 'spice/ladclk_core.spice'}", ".option method=trap"]
+        return lines
+
+
+def controls(vdd, band, icp, ndiv, park=0, enable=1):
+    """Kit tie cells for every static control bit of the core."""
+    lines = [f"vdig vdig 0 {vdd}"]
+    names = []
+    for index, (name, value) in enumerate(
+            [("en", enable), ("park", park)]
+            + [(f"band{k}", b) for k, b in enumerate(bits(band, 3))]
+            + [(f"icp{k}", b) for k, b in enumerate(bits(icp, 5))]
+            + [(f"ndiv{k}", b) for k, b in enumerate(bits(ndiv, 5))]):
+        high, low = (name, f"{name}_unused") if value else (f"{name}_unused", name)
+        lines.append(f"xtie{index} 0 0 vdig vdig {high} {low} sky130_fd_sc_hd__conb_1")
+        names.append(name)
+    return lines
+
+
+def core_instance():
+    return ("xcore vdda 0 ckref en park band0 band1 band2 icp0 icp1 icp2 icp3 icp4 "
+            "ndiv0 ndiv1 ndiv2 ndiv3 ndiv4 ckout ckfb vctrl ladclk_core")
+
+
+def loads():
+    # serializer input, and the control logic's clock input on CKFB
+    return ["cload ckout 0 100f",
+            "xfbload ckfb 0 0 vdig vdig ckfb_logic sky130_fd_sc_hd__inv_2"]
+
+
+def run_ngspice(folder, name, text):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    log = folder / f"{name}.log"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log.write_text(result.stdout + result.stderr)
+    failed = [line for line in (result.stdout + result.stderr).splitlines()
+              if any(word in line for word in NGSPICE_ERRORS)]
+    if result.returncode != 0 or failed:
+        raise LoopError(f"ngspice failed in {deck}: {failed[:3] or result.returncode}")
+    return after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+
+
+def tuning_curve(setup, band, icp, ndiv):
+    """CKOUT frequency of one band at five VCTRL values, real loads on CKV."""
+    vref = VREF_SHARE * setup.vdd
+    points = np.linspace(vref - WINDOW, vref + WINDOW, 5)
+    dwell, settle = 60e-9, 25e-9
+    pwl = []
+    for index, value in enumerate(points):
+        pwl += [f"{index * dwell + (1e-9 if index else 0):.4g} {value:.4f}", f"{(index + 1) * dwell:.4g} {value:.4f}"]
+    lines = setup.preamble(f"ladclk tuning curve, band {band}")
+    lines += [f"vsup vdda 0 {setup.vdd}", "vref refin 0 0",
+              "xrefinv refin 0 0 vdig vdig ckref sky130_fd_sc_hd__inv_2",
+              f"vctl vctrl 0 pwl({' '.join(pwl)})"]
+    lines += controls(setup.vdd, band, icp, ndiv) + [core_instance()] + loads()
+    lines += [".save v(ckout)", f".tran 5p {len(points) * dwell:.4g} 0 20p",
+              ".control", "set wr_singlescale", "set wr_vecnames", "run",
+              f"wrdata tune_band{band}.txt v(ckout)", ".endc", ".end"]
+    run_ngspice(setup.folder, f"tune_band{band}", "\n".join(lines) + "\n")
+    wave = measure.load_wrdata(setup.folder / f"tune_band{band}.txt", ["v(ckout)"])
+    frequencies = [measure.frequency(wave["time"], wave["v(ckout)"], setup.vdd / 2,
+                                     start=index * dwell + settle, stop=(index + 1) * dwell)
+                   for index in range(len(points))]
+    return points, np.array(frequencies)
+
+
+def preset(setup, target, icp, ndiv):
+    """Band and VCTRL for the target, from measured tuning curves."""
+    band = BAND_TYPICAL
+    tried = {}
+    while band not in tried:
+        points, frequencies = tuning_curve(setup, band, icp, ndiv)
+        tried[band] = (points, frequencies)
+        if np.any(np.diff(frequencies) <= 0):
+            raise LoopError(f"band {band} tuning curve is not monotonic: {frequencies / 1e6}")
+        if target < frequencies[0] and band > 0:
+            band -= 1
+        elif target > frequencies[-1] and band < 7:
+            band += 1
+        else:
+            break
+    points, frequencies = tried[band]
+    if not frequencies[0] <= target <= frequencies[-1]:
+        raise LoopError(f"no band reaches {target / 1e6:.1f} MHz; last band {band} "
+                        f"spans {frequencies[0] / 1e6:.1f} to {frequencies[-1] / 1e6:.1f} MHz")
+    vctrl = float(np.interp(target, frequencies, points))
+    kvco = float(np.interp(vctrl, (points[1:] + points[:-1]) / 2, np.diff(frequencies) / np.diff(points)))
+    return band, vctrl, kvco, points, frequencies
+
+
+def loop_deck(setup, band, icp, ndiv, vctrl, first_edge, stop, title, data):
+    lines = setup.preamble(title)
+    lines += [f"vsup vsup 0 {setup.vdd}", "rsup vsup vdda 1"]
+    if first_edge is None:
+        source = f"vref refsrc 0 {setup.vdd}"
+    else:
+        source = (f"vref refsrc 0 pulse({setup.vdd} 0 {first_edge:.6g} 100p 100p "
+                  f"{TREF / 2 - 100e-12:.6g} {TREF:.6g})")
+    lines += [source, "rref refsrc refin 50",
+              "xrefinv refin 0 0 vdig vdig ckref sky130_fd_sc_hd__inv_2"]
+    lines += controls(setup.vdd, band, icp, ndiv) + [core_instance()] + loads()
+    lines += [f".ic v(vctrl)={vctrl:.5f} v(xcore.xlpf.vz)={vctrl:.5f}",
+              ".save v(ckref) v(ckfb) v(ckout) v(vctrl) i(vsup)",
+              f".tran 5p {stop:.6g} 0 {MAX_STEP:.3g}",
+              ".control", "set wr_singlescale", "set wr_vecnames", "run",
+              f"wrdata {data} v(ckref) v(ckfb) v(ckout) v(vctrl) i(vsup)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def first_feedback_edge(setup, band, icp, ndiv, vctrl):
+    """Time of CKFB's first rising edge with the reference held, so the step can be placed."""
+    text = loop_deck(setup, band, icp, ndiv, vctrl, None, 120e-9, "ladclk loop, reference held", "prerun.txt")
+    run_ngspice(setup.folder, "prerun", text)
+    wave = measure.load_wrdata(setup.folder / "prerun.txt", ["v(ckfb)"])
+    edges = measure.crossings(wave["time"], wave["v(ckfb)"], setup.vdd / 2, "rise")
+    if len(edges) == 0:
+        raise LoopError("CKFB has no rising edge within 120 ns of start")
+    return float(edges[0])
+
+
+def run(ndiv, standins=(), plot=None):
+    setup = Setup(standins)
+    target = ndiv * FREF
+    icp = ICP_TYPICAL
+    band, vctrl, kvco, points, frequencies = preset(setup, target, icp, ndiv)
+    print(f"preset band {band}, VCTRL {vctrl:.4f} V, Kvco {kvco / 1e6:.1f} MHz/V, ICP {icp}", file=sys.stderr)
+
+    edge = first_feedback_edge(setup, band, icp, ndiv, vctrl)
+    first_ref = max(edge - PHASE_STEP, 0.2e-9)
+    stop = first_ref + SETTLE + MEASURE_CYCLES * TREF + 2e-9
+    cpu = run_ngspice(setup.folder, "loop",
+                      loop_deck(setup, band, icp, ndiv, vctrl, first_ref, stop, "ladclk transistor loop", "loop.txt"))
+
+    names = ["v(ckref)", "v(ckfb)", "v(ckout)", "v(vctrl)", "i(vsup)"]
+    wave = measure.load_wrdata(setup.folder / "loop.txt", names)
+    time = wave["time"]
+    level = setup.vdd / 2
+    ref = measure.crossings(time, wave["v(ckref)"], level, "rise")
+    fb = measure.crossings(time, wave["v(ckfb)"], level, "rise")
+    lock = measure.lock_error(ref, fb, TREF, MEASURE_CYCLES)
+    errors = measure.edge_errors(ref, fb, TREF)
+    start = ref[-MEASURE_CYCLES] if len(ref) >= MEASURE_CYCLES else None
+    window = time >= start
+    out = measure.crossings(time[window], wave["v(ckout)"][window], level, "rise")
+    spur = measure.spur_dbc(out, FREF)
+    current = -np.trapezoid(wave["i(vsup)"][window], time[window]) / (time[window][-1] - time[window][0])
+    power = current * setup.vdd
+
+    figures = {
+        "lock_error_ps": lock * 1e12,
+        "spur_dbc": spur,
+        "power_mw": power * 1e3,
+        "cpu_s": cpu,
+        "step_ps": errors[0] * 1e12,
+        "vctrl_preset_v": vctrl,
+        "vctrl_final_v": float(np.mean(wave["v(vctrl)"][window])),
+        "kvco_mhz_per_v": kvco / 1e6,
+        "band": band,
+        "icp": icp,
+        "ndiv": ndiv,
+    }
+    if plot:
+        plot_lock(plot, setup, time, wave["v(vctrl)"], ref, errors, figures)
+    return figures
+
+
+def plot_lock(path, setup, time, vctrl, ref, errors, figures):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    fig, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8), dpi=100)
+    top.plot(time * 1e6, vctrl, lw=0.6)
+    top.set_ylabel("VCTRL (V)")
+    top.set_title(f"ladclk transistor loop, {setup.corner}, N = {figures['ndiv']}, schematic")
+    bottom.plot(np.asarray(ref[:len(errors)]) * 1e6, np.asarray(errors) * 1e12, ".-", ms=3, lw=0.6)
+    bottom.set_ylabel("CKFB - CKREF (ps)")
+    bottom.set_xlabel("time (us)")
+    bottom.axhline(0, color="grey", lw=0.5)
+    for axis in (top, bottom):
+        axis.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(path)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="closed transistor loop of ladclk at one corner")
+    parser.add_argument("--standin", default="", help="blocks replaced by stand-ins, e.g. vco,div")
+    parser.add_argument("--plot", help="PNG of the lock transient")
+    args = parser.parse_args()
+    try:
+        ndiv = int(os.environ.get("LADCLK_N", "16"))
+    except ValueError:
+        sys.exit(f"loop: N must be a whole number from 12 to 18, not '{os.environ['LADCLK_N']}'")
+    if not 12 <= ndiv <= 18:
+        sys.exit(f"loop: N must be from 12 to 18, not {ndiv}")
+    standins = [name for name in args.standin.split(",") if name]
+    unknown = set(standins) - set(BLOCKS)
+    if unknown:
+        sys.exit(f"loop: unknown blocks {sorted(unknown)}")
+    try:
+        figures = run(ndiv, standins, args.plot or os.environ.get("LADCLK_PLOT"))
+    except (LoopError, measure.MeasurementError) as error:
+        sys.exit(f"loop: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
