@@ -17,12 +17,14 @@ for arg in "$@"; do
   esac
 done
 
+: "${PDK_ROOT:?PDK_ROOT is not set}"
 root=$(cd "$(dirname "$0")/.." && pwd)
 name=$(basename "$deck" .sp)
 dir=$root/build/bench/$name/$corner
 [ $# -gt 0 ] && dir=$dir/$(echo "$*" | tr ' =' '__')
 mkdir -p "$dir"
 ln -sfn "$root" "$dir/root"
+ln -sfn "$PDK_ROOT" "$dir/pdk"
 if [ -f "$root/$deck" ]; then cp "$root/$deck" "$dir/deck.sp"; else cp "$deck" "$dir/deck.sp"; fi
 PYTHONPATH=$root/python python3 -m ladclk.corner "$corner" "${options[@]}" > "$dir/header.spice"
 
