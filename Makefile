@@ -15,8 +15,10 @@ deps: build/deps.stamp
 # typical-corner transistor lock
 lock: deps
 	@case "$(N)" in 12|13|14|15|16|17|18) ;; *) echo "make lock: N must be 12 to 18, not '$(N)'" >&2; exit 2 ;; esac
+	@mkdir -p build
 	LADCLK_N=$(N) LADCLK_PLOT=$(if $(filter 16,$(N)),$(CURDIR)/doc/lock_tt.png,$(CURDIR)/build/lock_tt_n$(N).png) \
-	  signoff sim signoff/ladclk.toml loop --corner tt
+	  signoff sim signoff/ladclk.toml loop --corner tt | tee build/lock.log; true
+	@grep -q "^row lock_typical, met" build/lock.log || { echo "make lock: lock_typical is not met" >&2; exit 1; }
 
 test: deps
 	$(PYTHON) -m pytest -q

@@ -33,7 +33,7 @@ Before design work the plan was checked against the requirements by working conc
      - In lock CKFB coincides with CKREF, so an NDIV launched on CKREF changes 0.3 to 1.5 ns after the divider's end of count. A change from 15 to 16 flips all five bits and a load in the middle can divide by 3.
      - serious
      - NDIV is launched on CKREF's falling edge, the divider copies the ratio mid-count and loads it at the end, every 5-bit code divides by 12 to 18, and the CKFB-domain detectors are cleared on entry to SEARCH.
-     - ``ladclk_div`` copies the ratio mid-count and clamps every code to 12 to 18, shown by the hand bench ``bench/ladclk_div_count.sp``. The divider row's NDIV steps from kit flops at 16 offsets, and the logic bench check of the launch edge, are pending.
+     - ``ladclk_div`` copies the ratio at 62 to 73% of the count, clear of an NDIV launched 12.5 ns after the load, and clamps every code to 12 to 18, shown by the hand bench ``bench/ladclk_div_count.sp``. The divider row's NDIV steps from kit flops at 16 offsets, and the logic bench check of the launch edge, are pending.
    * - R5
      - A CKFB-domain detector that samples CKREF's level reads the same in lock and with the reference stopped high. A toggle sample inside the flop's aperture resolves at random and fires a false REFLOST about every 6 us.
      - serious
@@ -98,7 +98,7 @@ Before design work the plan was checked against the requirements by working conc
      - Shared bias current noise modulates the ring directly. At 47 uA one mirror pair with 0.4 V of overdrive gives 2.3 pA/rtHz, 31 Hz/rtHz at 640 MHz and 11 ps at a 0.75 MHz crossover, and a 15 kOhm ladder adds 5 ps, against 4 ps budgeted.
      - serious
      - The ladder, the bias transistor, the band mirrors and the steering stage run at eight times the band current, and the stage and pump mirror ratios are scaled down to match.
-     - ``spice/ladclk_vco.spice`` runs its core at eight times I_B, and ``bench/ladclk_vco_noise.sp`` prints the bias noise from .noise. The noise row comes with the noise bench (pending).
+     - ``spice/ladclk_vco.spice`` runs its core at 7.6 times I_B, but ``bench/ladclk_vco_noise.sp`` still gives 139 Hz/rtHz at 1 MHz at tt, about 12 times the aim, so the case stays open as ``vco-bias-noise`` in ``signoff/pending``. The noise row comes with the noise bench (pending).
    * - S4
      - After CTRL.EN is cleared in LOCKED the ring and CKFB stop, so the CKFB-domain lock detector has no clock to drop LOCK. The next enable reads the old LOCK during BIAS, and the serializer is released before the band search.
      - serious

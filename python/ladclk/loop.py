@@ -56,7 +56,8 @@ class Setup:
             self.vdd = float(os.environ["SIGNOFF_VDD"])
         else:
             self.corner = os.environ.get("LADCLK_CORNER", "tt")
-            self.folder = ROOT / "build/loop" / (self.corner + ("_standin" if self.standins else ""))
+            mix = "_standin_" + "_".join(sorted(self.standins)) if self.standins else ""
+            self.folder = ROOT / "build/loop" / (self.corner + mix)
             self.folder.mkdir(parents=True, exist_ok=True)
             text = corner_header(self.corner)
             self.header = self.folder / "header.spice"
@@ -117,28 +118,33 @@ def run_ngspice(folder, name, text):
     return after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
 
 
-def tuning_curve(setup, band, icp, ndiv):
-    """CKOUT frequency of one band at five VCTRL values, real loads on CKV."""
+def tuning_curve(setup, band, icp, ndiv, points=None, name=None):
+    """CKOUT frequency of one band at several VCTRL values, real loads on CKV."""
     vref = VREF_SHARE * setup.vdd
-    points = np.linspace(vref - WINDOW, vref + WINDOW, 5)
-    dwell, settle = 60e-9, 25e-9
-    pwl = []
-    for index, value in enumerate(points):
-        pwl += [f"{index * dwell + (1e-9 if index else 0):.4g} {value:.4f}", f"{(index + 1) * dwell:.4g} {value:.4f}"]
+    if points is None:
+        points = np.linspace(vref - WINDOW, vref + WINDOW, 5)
+    name = name or f"tune_band{band}"
+    stop, settle = 50e-9, 20e-9
     lines = setup.preamble(f"ladclk tuning curve, band {band}")
     lines += [f"vsup vdda 0 {setup.vdd}", "vref refin 0 0",
               "xrefinv refin 0 0 vdig vdig ckref sky130_fd_sc_hd__inv_2",
-              f"vctl vctrl 0 pwl({' '.join(pwl)})"]
+              f"vctl vctrl 0 dc {points[0]:.4f}"]
     lines += controls(setup.vdd, band, icp, ndiv) + [core_instance()] + loads()
-    lines += [".save v(ckout)", f".tran 5p {len(points) * dwell:.4g} 0 20p",
-              ".control", "set wr_singlescale", "set wr_vecnames", "run",
-              f"wrdata tune_band{band}.txt v(ckout)", ".endc", ".end"]
-    run_ngspice(setup.folder, f"tune_band{band}", "\n".join(lines) + "\n")
-    wave = measure.load_wrdata(setup.folder / f"tune_band{band}.txt", ["v(ckout)"])
-    frequencies = [measure.frequency(wave["time"], wave["v(ckout)"], setup.vdd / 2,
-                                     start=index * dwell + settle, stop=(index + 1) * dwell)
-                   for index in range(len(points))]
-    return points, np.array(frequencies)
+    lines += [".save v(ckout)", ".control", "set wr_singlescale", "set wr_vecnames"]
+
+    # one transient from its own operating point for each value, because the ring's
+    # frequency keeps moving for over 100 ns after a step of VCTRL
+    for index, value in enumerate(points):
+        lines += [f"alter vctl dc = {value:.4f}", f"tran 5p {stop:.3g} 0 20p",
+                  f"wrdata {name}_{index}.txt v(ckout)"]
+    lines += [".endc", ".end"]
+    run_ngspice(setup.folder, name, "\n".join(lines) + "\n")
+    frequencies = []
+    for index in range(len(points)):
+        wave = measure.load_wrdata(setup.folder / f"{name}_{index}.txt", ["v(ckout)"])
+        frequencies.append(measure.frequency(wave["time"], wave["v(ckout)"], setup.vdd / 2,
+                                             start=settle, stop=stop))
+    return np.asarray(points), np.array(frequencies)
 
 
 def preset(setup, target, icp, ndiv):
@@ -160,9 +166,19 @@ def preset(setup, target, icp, ndiv):
     if not frequencies[0] <= target <= frequencies[-1]:
         raise LoopError(f"no band reaches {target / 1e6:.1f} MHz; last band {band} "
                         f"spans {frequencies[0] / 1e6:.1f} to {frequencies[-1] / 1e6:.1f} MHz")
-    vctrl = float(np.interp(target, frequencies, points))
-    kvco = float(np.interp(vctrl, (points[1:] + points[:-1]) / 2, np.diff(frequencies) / np.diff(points)))
-    return band, vctrl, kvco, points, frequencies
+    coarse = float(np.interp(target, frequencies, points))
+
+    # the curve bends between the coarse points, so measure again around the estimate
+    close = coarse + np.array([-0.05, 0.0, 0.05])
+    near = tuning_curve(setup, band, icp, ndiv, close, f"tune_band{band}_near")[1]
+    order = np.argsort(np.concatenate([points, close]))
+    merged = np.concatenate([points, close])[order]
+    measured = np.concatenate([frequencies, near])[order]
+    if np.any(np.diff(measured) <= 0):
+        raise LoopError(f"band {band} tuning curve is not monotonic near {coarse:.3f} V: {measured / 1e6} MHz")
+    vctrl = float(np.interp(target, measured, merged))
+    kvco = float((near[-1] - near[0]) / (close[-1] - close[0]))
+    return band, vctrl, kvco, merged, measured
 
 
 def loop_deck(setup, band, icp, ndiv, vctrl, first_edge, stop, title, data):
@@ -176,8 +192,12 @@ def loop_deck(setup, band, icp, ndiv, vctrl, first_edge, stop, title, data):
     lines += [source, "rref refsrc refin 50",
               "xrefinv refin 0 0 vdig vdig ckref sky130_fd_sc_hd__inv_2"]
     lines += controls(setup.vdd, band, icp, ndiv) + [core_instance()] + loads()
-    lines += [f".ic v(vctrl)={vctrl:.5f} v(xcore.xlpf.vz)={vctrl:.5f}",
-              ".save v(ckref) v(ckfb) v(ckout) v(vctrl) i(vsup)",
+    # filter preset, and the detector idle as after a reset (its power-up state is arbitrary)
+    lines += [f".ic v(vctrl)={vctrl:.5f} v(xcore.xlpf.zero)={vctrl:.5f}"]
+    if "pfd" not in setup.standins:
+        lines += [f".ic v(xcore.xpfd.ref_a)=0 v(xcore.xpfd.fb_a)=0 v(xcore.xpfd.ref_b)={setup.vdd} "
+                  f"v(xcore.xpfd.fb_b)={setup.vdd}"]
+    lines += [".save v(ckref) v(ckfb) v(ckout) v(vctrl) i(vsup)",
               f".tran 5p {stop:.6g} 0 {MAX_STEP:.3g}",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
               f"wrdata {data} v(ckref) v(ckfb) v(ckout) v(vctrl) i(vsup)", ".endc", ".end"]
@@ -215,9 +235,8 @@ def run(ndiv, standins=(), plot=None):
     ref = measure.crossings(time, wave["v(ckref)"], level, "rise")
     fb = measure.crossings(time, wave["v(ckfb)"], level, "rise")
     lock = measure.lock_error(ref, fb, TREF, MEASURE_CYCLES)
-    errors = measure.edge_errors(ref, fb, TREF)
-    start = ref[-MEASURE_CYCLES] if len(ref) >= MEASURE_CYCLES else None
-    window = time >= start
+    step = measure.edge_errors(ref[:1], fb, TREF)[0]
+    window = time >= ref[-MEASURE_CYCLES]
     out = measure.crossings(time[window], wave["v(ckout)"][window], level, "rise")
     spur = measure.spur_dbc(out, FREF)
     current = -np.trapezoid(wave["i(vsup)"][window], time[window]) / (time[window][-1] - time[window][0])
@@ -228,7 +247,7 @@ def run(ndiv, standins=(), plot=None):
         "spur_dbc": spur,
         "power_mw": power * 1e3,
         "cpu_s": cpu,
-        "step_ps": errors[0] * 1e12,
+        "step_ps": step * 1e12,
         "vctrl_preset_v": vctrl,
         "vctrl_final_v": float(np.mean(wave["v(vctrl)"][window])),
         "kvco_mhz_per_v": kvco / 1e6,
@@ -237,6 +256,8 @@ def run(ndiv, standins=(), plot=None):
         "ndiv": ndiv,
     }
     if plot:
+        # nearest feedback edge, wrapped, so cycle slips during acquisition still plot
+        errors = [fb[np.argmin(np.abs(fb - edge))] - edge for edge in ref]
         plot_lock(plot, setup, time, wave["v(vctrl)"], ref, errors, figures)
     return figures
 
@@ -249,7 +270,8 @@ def plot_lock(path, setup, time, vctrl, ref, errors, figures):
     fig, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8), dpi=100)
     top.plot(time * 1e6, vctrl, lw=0.6)
     top.set_ylabel("VCTRL (V)")
-    top.set_title(f"ladclk transistor loop, {setup.corner}, N = {figures['ndiv']}, schematic")
+    kind = f"stand-ins for {', '.join(sorted(setup.standins))}" if setup.standins else "transistors, schematic"
+    top.set_title(f"ladclk loop, {setup.corner}, N = {figures['ndiv']}, {kind}", fontsize=10)
     bottom.plot(np.asarray(ref[:len(errors)]) * 1e6, np.asarray(errors) * 1e12, ".-", ms=3, lw=0.6)
     bottom.set_ylabel("CKFB - CKREF (ps)")
     bottom.set_xlabel("time (us)")

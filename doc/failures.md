@@ -41,3 +41,17 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **Detector powered up with DN set.** In the first closed transistor loop the PFD's dynamic edge stages settled in the operating point with DN asserted, so the pump discharged VCTRL for 18 ns before the first reference edge and pulled it from 0.59 to 0.45 V. The loop slipped cycles and was still 78 ps off after 2 us, recovering with the time constant of R and C1. The loop bench now presets the detector idle, as a reset would leave it, together with the filter's preset.
 
 **Edge pairing failed during acquisition.** Pairing every reference edge with a feedback edge within half a period failed on the cycle slips of that run, and so failed the whole measurement. The lock error is taken over the last 20 reference cycles only, where a missing partner is still an error, and the plot pairs the nearest edges without that rule.
+
+**Preset from a stepped tuning curve.** The loop bench first measured the tuning curve in one transient, with VCTRL stepped every 60 ns and the frequency read 25 to 60 ns after each step. The ring's frequency was still moving 60 ns after a step, so the curve read up to 5% fast. The preset VCTRL was 92 mV low at ss, the loop had to pull in 32 MHz, and it was still 485 ps off at the end of the run. Each point of the curve is now a transient of its own from its own operating point, which agrees within 0.1 MHz with an 800 ns run at a fixed VCTRL.
+
+## ladclk_div and ladclk_buf
+
+**Ratio copy too late.** The first cut copied NDIV as counter state 5 began and used it in the same prescaler cycle, so at 1.55 GHz the state-0 decision missed the new copy and NDIV steps gave mixed ratios. The copy is now taken as state 4 begins, and state 5 repeats state 4's decision, which leaves a whole prescaler cycle of slack.
+
+**Decision logic too slow at ss.** At 1.55 GHz every ratio with a divide-by-3 cycle after a divide-by-2 cycle counted one short, because the path from the counter clock to the modulus flop took 1.08 ns against a 1.29 ns cycle. The decision stacks were widened to 0.84 um, the NAND5 NMOS to 1.26 um, and the counter's output inverters strengthened.
+
+**Charge sharing in the prescaler flop.** At 640 MHz and tt, code 16 divided by 12, because the inner node of a PMOS stack shared charge into a floating node when B fell during evaluation. The clock transistor is now next to the output node in stages 1 and 3 of both prescaler flops.
+
+**Buffer device on a model-bin edge.** An NMOS of w = 7 with nf = 4 sits on the 7 um bin edge and fails BSIM4's parameter check (negative u0). It is 7.2 um wide.
+
+**Copy edge against the NDIV launch.** Copying the ratio exactly mid-count would put the copy edge where NDIV moves in lock, 12.5 ns after the load. The copy is taken 15.6 to 18.3 ns after CKFB rises instead, and NDIV must not change within about one CKV period of it.
