@@ -17,8 +17,8 @@ xc vsup 0 up upb dn dnb ibcp 0 0 0 0 vsup 0 vsup vctrl ladclk_cp
 ib ibcp 0 dc 47u
 .ends
 
-* edges at 2 ns + k tref, the lead lane 2 ns early on CKREF
-* The lead lane gives Icp from the difference of its charge and that at VREF.
+* edges at 2 ns + k tref, the leading lane 2 ns early on CKREF
+* The leading lane gives Icp from the difference of its charge and that at VREF.
 vsr sr 0 pulse({vdd} 0 2n 80p 80p {tref/2} {tref})
 vsf sf 0 pulse({vdd} 0 2n 80p 80p {tref/2} {tref})
 vsl sl 0 pulse({vdd} 0 0 80p 80p {tref/2} {tref})

@@ -12,7 +12,9 @@ The sequencer goes OFF, BIAS, SEARCH, CLOSE, WAIT_LOCK, LOCKED. A change of N, o
 
 ## Band search
 
-With VCTRL parked, the search counts CKFB edges over 32 reference cycles for each code it tries, and takes the code whose count is nearest 32, ties going to the higher code. The search ends in CALFAIL only when that code is an end code and its count lies above 41 (code 0) or below 26 (code 7). A count of 26 or 27 at code 7, or 40 or 41 at code 0, can still reach the target, because the reach from VPARK to a band's end is 1.2 above and 1.25 below. In that case the loop is closed as usual, and WAIT_LOCK falls to CALFAIL after a time-out of 16 us if lock is not reached. In CALFAIL VCTRL stays parked with that code applied, and the sequencer waits for START.
+With VCTRL parked, the search counts CKFB edges over 32 reference cycles for each code it tries, and takes the code whose count is nearest 32, ties going to the higher code. The search ends in CALFAIL only when that code is an end code and its count lies above 41 (code 0) or below 26 (code 7). With the plan's reach from VPARK to a band's ends of 1.2 above and 1.25 below, a count of 26 or 27 at code 7, or 40 or 41 at code 0, can still reach the target. In that case the loop is closed as usual, and WAIT_LOCK falls to CALFAIL after a time-out, set from the model's lock time, if lock is not reached. In CALFAIL VCTRL stays parked with that code applied, and the sequencer waits for START.
+
+The bounds follow the reach of the ring as built, which is not the plan's 1.2 and 1.25. The hand bench `bench/ladclk_vco_tune.sp` at tt gives code 7 888 MHz at VREF and 1008 MHz at VREF + 0.4 V, a reach of 1.135 above, and code 0 458 MHz at VREF and 335 MHz at VREF - 0.4 V, a reach of 1.37 below. Code 7 can therefore still lock from a count of 28.2 and code 0 up to 43.8, so a count of 26 or 27 at code 7 ends in the WAIT_LOCK time-out at tt. The bounds are to be checked against the reach of the end codes at every corner when the search is built.
 
 ## Lock detector
 
