@@ -23,9 +23,9 @@ WINDOW = 0.40
 ICP_TYPICAL = 16
 BAND_TYPICAL = 4
 
-# the last lines of a failed ngspice run
+# lines of a failed ngspice run; a preset on a node that is not there is only a warning
 NGSPICE_ERRORS = ("Error", "error:", "Timestep too small", "simulation(s) aborted",
-                  "Simulation interrupted", "doAnalyses", "singular matrix")
+                  "Simulation interrupted", "doAnalyses", "singular matrix", "non-existent node")
 
 
 class LoopError(RuntimeError):
