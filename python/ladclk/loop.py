@@ -80,7 +80,6 @@ class Setup:
 def controls(vdd, band, icp, ndiv, park=0, enable=1):
     """Kit tie cells for every static control bit of the core."""
     lines = [f"vdig vdig 0 {vdd}"]
-    names = []
     for index, (name, value) in enumerate(
             [("en", enable), ("park", park)]
             + [(f"band{k}", b) for k, b in enumerate(bits(band, 3))]
@@ -88,7 +87,6 @@ def controls(vdd, band, icp, ndiv, park=0, enable=1):
             + [(f"ndiv{k}", b) for k, b in enumerate(bits(ndiv, 5))]):
         high, low = (name, f"{name}_unused") if value else (f"{name}_unused", name)
         lines.append(f"xtie{index} 0 0 vdig vdig {high} {low} sky130_fd_sc_hd__conb_1")
-        names.append(name)
     return lines
 
 
