@@ -1,0 +1,584 @@
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from ladclk import measure, pll, vcofixture
+from ladclk.corner import header as corner_header
+from ladclk.loop import BLOCKS, ROOT, Setup, bits, run_ngspice
+from ladclk.vcofixture import BAND_STEP, REACH_DOWN, REACH_UP
+
+FREF = 40e6
+TREF = 1 / FREF
+WINDOW = 0.40
+BANDS = tuple(range(8))
+ICP_CODES = (7, 31)
+BAND_CURRENT_SPREAD = 0.01
+ICP_MAX = 31
+PARK_STEP = 0.01
+PARK_AGREE = 2e-3
+LPF_FREQUENCIES = (1e3, 1e4, 1e5, 1e6, 1e7, 1e8, 1e9)
+
+KINDS = ("mid", "bottom", "top")
+
+# the window ends may differ from VREF -+ 0.40 V by the pass gate's drop alone
+WINDOW_TOLERANCE = 2e-3
+
+# window of a run with the fixture's first-run settings, for a plain frequency reading
+TUNE_STOP = vcofixture.FIRST_STOP
+TUNE_SETTLE = 20e-9
+
+# detector run
+PFD_EDGE = 1e-9
+PFD_STOP = 4e-9
+EDGE = 100e-12
+
+
+class FitError(ValueError):
+    pass
+
+
+# tuning curve arithmetic
+
+def quadratic(points, frequencies):
+    """Coefficients (c0, c1, c2) of f = c0 + c1 v + c2 v^2 through three points."""
+    points = np.asarray(points, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if points.shape != (3,) or frequencies.shape != (3,):
+        raise FitError(f"a band needs exactly three points, got {points.size} and {frequencies.size}")
+    if not (np.all(np.isfinite(points)) and np.all(np.isfinite(frequencies))):
+        raise FitError("tuning points hold a value that is not finite")
+    if np.any(np.diff(points) <= 0):
+        raise FitError(f"control voltages do not rise: {points}")
+    if np.any(frequencies <= 0):
+        raise FitError(f"frequencies must be positive: {frequencies}")
+    return np.linalg.solve(np.vander(points, 3, increasing=True), frequencies)
+
+
+@dataclass(frozen=True)
+class TuningCurve:
+    """Quadratic tuning curve of one band, valid between its lowest and highest point."""
+
+    points: np.ndarray
+    frequencies: np.ndarray
+    coefficients: np.ndarray = field(init=False, repr=False)
+
+    def __post_init__(self):
+        points = np.asarray(self.points, dtype=float)
+        frequencies = np.asarray(self.frequencies, dtype=float)
+        object.__setattr__(self, "points", points)
+        object.__setattr__(self, "frequencies", frequencies)
+        coefficients = quadratic(points, frequencies)
+        object.__setattr__(self, "coefficients", coefficients)
+
+        # the slope is linear in v, so its sign at both ends decides monotonicity
+        low, high = self.slope_at(points[0]), self.slope_at(points[-1])
+        if not (low > 0 and high > 0):
+            raise FitError(f"tuning curve is not monotonic over {points[0]:.3f} to {points[-1]:.3f} V "
+                           f"(slope {low / 1e6:.1f} and {high / 1e6:.1f} MHz/V at the ends, "
+                           f"points {frequencies / 1e6} MHz)")
+
+    @property
+    def low(self):
+        return float(self.frequencies[0])
+
+    @property
+    def high(self):
+        return float(self.frequencies[-1])
+
+    def _inside(self, vctrl):
+        vctrl = float(vctrl)
+        tolerance = 1e-9
+        if not self.points[0] - tolerance <= vctrl <= self.points[-1] + tolerance:
+            raise FitError(f"VCTRL {vctrl:.4f} V is outside the window {self.points[0]:.4f} to {self.points[-1]:.4f} V")
+        return vctrl
+
+    def slope_at(self, vctrl):
+        return float(self.coefficients[1] + 2 * self.coefficients[2] * vctrl)
+
+    def frequency(self, vctrl):
+        vctrl = self._inside(vctrl)
+        return float(np.polyval(self.coefficients[::-1], vctrl))
+
+    def holds(self, frequency):
+        return self.low <= float(frequency) <= self.high
+
+    def vctrl_for(self, frequency):
+        frequency = float(frequency)
+        if not self.holds(frequency):
+            raise FitError(f"{frequency / 1e6:.2f} MHz is outside the band's {self.low / 1e6:.2f} "
+                           f"to {self.high / 1e6:.2f} MHz")
+        c0, c1, c2 = self.coefficients
+        if abs(c2) * (self.points[-1] - self.points[0]) < 1e-9 * abs(c1):
+            root = (frequency - c0) / c1
+        else:
+            # the root on the rising side, written to avoid cancellation
+            discriminant = c1 * c1 - 4 * c2 * (c0 - frequency)
+            root = 2 * (frequency - c0) / (c1 + math.sqrt(max(discriminant, 0.0)))
+        return min(max(root, self.points[0]), self.points[-1])
+
+    def kvco(self, frequency):
+        return self.slope_at(self.vctrl_for(frequency))
+
+    def relative_gain(self, frequency):
+        """kappa = Kvco/f at the frequency, or at the nearer end of the band outside it."""
+        frequency = float(frequency)
+        if frequency < self.low:
+            return self.slope_at(self.points[0]) / self.low
+        if frequency > self.high:
+            return self.slope_at(self.points[-1]) / self.high
+        return self.kvco(frequency) / frequency
+
+
+# pump current
+
+def pump_ratio(codes, currents, band_current):
+    """Line of Icp/I_B against (ICP + 1)/16 through the measured codes, as (offset, slope)."""
+    codes = np.asarray(codes, dtype=float)
+    currents = np.asarray(currents, dtype=float)
+    if codes.size < 2 or codes.shape != currents.shape:
+        raise FitError(f"the pump needs at least two codes with one current each, got {codes.size} and {currents.size}")
+    if band_current <= 0 or not math.isfinite(band_current):
+        raise FitError(f"band current must be positive, got {band_current}")
+    if np.any(currents <= 0) or not np.all(np.isfinite(currents)):
+        raise FitError(f"pump currents must be positive: {currents}")
+    units = (codes + 1) / 16
+    slope, offset = np.polyfit(units, currents / band_current, 1)
+    if slope <= 0:
+        raise FitError("pump current does not rise with ICP")
+    return float(offset), float(slope)
+
+
+# filter values
+
+def filter_values(frequencies, admittances):
+    """R, C1 and C2 of R + 1/(s C1) in parallel with 1/(s C2), from admittances at two or more frequencies.
+
+    C1 and R come from a point near the zero and C2 from the highest point, refined in turn.
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    admittances = np.asarray(admittances, dtype=complex)
+    if frequencies.size < 2 or frequencies.shape != admittances.shape:
+        raise FitError("filter admittance needs two or more frequencies, one value each")
+    if not np.all(np.isfinite(admittances)):
+        raise FitError("filter admittance holds a value that is not finite")
+    high = int(np.argmax(frequencies))
+    total = admittances[int(np.argmin(frequencies))].imag / (2 * np.pi * frequencies.min())
+    if total <= 0:
+        raise FitError("filter admittance at the lowest frequency is not capacitive")
+    mid = int(np.argmin(np.abs(np.log(frequencies / 1e6))))
+    if mid == high:
+        raise FitError("filter admittance needs a point near 1 MHz below the highest")
+    omega_mid, omega_high = 2 * np.pi * frequencies[mid], 2 * np.pi * frequencies[high]
+    c2 = admittances[high].imag / omega_high
+    for _ in range(20):
+        branch = 1 / (admittances[mid] - 1j * omega_mid * c2)
+        r = branch.real
+        c1 = -1 / (omega_mid * branch.imag)
+        if not (r > 0 and c1 > 0):
+            raise FitError(f"filter admittance does not fit R, C1 and C2 (R {r:.4g}, C1 {c1:.4g})")
+        c2 = (admittances[high] - 1 / (r + 1 / (1j * omega_high * c1))).imag / omega_high
+        if c2 <= 0:
+            raise FitError(f"filter admittance gives C2 of {c2:.4g} F")
+    return float(r), float(c1), float(c2)
+
+
+def thevenin(v0, i0, v1, i1):
+    """Source resistance and open-circuit voltage of a node that delivers i0 into a hold at v0 and i1 at v1."""
+    if v1 == v0:
+        raise FitError("the two held voltages are equal")
+    conductance = (i0 - i1) / (v1 - v0)
+    if not conductance > 0:
+        raise FitError(f"the source shows no finite positive resistance ({i0:.4g} A at {v0:.4f} V, "
+                       f"{i1:.4g} A at {v1:.4f} V)")
+    return 1 / conductance, v0 + i0 / conductance
+
+
+def lpf_admittance(frequency, r, c1, c2):
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    return s * c2 + s * c1 / (1 + s * r * c1)
+
+
+# the fit
+
+@dataclass
+class BlockFit:
+    corner: str
+    vdd: float
+    temp: float
+    vref: float
+    vpark: float
+    r: float
+    c1: float
+    c2: float
+    pfd_reset_s: float
+    pfd_delay_s: float
+    bands: dict
+    band_current: dict
+    pump_up: dict = field(default_factory=dict)
+    pump_down: dict = field(default_factory=dict)
+    park_ohm: float = float("nan")
+    fref: float = FREF
+    curves: dict = field(init=False, repr=False)
+
+    def __post_init__(self):
+        self.curves = {}
+        for band, (points, frequencies) in self.bands.items():
+            try:
+                self.curves[band] = TuningCurve(points, frequencies)
+            except FitError as error:
+                raise FitError(f"band {band}: {error}") from None
+        self._ratios = {}
+        for band in self.pump_up:
+            if band not in self.band_current:
+                raise FitError(f"pump measured at band {band} without its band current")
+            codes = sorted(self.pump_up[band])
+            if sorted(self.pump_down.get(band, {})) != codes:
+                raise FitError(f"band {band}: up and down currents are not at the same codes")
+            mean = [(self.pump_up[band][code] + self.pump_down[band][code]) / 2 for code in codes]
+            self._ratios[band] = pump_ratio(codes, mean, self.band_current[band])
+
+    def curve(self, band):
+        if band not in self.curves:
+            raise FitError(f"band {band} was not characterised (have {sorted(self.curves)})")
+        return self.curves[band]
+
+    def frequency(self, band, vctrl):
+        return self.curve(band).frequency(vctrl)
+
+    def vctrl_for(self, band, frequency):
+        return self.curve(band).vctrl_for(frequency)
+
+    def kvco(self, band, frequency):
+        return self.curve(band).kvco(frequency)
+
+    def holds(self, band, frequency):
+        return self.curve(band).holds(frequency)
+
+    def pump_current(self, icp, band):
+        if isinstance(icp, bool) or not isinstance(icp, (int, np.integer)) or not 0 <= icp <= ICP_MAX:
+            raise FitError(f"ICP must be a whole number from 0 to {ICP_MAX}, got {icp!r}")
+        if band not in self._ratios:
+            raise FitError(f"the pump was not measured at band {band}")
+
+        # a measured code is taken as measured, so that a fault in one DAC leg shows
+        if icp in self.pump_up[band]:
+            return (self.pump_up[band][icp] + self.pump_down[band][icp]) / 2
+        offset, slope = self._ratios[band]
+        return (offset + slope * (icp + 1) / 16) * self.band_current[band]
+
+    def loop(self, ndiv, band, icp):
+        target = ndiv * self.fref
+        return pll.Loop(icp=self.pump_current(icp, band), r=self.r, c1=self.c1, c2=self.c2,
+                        kvco=self.kvco(band, target), n=ndiv, fref=self.fref)
+
+
+# decks
+
+def hand_setup(corner, folder):
+    """A run set up as loop.Setup sets one up by hand, with the project's blocks, in a folder of the caller's."""
+    try:
+        text = corner_header(corner)
+    except ValueError as error:
+        raise FitError(str(error)) from None
+
+    # Setup's own constructor would write into the loop bench's folder, so the fields are set here
+    setup = Setup.__new__(Setup)
+    setup.standins = set()
+    setup.corner = corner
+    setup.folder = Path(folder) / corner
+    setup.folder.mkdir(parents=True, exist_ok=True)
+    setup.header = setup.folder / "header.spice"
+    setup.header.write_text(text)
+    setup.vdd = float(text.rsplit("vdd=", 1)[1])
+    setup.blocks = [ROOT / "spice" / f"ladclk_{block}.spice" for block in BLOCKS]
+    for path in setup.blocks:
+        if not path.is_file():
+            raise FitError(f"missing input {path}")
+    (setup.folder / ".spiceinit").write_text("set num_threads=1\n")
+    return setup
+
+
+def header_temp(path):
+    found = re.findall(r"^\s*\.temp\s+(\S+)", path.read_text(), flags=re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1:
+        raise FitError(f"{path} holds {len(found)} .temp lines, one is needed")
+    return float(found[0])
+
+
+def driven(name, value, vdd):
+    """A control bit from a kit buffer, so that alter can move it between operating points."""
+    return [f"v{name}_in {name}_in 0 dc {vdd if value else 0}",
+            f"x{name}_drv {name}_in 0 0 vdig vdig {name} sky130_fd_sc_hd__buf_1"]
+
+
+def tied(name, value):
+    high, low = (name, f"{name}_low") if value else (f"{name}_high", name)
+    return [f"xtie{name} 0 0 vdig vdig {high} {low} sky130_fd_sc_hd__conb_1"]
+
+
+def alter_bits(prefix, value, width, vdd):
+    return [f"alter v{prefix}{index}_in dc = {vdd if bit else 0}" for index, bit in enumerate(bits(value, width))]
+
+
+def echo(name, expression):
+    return [f"let x = {expression}", f'echo "fit {name} = $&x"']
+
+
+def pump_codes(bands):
+    """ICP codes measured in each band: the two codes of the line and every code the trim table gives that band."""
+    from ladclk.trim_table import ICP
+    return {band: sorted(set(ICP_CODES) | {code for (_, entry_band), code in ICP.items() if entry_band == band})
+            for band in bands}
+
+
+def statics_deck(setup, bands, vref, codes):
+    vdd = setup.vdd
+    lines = setup.preamble("ladclk block fit, band and pump currents, filter")
+    lines += [f"vsup vsup 0 {vdd}", "rsup vsup vdda 1", f"vdig vdig 0 {vdd}"]
+
+    # oscillator and pump with every control bit driven
+    for name, value in [("en", 1), ("park", 0), ("up", 0), ("upb", 1), ("dn", 0), ("dnb", 1)]:
+        lines += driven(name, value, vdd)
+    for index in range(3):
+        lines += driven(f"band{index}", 0, vdd)
+    for index in range(5):
+        lines += driven(f"icp{index}", 0, vdd)
+    lines += [
+        "xvco vdda 0 en band0 band1 band2 vctrl ckv ibcp_vco ladclk_vco",
+        "vprobe ibcp_vco ibcp 0",
+        "xcp vdda 0 up upb dn dnb ibcp icp0 icp1 icp2 icp3 icp4 park en vctrl ladclk_cp",
+        "xlpf vctrl 0 ladclk_lpf",
+        f"vctl vctrl 0 dc {vref:.5f}",
+    ]
+
+    # filter alone
+    lines += [f"vlpf lpfa 0 dc {vref:.5f} ac 1", "xlpfa lpfa 0 ladclk_lpf", ".control"]
+
+    # up and down current at VREF for each measured code, with the band current
+    for band in bands:
+        lines += alter_bits("band", band, 3, vdd)
+        for code in codes[band]:
+            lines += alter_bits("icp", code, 5, vdd)
+            lines += [f"alter vup_in dc = {vdd}", "alter vupb_in dc = 0", "op"]
+            lines += echo(f"up_b{band}_c{code}", "i(vctl)")
+            lines += echo(f"ib_b{band}_c{code}_up", "-i(vprobe)")
+            lines += ["alter vup_in dc = 0", f"alter vupb_in dc = {vdd}",
+                      f"alter vdn_in dc = {vdd}", "alter vdnb_in dc = 0", "op"]
+            lines += echo(f"dn_b{band}_c{code}", "-i(vctl)")
+            lines += echo(f"ib_b{band}_c{code}_dn", "-i(vprobe)")
+            lines += ["alter vdn_in dc = 0", f"alter vdnb_in dc = {vdd}"]
+
+    # park divider as a Thevenin source, from two held voltages
+    lines += [f"alter vpark_in dc = {vdd}", "op"]
+    lines += echo("park_v0", "v(vctrl)") + echo("park_i0", "i(vctl)")
+    lines += [f"alter vctl dc = {vref + PARK_STEP:.5f}", "op"]
+    lines += echo("park_v1", "v(vctrl)") + echo("park_i1", "i(vctl)")
+
+    lines += [f"ac dec 1 {LPF_FREQUENCIES[0]:g} {LPF_FREQUENCIES[-1]:g}", "let y = -i(vlpf)"]
+    for index, _ in enumerate(LPF_FREQUENCIES):
+        lines += echo(f"lpf_f{index}", f"real(frequency[{index}])")
+        lines += echo(f"lpf_re{index}", f"real(y[{index}])")
+        lines += echo(f"lpf_im{index}", f"imag(y[{index}])")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def detector_deck(setup):
+    """The detector from coincident edges of kit inverters, into a pump biased by its own oscillator at band 4."""
+    vdd = setup.vdd
+    lines = setup.preamble("ladclk block fit, detector delay and reset")
+    lines += [f"vsup vsup 0 {vdd}", "rsup vsup vdda 1", f"vdig vdig 0 {vdd}"]
+    ties = [("en", 1), ("park", 0)] + [(f"band{k}", b) for k, b in enumerate(bits(4, 3))]
+    ties += [(f"icp{k}", b) for k, b in enumerate(bits(16, 5))]
+    for name, value in ties:
+        lines += tied(name, value)
+    pulse = f"pulse({vdd} 0 {PFD_EDGE:.4g} {EDGE:.4g} {EDGE:.4g} {TREF / 2 - EDGE:.6g} {TREF:.6g})"
+    lines += [
+        "xvco vdda 0 en band0 band1 band2 vctrl ckv ibcp ladclk_vco",
+        "xcp vdda 0 up upb dn dnb ibcp icp0 icp1 icp2 icp3 icp4 park en vctrl ladclk_cp",
+        f"vctl vctrl 0 dc {0.47 * vdd:.4f}",
+        f"vrs refsrc 0 {pulse}",
+        "rrs refsrc refin 50",
+        "xrinv refin 0 0 vdig vdig ckref sky130_fd_sc_hd__inv_2",
+        f"vfs fbsrc 0 {pulse}",
+        "rfs fbsrc fbin 50",
+        "xfinv fbin 0 0 vdig vdig ckfb sky130_fd_sc_hd__inv_2",
+        "xpfd vdda 0 ckref ckfb up upb dn dnb ladclk_pfd",
+        f".ic v(xpfd.ref_a)=0 v(xpfd.fb_a)=0 v(xpfd.ref_b)={vdd} v(xpfd.fb_b)={vdd}",
+        ".save v(ckref) v(up)",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 2p {PFD_STOP:.4g} 0 5p",
+        "wrdata fit_pfd.txt v(ckref) v(up)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def tuning_preamble(setup, title):
+    text = "\n".join(path.read_text() for path in setup.blocks)
+    stage = setup.folder / "ladclk_div_input.spice"
+    stage.write_text(vcofixture.divider_input_stage(text))
+    return setup.preamble(title) + [f".include {stage}", ".option klu"]
+
+
+def tuning_deck(setup, plan, chain=False):
+    """Transients of the oscillator fixture, each from its own operating point, written to tune_INDEX.txt.
+
+    plan holds (band, vctrl) pairs, vctrl a number or a control variable such as $fit_bottom.
+    With chain, the plan's points come in threes (bottom, VREF, top) per band, and each run is
+    sized from the last of its kind; else every run has the fixture's first-run settings.
+    """
+    vdd = setup.vdd
+    level = vdd / 2
+    lines = tuning_preamble(setup, "ladclk block fit, tuning curves")
+    lines += vcofixture.circuit(vdd, f"dc {vdd}", ["dc 0"] * 3, "dc 0", "tie")
+    lines += [".save v(ckv) v(vctrl) v(xvco.vref)", ".control", "set wr_singlescale", "set wr_vecnames"]
+
+    # park level and VREF at the first band
+    lines += vcofixture.band_alters(plan[0][0], vdd) + [f"alter vpark dc = {vdd}", "op"]
+    lines += echo("vpark", "v(vctrl)") + echo("vref_park", "v(xvco.vref)")
+    lines += ["alter vpark dc = 0", "op"] + echo("vref", "v(xvco.vref)")
+    for name, offset in (("bottom", -WINDOW), ("mid", 0.0), ("top", WINDOW)):
+        lines += [f"let x = v(xvco.vref) + {offset}", f'set fit_{name} = "$&x"']
+    lines += ["destroy all"]
+
+    previous = None
+    for index, (band, vctrl) in enumerate(plan):
+        kind = KINDS[index % 3] if chain else "point"
+        if not chain or previous is None and kind == "mid":
+            guess = None
+        elif previous is None:
+            guess = f"$mid_period*{REACH_DOWN}" if kind == "bottom" else f"$mid_period/{REACH_UP}"
+        else:
+            guess = f"${kind}_period/{BAND_STEP ** (band - previous):.6g}"
+        lines += vcofixture.point_lines(f"tune_{index}", band, vdd, level, kind, guess,
+                                        vctrl if isinstance(vctrl, str) else f"{vctrl:.5f}")
+        if chain and kind == "top":
+            previous = band
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def tuning_points(setup, plan):
+    """CKV frequency at each (band, vctrl) of the plan, as arrays of VCTRL at the operating point and Hz."""
+    run_ngspice(setup.folder, "fit_point", tuning_deck(setup, plan))
+    points, frequencies = [], []
+    for index, _ in enumerate(plan):
+        frequency, vctrl, _ = vcofixture.read_point(setup.folder, f"tune_{index}", setup.vdd / 2)
+        points.append(vctrl)
+        frequencies.append(frequency)
+    return np.array(points), np.array(frequencies)
+
+
+# reading runs
+
+def read_echoes(log, names):
+    values = {}
+    for line in log.splitlines():
+        found = re.match(r"^fit (\S+) = (\S+)\s*$", line.strip())
+        if found:
+            try:
+                values[found.group(1)] = float(found.group(2))
+            except ValueError:
+                raise FitError(f"figure {found.group(1)} is not a number: {found.group(2)!r}") from None
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise FitError(f"run printed no {', '.join(missing[:5])}{' and more' if len(missing) > 5 else ''}")
+    bad = [name for name in names if not math.isfinite(values[name])]
+    if bad:
+        raise FitError(f"run printed a value that is not finite for {', '.join(bad)}")
+    return values
+
+
+def statics_names(bands, codes):
+    names = ["park_v0", "park_i0", "park_v1", "park_i1"]
+    for band in bands:
+        for code in codes[band]:
+            names += [f"up_b{band}_c{code}", f"dn_b{band}_c{code}", f"ib_b{band}_c{code}_up", f"ib_b{band}_c{code}_dn"]
+    for index, _ in enumerate(LPF_FREQUENCIES):
+        names += [f"lpf_f{index}", f"lpf_re{index}", f"lpf_im{index}"]
+    return names
+
+
+def detector_timing(time, ckref, up, vdd):
+    """Delay from CKREF's first rise to UP's rise, and the width of that UP pulse."""
+    level = vdd / 2
+    refs = measure.crossings(time, ckref, level, "rise", minimum=1)
+    rises = measure.crossings(time, up, level, "rise")
+    rises = rises[rises > refs[0]]
+    if rises.size == 0:
+        raise FitError("UP does not rise after the reference edge")
+    falls = measure.crossings(time, up, level, "fall")
+    falls = falls[falls > rises[0]]
+    if falls.size == 0:
+        raise FitError("UP does not fall after its rise")
+    delay, width = rises[0] - refs[0], falls[0] - rises[0]
+    if not (0 < delay < TREF / 4 and 0 < width < TREF / 4):
+        raise FitError(f"detector delay {delay * 1e12:.1f} ps or reset {width * 1e12:.1f} ps is out of range")
+    return float(delay), float(width)
+
+
+def characterize(setup, bands=range(8)):
+    bands = sorted(set(int(band) for band in bands))
+    if not bands or any(band not in BANDS for band in bands):
+        raise FitError(f"bands must be codes from 0 to 7, got {bands}")
+    temp = header_temp(setup.header)
+    vdd = setup.vdd
+
+    # tuning curves, VREF and VPARK
+    plan = [(band, f"$fit_{kind}") for band in bands for kind in KINDS]
+    run_ngspice(setup.folder, "fit_tuning", tuning_deck(setup, plan, chain=True))
+    park = read_echoes((setup.folder / "fit_tuning.log").read_text(), ["vpark", "vref_park", "vref"])
+    vref = park["vref"]
+    curves = {band: {} for band in bands}
+    for index, (band, _) in enumerate(plan):
+        frequency, vctrl, _ = vcofixture.read_point(setup.folder, f"tune_{index}", vdd / 2)
+        curves[band][KINDS[index % 3]] = (vctrl, frequency)
+    expected = {"bottom": vref - WINDOW, "mid": vref, "top": vref + WINDOW}
+    for band in bands:
+        for kind, (vctrl, _) in curves[band].items():
+            if abs(vctrl - expected[kind]) > WINDOW_TOLERANCE:
+                raise FitError(f"band {band}: VCTRL is {vctrl:.4f} V at the {kind} point, not {expected[kind]:.4f} V")
+    ordered = {band: [curves[band][kind] for kind in ("bottom", "mid", "top")] for band in bands}
+
+    # band and pump currents, filter
+    codes = pump_codes(bands)
+    run_ngspice(setup.folder, "fit_statics", statics_deck(setup, bands, vref, codes))
+    values = read_echoes((setup.folder / "fit_statics.log").read_text(), statics_names(bands, codes))
+    band_current = {}
+    for band in bands:
+        samples = [values[f"ib_b{band}_c{code}_{side}"] for code in codes[band] for side in ("up", "dn")]
+        if min(samples) <= 0:
+            raise FitError(f"band {band}: no current into IBCP ({min(samples):.4g} A)")
+        if max(samples) > min(samples) * (1 + BAND_CURRENT_SPREAD):
+            raise FitError(f"band {band}: the band current moves with the pump's state, "
+                           f"{min(samples):.4g} to {max(samples):.4g} A")
+        band_current[band] = float(np.mean(samples))
+    up = {band: {code: values[f"up_b{band}_c{code}"] for code in codes[band]} for band in bands}
+    down = {band: {code: values[f"dn_b{band}_c{code}"] for code in codes[band]} for band in bands}
+    lpf_frequencies = np.array([values[f"lpf_f{index}"] for index, _ in enumerate(LPF_FREQUENCIES)])
+    admittances = np.array([complex(values[f"lpf_re{index}"], values[f"lpf_im{index}"])
+                            for index, _ in enumerate(LPF_FREQUENCIES)])
+    r, c1, c2 = filter_values(lpf_frequencies, admittances)
+    park_ohm, vpark = thevenin(values["park_v0"], values["park_i0"], values["park_v1"], values["park_i1"])
+    if abs(vpark - park["vpark"]) > PARK_AGREE:
+        raise FitError(f"the park level is {park['vpark']:.4f} V in the fixture but {vpark:.4f} V "
+                       "from the park divider's Thevenin source")
+
+    # detector
+    run_ngspice(setup.folder, "fit_pfd", detector_deck(setup))
+    wave = measure.load_wrdata(setup.folder / "fit_pfd.txt", ["v(ckref)", "v(up)"])
+    delay, width = detector_timing(wave["time"], wave["v(ckref)"], wave["v(up)"], vdd)
+
+    return BlockFit(
+        corner=setup.corner, vdd=vdd, temp=temp, vref=vref, vpark=park["vpark"],
+        r=r, c1=c1, c2=c2, pfd_reset_s=width, pfd_delay_s=delay,
+        bands={band: (np.array([p for p, _ in points]), np.array([f for _, f in points]))
+               for band, points in ordered.items()},
+        band_current=band_current, pump_up=up, pump_down=down, park_ohm=park_ohm)

@@ -1,0 +1,140 @@
+import argparse
+import importlib
+import os
+import resource
+import sys
+from pathlib import Path
+
+from ladclk import fit as fitting
+from ladclk import measure, pll, trim, vcofixture
+from ladclk.loop import LoopError, Setup
+
+ROOT = Path(__file__).resolve().parents[2]
+NDIVS = range(12, 19)
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+def lock_points(fit, icp_for=trim.icp_for):
+    """The linear loop at every N and every band that holds N x fref, with ICP from the trim table."""
+    rows = []
+    for ndiv in NDIVS:
+        target = ndiv * fit.fref
+        holding = [band for band in sorted(fit.curves) if fit.holds(band, target)]
+        if not holding:
+            raise ModelError(f"no band holds {target / 1e6:.0f} MHz (N = {ndiv}) at {fit.corner}")
+        for band in holding:
+            icp = icp_for(ndiv, band)
+            loop = fit.loop(ndiv, band, icp)
+            rows.append({"ndiv": ndiv, "band": band, "icp": icp, "crossover": loop.crossover(),
+                         "bandwidth": loop.bandwidth(), "margin": loop.phase_margin()})
+    return rows
+
+
+def worst(rows, key, largest=False):
+    """The row with the smallest (or largest) value of key, the first in order on a tie."""
+    if not rows:
+        raise ModelError("no lock points to choose from")
+    chosen = rows[0]
+    for row in rows[1:]:
+        if (row[key] > chosen[key]) if largest else (row[key] < chosen[key]):
+            chosen = row
+    return chosen
+
+
+def loop_figures(rows):
+    figures = {}
+    for name, key, largest, scale in (("bw_min_mhz", "bandwidth", False, 1e-6), ("bw_max_mhz", "bandwidth", True, 1e-6),
+                                      ("pm_min_deg", "margin", False, 1.0), ("fc_min_mhz", "crossover", False, 1e-6),
+                                      ("fc_max_mhz", "crossover", True, 1e-6)):
+        row = worst(rows, key, largest)
+        stem = name.rsplit("_", 1)[0]
+        figures[name] = row[key] * scale
+        figures[f"{stem}_n"] = row["ndiv"]
+        figures[f"{stem}_band"] = row["band"]
+    figures["lock_points"] = len(rows)
+    return figures
+
+
+def block_figures(fit):
+    figures = {"vref_v": fit.vref, "vpark_v": fit.vpark, "park_kohm": fit.park_ohm / 1e3,
+               "r_kohm": fit.r / 1e3, "c1_pf": fit.c1 * 1e12, "c2_pf": fit.c2 * 1e12,
+               "pfd_reset_ps": fit.pfd_reset_s * 1e12, "pfd_delay_ps": fit.pfd_delay_s * 1e12}
+    for band in sorted(fit.curves):
+        curve = fit.curve(band)
+        figures[f"f_b{band}_bottom_mhz"] = curve.low / 1e6
+        figures[f"f_b{band}_vref_mhz"] = curve.frequencies[1] / 1e6
+        figures[f"f_b{band}_top_mhz"] = curve.high / 1e6
+        figures[f"ib_b{band}_ua"] = fit.band_current[band] * 1e6
+        figures[f"icp16_b{band}_ua"] = fit.pump_current(16, band) * 1e6
+    return figures
+
+
+def behavioural_lock(fit, folder):
+    """Largest lock time over N from the behavioural loop, or None when that loop is not built."""
+    try:
+        behavioural = importlib.import_module("ladclk.behavioural")
+    except ModuleNotFoundError as error:
+        if error.name != "ladclk.behavioural":
+            raise
+        return None
+    lock_time = getattr(behavioural, "lock_time", None)
+    if lock_time is None:
+        return None
+    times = {ndiv: lock_time(fit, ndiv, folder) for ndiv in NDIVS}
+    slowest = max(times, key=times.get)
+    return times[slowest], slowest
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def run(setup):
+    fit = fitting.characterize(setup)
+    figures = block_figures(fit)
+    figures["fit_cpu_s"] = cpu_seconds()
+    figures.update(loop_figures(lock_points(fit)))
+    lock = behavioural_lock(fit, setup.folder / "lock")
+    if lock is None:
+        print("model: the behavioural loop is not built, so lock_us is not measured", file=sys.stderr)
+    else:
+        figures["lock_us"] = lock[0] * 1e6
+        figures["lock_n"] = lock[1]
+    figures["cpu_s"] = cpu_seconds()
+    return figures
+
+
+def failures():
+    kinds = [LoopError, ModelError, measure.MeasurementError, fitting.FitError, pll.LoopError, trim.TrimError,
+             vcofixture.FixtureError]
+    behavioural = sys.modules.get("ladclk.behavioural")
+    if behavioural is not None and hasattr(behavioural, "BehaviouralError"):
+        kinds.append(behavioural.BehaviouralError)
+    return tuple(kinds)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="block fits and the linear and behavioural loop at one corner")
+    parser.add_argument("--corner", default="tt", help="corner of a run by hand, outside signoff")
+    args = parser.parse_args()
+    try:
+        if os.environ.get("SIGNOFF_HEADER"):
+            setup = Setup()
+        else:
+            setup = fitting.hand_setup(args.corner, ROOT / "build/model/bench")
+        figures = run(setup)
+    except Exception as error:
+        if isinstance(error, failures()):
+            sys.exit(f"model: {error}")
+        raise
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,315 @@
+import math
+
+import numpy as np
+import pytest
+
+from ladclk.fit import (BlockFit, FitError, TuningCurve, detector_timing, filter_values, header_temp,
+                        lpf_admittance, pump_ratio, quadratic, read_echoes, thevenin)
+
+POINTS = np.array([0.446, 0.846, 1.246])
+
+
+def ideal_pump(band_current):
+    return {code: (code + 1) / 16 * band_current for code in (7, 31)}
+
+
+def plan_fit(**changes):
+    """Eight bands a step of 1.10 apart, 650 MHz at VREF for band 4, and an ideal pump."""
+    bands, currents = {}, {}
+    for band in range(8):
+        middle = 650e6 * 1.1 ** (band - 4)
+        bands[band] = (POINTS, middle * np.array([0.75, 1.0, 1.19]))
+        currents[band] = 47e-6 * 1.1 ** (band - 4)
+    values = dict(corner="tt", vdd=1.8, temp=27.0, vref=0.846, vpark=0.846, r=8e3, c1=66e-12, c2=4.1e-12,
+                  pfd_reset_s=215e-12, pfd_delay_s=140e-12, bands=bands, band_current=currents,
+                  pump_up={band: ideal_pump(currents[band]) for band in range(8)},
+                  pump_down={band: ideal_pump(currents[band]) for band in range(8)}, park_ohm=730.0)
+    values.update(changes)
+    return BlockFit(**values)
+
+
+# tuning curve
+
+def test_quadratic_through_three_points():
+    c0, c1, c2 = 100e6, 500e6, -150e6
+    frequencies = c0 + c1 * POINTS + c2 * POINTS ** 2
+    assert quadratic(POINTS, frequencies) == pytest.approx([c0, c1, c2], rel=1e-9)
+
+
+def test_curve_passes_its_points_and_the_quadratic_between():
+    curve = TuningCurve(POINTS, [507e6, 671e6, 801e6])
+    for point, frequency in zip(POINTS, [507e6, 671e6, 801e6]):
+        assert curve.frequency(point) == pytest.approx(frequency, rel=1e-12)
+    c0, c1, c2 = curve.coefficients
+    assert curve.frequency(0.6) == pytest.approx(c0 + c1 * 0.6 + c2 * 0.36, rel=1e-12)
+
+
+def test_slope_of_a_known_quadratic():
+    # f = 1e8 + 5e8 v - 1.5e8 v^2 has a slope of 5e8 - 3e8 v
+    frequencies = 1e8 + 5e8 * POINTS - 1.5e8 * POINTS ** 2
+    curve = TuningCurve(POINTS, frequencies)
+    frequency = 1e8 + 5e8 * 0.9 - 1.5e8 * 0.81
+    assert curve.kvco(frequency) == pytest.approx(5e8 - 3e8 * 0.9, rel=1e-9)
+    assert curve.vctrl_for(frequency) == pytest.approx(0.9, abs=1e-9)
+
+
+def test_inverse_of_a_straight_line():
+    curve = TuningCurve(POINTS, 1e9 * POINTS)
+    assert curve.vctrl_for(600e6) == pytest.approx(0.6, abs=1e-12)
+    assert curve.kvco(600e6) == pytest.approx(1e9, rel=1e-9)
+
+
+@pytest.mark.parametrize("frequency", [510e6, 640e6, 700e6, 799e6])
+def test_inverse_returns_the_control_voltage(frequency):
+    curve = TuningCurve(POINTS, [507e6, 671e6, 801e6])
+    assert curve.frequency(curve.vctrl_for(frequency)) == pytest.approx(frequency, rel=1e-12)
+
+
+def test_a_band_that_peaks_inside_its_window_is_refused():
+    # rises then falls: the slope changes sign between the ends
+    with pytest.raises(FitError, match="not monotonic"):
+        TuningCurve(POINTS, [500e6, 700e6, 650e6])
+
+
+def test_a_falling_band_is_refused():
+    with pytest.raises(FitError, match="not monotonic"):
+        TuningCurve(POINTS, [800e6, 670e6, 500e6])
+
+
+def test_a_band_rising_at_its_points_but_bending_back_near_an_end_is_refused():
+    # the points rise, yet the quadratic through them has its peak before the top point
+    with pytest.raises(FitError, match="not monotonic"):
+        TuningCurve(POINTS, [500e6, 700e6, 705e6])
+
+
+def test_values_outside_the_window_are_refused():
+    curve = TuningCurve(POINTS, [507e6, 671e6, 801e6])
+    with pytest.raises(ValueError, match="outside"):
+        curve.frequency(1.30)
+    with pytest.raises(ValueError, match="outside"):
+        curve.frequency(0.40)
+    with pytest.raises(ValueError, match="outside"):
+        curve.vctrl_for(820e6)
+    with pytest.raises(ValueError, match="outside"):
+        curve.vctrl_for(480e6)
+    assert not curve.holds(480e6) and curve.holds(640e6)
+
+
+def test_relative_gain_outside_takes_the_nearer_end():
+    curve = TuningCurve(POINTS, [507e6, 671e6, 801e6])
+    assert curve.relative_gain(450e6) == pytest.approx(curve.slope_at(POINTS[0]) / 507e6)
+    assert curve.relative_gain(900e6) == pytest.approx(curve.slope_at(POINTS[-1]) / 801e6)
+    assert curve.slope_at(POINTS[0]) > curve.slope_at(POINTS[-1])
+
+
+@pytest.mark.parametrize("points, frequencies", [
+    (POINTS[:2], [500e6, 600e6]),
+    ([0.846, 0.446, 1.246], [600e6, 500e6, 700e6]),
+    (POINTS, [500e6, float("nan"), 700e6]),
+    (POINTS, [0.0, 600e6, 700e6]),
+])
+def test_garbled_points_fail(points, frequencies):
+    with pytest.raises(FitError):
+        TuningCurve(points, frequencies)
+
+
+# pump
+
+def test_ideal_pump_gives_unit_ratio():
+    offset, slope = pump_ratio([7, 31], [23.5e-6, 94e-6], 47e-6)
+    assert offset == pytest.approx(0, abs=1e-12)
+    assert slope == pytest.approx(1, rel=1e-12)
+
+
+def test_pump_current_follows_the_code_and_the_band():
+    fit = plan_fit()
+    assert fit.pump_current(15, 4) == pytest.approx(47e-6, rel=1e-9)
+    assert fit.pump_current(31, 4) == pytest.approx(94e-6, rel=1e-9)
+    assert fit.pump_current(15, 5) == pytest.approx(47e-6 * 1.1, rel=1e-9)
+
+
+def test_pump_current_is_the_mean_of_up_and_down():
+    up = {band: {7: 0.5 * 47e-6, 31: 2.2 * 47e-6} for band in range(8)}
+    down = {band: {7: 0.5 * 47e-6, 31: 1.8 * 47e-6} for band in range(8)}
+    fit = plan_fit(band_current={band: 47e-6 for band in range(8)}, pump_up=up, pump_down=down)
+    assert fit.pump_current(31, 2) == pytest.approx(2.0 * 47e-6, rel=1e-9)
+
+
+def test_measured_code_is_taken_as_measured_not_from_the_line():
+    # a DAC leg at half its size: code 16 gives 9 units where the line through 7 and 31 gives 17
+    up = {band: {7: 0.5 * 47e-6, 16: 9 / 16 * 47e-6, 31: 2.0 * 47e-6} for band in range(8)}
+    fit = plan_fit(band_current={band: 47e-6 for band in range(8)}, pump_up=up, pump_down=up)
+    assert fit.pump_current(16, 3) == pytest.approx(9 / 16 * 47e-6, rel=1e-9)
+    assert fit.pump_current(31, 3) == pytest.approx(2.0 * 47e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("icp", [-1, 32, 1.5, True, "16"])
+def test_pump_code_outside_the_trim_fails(icp):
+    with pytest.raises(FitError):
+        plan_fit().pump_current(icp, 4)
+
+
+def test_pump_measured_at_unequal_codes_fails():
+    down = {band: {7: 1e-5, 15: 2e-5} for band in range(8)}
+    with pytest.raises(FitError, match="same codes"):
+        plan_fit(pump_down=down)
+
+
+def test_pump_falling_with_code_fails():
+    with pytest.raises(FitError):
+        pump_ratio([7, 31], [94e-6, 23.5e-6], 47e-6)
+
+
+# filter and park
+
+def test_filter_values_from_admittance():
+    frequencies = np.logspace(3, 9, 7)
+    admittance = lpf_admittance(frequencies, 8e3, 66e-12, 4.1e-12)
+    r, c1, c2 = filter_values(frequencies, admittance)
+    assert r == pytest.approx(8e3, rel=1e-6)
+    assert c1 == pytest.approx(66e-12, rel=1e-6)
+    assert c2 == pytest.approx(4.1e-12, rel=1e-6)
+
+
+def test_filter_values_tell_c1_from_c2():
+    frequencies = np.logspace(3, 9, 7)
+    r, c1, c2 = filter_values(frequencies, lpf_admittance(frequencies, 8e3, 4.1e-12, 66e-12))
+    assert c1 == pytest.approx(4.1e-12, rel=1e-4) and c2 == pytest.approx(66e-12, rel=1e-4)
+
+
+def test_filter_values_refuse_a_plain_resistor():
+    frequencies = np.logspace(3, 9, 7)
+    with pytest.raises(FitError):
+        filter_values(frequencies, np.full(7, 1 / 8e3, dtype=complex))
+
+
+def test_filter_values_refuse_a_value_that_is_not_finite():
+    frequencies = np.logspace(3, 9, 7)
+    admittance = lpf_admittance(frequencies, 8e3, 66e-12, 4.1e-12)
+    admittance[3] = complex("nan")
+    with pytest.raises(FitError):
+        filter_values(frequencies, admittance)
+
+
+def test_thevenin_of_a_known_divider():
+    source, resistance = 0.846, 730.0
+    v0, v1 = 0.85, 0.86
+    ohm, volts = thevenin(v0, (source - v0) / resistance, v1, (source - v1) / resistance)
+    assert ohm == pytest.approx(resistance, rel=1e-9)
+    assert volts == pytest.approx(source, abs=1e-12)
+
+
+def test_thevenin_refuses_a_current_that_rises_with_voltage():
+    with pytest.raises(FitError):
+        thevenin(0.85, -1e-6, 0.86, 1e-6)
+
+
+# detector
+
+def detector_waves(delay, width):
+    time = np.linspace(0, 4e-9, 4001)
+    ckref = np.clip((time - 1e-9) / 100e-12, 0, 1) * 1.8
+    up = 1.8 * ((time >= 1e-9 + delay) & (time < 1e-9 + delay + width))
+    return time, ckref, up.astype(float)
+
+
+def test_detector_delay_and_reset():
+    time, ckref, up = detector_waves(140e-12, 220e-12)
+    delay, width = detector_timing(time, ckref, up, 1.8)
+    # CKREF crosses half the supply 50 ps into its 100 ps edge
+    assert delay == pytest.approx(90e-12, abs=2e-12)
+    assert width == pytest.approx(220e-12, abs=2e-12)
+
+
+def test_detector_with_no_up_pulse_fails():
+    time, ckref, _ = detector_waves(140e-12, 220e-12)
+    with pytest.raises(FitError, match="UP does not rise"):
+        detector_timing(time, ckref, np.zeros_like(time), 1.8)
+
+
+def test_detector_with_up_stuck_high_fails():
+    time, ckref, up = detector_waves(140e-12, 10e-9)
+    with pytest.raises(FitError, match="does not fall"):
+        detector_timing(time, ckref, up, 1.8)
+
+
+# run output
+
+def test_echoes_are_read():
+    log = "Note: something\nfit ib_b4_c7_up = 4.65e-05\nfit vpark = 0.8441\n"
+    assert read_echoes(log, ["ib_b4_c7_up", "vpark"]) == {"ib_b4_c7_up": 4.65e-05, "vpark": 0.8441}
+
+
+@pytest.mark.parametrize("log", ["fit vpark = 0.84\n", "fit vpark = 0.84\nfit vref = nan\n",
+                                 "fit vpark = 0.84\nfit vref = 0.8x4\n", ""])
+def test_missing_or_garbled_echoes_fail(log):
+    with pytest.raises(FitError):
+        read_echoes(log, ["vpark", "vref"])
+
+
+def test_header_temperature(tmp_path):
+    path = tmp_path / "header.spice"
+    path.write_text("* ss\n.option seed=1\n.temp 125\n.param vdd=1.71\n")
+    assert header_temp(path) == 125.0
+    path.write_text("* ss\n.param vdd=1.71\n")
+    with pytest.raises(FitError):
+        header_temp(path)
+
+
+# the whole fit
+
+def test_loop_at_a_lock_point():
+    fit = plan_fit()
+    loop = fit.loop(16, 4, 15)
+    assert loop.icp == pytest.approx(47e-6, rel=1e-9)
+    assert loop.kvco == pytest.approx(fit.kvco(4, 640e6), rel=1e-12)
+    assert loop.n == 16 and loop.r == 8e3
+
+
+def test_loop_outside_the_band_fails():
+    with pytest.raises(ValueError):
+        plan_fit().loop(12, 7, 15)
+
+
+def test_a_non_monotonic_band_names_the_band():
+    bands = {band: (POINTS, 650e6 * np.array([0.75, 1.0, 1.19])) for band in range(8)}
+    bands[6] = (POINTS, np.array([600e6, 700e6, 650e6]))
+    with pytest.raises(FitError, match="band 6"):
+        plan_fit(bands=bands)
+
+
+def test_band_not_characterised_fails():
+    fit = plan_fit(bands={4: (POINTS, np.array([507e6, 671e6, 801e6]))})
+    assert math.isfinite(fit.kvco(4, 640e6))
+    with pytest.raises(FitError, match="not characterised"):
+        fit.kvco(3, 600e6)
+
+
+# decks
+
+def deck_setup(tmp_path):
+    from ladclk.loop import ROOT, Setup
+    setup = Setup.__new__(Setup)
+    setup.standins, setup.corner, setup.vdd, setup.folder = set(), "tt", 1.8, tmp_path
+    setup.header = tmp_path / "header.spice"
+    setup.header.write_text(".temp 27\n.param vdd=1.8\n")
+    setup.blocks = [ROOT / "spice" / f"ladclk_{block}.spice" for block in ("pfd", "cp", "lpf", "vco", "div", "buf")]
+    return setup
+
+
+def test_chained_runs_are_sized_across_skipped_bands(tmp_path):
+    from ladclk.fit import KINDS, tuning_deck
+    plan = [(band, f"$fit_{kind}") for band in (2, 5) for kind in KINDS]
+    text = tuning_deck(deck_setup(tmp_path), plan, chain=True)
+    assert "let step = ($mid_period/1.331)/" in text
+    assert "let step = ($mid_period*1.37)/" in text
+    assert text.count("\ntran ") == 6 and text.count("wrdata tune_") == 6
+    assert "alter vwin dc = $fit_top" in text
+
+
+def test_single_runs_take_the_fixed_settings(tmp_path):
+    from ladclk.fit import TUNE_STOP, tuning_deck
+    text = tuning_deck(deck_setup(tmp_path), [(4, 0.8), (4, 0.9)])
+    assert text.count("$mid_period") == 0
+    assert text.count(f"set stop = {TUNE_STOP:.4g}") == 2
+    assert "alter vwin dc = 0.90000" in text

@@ -1,27 +1,138 @@
 # ladclk_ctrl
 
-ladclk_ctrl is not built yet. This page holds the rules that its design must follow, so that the first version carries them. Each rule has a pending row of its own until the logic bench shows it.
+ladclk_ctrl powers the loop up, searches the band with VCTRL parked, loads the pump trim for the band and N, and watches lock and the reference on the divider clock. It is synthesisable SystemVerilog in `rtl/`, one block a file, with `ladclk_ctrl` as the top. The registers, the sequencer, the search window and the trim table run on CKREF. The search counter, the lock detector and the reference-loss detector run on CKFB, which is timed at 125 MHz (8 ns) because the divider clock runs that fast during acquisition.
 
-## Domains
+## Ports
 
-Registers, the sequencer, the search window and the trim table run on CKREF. The search counter, the lock detector and the reference-loss detector run on CKFB, which is timed at 125 MHz (8 ns) because the divider clock runs that fast during acquisition. CKREF is seen in the CKFB domain only as a 3-bit Gray count of its edges through two CKFB flops, and no detector samples CKREF's level. NDIV is launched on the falling edge of CKREF.
+| Port | Direction | Function |
+|---|---|---|
+| CKREF | in | 40 MHz reference, also the bus clock |
+| CKFB | in | divider output |
+| RST_N | in | asynchronous reset, released in step with each clock |
+| PSEL, PENABLE, PWRITE, PADDR[5:0], PWDATA[15:0] | in | APB, bridged into the CKREF domain by the SoC |
+| PRDATA[15:0], PREADY, PSLVERR | out | APB. PREADY is always high, and PRDATA is 0 unless a mapped register is read |
+| EN | out | enables bias, ring, pump and buffer |
+| BAND[2:0] | out | band code |
+| ICP[4:0] | out | pump trim, Icp = (ICP + 1)/16 times the band current |
+| NDIV[4:0] | out | division ratio, launched on the falling edge of CKREF |
+| PARK | out | holds VCTRL at VPARK |
+| LOCK | out | lock flag |
+
+## Registers
+
+Addresses are byte addresses of 16-bit registers. An unaligned or unmapped address is refused with PSLVERR on read and write. A refused write changes nothing.
+
+| Address | Register | Bits | Reset | Access |
+|---|---|---|---|---|
+| 0x00 | CTRL | 0 EN, 1 START, 2 AUTO_RELOCK, 3 MANUAL | EN and AUTO_RELOCK set | read and write. START is not stored and reads 0 |
+| 0x04 | DIVN | 4:0 N | 16 | read and write. A value outside 12 to 18 (for example 11, 19 or 31) is refused with PSLVERR and the old value is kept |
+| 0x08 | STATUS | 0 LOCK, 1 LOL, 2 REFLOST, 3 CALFAIL, 4 BUSY, 10:8 STATE | 0 | read. Writing a 1 to LOL or REFLOST clears it |
+| 0x0C | BAND | 2:0 applied code | 4 | read. A write is accepted only in MANUAL |
+| 0x10 | ICP | 4:0 applied trim | 16 | read. A write is accepted only in MANUAL |
+| 0x14 | COUNT | 6:0 count of the chosen code in the last search | 0 | read. A write is refused |
+
+CTRL.EN is set at reset, so the loop starts at reset release at N = 16 without software. BUSY is set in BIAS, SEARCH, CLOSE and WAIT_LOCK. LOL is set when lock is lost in LOCKED, and REFLOST when the reference returns after a loss. Both are sticky. In MANUAL a write to BAND or ICP reaches the output at once, and the sequencer closes the loop on those values without a search.
 
 ## Sequencer
 
-The sequencer goes OFF, BIAS, SEARCH, CLOSE, WAIT_LOCK, LOCKED. A change of N, or a loss of lock with AUTO_RELOCK set, returns it to SEARCH. When CKREF stops, the CKFB-domain detector asserts PARK directly, so CKOUT holds at the band's parked frequency, and the sequencer searches again when CKREF returns.
+| STATE | Name | PARK | Leaves for |
+|---|---|---|---|
+| 0 | OFF | low | BIAS while CTRL.EN is set |
+| 1 | BIAS | high | SEARCH after 20 reference cycles |
+| 2 | SEARCH | high | CLOSE with the chosen code, or CALFAIL when that code is out of reach |
+| 3 | CLOSE | high | WAIT_LOCK after one cycle, in which ICP is loaded |
+| 4 | WAIT_LOCK | low | LOCKED on lock, CALFAIL after 256 reference cycles without it |
+| 5 | LOCKED | low | SEARCH on a loss of lock with AUTO_RELOCK set |
+| 6 | CALFAIL | high | SEARCH on START |
+
+Clearing CTRL.EN returns every state to OFF, which drops EN. From SEARCH, CLOSE, WAIT_LOCK and LOCKED the sequencer returns to SEARCH on START, on an accepted change of N and when the reference comes back after a loss. A change of N in OFF or BIAS only moves NDIV, and in CALFAIL the sequencer still waits for START. Without AUTO_RELOCK a loss of lock leaves the sequencer in LOCKED with LOL set, and LOCK returns when the detector sees lock again. In CALFAIL VCTRL stays parked with the chosen code applied.
+
+In auto mode ICP comes from `ladclk_trim_icp(N, BAND)`, the trim table in `rtl/ladclk_trim.svh`, which is generated from the model by `python/ladclk/trim.py` and included inside the module.
 
 ## Band search
 
-With VCTRL parked, the search counts CKFB edges over 32 reference cycles for each code it tries, and takes the code whose count is nearest 32, ties going to the higher code. The search ends in CALFAIL only when that code is an end code and its count lies above 41 (code 0) or below 26 (code 7). With the plan's reach from VPARK to a band's ends of 1.2 above and 1.25 below, a count of 26 or 27 at code 7, or 40 or 41 at code 0, can still reach the target. In that case the loop is closed as usual, and WAIT_LOCK falls to CALFAIL after a time-out, set from the model's lock time, if lock is not reached. In CALFAIL VCTRL stays parked with that code applied, and the sequencer waits for START.
+Each step applies a code with VCTRL parked, waits 8 reference cycles for park settling, and then counts CKFB edges over a window of 32 reference cycles. The window is a CKREF-domain level that reaches the CKFB counter through two flops, and the counter reports back through a done flag and two CKREF flops, so one step takes about 45 reference cycles. A result that has not come back 16 cycles after the window closes is taken as a count of 0, which is what a ring that does not run gives.
 
-The bounds follow the reach of the ring as built, which is not the plan's 1.2 and 1.25. The hand bench `bench/ladclk_vco_tune.sp` at tt gives code 7 888 MHz at VREF and 1008 MHz at VREF + 0.4 V, a reach of 1.135 above, and code 0 458 MHz at VREF and 335 MHz at VREF - 0.4 V, a reach of 1.37 below. Code 7 can therefore still lock from a count of 28.2 and code 0 up to 43.8, so a count of 26 or 27 at code 7 ends in the WAIT_LOCK time-out at tt. The bounds are to be checked against the reach of the end codes at every corner when the search is built.
+The first three steps are binary and try code 4, then code 2 or 6, then an odd code, going down when the count is above 32 and up otherwise. The neighbour step tries the code on the other side of 32 from the third, and runs only when that code has not been counted yet, which in practice means code 0. The search takes the code whose count is nearest 32 among those counted, and a tie goes to the higher code. A search therefore takes 3 steps, or 4 when it ends near code 0.
+
+The search ends in CALFAIL only when the chosen code is an end code whose count lies beyond its reach, above 41 at code 0 or below 26 at code 7. Any other count closes the loop as usual, and if the ring cannot reach the target WAIT_LOCK ends in CALFAIL after its time-out.
+
+The bounds follow the reach of the end codes from VPARK. The hand bench `bench/ladclk_vco_tune.sp` (schematic with estimated wire loads) gives the figures below. Those at tt are from the run behind the README, and those at ss and ff from runs of the same deck at those corners.
+
+| Corner | Code 7 at VPARK and top | Reach above | Code 0 at VPARK and bottom | Reach below | Code 7 count that still reaches 32 | Code 0 count that still reaches 32 |
+|---|---|---|---|---|---|---|
+| tt | 888, 1008 MHz | 1.135 | 458, 335 MHz | 1.37 | 28.2 | 43.8 |
+| ss | 781, 875 MHz | 1.121 | 411, 295 MHz | 1.39 | 28.5 | 44.6 |
+| ff | 1031, 1187 MHz | 1.151 | 504, 371 MHz | 1.36 | 27.8 | 43.5 |
+
+At code 7 the bound refuses no ring that can lock. Counts of 26 and 27 there end in the WAIT_LOCK time-out at every corner, and 28 does too at tt and ss. At code 0 the bound also refuses counts of 42 and 43, which the ring reaches at every corner with 0.5 to 2.6 counts to spare. CALFAIL_ABOVE = 42 would keep the margin of one count that the search needs at ff.
 
 ## Lock detector
 
-LOCK needs both an edge count and a phase window. For 32 consecutive CKFB cycles the Gray count must show 31 to 33 reference edges, CKREF delayed by about 2 ns must sample low on CKFB, and CKREF must sample high on CKFB delayed by about 2 ns. The count alone cannot tell lock from a ring that is 1 to 2% off, which slips a cycle every few microseconds while 32 CKFB cycles still hold 32 or 33 reference edges. The Gray count serves reference-loss detection, which fires after 8 CKFB cycles without a change.
+LOCK needs both an edge count and a phase window. For 32 consecutive CKFB cycles the Gray count of reference edges must grow by 31 to 33, CKREF delayed by about 1.5 ns must sample low on CKFB, and CKREF must sample high on CKFB delayed by the same amount. The detector sets its flag at the end of such a run and drops it on the first cycle that misses the window, or at the end of a run whose count is outside 31 to 33. The count alone cannot tell lock from a ring 1 to 2% off, which slips a cycle every few microseconds while 32 CKFB cycles still hold 32 or 33 reference edges.
 
-The lock detector is reset asynchronously while EN is low or PARK is asserted, and its release is synchronised to CKFB. When EN falls the ring and CKFB stop, so a detector cleared only by a CKFB edge would hold LOCK high with no output clock and report the old lock during the next BIAS.
+The two phase samples are taken by flops in `rtl/ladclk_lock_window.sv` and pass through two CKFB flops each, because they are asynchronous off lock. The delays are built by `ladclk_lock_delay`, which in silicon is a chain of three sky130_fd_sc_hd__dlygate4sd3_1 placed and kept by the flow. The kit's tables give about 1.5 ns for the chain at tt, 3.1 ns at ss (100 C, 1.60 V) and 1.05 ns at ff (-40 C, 1.95 V). The chain is three cells and not four because the window, twice the delay, must stay below the 8 ns by which a ring 1% off slips in 32 reference cycles. Four cells give 4.1 ns at ss, and a window run of the logic bench at that delay (`+window +lock_delay=4.1`) shows LOCK on a ring 1% off. Its RTL view in `rtl/ladclk_lock_delay.sv` is a plain wire, so that Verilator and synthesis take it, and every simulation compiles a timed model in its place (`tb/ladclk_lock_delay.sv` for the logic bench, a model of its own in the co-simulation). Note that a netlist synthesised from the RTL as it stands has no delay in the window, so its lock detector samples CKREF at the edge and cannot show lock reliably.
 
-## Bring-up
+The lock detector is reset asynchronously while EN is low or PARK is asserted, and its release is synchronised to CKFB. When EN falls the ring and CKFB stop, and a detector cleared only by a CKFB edge would report the old lock during the next BIAS. LOCK is the AND of the sequencer's flag, which is set in LOCKED, and the CKFB-domain detector's flag, so it falls when the reference stops even though the CKREF domain has no clock then. STATUS.LOCK reads the synchronised copy.
 
-The bring-up sequence includes a disable and re-enable step, in which LOCK must read 0 from the disable until the new lock.
+## Reference loss
+
+CKREF is seen in the CKFB domain only as a 3-bit Gray count of its edges through two CKFB flops, and the reference is lost when that count has not changed for 8 CKFB cycles. No detector samples CKREF's level at the edge, because in lock both clocks' edges coincide and a fixed-phase sample can stick or chatter. On a loss the CKFB domain asserts PARK directly, so CKOUT holds at the band's parked frequency and LOCK falls. The loss flag stays set until the sequencer, once CKREF runs again, sets REFLOST and enters SEARCH.
+
+## Clock domain crossings
+
+| Signal | From | To | Form |
+|---|---|---|---|
+| reference edge count | CKREF | CKFB | 3-bit Gray count, two flops |
+| search window, detector clear | CKREF | CKFB | levels, two flops |
+| search done, lock, reference lost | CKFB | CKREF | levels, two flops |
+| search count | CKFB | CKREF | 7-bit bus read while search done is high, when it holds still |
+| phase samples | CKFB and delayed CKFB | CKFB | two flops each |
+| NDIV | CKREF rising | CKREF falling | half cycle, 12.5 ns from the divider's load in lock |
+| RST_N | asynchronous | each domain | asserted at once, released through two flops of the domain |
+| EN, PARK to the lock detector reset | both domains | CKFB | asynchronous assertion, release through two CKFB flops |
+
+The CKFB-domain detectors are cleared on entry to SEARCH, held for the 8 settling cycles of the first step. The divider copies NDIV 15.6 to 18.3 ns after CKFB rises, clear of the launch at 12.5 ns.
+
+## Parameters
+
+| Parameter | Value | Meaning |
+|---|---|---|
+| BIAS_CYCLES | 20 | reference cycles in BIAS |
+| SETTLE_CYCLES | 8 | park settling before each count |
+| COUNT_CYCLES | 32 | reference cycles in the search window |
+| TARGET_COUNT | 32 | count at the target frequency |
+| RESULT_TIMEOUT | 16 | reference cycles allowed for a count to come back |
+| CALFAIL_ABOVE | 41 | code 0 counts above this are out of reach |
+| CALFAIL_BELOW | 26 | code 7 counts below this are out of reach |
+| LOCK_TIMEOUT | 256 | reference cycles in WAIT_LOCK before CALFAIL |
+
+## Verification
+
+The command bench `logic` (`PYTHONPATH=python python3 -m ladclk.logic`) lints the RTL with Verilator (`-Wall`), builds three Icarus runs and prints `failures`, `reset_unknowns` and `cpu_s`. It fails when a tool is missing, a build warns or fails, or a log lacks its final count. `--include DIR` adds a folder to search for `ladclk_trim.svh`.
+
+The closed-loop bench `tb/ladclk_ctrl_tb.sv` runs ladclk_ctrl against `tb/ladclk_core_model.sv`, a behavioural core with a tri-state detector, a pump of (ICP + 1)/16 times a band current that follows the band, the loop filter's R, C1 and C2, a ring whose frequency at VPARK steps by 1.10 a code with the built ring's reach (1.135 above, 1.37 below), a divider that copies NDIV at two thirds of its count, and the park and EN behaviour. Times are in real units, and only the aperture run below draws random numbers, from a fixed seed. Each case starts from reset, and the bench prints each failed check and a final count.
+
+| Case | What is checked |
+|---|---|
+| lock at N = 12 to 18 | lock within 10 us of reset release, the code nearest 32 within one count, COUNT, ICP from the table, CKFB at 40 MHz, no LOL or REFLOST over 3 us |
+| change of N while locked | LOCK falls, relock at 12, 18, 15 and 16, LOL stays clear |
+| reference stopped high and low for 5 us | PARK, LOCK low, VCTRL parked, CKFB at the parked frequency, relock and REFLOST after the return, both sticky bits cleared by writing ones |
+| calibration out of reach | count 25 at code 7 and 42 at code 0 end in CALFAIL with VCTRL parked and the code applied, and START with a good ring locks |
+| counts at the bounds | 26 at code 7 and 41 at code 0 lock with enough reach, and 26 at code 7 with the built reach ends in the WAIT_LOCK time-out without LOCK |
+| ties | counts 30 and 34 go to the higher code, with the higher code counted last and first |
+| ring 1 and 2% slow and fast | LOCK never rises, and WAIT_LOCK ends in CALFAIL |
+| disable and enable | LOCK, EN and CKFB stop at the disable, LOCK stays low through the next search, lock after the enable |
+| register errors | DIVN of 11, 19 and 31 refused with PSLVERR and the old value kept, writes to COUNT and to BAND outside MANUAL refused, unmapped and unaligned reads refused |
+| MANUAL | BAND and ICP as written, lock without a search |
+| loss of lock | a 10% step of the ring sets LOL, with AUTO_RELOCK a new search, without it the sequencer stays in LOCKED |
+
+The lock window runs with a delay of 1.5 ns in these cases. Two further runs repeat the lock at N = 16 and the rings 1% slow and fast with the chain's delay at ss (3.1 ns) and at ff (1.05 ns).
+
+Through every case the bench also counts LOCK high while EN is low or PARK is asserted, NDIV moving other than on a falling edge of CKREF, and NDIV moving within 2 ns of the divider's copy while locked. Each must be zero.
+
+A second build replaces `rtl/ladclk_sync.sv` with `tb/ladclk_sync_aperture.sv`, whose first flop resolves at random when its input moves inside a 100 ps aperture around the clock edge. It holds lock for 200 us with CKFB set at -100, -50, 0, 50 and 100 ps from CKREF, and fails on any drop of LOCK, LOL, REFLOST or PARK.
+
+The reset test `tb/ladclk_reset_tb.sv` runs the RTL as it is, reads every register in turn, and counts the outputs that hold an unknown bit in the 20 reference cycles after reset release with CKFB still and in the 40 cycles after CKFB starts.
+
+The deliberate fault `tests/faults/logic_phase_window_or.patch` accepts a lock cycle when either phase sample passes. The logic bench fails with it, in the 1 and 2% cases and in relocks that report lock before CKFB has settled.
