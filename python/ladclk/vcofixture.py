@@ -20,10 +20,12 @@ STEPS_PER_CYCLE = 55
 SETTLE_CYCLES = 7
 SETTLE_TIME = 15e-9
 MIN_PERIODS = 6
-FIRST_STEP = 40e-12
-FIRST_STOP = 45e-9
 PERIOD_SPREAD = 0.05
 HALVES_AGREE = 0.003
+
+# the first run of a series has no period to go by, so it takes 55 steps a cycle at 450 MHz
+FIRST_STEP = 40e-12
+FIRST_STOP = 45e-9
 
 # period ratios of the band plan, for sizing the next run
 REACH_UP = 1.18
@@ -275,7 +277,7 @@ def point_lines(name, code, vdd, level, kind, guess=None, window=None):
                   f"let stop = settle + ({guess})*{MIN_PERIODS + 3}", 'set step = "$&step"', 'set stop = "$&stop"']
     lines += ["tran $step $stop 0 $step", f"wrdata {name}.txt v(ckv) v(vctrl) v(xvco.vref)"]
 
-    # period for sizing the next run; a failed measure here is an ngspice error and fails the bench
+    # period for sizing the next run, where a failed measure is an ngspice error that fails the bench
     lines += ["let first = -1", "let last = -1",
               f"meas tran first when v(ckv)={level:.4f} rise=3",
               f"meas tran last when v(ckv)={level:.4f} rise=9",

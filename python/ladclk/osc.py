@@ -1,0 +1,172 @@
+import argparse
+import sys
+
+import numpy as np
+
+from ladclk.vcofixture import (BAND_STEP, FAILURES, REACH_DOWN, REACH_UP, WINDOW, FixtureError, Setup, circuit,
+                               cover, hold_pct, nearest_code, overlap_min_pct, point_lines, read_point)
+
+CODES = range(8)
+KINDS = ("park", "top", "bottom")
+COLD = -40
+HOT = 125
+
+# the window ends may differ from VREF -+ 0.40 V by the pass gate's drop alone
+WINDOW_TOLERANCE = 2e-3
+
+
+def open_deck(setup, title):
+    lines = setup.preamble(title)
+    lines += circuit(setup.vdd, f"dc {setup.vdd}", ["dc 0"] * 3, f"dc {setup.vdd}", "tie")
+    return lines + [".save v(ckv) v(vctrl) v(xvco.vref)", ".control", "set wr_singlescale", "set wr_vecnames"]
+
+
+def check_window(name, vctrl, vref, kind):
+    expected = vref + (WINDOW if kind == "top" else -WINDOW)
+    if abs(vctrl - expected) > WINDOW_TOLERANCE:
+        raise FixtureError(f"{name}: VCTRL is {vctrl:.4f} V at the operating point, not {expected:.4f} V")
+
+
+# tuning range at VPARK and both window ends
+
+def range_deck(setup):
+    lines = open_deck(setup, "ladclk osc, eight codes at VPARK and both window ends")
+
+    # each run is sized from the last one of its kind
+    for code in CODES:
+        if code == 0:
+            guesses = {"park": None, "top": f"$park_period/{REACH_UP}", "bottom": f"$park_period*{REACH_DOWN}"}
+        else:
+            guesses = {kind: f"${kind}_period/{BAND_STEP}" for kind in KINDS}
+        for kind in KINDS:
+            lines += point_lines(f"c{code}_{kind}", code, setup.vdd, setup.vdd / 2, kind, guesses[kind],
+                                 None if kind == "park" else f"${kind}")
+    return lines + [".endc", ".end"]
+
+
+def measure_codes(setup):
+    level = setup.vdd / 2
+    frequency = {kind: np.zeros(len(CODES)) for kind in KINDS}
+    vpark, vref = np.zeros(len(CODES)), np.zeros(len(CODES))
+    for code in CODES:
+        frequency["park"][code], vpark[code], vref[code] = read_point(setup.folder, f"c{code}_park", level)
+        for kind in ("bottom", "top"):
+            name = f"c{code}_{kind}"
+            frequency[kind][code], vctrl, _ = read_point(setup.folder, name, level)
+            check_window(name, vctrl, vref[code], kind)
+        if not frequency["bottom"][code] < frequency["park"][code] < frequency["top"][code]:
+            raise FixtureError(f"code {code} tuning curve is not monotonic: "
+                               f"{[round(frequency[kind][code] / 1e6, 2) for kind in ('bottom', 'park', 'top')]} MHz")
+    steps = frequency["park"][1:] / frequency["park"][:-1]
+    if np.any(steps <= 1):
+        raise FixtureError(f"the codes are not in order at VPARK: {np.round(frequency['park'] / 1e6, 2).tolist()} MHz")
+    return frequency, vpark, vref
+
+
+def tuning_range(setup):
+    setup.run("osc", range_deck(setup))
+    frequency, vpark, vref = measure_codes(setup)
+    low, high = cover(frequency["bottom"], frequency["top"])
+    result = {
+        "cover_low_mhz": low / 1e6,
+        "cover_high_mhz": high / 1e6,
+        "overlap_min_pct": overlap_min_pct(frequency["bottom"], frequency["top"]),
+    }
+    for code in CODES:
+        for kind, label in (("bottom", "bottom"), ("park", "vpark"), ("top", "top")):
+            result[f"f_c{code}_{label}_mhz"] = frequency[kind][code] / 1e6
+        result[f"span_c{code}"] = frequency["top"][code] / frequency["bottom"][code]
+        if code:
+            result[f"step_c{code}"] = frequency["park"][code] / frequency["park"][code - 1]
+    result["vpark_v"] = float(np.mean(vpark))
+    result["vref_v"] = float(np.mean(vref))
+    return result
+
+
+# band hold, the code for 640 MHz chosen at one end of the temperature range and held at the other
+
+def park_deck(setup):
+    lines = open_deck(setup, "ladclk osc_temp, eight codes at VPARK at -40 and 125 C")
+    for temp in (COLD, HOT):
+        lines.append(f"option temp={temp}")
+        for code in CODES:
+            guess = None if code == 0 else f"$park_period/{BAND_STEP}"
+            lines += point_lines(f"t{temp}_c{code}_park", code, setup.vdd, setup.vdd / 2, "park", guess)
+    return lines + [".endc", ".end"]
+
+
+def hold_deck(setup, holds):
+    """holds: (temperature, code, VREF there, CKV period at VPARK there) of each held code."""
+    lines = open_deck(setup, "ladclk osc_temp, each chosen code at both window ends at the other temperature")
+    for temp, code, vref, period in holds:
+        lines.append(f"option temp={temp}")
+        lines += point_lines(f"t{temp}_c{code}_top", code, setup.vdd, setup.vdd / 2, "top",
+                             f"{period / REACH_UP:.6g}", f"{vref + WINDOW:.5f}")
+        lines += point_lines(f"t{temp}_c{code}_bottom", code, setup.vdd, setup.vdd / 2, "bottom",
+                             f"{period * REACH_DOWN:.6g}", f"{vref - WINDOW:.5f}")
+    return lines + [".endc", ".end"]
+
+
+def band_hold(setup):
+    level = setup.vdd / 2
+    setup.run("osc_temp_park", park_deck(setup))
+    park = {temp: np.zeros(len(CODES)) for temp in (COLD, HOT)}
+    vref = {temp: np.zeros(len(CODES)) for temp in (COLD, HOT)}
+    for temp in (COLD, HOT):
+        for code in CODES:
+            park[temp][code], _, vref[temp][code] = read_point(setup.folder, f"t{temp}_c{code}_park", level)
+
+    chosen = {COLD: nearest_code(park[COLD]), HOT: nearest_code(park[HOT])}
+    holds = [(other, chosen[temp], vref[other][chosen[temp]], 1 / park[other][chosen[temp]])
+             for temp, other in ((COLD, HOT), (HOT, COLD))]
+    setup.run("osc_temp_hold", hold_deck(setup, holds))
+    ends = {}
+    for temp, code, reference, _ in holds:
+        for kind in ("bottom", "top"):
+            name = f"t{temp}_c{code}_{kind}"
+            ends[temp, kind], vctrl, _ = read_point(setup.folder, name, level)
+            check_window(name, vctrl, reference, kind)
+        if not ends[temp, "bottom"] < park[temp][code] < ends[temp, "top"]:
+            raise FixtureError(f"code {code} at {temp} C is not monotonic: {ends[temp, 'bottom'] / 1e6:.2f}, "
+                               f"{park[temp][code] / 1e6:.2f}, {ends[temp, 'top'] / 1e6:.2f} MHz")
+
+    result = {
+        "hold_hot_pct": hold_pct(ends[HOT, "bottom"], ends[HOT, "top"]),
+        "hold_cold_pct": hold_pct(ends[COLD, "bottom"], ends[COLD, "top"]),
+        "code_chosen_cold": chosen[COLD],
+        "code_chosen_hot": chosen[HOT],
+        "f_hot_bottom_mhz": ends[HOT, "bottom"] / 1e6,
+        "f_hot_top_mhz": ends[HOT, "top"] / 1e6,
+        "f_cold_bottom_mhz": ends[COLD, "bottom"] / 1e6,
+        "f_cold_top_mhz": ends[COLD, "top"] / 1e6,
+    }
+    for code in CODES:
+        result[f"f_cold_c{code}_vpark_mhz"] = park[COLD][code] / 1e6
+        result[f"f_hot_c{code}_vpark_mhz"] = park[HOT][code] / 1e6
+    return result
+
+
+def main():
+    parser = argparse.ArgumentParser(description="tuning range of ladclk_vco, or its band hold over temperature")
+    parser.add_argument("--temp", action="store_true",
+                        help="osc_temp: choose the code for 640 MHz at -40 C and hold it at 125 C, and the reverse")
+    args = parser.parse_args()
+    bench = "osc_temp" if args.temp else "osc"
+    setup = None
+    try:
+        setup = Setup(bench)
+        result = band_hold(setup) if args.temp else tuning_range(setup)
+        result["cpu_s"] = setup.cpu_seconds()
+        bad = [name for name, value in result.items() if not np.isfinite(value)]
+        if bad:
+            raise FixtureError(f"figures that are not finite: {', '.join(bad)}")
+    except FAILURES as error:
+        if setup:
+            print(f"cpu_s = {setup.cpu_seconds():.6g}")
+        sys.exit(f"{bench}: {error}")
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

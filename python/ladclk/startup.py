@@ -1,0 +1,144 @@
+import re
+import sys
+
+import numpy as np
+
+from ladclk import measure
+from ladclk.vcofixture import (FAILURES, FixtureError, Setup, bits, circuit, running_mean, running_since)
+
+CODES = (0, 7)
+RAMPS = {"fast": 100e-9, "slow": 10e-6}
+LONGEST_STEP = {"fast": 2e-9, "slow": 20e-9}
+# the record runs 0.1 us past the bound, so that a pass shows I_B staying inside
+RECORD = 0.6e-6
+EDGE = 100e-12
+TOLERANCE = 0.01
+MEAN_WIDTH = 10e-9
+STEADY_RATIO = 0.10
+# I_B is the drain current of the pump's reference diode, so that no source sits in the IBCP line
+DIODE = "@m.xcp.xmpb.msky130_fd_pr__pfet_01v8[id]"
+
+
+def ramp(vdd, length, high=True):
+    level = vdd if high else 0
+    return f"[ 0 0 {length:.6g} {level} ]"
+
+
+def enable(vdd, name):
+    """EN follows the fast ramp, and rises through the kit buffer at the end of the slow one."""
+    length = RAMPS[name]
+    if name == "fast":
+        return ramp(vdd, length)
+    return f"[ 0 0 {length:.6g} 0 {length + EDGE:.6g} {vdd} ]"
+
+
+def deck(setup):
+    vdd = setup.vdd
+    fast = f"dc {vdd} pwl(0 0 {RAMPS['fast']:.6g} {vdd})"
+    lines = setup.preamble("ladclk startup, supply ramps with EN high and EN raised at the end")
+    lines += circuit(vdd, fast, [fast] * 3, fast, fast, window=False)
+    lines += [f".save v(ckv) v(en) {DIODE}", ".control", "set wr_singlescale", "set wr_vecnames"]
+
+    # the final I_B is the operating point at full supply with EN high, which the running ring
+    # moves by about 0.1%, so that the record need not reach the end of a slow tail
+    for code in CODES:
+        for index, bit in enumerate(bits(code, 3)):
+            lines += [f"alter vband{index} dc = {vdd if bit else 0}"]
+        lines += ["op", f"let diode = {DIODE}", f'echo "final_c{code} = $&diode"', "destroy all"]
+
+    for name, length in RAMPS.items():
+        for code in CODES:
+            lines.append(f"* {name} ramp, code {code}")
+            for source in ("vsup", "vdig", "vpark"):
+                lines.append(f"alter @{source}[pwl] = {ramp(vdd, length)}")
+            for index, bit in enumerate(bits(code, 3)):
+                lines.append(f"alter @vband{index}[pwl] = {ramp(vdd, length, bit)}")
+            lines.append(f"alter @venable[pwl] = {enable(vdd, name)}")
+
+            # large steps while EN is low, and the ring's edges set the step once it runs
+            step = LONGEST_STEP[name]
+            lines += [f"tran {step:.3g} {length + RECORD:.6g} 0 {step:.3g}",
+                      f"wrdata {name}_c{code}.txt v(ckv) v(en) {DIODE}", "destroy all"]
+    return lines + [".endc", ".end"]
+
+
+def final_currents(log):
+    found = {}
+    for code in CODES:
+        match = re.search(rf"^final_c{code} = (\S+)\s*$", log, re.MULTILINE)
+        if not match:
+            raise FixtureError(f"the log holds no operating-point I_B for code {code}")
+        try:
+            found[code] = float(match.group(1))
+        except ValueError:
+            raise FixtureError(f"operating-point I_B for code {code} is '{match.group(1)}', not a number") from None
+        if not np.isfinite(found[code]) or abs(found[code]) < 1e-6:
+            raise FixtureError(f"operating-point I_B for code {code} is {found[code]:.3g} A, the bias has not started")
+    return found
+
+
+def settle(time, current, ckv, en, vdd, final, ramp_end, name):
+    """Time from the end of the ramp, or EN's rise, until I_B stays within 1% of final and the ring runs."""
+    start = ramp_end
+    if name == "slow":
+        rises = measure.crossings(time, en, vdd / 2, "rise")
+        if rises.size != 1:
+            raise FixtureError(f"EN rises {rises.size} times in the slow ramp, not once")
+        start = float(rises[0])
+    grid, mean = running_mean(time, current, MEAN_WIDTH)
+    if abs(mean[-1] / final - 1) > TOLERANCE:
+        event = "EN rises" if name == "slow" else "the ramp ends"
+        raise FixtureError(f"I_B is {abs(mean[-1]) * 1e6:.2f} uA {(grid[-1] - start) * 1e6:.3f} us after {event}, "
+                           f"{100 * (mean[-1] / final - 1):+.2f}% from its final {abs(final) * 1e6:.2f} uA, "
+                           "so it has not settled within the record")
+    biased = measure.settling_time(grid, mean, final, TOLERANCE * abs(final))
+
+    tail = time >= time[-1] - 0.2 * RECORD
+    if np.min(ckv[tail]) > 0.1 * vdd or np.max(ckv[tail]) < 0.9 * vdd:
+        raise FixtureError(f"CKV swings {np.min(ckv[tail]):.3f} to {np.max(ckv[tail]):.3f} V at the end, "
+                           "not rail to rail")
+    running = running_since(measure.crossings(time, ckv, vdd / 2, "rise"), time[-1], STEADY_RATIO)
+    return max(biased, running, start) - start
+
+
+def figures(setup):
+    setup.run("startup", deck(setup))
+    final = final_currents((setup.folder / "startup.log").read_text())
+    result, failures = {}, []
+    for name, length in RAMPS.items():
+        for code in CODES:
+            case = f"{name}_c{code}"
+            try:
+                wave = measure.load_wrdata(setup.folder / f"{case}.txt", ["v(ckv)", "v(en)", DIODE])
+                result[f"settle_{case}_us"] = 1e6 * settle(wave["time"], wave[DIODE], wave["v(ckv)"], wave["v(en)"],
+                                                           setup.vdd, final[code], length, name)
+            except (FixtureError, measure.MeasurementError) as error:
+                failures.append(f"{name} ramp, code {code}: {error}")
+    if failures:
+        raise FixtureError("; ".join(failures))
+    worst = max(result.values())
+    result = {"settle_us": worst, **result}
+    for code in CODES:
+        result[f"ib_c{code}_ua"] = 1e6 * abs(final[code])
+    result["cpu_s"] = setup.cpu_seconds()
+    return result
+
+
+def main():
+    setup = None
+    try:
+        setup = Setup("startup")
+        result = figures(setup)
+        bad = [name for name, value in result.items() if not np.isfinite(value)]
+        if bad:
+            raise FixtureError(f"figures that are not finite: {', '.join(bad)}")
+    except FAILURES as error:
+        if setup:
+            print(f"cpu_s = {setup.cpu_seconds():.6g}")
+        sys.exit(f"startup: {error}")
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,405 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ladclk import osc, vcofixture
+from ladclk.measure import MeasurementError
+from ladclk.vcofixture import (FixtureError, circuit, cover, divider_input_stage, hold_pct, nearest_code,
+                               overlap_min_pct, point_lines, read_point, ring_frequency)
+
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parents[1]
+MHZ = 1e6
+NS = 1e-9
+
+# eight codes as the schematic gives them at tt, bottom and top of the window
+BOTTOMS = np.array([334, 370, 410, 455, 505, 561, 625, 696]) * MHZ
+TOPS = np.array([575, 627, 681, 739, 800, 866, 935, 1008]) * MHZ
+
+
+def square(frequency, stop, start=0.0, step=10e-12, vdd=1.8, duty=0.5, edge=0.05):
+    """A clock with straight edges of `edge` of a period, so that interpolated crossings are exact."""
+    time = np.arange(0, stop, step)
+    phase = ((time - start) * frequency) % 1
+    level = np.where(phase < duty, np.clip(phase / edge, 0, 1), np.clip(1 - (phase - duty) / edge, 0, 1))
+    return time, np.where(time >= start, vdd * level, 0.0)
+
+
+# band set
+
+def test_cover_whole_set():
+    assert cover(BOTTOMS, TOPS) == (334 * MHZ, 1008 * MHZ)
+
+
+def test_cover_stops_at_a_gap_below():
+    tops = TOPS.copy()
+    tops[1] = 400 * MHZ
+    assert cover(BOTTOMS, tops) == (410 * MHZ, 1008 * MHZ)
+
+
+def test_cover_stops_at_a_gap_above():
+    bottoms = BOTTOMS.copy()
+    bottoms[6] = 900 * MHZ
+    assert cover(bottoms, TOPS) == (334 * MHZ, 866 * MHZ)
+
+
+def test_cover_takes_touching_codes_as_gapless():
+    bottoms, tops = BOTTOMS.copy(), TOPS.copy()
+    bottoms[1] = tops[0]
+    assert cover(bottoms, tops)[0] == 334 * MHZ
+
+
+def test_cover_from_one_end_code():
+    bottoms = np.array([600, 700, 800]) * MHZ
+    tops = np.array([650, 900, 1000]) * MHZ
+    assert cover(bottoms, tops) == (600 * MHZ, 650 * MHZ)
+
+
+def test_cover_fails_when_no_code_holds_the_target():
+    with pytest.raises(FixtureError, match="no code covers 640.0 MHz"):
+        cover(BOTTOMS[:2], TOPS[:2])
+
+
+@pytest.mark.parametrize("bottoms, tops, message", [
+    (BOTTOMS, TOPS[:7], "8 bottom frequencies against 7"),
+    ([], [], "must be a list"),
+    ([[500e6]], [[700e6]], "must be a list"),
+    ([500e6, np.nan], [700e6, 800e6], "not finite"),
+    ([500e6, -1], [700e6, 800e6], "not finite and positive"),
+    ([500e6, 700e6], [700e6, 690e6], "code 1 has its bottom"),
+    (["500e6", "x"], [700e6, 800e6], None),
+])
+def test_band_set_garbled(bottoms, tops, message):
+    with pytest.raises((FixtureError, ValueError), match=message):
+        cover(bottoms, tops)
+
+
+def test_overlap_known_answer():
+    assert overlap_min_pct(BOTTOMS, TOPS) == pytest.approx(100 * (935 / 696 - 1))
+
+
+@pytest.mark.parametrize("pair", [0, 6])
+def test_overlap_takes_the_least_pair_wherever_it_is(pair):
+    tops = TOPS.copy()
+    tops[pair] = BOTTOMS[pair + 1] * 1.02
+    assert overlap_min_pct(BOTTOMS, tops) == pytest.approx(2.0)
+
+
+def test_overlap_is_negative_for_a_gap():
+    tops = TOPS.copy()
+    tops[3] = BOTTOMS[4] * 0.95
+    assert overlap_min_pct(BOTTOMS, tops) == pytest.approx(-5.0)
+
+
+def test_overlap_needs_two_codes():
+    with pytest.raises(FixtureError, match="at least two codes"):
+        overlap_min_pct(BOTTOMS[:1], TOPS[:1])
+
+
+# code choice and hold margin
+
+@pytest.mark.parametrize("frequencies, code", [
+    ([600, 630, 655, 720], 1),
+    ([600, 625, 650, 720], 2),
+    ([630, 650], 1),
+    ([650, 700], 0),
+    ([500, 560, 620], 2),
+])
+def test_nearest_code(frequencies, code):
+    assert nearest_code(np.array(frequencies) * MHZ) == code
+
+
+def test_nearest_code_takes_the_higher_of_a_tie():
+    assert nearest_code(np.array([600, 620, 660, 700]) * MHZ) == 2
+
+
+def test_nearest_code_refuses_garbage():
+    with pytest.raises(FixtureError):
+        nearest_code([600e6, np.inf])
+
+
+@pytest.mark.parametrize("bottom, top, margin", [
+    (500, 680, 6.25),
+    (620, 800, 100 * (640 / 620 - 1)),
+    (560, 760, 100 * (640 / 560 - 1)),
+    (650, 800, 100 * (640 / 650 - 1)),
+    (500, 630, 100 * (630 / 640 - 1)),
+])
+def test_hold_margin(bottom, top, margin):
+    assert hold_pct(bottom * MHZ, top * MHZ) == pytest.approx(margin)
+
+
+def test_hold_margin_refuses_a_swapped_window():
+    with pytest.raises(FixtureError, match="at or above its top"):
+        hold_pct(700 * MHZ, 600 * MHZ)
+
+
+# ring frequency
+
+def test_ring_frequency_known_answer():
+    time, ckv = square(700 * MHZ, 35 * NS, start=1.3 * NS, duty=0.3)
+    assert ring_frequency(time, ckv, 0.9) == pytest.approx(700 * MHZ, rel=1e-4)
+
+
+def test_ring_frequency_skips_the_start():
+    time, ckv = square(500 * MHZ, 40 * NS)
+    slow = time < 8 * NS
+    ckv[slow] = square(250 * MHZ, 40 * NS)[1][slow]
+    assert ring_frequency(time, ckv, 0.9) == pytest.approx(500 * MHZ, rel=1e-4)
+
+
+def test_ring_frequency_finds_a_missing_edge():
+    time, ckv = square(700 * MHZ, 40 * NS)
+    ckv[(time > 25 * NS) & (time < 26.5 * NS)] = 0
+    with pytest.raises(FixtureError, match="missing or extra"):
+        ring_frequency(time, ckv, 0.9)
+
+
+def test_ring_frequency_finds_a_drifting_ring():
+    time = np.arange(0, 50 * NS, 5e-12)
+    phase = 700 * MHZ * time * (1 + 0.02 * time / (50 * NS))
+    ckv = np.where(phase % 1 < 0.5, 1.8, 0.0)
+    with pytest.raises(FixtureError, match="not settled"):
+        ring_frequency(time, ckv, 0.9)
+
+
+def test_ring_frequency_needs_enough_edges():
+    time, ckv = square(300 * MHZ, 30 * NS)
+    with pytest.raises(FixtureError, match="at least 7 are needed"):
+        ring_frequency(time, ckv, 0.9)
+
+
+def test_ring_frequency_of_a_stopped_ring():
+    time = np.linspace(0, 30 * NS, 100)
+    with pytest.raises(FixtureError, match="0 rising edges"):
+        ring_frequency(time, np.full(time.size, 0.2), 0.9)
+
+
+# divider input stage
+
+def test_divider_input_stage_from_the_divider():
+    text = divider_input_stage((CASES / "div_input.spice").read_text())
+    lines = text.splitlines()
+    assert lines[0] == ".subckt ladclk_div_input VDD VSS CKV"
+    assert lines[-1] == ".ends"
+    names = [line.split()[0] for line in lines[1:-1]]
+    assert sorted(names) == ["XM1", "XM2", "XM3", "XM4", "cw_ck", "cw_ckv", "cw_ckvb"]
+    assert "ad=0.377 as=0.377" in text
+    assert "$" not in text
+
+
+def test_divider_input_stage_of_the_project_divider():
+    text = divider_input_stage((CASES.parents[1] / "spice/ladclk_div.spice").read_text())
+    assert sum(1 for line in text.splitlines() if line.startswith("X")) >= 2
+
+
+@pytest.mark.parametrize("change, message", [
+    (("ckvb CKV", "ckvb CKX"), "no device of ladclk_div has its gate on CKV"),
+    (("XM5 q ck VDD", "XM5 CKV ck VDD"), "reaches a channel"),
+    (("XM8 CKFB NDIV0 VSS", "XM8 ckvb NDIV0 VSS"), "other than the input gate"),
+    (("cw_ck ck VSS 3f", "cw_ck ck q 3f"), "nets reach"),
+    (("cw_ckfb CKFB VSS 5f", "rw ck VSS 1k"), "nets reach"),
+    ((".subckt ladclk_div VDD VSS CKV", ".subckt ladclk_div VSS VDD CKV"), "not VDD VSS CKV"),
+    ((".subckt ladclk_div ", ".subckt ladclk_divider "), "0 subcircuits named ladclk_div"),
+    ((".ends ladclk_div", ""), "no .ends"),
+    (("XM2 ckvb CKV VSS VSS", "XM2 ckvb CKV VSS well"), "bodies"),
+])
+def test_divider_input_stage_refuses(change, message):
+    text = (CASES / "div_input.spice").read_text().replace(*change)
+    with pytest.raises(FixtureError, match=message):
+        divider_input_stage(text)
+
+
+def test_divider_input_stage_refuses_a_leading_continuation():
+    with pytest.raises(FixtureError, match="continuation"):
+        divider_input_stage("+ w=1\n" + (CASES / "div_input.spice").read_text())
+
+
+# fixture and deck
+
+def test_band_bits_in_order():
+    lines = point_lines("c5_park", 5, 1.8, 0.9, "park")
+    assert lines[1:4] == ["alter vband0 dc = 1.8", "alter vband1 dc = 0", "alter vband2 dc = 1.8"]
+    assert "alter vpark dc = 1.8" in lines
+    assert not any(line.startswith("alter vwin") for line in lines)
+
+
+def test_window_point_releases_park():
+    lines = point_lines("c2_top", 2, 1.71, 0.855, "top", "$top_period/1.1", "$top")
+    assert "alter vpark dc = 0" in lines
+    assert "alter vwin dc = $top" in lines
+    assert "let step = ($top_period/1.1)/55" in lines
+    assert "let settle = ($top_period/1.1)*9" in lines
+    assert "let stop = settle + ($top_period/1.1)*9" in lines
+    assert 'set top_period = "$&period"' in lines
+
+
+def test_fixture_drives_every_port():
+    lines = circuit(1.8, "dc 1.8", ["dc 0"] * 3, "dc 1.8", "tie")
+    text = "\n".join(lines)
+    assert "xvco vdda 0 en band0 band1 band2 vctrl ckv ibcp ladclk_vco" in text
+    assert "xtieup 0 0 vdig vdig up_high up sky130_fd_sc_hd__conb_1" in text
+    assert "xtieupb 0 0 vdig vdig upb upb_low sky130_fd_sc_hd__conb_1" in text
+    assert "xtieen 0 0 vdig vdig en en_low" in text
+    assert "xtieicp4 0 0 vdig vdig icp4 icp4_low" in text
+    assert "xtieicp0 0 0 vdig vdig icp0_high icp0" in text
+    assert "rsup vsup vdda 1" in text
+    assert "vwin" in text
+
+
+def test_fixture_without_window_source():
+    lines = circuit(1.8, "dc 1.8", ["dc 0"] * 3, "dc 1.8", "pwl(0 0 1n 1.8)", window=False)
+    text = "\n".join(lines)
+    assert "vwin" not in text and "xpassn" not in text
+    assert "xenable enable_in 0 0 vdig vdig en sky130_fd_sc_hd__buf_2" in text
+    assert "xtieen" not in text
+
+
+# reading the points
+
+def write_point(folder, name, frequency, vctrl, vref):
+    time, ckv = square(frequency, 60 * NS, start=1 * NS)
+    rows = [" time v(ckv) v(vctrl) v(xvco.vref)"]
+    rows += [f" {t:.9e} {v:.6e} {vctrl:.6e} {vref:.6e}" for t, v in zip(time, ckv)]
+    (folder / f"{name}.txt").write_text("\n".join(rows) + "\n")
+
+
+class Folder:
+    def __init__(self, path):
+        self.folder = path
+        self.vdd = 1.8
+
+
+def write_codes(folder, parks, vref=0.85, shift=0.0):
+    for code, park in enumerate(parks):
+        write_point(folder, f"c{code}_park", park, 0.846, vref)
+        write_point(folder, f"c{code}_bottom", park / 1.35, vref - 0.4 + shift, vref)
+        write_point(folder, f"c{code}_top", park * 1.2, vref + 0.4, vref)
+
+
+PARKS = 460 * MHZ * 1.1 ** np.arange(8)
+
+
+def test_read_point(tmp_path):
+    write_point(tmp_path, "p", 640 * MHZ, 0.846, 0.85)
+    frequency, vctrl, vref = read_point(tmp_path, "p", 0.9)
+    assert frequency == pytest.approx(640 * MHZ, rel=1e-4)
+    assert (vctrl, vref) == (0.846, 0.85)
+
+
+def test_read_point_missing_file(tmp_path):
+    with pytest.raises(MeasurementError, match="no such file"):
+        read_point(tmp_path, "p", 0.9)
+
+
+def test_measure_codes(tmp_path):
+    write_codes(tmp_path, PARKS)
+    frequency, vpark, vref = osc.measure_codes(Folder(tmp_path))
+    assert frequency["park"] == pytest.approx(PARKS, rel=1e-4)
+    assert frequency["top"] / frequency["bottom"] == pytest.approx(np.full(8, 1.62), rel=1e-3)
+    assert vpark == pytest.approx(np.full(8, 0.846))
+
+
+def test_measure_codes_checks_the_window(tmp_path):
+    write_codes(tmp_path, PARKS, shift=0.01)
+    with pytest.raises(FixtureError, match="c0_bottom: VCTRL is 0.4600 V"):
+        osc.measure_codes(Folder(tmp_path))
+
+
+def test_measure_codes_refuses_a_folded_curve(tmp_path):
+    write_codes(tmp_path, PARKS)
+    write_point(tmp_path, "c3_top", PARKS[3] * 0.95, 1.25, 0.85)
+    with pytest.raises(FixtureError, match="code 3 tuning curve is not monotonic"):
+        osc.measure_codes(Folder(tmp_path))
+
+
+def test_measure_codes_refuses_codes_out_of_order(tmp_path):
+    parks = PARKS.copy()
+    parks[5] = parks[4] * 0.99
+    write_codes(tmp_path, parks)
+    with pytest.raises(FixtureError, match="not in order"):
+        osc.measure_codes(Folder(tmp_path))
+
+
+def test_fixed_settings_hold_a_slow_first_code():
+    # the first point runs fixed settings, which must hold the skipped and measured cycles at 380 MHz
+    period = 1 / (380 * MHZ)
+    settled = max(vcofixture.SETTLE_TIME, (vcofixture.SETTLE_CYCLES + 2) * period)
+    assert vcofixture.FIRST_STOP >= settled + (vcofixture.MIN_PERIODS + 1) * period
+
+
+# the command
+
+def bench(args, **settings):
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    environment.update(settings, PYTHONPATH=str(ROOT / "python"))
+    return subprocess.run([sys.executable, "-m", "ladclk.osc", *args], env=environment,
+                          capture_output=True, text=True, cwd=ROOT)
+
+
+def signoff_run(folder, **changes):
+    settings = {"SIGNOFF_HEADER": str(folder / "header.spice"), "SIGNOFF_NETLIST": str(folder / "cells.spice"),
+                "SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8"}
+    settings.update(changes)
+    return settings
+
+
+@pytest.mark.parametrize("args", [[], ["--temp"]])
+def test_bench_fails_without_its_models(tmp_path, args):
+    result = bench(args, **signoff_run(tmp_path))
+    assert result.returncode != 0
+    assert "missing input" in result.stderr and "header.spice" in result.stderr
+    assert result.stdout == ""
+
+
+def test_bench_refuses_a_garbled_supply(tmp_path):
+    result = bench([], **signoff_run(tmp_path, SIGNOFF_VDD="1.8V"))
+    assert result.returncode != 0
+    assert "SIGNOFF_VDD is '1.8V', not a number" in result.stderr
+
+
+def test_bench_refuses_an_unknown_corner():
+    result = bench(["--temp"], LADCLK_CORNER="nokit")
+    assert result.returncode != 0
+    assert "unknown corner 'nokit'" in result.stderr
+
+
+def test_bench_refuses_an_unknown_option():
+    assert bench(["--hot"]).returncode != 0
+
+
+# band hold
+
+class Recorder(Folder):
+    def __init__(self, path):
+        super().__init__(path)
+        self.decks = {}
+
+    def preamble(self, title):
+        return [title]
+
+    def run(self, name, lines):
+        self.decks[name] = lines
+
+
+def test_band_hold_holds_each_choice_at_the_other_end(tmp_path):
+    cold = 460 * MHZ * 1.1 ** np.arange(8)
+    for code in range(8):
+        write_point(tmp_path, f"t-40_c{code}_park", cold[code], 0.846, 0.85)
+        write_point(tmp_path, f"t125_c{code}_park", 0.93 * cold[code], 0.846, 0.86)
+    write_point(tmp_path, "t125_c3_bottom", 500 * MHZ, 0.46, 0.86)
+    write_point(tmp_path, "t125_c3_top", 700 * MHZ, 1.26, 0.86)
+    write_point(tmp_path, "t-40_c4_bottom", 600 * MHZ, 0.45, 0.85)
+    write_point(tmp_path, "t-40_c4_top", 900 * MHZ, 1.25, 0.85)
+    setup = Recorder(tmp_path)
+    result = osc.band_hold(setup)
+    assert (result["code_chosen_cold"], result["code_chosen_hot"]) == (3, 4)
+    assert result["hold_hot_pct"] == pytest.approx(100 * (700 / 640 - 1), rel=1e-3)
+    assert result["hold_cold_pct"] == pytest.approx(100 * (640 / 600 - 1), rel=1e-3)
+    hold = setup.decks["osc_temp_hold"]
+    assert hold.index("option temp=125") < hold.index("* t125_c3_top") < hold.index("option temp=-40")
+    assert "alter vwin dc = 1.26000" in hold and "alter vwin dc = 0.45000" in hold
