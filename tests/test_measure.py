@@ -6,6 +6,7 @@ import pytest
 
 from ladclk.measure import (
     MeasurementError,
+    agreement_pct,
     crossings,
     edge_errors,
     frequency,
@@ -281,3 +282,51 @@ def test_wrdata_equal_times_keep_the_last(tmp_path):
     wave = load_wrdata(path)
     assert wave["time"] == pytest.approx([0.0, 1e-9, 2e-9])
     assert wave["v(a)"] == pytest.approx([1.0, 2.0, 3.0])
+
+
+# agreement of model and transistor loop
+
+def step_response(step=2.5 * NS, cycles=60):
+    edges = np.arange(cycles)
+    return step * np.exp(-edges / 12.0) * np.cos(edges / 9.0)
+
+
+def test_agreement_equal_pair_is_zero():
+    errors = step_response()
+    assert agreement_pct(errors, errors.copy(), 2.5 * NS) == 0.0
+
+
+@pytest.mark.parametrize("order", ["model first", "transistor first"])
+def test_agreement_factor_of_two_is_fifty(order):
+    full, half = step_response(), step_response() / 2
+    pair = (full, half) if order == "model first" else (half, full)
+    assert agreement_pct(*pair, 2.5 * NS) == pytest.approx(50.0, abs=1e-9)
+
+
+def test_agreement_sign_of_step_does_not_matter():
+    errors = step_response(step=-2.5 * NS)
+    assert agreement_pct(errors, errors / 2, -2.5 * NS) == pytest.approx(50.0, abs=1e-9)
+
+
+def test_agreement_wrong_sign_is_two_hundred():
+    errors = step_response()
+    assert agreement_pct(errors, -errors, 2.5 * NS) == pytest.approx(200.0, abs=1e-9)
+
+
+def test_agreement_late_difference_counts():
+    model = step_response()
+    transistor = model.copy()
+    transistor[-1] += 100 * PS
+    assert agreement_pct(model, transistor, 2.5 * NS) == pytest.approx(4.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("model, transistor, step, message", [
+    ([], [], 2.5 * NS, "non-empty"),
+    ([1 * NS, 2 * NS], [1 * NS], 2.5 * NS, "same reference edges"),
+    ([1 * NS], [float("nan")], 2.5 * NS, "not finite"),
+    ([1 * NS], [1 * NS], 0.0, "must not be zero"),
+    ([[1 * NS]], [[1 * NS]], 2.5 * NS, "non-empty list"),
+])
+def test_agreement_failures(model, transistor, step, message):
+    with pytest.raises(MeasurementError, match=message):
+        agreement_pct(model, transistor, step)

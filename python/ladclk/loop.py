@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import resource
 import subprocess
@@ -15,13 +16,16 @@ BLOCKS = ("pfd", "cp", "lpf", "vco", "div", "buf")
 FREF = 40e6
 TREF = 1 / FREF
 PHASE_STEP = 2.5e-9
-SETTLE = 1.5e-6
+SETTLE_MIN = 1.5e-6
+SETTLE_RESIDUAL = 10e-12
 MEASURE_CYCLES = 20
 MAX_STEP = 30e-12
 VREF_SHARE = 0.47
 WINDOW = 0.40
 ICP_TYPICAL = 16
 BAND_TYPICAL = 4
+BAND_TYPICAL_FREQUENCY = 640e6
+BAND_STEP = 1.10
 
 # lines of a failed ngspice run; a preset on a node that is not there is only a warning
 NGSPICE_ERRORS = ("Error", "error:", "Timestep too small", "simulation(s) aborted",
@@ -101,7 +105,9 @@ def loads():
             "xfbload ckfb 0 0 vdig vdig ckfb_logic sky130_fd_sc_hd__inv_2"]
 
 
-def run_ngspice(folder, name, text):
+def run_ngspice(folder, name, text, expected=()):
+    """Run a deck in folder and return its CPU time; `expected` lists whole lines that
+    look like errors but are not (such as a stop condition being met)."""
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     log = folder / f"{name}.log"
@@ -110,7 +116,7 @@ def run_ngspice(folder, name, text):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     log.write_text(result.stdout + result.stderr)
     failed = [line for line in (result.stdout + result.stderr).splitlines()
-              if any(word in line for word in NGSPICE_ERRORS)]
+              if any(word in line for word in NGSPICE_ERRORS) and line.strip() not in expected]
     if result.returncode != 0 or failed:
         raise LoopError(f"ngspice failed in {deck}: {failed[:3] or result.returncode}")
     return after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
@@ -143,40 +149,6 @@ def tuning_curve(setup, band, icp, ndiv, points=None, name=None):
         frequencies.append(measure.frequency(wave["time"], wave["v(ckout)"], setup.vdd / 2,
                                              start=settle, stop=stop))
     return np.asarray(points), np.array(frequencies)
-
-
-def preset(setup, target, icp, ndiv):
-    """Band and VCTRL for the target, from measured tuning curves."""
-    band = BAND_TYPICAL
-    tried = {}
-    while band not in tried:
-        points, frequencies = tuning_curve(setup, band, icp, ndiv)
-        tried[band] = (points, frequencies)
-        if np.any(np.diff(frequencies) <= 0):
-            raise LoopError(f"band {band} tuning curve is not monotonic: {frequencies / 1e6}")
-        if target < frequencies[0] and band > 0:
-            band -= 1
-        elif target > frequencies[-1] and band < 7:
-            band += 1
-        else:
-            break
-    points, frequencies = tried[band]
-    if not frequencies[0] <= target <= frequencies[-1]:
-        raise LoopError(f"no band reaches {target / 1e6:.1f} MHz; last band {band} "
-                        f"spans {frequencies[0] / 1e6:.1f} to {frequencies[-1] / 1e6:.1f} MHz")
-    coarse = float(np.interp(target, frequencies, points))
-
-    # the curve bends between the coarse points, so measure again around the estimate
-    close = coarse + np.array([-0.05, 0.0, 0.05])
-    near = tuning_curve(setup, band, icp, ndiv, close, f"tune_band{band}_near")[1]
-    order = np.argsort(np.concatenate([points, close]))
-    merged = np.concatenate([points, close])[order]
-    measured = np.concatenate([frequencies, near])[order]
-    if np.any(np.diff(measured) <= 0):
-        raise LoopError(f"band {band} tuning curve is not monotonic near {coarse:.3f} V: {measured / 1e6} MHz")
-    vctrl = float(np.interp(target, measured, merged))
-    kvco = float((near[-1] - near[0]) / (close[-1] - close[0]))
-    return band, vctrl, kvco, merged, measured
 
 
 def loop_deck(setup, band, icp, ndiv, vctrl, first_edge, stop, title, data):
@@ -213,18 +185,75 @@ def first_feedback_edge(setup, band, icp, ndiv, vctrl):
     return float(edges[0])
 
 
-def run(ndiv, standins=(), plot=None):
-    setup = Setup(standins)
-    target = ndiv * FREF
-    icp = ICP_TYPICAL
-    band, vctrl, kvco, points, frequencies = preset(setup, target, icp, ndiv)
-    print(f"preset band {band}, VCTRL {vctrl:.4f} V, Kvco {kvco / 1e6:.1f} MHz/V, ICP {icp}", file=sys.stderr)
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
+
+def park_choice(fit, bands, target):
+    """The code the band search takes: frequency at VPARK nearest the target, ties to the higher code."""
+    distance = {band: abs(fit.frequency(band, fit.vpark) - target) for band in bands}
+    return min(sorted(bands, reverse=True), key=lambda band: distance[band])
+
+
+def around(band):
+    return {code for code in (band - 1, band, band + 1) if 0 <= code <= 7}
+
+
+def characterise(setup, target):
+    """Block fit over the chosen band and its neighbours. The search takes the band nearest the
+    target at VPARK, so a band at the edge of the fitted set moves the set towards the target."""
+    from ladclk import fit as fit_module
+
+    bands = around(BAND_TYPICAL + round(math.log(target / BAND_TYPICAL_FREQUENCY) / math.log(BAND_STEP)))
+    for _ in range(8):
+        fit = fit_module.characterize(setup, sorted(bands))
+        holding = [band for band in sorted(bands) if fit.holds(band, target)]
+        if not holding:
+            wider = {band for band in (min(bands) - 1, max(bands) + 1) if 0 <= band <= 7} - bands
+            if not wider:
+                raise LoopError(f"no band holds {target / 1e6:.1f} MHz at {setup.corner}")
+            bands |= wider
+            continue
+        band = park_choice(fit, holding, target)
+        parked = fit.frequency(band, fit.vpark)
+        outward = band + 1 if parked < target else band - 1
+        if 0 <= outward <= 7 and outward not in bands:
+            # the next fit centres on the band that the measured step points to
+            low, high = min(bands), max(bands)
+            step = BAND_STEP
+            if high > low:
+                step = (fit.frequency(high, fit.vpark) / fit.frequency(low, fit.vpark)) ** (1 / (high - low))
+            centre = band + round(math.log(target / parked) / math.log(step))
+            bands = around(min(max(centre, 0), 7)) | {band, outward}
+            continue
+        return fit, band
+    raise LoopError(f"no band choice for {target / 1e6:.1f} MHz after fitting bands {sorted(bands)}")
+
+
+def run(ndiv, plot=None):
+    from ladclk import behavioural, trim
+
+    setup = Setup()
+    target = ndiv * FREF
+
+    # model at this corner
+    fit, band = characterise(setup, target)
+    icp = trim.icp_for(ndiv, band)
+    model = fit.loop(ndiv, band, icp)
+    vctrl = fit.vctrl_for(band, target)
+    settle = max(model.settle_time(PHASE_STEP, SETTLE_RESIDUAL), SETTLE_MIN)
+    residual = float(abs(model.phase_step_error(PHASE_STEP, [settle])[0]))
+    print(f"preset band {band}, ICP {icp}, VCTRL {vctrl:.4f} V, settling {settle * 1e6:.2f} us", file=sys.stderr)
+
+    # transistor loop
     edge = first_feedback_edge(setup, band, icp, ndiv, vctrl)
     first_ref = max(edge - PHASE_STEP, 0.2e-9)
-    stop = first_ref + SETTLE + MEASURE_CYCLES * TREF + 2e-9
-    cpu = run_ngspice(setup.folder, "loop",
-                      loop_deck(setup, band, icp, ndiv, vctrl, first_ref, stop, "ladclk transistor loop", "loop.txt"))
+    stop = first_ref + settle + MEASURE_CYCLES * TREF + 2e-9
+    before = children_cpu()
+    run_ngspice(setup.folder, "loop",
+                loop_deck(setup, band, icp, ndiv, vctrl, first_ref, stop, "ladclk transistor loop", "loop.txt"))
+    transistor_cpu = children_cpu() - before
 
     names = ["v(ckref)", "v(ckfb)", "v(ckout)", "v(vctrl)", "i(vsup)"]
     wave = measure.load_wrdata(setup.folder / "loop.txt", names)
@@ -240,15 +269,42 @@ def run(ndiv, standins=(), plot=None):
     current = -np.trapezoid(wave["i(vsup)"][window], time[window]) / (time[window][-1] - time[window][0])
     power = current * setup.vdd
 
+    # the ring in the loop settles a few mV away from the fitted lock point, so the model
+    # starts as far from its own lock point as the transistor loop did from its final VCTRL,
+    # and both answer the same phase and frequency step.
+    vctrl_final = float(np.mean(wave["v(vctrl)"][window]))
+    offset = vctrl - vctrl_final
+    settling = ref[ref < ref[0] + settle]
+    transistor_errors = measure.edge_errors(settling, fb, TREF)
+
+    # the divider powers up mid-count, and its first whole cycle can count another ratio
+    # (12 when the ratio copy powers up at zero), so the model is given the same first count.
+    ckout = measure.crossings(time, wave["v(ckout)"], level, "rise")
+    first_count = int(np.count_nonzero((ckout > fb[0]) & (ckout <= fb[1])))
+    model_edges, model_errors = behavioural.phase_step(
+        fit, ndiv, band, icp, vctrl + offset, step, settle + 4 * TREF, setup.folder / "model",
+        first_count=None if first_count == ndiv else first_count)
+    if model_edges.size < settling.size:
+        raise LoopError(f"the model gives {model_edges.size} reference edges, the settling window holds {settling.size}")
+    agreement = measure.agreement_pct(model_errors[:settling.size], transistor_errors, step)
+
     figures = {
         "lock_error_ps": lock * 1e12,
         "spur_dbc": spur,
         "power_mw": power * 1e3,
-        "cpu_s": cpu,
+        "agreement_pct": agreement,
+        "settle_us": settle * 1e6,
+        "residual_ps": residual * 1e12,
+        "cpu_s": children_cpu() + own_cpu(),
+        "transistor_cpu_s": transistor_cpu,
         "step_ps": step * 1e12,
         "vctrl_preset_v": vctrl,
-        "vctrl_final_v": float(np.mean(wave["v(vctrl)"][window])),
-        "kvco_mhz_per_v": kvco / 1e6,
+        "vctrl_final_v": vctrl_final,
+        "preset_offset_mv": offset * 1e3,
+        "first_count": first_count,
+        "kvco_mhz_per_v": model.kvco / 1e6,
+        "crossover_mhz": model.crossover() / 1e6,
+        "phase_margin_deg": model.phase_margin(),
         "band": band,
         "icp": icp,
         "ndiv": ndiv,
@@ -256,11 +312,17 @@ def run(ndiv, standins=(), plot=None):
     if plot:
         # nearest feedback edge, wrapped, so cycle slips during acquisition still plot
         errors = [fb[np.argmin(np.abs(fb - edge))] - edge for edge in ref]
-        plot_lock(plot, setup, time, wave["v(vctrl)"], ref, errors, figures)
+        plot_lock(plot, setup, time, wave["v(vctrl)"], ref, errors, figures,
+                  model_edges - model_edges[0] + ref[0], model_errors)
     return figures
 
 
-def plot_lock(path, setup, time, vctrl, ref, errors, figures):
+def own_cpu():
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime
+
+
+def plot_lock(path, setup, time, vctrl, ref, errors, figures, model_edges, model_errors):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -270,7 +332,11 @@ def plot_lock(path, setup, time, vctrl, ref, errors, figures):
     top.set_ylabel("VCTRL (V)")
     kind = f"stand-ins for {', '.join(sorted(setup.standins))}" if setup.standins else "transistors, schematic"
     top.set_title(f"ladclk loop, {setup.corner}, N = {figures['ndiv']}, {kind}", fontsize=10)
-    bottom.plot(np.asarray(ref[:len(errors)]) * 1e6, np.asarray(errors) * 1e12, ".-", ms=3, lw=0.6)
+    bottom.plot(np.asarray(ref[:len(errors)]) * 1e6, np.asarray(errors) * 1e12, ".-", ms=3, lw=0.6,
+                label="transistors")
+    bottom.plot(np.asarray(model_edges) * 1e6, np.asarray(model_errors) * 1e12, "-", lw=0.8,
+                label="behavioural model")
+    bottom.legend(fontsize=8)
     bottom.set_ylabel("CKFB - CKREF (ps)")
     bottom.set_xlabel("time (us)")
     bottom.axhline(0, color="grey", lw=0.5)
@@ -282,7 +348,6 @@ def plot_lock(path, setup, time, vctrl, ref, errors, figures):
 
 def main():
     parser = argparse.ArgumentParser(description="closed transistor loop of ladclk at one corner")
-    parser.add_argument("--standin", default="", help="blocks replaced by stand-ins, e.g. vco,div")
     parser.add_argument("--plot", help="PNG of the lock transient")
     args = parser.parse_args()
     try:
@@ -291,17 +356,21 @@ def main():
         sys.exit(f"loop: N must be a whole number from 12 to 18, not '{os.environ['LADCLK_N']}'")
     if not 12 <= ndiv <= 18:
         sys.exit(f"loop: N must be from 12 to 18, not {ndiv}")
-    standins = [name for name in args.standin.split(",") if name]
-    unknown = set(standins) - set(BLOCKS)
-    if unknown:
-        sys.exit(f"loop: unknown blocks {sorted(unknown)}")
+    from ladclk.behavioural import BehaviouralError
+    from ladclk.fit import FitError
+    from ladclk.trim import TrimError
+
     try:
-        figures = run(ndiv, standins, args.plot or os.environ.get("LADCLK_PLOT"))
-    except (LoopError, measure.MeasurementError) as error:
+        figures = run(ndiv, args.plot or os.environ.get("LADCLK_PLOT"))
+    except (LoopError, BehaviouralError, FitError, TrimError, measure.MeasurementError) as error:
         sys.exit(f"loop: {error}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
 
+# run as the package's module, so that the blocks' fit, which imports this module,
+# raises the same LoopError that main catches.
 if __name__ == "__main__":
-    main()
+    from ladclk import loop
+
+    loop.main()

@@ -277,3 +277,24 @@ def spur_dbc(edges, fmod, fcarrier=None):
     if beta == 0:
         raise MeasurementError(f"no phase modulation at {fmod:.9g} Hz is resolved, the spur has no finite level")
     return 20 * math.log10(beta / 2)
+
+
+# model against transistors
+
+def agreement_pct(model_errors, transistor_errors, step):
+    """Largest |model - transistor| edge error over the same reference edges, in percent of |step|."""
+    step = _finite("step", step)
+    if step == 0:
+        raise MeasurementError("the step must not be zero")
+    model = np.asarray(model_errors, dtype=float)
+    transistor = np.asarray(transistor_errors, dtype=float)
+    for name, errors in (("model", model), ("transistor", transistor)):
+        if errors.ndim != 1 or errors.size == 0:
+            raise MeasurementError(f"{name} edge errors must be a non-empty list, got shape {errors.shape}")
+        if not np.all(np.isfinite(errors)):
+            raise MeasurementError(f"{name} edge errors hold a value that is not finite")
+    if model.size != transistor.size:
+        raise MeasurementError(
+            f"{model.size} model edge errors against {transistor.size} transistor edge errors, "
+            "the two must cover the same reference edges")
+    return float(100 * np.max(np.abs(model - transistor)) / abs(step))

@@ -1,0 +1,16 @@
+`include "disciplines.vams"
+
+module ladclk_lpf_model(VCTRL, ZERO, VSS);
+    inout VCTRL, ZERO, VSS;
+    electrical VCTRL, ZERO, VSS;
+
+    parameter real r = 8e3;
+    parameter real c1 = 66e-12;
+    parameter real c2 = 4.1e-12;
+
+    analog begin
+        I(VCTRL, ZERO) <+ V(VCTRL, ZERO) / r;
+        I(ZERO, VSS) <+ ddt(c1 * V(ZERO, VSS));
+        I(VCTRL, VSS) <+ ddt(c2 * V(VCTRL, VSS));
+    end
+endmodule

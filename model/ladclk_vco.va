@@ -1,0 +1,117 @@
+`include "disciplines.vams"
+`include "constants.vams"
+
+module ladclk_vco_model(VCTRL, EN, BAND0, BAND1, BAND2, NDIV0, NDIV1, NDIV2, NDIV3, NDIV4, BIAS, PHV, PHFB, CKV, CKFB, VSS);
+    inout VCTRL, EN, BAND0, BAND1, BAND2, NDIV0, NDIV1, NDIV2, NDIV3, NDIV4, BIAS, PHV, PHFB, CKV, CKFB, VSS;
+    electrical VCTRL, EN, BAND0, BAND1, BAND2, NDIV0, NDIV1, NDIV2, NDIV3, NDIV4, BIAS, PHV, PHFB, CKV, CKFB, VSS;
+
+    parameter real vdd = 1.8;
+    parameter real settle = 0.5e-6;
+    parameter real sharpness = 50;
+    parameter real resolution = 1e-12;
+    parameter real first = 0;
+
+    // tuning of each band, f = c0 + c1 v + c2 v^2 in Hz at CKV, fitted from vlow to vhigh
+    parameter real c0_0 = 0;
+    parameter real c1_0 = 3.3e8;
+    parameter real c2_0 = 0;
+    parameter real vlow0 = 0.45;
+    parameter real vhigh0 = 1.25;
+    parameter real c0_1 = 0;
+    parameter real c1_1 = 3.3e8;
+    parameter real c2_1 = 0;
+    parameter real vlow1 = 0.45;
+    parameter real vhigh1 = 1.25;
+    parameter real c0_2 = 0;
+    parameter real c1_2 = 3.3e8;
+    parameter real c2_2 = 0;
+    parameter real vlow2 = 0.45;
+    parameter real vhigh2 = 1.25;
+    parameter real c0_3 = 0;
+    parameter real c1_3 = 3.3e8;
+    parameter real c2_3 = 0;
+    parameter real vlow3 = 0.45;
+    parameter real vhigh3 = 1.25;
+    parameter real c0_4 = 0;
+    parameter real c1_4 = 3.3e8;
+    parameter real c2_4 = 0;
+    parameter real vlow4 = 0.45;
+    parameter real vhigh4 = 1.25;
+    parameter real c0_5 = 0;
+    parameter real c1_5 = 3.3e8;
+    parameter real c2_5 = 0;
+    parameter real vlow5 = 0.45;
+    parameter real vhigh5 = 1.25;
+    parameter real c0_6 = 0;
+    parameter real c1_6 = 3.3e8;
+    parameter real c2_6 = 0;
+    parameter real vlow6 = 0.45;
+    parameter real vhigh6 = 1.25;
+    parameter real c0_7 = 0;
+    parameter real c1_7 = 3.3e8;
+    parameter real c2_7 = 0;
+    parameter real vlow7 = 0.45;
+    parameter real vhigh7 = 1.25;
+
+    real threshold, code, ratio, c0, c1, c2, vlow, vhigh, v, frequency, enable, rate, offset, remaining;
+
+    analog begin
+        threshold = vdd / 2;
+
+        // band code and ratio from the control bits
+        code = (V(BAND0, VSS) > threshold) + 2 * (V(BAND1, VSS) > threshold) + 4 * (V(BAND2, VSS) > threshold);
+        ratio = (V(NDIV0, VSS) > threshold) + 2 * (V(NDIV1, VSS) > threshold) + 4 * (V(NDIV2, VSS) > threshold)
+              + 8 * (V(NDIV3, VSS) > threshold) + 16 * (V(NDIV4, VSS) > threshold);
+        if (ratio < 12)
+            ratio = 12;
+        if (ratio > 18)
+            ratio = 18;
+
+        case (code)
+            0: begin c0 = c0_0; c1 = c1_0; c2 = c2_0; vlow = vlow0; vhigh = vhigh0; end
+            1: begin c0 = c0_1; c1 = c1_1; c2 = c2_1; vlow = vlow1; vhigh = vhigh1; end
+            2: begin c0 = c0_2; c1 = c1_2; c2 = c2_2; vlow = vlow2; vhigh = vhigh2; end
+            3: begin c0 = c0_3; c1 = c1_3; c2 = c2_3; vlow = vlow3; vhigh = vhigh3; end
+            4: begin c0 = c0_4; c1 = c1_4; c2 = c2_4; vlow = vlow4; vhigh = vhigh4; end
+            5: begin c0 = c0_5; c1 = c1_5; c2 = c2_5; vlow = vlow5; vhigh = vhigh5; end
+            6: begin c0 = c0_6; c1 = c1_6; c2 = c2_6; vlow = vlow6; vhigh = vhigh6; end
+            default: begin c0 = c0_7; c1 = c1_7; c2 = c2_7; vlow = vlow7; vhigh = vhigh7; end
+        endcase
+
+        // straight beyond the fitted range, with the slope at its end
+        v = V(VCTRL, VSS);
+        if (v > vhigh)
+            frequency = c0 + c1 * vhigh + c2 * vhigh * vhigh + (c1 + 2 * c2 * vhigh) * (v - vhigh);
+        else if (v < vlow)
+            frequency = c0 + c1 * vlow + c2 * vlow * vlow + (c1 + 2 * c2 * vlow) * (v - vlow);
+        else
+            frequency = c0 + c1 * v + c2 * v * v;
+        if (frequency < 0)
+            frequency = 0;
+
+        // bias start-up, 1% left after settle
+        enable = V(EN, VSS) > threshold;
+        I(BIAS, VSS) <+ ddt(settle / ln(100) * V(BIAS, VSS)) + V(BIAS, VSS) - enable;
+
+        // a divider that powers up mid-count can give its first whole cycle another count
+        // than NDIV, so a non-zero first sets the count between the first two CKFB edges.
+        if (first > 0 && V(PHFB, VSS) > 0 && V(PHFB, VSS) < 1)
+            ratio = first;
+
+        // phase of CKV and of CKFB in cycles
+        I(PHV, VSS) <+ ddt(V(PHV, VSS)) - frequency * V(BIAS, VSS);
+        I(PHFB, VSS) <+ ddt(V(PHFB, VSS)) - frequency * V(BIAS, VSS) / ratio;
+
+        // clocks, rising as the phase passes a whole cycle
+        V(CKV, VSS) <+ vdd * (0.5 + 0.5 * tanh(sharpness * sin(`M_TWO_PI * V(PHV, VSS))));
+        V(CKFB, VSS) <+ vdd * (0.5 + 0.5 * tanh(sharpness * sin(`M_TWO_PI * V(PHFB, VSS))));
+
+        // halve the step on the way to each CKFB edge, down to resolution, because
+        // adc_bridge reports a crossing at the first time point after it.
+        rate = frequency * V(BIAS, VSS) / ratio;
+        offset = atan2(sin(`M_TWO_PI * V(PHFB, VSS)), cos(`M_TWO_PI * V(PHFB, VSS))) / `M_TWO_PI;
+        remaining = offset < 0 ? -offset : 1 - offset;
+        if (rate > 0)
+            $bound_step(max(resolution, 0.5 * remaining / rate));
+    end
+endmodule

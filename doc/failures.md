@@ -55,3 +55,31 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **Buffer device on a model-bin edge.** An NMOS of w = 7 with nf = 4 sits on the 7 um bin edge and fails BSIM4's parameter check (negative u0). It is 7.2 um wide.
 
 **Copy edge against the NDIV launch.** Copying the ratio exactly mid-count would put the copy edge where NDIV moves in lock, 12.5 ns after the load. The copy is taken 15.6 to 18.3 ns after CKFB rises instead, and NDIV must not change within about one CKV period of it.
+
+**Ratio copy takes a mixed code.** With the ring at code 7 and VCTRL at VDD, the divider bench found an NDIV step reaching the divider 0.59 to 0.63 of the way through a count made the next count divide by 12 where 15 or 16 was due, and once by 16 where 12 or 18 was due (once at tt and ss and twice at ff, none at ss_rlow). The copy flops took the decoded ratio while its bits were changing. In lock NDIV is launched at half the count and misses the copy, but while the loop is unlocked the launch can fall anywhere in the count.
+
+## ladclk_ctrl
+
+**Lock window too wide at the slow corner.** With four sky130_fd_sc_hd__dlygate4sd3_1 the phase window's delay was 2.0 ns at tt but 4.1 ns at ss (from the kit's Liberty tables), so a ring 1% off stayed inside the window for 32 cycles and the logic bench showed LOCK. The window, twice the delay, must stay under the 8 ns that a 1% error slips in 32 reference cycles. The chain is three cells (1.5 ns at tt, 3.1 ns at ss, 1.05 ns at ff), and the bench checks rings 1% slow and fast at the ss and ff delays.
+
+**Aperture model resolved nothing at random in lock.** The bench's random-resolving synchroniser compared its input with the value held at the clock edge. In lock the Gray count changes in the same time step as that edge, so only 17 samples in 200 us resolved at random. The model now tracks its input in a process of its own, and 3201 samples resolve at random.
+
+## Benches and model
+
+**Undriven pump switches.** A fit fixture that left UP, UPB, DN and DNB floating had not finished 40 ns of transient after 12 minutes of CPU. With every pump input driven by a kit cell the same point takes 23 s.
+
+**Two oscillators in one operating-point deck.** A detector fixture with its own VCO in the deck of operating points raised each operating point from about 0.4 to 1.2 s, because each needs dynamic gmin stepping. The detector runs in its own short deck.
+
+**Whole divider on CKV.** The whole ladclk_div took 13 of the 23 s of a 40 ns tuning point and tripled the osc bench's time. The oscillator benches load CKV with a copy, taken from the netlist under test, of the divider's devices with a gate on CKV and the devices they drive. At tt, code 4 at VPARK reads 670.35 MHz with the copy and 670.33 MHz with the whole divider.
+
+**Ring still settling at 125 C.** The osc benches first skipped seven CKV cycles after each operating point, and at 125 C code 7 still moved from 899 to 902 MHz across the window, which the bench's check of its two half-windows refused. The first 15 ns are skipped as well.
+
+**Pump measured at two codes only.** The block fit first drew Icp as a line through ICP = 7 and 31. A pump DAC leg drawn at half its size moved the bandwidth at ss by only 14% in the model, because the line hid the leg. The fit now measures every code that the trim table gives each band and uses those currents as measured.
+
+**Reference sensitivity scattered by 8%.** In the noise bench v(nr) and v(pr) ripple 6 to 7 mV at the ring frequency, and averaging them over windows that were not whole cycles changed the v(nr) slope by 8% for 0.2 mV of VCTRL. They are averaged over whole ring cycles, and two runs agree within 0.02%.
+
+**nan noise at ff.** At -40 C the kit's model gives a decoder PMOS at zero current (xvco.xdc3) a channel thermal component of nan, which ngspice leaves out of that device's total. The noise bench uses device totals and flicker only, fails on any other value that is not finite, and names such components in a note.
+
+**Slow noise analyses.** Keeping every noise plot in one ngspice run made 240 analyses take 115 s. Destroying each plot after it is written brings the frozen-ring run to 7 s.
+
+**Kick phases clustered.** Charge kicks spaced by the 640 MHz period landed in pairs of phases because the ring ran 0.4% off. The kicks are scheduled from the period measured in a free run.
