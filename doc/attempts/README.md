@@ -30,4 +30,4 @@ The cell meets the step and shared-area items and comes within 30% of the noise 
 
 ## Drift
 
-Four attempts on the temperature slope of the band current (the density of the Vgs device, the ladder's share of res_high_po, matched reference lengths, and a lighter steered share) gave at best 13.8% at the worst corner against 5%. A trial build showed why: at tt, code 4, the ring's own drift at fixed current is 6.1% at 1.71 V, 12.5% at 1.80 V and 19.9% at 1.89 V, so no single temperature slope of I_B holds every supply corner. The supply dependence comes from the stages leaving current-starved operation as VDD rises. A regulated ring supply, or a starving current that tracks the supply, is the next step.
+Several sizings of the references, mirrors and ladder of this cell were simulated against the drift, and the best reached 13.8% at the worst corner (ss) against 5%. Their figures were not kept, so they do not count as recorded attempts. A trial build showed the cause: at tt, code 4, the ring's own drift at fixed current is 6.1% at 1.71 V, 12.5% at 1.80 V and 19.9% at 1.89 V, so no single temperature slope of I_B can hold every supply corner. A regulated ring supply, or a starving current that tracks the supply, is the next step.
