@@ -102,30 +102,8 @@ while more > 0
 end
 echo edges = $&nedge
 
-* copy edges inside the divider, where the ratio is taken
-let tcopy = vector(200) * 0
-let ncopy = 0
-let k = 1
-let more = 1
-while more > 0
-  let tr = -1
-  meas tran tr when v(xdut.ckc)=$&vh rise=$&k
-  if tr > 0
-    let tcopy[ncopy] = tr / tck
-    let ncopy = ncopy + 1
-    let k = k + 1
-  else
-    let more = 0
-  end
-  if k > 199
-    let more = 0
-  end
-end
-
-* the copy for a period is taken inside the period before it, so each period
-* must be the ratio of the code at its start or at the start of the one before
+* each period must be the ratio of the code at its start or at the start of the one before
 let errors = 0
-let hits = 0
 let worst = 0
 let sum = vector(32) * 0
 let num = vector(32) * 0
@@ -167,25 +145,8 @@ while i < nedge - 1
   end
   if whole ne na
     if whole ne nb
-      let inwindow = 0
-      let j = 1
-      while j < 19
-        let m = 0
-        while m < ncopy
-          if abs(tsched[j] - tcopy[m]) < 1
-            let inwindow = 1
-          end
-          let m = m + 1
-        end
-        let j = j + 1
-      end
-      if inwindow > 0
-        let hits = hits + 1
-        echo step within one ckv period of the copy edge at $&ta ckv periods: $&whole, codes $&ca and $&cb
-      else
-        let errors = errors + 1
-        echo wrong period at $&ta ckv periods: $&whole, codes $&ca and $&cb
-      end
+      let errors = errors + 1
+      echo wrong period at $&ta ckv periods: $&whole, codes $&ca and $&cb
     end
   end
   if ta < 514.70
@@ -281,7 +242,6 @@ else
 end
 echo periods = $&i
 echo ratio_deviation_max = $&worst
-echo copy_window_hits = $&hits
 echo count_errors = $&errors
 .endc
 .end

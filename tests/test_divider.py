@@ -1,0 +1,240 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ladclk.divider import (
+    PAIRS,
+    allowed_ratios,
+    change_offsets,
+    code_events,
+    covered_bins,
+    period_counts,
+    ratio_for,
+    schedule,
+    wrong_periods,
+)
+from ladclk.measure import MeasurementError
+
+ROOT = Path(__file__).resolve().parents[1]
+NS = 1e-9
+PS = 1e-12
+
+
+def clock(counts, delay=0.3 * NS, period=1 * NS, lead=20):
+    """CKV edges, and CKFB edges launched `delay` after every count-th CKV edge."""
+    ckv = np.arange(lead + sum(counts) + 40) * period
+    launching = lead + np.concatenate([[0], np.cumsum(counts)])
+    return ckv, ckv[launching] + delay
+
+
+# counting
+
+def test_counts_steady_ratio():
+    ckv, ckfb = clock([16] * 6)
+    assert period_counts(ckv, ckfb).tolist() == [16] * 6
+
+
+def test_counts_one_short_and_a_ratio_of_three():
+    ckv, ckfb = clock([16, 15, 16, 3, 13, 18])
+    assert period_counts(ckv, ckfb).tolist() == [16, 15, 16, 3, 13, 18]
+
+
+def test_counts_delay_near_a_whole_ckv_period():
+    # the delay wanders across a CKV edge, which must not move an edge between periods
+    ckv, ckfb = clock([16] * 6, delay=0.99 * NS)
+    ckfb = ckfb + np.array([0, 30, -30, 25, -25, 0, 20]) * PS
+    assert period_counts(ckv, ckfb).tolist() == [16] * 6
+
+
+def test_counts_scale_with_ckv_period():
+    ckv, ckfb = clock([12, 18], period=0.77 * NS, delay=0.5 * NS)
+    assert period_counts(ckv, ckfb).tolist() == [12, 18]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda ckv, ckfb: (ckv, ckfb[:1]), "at least 2"),
+    (lambda ckv, ckfb: (ckv[:1], ckfb), "at least 2"),
+    (lambda ckv, ckfb: (ckv, ckfb[::-1]), "does not rise"),
+    (lambda ckv, ckfb: (ckv[25:], ckfb), "reach outside"),
+    (lambda ckv, ckfb: (ckv, np.append(ckfb, ckv[-1] + 1 * NS)), "reach outside"),
+    (lambda ckv, ckfb: (ckv, ckfb + np.array([0, 0, 0.4, 0]) * NS), "cannot be told"),
+    (lambda ckv, ckfb: (ckv, np.where(np.arange(4) == 2, np.nan, ckfb)), "not finite"),
+])
+def test_counts_garbled(change, message):
+    ckv, ckfb = clock([16, 16, 16])
+    with pytest.raises(MeasurementError, match=message):
+        period_counts(*change(ckv, ckfb))
+
+
+# ndiv changes
+
+def bit_waves(codes, times, skew=20 * PS, step=5 * PS, stop=100 * NS, vdd=1.8):
+    """Five NDIV bits, stepping from codes[i] to codes[i + 1] at times[i], bit b
+    late by b * skew, with 50 ps ramps."""
+    t = np.arange(0, stop, step)
+    waves = []
+    for bit in range(5):
+        corners, values = [0.0], [(codes[0] >> bit) & 1]
+        for at, code in zip(times, codes[1:]):
+            start = at + bit * skew
+            corners += [start, start + 50 * PS]
+            values += [values[-1], (code >> bit) & 1]
+        corners.append(stop)
+        values.append(values[-1])
+        waves.append(vdd * np.interp(t, corners, values))
+    return t, waves
+
+
+def test_events_all_five_bits_flip_once():
+    t, waves = bit_waves([15, 16, 15], [10 * NS, 40 * NS])
+    initial, events = code_events(t, waves, 0.9)
+    assert initial == 15
+    assert [(old, new) for _, _, old, new in events] == [(15, 16), (16, 15)]
+    first, last, _, _ = events[0]
+    assert first == pytest.approx(10 * NS + 25 * PS, abs=1 * PS)
+    assert last == pytest.approx(10 * NS + 80 * PS + 25 * PS, abs=1 * PS)
+
+
+def test_events_twelve_to_eighteen_and_back():
+    t, waves = bit_waves([0, 12, 18, 12], [5 * NS, 30 * NS, 60 * NS])
+    initial, events = code_events(t, waves, 0.9)
+    assert initial == 0
+    assert [(old, new) for _, _, old, new in events] == [(0, 12), (12, 18), (18, 12)]
+
+
+def test_events_glitch_back_to_the_old_code_is_dropped():
+    t, waves = bit_waves([15, 31, 15], [10 * NS, 10.3 * NS])
+    assert code_events(t, waves, 0.9) == (15, [])
+
+
+def test_events_garbled():
+    t, waves = bit_waves([15, 16], [10 * NS])
+    with pytest.raises(MeasurementError, match="5 are needed"):
+        code_events(t, waves[:4], 0.9)
+    with pytest.raises(MeasurementError, match="does not rise"):
+        code_events(t[::-1], waves, 0.9)
+
+
+# judging the periods
+
+EDGES = np.arange(0, 12) * 16 * NS
+
+
+def event(at, old, new):
+    return (at, at + 50 * PS, old, new)
+
+
+def test_allowed_around_one_change():
+    allowed = allowed_ratios(EDGES, 15, [event(EDGES[3] + 10 * NS, 15, 16)])
+    assert allowed[:3] == [{15}] * 3
+    assert allowed[3:5] == [{15, 16}] * 2
+    assert allowed[5:] == [{16}] * 6
+
+
+@pytest.mark.parametrize("offset, free", [(-1 * PS, 3), (1 * PS, 4)])
+def test_allowed_change_at_the_edge_of_a_count(offset, free):
+    # a change just before an end of count belongs to the period that it ends
+    allowed = allowed_ratios(EDGES, 12, [event(EDGES[4] + offset, 12, 18)])
+    assert allowed[free - 1] == {12}
+    assert allowed[free] == allowed[free + 1] == {12, 18}
+    assert allowed[free + 2] == {18}
+
+
+def test_allowed_changes_two_counts_apart():
+    # the next change's own period must still hold the first change's new ratio
+    events = [event(EDGES[2] + 3 * NS, 15, 16), event(EDGES[4] + 3 * NS, 16, 15)]
+    allowed = allowed_ratios(EDGES, 15, events)
+    assert allowed[2:4] == [{15, 16}] * 2
+    assert allowed[4] == {16}
+    assert allowed[5] == {15, 16}
+    assert allowed[6:] == [{15}] * 5
+
+
+def test_allowed_clamps_codes():
+    allowed = allowed_ratios(EDGES, 0, [event(EDGES[3] + 1 * NS, 0, 31)])
+    assert allowed[0] == {12}
+    assert allowed[3] == {12, 18}
+    assert allowed[-1] == {18}
+    assert [ratio_for(code) for code in (0, 11, 12, 16, 18, 19, 31)] == [12, 12, 12, 16, 18, 18, 18]
+
+
+def test_allowed_refuses_changes_too_close():
+    events = [event(EDGES[2] + 3 * NS, 15, 16), event(EDGES[3] + 3 * NS, 16, 15)]
+    with pytest.raises(MeasurementError, match="too close"):
+        allowed_ratios(EDGES, 15, events)
+
+
+def test_allowed_refuses_a_change_that_the_record_does_not_settle():
+    with pytest.raises(MeasurementError, match="before the change"):
+        allowed_ratios(EDGES, 15, [event(EDGES[-2] + 1 * NS, 15, 16)])
+
+
+@pytest.mark.parametrize("old, new", [(15, 16), (16, 15), (12, 18), (18, 12)])
+def test_wrong_periods_late_load(old, new):
+    # the new ratio appears a period late, in either direction of the step
+    allowed = allowed_ratios(EDGES, old, [event(EDGES[3] + 12 * NS, old, new)])
+    ratios = [old] * 5 + [old] + [new] * 5
+    assert wrong_periods(ratios, allowed) == [5]
+    assert wrong_periods([old] * 5 + [new] * 6, allowed) == []
+
+
+def test_wrong_periods_ratio_of_three():
+    allowed = allowed_ratios(EDGES, 15, [event(EDGES[3] + 12 * NS, 15, 16)])
+    assert wrong_periods([15, 15, 15, 3, 28, 16, 16, 16, 16, 16, 16], allowed) == [3, 4]
+
+
+def test_wrong_periods_needs_one_ratio_a_period():
+    allowed = allowed_ratios(EDGES, 16, [])
+    with pytest.raises(MeasurementError, match="10 ratios for 11 periods"):
+        wrong_periods([16] * 10, allowed)
+
+
+# offsets and coverage
+
+def test_offsets_share_of_the_holding_period():
+    events = [event(-2 * NS, 0, 12), event(EDGES[2] + 4 * NS, 12, 18), event(EDGES[6] + 12 * NS, 18, 12)]
+    assert change_offsets(EDGES, events) == [(12, 18, pytest.approx(0.25)), (18, 12, pytest.approx(0.75))]
+
+
+def test_covered_bins():
+    assert covered_bins((np.arange(16) + 0.5) / 16) == 16
+    assert covered_bins([0.01, 0.02, 0.99]) == 2
+    assert covered_bins([]) == 0
+    with pytest.raises(MeasurementError, match="outside 0 to 1"):
+        covered_bins([0.5, 1.0])
+
+
+# schedule
+
+@pytest.mark.parametrize("run, pair, first_change", [(0, (15, 16), 0.5 * 12), (1, (12, 18), 0.5 * 12)])
+def test_schedule_steps_and_spacing(run, pair, first_change):
+    period, edge, delay = 0.8 * NS, 29.5 * NS, 0.3 * NS
+    launches, stop = schedule(period, edge, delay)[run]
+    changes = (np.array([at for at, _ in launches]) + delay) / period
+    codes = [code for _, code in launches]
+    assert np.all(np.diff(changes) > 0) and stop / period > changes[-1]
+    first = edge / period
+    assert changes[0] == pytest.approx(first + first_change)
+    a, b = pair
+    assert codes[0] == a
+    steps = list(zip(codes, codes[1:]))
+    assert steps.count((a, b)) == steps.count((b, a)) == 16
+
+    # the first step of the pair lands at 1/5 of the second count of A, two reset counts on
+    assert changes[1] == pytest.approx(first + 24 + a + 0.2 * a)
+    assert np.diff(changes[1:33]) == pytest.approx(np.full(31, a + b + a / 32))
+    if run == 0:
+        assert codes[33:] == [13, 14, 17]
+
+
+def test_bench_refuses_to_run_outside_signoff():
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    environment["PYTHONPATH"] = str(ROOT / "python")
+    result = subprocess.run([sys.executable, "-m", "ladclk.divider"], env=environment,
+                            capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode != 0
+    assert "SIGNOFF_HEADER" in result.stderr
