@@ -4,7 +4,7 @@ N ?= 16
 CORNERS ?= tt ss ff
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: deps lock test check cp tune
+.PHONY: deps lock test check cp tune trim noise logic
 
 build/deps.stamp: requirements.txt
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -39,3 +39,15 @@ cp:
 # tuning curves of the eight bands
 tune: deps
 	$(PYTHON) -m ladclk.tuning --corner tt --plot doc/tuning_tt.png
+
+# pump trim table from the block fit at tt (rtl/ladclk_trim.svh, python/ladclk/trim_table.py)
+trim: deps
+	$(PYTHON) -m ladclk.trim
+
+# phase noise by source at tt
+noise: deps
+	$(PYTHON) -m ladclk.noise --corner tt --plot doc/noise_tt.png
+
+# closed-loop logic bench and reset test
+logic: deps
+	$(PYTHON) -m ladclk.logic

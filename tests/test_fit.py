@@ -290,7 +290,7 @@ def test_band_not_characterised_fails():
 def deck_setup(tmp_path):
     from ladclk.loop import ROOT, Setup
     setup = Setup.__new__(Setup)
-    setup.standins, setup.corner, setup.vdd, setup.folder = set(), "tt", 1.8, tmp_path
+    setup.corner, setup.vdd, setup.folder = "tt", 1.8, tmp_path
     setup.header = tmp_path / "header.spice"
     setup.header.write_text(".temp 27\n.param vdd=1.8\n")
     setup.blocks = [ROOT / "spice" / f"ladclk_{block}.spice" for block in ("pfd", "cp", "lpf", "vco", "div", "buf")]

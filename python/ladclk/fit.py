@@ -286,7 +286,6 @@ def hand_setup(corner, folder):
 
     # Setup's own constructor would write into the loop bench's folder, so the fields are set here
     setup = Setup.__new__(Setup)
-    setup.standins = set()
     setup.corner = corner
     setup.folder = Path(folder) / corner
     setup.folder.mkdir(parents=True, exist_ok=True)

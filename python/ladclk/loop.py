@@ -50,9 +50,8 @@ def bits(value, width):
 class Setup:
     """Where a run's models and blocks come from, and where it works."""
 
-    def __init__(self, standins=()):
-        self.standins = set(standins)
-        if os.environ.get("SIGNOFF_HEADER") and not self.standins:
+    def __init__(self):
+        if os.environ.get("SIGNOFF_HEADER"):
             self.header = Path(os.environ["SIGNOFF_HEADER"])
             self.blocks = [Path(os.environ["SIGNOFF_NETLIST"])]
             self.folder = Path(os.environ["SIGNOFF_DIR"])
@@ -60,15 +59,13 @@ class Setup:
             self.vdd = float(os.environ["SIGNOFF_VDD"])
         else:
             self.corner = os.environ.get("LADCLK_CORNER", "tt")
-            mix = "_standin_" + "_".join(sorted(self.standins)) if self.standins else ""
-            self.folder = ROOT / "build/loop" / (self.corner + mix)
+            self.folder = ROOT / "build/loop" / self.corner
             self.folder.mkdir(parents=True, exist_ok=True)
             text = corner_header(self.corner)
             self.header = self.folder / "header.spice"
             self.header.write_text(text)
             self.vdd = float(text.rsplit("vdd=", 1)[1])
-            self.blocks = [ROOT / ("model/standin" if block in self.standins else "spice") / f"ladclk_{block}.spice"
-                           for block in BLOCKS]
+            self.blocks = [ROOT / "spice" / f"ladclk_{block}.spice" for block in BLOCKS]
         for path in [self.header, *self.blocks]:
             if not path.is_file():
                 raise LoopError(f"missing input {path}")
@@ -164,9 +161,8 @@ def loop_deck(setup, band, icp, ndiv, vctrl, first_edge, stop, title, data):
     lines += controls(setup.vdd, band, icp, ndiv) + [core_instance()] + loads()
     # filter preset, and the detector idle as after a reset (its power-up state is arbitrary)
     lines += [f".ic v(vctrl)={vctrl:.5f} v(xcore.xlpf.zero)={vctrl:.5f}"]
-    if "pfd" not in setup.standins:
-        lines += [f".ic v(xcore.xpfd.ref_a)=0 v(xcore.xpfd.fb_a)=0 v(xcore.xpfd.ref_b)={setup.vdd} "
-                  f"v(xcore.xpfd.fb_b)={setup.vdd}"]
+    lines += [f".ic v(xcore.xpfd.ref_a)=0 v(xcore.xpfd.fb_a)=0 v(xcore.xpfd.ref_b)={setup.vdd} "
+              f"v(xcore.xpfd.fb_b)={setup.vdd}"]
     lines += [".save v(ckref) v(ckfb) v(ckout) v(vctrl) i(vsup)",
               f".tran 5p {stop:.6g} 0 {MAX_STEP:.3g}",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
@@ -330,8 +326,7 @@ def plot_lock(path, setup, time, vctrl, ref, errors, figures, model_edges, model
     fig, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8), dpi=100)
     top.plot(time * 1e6, vctrl, lw=0.6)
     top.set_ylabel("VCTRL (V)")
-    kind = f"stand-ins for {', '.join(sorted(setup.standins))}" if setup.standins else "transistors, schematic"
-    top.set_title(f"ladclk loop, {setup.corner}, N = {figures['ndiv']}, {kind}", fontsize=10)
+    top.set_title(f"ladclk loop, {setup.corner}, N = {figures['ndiv']}, transistors, schematic", fontsize=10)
     bottom.plot(np.asarray(ref[:len(errors)]) * 1e6, np.asarray(errors) * 1e12, ".-", ms=3, lw=0.6,
                 label="transistors")
     bottom.plot(np.asarray(model_edges) * 1e6, np.asarray(model_errors) * 1e12, "-", lw=0.8,

@@ -22,6 +22,14 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Bench variables lost.** ngspice drops `let` vectors when the current plot changes, so `alter` silently used no value. The benches keep such values in `set` variables.
 
+**Leakage into a filtered bias line.** Minimum-length clamps on a filtered 10 MOhm bias line (a reworked bias, not installed) leaked at ff and 125 C and pulled the line down, so code 4 fell to 505 MHz. Only the diode side of each filter is clamped.
+
+**Mirror ratio drifting with temperature.** In the reworked bias, mirrors between 8 um long references and 1 um long stage devices shifted their ratio with temperature: the reference gate line stayed at 0.89 V from -40 to 125 C while the band current fell 13%. Lengths are matched where a ratio sets the drift.
+
+**No bypass pulse at power-up.** The reworked bias's change detector ran its delay from the complement of EN, so with EN and the band bits already high as the supply rose it gave no pulse, the bias settled through 10 MOhm, and code 7 did not start after a 100 ns ramp. The delay now runs from the true signal, which has not yet been simulated.
+
+**Drift follows the supply.** At tt, code 4, the ring's own drift at fixed current is 6.1% at 1.71 V, 12.5% at 1.80 V and 19.9% at 1.89 V (trial build of the reworked bias), so a temperature slope of the band current alone cannot hold every supply corner. The stages leave current-starved operation as VDD rises.
+
 ## ladclk_pfd and ladclk_cp
 
 **Reset too long.** The first reset path (a NAND and three inverters, two of them long) gave 706 ps. The reset is now the NOR of the two edge-stage nodes with sized pull-ups, 215 ps at tt.
@@ -54,9 +62,9 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Buffer device on a model-bin edge.** An NMOS of w = 7 with nf = 4 sits on the 7 um bin edge and fails BSIM4's parameter check (negative u0). It is 7.2 um wide.
 
-**Copy edge against the NDIV launch.** Copying the ratio exactly mid-count would put the copy edge where NDIV moves in lock, 12.5 ns after the load. The copy is taken 15.6 to 18.3 ns after CKFB rises instead, and NDIV must not change within about one CKV period of it.
+**Copy edge against the NDIV launch.** Copying the ratio exactly mid-count would put the copy where NDIV moves in lock, 12.5 ns after the load. The two ratio samples are taken 2 to 6 CKV periods after CKFB rises, clear of that launch, and a change that meets a sample only delays the new ratio by one count.
 
-**Ratio copy takes a mixed code.** With the ring at code 7 and VCTRL at VDD, the divider bench found an NDIV step reaching the divider 0.59 to 0.63 of the way through a count made the next count divide by 12 where 15 or 16 was due, and once by 16 where 12 or 18 was due (once at tt and ss and twice at ff, none at ss_rlow). The copy flops took the decoded ratio while its bits were changing. In lock NDIV is launched at half the count and misses the copy, but while the loop is unlocked the launch can fall anywhere in the count.
+**Copy taken from bits in motion.** In the divider bench, with the ring at code 7 and VCTRL at VDD, an NDIV step that reached the divider 0.59 to 0.63 of the way through a count, where the copy flops were clocked, left some copy bits old and some new. The next count took a third ratio (at tt a step from 16 to 15 gave 12, at ff a step from 12 to 18 gave 16). In lock NDIV is launched at half the count and missed the copy, but while the loop is unlocked the launch can fall anywhere. The ratio is now sampled by two sets of latches, which close as counter states 1 and 2 begin, and the copy is loaded in state 4 only when the two samples agree. A change that meets a sample delays the new ratio by one count, and every change takes hold from the second end of count.
 
 ## ladclk_ctrl
 
@@ -83,3 +91,17 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **Slow noise analyses.** Keeping every noise plot in one ngspice run made 240 analyses take 115 s. Destroying each plot after it is written brings the frozen-ring run to 7 s.
 
 **Kick phases clustered.** Charge kicks spaced by the 640 MHz period landed in pairs of phases because the ring ran 0.4% off. The kicks are scheduled from the period measured in a free run.
+
+**Same node name in analog and digital.** In the behavioural loop a d_pulldown tie named `zero` merged with the filter's analog node `zero`, so C1 floated and the model locked 3.76 ns off. Analog and digital nodes have distinct names.
+
+**adc_bridge timing.** CKFB reached the behavioural detector 6 to 125 ps late and varied from edge to edge, because the bridge reports at the first time point after a crossing. The oscillator model halves the time step towards each CKFB edge down to 1 ps, which leaves under 1 ps.
+
+**OpenVAF and ceil().** OpenVAF failed on `ceil()` ("intrinsic llvm.ceil.f64 not found"). The oscillator model takes its fractional phase from atan2 of sine and cosine.
+
+**Lock delay without a delay in co-simulation.** rtl/ladclk_lock_delay.sv is a wire, so LOCK could never rise in the behavioural loop. The co-simulation wrapper carries a timed 1.5 ns view of it, built with --timing.
+
+**Divider power-up count.** The transistor divider's first whole count after power-up was 12 rather than 16 in one tt run, and the model, started at a whole count, gave an agreement of 255.6%. The model is given the first count that the transistor divider gave, which brought that run to 8.6%.
+
+**Preset refined on the oscillator alone.** A single 45 ns transient of the oscillator fixture read the ring 0.6% slow against the loop, so refined presets landed 6 to 10 mV from the settled VCTRL while the fit's own value landed within 0.3 to 3 mV. The preset is taken from the fit, and the model starts at the same offset.
+
+**Divider bench time.** At 30 steps a CKV period the divider bench took 813 to 1028 s a corner. KLU and a looser truncation tolerance (trtol = 25) with a tenth of a period as the largest step halve it at tt and ss_rlow, and every held ratio still counts right, but at ff a time point costs about 38 ms.
