@@ -4,7 +4,7 @@ N ?= 16
 CORNERS ?= tt ss ff
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: deps lock test check cp tune trim noise logic
+.PHONY: deps lock test check cp vco-step tune trim noise logic
 
 build/deps.stamp: requirements.txt
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -35,6 +35,10 @@ check: test
 # pump and detector charge per reference cycle at each corner
 cp:
 	@for corner in $(CORNERS); do echo "== $$corner"; bench/run.sh bench/ladclk_cp_charge.sp $$corner || exit 1; done
+
+# ring frequency 20 ns after a 50 mV step of VCTRL at each corner
+vco-step:
+	@for corner in $(CORNERS); do echo "== $$corner"; bench/run.sh bench/ladclk_vco_step.sp $$corner || exit 1; done
 
 # tuning curves of the eight bands
 tune: deps

@@ -345,6 +345,9 @@ def judge(setup, name, launches, stop, step, ckv_period):
 
     # judged from the first launch on, the reset code's periods are start-up
     judged = ckfb[ckfb >= events[0][0] - RATIOS[-1] * ckv_period]
+
+    # a CKFB edge after the last CKV edge of the record closes no period that can be counted
+    judged = judged[judged < ckv[-1]]
     ratios = period_counts(ckv, judged)
     allowed = allowed_ratios(judged, initial, events)
     for index in wrong_periods(ratios, allowed):
