@@ -199,7 +199,7 @@ def test_a_budget_that_stands_in_returns_its_own_jitter():
 # ngspice noise plots
 
 def test_raw_plot_by_device():
-    plot = noise.load_raw(CASES / "noise_by_device.raw")
+    plot = noise.load_raw(CASES / "noise_by_device.txt")
     assert plot["frequency"].tolist() == [1e4, 1e6]
     devices, skipped = noise.device_noise(plot)
     assert sorted(devices) == ["xvco.xnr", "xvco.xrf"]
@@ -243,7 +243,7 @@ def test_raw_refuses_a_missing_file(tmp_path):
 
 
 def test_device_noise_leaves_out_a_component_that_is_not_finite():
-    plot = noise.load_raw(CASES / "noise_by_device.raw")
+    plot = noise.load_raw(CASES / "noise_by_device.txt")
     plot["onoise.m.xvco.xnr.msky130_fd_pr__nfet_01v8.id"][:] = np.nan
     devices, skipped = noise.device_noise(plot)
     assert skipped == ["onoise.m.xvco.xnr.msky130_fd_pr__nfet_01v8.id"]
@@ -253,7 +253,7 @@ def test_device_noise_leaves_out_a_component_that_is_not_finite():
 @pytest.mark.parametrize("name", ["onoise_spectrum", "onoise.m.xvco.xnr.msky130_fd_pr__nfet_01v8",
                                   "onoise.m.xvco.xnr.msky130_fd_pr__nfet_01v8.1overf"])
 def test_device_noise_refuses_a_total_or_flicker_that_is_not_finite(name):
-    plot = noise.load_raw(CASES / "noise_by_device.raw")
+    plot = noise.load_raw(CASES / "noise_by_device.txt")
     plot[name][1] = np.nan
     with pytest.raises(NoiseError, match="not finite"):
         noise.device_noise(plot)
