@@ -73,16 +73,16 @@ The loop bench runs at N = 16 with the band and ICP that the model chooses at ea
 
 | Bench | Runs | CPU a run |
 |---|---|---|
-| osc | 9 corner and temperature runs and 8 mismatch samples | 62 to 102 s |
-| osc_temp | 3 | 49 to 59 s |
-| startup | 3 | 110 to 316 s |
-| divider | 4 | 406 to 408 s, 1586 s at ff |
-| model | 3 | 147 to 189 s |
-| noise | 3 | 117 to 136 s |
-| loop | 3 | 891 to 994 s |
-| logic | 1 | 13 s |
+| osc | 9 corner and temperature runs and 8 mismatch samples | 67 to 99 s |
+| osc_temp | 3 | 62 to 75 s |
+| startup | 3 | 122 to 369 s |
+| divider | 4 | 420 to 434 s, 1668 s at ff |
+| model | 3 | 159 to 219 s |
+| noise | 3 | 145 to 171 s |
+| loop | 3 | 930 to 1037 s |
+| logic | 1 | 19 s |
 
-With the two circuit faults, which rerun the model's rows at three corners each, the whole run takes about 160 core-minutes.
+The CPU times above are those of the CI run of commit d47cf70 on a clean clone, which took 38 minutes on this machine's 8 cores and 170 CPU-minutes in all, the three faults included. Its figures are the ones in the table above.
 
 Figures of the blocks from their hand benches (`bench/run.sh DECK CORNER`), schematic:
 
