@@ -33,7 +33,7 @@ Before design work the plan was checked against the requirements by working conc
      - In lock CKFB coincides with CKREF, so an NDIV launched on CKREF changes 0.3 to 1.5 ns after the divider's end of count. A change from 15 to 16 flips all five bits and a load in the middle can divide by 3.
      - serious
      - NDIV is launched on CKREF's falling edge, the divider copies the ratio mid-count and loads it at the end, every 5-bit code divides by 12 to 18, and the CKFB-domain detectors are cleared on entry to SEARCH.
-     - ``ladclk_div`` copies the ratio at 62 to 73% of the count and clamps every code to 12 to 18. The ``divider`` bench steps NDIV 15 to 16 and 12 to 18 from kit flops at 16 offsets across a count at all four corners, and the ``logic`` bench checks that NDIV moves only on CKREF's falling edge.
+     - ``ladclk_div`` samples the ratio twice early in the count, loads it in state 4 only when the two samples agree, and clamps every code to 12 to 18. The ``divider`` bench steps NDIV 15 to 16 and 12 to 18 from kit flops at 16 offsets across a count at all four corners, and the ``logic`` bench checks that NDIV moves only on CKREF's falling edge.
    * - R5
      - A CKFB-domain detector that samples CKREF's level reads the same in lock and with the reference stopped high. A toggle sample inside the flop's aperture resolves at random and fires a false REFLOST about every 6 us.
      - serious
@@ -143,7 +143,7 @@ Before design work the plan was checked against the requirements by working conc
      - A fault patching ``spice/ladclk_vco.spice`` is no longer simulated once the layout lands.
      - serious
      - Both circuit faults are on blocks that stay schematic.
-     - The faults of ``signoff/ladclk.toml`` patch the pump and the divider.
+     - The two circuit faults of ``signoff/ladclk.toml`` patch the pump and the loop filter.
    * - W5
      - A fixed 1.5 us of settling leaves 44 ps of a 2.5 ns step at a crossover of 0.92 MHz and 71 ps at 0.75 MHz, which with offset and skew exceeds the 100 ps lock row.
      - serious
