@@ -4,7 +4,7 @@ N ?= 16
 CORNERS ?= tt ss ff
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: deps lock test check cp vco-step tune trim noise logic
+.PHONY: deps lock test check layout layout-png cp vco-step vco-band vco-ratio tune trim noise logic datasheet
 
 build/deps.stamp: requirements.txt
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -23,14 +23,29 @@ lock: deps
 test: deps
 	$(PYTHON) -m pytest -q
 
-# tests, the whole sign-off, then what is still open
-check: test
+# tests, the VCO's layout, the whole sign-off of both configurations, then what is still open
+check: test layout
 	@mkdir -p build
-	signoff run signoff/ladclk.toml 2>&1 | tee build/signoff.log; \
+	@failed=0; \
+	for config in ladclk_vco ladclk; do \
+	  signoff run signoff/$$config.toml 2>&1 | tee build/signoff_$$config.log; \
 	  status=$${PIPESTATUS[0]}; \
-	  verdict=$$(tail -n 1 build/signoff.log); \
-	  echo; echo "signoff/pending:"; cat signoff/pending; \
-	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) exit $$status ;; *) echo "make check: $$verdict" >&2; exit 1 ;; esac
+	  verdict=$$(tail -n 1 build/signoff_$$config.log); \
+	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) [ $$status -eq 0 ] || failed=1 ;; \
+	    *) echo "make check: $$config: $$verdict" >&2; failed=1 ;; esac; \
+	done; \
+	echo; echo "signoff/pending:"; cat signoff/pending; \
+	exit $$failed
+
+# the VCO's layout (build/layout/ladclk_vco.gds), and the schematic that LVS compares it with: the
+# models configuration still simulates spice/ladclk_vco.spice with its estimated wire loads, which
+# the drawn cell replaces
+layout: deps
+	$(PYTHON) layout/ladclk_vco.py build/layout/ladclk_vco.gds
+	grep -v '^cw_' spice/ladclk_vco.spice > build/layout/ladclk_vco.spice
+
+layout-png: layout
+	$(PYTHON) layout/plot_vco.py build/layout/ladclk_vco.gds doc/layout_vco.png
 
 # pump and detector charge per reference cycle at each corner
 cp:
@@ -39,6 +54,16 @@ cp:
 # ring frequency 20 ns after a 50 mV step of VCTRL at each corner
 vco-step:
 	@for corner in $(CORNERS); do echo "== $$corner"; bench/run.sh bench/ladclk_vco_step.sp $$corner || exit 1; done
+
+# a band change from code 4 to 6 with VCTRL parked, against a copy held at code 6
+vco-band:
+	@for corner in $(CORNERS); do echo "== $$corner"; bench/run.sh bench/ladclk_vco_band.sp $$corner || exit 1; done
+
+# extracted ring against the schematic at codes 0, 4 and 7 over the tuning window
+vco-ratio: layout
+	signoff extract signoff/ladclk_vco.toml ladclk_vco
+	@for corner in $(CORNERS); do for view in schematic extracted; do \
+	  echo "== $$corner $$view"; bench/run.sh bench/ladclk_vco_tune.sp $$corner view=$$view || exit 1; done; done
 
 # tuning curves of the eight bands
 tune: deps
@@ -55,3 +80,12 @@ noise: deps
 # closed-loop logic bench and reset test
 logic: deps
 	$(PYTHON) -m ladclk.logic
+
+# the datasheet's rows from the last sign-off run of both configurations, RUN naming it
+datasheet:
+	@[ -n "$(RUN)" ] || { echo "make datasheet: name the run, for example RUN='CI run of commit abc1234'" >&2; exit 2; }
+	@for sheet in doc/datasheet.md README.md; do \
+	  $(PYTHON) -m ladclk.datasheet --run "$(RUN)" --datasheet $$sheet \
+	    signoff/ladclk.limits.toml=build/signoff/ladclk/spec/values.csv \
+	    signoff/ladclk_vco.limits.toml=build/signoff/ladclk_vco/spec/values.csv || exit 1; \
+	done

@@ -38,8 +38,8 @@ let a1 = -1
 let a2 = -1
 let e1 = -1
 let e2 = -1
-meas tran b1 when v(ckv)=$&vh rise=1 td=40n
-meas tran b2 when v(ckv)=$&vh rise=11 td=40n
+meas tran b1 when v(ckv)=$&vh rise=1 td=35n
+meas tran b2 when v(ckv)=$&vh rise=11 td=35n
 let t20 = ts + 18.5e-9
 meas tran a1 when v(ckv)=$&vh rise=1 td=$&t20
 meas tran a2 when v(ckv)=$&vh rise=2 td=$&t20

@@ -1,18 +1,23 @@
 #!/usr/bin/env bash
 # Runs a hand bench at one corner of the design's range:
-#   bench/run.sh bench/DECK.sp CORNER [temp=T] [vdd=V]
+#   bench/run.sh bench/DECK.sp CORNER [temp=T] [vdd=V] [view=schematic|view=extracted]
 # The run folder build/bench/DECK/CORNER gets header.spice (models, .temp,
 # .param vdd), a link "root" to the project and .spiceinit with one thread.
+# view=extracted runs the deck on build/extracted/ladclk_vco.spice in place of
+# the VCO's schematic.
 set -euo pipefail
 
-deck=${1:?usage: bench/run.sh DECK CORNER [temp=T] [vdd=V]}
-corner=${2:?usage: bench/run.sh DECK CORNER [temp=T] [vdd=V]}
+usage="usage: bench/run.sh DECK CORNER [temp=T] [vdd=V] [view=schematic|view=extracted]"
+deck=${1:?$usage}
+corner=${2:?$usage}
 shift 2
 options=()
+view=schematic
 for arg in "$@"; do
   case $arg in
     temp=*) options+=(--temp "${arg#temp=}") ;;
     vdd=*)  options+=(--vdd "${arg#vdd=}") ;;
+    view=schematic|view=extracted) view=${arg#view=} ;;
     *) echo "run.sh: unknown argument '$arg'" >&2; exit 2 ;;
   esac
 done
@@ -26,6 +31,11 @@ mkdir -p "$dir"
 ln -sfn "$root" "$dir/root"
 ln -sfn "$PDK_ROOT" "$dir/pdk"
 if [ -f "$root/$deck" ]; then cp "$root/$deck" "$dir/deck.sp"; else cp "$deck" "$dir/deck.sp"; fi
+if [ "$view" = extracted ]; then
+  [ -f "$root/build/extracted/ladclk_vco.spice" ] || { echo "run.sh: no build/extracted/ladclk_vco.spice" >&2; exit 1; }
+  grep -q '^\.include root/spice/ladclk_vco\.spice$' "$dir/deck.sp" || { echo "run.sh: $deck does not include the VCO's schematic" >&2; exit 1; }
+  sed -i 's|^\.include root/spice/ladclk_vco\.spice$|.include root/build/extracted/ladclk_vco.spice|' "$dir/deck.sp"
+fi
 PYTHONPATH=$root/python python3 -m ladclk.corner "$corner" "${options[@]}" > "$dir/header.spice"
 
 cd "$dir"

@@ -4,6 +4,7 @@
 module ladclk_vco_model(VCTRL, EN, BAND0, BAND1, BAND2, NDIV0, NDIV1, NDIV2, NDIV3, NDIV4, BIAS, PHV, PHFB, CKV, CKFB, VSS);
     inout VCTRL, EN, BAND0, BAND1, BAND2, NDIV0, NDIV1, NDIV2, NDIV3, NDIV4, BIAS, PHV, PHFB, CKV, CKFB, VSS;
     electrical VCTRL, EN, BAND0, BAND1, BAND2, NDIV0, NDIV1, NDIV2, NDIV3, NDIV4, BIAS, PHV, PHFB, CKV, CKFB, VSS;
+    electrical FAST, SLOW;
 
     parameter real vdd = 1.8;
     parameter real settle = 0.5e-6;
@@ -11,49 +12,72 @@ module ladclk_vco_model(VCTRL, EN, BAND0, BAND1, BAND2, NDIV0, NDIV1, NDIV2, NDI
     parameter real resolution = 1e-12;
     parameter real first = 0;
 
-    // tuning of each band, f = c0 + c1 v + c2 v^2 in Hz at CKV, fitted from vlow to vhigh
+    // lagging shares of a VCTRL change and their time constants
+    parameter real kick_fast = 0;
+    parameter real kick_fast_tau = 1e-9;
+    parameter real kick_slow = 0;
+    parameter real kick_slow_tau = 1e-8;
+
+    // tuning of each band, f = (c0 + c1 v + c2 v^2) (1 + k (v - vlow) (v - vmid) (v - vhigh)) in Hz at CKV,
+    // fitted from vlow to vhigh
     parameter real c0_0 = 0;
     parameter real c1_0 = 3.3e8;
     parameter real c2_0 = 0;
     parameter real vlow0 = 0.45;
     parameter real vhigh0 = 1.25;
+    parameter real vmid0 = 0.85;
+    parameter real k_0 = 0;
     parameter real c0_1 = 0;
     parameter real c1_1 = 3.3e8;
     parameter real c2_1 = 0;
     parameter real vlow1 = 0.45;
     parameter real vhigh1 = 1.25;
+    parameter real vmid1 = 0.85;
+    parameter real k_1 = 0;
     parameter real c0_2 = 0;
     parameter real c1_2 = 3.3e8;
     parameter real c2_2 = 0;
     parameter real vlow2 = 0.45;
     parameter real vhigh2 = 1.25;
+    parameter real vmid2 = 0.85;
+    parameter real k_2 = 0;
     parameter real c0_3 = 0;
     parameter real c1_3 = 3.3e8;
     parameter real c2_3 = 0;
     parameter real vlow3 = 0.45;
     parameter real vhigh3 = 1.25;
+    parameter real vmid3 = 0.85;
+    parameter real k_3 = 0;
     parameter real c0_4 = 0;
     parameter real c1_4 = 3.3e8;
     parameter real c2_4 = 0;
     parameter real vlow4 = 0.45;
     parameter real vhigh4 = 1.25;
+    parameter real vmid4 = 0.85;
+    parameter real k_4 = 0;
     parameter real c0_5 = 0;
     parameter real c1_5 = 3.3e8;
     parameter real c2_5 = 0;
     parameter real vlow5 = 0.45;
     parameter real vhigh5 = 1.25;
+    parameter real vmid5 = 0.85;
+    parameter real k_5 = 0;
     parameter real c0_6 = 0;
     parameter real c1_6 = 3.3e8;
     parameter real c2_6 = 0;
     parameter real vlow6 = 0.45;
     parameter real vhigh6 = 1.25;
+    parameter real vmid6 = 0.85;
+    parameter real k_6 = 0;
     parameter real c0_7 = 0;
     parameter real c1_7 = 3.3e8;
     parameter real c2_7 = 0;
     parameter real vlow7 = 0.45;
     parameter real vhigh7 = 1.25;
+    parameter real vmid7 = 0.85;
+    parameter real k_7 = 0;
 
-    real threshold, code, ratio, c0, c1, c2, vlow, vhigh, v, frequency, enable, rate, offset, remaining;
+    real threshold, code, ratio, c0, c1, c2, k, vlow, vmid, vhigh, v, frequency, enable, rate, offset, remaining;
 
     analog begin
         threshold = vdd / 2;
@@ -68,24 +92,30 @@ module ladclk_vco_model(VCTRL, EN, BAND0, BAND1, BAND2, NDIV0, NDIV1, NDIV2, NDI
             ratio = 18;
 
         case (code)
-            0: begin c0 = c0_0; c1 = c1_0; c2 = c2_0; vlow = vlow0; vhigh = vhigh0; end
-            1: begin c0 = c0_1; c1 = c1_1; c2 = c2_1; vlow = vlow1; vhigh = vhigh1; end
-            2: begin c0 = c0_2; c1 = c1_2; c2 = c2_2; vlow = vlow2; vhigh = vhigh2; end
-            3: begin c0 = c0_3; c1 = c1_3; c2 = c2_3; vlow = vlow3; vhigh = vhigh3; end
-            4: begin c0 = c0_4; c1 = c1_4; c2 = c2_4; vlow = vlow4; vhigh = vhigh4; end
-            5: begin c0 = c0_5; c1 = c1_5; c2 = c2_5; vlow = vlow5; vhigh = vhigh5; end
-            6: begin c0 = c0_6; c1 = c1_6; c2 = c2_6; vlow = vlow6; vhigh = vhigh6; end
-            default: begin c0 = c0_7; c1 = c1_7; c2 = c2_7; vlow = vlow7; vhigh = vhigh7; end
+            0: begin c0 = c0_0; c1 = c1_0; c2 = c2_0; vlow = vlow0; vmid = vmid0; vhigh = vhigh0; k = k_0; end
+            1: begin c0 = c0_1; c1 = c1_1; c2 = c2_1; vlow = vlow1; vmid = vmid1; vhigh = vhigh1; k = k_1; end
+            2: begin c0 = c0_2; c1 = c1_2; c2 = c2_2; vlow = vlow2; vmid = vmid2; vhigh = vhigh2; k = k_2; end
+            3: begin c0 = c0_3; c1 = c1_3; c2 = c2_3; vlow = vlow3; vmid = vmid3; vhigh = vhigh3; k = k_3; end
+            4: begin c0 = c0_4; c1 = c1_4; c2 = c2_4; vlow = vlow4; vmid = vmid4; vhigh = vhigh4; k = k_4; end
+            5: begin c0 = c0_5; c1 = c1_5; c2 = c2_5; vlow = vlow5; vmid = vmid5; vhigh = vhigh5; k = k_5; end
+            6: begin c0 = c0_6; c1 = c1_6; c2 = c2_6; vlow = vlow6; vmid = vmid6; vhigh = vhigh6; k = k_6; end
+            default: begin c0 = c0_7; c1 = c1_7; c2 = c2_7; vlow = vlow7; vmid = vmid7; vhigh = vhigh7; k = k_7; end
         endcase
 
+        // the ring lags a change of VCTRL, and slows at first while VCTRL rises
+        I(FAST) <+ ddt(kick_fast_tau * V(FAST)) - ddt(kick_fast_tau * V(VCTRL, VSS)) + V(FAST);
+        I(SLOW) <+ ddt(kick_slow_tau * V(SLOW)) - ddt(kick_slow_tau * V(VCTRL, VSS)) + V(SLOW);
+        v = V(VCTRL, VSS) - kick_fast * V(FAST) - kick_slow * V(SLOW);
+
         // straight beyond the fitted range, with the slope at its end
-        v = V(VCTRL, VSS);
         if (v > vhigh)
-            frequency = c0 + c1 * vhigh + c2 * vhigh * vhigh + (c1 + 2 * c2 * vhigh) * (v - vhigh);
+            frequency = (c0 + c1 * vhigh + c2 * vhigh * vhigh)
+                      + ((c1 + 2 * c2 * vhigh) + (c0 + c1 * vhigh + c2 * vhigh * vhigh) * k * (vhigh - vlow) * (vhigh - vmid)) * (v - vhigh);
         else if (v < vlow)
-            frequency = c0 + c1 * vlow + c2 * vlow * vlow + (c1 + 2 * c2 * vlow) * (v - vlow);
+            frequency = (c0 + c1 * vlow + c2 * vlow * vlow)
+                      + ((c1 + 2 * c2 * vlow) + (c0 + c1 * vlow + c2 * vlow * vlow) * k * (vlow - vmid) * (vlow - vhigh)) * (v - vlow);
         else
-            frequency = c0 + c1 * v + c2 * v * v;
+            frequency = (c0 + c1 * v + c2 * v * v) * (1 + k * (v - vlow) * (v - vmid) * (v - vhigh));
         if (frequency < 0)
             frequency = 0;
 

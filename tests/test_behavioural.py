@@ -12,7 +12,7 @@ NS = 1e-9
 STEP = 2.5 * NS
 
 
-def typical_fit(scale=1.0, bands=range(8)):
+def typical_fit(scale=1.0, bands=range(8), **changes):
     """Blocks at tt as the README gives them: band 4 at 507, 671 and 801 MHz over VREF +- 0.4 V,
     a band step of 1.10, I_B of 47 uA at band 4, the 8 kOhm, 66 pF and 4.1 pF filter."""
     vdd = 1.8
@@ -27,7 +27,7 @@ def typical_fit(scale=1.0, bands=range(8)):
     return BlockFit(corner="tt", vdd=vdd, temp=27.0, vref=vref, vpark=vref, r=8e3, c1=66e-12, c2=4.1e-12,
                     pfd_reset_s=215 * PS, pfd_delay_s=150 * PS, bands=curves, band_current=current,
                     pump_up=pump, pump_down={band: dict(codes) for band, codes in pump.items()},
-                    park_ohm=730.0)
+                    park_ohm=730.0, **changes)
 
 
 # phase step with fixed codes
@@ -81,6 +81,29 @@ def test_phase_step_short_first_count(step_response, tmp_path):
     _, short = behavioural.phase_step(fit, 16, 4, 16, vctrl, STEP, 1e-6, tmp_path, first_count=12)
     assert short[0] == pytest.approx(errors[0], abs=1 * PS)
     assert short[1] - errors[1] == pytest.approx(-4 / 640e6, rel=0.03)
+
+
+def test_phase_step_tells_a_lagging_ring(step_response, tmp_path):
+    # the ring of the fit at ff slows while VCTRL rises, then follows it in about 20 ns
+    fit, _, errors = step_response
+    lagging = typical_fit(bands=[4], kick_fast=1.4, kick_fast_tau=3.5 * NS, kick_slow=0.25, kick_slow_tau=21 * NS)
+    vctrl = fit.vctrl_for(4, 640e6)
+    _, slowed = behavioural.phase_step(lagging, 16, 4, 16, vctrl, STEP, 1e-6, tmp_path)
+    count = min(slowed.size, errors.size)
+    assert slowed[0] == pytest.approx(errors[0], abs=0.02 * STEP)
+    assert slowed[2] - errors[2] > 0.04 * STEP
+    assert np.max(np.abs(slowed[:count] - errors[:count])) > 0.04 * STEP
+
+
+def test_phase_step_locks_on_the_shaped_curve(tmp_path):
+    # at 720 MHz the shape term moves the lock point by about 20 mV
+    fit = typical_fit(bands=[4], shape=-0.5)
+    plain = typical_fit(bands=[4])
+    vctrl = fit.vctrl_for(4, 720e6)
+    assert abs(vctrl - plain.vctrl_for(4, 720e6)) > 0.015
+    behavioural.phase_step(fit, 18, 4, 16, vctrl, STEP, 4e-6, tmp_path)
+    wave = np.loadtxt(tmp_path / "phase_step.txt", skiprows=1)
+    assert np.mean(wave[wave[:, 0] > 3.5e-6, 3]) == pytest.approx(vctrl, abs=2e-3)
 
 
 @pytest.mark.parametrize("ndiv, step, stop, message", [

@@ -7,14 +7,23 @@ import numpy as np
 import pytest
 
 from ladclk.divider import (
-    PAIRS,
+    BINS,
+    HELD_CODES,
+    STEP_PAIRS,
+    DividerError,
     allowed_ratios,
     change_offsets,
+    check_pauses,
     code_events,
     covered_bins,
+    grid_candidates,
+    offsets_hit,
     period_counts,
+    plan,
+    probe_counts,
     ratio_for,
-    schedule,
+    steps_per_ckv,
+    targets,
     wrong_periods,
 )
 from ladclk.measure import MeasurementError
@@ -208,27 +217,143 @@ def test_covered_bins():
         covered_bins([0.5, 1.0])
 
 
+# offsets reached
+
+def spread(old, new, shares):
+    return [(old, new, share) for share in shares]
+
+
+def test_offsets_hit_every_bin_in_every_direction():
+    centres = targets()
+    offsets = []
+    for a, b in STEP_PAIRS:
+        offsets += spread(a, b, centres) + spread(b, a, centres)
+    hit, hits = offsets_hit(offsets)
+    assert hit == BINS
+    assert set(hits) == {(15, 16), (16, 15), (12, 18), (18, 12)}
+
+
+@pytest.mark.parametrize("short", [(15, 16), (16, 15), (12, 18), (18, 12)])
+def test_offsets_hit_is_the_worst_direction(short):
+    # one direction misses the last five bins, whichever it is
+    centres = targets()
+    offsets = []
+    for a, b in STEP_PAIRS:
+        for old, new in ((a, b), (b, a)):
+            offsets += spread(old, new, centres[:11] if (old, new) == short else centres)
+    hit, hits = offsets_hit(offsets)
+    assert hit == 11
+    assert hits[short] == 11
+    assert sorted(hits.values()) == [11, 16, 16, 16]
+
+
+def test_offsets_hit_ignores_other_steps_and_counts_a_missing_direction_as_none():
+    offsets = spread(15, 16, targets()) + spread(17, 12, targets())
+    hit, hits = offsets_hit(offsets)
+    assert hit == 0
+    assert hits[(15, 16)] == 16 and hits[(16, 15)] == 0
+
+
 # schedule
 
-@pytest.mark.parametrize("run, pair, first_change", [(0, (15, 16), 0.5 * 12), (1, (12, 18), 0.5 * 12)])
-def test_schedule_steps_and_spacing(run, pair, first_change):
-    period, edge, delay = 0.8 * NS, 29.5 * NS, 0.3 * NS
-    launches, stop = schedule(period, edge, delay)[run]
-    changes = (np.array([at for at, _ in launches]) + delay) / period
-    codes = [code for _, code in launches]
-    assert np.all(np.diff(changes) > 0) and stop / period > changes[-1]
-    first = edge / period
-    assert changes[0] == pytest.approx(first + first_change)
-    a, b = pair
-    assert codes[0] == a
-    steps = list(zip(codes, codes[1:]))
-    assert steps.count((a, b)) == steps.count((b, a)) == 16
+def test_targets_are_bin_centres():
+    shares = targets()
+    assert len(shares) == BINS
+    assert shares[0] == pytest.approx(1 / 32) and shares[-1] == pytest.approx(31 / 32)
+    assert covered_bins(shares) == BINS
 
-    # the first step of the pair lands at 1/5 of the second count of A, two reset counts on
-    assert changes[1] == pytest.approx(first + 24 + a + 0.2 * a)
-    assert np.diff(changes[1:33]) == pytest.approx(np.full(31, a + b + a / 32))
-    if run == 0:
-        assert codes[33:] == [13, 14, 17]
+
+def test_plan_meets_every_bin_in_both_directions_and_holds_the_other_codes():
+    changes = plan()
+    codes = [STEP_PAIRS[0][0]] + [code for code, _, _ in changes]
+    steps = {}
+    for (old, new), (_, share, held) in zip(zip(codes, codes[1:]), changes):
+        steps.setdefault((old, new), []).append(share)
+        assert held >= 2
+    for a, b in STEP_PAIRS:
+        for old, new in ((a, b), (b, a)):
+            assert covered_bins(steps[(old, new)]) == BINS
+    held = [code for code, _, counts in changes if counts > 2]
+    assert held == list(HELD_CODES)
+    assert set(codes) >= set(range(12, 19))
+
+
+@pytest.mark.parametrize("old, new, groups", [
+    (15, 16, [(30, 32)]), (16, 15, [(30, 32)]),
+    (12, 18, [(24, 24), (30, 30), (36, 36)]), (18, 12, [(24, 24), (30, 30), (36, 36)]),
+    (0, 15, [(24, 30)]), (0, 12, [(24, 24)]), (17, 31, [(34, 36)]), (14, 17, [(28, 34)]),
+])
+def test_grid_candidates(old, new, groups):
+    assert grid_candidates(old, new) == groups
+
+
+# probe
+
+RUSAGE = """Transient iterations = 23402
+Transient timepoints = 1608
+Accepted timepoints = 1329
+Transient iterations for the last time point = 0
+"""
+
+
+def test_probe_counts_read_rusage():
+    assert probe_counts(RUSAGE) == (23402, 1608)
+
+
+@pytest.mark.parametrize("log, message", [
+    ("", "no rusage line"),
+    ("Transient iterations = 100\n", "Transient timepoints"),
+    ("Transient iterations = lots\nTransient timepoints = 10\n", "garbled"),
+    ("Transient iterations = 5\nTransient timepoints = 10\n", "5 iterations for 10"),
+])
+def test_probe_counts_garbled(log, message):
+    with pytest.raises(MeasurementError, match=message):
+        probe_counts(log)
+
+
+@pytest.mark.parametrize("iterations, timepoints, points", [
+    (23402, 1608, 20),      # ff at -40 C, 14.6 a point
+    (4556, 684, 10),        # tt, 6.7 a point
+    (1200, 100, 10),
+    (1201, 100, 20),
+])
+def test_steps_per_ckv(iterations, timepoints, points):
+    assert steps_per_ckv(iterations, timepoints) == points
+
+
+def test_steps_per_ckv_refuses_nonsense():
+    with pytest.raises(MeasurementError):
+        steps_per_ckv(100, 0)
+
+
+# pauses of the closed-loop run
+
+def pauses(*endings):
+    lines = ["Note: Dynamic gmin stepping completed"]
+    for number, ending in enumerate(endings, start=1):
+        lines += [f"{number} : condition met: stop  when time > {number}e-08", ending, "", "run simulation interrupted"]
+    return "\n".join(lines) + "\n"
+
+
+def test_pauses_counted():
+    assert check_pauses(pauses(*["doAnalyses: pause requested"] * 3)) == 3
+
+
+def test_pauses_take_the_stale_limit_at_the_first_stop_only():
+    stale = "doAnalyses: Too many iterations without convergence"
+    assert check_pauses(pauses(stale, "doAnalyses: pause requested")) == 2
+    with pytest.raises(DividerError, match="stop 2"):
+        check_pauses(pauses("doAnalyses: pause requested", stale))
+
+
+@pytest.mark.parametrize("log, message", [
+    ("", "never stopped"),
+    (pauses("doAnalyses: pause requested") + "doAnalyses: Timestep too small\n", "failed"),
+    (pauses("doAnalyses: pause requested", "Note: something else"), "stop 2"),
+])
+def test_pauses_garbled(log, message):
+    with pytest.raises(DividerError, match=message):
+        check_pauses(log)
 
 
 def test_bench_refuses_to_run_outside_signoff():

@@ -3,8 +3,9 @@ import math
 import numpy as np
 import pytest
 
-from ladclk.fit import (BlockFit, FitError, TuningCurve, detector_timing, filter_values, header_temp,
-                        lpf_admittance, pump_ratio, quadratic, read_echoes, thevenin)
+from ladclk.fit import (BlockFit, FitError, TuningCurve, detector_timing, filter_values, header_temp, highpass,
+                        kick_from, lpf_admittance, period_means, pump_ratio, quadratic, read_echoes, recovery_tau,
+                        shape_from, thevenin)
 
 POINTS = np.array([0.446, 0.846, 1.246])
 
@@ -313,3 +314,127 @@ def test_single_runs_take_the_fixed_settings(tmp_path):
     assert text.count("$mid_period") == 0
     assert text.count(f"set stop = {TUNE_STOP:.4g}") == 2
     assert "alter vwin dc = 0.90000" in text
+
+
+# shape term
+
+SHAPE = -0.4
+
+
+def shaped(vctrl, frequencies=(507e6, 671e6, 801e6), shape=SHAPE):
+    c0, c1, c2 = quadratic(POINTS, frequencies)
+    product = (vctrl - POINTS[0]) * (vctrl - POINTS[1]) * (vctrl - POINTS[2])
+    return (c0 + c1 * vctrl + c2 * vctrl ** 2) * (1 + shape * product)
+
+
+def test_shaped_curve_keeps_its_points_and_bends_between():
+    curve = TuningCurve(POINTS, [507e6, 671e6, 801e6], SHAPE)
+    for point, frequency in zip(POINTS, [507e6, 671e6, 801e6]):
+        assert curve.frequency(point) == pytest.approx(frequency, rel=1e-12)
+    assert curve.frequency(1.046) == pytest.approx(shaped(1.046), rel=1e-12)
+    assert curve.frequency(1.046) > TuningCurve(POINTS, [507e6, 671e6, 801e6]).frequency(1.046) * 1.005
+
+
+def test_shaped_slope_and_inverse():
+    curve = TuningCurve(POINTS, [507e6, 671e6, 801e6], SHAPE)
+    for vctrl in (0.5, 0.9, 1.1):
+        numeric = (shaped(vctrl + 1e-6) - shaped(vctrl - 1e-6)) / 2e-6
+        assert curve.slope_at(vctrl) == pytest.approx(numeric, rel=1e-6)
+        assert curve.vctrl_for(shaped(vctrl)) == pytest.approx(vctrl, abs=1e-9)
+    assert curve.kvco(shaped(0.9)) == pytest.approx(curve.slope_at(0.9), rel=1e-6)
+
+
+@pytest.mark.parametrize("vctrl", [0.946, 0.646])
+def test_shape_from_a_fourth_point(vctrl):
+    assert shape_from(POINTS, [507e6, 671e6, 801e6], vctrl, shaped(vctrl)) == pytest.approx(SHAPE, rel=1e-9)
+    assert shape_from(POINTS, [507e6, 671e6, 801e6], vctrl, shaped(vctrl, shape=0.0)) == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("vctrl, frequency", [(0.846, 671e6), (1.30, 810e6), (0.946, float("nan")), (0.946, 0.0)])
+def test_shape_point_on_a_point_outside_or_garbled_fails(vctrl, frequency):
+    with pytest.raises(FitError):
+        shape_from(POINTS, [507e6, 671e6, 801e6], vctrl, frequency)
+
+
+def test_a_shape_that_bends_the_band_back_is_refused():
+    with pytest.raises(FitError, match="not monotonic"):
+        TuningCurve(POINTS, [507e6, 671e6, 801e6], 4.5)
+
+
+def test_fit_carries_the_shape_to_every_band():
+    fit = plan_fit(shape=SHAPE)
+    plain = plan_fit()
+    for band in (2, 6):
+        assert fit.curve(band).shape == SHAPE
+        assert fit.frequency(band, 1.046) != pytest.approx(plain.frequency(band, 1.046), rel=1e-3)
+
+
+# the ring's answer to a VCTRL ramp
+
+def test_highpass_of_a_ramp():
+    time = np.linspace(0, 100e-9, 2001)
+    ramp = 1e7 * time
+    tau = 20e-9
+    assert highpass(time, ramp, tau) == pytest.approx(1e7 * tau * (1 - np.exp(-time / tau)), abs=1e-9)
+
+
+def test_period_means():
+    time = np.linspace(0, 10e-9, 1001)
+    edges = np.array([1e-9, 3e-9, 7e-9])
+    assert period_means(time, np.full_like(time, 2.0), edges) == pytest.approx([2.0, 2.0])
+    assert period_means(time, time, edges) == pytest.approx([2e-9, 5e-9])
+
+
+def test_recovery_time_constant():
+    time = np.linspace(0, 200e-9, 4001)
+    values = 0.85 + 0.03 * np.exp(-np.clip(time - 40e-9, 0, None) / 21e-9)
+    assert recovery_tau(time, values, 0.85, 40e-9) == pytest.approx(21e-9, rel=1e-3)
+    with pytest.raises(FitError):
+        recovery_tau(time, 0.85 + 1e-4 * time / 200e-9 + 1e-6, 0.85, 40e-9)
+    with pytest.raises(FitError, match="no decay"):
+        recovery_tau(time, np.full_like(time, 0.85), 0.85, 40e-9)
+
+
+def ramp_record(start, stop, before, after, fast, fast_tau, slow, slow_tau):
+    """CKV edges of a ring that follows a 5 ns VCTRL ramp as the kick model says."""
+    time = np.arange(0, 80e-9, 20e-12)
+    vctrl = np.interp(time, [0, 30e-9, 35e-9, 80e-9], [start, start, stop, stop])
+    scaled = (vctrl - start) / (stop - start)
+    rate = before + (after - before) * (scaled - fast * highpass(time, scaled, fast_tau)
+                                        - slow * highpass(time, scaled, slow_tau))
+    phase = np.concatenate([[0.0], np.cumsum(0.5 * (rate[1:] + rate[:-1]) * np.diff(time))])
+    edges = np.interp(np.arange(1, int(phase[-1])), phase, time)
+    return time, vctrl, edges
+
+
+@pytest.mark.parametrize("start, stop, before, after", [(1.05, 1.15, 699e6, 737e6), (1.15, 1.05, 737e6, 699e6)])
+def test_kick_from_a_known_ring(start, stop, before, after):
+    time, vctrl, edges = ramp_record(start, stop, before, after, 1.4, 3.5e-9, 0.25, 21e-9)
+    fast, fast_tau, slow, final = kick_from(time, vctrl, edges, start, stop, before, 21e-9)
+    assert fast == pytest.approx(1.4, rel=0.03)
+    assert fast_tau == pytest.approx(3.5e-9, rel=0.08)
+    assert slow == pytest.approx(0.25, rel=0.05)
+    assert final == pytest.approx(after, rel=1e-4)
+
+
+def test_kick_from_a_ring_without_lag():
+    time, vctrl, edges = ramp_record(1.05, 1.15, 699e6, 737e6, 0.0, 3.5e-9, 0.0, 21e-9)
+    fast, _, slow, _ = kick_from(time, vctrl, edges, 1.05, 1.15, 699e6, 21e-9)
+    assert abs(fast) < 0.02 and abs(slow) < 0.02
+
+
+def test_kick_from_too_few_edges_or_no_ramp_fails():
+    time, vctrl, edges = ramp_record(1.05, 1.15, 699e6, 737e6, 1.4, 3.5e-9, 0.25, 21e-9)
+    with pytest.raises(FitError, match="edges"):
+        kick_from(time, vctrl, edges[:30], 1.05, 1.15, 699e6, 21e-9)
+    with pytest.raises(FitError, match="does not move"):
+        kick_from(time, np.full_like(time, 1.05), edges, 1.05, 1.15, 699e6, 21e-9)
+    with pytest.raises(FitError, match="no height"):
+        kick_from(time, vctrl, edges, 1.05, 1.05, 699e6, 21e-9)
+
+
+def test_kick_out_of_range_is_refused():
+    with pytest.raises(FitError, match="kick"):
+        plan_fit(kick_fast=3.5)
+    with pytest.raises(FitError, match="kick"):
+        plan_fit(kick_slow_tau=0.0)

@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from ladclk import fit as fit_module
@@ -83,3 +84,57 @@ def test_characterise_fails_when_no_band_holds(monkeypatch):
     with pytest.raises(loop.LoopError, match="no band holds 640.0 MHz"):
         loop.characterise(Place(), 640e6)
     assert calls[-1] == list(range(8))
+
+
+# operating point of the transistor loop
+
+def start(vctrl, current=-2.1e-3):
+    return {"time": np.array([0.0, 1e-12]), "v(vctrl)": np.array([vctrl, vctrl]), "i(vsup)": np.array([current, current])}
+
+
+def test_a_converged_start_is_told_from_a_failed_one():
+    assert loop.started_at(start(0.9480), 0.9480)
+    assert not loop.started_at(start(0.3714, current=-0.1995), 0.9470)
+    assert not loop.started_at(start(0.9470, current=-0.1995), 0.9470)
+    assert not loop.started_at(start(0.9495), 0.9470)
+
+
+class Folder:
+    vdd = 1.89
+
+    def __init__(self, path):
+        self.folder = path
+
+
+class Probes:
+    """Stands in for the probe runs: the operating point converges only at the listed presets."""
+
+    def __init__(self, monkeypatch, converging):
+        self.converging, self.tried = converging, []
+        monkeypatch.setattr(loop, "loop_deck", lambda setup, band, icp, ndiv, vctrl, *rest: vctrl)
+        monkeypatch.setattr(loop, "run_ngspice", lambda folder, name, preset: self.tried.append(round(preset, 6)))
+        monkeypatch.setattr(loop.measure, "load_wrdata", lambda path, names: self.wave())
+
+    def wave(self):
+        preset = self.tried[-1]
+        return start(preset) if preset in self.converging else start(0.37, current=-0.2)
+
+
+def test_preset_moves_up_and_down_in_turn(monkeypatch, tmp_path):
+    probes = Probes(monkeypatch, {0.948})
+    preset, attempt = loop.converged_preset(Folder(tmp_path), 2, 20, 16, 0.946)
+    assert preset == pytest.approx(0.948) and attempt == 3
+    assert probes.tried == [0.946, 0.947, 0.945, 0.948]
+
+
+def test_preset_at_the_fitted_value_when_it_converges(monkeypatch, tmp_path):
+    probes = Probes(monkeypatch, {0.946, 0.947})
+    assert loop.converged_preset(Folder(tmp_path), 2, 20, 16, 0.946) == (pytest.approx(0.946), 0)
+    assert probes.tried == [0.946]
+
+
+def test_preset_that_never_converges_fails(monkeypatch, tmp_path):
+    probes = Probes(monkeypatch, set())
+    with pytest.raises(loop.LoopError, match="converges at no preset"):
+        loop.converged_preset(Folder(tmp_path), 2, 20, 16, 0.946)
+    assert len(probes.tried) == loop.PRESET_TRIES

@@ -8,7 +8,7 @@ import pytest
 
 from ladclk import osc, vcofixture
 from ladclk.measure import MeasurementError
-from ladclk.vcofixture import (FixtureError, circuit, cover, divider_input_stage, hold_pct, nearest_code,
+from ladclk.vcofixture import (FixtureError, Setup, circuit, cover, divider_input_stage, hold_pct, nearest_code,
                                overlap_min_pct, point_lines, read_point, ring_frequency)
 
 CASES = Path(__file__).parent / "cases"
@@ -268,6 +268,13 @@ def write_point(folder, name, frequency, vctrl, vref):
     (folder / f"{name}.txt").write_text("\n".join(rows) + "\n")
 
 
+class DeckSetup:
+    vdd = 1.8
+
+    def preamble(self, title):
+        return [title]
+
+
 class Folder:
     def __init__(self, path):
         self.folder = path
@@ -302,6 +309,30 @@ def test_measure_codes(tmp_path):
     assert frequency["park"] == pytest.approx(PARKS, rel=1e-4)
     assert frequency["top"] / frequency["bottom"] == pytest.approx(np.full(8, 1.62), rel=1e-3)
     assert vpark == pytest.approx(np.full(8, 0.846))
+
+
+def test_measure_codes_at_the_ends_only(tmp_path):
+    write_codes(tmp_path, PARKS)
+    for code in range(1, 8):
+        (tmp_path / f"c{code}_park.txt").unlink()
+    frequency, vpark, vref = osc.measure_codes(Folder(tmp_path), ends_only=True)
+    assert frequency["top"] / frequency["bottom"] == pytest.approx(np.full(8, 1.62), rel=1e-3)
+    assert frequency["park"][0] == pytest.approx(PARKS[0], rel=1e-4)
+    assert np.isnan(frequency["park"][1:]).all() and vpark[0] == pytest.approx(0.846)
+
+
+def test_ends_only_refuses_codes_out_of_order(tmp_path):
+    parks = PARKS.copy()
+    parks[5] = parks[4] * 0.99
+    write_codes(tmp_path, parks)
+    with pytest.raises(FixtureError, match="not in order at the window's bottom"):
+        osc.measure_codes(Folder(tmp_path), ends_only=True)
+
+
+def test_ends_only_deck_parks_code_0_alone():
+    lines = osc.range_deck(DeckSetup(), ends_only=True)
+    assert [line for line in lines if line.startswith("* c") and line.endswith("_park")] == ["* c0_park"]
+    assert sum(1 for line in lines if line.startswith("* c") and line.endswith(("_top", "_bottom"))) == 16
 
 
 def test_measure_codes_checks_the_window(tmp_path):
@@ -403,3 +434,41 @@ def test_band_hold_holds_each_choice_at_the_other_end(tmp_path):
     hold = setup.decks["osc_temp_hold"]
     assert hold.index("option temp=125") < hold.index("* t125_c3_top") < hold.index("option temp=-40")
     assert "alter vwin dc = 1.26000" in hold and "alter vwin dc = 0.45000" in hold
+
+
+# the VCO's own configuration
+
+def signoff_environment(monkeypatch, tmp_path, netlist_text):
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(netlist_text)
+    header = tmp_path / "header.spice"
+    header.write_text("* corner\n")
+    for name, value in {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist, "SIGNOFF_DIR": tmp_path,
+                        "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8"}.items():
+        monkeypatch.setenv(name, str(value))
+
+
+def test_alone_takes_the_loads_from_the_schematics(monkeypatch, tmp_path):
+    signoff_environment(monkeypatch, tmp_path, (CASES / "netlist/extracted_vco.spice").read_text())
+    setup = Setup("osc", alone=True)
+    assert [path.name for path in setup.netlists] == ["netlist.spice", "ladclk_cp.spice", "ladclk_lpf.spice",
+                                                      "ladclk_buf.spice", "ladclk_div.spice"]
+
+
+def test_alone_refuses_a_netlist_with_another_block(monkeypatch, tmp_path):
+    text = (CASES / "netlist/extracted_vco.spice").read_text()
+    signoff_environment(monkeypatch, tmp_path, text + (CASES.parents[1] / "spice/ladclk_buf.spice").read_text())
+    with pytest.raises(FixtureError, match="holds 1 ladclk_buf"):
+        Setup("osc", alone=True)
+
+
+def test_alone_refuses_a_netlist_without_the_vco(monkeypatch, tmp_path):
+    signoff_environment(monkeypatch, tmp_path, (CASES.parents[1] / "spice/ladclk_lpf.spice").read_text())
+    with pytest.raises(FixtureError, match="0 subcircuits named ladclk_vco"):
+        Setup("osc", alone=True)
+
+
+def test_alone_refuses_the_schematic(monkeypatch, tmp_path):
+    signoff_environment(monkeypatch, tmp_path, (CASES.parents[1] / "spice/ladclk_vco.spice").read_text())
+    with pytest.raises(FixtureError, match="is the schematic, not its extraction"):
+        Setup("osc", alone=True)

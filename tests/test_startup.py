@@ -83,8 +83,15 @@ def test_settle_takes_the_last_exit_from_the_band():
 
 def test_settle_fails_when_the_bias_is_still_moving():
     time, current, ckv, en = case(100 * NS, 300 * NS, 60 * NS)
-    with pytest.raises(FixtureError, match="not settled within the record"):
+    with pytest.raises(startup.NotSettled, match="not settled within the record"):
         settle(time, current, ckv, en, VDD, FINAL, 100 * NS, "fast")
+
+
+def test_a_slow_bias_is_timed_on_the_long_record():
+    time, current, ckv, en = case(100 * NS, 200 * NS, 60 * NS, stop=100 * NS + startup.LONG_RECORD)
+    expected = 200 * NS * np.log(100)
+    assert settle(time, current, ckv, en, VDD, FINAL, 100 * NS, "fast",
+                  startup.LONG_RECORD) == pytest.approx(expected, abs=8 * NS)
 
 
 def test_settle_fails_against_a_wrong_final_value():
@@ -192,6 +199,13 @@ class Folder:
 
     def preamble(self, title):
         return [title]
+
+
+def test_deck_of_the_late_cases_runs_the_long_record():
+    lines = deck(Folder(), [("fast", 7)], startup.LONG_RECORD)
+    assert "* fast ramp, code 7" in lines and "* fast ramp, code 0" not in lines
+    assert not any(line.startswith("* slow ramp") for line in lines)
+    assert [line for line in lines if line.startswith("tran ")] == ["tran 2e-09 1.3e-06 0 2e-09"]
 
 
 def test_deck_runs_each_case_with_its_code():

@@ -100,14 +100,17 @@ def build_logic(folder, include=RTL):
 
 def vco_model(fit, bands, vdd, first_count=None):
     """Model card of the oscillator with the fitted curve of every listed band."""
-    values = [f"vdd={vdd:.6g}", f"settle={BIAS_SETTLE:.6g}"]
+    values = [f"vdd={vdd:.6g}", f"settle={BIAS_SETTLE:.6g}",
+              f"kick_fast={fit.kick_fast:.6g}", f"kick_fast_tau={fit.kick_fast_tau:.6g}",
+              f"kick_slow={fit.kick_slow:.6g}", f"kick_slow_tau={fit.kick_slow_tau:.6g}"]
     if first_count is not None:
         values.append(f"first={first_count:d}")
     for band in bands:
         curve = fit.curve(band)
         c0, c1, c2 = curve.coefficients
-        values += [f"c0_{band}={c0:.9g}", f"c1_{band}={c1:.9g}", f"c2_{band}={c2:.9g}",
-                   f"vlow{band}={curve.points[0]:.6g}", f"vhigh{band}={curve.points[-1]:.6g}"]
+        values += [f"c0_{band}={c0:.9g}", f"c1_{band}={c1:.9g}", f"c2_{band}={c2:.9g}", f"k_{band}={curve.shape:.9g}",
+                   f"vlow{band}={curve.points[0]:.9g}", f"vmid{band}={curve.points[1]:.9g}",
+                   f"vhigh{band}={curve.points[-1]:.9g}"]
     lines = [".model vco_model ladclk_vco_model"]
     lines += ["+ " + " ".join(values[index:index + 4]) for index in range(0, len(values), 4)]
     return lines

@@ -13,28 +13,33 @@ BAND_FASTEST = 7
 EDGE = 100e-12
 SOURCE_OHMS = 50
 VCTRL_OHMS = 1e3
-STEPS_PER_CKV = 10
-PRERUN = 40e-9
-PRERUN_COARSE = 10e-9
-PRERUN_STEP = 25e-12
-PRERUN_SETTLE = 4e-9
-PRERUN_LAUNCH = 36e-9
 RESET_RELEASE = 1e-9
 MERGE = 1e-9
 SETTLED_MINIMUM = 3
 
-# schedule, in CKV periods and shares of a count
-FIRST_GRID_EDGE = 30
-SAFE_SHARE = 0.5
-LOAD_COUNTS = 2
-START_PERIODS = 1
-START_SHARE = 0.2
-HOLD = 5.5
-PHASE_GAP = 40
-TAIL = 20
-HELD_CODES = (13, 14, 17)
-PAIRS = 16
+# short runs that set the time step
+PERIOD_RUN = 10e-9
+PERIOD_STEP = 25e-12
+PERIOD_SETTLE = 4e-9
+PROBE = 12e-9
+STEPS_PER_CKV = (10, 20)
+ITERATIONS_LIMIT = 12
+
+# closed-loop schedule, in CKV periods unless stated
+FIRST_LAUNCH = 40e-9
+FIRST_STOP = 2e-9
+REFERENCE_LOW = 4e-9
+DATA_LEAD = 100e-12
+SETUP = 1e-9
+STOP_MARGIN = 1.5
+CANDIDATE_GAP = 4
+PERIOD_EDGES = (20, 50)
+TAIL_COUNTS = 2.2
 STEP_PAIRS = ((15, 16), (12, 18))
+HELD_CODES = (13, 14, 17)
+HELD_COUNTS = 5
+STEP_COUNTS = 2
+HELD_TARGET = 0.5
 
 
 class DividerError(RuntimeError):
@@ -181,48 +186,88 @@ def covered_bins(shares, bins=BINS):
 
 # schedule
 
-def schedule(ckv_period, grid_edge, launch_delay):
-    """Launches of the NDIV flops for each step run, and its stop time.
+def targets(bins=BINS):
+    """Share of a count at the centre of each offset bin."""
+    return [(index + 0.5) / bins for index in range(bins)]
 
-    Each run starts from reset (code 0, a count of 12) on the grid of CKFB edges
-    that the pre-run found, so the first step of a pair can be placed at a known
-    share of the count. The first code reaches the middle of a reset count, well
-    after the divider's first ratio sample, so it takes hold two counts later. The
-    first step of the pair lands just after that sample, and the pair then
-    alternates at A + B + A/32 CKV periods. A round trip of two steps that land on
-    the same side of the sample moves the next step by 1/16 of the count of A. A
-    miscounted period moves every later step, so the offsets are measured, not
-    taken from this plan. The held codes follow the first pair.
+
+def plan():
+    """Codes that the run launches after the first, as (code, target share, counts held).
+
+    Each pair alternates so that both directions meet every bin once, and the held
+    codes sit between the pairs so that every N is counted while settled.
     """
-    period = measure._positive("CKV period", ckv_period)
-    grid = RATIOS[0]
-    first = grid_edge / period
-    while first < FIRST_GRID_EDGE:
-        first += grid
-    runs = []
-    for number, (a, b) in enumerate(STEP_PAIRS):
-        changes = [(first + SAFE_SHARE * grid, a)]
-        at = first + LOAD_COUNTS * grid + START_PERIODS * a + START_SHARE * a
-        spacing = a + b + a / 32
-        for step in range(2 * PAIRS):
-            changes.append((at, b if step % 2 == 0 else a))
-            at += spacing
-        at += PHASE_GAP - spacing
-        if number == 0:
-            for code in HELD_CODES:
-                changes.append((at, code))
-                at += HOLD * code
-            stop = at + 1
+    (a, b), (c, d) = STEP_PAIRS
+    changes = []
+    for share in targets():
+        changes += [(b, share, STEP_COUNTS), (a, share, STEP_COUNTS)]
+    for code in HELD_CODES:
+        changes.append((code, HELD_TARGET, HELD_COUNTS))
+    changes.append((c, HELD_TARGET, STEP_COUNTS))
+    for share in targets():
+        changes += [(d, share, STEP_COUNTS), (c, share, STEP_COUNTS)]
+    return changes
+
+
+def grid_candidates(old, new):
+    """Where, in CKV periods from the start of the count that holds a change, the
+    second end of count after it may lie, as (earliest, latest) groups.
+
+    Either count may divide by the old or the new ratio. Sums closer than
+    CANDIDATE_GAP periods form one group, because the ring's period in a run with ten
+    points a period wanders by about 2%.
+    """
+    n_old, n_new = ratio_for(old), ratio_for(new)
+    groups = []
+    for length in sorted({2 * n_old, n_old + n_new, 2 * n_new}):
+        if groups and length - groups[-1][1] < CANDIDATE_GAP:
+            groups[-1] = (groups[-1][0], length)
         else:
-            stop = at + TAIL
-        runs.append(([(change * period - launch_delay, code) for change, code in changes], stop * period))
-    return runs
+            groups.append((length, length))
+    return groups
 
 
-def reference_periods(ckv_period):
-    """CKREF period while each pair of codes alternates."""
-    return [(first + second + first / 32) * ckv_period for first, second in STEP_PAIRS]
+def probe_counts(log):
+    """Transient iterations and time points from ngspice's rusage lines."""
+    found = {}
+    for line in log.splitlines():
+        for key in ("Transient iterations", "Transient timepoints"):
+            if line.startswith(key + " ="):
+                try:
+                    found[key] = int(line.split("=")[1])
+                except ValueError:
+                    raise measure.MeasurementError(f"garbled rusage line {line!r}") from None
+    missing = [key for key in ("Transient iterations", "Transient timepoints") if key not in found]
+    if missing:
+        raise measure.MeasurementError(f"no rusage line for {', '.join(missing)}")
+    if found["Transient timepoints"] <= 0 or found["Transient iterations"] < found["Transient timepoints"]:
+        raise measure.MeasurementError(f"rusage gives {found['Transient iterations']} iterations for "
+                                       f"{found['Transient timepoints']} time points")
+    return found["Transient iterations"], found["Transient timepoints"]
 
+
+def steps_per_ckv(iterations, timepoints):
+    """Time points a CKV period for the step run, from the probe's Newton iterations.
+
+    At twenty points a period every corner converges in about six iterations a point,
+    so halving the step pays only where the probe needs more than twelve.
+    """
+    iterations = measure._positive("iterations", iterations)
+    timepoints = measure._positive("time points", timepoints)
+    coarse, fine = STEPS_PER_CKV
+    return fine if iterations / timepoints > ITERATIONS_LIMIT else coarse
+
+
+def offsets_hit(offsets):
+    """Bins reached by the direction of a step pair that reaches fewest, with each direction's count."""
+    hits = {}
+    for first, second in STEP_PAIRS:
+        for old, new in ((first, second), (second, first)):
+            hits[(old, new)] = covered_bins([share for a, b, share in offsets if (a, b) == (old, new)])
+    return min(hits.values()), hits
+
+
+# decks
 
 def levels(events, initial, stop):
     """PWL pairs of a logic level that starts at `initial` and follows (time, level)
@@ -250,12 +295,14 @@ def driven(name, points, vdd):
             f"x{name}_drv {name}_in 0 0 vdig vdig {name} sky130_fd_sc_hd__inv_2"]
 
 
-def deck(setup, launches, stop, step, data):
+def circuit(setup, first_code, first_launch, stop):
     vdd = setup.vdd
     lines = ["ladclk divider at the ring's fastest", f".include {setup.header}", f".include {kit_cells()}"]
     lines += [f".include {path}" for path in setup.blocks]
-    # KLU, and trtol=25 with a tenth of a CKV period as the largest step, cut the CPU time
-    # by three; counting needs the order of the edges, not their shape
+
+    # counting needs the order of the edges, not their shape, so trtol=25 lets the step sit
+    # at its limit. Device bypass is left off, because at ff it starts the ring 50% slow
+    # and takes 500 ns to recover.
     lines += [".option method=trap klu trtol=25"]
 
     # supplies, and VCTRL at the top through its source
@@ -280,68 +327,168 @@ def deck(setup, launches, stop, step, data):
               "xpfd vdda 0 ckref ckfb up upb dn dnb ladclk_pfd",
               "xlogic ckfb low high 0 0 vdig vdig logic_q sky130_fd_sc_hd__dfrtp_1"]
 
-    # reference, reset and data into the NDIV flops
-    times = [at for at, _ in launches]
-    falls = [(at, 0) for at in times]
-    rises = [((a + b) / 2, 1) for a, b in zip(times, times[1:])]
-    rises.append((times[-1] + (times[-1] - times[-2]) / 2 if len(times) > 1 else times[-1] + 10e-9, 1))
-    lines += driven("ckref", levels(sorted(falls + rises), 1, stop), vdd)
+    # reference, reset and data into the NDIV flops; CKREF idles high
+    reference = [(first_launch, 0), (first_launch + REFERENCE_LOW, 1)]
+    lines += driven("ckref", levels(reference, 1, stop), vdd)
     lines += driven("rstb", levels([(RESET_RELEASE, 1)], 0, stop), vdd)
-    setups = [RESET_RELEASE / 2] + [at for at, _ in rises[:-1]]
     for bit in range(CODE_BITS):
-        points = [(at, (code >> bit) & 1) for at, (_, code) in zip(setups, launches)]
-        lines += driven(f"d{bit}", levels(points, 0, stop), vdd)
+        level = (first_code >> bit) & 1
+        lines += driven(f"d{bit}", [(0.0, level), (stop, level)], vdd)
         lines.append(f"xflop{bit} ckref d{bit} rstb 0 0 vdig vdig ndiv{bit} sky130_fd_sc_hd__dfrtn_1")
 
     names = ["v(ckv)", "v(ckfb)"] + [f"v(ndiv{bit})" for bit in range(CODE_BITS)]
-    lines += [f".save {' '.join(names)}", f".tran {step:.4g} {stop:.6g} 0 {step:.4g}",
-              ".control", "set wr_singlescale", "set wr_vecnames", "run",
+    return lines, names
+
+
+def probe_deck(setup, length, step, data):
+    lines, names = circuit(setup, RATIOS[0], length + 1e-9, length)
+    lines += [f".save {' '.join(names)}", f".tran {step:.4g} {length:.6g} 0 {step:.4g}",
+              ".control", "set wr_singlescale", "set wr_vecnames", "run", "rusage all",
               f"wrdata {data} {' '.join(names)}", ".endc", ".end"]
     return "\n".join(lines) + "\n", names
 
 
-def prerun(setup):
-    """Time step, CKV period, a CKFB edge of the reset count and the delay from a
-    CKREF source edge to an NDIV change.
+def control(vdd, ckv_period, changes, first_code):
+    """Control lines that stop the run after each change, find the CKFB edge that
+    starts the second count after it, and place the next change at its share of a
+    count from the latest CKFB edge by altering the CKREF and data sources."""
+    level = f"{vdd / 2:.4g}"
 
-    The divider leaves its power-up state at a time that depends on the time step,
-    so the pre-run and the step runs share one step, or the CKFB edges of the pre-run
-    would not foretell those of the step runs.
+    def wait(until):
+        return ["delete all", f"let wait = {until}", "stop when time > $&wait", "resume"]
+
+    def last_edge(name):
+        return [f"meas tran {name} when v(ckfb)={level} rise=last"]
+
+    lines = [f"stop when time > {FIRST_LAUNCH + FIRST_STOP + 2 * RATIOS[-1] * ckv_period:.6g}", "run",
+             f"meas tran changed when v(ndiv2)={level} rise=1",
+             f"let delay = changed - {FIRST_LAUNCH:.6g}"]
+    lines += last_edge("edge")
+
+    # the ring's period in this run, because the time step moves it by about 2%
+    lines += [f"meas tran early when v(ckv)={level} rise={PERIOD_EDGES[0]}",
+              f"meas tran late when v(ckv)={level} rise={PERIOD_EDGES[1]}",
+              f"let period = (late - early) / {PERIOD_EDGES[1] - PERIOD_EDGES[0]}"]
+
+    old = first_code
+    previous = None
+    held = STEP_COUNTS
+    for number, (code, share, hold) in enumerate(changes, start=1):
+        if previous is not None:
+            lines += find_second_end(previous, old, number - 1, wait, last_edge)
+
+        # a held code waits out its counts, and an early share goes into the next count
+        count = ratio_for(old)
+        if held > STEP_COUNTS:
+            lines += wait(f"edge + {(held - STEP_COUNTS) * count + STOP_MARGIN:g} * period") + last_edge("edge")
+        lines += ["let now = time[length(time) - 1]",
+                  f"let launch = edge + {share * count:.6g} * period - delay",
+                  f"if launch < now + {SETUP:.6g}", f"let launch = launch + {count} * period", "end"]
+
+        # next change
+        lines += [f"if launch < now + {SETUP / 2:.6g}", f"echo divider: change {number} is placed too late", "end",
+                  f"let data = now + {DATA_LEAD:.6g}", f"let settled = data + {EDGE:.6g}",
+                  f"let rising = launch + {EDGE:.6g}", f"let back = launch + {REFERENCE_LOW:.6g}",
+                  f"let high = back + {EDGE:.6g}"]
+        for bit in range(CODE_BITS):
+            before, after = (old >> bit) & 1, (code >> bit) & 1
+            if before != after:
+                lines.append(f"alter @vd{bit}[pwl] = [ 0 {vdd * (1 - before):.4g} $&data {vdd * (1 - before):.4g} "
+                             f"$&settled {vdd * (1 - after):.4g} ]")
+        lines.append(f"alter @vckref[pwl] = [ 0 0 $&launch 0 $&rising {vdd:.4g} $&back {vdd:.4g} $&high 0 ]")
+        lines.append(f"echo divider: change {number} to {code} edge $&edge launch $&launch")
+        previous, old, held = old, code, hold
+
+    # the last change settles and two more counts close
+    lines += find_second_end(previous, old, len(changes), wait, last_edge)
+    lines += wait(f"edge + {TAIL_COUNTS * ratio_for(old):g} * period")
+    return lines
+
+
+def find_second_end(old, new, number, wait, last_edge):
+    """Lines that stop just after change `number`, take the CKFB edge before it as the
+    start of its count, and stop at each possible second end of count until one is seen."""
+    lines = wait("launch + delay + 5e-11") + last_edge("start") + ["let found = 0"]
+    for earliest, latest in grid_candidates(old, new):
+        lines += ["if found = 0"] + wait(f"start + {latest + STOP_MARGIN:g} * period") + last_edge("edge")
+        lines += [f"if edge > start + {earliest - CANDIDATE_GAP / 2:g} * period", "let found = 1", "end", "end"]
+    lines += ["if found = 0", f"echo divider: change {number} finds no CKFB edge that ends a count", "end"]
+    return lines
+
+
+def steps_deck(setup, ckv_period, step, data):
+    changes = plan()
+    first = STEP_PAIRS[0][0]
+    longest = (2 * RATIOS[-1] + HELD_COUNTS * RATIOS[-1]) * ckv_period
+    stop = FIRST_LAUNCH + 2 * longest + len(changes) * longest
+    lines, names = circuit(setup, first, FIRST_LAUNCH, stop)
+    lines += [f".save {' '.join(names)}", f".tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+              ".control", "set wr_singlescale", "set wr_vecnames"]
+    lines += control(setup.vdd, ckv_period, changes, first)
+    lines += [f"wrdata {data} {' '.join(names)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n", names, [first] + [code for code, _, _ in changes]
+
+
+# runs
+
+PAUSE = "doAnalyses: pause requested"
+STALE = "doAnalyses: Too many iterations without convergence"
+
+
+def check_pauses(log):
+    """Number of stops in a closed-loop run, each of which must have paused it.
+
+    ngspice reports the first stop after an operating point that needed gmin stepping
+    with the iteration limit that the stepping recovered from, so that line is taken
+    there and nowhere else.
     """
-    cpu = 0
-    text, _ = deck(setup, [(PRERUN_COARSE + 1e-9, 0)], PRERUN_COARSE, PRERUN_STEP, "prerun_coarse.txt")
-    cpu += run_ngspice(setup.folder, "prerun_coarse", text)
-    wave = measure.load_wrdata(setup.folder / "prerun_coarse.txt", ["v(ckv)"])
-    step = 1 / measure.frequency(wave["time"], wave["v(ckv)"], setup.vdd / 2, start=PRERUN_SETTLE) / STEPS_PER_CKV
-
-    text, names = deck(setup, [(PRERUN_LAUNCH, RATIOS[0])], PRERUN, step, "prerun.txt")
-    cpu += run_ngspice(setup.folder, "prerun", text)
-    wave = measure.load_wrdata(setup.folder / "prerun.txt", names)
-    level = setup.vdd / 2
-    period = 1 / measure.frequency(wave["time"], wave["v(ckv)"], level, start=PRERUN_SETTLE, stop=PRERUN_LAUNCH)
-    ckfb = measure.crossings(wave["time"], wave["v(ckfb)"], level, "rise")
-    ckfb = ckfb[ckfb < PRERUN_LAUNCH]
-    if ckfb.size < 2 or abs((ckfb[-1] - ckfb[-2]) / period - RATIOS[0]) > 0.25:
-        raise DividerError(f"the reset count gives no steady CKFB before {PRERUN_LAUNCH * 1e9:g} ns: "
-                           f"edges at {ckfb * 1e9} ns")
-    _, events = code_events(wave["time"], [wave[f"v(ndiv{bit})"] for bit in range(CODE_BITS)], level)
-    if len(events) != 1:
-        raise DividerError(f"the pre-run launch gave {len(events)} NDIV changes, not one")
-    return step, period, float(ckfb[-1]), events[0][0] - PRERUN_LAUNCH, cpu
+    lines = [line.strip() for line in log.splitlines()]
+    stops = [index for index, line in enumerate(lines) if "condition met: stop" in line]
+    if not stops:
+        raise DividerError("the closed-loop run never stopped")
+    for number, index in enumerate(stops):
+        following = lines[index + 1] if index + 1 < len(lines) else ""
+        if following != PAUSE and not (number == 0 and following == STALE):
+            raise DividerError(f"stop {number + 1} of the closed-loop run ends in {following!r}")
+    for index, line in enumerate(lines):
+        if line.startswith("doAnalyses:") and index - 1 not in stops:
+            raise DividerError(f"the closed-loop run failed: {line!r}")
+    return len(stops)
 
 
-def judge(setup, name, launches, stop, step, ckv_period):
-    """Counted ratios, allowed ratios and change offsets of one step run."""
-    text, names = deck(setup, launches, stop, step, f"{name}.txt")
-    cpu = run_ngspice(setup.folder, name, text)
-    wave = measure.load_wrdata(setup.folder / f"{name}.txt", names)
+def probe(setup):
+    """CKV period, from a run with a fine step, and time points a period for the step
+    run, from the Newton iterations of a short run at ten points a period."""
+    text, names = probe_deck(setup, PERIOD_RUN, PERIOD_STEP, "period.txt")
+    cpu = run_ngspice(setup.folder, "period", text)
+    wave = measure.load_wrdata(setup.folder / "period.txt", names)
+    period = 1 / measure.frequency(wave["time"], wave["v(ckv)"], setup.vdd / 2, start=PERIOD_SETTLE)
+
+    text, _ = probe_deck(setup, PROBE, period / STEPS_PER_CKV[0], "probe.txt")
+    cpu += run_ngspice(setup.folder, "probe", text)
+    iterations, timepoints = probe_counts((setup.folder / "probe.log").read_text())
+    return period, steps_per_ckv(iterations, timepoints), iterations / timepoints, cpu
+
+
+def judge(setup, ckv_period, step):
+    """Counted ratios, allowed ratios, change offsets and ring frequency of the step run."""
+    text, names, codes = steps_deck(setup, ckv_period, step, "steps.txt")
+    cpu = run_ngspice(setup.folder, "steps", text, expected=(PAUSE, STALE))
+    log = (setup.folder / "steps.log").read_text()
+    check_pauses(log)
+    lost = [line for line in log.splitlines()
+            if "finds no CKFB edge" in line or "is placed too late" in line]
+    if lost:
+        raise DividerError(f"the closed-loop schedule lost the CKFB grid: {lost[0]}")
+    wave = measure.load_wrdata(setup.folder / "steps.txt", names)
     time = wave["time"]
     level = setup.vdd / 2
     ckv = measure.crossings(time, wave["v(ckv)"], level, "rise", minimum=2)
     ckfb = measure.crossings(time, wave["v(ckfb)"], level, "rise", minimum=2)
     initial, events = code_events(time, [wave[f"v(ndiv{bit})"] for bit in range(CODE_BITS)], level)
-    if len(events) != len(launches):
-        raise DividerError(f"{name}: {len(launches)} codes launched, {len(events)} NDIV changes seen")
+    seen = [new for _, _, _, new in events]
+    if seen != codes:
+        raise DividerError(f"{len(codes)} codes launched, NDIV shows {len(seen)} changes ({seen[:6]}...)")
 
     # judged from the first launch on, the reset code's periods are start-up
     judged = ckfb[ckfb >= events[0][0] - RATIOS[-1] * ckv_period]
@@ -351,7 +498,7 @@ def judge(setup, name, launches, stop, step, ckv_period):
     ratios = period_counts(ckv, judged)
     allowed = allowed_ratios(judged, initial, events)
     for index in wrong_periods(ratios, allowed):
-        print(f"{name}: wrong period at {judged[index] * 1e9:.3f} ns: {ratios[index]}, allowed "
+        print(f"wrong period at {judged[index] * 1e9:.3f} ns: {ratios[index]}, allowed "
               f"{sorted(allowed[index])}", file=sys.stderr)
     frequency = (ckv.size - 1) / (ckv[-1] - ckv[0])
     return ratios, allowed, change_offsets(judged, events), frequency, cpu
@@ -361,39 +508,33 @@ def run():
     if not os.environ.get("SIGNOFF_HEADER"):
         raise DividerError("run through signoff (signoff sim CONFIG divider), which sets SIGNOFF_HEADER")
     setup = Setup()
-    step, ckv_period, grid_edge, launch_delay, cpu = prerun(setup)
-    ratios, allowed, offsets, frequencies = [], [], [], []
-    for (first, second), (launches, stop) in zip(STEP_PAIRS, schedule(ckv_period, grid_edge, launch_delay)):
-        result = judge(setup, f"steps_{first}_{second}", launches, stop, step, ckv_period)
-        ratios += list(result[0])
-        allowed += result[1]
-        offsets += result[2]
-        frequencies.append(result[3])
-        cpu += result[4]
+    ckv_period, points, probe_iterations, cpu = probe(setup)
+    ratios, allowed, offsets, frequency, steps_cpu = judge(setup, ckv_period, ckv_period / points)
+    cpu += steps_cpu
 
     wrong = wrong_periods(ratios, allowed)
     settled = {n: sum(1 for ratios_of in allowed if ratios_of == {n}) for n in RATIOS}
     short = [n for n, count in settled.items() if count < SETTLED_MINIMUM]
     if short:
         raise DividerError(f"fewer than {SETTLED_MINIMUM} settled periods at N = {short}: {settled}")
+    hit, hits = offsets_hit(offsets)
 
     figures = {
         "count_errors": len(wrong),
         "ratio_errors": sum(1 for index in wrong if len(allowed[index]) == 1),
         "step_errors": sum(1 for index in wrong if len(allowed[index]) > 1),
         "n_periods_checked": len(ratios),
-        "ring_mhz": min(frequencies) / 1e6,
+        "ring_mhz": frequency / 1e6,
+        "offsets_hit": hit,
     }
-    for (first, second), spacing in zip(STEP_PAIRS, reference_periods(ckv_period)):
-        figures[f"reference_{first}_{second}_mhz"] = 1e-6 / spacing
-    for first, second in STEP_PAIRS:
-        for old, new in ((first, second), (second, first)):
-            shares = [share for a, b, share in offsets if (a, b) == (old, new)]
-            print(f"offsets {old} to {new}: {' '.join(f'{share:.3f}' for share in sorted(shares))}",
-                  file=sys.stderr)
-            figures[f"offsets_{old}_{new}"] = covered_bins(shares)
+    for (old, new), count in hits.items():
+        shares = [share for a, b, share in offsets if (a, b) == (old, new)]
+        print(f"offsets {old} to {new}: {' '.join(f'{share:.3f}' for share in sorted(shares))}", file=sys.stderr)
+        figures[f"offsets_{old}_{new}"] = count
     for n in RATIOS:
         figures[f"settled_n{n}"] = settled[n]
+    figures["probe_iterations_per_point"] = probe_iterations
+    figures["steps_per_ckv"] = points
     figures["cpu_s"] = cpu
     return figures
 

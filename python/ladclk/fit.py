@@ -23,6 +23,16 @@ LPF_FREQUENCIES = (1e3, 1e4, 1e5, 1e6, 1e7, 1e8, 1e9)
 
 KINDS = ("mid", "bottom", "top")
 
+# shape point and VCTRL ramp of the kick run. The ramp is as slow as a long pump pulse,
+# because a faster step kicks the ring's bias the other way for a period.
+SHAPE_OFFSET = 0.20
+KICK_HEIGHT = 0.10
+KICK_AFTER = 50e-9
+KICK_RAMP = 5e-9
+KICK_TAUS = np.geomspace(0.5e-9, 100e-9, 93)
+KICK_LIMIT = 3.0
+SHAPE_LIMIT = 5.0
+
 # the window ends may differ from VREF -+ 0.40 V by the pass gate's drop alone
 WINDOW_TOLERANCE = 2e-3
 
@@ -57,12 +67,27 @@ def quadratic(points, frequencies):
     return np.linalg.solve(np.vander(points, 3, increasing=True), frequencies)
 
 
+def shape_product(vctrl, points):
+    """(v - p0)(v - p1)(v - p2), zero at the three points of a band."""
+    return float((vctrl - points[0]) * (vctrl - points[1]) * (vctrl - points[2]))
+
+
+def shape_slope(vctrl, points):
+    a, b, c = (vctrl - point for point in points)
+    return float(a * b + a * c + b * c)
+
+
 @dataclass(frozen=True)
 class TuningCurve:
-    """Quadratic tuning curve of one band, valid between its lowest and highest point."""
+    """Tuning curve of one band, valid between its lowest and highest point.
+
+    The quadratic through the three points is scaled by 1 + shape (v - p0)(v - p1)(v - p2),
+    so that it keeps its points and takes the bend that every band shares.
+    """
 
     points: np.ndarray
     frequencies: np.ndarray
+    shape: float = 0.0
     coefficients: np.ndarray = field(init=False, repr=False)
 
     def __post_init__(self):
@@ -70,15 +95,19 @@ class TuningCurve:
         frequencies = np.asarray(self.frequencies, dtype=float)
         object.__setattr__(self, "points", points)
         object.__setattr__(self, "frequencies", frequencies)
+        object.__setattr__(self, "shape", float(self.shape))
         coefficients = quadratic(points, frequencies)
         object.__setattr__(self, "coefficients", coefficients)
+        if not math.isfinite(self.shape) or abs(self.shape) > SHAPE_LIMIT:
+            raise FitError(f"shape term {self.shape} per V^3 is not a number within +-{SHAPE_LIMIT}")
 
-        # the slope is linear in v, so its sign at both ends decides monotonicity
-        low, high = self.slope_at(points[0]), self.slope_at(points[-1])
-        if not (low > 0 and high > 0):
+        # the slope is a quartic in v, so it is checked on a fine grid that holds both ends
+        grid = np.linspace(points[0], points[-1], 401)
+        slopes = [self.slope_at(v) for v in grid]
+        if min(slopes) <= 0:
             raise FitError(f"tuning curve is not monotonic over {points[0]:.3f} to {points[-1]:.3f} V "
-                           f"(slope {low / 1e6:.1f} and {high / 1e6:.1f} MHz/V at the ends, "
-                           f"points {frequencies / 1e6} MHz)")
+                           f"(slope {slopes[0] / 1e6:.1f} and {slopes[-1] / 1e6:.1f} MHz/V at the ends, "
+                           f"{min(slopes) / 1e6:.1f} MHz/V at least, points {frequencies / 1e6} MHz)")
 
     @property
     def low(self):
@@ -95,12 +124,19 @@ class TuningCurve:
             raise FitError(f"VCTRL {vctrl:.4f} V is outside the window {self.points[0]:.4f} to {self.points[-1]:.4f} V")
         return vctrl
 
+    def _quadratic(self, vctrl):
+        c0, c1, c2 = self.coefficients
+        return float(c0 + c1 * vctrl + c2 * vctrl * vctrl)
+
     def slope_at(self, vctrl):
-        return float(self.coefficients[1] + 2 * self.coefficients[2] * vctrl)
+        c0, c1, c2 = self.coefficients
+        slope = c1 + 2 * c2 * vctrl
+        return float(slope * (1 + self.shape * shape_product(vctrl, self.points))
+                     + self._quadratic(vctrl) * self.shape * shape_slope(vctrl, self.points))
 
     def frequency(self, vctrl):
         vctrl = self._inside(vctrl)
-        return float(np.polyval(self.coefficients[::-1], vctrl))
+        return self._quadratic(vctrl) * (1 + self.shape * shape_product(vctrl, self.points))
 
     def holds(self, frequency):
         return self.low <= float(frequency) <= self.high
@@ -110,14 +146,16 @@ class TuningCurve:
         if not self.holds(frequency):
             raise FitError(f"{frequency / 1e6:.2f} MHz is outside the band's {self.low / 1e6:.2f} "
                            f"to {self.high / 1e6:.2f} MHz")
-        c0, c1, c2 = self.coefficients
-        if abs(c2) * (self.points[-1] - self.points[0]) < 1e-9 * abs(c1):
-            root = (frequency - c0) / c1
-        else:
-            # the root on the rising side, written to avoid cancellation
-            discriminant = c1 * c1 - 4 * c2 * (c0 - frequency)
-            root = 2 * (frequency - c0) / (c1 + math.sqrt(max(discriminant, 0.0)))
-        return min(max(root, self.points[0]), self.points[-1])
+
+        # bisection, since the curve rises over the whole window
+        low, high = float(self.points[0]), float(self.points[-1])
+        for _ in range(80):
+            middle = 0.5 * (low + high)
+            if self.frequency(middle) < frequency:
+                low = middle
+            else:
+                high = middle
+        return 0.5 * (low + high)
 
     def kvco(self, frequency):
         return self.slope_at(self.vctrl_for(frequency))
@@ -130,6 +168,106 @@ class TuningCurve:
         if frequency > self.high:
             return self.slope_at(self.points[-1]) / self.high
         return self.kvco(frequency) / frequency
+
+
+def shape_from(points, frequencies, vctrl, frequency):
+    """Shape term that takes the quadratic through the band's three points to a fourth point."""
+    points = np.asarray(points, dtype=float)
+    product = shape_product(float(vctrl), points) if points.shape == (3,) else 0.0
+    if not (math.isfinite(float(vctrl)) and math.isfinite(float(frequency)) and frequency > 0):
+        raise FitError(f"the shape point ({vctrl} V, {frequency} Hz) is not a finite positive reading")
+    if not points[0] < vctrl < points[-1] or abs(product) < 1e-4 * (points[-1] - points[0]) ** 3:
+        raise FitError(f"the shape point at {float(vctrl):.4f} V must lie inside the window and away from its three points")
+    base = TuningCurve(points, frequencies).frequency(vctrl)
+    return (float(frequency) / base - 1) / product
+
+
+# ring's answer to a ramp of VCTRL
+
+def highpass(time, values, tau):
+    """values less their first-order low-pass with time constant tau, from rest, on the record's own grid."""
+    lagged = np.empty_like(values)
+    lagged[0] = values[0]
+    factors = np.exp(-np.diff(time) / tau)
+    for index, factor in enumerate(factors, start=1):
+        # exact for a value that moves linearly between samples
+        lagged[index] = (values[index] - (values[index] - values[index - 1]) * tau / (time[index] - time[index - 1])
+                         * (1 - factor) - (values[index - 1] - lagged[index - 1]) * factor)
+    return values - lagged
+
+
+def period_means(time, values, edges):
+    """Mean of values over each period between successive edges."""
+    area = np.concatenate([[0.0], np.cumsum(0.5 * (values[1:] + values[:-1]) * np.diff(time))])
+    at = np.interp(edges, time, area)
+    return np.diff(at) / np.diff(edges)
+
+
+def recovery_tau(time, values, rest, since):
+    """Time constant of the decay of values towards rest after `since`, from a straight fit to the
+    logarithm of the deviation while it is above a tenth of its peak."""
+    time, values = measure._waveform(time, values)
+    after = time >= since
+    deviation = np.abs(values[after] - rest)
+    if deviation.size < 3 or deviation.max() <= 0:
+        raise FitError("the record holds no decay after the ramp")
+    peak = int(np.argmax(deviation))
+    tail = deviation[peak:]
+    kept = tail > 0.1 * tail[0]
+    if np.count_nonzero(kept) < 3:
+        raise FitError("the decay after the ramp is too short to fit")
+    slope = np.polyfit(time[after][peak:][kept], np.log(tail[kept]), 1)[0]
+    if not slope < 0:
+        raise FitError("the deviation after the ramp does not decay")
+    return float(-1 / slope)
+
+
+def kick_from(time, vctrl, edges, start, stop, before, slow_tau):
+    """The ring's answer to a VCTRL ramp as two lagging shares, the fast time constant, and the final frequency.
+
+    The ring's frequency is taken as f_before + (f_after - f_before) (u - a1 hp1(u) - a2 hp2(u)), with u
+    the ramp scaled from 0 to 1 and hp1, hp2 its high-passes of time constants tau1 and slow_tau. Each
+    period's mean is fitted by least squares in f_after, a1 and a2 for every tau1 of a fixed grid. A fast
+    share above 1 is a ring that slows while VCTRL rises.
+    """
+    time, vctrl = measure._waveform(time, vctrl)
+    edges = measure._times("CKV edges", edges, minimum=2)
+    before = measure._positive("frequency before the ramp", before)
+    slow_tau = measure._positive("slow time constant", slow_tau)
+    if stop == start:
+        raise FitError("the ramp has no height")
+    moving = np.flatnonzero(np.abs(vctrl - start) > 0.01 * abs(stop - start))
+    if moving.size == 0:
+        raise FitError("VCTRL does not move in the record")
+    edges = edges[edges >= time[max(moving[0] - 1, 0)]]
+    if edges.size < 16:
+        raise FitError(f"{edges.size} CKV edges after VCTRL starts to move, at least 16 are needed")
+    scaled = (vctrl - start) / (stop - start)
+    rates = 1 / np.diff(edges) - before
+    ramp = period_means(time, scaled, edges)
+    slow = period_means(time, highpass(time, scaled, slow_tau), edges)
+    best = None
+    for tau in KICK_TAUS:
+        basis = np.column_stack([ramp, -period_means(time, highpass(time, scaled, tau), edges), -slow])
+        solution, _, rank, _ = np.linalg.lstsq(basis, rates, rcond=None)
+        if rank < 3:
+            continue
+        residual = float(np.sum((basis @ solution - rates) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, float(tau), solution)
+    if best is None:
+        raise FitError("the ring's answer to the ramp cannot be fitted")
+    _, tau, (change, lag_fast, lag_slow) = best
+    if abs(change) < 1e-3 * before:
+        raise FitError(f"the ramp moves the ring by {change / 1e6:.3f} MHz, too little to fit its answer")
+    shares = (float(lag_fast / change), float(lag_slow / change))
+    if not all(abs(share) < KICK_LIMIT for share in shares):
+        raise FitError(f"the ring's lagging shares of the ramp are {shares[0]:.3g} and {shares[1]:.3g}, "
+                       f"outside +-{KICK_LIMIT}")
+    if tau in (KICK_TAUS[0], KICK_TAUS[-1]):
+        raise FitError(f"the fast time constant of the ring's answer, {tau * 1e9:.3g} ns, "
+                       "lies at the end of the searched range")
+    return shares[0], tau, shares[1], float(before + change)
 
 
 # pump current
@@ -221,13 +359,21 @@ class BlockFit:
     pump_down: dict = field(default_factory=dict)
     park_ohm: float = float("nan")
     fref: float = FREF
+    shape: float = 0.0
+    kick_fast: float = 0.0
+    kick_fast_tau: float = 1e-9
+    kick_slow: float = 0.0
+    kick_slow_tau: float = 1e-8
     curves: dict = field(init=False, repr=False)
 
     def __post_init__(self):
+        for share, tau in ((self.kick_fast, self.kick_fast_tau), (self.kick_slow, self.kick_slow_tau)):
+            if not (abs(share) < KICK_LIMIT and tau > 0):
+                raise FitError(f"ring kick of {share} with a time constant of {tau} s is out of range")
         self.curves = {}
         for band, (points, frequencies) in self.bands.items():
             try:
-                self.curves[band] = TuningCurve(points, frequencies)
+                self.curves[band] = TuningCurve(points, frequencies, self.shape)
             except FitError as error:
                 raise FitError(f"band {band}: {error}") from None
         self._ratios = {}
@@ -336,7 +482,7 @@ def pump_codes(bands):
 def statics_deck(setup, bands, vref, codes):
     vdd = setup.vdd
     lines = setup.preamble("ladclk block fit, band and pump currents, filter")
-    lines += [f"vsup vsup 0 {vdd}", "rsup vsup vdda 1", f"vdig vdig 0 {vdd}"]
+    lines += [".option klu", f"vsup vsup 0 {vdd}", "rsup vsup vdda 1", f"vdig vdig 0 {vdd}"]
 
     # oscillator and pump with every control bit driven
     for name, value in [("en", 1), ("park", 0), ("up", 0), ("upb", 1), ("dn", 0), ("dnb", 1)]:
@@ -475,6 +621,50 @@ def tuning_points(setup, plan):
     return np.array(points), np.array(frequencies)
 
 
+def kick_deck(setup, band, start, stop, ramp_at, period):
+    """The oscillator fixture with VCTRL held at start, then ramped to stop, from its own operating point."""
+    vdd = setup.vdd
+    step = period / vcofixture.STEPS_PER_CYCLE
+    end = ramp_at + KICK_AFTER
+    lines = tuning_preamble(setup, "ladclk block fit, shape point and the ring's answer to a VCTRL step")
+    lines += vcofixture.circuit(vdd, f"dc {vdd}", [f"dc {vdd if bit else 0}" for bit in bits(band, 3)], "dc 0", "tie",
+                                window=False)
+    lines += [f"vctl vctrl 0 pwl(0 {start:.5f} {ramp_at:.6g} {start:.5f} {ramp_at + KICK_RAMP:.6g} {stop:.5f})",
+              ".save v(ckv) v(vctrl) v(xvco.vref)", ".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran {step:.4g} {end:.6g} 0 {step:.4g}", "wrdata fit_kick.txt v(ckv) v(vctrl) v(xvco.vref)",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def kick_timing(period):
+    """Start of the ramp: the ring's settling from its operating point, then ten periods at the shape point."""
+    return max(vcofixture.SETTLE_TIME, (vcofixture.SETTLE_CYCLES + 2) * period) + 10 * period
+
+
+def shape_and_kick(setup, band, curve):
+    """Fourth point of one band and the ring's answer to a VCTRL ramp from there, in one transient."""
+    start = float(curve.points[1]) + SHAPE_OFFSET
+    stop = start + KICK_HEIGHT
+    period = 1 / curve.frequency(start)
+    ramp_at = kick_timing(period)
+    run_ngspice(setup.folder, "fit_kick", kick_deck(setup, band, start, stop, ramp_at, period))
+    wave = measure.load_wrdata(setup.folder / "fit_kick.txt", ["v(ckv)", "v(vctrl)", "v(xvco.vref)"])
+    time, level = wave["time"], setup.vdd / 2
+    held = time <= ramp_at
+    if abs(wave["v(vctrl)"][0] - start) > WINDOW_TOLERANCE:
+        raise FitError(f"VCTRL is {wave['v(vctrl)'][0]:.4f} V at the shape point, not {start:.4f} V")
+    try:
+        before = vcofixture.ring_frequency(time[held], wave["v(ckv)"][held], level)
+    except vcofixture.FixtureError as error:
+        raise FitError(f"shape point: {error}") from None
+    edges = measure.crossings(time, wave["v(ckv)"], level, "rise")
+
+    # the slow share is VREF, pulled along through the steering pair and settling through its divider
+    slow_tau = recovery_tau(time, wave["v(xvco.vref)"], wave["v(xvco.vref)"][0], ramp_at + KICK_RAMP)
+    fast, fast_tau, slow, _ = kick_from(time, wave["v(vctrl)"], edges, start, stop, before, slow_tau)
+    return start, before, fast, fast_tau, slow, slow_tau
+
+
 # reading runs
 
 def read_echoes(log, names):
@@ -546,6 +736,13 @@ def characterize(setup, bands=range(8)):
                 raise FitError(f"band {band}: VCTRL is {vctrl:.4f} V at the {kind} point, not {expected[kind]:.4f} V")
     ordered = {band: [curves[band][kind] for kind in ("bottom", "mid", "top")] for band in bands}
 
+    # shape term and the ring's kick from the middle band of the set
+    reference = bands[len(bands) // 2]
+    points = [vctrl for vctrl, _ in ordered[reference]]
+    frequencies = [frequency for _, frequency in ordered[reference]]
+    vctrl, frequency, *kick = shape_and_kick(setup, reference, TuningCurve(points, frequencies))
+    shape = shape_from(points, frequencies, vctrl, frequency)
+
     # band and pump currents, filter
     codes = pump_codes(bands)
     run_ngspice(setup.folder, "fit_statics", statics_deck(setup, bands, vref, codes))
@@ -580,4 +777,5 @@ def characterize(setup, bands=range(8)):
         r=r, c1=c1, c2=c2, pfd_reset_s=width, pfd_delay_s=delay,
         bands={band: (np.array([p for p, _ in points]), np.array([f for _, f in points]))
                for band, points in ordered.items()},
-        band_current=band_current, pump_up=up, pump_down=down, park_ohm=park_ohm)
+        band_current=band_current, pump_up=up, pump_down=down, park_ohm=park_ohm,
+        shape=shape, kick_fast=kick[0], kick_fast_tau=kick[1], kick_slow=kick[2], kick_slow_tau=kick[3])

@@ -27,6 +27,17 @@ BAND_TYPICAL = 4
 BAND_TYPICAL_FREQUENCY = 640e6
 BAND_STEP = 1.10
 
+# The transistor loop's operating point converges at some VCTRL presets and not at others a mV
+# away, and ngspice's fallback, a 10 us transient of the running ring, does not end. The runs take
+# a 1 ps fallback instead, a failed point shows in VCTRL or the supply current at time zero, and
+# the preset moves a mV at a time, up and down in turn, until the point converges.
+PRESET_STEP = 1e-3
+PRESET_TRIES = 11
+PRESET_HOLD = 1e-3
+SUPPLY_HOLD = 10e-3
+TRANSISTOR_INIT = "set num_threads=1\noptran 1 1 1 1p 1p 0\n"
+PROBE_STOP = 10e-12
+
 # lines of a failed ngspice run; a preset on a node that is not there is only a warning
 NGSPICE_ERRORS = ("Error", "error:", "Timestep too small", "simulation(s) aborted",
                   "Simulation interrupted", "doAnalyses", "singular matrix", "non-existent node")
@@ -170,11 +181,41 @@ def loop_deck(setup, band, icp, ndiv, vctrl, first_edge, stop, title, data):
     return "\n".join(lines) + "\n"
 
 
+def transistor_folder(setup):
+    folder = setup.folder / "transistor"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(TRANSISTOR_INIT)
+    return folder
+
+
+def started_at(wave, vctrl):
+    """Whether a transistor run starts from a converged operating point: VCTRL at its preset and
+    the core drawing less than 10 mA from the 1 Ohm supply."""
+    return abs(wave["v(vctrl)"][0] - vctrl) <= PRESET_HOLD and abs(wave["i(vsup)"][0]) < SUPPLY_HOLD
+
+
+def converged_preset(setup, band, icp, ndiv, vctrl):
+    """The first preset, from vctrl in mV steps up and down in turn, from which the loop's operating point converges."""
+    folder = transistor_folder(setup)
+    for attempt in range(PRESET_TRIES):
+        preset = vctrl + PRESET_STEP * ((attempt + 1) // 2) * (1 if attempt % 2 else -1)
+        text = loop_deck(setup, band, icp, ndiv, preset, None, PROBE_STOP, "ladclk loop, operating point", "probe.txt")
+        run_ngspice(folder, "probe", text)
+        wave = measure.load_wrdata(folder / "probe.txt", ["v(vctrl)", "i(vsup)"])
+        if started_at(wave, preset):
+            return preset, attempt
+    raise LoopError(f"the loop's operating point converges at no preset within "
+                    f"{PRESET_STEP * (PRESET_TRIES // 2) * 1e3:.0f} mV of {vctrl:.4f} V")
+
+
 def first_feedback_edge(setup, band, icp, ndiv, vctrl):
     """Time of CKFB's first rising edge with the reference held, so the step can be placed."""
+    folder = transistor_folder(setup)
     text = loop_deck(setup, band, icp, ndiv, vctrl, None, 120e-9, "ladclk loop, reference held", "prerun.txt")
-    run_ngspice(setup.folder, "prerun", text)
-    wave = measure.load_wrdata(setup.folder / "prerun.txt", ["v(ckfb)"])
+    run_ngspice(folder, "prerun", text)
+    wave = measure.load_wrdata(folder / "prerun.txt", ["v(ckfb)", "v(vctrl)", "i(vsup)"])
+    if not started_at(wave, vctrl):
+        raise LoopError(f"the reference-held run does not start from its operating point at VCTRL {vctrl:.4f} V")
     edges = measure.crossings(wave["time"], wave["v(ckfb)"], setup.vdd / 2, "rise")
     if len(edges) == 0:
         raise LoopError("CKFB has no rising edge within 120 ns of start")
@@ -240,19 +281,24 @@ def run(ndiv, plot=None):
     vctrl = fit.vctrl_for(band, target)
     settle = max(model.settle_time(PHASE_STEP, SETTLE_RESIDUAL), SETTLE_MIN)
     residual = float(abs(model.phase_step_error(PHASE_STEP, [settle])[0]))
-    print(f"preset band {band}, ICP {icp}, VCTRL {vctrl:.4f} V, settling {settle * 1e6:.2f} us", file=sys.stderr)
 
     # transistor loop
-    edge = first_feedback_edge(setup, band, icp, ndiv, vctrl)
+    preset, attempts = converged_preset(setup, band, icp, ndiv, vctrl)
+    print(f"preset band {band}, ICP {icp}, VCTRL {preset:.4f} V ({vctrl:.4f} V fitted), "
+          f"settling {settle * 1e6:.2f} us", file=sys.stderr)
+    edge = first_feedback_edge(setup, band, icp, ndiv, preset)
     first_ref = max(edge - PHASE_STEP, 0.2e-9)
     stop = first_ref + settle + MEASURE_CYCLES * TREF + 2e-9
     before = children_cpu()
-    run_ngspice(setup.folder, "loop",
-                loop_deck(setup, band, icp, ndiv, vctrl, first_ref, stop, "ladclk transistor loop", "loop.txt"))
+    folder = transistor_folder(setup)
+    run_ngspice(folder, "loop",
+                loop_deck(setup, band, icp, ndiv, preset, first_ref, stop, "ladclk transistor loop", "loop.txt"))
     transistor_cpu = children_cpu() - before
 
     names = ["v(ckref)", "v(ckfb)", "v(ckout)", "v(vctrl)", "i(vsup)"]
-    wave = measure.load_wrdata(setup.folder / "loop.txt", names)
+    wave = measure.load_wrdata(folder / "loop.txt", names)
+    if not started_at(wave, preset):
+        raise LoopError(f"the transistor loop does not start from its operating point at VCTRL {preset:.4f} V")
     time = wave["time"]
     level = setup.vdd / 2
     ref = measure.crossings(time, wave["v(ckref)"], level, "rise")
@@ -269,7 +315,7 @@ def run(ndiv, plot=None):
     # starts as far from its own lock point as the transistor loop did from its final VCTRL,
     # and both answer the same phase and frequency step.
     vctrl_final = float(np.mean(wave["v(vctrl)"][window]))
-    offset = vctrl - vctrl_final
+    offset = preset - vctrl_final
     settling = ref[ref < ref[0] + settle]
     transistor_errors = measure.edge_errors(settling, fb, TREF)
 
@@ -294,11 +340,18 @@ def run(ndiv, plot=None):
         "cpu_s": children_cpu() + own_cpu(),
         "transistor_cpu_s": transistor_cpu,
         "step_ps": step * 1e12,
-        "vctrl_preset_v": vctrl,
+        "vctrl_preset_v": preset,
+        "vctrl_fitted_v": vctrl,
+        "preset_attempts": attempts + 1,
         "vctrl_final_v": vctrl_final,
         "preset_offset_mv": offset * 1e3,
         "first_count": first_count,
         "kvco_mhz_per_v": model.kvco / 1e6,
+        "vco_shape_per_v3": fit.shape,
+        "kick_fast": fit.kick_fast,
+        "kick_fast_ns": fit.kick_fast_tau * 1e9,
+        "kick_slow": fit.kick_slow,
+        "kick_slow_ns": fit.kick_slow_tau * 1e9,
         "crossover_mhz": model.crossover() / 1e6,
         "phase_margin_deg": model.phase_margin(),
         "band": band,

@@ -61,7 +61,9 @@ def loop_figures(rows):
 def block_figures(fit):
     figures = {"vref_v": fit.vref, "vpark_v": fit.vpark, "park_kohm": fit.park_ohm / 1e3,
                "r_kohm": fit.r / 1e3, "c1_pf": fit.c1 * 1e12, "c2_pf": fit.c2 * 1e12,
-               "pfd_reset_ps": fit.pfd_reset_s * 1e12, "pfd_delay_ps": fit.pfd_delay_s * 1e12}
+               "pfd_reset_ps": fit.pfd_reset_s * 1e12, "pfd_delay_ps": fit.pfd_delay_s * 1e12,
+               "vco_shape_per_v3": fit.shape, "kick_fast": fit.kick_fast, "kick_fast_ns": fit.kick_fast_tau * 1e9,
+               "kick_slow": fit.kick_slow, "kick_slow_ns": fit.kick_slow_tau * 1e9}
     for band in sorted(fit.curves):
         curve = fit.curve(band)
         figures[f"f_b{band}_bottom_mhz"] = curve.low / 1e6

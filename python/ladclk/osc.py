@@ -1,10 +1,9 @@
 import argparse
-import sys
 
 import numpy as np
 
-from ladclk.vcofixture import (BAND_STEP, FAILURES, REACH_DOWN, REACH_UP, WINDOW, FixtureError, Setup, circuit,
-                               cover, hold_pct, nearest_code, overlap_min_pct, point_lines, read_point)
+from ladclk.vcofixture import (BAND_STEP, REACH_DOWN, REACH_UP, WINDOW, FixtureError, circuit, cover, hold_pct,
+                               nearest_code, overlap_min_pct, point_lines, read_point, report)
 
 CODES = range(8)
 KINDS = ("park", "top", "bottom")
@@ -29,7 +28,12 @@ def check_window(name, vctrl, vref, kind):
 
 # tuning range at VPARK and both window ends
 
-def range_deck(setup):
+def parked(code, ends_only):
+    """Whether a code is measured at VPARK; with ends_only, code 0 alone sets the window."""
+    return code == 0 or not ends_only
+
+
+def range_deck(setup, ends_only=False):
     lines = open_deck(setup, "ladclk osc, eight codes at VPARK and both window ends")
 
     # each run is sized from the last one of its kind
@@ -39,33 +43,43 @@ def range_deck(setup):
         else:
             guesses = {kind: f"${kind}_period/{BAND_STEP}" for kind in KINDS}
         for kind in KINDS:
+            if kind == "park" and not parked(code, ends_only):
+                continue
             lines += point_lines(f"c{code}_{kind}", code, setup.vdd, setup.vdd / 2, kind, guesses[kind],
                                  None if kind == "park" else f"${kind}")
     return lines + [".endc", ".end"]
 
 
-def measure_codes(setup):
+def measure_codes(setup, ends_only=False):
+    """Each code's frequency at both window ends and at VPARK; with ends_only, VPARK at code 0
+    alone, whose VREF sets every window, and the codes are put in order by their bottoms."""
     level = setup.vdd / 2
-    frequency = {kind: np.zeros(len(CODES)) for kind in KINDS}
-    vpark, vref = np.zeros(len(CODES)), np.zeros(len(CODES))
+    frequency = {kind: np.full(len(CODES), np.nan) for kind in KINDS}
+    vpark, vref = np.full(len(CODES), np.nan), np.full(len(CODES), np.nan)
     for code in CODES:
-        frequency["park"][code], vpark[code], vref[code] = read_point(setup.folder, f"c{code}_park", level)
+        if parked(code, ends_only):
+            frequency["park"][code], vpark[code], vref[code] = read_point(setup.folder, f"c{code}_park", level)
+        window_vref = vref[code] if parked(code, ends_only) else vref[0]
         for kind in ("bottom", "top"):
             name = f"c{code}_{kind}"
             frequency[kind][code], vctrl, _ = read_point(setup.folder, name, level)
-            check_window(name, vctrl, vref[code], kind)
-        if not frequency["bottom"][code] < frequency["park"][code] < frequency["top"][code]:
+            check_window(name, vctrl, window_vref, kind)
+        middle = frequency["park"][code] if parked(code, ends_only) else None
+        inside = [value for value in (frequency["bottom"][code], middle, frequency["top"][code]) if value is not None]
+        if any(later <= earlier for earlier, later in zip(inside, inside[1:])):
             raise FixtureError(f"code {code} tuning curve is not monotonic: "
-                               f"{[round(frequency[kind][code] / 1e6, 2) for kind in ('bottom', 'park', 'top')]} MHz")
-    steps = frequency["park"][1:] / frequency["park"][:-1]
+                               f"{[round(value / 1e6, 2) for value in inside]} MHz")
+    order = "bottom" if ends_only else "park"
+    steps = frequency[order][1:] / frequency[order][:-1]
     if np.any(steps <= 1):
-        raise FixtureError(f"the codes are not in order at VPARK: {np.round(frequency['park'] / 1e6, 2).tolist()} MHz")
+        where = "at the window's bottom" if ends_only else "at VPARK"
+        raise FixtureError(f"the codes are not in order {where}: {np.round(frequency[order] / 1e6, 2).tolist()} MHz")
     return frequency, vpark, vref
 
 
-def tuning_range(setup):
-    setup.run("osc", range_deck(setup))
-    frequency, vpark, vref = measure_codes(setup)
+def tuning_range(setup, ends_only=False):
+    setup.run("osc", range_deck(setup, ends_only))
+    frequency, vpark, vref = measure_codes(setup, ends_only)
     low, high = cover(frequency["bottom"], frequency["top"])
     result = {
         "cover_low_mhz": low / 1e6,
@@ -74,13 +88,19 @@ def tuning_range(setup):
     }
     for code in CODES:
         for kind, label in (("bottom", "bottom"), ("park", "vpark"), ("top", "top")):
-            result[f"f_c{code}_{label}_mhz"] = frequency[kind][code] / 1e6
+            if np.isfinite(frequency[kind][code]):
+                result[f"f_c{code}_{label}_mhz"] = frequency[kind][code] / 1e6
         result[f"span_c{code}"] = frequency["top"][code] / frequency["bottom"][code]
         if code:
-            result[f"step_c{code}"] = frequency["park"][code] / frequency["park"][code - 1]
-    result["vpark_v"] = float(np.mean(vpark))
-    result["vref_v"] = float(np.mean(vref))
+            order = "bottom" if ends_only else "park"
+            result[f"step_c{code}"] = frequency[order][code] / frequency[order][code - 1]
+    result["vpark_v"] = float(np.nanmean(vpark))
+    result["vref_v"] = float(np.nanmean(vref))
     return result
+
+
+def tuning_ends(setup):
+    return tuning_range(setup, ends_only=True)
 
 
 # band hold, the code for 640 MHz chosen at one end of the temperature range and held at the other
@@ -150,23 +170,14 @@ def main():
     parser = argparse.ArgumentParser(description="tuning range of ladclk_vco, or its band hold over temperature")
     parser.add_argument("--temp", action="store_true",
                         help="osc_temp: choose the code for 640 MHz at -40 C and hold it at 125 C, and the reverse")
+    parser.add_argument("--alone", action="store_true",
+                        help="the VCO's own configuration: ladclk_vco from the sign-off netlist, its loads and "
+                             "drivers from the project's schematics, and VPARK at code 0 alone")
     args = parser.parse_args()
-    bench = "osc_temp" if args.temp else "osc"
-    setup = None
-    try:
-        setup = Setup(bench)
-        result = band_hold(setup) if args.temp else tuning_range(setup)
-        result["cpu_s"] = setup.cpu_seconds()
-        bad = [name for name, value in result.items() if not np.isfinite(value)]
-        if bad:
-            raise FixtureError(f"figures that are not finite: {', '.join(bad)}")
-    except FAILURES as error:
-        if setup:
-            print(f"cpu_s = {setup.cpu_seconds():.6g}")
-        sys.exit(f"{bench}: {error}")
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-
+    if args.temp:
+        report("osc_temp", band_hold, args.alone)
+    else:
+        report("osc", tuning_ends if args.alone else tuning_range, args.alone)
 
 if __name__ == "__main__":
     main()

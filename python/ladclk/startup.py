@@ -1,16 +1,17 @@
 import re
-import sys
 
 import numpy as np
 
 from ladclk import measure
-from ladclk.vcofixture import (FAILURES, FixtureError, Setup, bits, circuit, running_mean, running_since)
+from ladclk.vcofixture import FixtureError, bits, circuit, report, running_mean, running_since
 
 CODES = (0, 7)
 RAMPS = {"fast": 100e-9, "slow": 10e-6}
 LONGEST_STEP = {"fast": 2e-9, "slow": 20e-9}
-# the record runs 0.1 us past the bound, so that a pass shows I_B staying inside
+# the record runs 0.1 us past the bound, so that a pass shows I_B staying inside; a case that
+# has not settled by then runs again for the long record, so that its figure is still printed
 RECORD = 0.6e-6
+LONG_RECORD = 1.2e-6
 EDGE = 100e-12
 TOLERANCE = 0.01
 MEAN_WIDTH = 10e-9
@@ -32,8 +33,13 @@ def enable(vdd, name):
     return f"[ 0 0 {length:.6g} 0 {length + EDGE:.6g} {vdd} ]"
 
 
-def deck(setup):
+class NotSettled(FixtureError):
+    pass
+
+
+def deck(setup, cases=None, record=RECORD):
     vdd = setup.vdd
+    cases = [(name, code) for name in RAMPS for code in CODES] if cases is None else cases
     fast = f"dc {vdd} pwl(0 0 {RAMPS['fast']:.6g} {vdd})"
     lines = setup.preamble("ladclk startup, supply ramps with EN high and EN raised at the end")
     lines += circuit(vdd, fast, [fast] * 3, fast, fast, window=False)
@@ -46,19 +52,19 @@ def deck(setup):
             lines += [f"alter vband{index} dc = {vdd if bit else 0}"]
         lines += ["op", f"let diode = {DIODE}", f'echo "final_c{code} = $&diode"', "destroy all"]
 
-    for name, length in RAMPS.items():
-        for code in CODES:
-            lines.append(f"* {name} ramp, code {code}")
-            for source in ("vsup", "vdig", "vpark"):
-                lines.append(f"alter @{source}[pwl] = {ramp(vdd, length)}")
-            for index, bit in enumerate(bits(code, 3)):
-                lines.append(f"alter @vband{index}[pwl] = {ramp(vdd, length, bit)}")
-            lines.append(f"alter @venable[pwl] = {enable(vdd, name)}")
+    for name, code in cases:
+        length = RAMPS[name]
+        lines.append(f"* {name} ramp, code {code}")
+        for source in ("vsup", "vdig", "vpark"):
+            lines.append(f"alter @{source}[pwl] = {ramp(vdd, length)}")
+        for index, bit in enumerate(bits(code, 3)):
+            lines.append(f"alter @vband{index}[pwl] = {ramp(vdd, length, bit)}")
+        lines.append(f"alter @venable[pwl] = {enable(vdd, name)}")
 
-            # large steps while EN is low, and the ring's edges set the step once it runs
-            step = LONGEST_STEP[name]
-            lines += [f"tran {step:.3g} {length + RECORD:.6g} 0 {step:.3g}",
-                      f"wrdata {name}_c{code}.txt v(ckv) v(en) {DIODE}", "destroy all"]
+        # large steps while EN is low, and the ring's edges set the step once it runs
+        step = LONGEST_STEP[name]
+        lines += [f"tran {step:.3g} {length + record:.6g} 0 {step:.3g}",
+                  f"wrdata {name}_c{code}.txt v(ckv) v(en) {DIODE}", "destroy all"]
     return lines + [".endc", ".end"]
 
 
@@ -77,7 +83,7 @@ def final_currents(log):
     return found
 
 
-def settle(time, current, ckv, en, vdd, final, ramp_end, name):
+def settle(time, current, ckv, en, vdd, final, ramp_end, name, record=RECORD):
     """Time from the end of the ramp, or EN's rise, until I_B stays within 1% of final and the ring runs."""
     start = ramp_end
     if name == "slow":
@@ -88,12 +94,12 @@ def settle(time, current, ckv, en, vdd, final, ramp_end, name):
     grid, mean = running_mean(time, current, MEAN_WIDTH)
     if abs(mean[-1] / final - 1) > TOLERANCE:
         event = "EN rises" if name == "slow" else "the ramp ends"
-        raise FixtureError(f"I_B is {abs(mean[-1]) * 1e6:.2f} uA {(grid[-1] - start) * 1e6:.3f} us after {event}, "
+        raise NotSettled(f"I_B is {abs(mean[-1]) * 1e6:.2f} uA {(grid[-1] - start) * 1e6:.3f} us after {event}, "
                            f"{100 * (mean[-1] / final - 1):+.2f}% from its final {abs(final) * 1e6:.2f} uA, "
                            "so it has not settled within the record")
     biased = measure.settling_time(grid, mean, final, TOLERANCE * abs(final))
 
-    tail = time >= time[-1] - 0.2 * RECORD
+    tail = time >= time[-1] - 0.2 * record
     if np.min(ckv[tail]) > 0.1 * vdd or np.max(ckv[tail]) < 0.9 * vdd:
         raise FixtureError(f"CKV swings {np.min(ckv[tail]):.3f} to {np.max(ckv[tail]):.3f} V at the end, "
                            "not rail to rail")
@@ -101,44 +107,45 @@ def settle(time, current, ckv, en, vdd, final, ramp_end, name):
     return max(biased, running, start) - start
 
 
+def judge(setup, cases, final, record, result, failures):
+    """Settling time of each case into result; the cases that ran out of record are returned."""
+    late = []
+    for name, code in cases:
+        case = f"{name}_c{code}"
+        try:
+            wave = measure.load_wrdata(setup.folder / f"{case}.txt", ["v(ckv)", "v(en)", DIODE])
+            result[f"settle_{case}_us"] = 1e6 * settle(wave["time"], wave[DIODE], wave["v(ckv)"], wave["v(en)"],
+                                                       setup.vdd, final[code], RAMPS[name], name, record)
+        except NotSettled as error:
+            late.append((name, code))
+            failures[(name, code)] = f"{name} ramp, code {code}: {error}"
+        except (FixtureError, measure.MeasurementError) as error:
+            failures[(name, code)] = f"{name} ramp, code {code}: {error}"
+    return late
+
+
 def figures(setup):
-    setup.run("startup", deck(setup))
+    cases = [(name, code) for name in RAMPS for code in CODES]
+    setup.run("startup", deck(setup, cases))
     final = final_currents((setup.folder / "startup.log").read_text())
-    result, failures = {}, []
-    for name, length in RAMPS.items():
-        for code in CODES:
-            case = f"{name}_c{code}"
-            try:
-                wave = measure.load_wrdata(setup.folder / f"{case}.txt", ["v(ckv)", "v(en)", DIODE])
-                result[f"settle_{case}_us"] = 1e6 * settle(wave["time"], wave[DIODE], wave["v(ckv)"], wave["v(en)"],
-                                                           setup.vdd, final[code], length, name)
-            except (FixtureError, measure.MeasurementError) as error:
-                failures.append(f"{name} ramp, code {code}: {error}")
+    result, failures = {}, {}
+    late = judge(setup, cases, final, RECORD, result, failures)
+    if late:
+        for case in late:
+            del failures[case]
+        setup.run("startup_long", deck(setup, late, LONG_RECORD))
+        judge(setup, late, final, LONG_RECORD, result, failures)
     if failures:
-        raise FixtureError("; ".join(failures))
+        raise FixtureError("; ".join(failures.values()))
     worst = max(result.values())
     result = {"settle_us": worst, **result}
     for code in CODES:
         result[f"ib_c{code}_ua"] = 1e6 * abs(final[code])
-    result["cpu_s"] = setup.cpu_seconds()
     return result
 
 
 def main():
-    setup = None
-    try:
-        setup = Setup("startup")
-        result = figures(setup)
-        bad = [name for name, value in result.items() if not np.isfinite(value)]
-        if bad:
-            raise FixtureError(f"figures that are not finite: {', '.join(bad)}")
-    except FAILURES as error:
-        if setup:
-            print(f"cpu_s = {setup.cpu_seconds():.6g}")
-        sys.exit(f"startup: {error}")
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-
+    report("startup", figures)
 
 if __name__ == "__main__":
     main()

@@ -1,12 +1,15 @@
 import os
+import re
 import resource
+import sys
 from pathlib import Path
 
 import numpy as np
 
-from ladclk import measure
+from ladclk import measure, netlist
 from ladclk.corner import header as corner_header
 from ladclk.loop import LoopError, bits, kit_cells, run_ngspice
+from ladclk.netlist import NetlistError, require_extracted
 
 ROOT = Path(__file__).resolve().parents[2]
 CELLS = ("vco", "cp", "lpf", "buf", "div")
@@ -43,11 +46,13 @@ FAILURES = (LoopError, measure.MeasurementError, FixtureError)
 class Setup:
     """Models, cell netlists and run folder of one bench run."""
 
-    def __init__(self, bench):
+    def __init__(self, bench, alone=False):
         if os.environ.get("SIGNOFF_HEADER"):
             try:
                 self.header = Path(os.environ["SIGNOFF_HEADER"])
                 self.netlists = [Path(os.environ["SIGNOFF_NETLIST"])]
+                if alone:
+                    self.netlists += [ROOT / "spice" / f"ladclk_{cell}.spice" for cell in CELLS if cell != "vco"]
                 self.folder = Path(os.environ["SIGNOFF_DIR"])
                 self.corner = os.environ["SIGNOFF_CORNER"]
                 self.vdd = float(os.environ["SIGNOFF_VDD"])
@@ -71,6 +76,17 @@ class Setup:
         for path in [self.header, *self.netlists]:
             if not path.is_file():
                 raise FixtureError(f"missing input {path}")
+        if alone:
+            given = self.netlists[0].read_text()
+            try:
+                require_extracted(given)
+            except NetlistError as error:
+                raise FixtureError(str(error)) from None
+            for cell in CELLS:
+                named = len(re.findall(rf"^\s*\.subckt\s+ladclk_{cell}\s", given, re.IGNORECASE | re.MULTILINE))
+                if named != (cell == "vco"):
+                    raise FixtureError(f"the VCO's own configuration must give ladclk_vco alone, and its netlist "
+                                       f"holds {named} ladclk_{cell}")
         if not self.folder.is_dir():
             raise FixtureError(f"no run folder {self.folder}")
         (self.folder / ".spiceinit").write_text("set num_threads=1\n")
@@ -97,28 +113,10 @@ class Setup:
 
 def subcircuit(text, name):
     """Ports and element lines of one subcircuit, continuations joined, comments dropped."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$", 1)[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise FixtureError("netlist starts with a continuation line")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    starts = [index for index, line in enumerate(lines)
-              if line.split()[0].lower() == ".subckt" and len(line.split()) > 1 and line.split()[1].lower() == name]
-    if len(starts) != 1:
-        raise FixtureError(f"the netlist holds {len(starts)} subcircuits named {name}, not one")
-    start = starts[0]
-    for end in range(start + 1, len(lines)):
-        if lines[end].split()[0].lower() == ".ends":
-            return lines[start].split()[2:], lines[start + 1:end]
-        if lines[end].split()[0].lower() == ".subckt":
-            break
-    raise FixtureError(f"subcircuit {name} has no .ends")
+    try:
+        return netlist.subcircuit(text, name)
+    except NetlistError as error:
+        raise FixtureError(str(error)) from None
 
 
 def _element(line):
@@ -390,3 +388,21 @@ def running_since(edges, end, ratio):
                            "the ring is not running steadily at the end of the record")
     unsteady = np.flatnonzero(~steady)
     return float(edges[0] if unsteady.size == 0 else edges[unsteady[-1] + 2])
+
+
+def report(bench, figures, alone=False):
+    """Prints the figures of one bench run, or exits non-zero with the reason it failed."""
+    setup = None
+    try:
+        setup = Setup(bench, alone)
+        result = figures(setup)
+        result["cpu_s"] = setup.cpu_seconds()
+        bad = [name for name, value in result.items() if not np.isfinite(value)]
+        if bad:
+            raise FixtureError(f"figures that are not finite: {', '.join(bad)}")
+    except FAILURES as error:
+        if setup:
+            print(f"cpu_s = {setup.cpu_seconds():.6g}")
+        sys.exit(f"{bench}: {error}")
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")

@@ -1,0 +1,56 @@
+import re
+
+
+class NetlistError(ValueError):
+    pass
+
+
+# the least wiring capacitance that marks an extraction: the ring nodes alone carry five
+EXTRACTED_MIN_CAPACITORS = 20
+
+
+def subcircuit(text, name):
+    """Ports and element lines of one subcircuit, continuations joined, comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$", 1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise NetlistError("netlist starts with a continuation line")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    starts = [index for index, line in enumerate(lines)
+              if line.split()[0].lower() == ".subckt" and len(line.split()) > 1 and line.split()[1].lower() == name]
+    if len(starts) != 1:
+        raise NetlistError(f"the netlist holds {len(starts)} subcircuits named {name}, not one")
+    start = starts[0]
+    for end in range(start + 1, len(lines)):
+        if lines[end].split()[0].lower() == ".ends":
+            return lines[start].split()[2:], lines[start + 1:end]
+        if lines[end].split()[0].lower() == ".subckt":
+            break
+    raise NetlistError(f"subcircuit {name} has no .ends")
+
+
+def require_extracted(text, name="ladclk_vco"):
+    """Fails unless the subcircuit is a layout extraction rather than the schematic.
+
+    The extraction names its devices by number (X0, X1, ...) and carries wiring capacitance
+    of its own. The schematic names its devices and its estimated wire loads (cw_*).
+    """
+    _, body = subcircuit(text, name)
+    names = [line.split()[0] for line in body]
+    named = [element for element in names if element[0] in "xXmM" and not re.fullmatch(r"[xXmM]\d+", element)]
+    if named:
+        raise NetlistError(f"{name} is the schematic, not its extraction: it holds named devices such as {named[0]}")
+    estimated = [element for element in names if element.lower().startswith("cw_")]
+    if estimated:
+        raise NetlistError(f"{name} holds the schematic's wire load {estimated[0]}, so it is not the extraction")
+    capacitors = sum(1 for element in names if element[0] in "cC")
+    if capacitors < EXTRACTED_MIN_CAPACITORS:
+        raise NetlistError(f"{name} holds {capacitors} capacitors, fewer than an extraction's "
+                           f"{EXTRACTED_MIN_CAPACITORS}, so it is not the extraction")
+    return capacitors

@@ -1,0 +1,77 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from ladclk import datasheet
+from ladclk.datasheet import DatasheetError, fill, limits, table, values, worst
+
+CASES = Path(__file__).resolve().parent / "cases" / "datasheet"
+
+
+def rows_and_figures():
+    return limits(CASES / "rows.limits.toml"), values(CASES / "values.csv")
+
+
+def test_each_corner_shows_its_worst_against_the_bound():
+    rows, figures = rows_and_figures()
+    lines = table(rows, figures)
+    assert lines[0] == "| Row | Limit | tt | ss | View |"
+    assert lines[2] == "| Lowest covered frequency | at most 480 MHz | 402.2 | 318.5 | extracted |"
+    assert lines[3] == "| Highest covered frequency | at least 720 MHz | 760.5 | 741 | extracted |"
+
+
+def test_a_model_row_names_the_model_and_an_empty_value_is_not_measured():
+    rows, figures = rows_and_figures()
+    assert table(rows, figures)[4] == "| Lock from reset release | at most 10 us | 6.3 | not measured | model of the schematic |"
+
+
+@pytest.mark.parametrize("sense, expected", [("min", 1.0), ("max", 3.0)])
+def test_worst_in_either_order(sense, expected):
+    entries = [(3.0, "a", "x"), (1.0, "b", "x"), (None, "c", "x")]
+    assert worst(entries, sense) == expected
+    assert worst(entries[::-1], sense) == expected
+
+
+def test_fill_replaces_only_the_rows(tmp_path):
+    text = (CASES / "datasheet.md").read_text()
+    out = fill(text, ["| a |"])
+    assert "old rows" not in out and "| a |" in out
+    assert out.startswith("# Datasheet") and out.endswith("Text after.\n")
+
+
+def test_main_writes_the_table(tmp_path):
+    sheet = tmp_path / "datasheet.md"
+    shutil.copy(CASES / "datasheet.md", sheet)
+    datasheet.main(["--run", "CI run of commit abc1234", "--datasheet", str(sheet),
+                    f"{CASES / 'rows.limits.toml'}={CASES / 'values.csv'}"])
+    text = sheet.read_text()
+    assert "Configuration rows, CI run of commit abc1234:" in text
+    assert "| Highest covered frequency | at least 720 MHz | 760.5 | 741 | extracted |" in text
+
+
+@pytest.mark.parametrize("content, message", [
+    ("row,where,value,unit,netlist\ntuning_low,tt,3x1,MHz,extracted\n", "not a number"),
+    ("row,where,value,unit,netlist\ntuning_low,tt,nan,MHz,extracted\n", "holds nan"),
+    ("row,where,value,unit,netlist\ntuning_low,nokit,1,MHz,extracted\n", "unknown corner"),
+    ("row,where\n", "no rows"),
+    ("", "no rows"),
+])
+def test_garbled_values_fail(tmp_path, content, message):
+    path = tmp_path / "values.csv"
+    path.write_text(content)
+    with pytest.raises(DatasheetError, match=message):
+        values(path)
+
+
+def test_missing_files_and_markers_fail(tmp_path):
+    with pytest.raises(DatasheetError):
+        values(tmp_path / "none.csv")
+    with pytest.raises(DatasheetError):
+        limits(tmp_path / "none.toml")
+    with pytest.raises(DatasheetError, match="markers"):
+        fill("no markers\n", ["| a |"])
+    bad = tmp_path / "bad.toml"
+    bad.write_text('[[spec]]\nname = "x"\n')
+    with pytest.raises(DatasheetError, match="neither min nor max"):
+        limits(bad)

@@ -1,0 +1,39 @@
+from pathlib import Path
+
+import pytest
+
+from ladclk.netlist import NetlistError, require_extracted, subcircuit
+
+ROOT = Path(__file__).resolve().parents[1]
+EXTRACTED = ROOT / "tests/cases/netlist/extracted_vco.spice"
+
+
+def test_an_extraction_is_taken():
+    assert require_extracted(EXTRACTED.read_text()) == 24
+
+
+def test_the_schematic_is_refused():
+    with pytest.raises(NetlistError, match="schematic"):
+        require_extracted((ROOT / "spice/ladclk_vco.spice").read_text())
+
+
+@pytest.mark.parametrize("change, message", [
+    (("X1 rn2", "XR1P rn2"), "named devices such as XR1P"),
+    (("C3 ", "cw_rn4 "), "wire load cw_rn4"),
+    ((".subckt ladclk_vco", ".subckt ladclk_ring"), "0 subcircuits named ladclk_vco"),
+    ((".ends", ""), "no .ends"),
+])
+def test_a_changed_extraction_is_refused(change, message):
+    with pytest.raises(NetlistError, match=message):
+        require_extracted(EXTRACTED.read_text().replace(*change))
+
+
+def test_too_little_wiring_is_refused():
+    text = "\n".join(line for line in EXTRACTED.read_text().splitlines() if not line.startswith("C1"))
+    with pytest.raises(NetlistError, match="fewer than"):
+        require_extracted(text)
+
+
+def test_subcircuit_joins_continuations():
+    ports, body = subcircuit(".subckt a x y\nR1 x\n+ y 1k\n.ends\n", "a")
+    assert ports == ["x", "y"] and body == ["R1 x y 1k"]

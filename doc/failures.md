@@ -105,3 +105,31 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **Preset refined on the oscillator alone.** A single 45 ns transient of the oscillator fixture read the ring 0.6% slow against the loop, so refined presets landed 6 to 10 mV from the settled VCTRL while the fit's own value landed within 0.3 to 3 mV. The preset is taken from the fit, and the model starts at the same offset.
 
 **Divider bench time.** At 30 steps a CKV period the divider bench took 813 to 1028 s a corner. KLU and a looser truncation tolerance (trtol = 25) with a tenth of a period as the largest step halve it at tt and ss_rlow, and every held ratio still counts right, but at ff a time point costs about 38 ms.
+
+**Divider bench at -40 C.** At ff the divider bench took four times as long as at the other corners, with 1.7 times the time points at 2.3 times the cost each. At -40 C a step of a tenth of a CKV period fails Newton at every ring edge, so the step is cut by eight and 17% of the points are rejected (14.6 iterations a point against 6.7 at tt); the ring and its bias alone do the same at -40 C and not at 27 C. The bench runs a 12 ns probe at ten points a period and takes twenty points a period when the probe needs more than twelve iterations a point, which took ff from 1700 to 683 s.
+
+**NDIV steps on a fixed time grid.** A step that lands after the divider's first ratio sample takes hold one count later, which moves every later count by the difference of the two ratios, so a schedule fixed in time reached only 9 to 13 of the 16 offset bins. The bench stops after each change, finds the CKFB edge that starts the second count after it, and places the next launch from that edge, so every step lands in its bin.
+
+**Device bypass.** ngspice's bypass option cut the divider bench's time by a quarter, but at ff it started the ring at a period of 1.20 ns instead of 0.79 ns, and the ring took 500 ns to recover. Bypass is not used.
+
+**Filtered bias line moved by VCTRL.** In the two reworked VCO cells in doc/attempts/, the steering tails hold their gates on the 10 MOhm filtered line while their drains follow VCTRL near the edge of saturation. Their gate-drain capacitance (0.5 to 0.8 pF each) copies each VCTRL move onto the filtered line for about 70 us, so the VCO gain above the filter's corner is 1.36 to 1.46 times the static gain and I_B creeps 2% after start-up at ff. Neither cell was installed. The tails need a gate that is low in impedance and quiet, or a drain held apart from VCTRL.
+
+**Step bench window.** The step bench's window before the step ran past the step on a ring below about 515 MHz, so its measure failed. The window starts at 35 ns.
+
+**Start-up bench without a figure.** With the first-cut VCO the bias was still 1 to 8% off at the end of the 0.6 us record, so the start-up bench failed without a figure. A case that has not settled in that record is run again with a 1.2 us record, so the figure is printed, and the row fails on it.
+
+**Model agreement at ff blamed on the tuning window.** The model's phase-step response at ff differed from the transistor loop's by 28.6% of the step, which was put down to VCTRL leaving the fitted window. VCTRL in fact stayed within 0.09 V of its preset. The three-point quadratic understated the slope near lock by 6 to 9%, and the ring lags VCTRL: it slows at first while VCTRL rises (3.5 ns) and catches up as VREF settles back through its 42 kOhm divider (21 ns). The fit takes a fourth point for a shape term and a 5 ns VCTRL ramp for two lag terms, which the Verilog-A oscillator carries. The same ff record now gives 10.5%, and a new ff run 2.78%.
+
+**Transistor loop hung at its operating point.** At ff the loop's operating point converges at some VCTRL presets and not at others a millivolt away, and ngspice's fallback, a 10 us transient of the running ring, did not end in 10 minutes. The loop runs take a 1 ps fallback, a failed point shows in VCTRL or the supply current at time zero, and the preset moves 1 mV at a time, at most 11 tries.
+
+**Latch-up spacing in the VCO's layout.** Rows of 20 um devices tapped from one rail only left diffusion more than 15 um from a tap (LU.2, LU.3). Taps stand between the devices, and a tap strip runs beside rows whose sources are not on a rail.
+
+**Ladder implants too close.** Ladder resistors 0.3 um apart left their psdm 0.08 um and npc 0.11 um apart (psdm.1, npc.2). One psdm and one npc cover the whole ladder row.
+
+**PMOS gate contact near diffusion.** The pfet's gate contact sat 0.19 um from p diffusion against the 0.235 um of licon.9 with psdm.5a. The pfet's gate bar is offset by 0.235 um.
+
+**via2 enclosure.** A via2 with 0.06 um of met2 on every side failed via2.5, which needs 0.085 um on two adjacent sides. via2 lands on 0.4 um pads.
+
+**Rise from the MIM plate.** The met4 rise from the core capacitor's top plate first landed with a via3 of its own on the plate, which gave a via3 that was not rectangular and a met3 pad over the VSS bottom plate. The rise joins the plate's met4 directly.
+
+**Extraction too slow to simulate.** Magic extracts each finger as a device, so the first cut's extraction holds 468 devices against 122 in the schematic, mostly the ladder switches (30 fingers each) and the bias mirrors, and the tuning bench runs 5 times slower on it (462 s against 91 s at tt). Merging the fingers afterwards is not the same device in ngspice with this kit's models (a two-finger device draws 3% more than two one-finger devices), so the static devices are to be drawn with fewer fingers in the schematic and the layout alike.

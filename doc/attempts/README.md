@@ -1,12 +1,19 @@
 # Attempts on ladclk_vco
 
-This folder holds a reworked ladclk_vco that was simulated but not installed, with the two hand benches that use its inner nets. It is the record of the attempts on the VCO's bias noise, temperature drift, VREF impedance, shared gate area and code 7 (the open items `vco-*` in `signoff/pending`). The benches run as `bench/run.sh doc/attempts/ladclk_vco_filtered_bias_noise.sp CORNER`.
+This folder holds reworked ladclk_vco cells that were simulated but not installed, with the hand benches that use their inner nets. It is the record of the attempts on the VCO's bias noise, band hold over temperature, bias start-up, shared gate area and code 7 (the open items `vco-*` in `signoff/pending`). The decks run as `bench/run.sh doc/attempts/DECK CORNER`. The other hand benches (`bench/ladclk_vco_tune.sp`, `_step`, `_drift`, `_band`) were run on each cell with their include pointed at it, and the sign-off benches with a configuration whose ladclk_vco schematic is the cell, at one corner and with `--samples 0`.
 
-## The reworked cell
+| Attempt | Cell | Decks |
+|---|---|---|
+| 1 | `ladclk_vco_filtered_bias.spice` | `ladclk_vco_filtered_bias_noise.sp`, `ladclk_vco_filtered_bias_startup.sp` |
+| 2 | `ladclk_vco_steered_bias.spice` | `ladclk_vco_steered_bias_noise.sp` |
+
+## Attempt 1: filtered fixed share
+
+### Cell
 
 The ring references are split into a fixed and a steered pair, each copied from the core through a 10 MOhm res_xhigh_po line filtered by a PMOS capacitor, which removes the bias noise above a few kHz. A change detector on EN and each band bit closes bypass switches across the filters for about 0.4 to 0.7 us, so the bias still settles within the 0.5 us given after EN and after a band change. VREF comes from a divider that is low in impedance while the bias settles and is switched to a quiet tap afterwards. Every device shared by all stages has at least 200 um2 of gate, and the starving devices are 1 um long.
 
-## Results
+### Results
 
 All figures are from the schematic with wire loads, from `bench/run.sh` with the decks named.
 
@@ -28,6 +35,84 @@ The cell meets the step and shared-area items and comes within 30% of the noise 
 - the drift grew at ss (code 4 21.0%, code 7 23.6%);
 - with EN and the band bits already high as the supply rose, the change detector gave no bypass pulse, so the bias settled through 10 MOhm and code 7 did not start after a 100 ns ramp. The detector's delay now runs from the true signal, which has not been simulated.
 
-## Drift
+### Drift
 
 Several sizings of the references, mirrors and ladder of this cell were simulated against the drift, and the best reached 13.8% at the worst corner (ss) against 5%. Their figures were not kept, so they do not count as recorded attempts. A trial build showed the cause: at tt, code 4, the ring's own drift at fixed current is 6.1% at 1.71 V, 12.5% at 1.80 V and 19.9% at 1.89 V, so no single temperature slope of I_B can hold every supply corner. A regulated ring supply, or a starving current that tracks the supply, is the next step.
+
+## Attempt 2: steered share at twice the reference current
+
+### Cell
+
+Attempt 2 keeps the filters, change detector and VREF divider of attempt 1 and lowers the noise of the steered share at its cause. Attempt 1 ran its steered reference devices (tails XTA and XTB, pair, XPD, XQS, XNS) at about 0.8 of the ring's steered current, with XNS near weak inversion (gm/id 9.8/V). Attempt 2 doubles the tails and halves the ring's steered devices, so every shared steered device carries 1.4 to 1.7 times the ring's steered current and its relative thermal noise falls by about 1.4. XNS is 6 um long, which lowers its gm/id, and XRD is halved to keep full steering at VREF +- 0.4 V. XPD and XQS keep their 2 um length, because longer diodes at 300 um2 slowed the step bench to -0.84%.
+
+| Device | Attempt 1 | Attempt 2 |
+|---|---|---|
+| XTA, XTB | w=34 l=8 | w=68 l=8 (544 um2) |
+| XRD | w=1 l=16 | w=1 l=8 |
+| XNS | w=50 l=4 | w=50 l=6 (300 um2) |
+| XR1PS to XR5PS | w=20 l=1 | w=10 l=1 |
+| XR1NS to XR5NS | w=6.5 l=1 | w=3.2 l=1 |
+
+Every device shared by all stages has at least 200 um2 of gate: XMB 250, XMF, XMP1, XMP2, XQF, XNCF, XPA, XPB, XPD and XQS 200, XNS 300, XPF 400, XTA and XTB 544 and XNF 800 um2.
+
+### Results
+
+All figures are from the schematic with wire loads. Frequencies are at VREF - 0.4 V, VREF and VREF + 0.4 V (`ladclk_vco_tune.sp`), and power is the VCO's at VREF. The three noise rows and the three osc rows are from the cell as kept. The other rows are from the same cell before a correction of the junction perimeters of XR1NS to XR5NS, XTA and XTB, which moved the noise figures by under 3%.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| code 0 bottom, VREF, top (MHz) | 308, 440, 569 | 247, 346, 454 | 377, 546, 705 |
+| code 4 bottom, VREF, top (MHz) | 460, 646, 793 | 379, 520, 650 | 558, 806, 981 |
+| code 7 bottom, VREF, top (MHz) | 631, 854, 1012 | 529, 697, 832 | 766, 1075, 1256 |
+| span, code 7 to code 0 | 1.603 to 1.847 | 1.574 to 1.843 | 1.640 to 1.871 |
+| step | 1.097 to 1.102 | 1.100 to 1.109 | 1.100 to 1.103 |
+| VCO power at code 4 and code 7 (mW) | 2.33, 3.05 | 1.68, 2.21 | 3.19, 4.19 |
+| VREF (V) | 0.851 | 0.810 | 0.893 |
+| bias frequency noise at 10 kHz, 100 kHz, 1 MHz (Hz/rtHz) | 33.1, 16.0, 12.3 | 25.8, 14.5, 12.4 | 44.3, 19.1, 13.1 |
+| leading devices at 1 MHz (Hz/rtHz) | XNS 7.2, XPD 5.8, XTA 4.9, XQS 4.9 | XNS 6.9, XPD 6.1, XQS 4.8, XTA 4.7 | XNS 8.0, XPD 5.8, XTA 5.7, XQS 5.0 |
+| VCO gain from line sensitivities over the transient gain | 0.991 | 0.996 | 0.980 |
+| error 20 ns after a 50 mV VCTRL step | -0.11% | -0.29% | -0.01% |
+| drift of codes 0, 4, 7 from -40 to 125 C | 13.2, 5.1, 6.7% | 6.4, 10.3, 14.4% | 24.2, 14.3, 5.0% |
+| tuning_low, tuning_high, band_overlap at -40, 27 and 125 C (osc) | 310.8, 948.9 MHz, 45.5% | 260.7, 716.8 MHz, 41.3% | 370.8, 1253.1 MHz, 51.5% |
+| the same on the mismatch samples at tt (osc) | 307.0, 995.1 MHz, 47.7% | | |
+| band step over -40, 27 and 125 C (osc) | 1.090 to 1.129 | 1.085 to 1.110 | 1.101 to 1.148 |
+| band_hold_hot, band_hold_cold (osc_temp) | 22.2%, 17.4% | 21.7%, 3.64% | 10.0%, 28.1% |
+| settle_us (startup) | 0.342 us | 0.359 us | not settled |
+
+With EN and the band bits high as the supply rises, the change detector gives its bypass pulse (from 70 to 309 ns after the start of a 100 ns ramp at ff, code 7). At ff the start-up bench found I_B 1.74% (code 0) and 2.10% (code 7) above its final value 1.49 us after that ramp, while both cases with EN raised at the end of the 10 us ramp settled. A band change from code 4 to 6 with VCTRL parked (`bench/ladclk_vco_band.sp`) is compared with a copy of the cell held at code 6. The first cut, at tt, is 0.64% slow 200 ns after the change and 0.13% slow over the next 500 periods.
+
+| Band change, code 4 to 6 | tt | ss | ff |
+|---|---|---|---|
+| error 200 ns after the change | -1.06% | -1.91% | -0.18% |
+| error over the next 500 periods | -0.37% | -0.67% | -0.16% |
+
+The tt column is from the cell before the perimeter correction, and ss and ff from the cell as kept. The worst, 0.67% at ss, is about a fifth of a count in the 32-cycle window.
+
+The cell meets the noise aims (14 Hz/rtHz at 1 MHz, 56 Hz/rtHz at 10 kHz), the step and the shared-area item at tt, ss and ff, and the start-up at tt and ss. It was not installed, for these reasons:
+
+- the top of the covered range at ss is 716.8 MHz at -40 C against 720 MHz (osc bench), where the first cut gives 759 MHz.
+- the bias does not settle within 0.5 us after a 100 ns ramp at ff.
+- band_hold_cold at ss is 3.64%, below the first cut's 4.60%, although the worst hold figure over the corners rises from 0.27% to 3.64%.
+- code 7 draws 3.05 mW at tt against 3 mW, and 4.19 mW at ff.
+- the band step leaves 1.09 to 1.11 away from 27 C (1.085 at ss and -40 C, 1.148 at ff and 125 C), because the drift grows with the code.
+- VCTRL reaches the filtered line NF through the tails, as below, so the VCO gain above the filter's corner is 1.36 to 1.46 times the static gain that the block fit measures.
+
+### VCTRL coupling into the filtered line
+
+The tails XTA and XTB sit with their gates on NF, behind the 10 MOhm filter, and their drains on SA and SB, which follow VCTRL. At VREF the tails are at the edge of saturation (0.25 V across XTA against a saturation voltage of 0.28 V at ff), so their gate-drain capacitance is 0.5 to 0.8 pF each. A move of VCTRL is then copied onto NF and held there for the filter's time constant of about 70 us. In a rerun of the start-up deck at ff (fast ramp, code 7, with the last trial below), VCTRL rose by 42 mV through the loop filter after the bypass pulse had ended, NF followed to 4 mV above its diode NFR, and I_B, which the pump reference XIB takes from NF, rose by 1.9%. The same path makes the VCO gain of the noise bench's AC run (10 kHz, above the corner) 1.36 to 1.46 times the gain from a DC step, and attempt 1 shows 1.33. A larger pair at 1 um length with 200 um2 tails at 4.9 um (not recorded at ss and ff) kept the tails saturated at VREF and lowered the ratio to 1.22 at tt, but raised the noise to 13.1 and 43.3 Hz/rtHz at 1 MHz and 10 kHz. The tails need a gate line that is low in impedance at the loop's frequencies and still quiet, or a drain held apart from VCTRL.
+
+### Drift
+
+The drift at VPARK grows with the code at every corner, by 2 to 3% a code, and its level moves with the supply. At tt, code 4, the ring runs at 594, 633 and 633 MHz at -40, 27 and 125 C with a 1.71 V supply and at 640, 642 and 581 MHz at 1.89 V, so the same cell drifts +6.5% at the low supply and -9.1% at the high one (`ladclk_vco_drift.sp` with `vdd=`). At the code nearest 640 MHz this is +15% at ss and -19% at ff, which needs a reach of about 1.3 from VPARK in both directions at a step of 1.10. Attempt 2 reaches 1.21 above VPARK at ss (code 6 at -40 C) and 1.33 at ff (code 2 at 125 C), and both hold rows at those corners are limited by the top of the band.
+
+### Trials not recorded at every corner
+
+These sizings were simulated at one or two corners only, so they do not count as recorded attempts.
+
+| Trial | Change against attempt 2 | Figures |
+|---|---|---|
+| steered diodes at 4 um | XPD and XQS 300 um2 at l=4, XNS 300 um2 at l=8, tails at 1.5 times attempt 1 | tt: 12.4 Hz/rtHz at 1 MHz, step error -0.91% with a 300 um2 pair and -0.84% with the 200 um2 pair |
+| fixed share up 7% | XR1NF to XR5NF w=7.7, XR1PF to XR5PF w=15.4 | hot and cold hold 32.4% and 23.6% at tt, 11.3% and 0.69% at ss (code 5 chosen at 125 C) |
+| VREF below the middle of the steering | XPB 1.26 times XPA with the fixed share up 7%, or 2 times XPA alone | at 1.26 times, hot and cold hold 11.5% and 0.41% at ss. At 2 times, 7.5% and 16.1% at ff, and at ss the osc_temp bench stopped because code 0 at VPARK and -40 C gave 6 of the 7 edges it needs |
+| half the fixed reference | XQF at l=1.42 and XNF w=50 | code 4 at VREF fell to 596 MHz at tt and 686 MHz at ff |
+| faster PF slewing | XNCF and XPF twice as wide | ff start-up: code 0 settled, code 7 still 1.77% high at 1.49 us |
