@@ -54,8 +54,8 @@ def test_main_writes_the_table(tmp_path):
     ("row,where,value,unit,netlist\ntuning_low,tt,3x1,MHz,extracted\n", "not a number"),
     ("row,where,value,unit,netlist\ntuning_low,tt,nan,MHz,extracted\n", "holds nan"),
     ("row,where,value,unit,netlist\ntuning_low,nokit,1,MHz,extracted\n", "unknown corner"),
-    ("row,where\n", "no rows"),
-    ("", "no rows"),
+    ("row,where\n", "no columns"),
+    ("", "no columns"),
 ])
 def test_garbled_values_fail(tmp_path, content, message):
     path = tmp_path / "values.csv"
@@ -75,3 +75,12 @@ def test_missing_files_and_markers_fail(tmp_path):
     bad.write_text('[[spec]]\nname = "x"\n')
     with pytest.raises(DatasheetError, match="neither min nor max"):
         limits(bad)
+
+
+def test_a_run_without_values_shows_every_row_without_one(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n")
+    rows = limits(CASES / "rows.limits.toml")
+    lines = table(rows, values(path))
+    assert lines[0] == "| Row | Limit | View |"
+    assert lines[2] == "| Lowest covered frequency | at most 480 MHz | no value in this run |"

@@ -47,8 +47,10 @@ def values(path):
             records = list(csv.DictReader(handle))
     except OSError as error:
         raise DatasheetError(f"values file {path}: {error}") from None
-    if not records or set(records[0]) < {"row", "where", "value", "netlist"}:
-        raise DatasheetError(f"values file {path} has no rows with row, where, value and netlist")
+    with open(path, newline="") as handle:
+        fields = csv.DictReader(handle).fieldnames or []
+    if not {"row", "where", "value", "netlist"} <= set(fields):
+        raise DatasheetError(f"values file {path} has no columns row, where, value and netlist")
     found = {}
     for record in records:
         corner = record["where"].split()[0] if record["where"] else ""
@@ -83,7 +85,7 @@ def view(bench, netlist):
 
 def table(rows, figures, corners=CORNERS):
     shown = [corner for corner in corners if any(corner in figures.get(row["name"], {}) for row in rows)]
-    lines = ["| Row | Limit | " + " | ".join(shown) + " | View |",
+    lines = ["| " + " | ".join(["Row", "Limit", *shown, "View"]) + " |",
              "|---|---|" + "---|" * len(shown) + "---|"]
     for row in rows:
         per = figures.get(row["name"], {})
@@ -98,8 +100,8 @@ def table(rows, figures, corners=CORNERS):
             views |= {view(row["bench"], netlist) for _, _, netlist in entries}
         name = row["about"]
         limit = f"{row['bound']} {row['unit']}".strip()
-        source = ", ".join(sorted(views)) if views else "not run"
-        lines.append(f"| {name} | {limit} | " + " | ".join(cells) + f" | {source} |")
+        source = ", ".join(sorted(views)) if views else "no value in this run"
+        lines.append("| " + " | ".join([name, limit, *cells, source]) + " |")
     return lines
 
 

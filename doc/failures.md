@@ -133,3 +133,9 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **Rise from the MIM plate.** The met4 rise from the core capacitor's top plate first landed with a via3 of its own on the plate, which gave a via3 that was not rectangular and a met3 pad over the VSS bottom plate. The rise joins the plate's met4 directly.
 
 **Extraction too slow to simulate.** Magic extracts each finger as a device, so the first cut's extraction holds 468 devices against 122 in the schematic, mostly the ladder switches (30 fingers each) and the bias mirrors, and the tuning bench runs 5 times slower on it (462 s against 91 s at tt). Merging the fingers afterwards is not the same device in ngspice with this kit's models (a two-finger device draws 3% more than two one-finger devices), so the static devices are to be drawn with fewer fingers in the schematic and the layout alike.
+
+**Tail gates on a filtered line.** The third reworked VCO cell moves the steering tails' gates from the 10 MOhm filtered line to a diode line of their own (NT, from XTR fed by XTF from the filtered PMOS line), so their gate-drain capacitance works into the diode. The VCO gain at 10 kHz over the static gain is 1.001 to 1.004, and the bias settles in 0.118 us at ff.
+
+**A filtered line loses its corner when a load leaves it.** Moving the tails took about 9 pF off the filtered NMOS line, and the noise at 10 kHz rose (44.9 Hz/rtHz at tt in a trial). A MOS capacitor (XCNF) restores the line's corner.
+
+**Line capacitance behind a diode slows a band change.** With 1600 um2 capacitors on both filtered lines and an 8 um XTF, the ring was 3.83% slow 200 ns after a band change at tt. XCPF is removed, XTF is 4 um long and the bypass switches are four times wider, which gives -0.31% at tt and -0.75% at ss against 0.5%.
