@@ -81,11 +81,13 @@ noise: deps
 logic: deps
 	$(PYTHON) -m ladclk.logic
 
-# the datasheet's rows from the last sign-off run of both configurations, RUN naming it
+# the datasheet's rows from the last sign-off run of both configurations, RUN naming it (RUN_VCO
+# names the VCO configuration's run where that differs)
+RUN_VCO ?= $(RUN)
 datasheet:
 	@[ -n "$(RUN)" ] || { echo "make datasheet: name the run, for example RUN='CI run of commit abc1234'" >&2; exit 2; }
 	@for sheet in doc/datasheet.md README.md; do \
-	  $(PYTHON) -m ladclk.datasheet --run "$(RUN)" --datasheet $$sheet \
+	  $(PYTHON) -m ladclk.datasheet --run "$(RUN)" --run "$(RUN_VCO)" --datasheet $$sheet \
 	    signoff/ladclk.limits.toml=build/signoff/ladclk/spec/values.csv \
 	    signoff/ladclk_vco.limits.toml=build/signoff/ladclk_vco/spec/values.csv || exit 1; \
 	done

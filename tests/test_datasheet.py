@@ -84,3 +84,14 @@ def test_a_run_without_values_shows_every_row_without_one(tmp_path):
     lines = table(rows, values(path))
     assert lines[0] == "| Row | Limit | View |"
     assert lines[2] == "| Lowest covered frequency | at most 480 MHz | no value in this run |"
+
+
+def test_each_pair_can_name_its_own_run(tmp_path):
+    sheet = tmp_path / "datasheet.md"
+    shutil.copy(CASES / "datasheet.md", sheet)
+    pair = f"{CASES / 'rows.limits.toml'}={CASES / 'values.csv'}"
+    datasheet.main(["--run", "run A", "--run", "run B", "--datasheet", str(sheet), pair, pair])
+    text = sheet.read_text()
+    assert "Configuration rows, run A:" in text and "Configuration rows, run B:" in text
+    with pytest.raises(SystemExit, match="3 runs named for 2 pairs"):
+        datasheet.main(["--run", "a", "--run", "b", "--run", "c", "--datasheet", str(sheet), pair, pair])

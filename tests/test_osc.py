@@ -472,3 +472,50 @@ def test_alone_refuses_the_schematic(monkeypatch, tmp_path):
     signoff_environment(monkeypatch, tmp_path, (CASES.parents[1] / "spice/ladclk_vco.spice").read_text())
     with pytest.raises(FixtureError, match="is the schematic, not its extraction"):
         Setup("osc", alone=True)
+
+
+# points run again with the long settling
+
+def write_drifting_point(folder, name, vctrl, until=30 * NS):
+    """A ring at 545 MHz that runs 0.8% slow until `until` and then at speed."""
+    step = 10e-12
+    time = np.arange(0, 60 * NS, step)
+    rate = np.where(time < until, 545 * MHZ * 0.992, 545 * MHZ)
+    phase = np.cumsum(rate) * step
+    ckv = np.where((phase % 1) < 0.5, 1.8, 0.0)
+    rows = [" time v(ckv) v(vctrl) v(xvco.vref)"]
+    rows += [f" {t:.9e} {v:.6e} {vctrl:.6e} 0.85" for t, v in zip(time, ckv)]
+    (folder / f"{name}.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_a_drifting_point_is_found_and_timed_on_its_period(tmp_path):
+    write_point(tmp_path, "c0_park", 480 * MHZ, 0.846, 0.85)
+    write_drifting_point(tmp_path, "c0_top", 1.25)
+    late = vcofixture.unsettled(tmp_path, ["c0_park", "c0_top"], 0.9)
+    assert list(late) == ["c0_top"]
+    period, vctrl = late["c0_top"]
+    assert period == pytest.approx(1 / (545 * MHZ), rel=0.01) and vctrl == 1.25
+
+
+def test_a_drifting_point_is_not_settled_but_reads_after_the_long_settling(tmp_path):
+    write_drifting_point(tmp_path, "c0_top", 1.25)
+    with pytest.raises(vcofixture.NotSettled, match="c0_top: CKV runs at"):
+        read_point(tmp_path, "c0_top", 0.9)
+    frequency, _, _ = read_point(tmp_path, "c0_top", 0.9, settle=vcofixture.LONG_SETTLE_TIME)
+    assert frequency == pytest.approx(545 * MHZ, rel=2e-3)
+
+
+def test_a_missing_edge_is_no_late_point(tmp_path):
+    time, ckv = square(545 * MHZ, 60 * NS, start=1 * NS)
+    ckv[(time > 40 * NS) & (time < 43 * NS)] = 0
+    rows = [" time v(ckv) v(vctrl) v(xvco.vref)"] + [f" {t:.9e} {v:.6e} 1.25 0.85" for t, v in zip(time, ckv)]
+    (tmp_path / "c0_top.txt").write_text("\n".join(rows) + "\n")
+    with pytest.raises(FixtureError, match="missing or extra"):
+        vcofixture.unsettled(tmp_path, ["c0_top"], 0.9)
+
+
+def test_retry_deck_holds_each_point_at_its_window_end():
+    lines = osc.retry_deck(DeckSetup(), {"c0_top": (1.83e-9, 1.2895), "c3_park": (1.6e-9, 0.889)})
+    assert "* c0_top" in lines and "* c3_park" in lines
+    assert "alter vwin dc = 1.2895" in lines
+    assert lines.count("if settle < 4.5e-08") == 2

@@ -116,19 +116,24 @@ def fill(text, block):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="fills the datasheet's rows from sign-off runs")
-    parser.add_argument("--run", required=True, help="the run that made the figures, as the datasheet names it")
+    parser.add_argument("--run", required=True, action="append",
+                        help="the run that made the figures, as the datasheet names it; once for all the pairs, "
+                             "or once for each pair in order")
     parser.add_argument("--datasheet", default=str(ROOT / "doc/datasheet.md"))
     parser.add_argument("pairs", nargs="+", metavar="LIMITS=VALUES",
                         help="a limits file and the values.csv of the run that judged it")
     args = parser.parse_args(argv)
     block = []
     try:
-        for pair in args.pairs:
+        if len(args.run) not in (1, len(args.pairs)):
+            raise DatasheetError(f"{len(args.run)} runs named for {len(args.pairs)} pairs")
+        runs = args.run * len(args.pairs) if len(args.run) == 1 else args.run
+        for pair, run in zip(args.pairs, runs):
             if pair.count("=") != 1:
                 raise DatasheetError(f"'{pair}' is not LIMITS=VALUES")
             limits_path, values_path = pair.split("=")
             name = re.sub(r"\.limits\.toml$", "", Path(limits_path).name)
-            block += ["", f"Configuration {name}, {args.run}:", ""]
+            block += ["", f"Configuration {name}, {run}:", ""]
             block += table(limits(limits_path), values(values_path))
         path = Path(args.datasheet)
         path.write_text(fill(path.read_text(), block + [""]))

@@ -2,8 +2,9 @@ import argparse
 
 import numpy as np
 
-from ladclk.vcofixture import (BAND_STEP, REACH_DOWN, REACH_UP, WINDOW, FixtureError, circuit, cover, hold_pct,
-                               nearest_code, overlap_min_pct, point_lines, read_point, report)
+from ladclk.vcofixture import (BAND_STEP, LONG_SETTLE_TIME, REACH_DOWN, REACH_UP, SETTLE_TIME, WINDOW, FixtureError,
+                               circuit, cover, hold_pct, nearest_code, overlap_min_pct, point_lines, read_point, report,
+                               unsettled)
 
 CODES = range(8)
 KINDS = ("park", "top", "bottom")
@@ -50,19 +51,34 @@ def range_deck(setup, ends_only=False):
     return lines + [".endc", ".end"]
 
 
-def measure_codes(setup, ends_only=False):
+def retry_deck(setup, late):
+    """The points that had not settled, each once more with the long settling, sized by the
+    period of its first record and held at its window end."""
+    lines = open_deck(setup, "ladclk osc, points run again with the long settling")
+    for name, (period, vctrl) in late.items():
+        code, kind = int(name[1:name.index("_")]), name.split("_", 1)[1]
+        lines += point_lines(name, code, setup.vdd, setup.vdd / 2, kind, f"{period:.6g}",
+                             None if kind == "park" else f"{vctrl:.6g}", LONG_SETTLE_TIME)
+    return lines + [".endc", ".end"]
+
+
+def measure_codes(setup, ends_only=False, retried=()):
     """Each code's frequency at both window ends and at VPARK; with ends_only, VPARK at code 0
     alone, whose VREF sets every window, and the codes are put in order by their bottoms."""
     level = setup.vdd / 2
+
+    def read(name):
+        return read_point(setup.folder, name, level, LONG_SETTLE_TIME if name in retried else SETTLE_TIME)
+
     frequency = {kind: np.full(len(CODES), np.nan) for kind in KINDS}
     vpark, vref = np.full(len(CODES), np.nan), np.full(len(CODES), np.nan)
     for code in CODES:
         if parked(code, ends_only):
-            frequency["park"][code], vpark[code], vref[code] = read_point(setup.folder, f"c{code}_park", level)
+            frequency["park"][code], vpark[code], vref[code] = read(f"c{code}_park")
         window_vref = vref[code] if parked(code, ends_only) else vref[0]
         for kind in ("bottom", "top"):
             name = f"c{code}_{kind}"
-            frequency[kind][code], vctrl, _ = read_point(setup.folder, name, level)
+            frequency[kind][code], vctrl, _ = read(name)
             check_window(name, vctrl, window_vref, kind)
         middle = frequency["park"][code] if parked(code, ends_only) else None
         inside = [value for value in (frequency["bottom"][code], middle, frequency["top"][code]) if value is not None]
@@ -79,7 +95,11 @@ def measure_codes(setup, ends_only=False):
 
 def tuning_range(setup, ends_only=False):
     setup.run("osc", range_deck(setup, ends_only))
-    frequency, vpark, vref = measure_codes(setup, ends_only)
+    points = [f"c{code}_{kind}" for code in CODES for kind in KINDS if kind != "park" or parked(code, ends_only)]
+    late = unsettled(setup.folder, points, setup.vdd / 2)
+    if late:
+        setup.run("osc_retry", retry_deck(setup, late))
+    frequency, vpark, vref = measure_codes(setup, ends_only, late)
     low, high = cover(frequency["bottom"], frequency["top"])
     result = {
         "cover_low_mhz": low / 1e6,
@@ -94,6 +114,7 @@ def tuning_range(setup, ends_only=False):
         if code:
             order = "bottom" if ends_only else "park"
             result[f"step_c{code}"] = frequency[order][code] / frequency[order][code - 1]
+    result["retried_points"] = len(late)
     result["vpark_v"] = float(np.nanmean(vpark))
     result["vref_v"] = float(np.nanmean(vref))
     return result

@@ -26,6 +26,10 @@ MIN_PERIODS = 6
 PERIOD_SPREAD = 0.05
 HALVES_AGREE = 0.003
 
+# a point whose ring has not settled runs once more with this much settling, because a bias line
+# of the extraction takes up to 30 ns to recover from the ring's start at ff and 125 C
+LONG_SETTLE_TIME = 45e-9
+
 # the first run of a series has no period to go by, so it takes 55 steps a cycle at 450 MHz
 FIRST_STEP = 40e-12
 FIRST_STOP = 45e-9
@@ -37,6 +41,10 @@ BAND_STEP = 1.10
 
 
 class FixtureError(ValueError):
+    pass
+
+
+class NotSettled(FixtureError):
     pass
 
 
@@ -234,13 +242,13 @@ def band_alters(code, vdd):
 
 # measurement
 
-def ring_frequency(time, ckv, level):
+def ring_frequency(time, ckv, level, settle=SETTLE_TIME):
     """Mean CKV frequency once the ring has settled, failing on a stalled, bursting or drifting ring."""
     edges = measure.crossings(time, ckv, level, "rise")[SETTLE_CYCLES:]
-    edges = edges[edges >= SETTLE_TIME]
+    edges = edges[edges >= settle]
     if edges.size < MIN_PERIODS + 1:
         raise FixtureError(f"CKV has {edges.size} rising edges after the first {SETTLE_CYCLES} and "
-                           f"{SETTLE_TIME * 1e9:.0f} ns, at least {MIN_PERIODS + 1} are needed")
+                           f"{settle * 1e9:.0f} ns, at least {MIN_PERIODS + 1} are needed")
     periods = np.diff(edges)
     typical = float(np.median(periods))
     worst = int(np.argmax(np.abs(periods - typical)))
@@ -251,11 +259,11 @@ def ring_frequency(time, ckv, level):
     early = middle / (edges[middle] - edges[0])
     late = (periods.size - middle) / (edges[-1] - edges[middle])
     if abs(late / early - 1) > HALVES_AGREE:
-        raise FixtureError(f"CKV runs at {early / 1e6:.2f} MHz then {late / 1e6:.2f} MHz, the ring has not settled")
+        raise NotSettled(f"CKV runs at {early / 1e6:.2f} MHz then {late / 1e6:.2f} MHz, the ring has not settled")
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def point_lines(name, code, vdd, level, kind, guess=None, window=None):
+def point_lines(name, code, vdd, level, kind, guess=None, window=None, settle=SETTLE_TIME):
     """Control lines for one ring point from its own operating point, written to NAME.txt.
 
     kind is 'park' (PARK asserted, VCTRL from the park divider) or 'bottom' or 'top'
@@ -271,7 +279,7 @@ def point_lines(name, code, vdd, level, kind, guess=None, window=None):
         lines += [f"set step = {FIRST_STEP:.4g}", f"set stop = {FIRST_STOP:.4g}"]
     else:
         lines += [f"let step = ({guess})/{STEPS_PER_CYCLE}", f"let settle = ({guess})*{SETTLE_CYCLES + 2}",
-                  f"if settle < {SETTLE_TIME:.4g}", f"let settle = {SETTLE_TIME:.4g}", "end",
+                  f"if settle < {settle:.4g}", f"let settle = {settle:.4g}", "end",
                   f"let stop = settle + ({guess})*{MIN_PERIODS + 3}", 'set step = "$&step"', 'set stop = "$&stop"']
     lines += ["tran $step $stop 0 $step", f"wrdata {name}.txt v(ckv) v(vctrl) v(xvco.vref)"]
 
@@ -287,14 +295,28 @@ def point_lines(name, code, vdd, level, kind, guess=None, window=None):
     return lines + ["destroy all"]
 
 
-def read_point(folder, name, level):
+def read_point(folder, name, level, settle=SETTLE_TIME):
     """CKV frequency and the operating point's VCTRL and VREF of one point."""
     wave = measure.load_wrdata(folder / f"{name}.txt", ["v(ckv)", "v(vctrl)", "v(xvco.vref)"])
     try:
-        frequency = ring_frequency(wave["time"], wave["v(ckv)"], level)
+        frequency = ring_frequency(wave["time"], wave["v(ckv)"], level, settle)
     except FixtureError as error:
-        raise FixtureError(f"{name}: {error}") from None
+        raise type(error)(f"{name}: {error}") from None
     return frequency, float(wave["v(vctrl)"][0]), float(wave["v(xvco.vref)"][0])
+
+
+def unsettled(folder, points, level):
+    """The points whose ring has not settled in its record, each with its CKV period and its
+    operating point's VCTRL, for one run with the long settling."""
+    late = {}
+    for name in points:
+        try:
+            read_point(folder, name, level)
+        except NotSettled:
+            wave = measure.load_wrdata(folder / f"{name}.txt", ["v(ckv)", "v(vctrl)"])
+            edges = measure.crossings(wave["time"], wave["v(ckv)"], level, "rise")
+            late[name] = (float(np.median(np.diff(edges))), float(wave["v(vctrl)"][0]))
+    return late
 
 
 # band arithmetic
