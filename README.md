@@ -87,15 +87,15 @@ Configuration ladclk, CI run of commit 1b436a9:
 | Worst setup or hold slack at the slow corner with 5% derate | at least 0 ns |  |  |  |  | no value in this run |
 | Worst setup or hold slack at the fast corner with 5% derate | at least 0 ns |  |  |  |  | no value in this run |
 
-Configuration ladclk_vco, CI run of commit 1b436a9:
+Configuration ladclk_vco, signoff run of signoff/ladclk_vco.toml on a clean clone of commit 9be15fa:
 
-| Row | Limit | View |
-|---|---|---|
-| Highest frequency of the band set that covers 640 MHz without a gap, extracted | at least 720 MHz | no value in this run |
+| Row | Limit | tt | ss | ff | View |
+|---|---|---|---|---|---|
+| Highest frequency of the band set that covers 640 MHz without a gap, extracted | at least 720 MHz | 1007 | 794 | 1257 | extracted |
 
 <!-- end of rows -->
 
-The VCO's own row has no value in that run because one of its nine runs, ff at 125 C, stopped on the osc bench's settling check (code 0 at the top of the window read 544.11 then 546.06 MHz across the record's two halves). The other eight give 794.0 MHz (ss, -40 C) to 1296.4 MHz (ff, 27 C) on the extraction, against at least 720 MHz. The bench's 15 ns of settling is shorter than the 30 ns in which the extracted PR line recovers from the ring's start at that corner.
+In the CI run of 1b436a9 the VCO's own row had no value, because its run at ff and 125 C stopped on the osc bench's settling check: the extracted PR line recovers from the ring's start in about 30 ns, against the bench's 15 ns of settling. The bench now runs such a point once more with 45 ns of settling (two points at ff and 125 C), and the run of `signoff/ladclk_vco.toml` on a clean clone of 9be15fa ends in SIGNOFF PASS: DRC and LVS clean, and the top of the covered range at least 794.0 MHz (ss, -40 C) on the extraction.
 
 The rows that are not met, and every part of the specification that is not built yet, stand in `signoff/pending` with their figures. The VCO is still the first cut, and its bias noise, drift, start-up time, shared gate area, code 7 span and code 7 power miss the plan's budgets. Three reworked cells were simulated and not installed, and their records are in `doc/attempts/README.md`. The third gives 13.5, 13.3 and 14.7 Hz/rtHz of bias noise at 1 MHz at tt, ss and ff, settles in 0.12 to 0.15 us after power-up, and meets both band-hold rows at every corner on its schematic, but draws 5.1 mW at code 7 at ff and settles a band change to 0.75% in 200 ns at ss.
 
@@ -111,7 +111,7 @@ The loop bench runs at N = 16 with the band and ICP that the model chooses at ea
 | | noise | 3 | 153 to 173 s |
 | | loop | 3 | 884 to 984 s |
 | | logic | 1 | 14 s |
-| ladclk_vco | osc, VPARK at code 0 alone | 9 corner and temperature runs | 141 to 182 s |
+| ladclk_vco | osc, VPARK at code 0 alone | 9 corner and temperature runs | 141 to 182 s (133 to 165 s in the run of 9be15fa) |
 
 The CPU times above are those of the CI run of commit 1b436a9 on a clean clone, which took 46 minutes on this machine's 8 cores and about 200 CPU-minutes in all, the four faults included, against the budget of about 180. The start-up bench's long record on the first-cut VCO (32 CPU-minutes) and the VCO's own configuration (24) are the new costs. Its figures are the ones in the table above.
 

@@ -68,11 +68,11 @@ Configuration ladclk, CI run of commit 1b436a9:
 | Worst setup or hold slack at the slow corner with 5% derate | at least 0 ns |  |  |  |  | no value in this run |
 | Worst setup or hold slack at the fast corner with 5% derate | at least 0 ns |  |  |  |  | no value in this run |
 
-Configuration ladclk_vco, CI run of commit 1b436a9:
+Configuration ladclk_vco, signoff run of signoff/ladclk_vco.toml on a clean clone of commit 9be15fa:
 
-| Row | Limit | View |
-|---|---|---|
-| Highest frequency of the band set that covers 640 MHz without a gap, extracted | at least 720 MHz | no value in this run |
+| Row | Limit | tt | ss | ff | View |
+|---|---|---|---|---|---|
+| Highest frequency of the band set that covers 640 MHz without a gap, extracted | at least 720 MHz | 1007 | 794 | 1257 | extracted |
 
 <!-- end of rows -->
 
