@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ladclk import startup
+from ladclk import startup, vcofixture
 from ladclk.measure import MeasurementError
 from ladclk.startup import deck, enable, final_currents, settle
 from ladclk.vcofixture import FixtureError, running_mean, running_since
@@ -83,7 +83,7 @@ def test_settle_takes_the_last_exit_from_the_band():
 
 def test_settle_fails_when_the_bias_is_still_moving():
     time, current, ckv, en = case(100 * NS, 300 * NS, 60 * NS)
-    with pytest.raises(startup.NotSettled, match="not settled within the record"):
+    with pytest.raises(vcofixture.NotSettled, match="not settled within the record"):
         settle(time, current, ckv, en, VDD, FINAL, 100 * NS, "fast")
 
 

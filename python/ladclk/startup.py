@@ -3,7 +3,7 @@ import re
 import numpy as np
 
 from ladclk import measure
-from ladclk.vcofixture import FixtureError, bits, circuit, report, running_mean, running_since
+from ladclk.vcofixture import FixtureError, NotSettled, bits, circuit, report, running_mean, running_since
 
 CODES = (0, 7)
 RAMPS = {"fast": 100e-9, "slow": 10e-6}
@@ -31,10 +31,6 @@ def enable(vdd, name):
     if name == "fast":
         return ramp(vdd, length)
     return f"[ 0 0 {length:.6g} 0 {length + EDGE:.6g} {vdd} ]"
-
-
-class NotSettled(FixtureError):
-    pass
 
 
 def deck(setup, cases=None, record=RECORD):
