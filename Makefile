@@ -2,9 +2,10 @@ SHELL := /bin/bash
 PYTHON ?= python3
 N ?= 16
 CORNERS ?= tt ss ff
+DRAWN_VCO := $(CURDIR)/build/extracted/ladclk_vco.spice
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: deps lock test check layout layout-png cp vco-step vco-band vco-ratio tune trim noise logic datasheet
+.PHONY: deps lock test check layout extract layout-png cp vco-step vco-band vco-ratio tune trim noise logic datasheet
 
 build/deps.stamp: requirements.txt
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -37,12 +38,12 @@ check: test layout
 	echo; echo "signoff/pending:"; cat signoff/pending; \
 	exit $$failed
 
-# the VCO's layout (build/layout/ladclk_vco.gds), and the schematic that LVS compares it with: the
-# models configuration still simulates spice/ladclk_vco.spice with its estimated wire loads, which
-# the drawn cell replaces
+# the VCO's layout, and its extraction for runs by hand (signoff extracts its own in every run)
 layout: deps
 	$(PYTHON) layout/ladclk_vco.py build/layout/ladclk_vco.gds
-	grep -v '^cw_' spice/ladclk_vco.spice > build/layout/ladclk_vco.spice
+
+extract: layout
+	signoff extract signoff/ladclk_vco.toml ladclk_vco
 
 layout-png: layout
 	$(PYTHON) layout/plot_vco.py build/layout/ladclk_vco.gds doc/layout_vco.png
@@ -60,22 +61,21 @@ vco-band:
 	@for corner in $(CORNERS); do echo "== $$corner"; bench/run.sh bench/ladclk_vco_band.sp $$corner || exit 1; done
 
 # extracted ring against the schematic at codes 0, 4 and 7 over the tuning window
-vco-ratio: layout
-	signoff extract signoff/ladclk_vco.toml ladclk_vco
+vco-ratio: extract
 	@for corner in $(CORNERS); do for view in schematic extracted; do \
 	  echo "== $$corner $$view"; bench/run.sh bench/ladclk_vco_tune.sp $$corner view=$$view || exit 1; done; done
 
 # tuning curves of the eight bands
-tune: deps
-	$(PYTHON) -m ladclk.tuning --corner tt --plot doc/tuning_tt.png
+tune: deps extract
+	LADCLK_VCO=$(DRAWN_VCO) $(PYTHON) -m ladclk.tuning --corner tt --plot doc/tuning_tt.png
 
 # pump trim table from the block fit at tt (rtl/ladclk_trim.svh, python/ladclk/trim_table.py)
-trim: deps
-	$(PYTHON) -m ladclk.trim
+trim: deps extract
+	LADCLK_VCO=$(DRAWN_VCO) $(PYTHON) -m ladclk.trim
 
 # phase noise by source at tt
-noise: deps
-	$(PYTHON) -m ladclk.noise --corner tt --plot doc/noise_tt.png
+noise: deps extract
+	LADCLK_VCO=$(DRAWN_VCO) $(PYTHON) -m ladclk.noise --corner tt --plot doc/noise_tt.png
 
 # closed-loop logic bench and reset test
 logic: deps
@@ -88,6 +88,7 @@ datasheet:
 	@[ -n "$(RUN)" ] || { echo "make datasheet: name the run, for example RUN='CI run of commit abc1234'" >&2; exit 2; }
 	@for sheet in doc/datasheet.md README.md; do \
 	  $(PYTHON) -m ladclk.datasheet --run "$(RUN)" --run "$(RUN_VCO)" --datasheet $$sheet \
+	    --config signoff/ladclk.toml --config signoff/ladclk_vco.toml \
 	    signoff/ladclk.limits.toml=build/signoff/ladclk/spec/values.csv \
 	    signoff/ladclk_vco.limits.toml=build/signoff/ladclk_vco/spec/values.csv || exit 1; \
 	done

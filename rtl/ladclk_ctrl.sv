@@ -6,8 +6,10 @@ module ladclk_ctrl #(
     parameter int COUNT_CYCLES   = 32,
     parameter int TARGET_COUNT   = 32,
     parameter int RESULT_TIMEOUT = 16,
-    parameter int CALFAIL_ABOVE  = 41,
-    parameter int CALFAIL_BELOW  = 26,
+    // least reach of the extracted ring from VPARK over tt, ss, ff and -40 to 125 C: code 0 down
+    // 1.347 (43.1 counts), code 7 up 1.163 (27.5 counts)
+    parameter int CALFAIL_ABOVE  = 43,
+    parameter int CALFAIL_BELOW  = 28,
     parameter int LOCK_TIMEOUT   = 256
 ) (
     input  logic        CKREF,

@@ -58,7 +58,7 @@ module ladclk_core_model #(
   always @(divided) ckfb <= #(skew) divided;
 
   initial begin
-    set_ring(0.650, 1.10, 1.135, 1.37);
+    set_ring(0.650, 1.10, 1.163, 1.347);
     vctrl        = 0.0;
     vc1          = 0.0;
     phase        = 0.0;

@@ -175,7 +175,7 @@ module ladclk_ctrl_tb;
   task automatic start_case(input string name, input int ratio);
     case_name = name;
     rst_n     = 1'b0;
-    core.set_ring(0.650, 1.10, 1.135, 1.37);
+    core.set_ring(0.650, 1.10, 1.163, 1.347);
     #200;
     @(negedge ckref);
     rst_n        = 1'b1;
@@ -380,50 +380,65 @@ module ladclk_ctrl_tb;
     end
   endtask
 
+  // code 7 or code 0 parked so that the search counts `count` at N = 16
+  function automatic real slow_band4_ghz(int count);
+    return 0.640 * count / 32.0 / 1.1 ** 3;
+  endfunction
+
+  function automatic real fast_band4_ghz(int count);
+    return 0.640 * count / 32.0 * 1.1 ** 4;
+  endfunction
+
   task automatic case_calibration_limits();
     logic [15:0] value;
     bit          locked;
     real         when;
     int          seen;
+    int          above;
+    int          below;
 
-    // code 7 counting 25 is out of reach, code 0 counting 42 as well
-    start_case("ring too slow at code 7", 16);
-    core.set_ring(0.500 / 1.1 ** 3, 1.10, 1.25, 1.37);
-    expect_calfail(7, 25, "count 25 at code 7");
+    // the bounds are the RTL's own, set from the drawn ring's reach
+    above = dut.CALFAIL_ABOVE;
+    below = dut.CALFAIL_BELOW;
+
+    // one count beyond either bound is out of reach
+    start_case($sformatf("count %0d at code 7", below - 1), 16);
+    core.set_ring(slow_band4_ghz(below - 1), 1.10, 0.95 * 32.0 / (below - 1), 1.347);
+    expect_calfail(7, below - 1, $sformatf("count %0d at code 7", below - 1));
     check(!lock, "LOCK high in CALFAIL");
 
     // a good ring and START leave CALFAIL
-    core.set_ring(0.650, 1.10, 1.135, 1.37);
+    core.set_ring(0.650, 1.10, 1.163, 1.347);
     write_ok(CTRL, CTRL_EN | CTRL_AUTO | CTRL_START);
     wait_lock(2.0 * LOCK_BUDGET, locked, when);
     check(locked, "no lock after START from CALFAIL");
     finish_case();
 
-    start_case("ring too fast at code 0", 16);
-    core.set_ring(0.840 * 1.1 ** 4, 1.10, 1.135, 1.25);
-    expect_calfail(0, 42, "count 42 at code 0");
+    start_case($sformatf("count %0d at code 0", above + 1), 16);
+    core.set_ring(fast_band4_ghz(above + 1), 1.10, 1.163, 0.95 * (above + 1) / 32.0);
+    expect_calfail(0, above + 1, $sformatf("count %0d at code 0", above + 1));
     finish_case();
 
     // counts at the bounds lock where the ring reaches the target
-    start_case("count 26 at code 7", 16);
-    core.set_ring(0.520 / 1.1 ** 3, 1.10, 1.25, 1.37);
-    lock_from_reset(16, "count 26 at code 7");
+    start_case($sformatf("count %0d at code 7", below), 16);
+    core.set_ring(slow_band4_ghz(below), 1.10, 1.05 * 32.0 / below, 1.347);
+    lock_from_reset(16, $sformatf("count %0d at code 7", below));
     check(band == 3'd7, $sformatf("code %0d, not 7", band));
     read(COUNT, value);
-    check(value == 16'd26, $sformatf("COUNT %0d, not 26", value));
+    check(value == 16'(below), $sformatf("COUNT %0d, not %0d", value, below));
     finish_case();
 
-    start_case("count 41 at code 0", 16);
-    core.set_ring(0.820 * 1.1 ** 4, 1.10, 1.135, 1.37);
-    lock_from_reset(16, "count 41 at code 0");
+    start_case($sformatf("count %0d at code 0", above), 16);
+    core.set_ring(fast_band4_ghz(above), 1.10, 1.163, 1.05 * above / 32.0);
+    lock_from_reset(16, $sformatf("count %0d at code 0", above));
     check(band == 3'd0, $sformatf("code %0d, not 0", band));
     read(COUNT, value);
-    check(value == 16'd41, $sformatf("COUNT %0d, not 41", value));
+    check(value == 16'(above), $sformatf("COUNT %0d, not %0d", value, above));
     finish_case();
 
-    // inside the bound but out of the built ring's reach: the WAIT_LOCK time-out
-    start_case("count 26 at code 7 beyond reach", 16);
-    core.set_ring(0.520 / 1.1 ** 3, 1.10, 1.135, 1.37);
+    // inside the bound but out of the ring's reach: the WAIT_LOCK time-out
+    start_case($sformatf("count %0d at code 7 beyond reach", below), 16);
+    core.set_ring(slow_band4_ghz(below), 1.10, 0.95 * 32.0 / below, 1.347);
     seen = 0;
     fork
       begin : watch
@@ -432,7 +447,7 @@ module ladclk_ctrl_tb;
           seen++;
         end
       end
-      expect_calfail(7, 26, "time-out at count 26");
+      expect_calfail(7, below, $sformatf("time-out at count %0d", below));
     join_any
     disable watch;
     check(seen == 0, "LOCK rose on a ring that cannot reach the target");
@@ -443,7 +458,7 @@ module ladclk_ctrl_tb;
   task automatic case_tie(input int low_code);
     logic [15:0] value;
     start_case($sformatf("tie of codes %0d and %0d", low_code, low_code + 1), 16);
-    core.set_ring(0.600 * (34.0 / 30.0) ** (4 - low_code), 34.0 / 30.0, 1.135, 1.37);
+    core.set_ring(0.600 * (34.0 / 30.0) ** (4 - low_code), 34.0 / 30.0, 1.163, 1.347);
     lock_from_reset(16, "tie");
     check(band == 3'(low_code + 1), $sformatf("code %0d, not %0d", band, low_code + 1));
     read(COUNT, value);
@@ -488,8 +503,8 @@ module ladclk_ctrl_tb;
     real target;
     start_case($sformatf("ring %0.1f%% off", 100.0 * offset), 16);
     target = 0.640 * (1.0 + offset);
-    if (offset < 0.0) core.set_ring(0.620, 1.10, target / 0.620, 1.37);
-    else core.set_ring(0.665, 1.10, 1.135, 0.665 / target);
+    if (offset < 0.0) core.set_ring(0.620, 1.10, target / 0.620, 1.347);
+    else core.set_ring(0.665, 1.10, 1.163, 0.665 / target);
     seen = 0;
     fork
       begin : watch
@@ -599,7 +614,7 @@ module ladclk_ctrl_tb;
     if (!auto_relock) write_ok(CTRL, CTRL_EN);
     lock_from_reset(16, "before the step");
     read(COUNT, first_count);
-    core.set_ring(0.650 * 0.90, 1.10, 1.135, 1.37);
+    core.set_ring(0.650 * 0.90, 1.10, 1.163, 1.347);
     #300;
     check(!lock, "LOCK still high 300 ns after a 10% step of the ring");
     read(STATUS, status);

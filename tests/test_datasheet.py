@@ -95,3 +95,22 @@ def test_each_pair_can_name_its_own_run(tmp_path):
     assert "Configuration rows, run A:" in text and "Configuration rows, run B:" in text
     with pytest.raises(SystemExit, match="3 runs named for 2 pairs"):
         datasheet.main(["--run", "a", "--run", "b", "--run", "c", "--datasheet", str(sheet), pair, pair])
+
+
+def test_a_partly_drawn_bench_names_its_extracted_cell(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text('[[cell]]\nname = "ladclk_vco"\nlayout = "vco.gds"\n[[cell]]\nname = "ladclk_cp"\n'
+                      '[[bench]]\nname = "osc"\ncell = ["ladclk_vco", "ladclk_cp"]\n'
+                      '[[bench]]\nname = "model"\ncell = ["ladclk_cp"]\n')
+    mixed = datasheet.bench_views(config)
+    assert mixed == {"osc": "extracted ladclk_vco, other blocks schematic"}
+    assert datasheet.view("osc", "schematic", mixed) == "extracted ladclk_vco, other blocks schematic"
+    assert datasheet.view("model", "schematic", mixed) == "model of the schematic"
+    assert datasheet.view("osc", "extracted", mixed) == "extracted"
+
+
+def test_a_garbled_configuration_fails(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text("[[cell]\n")
+    with pytest.raises(DatasheetError, match="configuration"):
+        datasheet.bench_views(config)

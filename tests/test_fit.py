@@ -417,6 +417,13 @@ def test_kick_from_a_known_ring(start, stop, before, after):
     assert final == pytest.approx(after, rel=1e-4)
 
 
+def test_kick_from_without_the_slow_share():
+    time, vctrl, edges = ramp_record(1.05, 1.15, 699e6, 737e6, 1.4, 3.5e-9, 0.0, 21e-9)
+    fast, fast_tau, slow, final = kick_from(time, vctrl, edges, 1.05, 1.15, 699e6, None)
+    assert fast == pytest.approx(1.4, rel=0.03) and fast_tau == pytest.approx(3.5e-9, rel=0.08)
+    assert slow == 0.0 and final == pytest.approx(737e6, rel=1e-4)
+
+
 def test_kick_from_a_ring_without_lag():
     time, vctrl, edges = ramp_record(1.05, 1.15, 699e6, 737e6, 0.0, 3.5e-9, 0.0, 21e-9)
     fast, _, slow, _ = kick_from(time, vctrl, edges, 1.05, 1.15, 699e6, 21e-9)

@@ -284,7 +284,7 @@ class FakeFit:
         return sum(self.frequencies[band]) / 2
 
 
-@pytest.mark.parametrize("holding, tried", [(3, [4, 3]), (5, [4, 5])])
+@pytest.mark.parametrize("holding, tried", [(3, [4, 3]), (5, [4, 5, 6])])
 def test_band_search_walks_toward_the_target_in_either_direction(holding, tried):
     ranges = {band: (500e6 * 1.1 ** (band - holding), 700e6 * 1.1 ** (band - holding)) for band in range(8)}
     # make only the holding band cover 640 MHz
@@ -300,6 +300,22 @@ def test_band_search_walks_toward_the_target_in_either_direction(holding, tried)
     fit, band = noise.choose_band(None, characterize)
     assert band == holding
     assert asked == tried
+
+
+@pytest.mark.parametrize("start", [4, 3])
+def test_band_search_takes_the_band_nearest_at_park(monkeypatch, start):
+    # bands 3 and 4 both hold 640 MHz, and band 3 parks nearer it
+    ranges = {band: (400e6 * 1.1 ** band, 600e6 * 1.1 ** band) for band in range(8)}
+    monkeypatch.setattr(noise, "BAND_START", start)
+    asked = []
+
+    def characterize(setup, bands):
+        asked.extend(bands)
+        return FakeFit(bands[0], ranges)
+
+    fit, band = noise.choose_band(None, characterize)
+    assert band == 3 and fit.band == 3
+    assert asked == ([4, 3] if start == 4 else [3])
 
 
 def test_band_search_fails_when_no_band_holds():
@@ -319,3 +335,41 @@ def test_bench_refuses_an_unknown_corner():
                             capture_output=True, text=True, cwd=ROOT)
     assert result.returncode != 0
     assert "unknown corner 'nokit'" in result.stderr
+
+
+# extracted fingers under their schematic names
+
+class Drawn:
+    extracted = True
+
+    def __init__(self, path):
+        self.blocks = [path]
+
+
+def test_fingers_of_an_extraction_add_under_their_instance(tmp_path, monkeypatch):
+    schematic = tmp_path / "spice/ladclk_vco.spice"
+    schematic.parent.mkdir()
+    schematic.write_text(".subckt ladclk_vco VDD VSS\nXNS NS NS VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=6 nf=2\n"
+                         "XPD PS PS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=2 nf=2\n.ends\n")
+    drawn = tmp_path / "drawn.spice"
+    drawn.write_text(".subckt ladclk_vco VDD VSS\nX0 ns ns VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=6\n"
+                     "X1 VSS ns ns VSS sky130_fd_pr__nfet_01v8 w=25 l=6\n"
+                     "X2 ps ps VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=2\nC0 ns VSS 1f\n.ends\n")
+    monkeypatch.setattr(noise, "ROOT", tmp_path)
+    devices = {"xvco.x0": (np.array([1.0]), np.array([0.5])), "xvco.x1": (np.array([2.0]), np.array([0.25])),
+               "xvco.x2": (np.array([4.0]), np.array([0.0])), "xcp.xm1": (np.array([8.0]), np.array([0.0]))}
+    summed = noise.by_instance(Drawn(drawn), devices)
+    assert sorted(summed) == ["xcp.xm1", "xvco.xns", "xvco.xpd"]
+    assert summed["xvco.xns"][0] == pytest.approx([3.0]) and summed["xvco.xns"][1] == pytest.approx([0.75])
+    assert summed["xvco.xpd"][0] == pytest.approx([4.0])
+
+
+def test_a_finger_with_no_counterpart_fails(tmp_path, monkeypatch):
+    schematic = tmp_path / "spice/ladclk_vco.spice"
+    schematic.parent.mkdir()
+    schematic.write_text(".subckt ladclk_vco VDD VSS\nXNS NS NS VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=6\n.ends\n")
+    drawn = tmp_path / "drawn.spice"
+    drawn.write_text(".subckt ladclk_vco VDD VSS\nX0 ns ns VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=8\n.ends\n")
+    monkeypatch.setattr(noise, "ROOT", tmp_path)
+    with pytest.raises(noise.NoiseError, match="X0 has no counterpart"):
+        noise.by_instance(Drawn(drawn), {"xvco.x0": (np.array([1.0]), np.array([0.0]))})

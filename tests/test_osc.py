@@ -474,6 +474,19 @@ def test_alone_refuses_the_schematic(monkeypatch, tmp_path):
         Setup("osc", alone=True)
 
 
+def test_the_models_configuration_refuses_the_schematic(monkeypatch, tmp_path):
+    blocks = "".join((CASES.parents[1] / f"spice/ladclk_{cell}.spice").read_text() for cell in ("vco", "cp", "lpf"))
+    signoff_environment(monkeypatch, tmp_path, blocks)
+    with pytest.raises(FixtureError, match="is the schematic, not its extraction"):
+        Setup("osc")
+
+
+def test_the_models_configuration_takes_the_extraction(monkeypatch, tmp_path):
+    blocks = (CASES / "netlist/extracted_vco.spice").read_text() + (CASES.parents[1] / "spice/ladclk_div.spice").read_text()
+    signoff_environment(monkeypatch, tmp_path, blocks)
+    assert [path.name for path in Setup("osc").netlists] == ["netlist.spice"]
+
+
 # points run again with the long settling
 
 def write_drifting_point(folder, name, vctrl, until=30 * NS):
@@ -519,3 +532,26 @@ def test_retry_deck_holds_each_point_at_its_window_end():
     assert "* c0_top" in lines and "* c3_park" in lines
     assert "alter vwin dc = 1.2895" in lines
     assert lines.count("if settle < 4.5e-08") == 2
+
+
+def test_retry_deck_runs_a_band_hold_point_at_its_temperature():
+    lines = osc.retry_deck(DeckSetup(), {"t125_c0_park": (1.93e-9, 0.85), "t-40_c4_top": (1.2e-9, 1.25)})
+    assert lines.index("option temp=125") < lines.index("* t125_c0_park") < lines.index("option temp=-40")
+    assert lines.index("option temp=-40") < lines.index("* t-40_c4_top")
+    assert "alter vwin dc = 1.25" in lines and lines.count("if settle < 4.5e-08") == 2
+
+
+def test_band_hold_runs_an_unsettled_point_again(tmp_path):
+    cold = 460 * MHZ * 1.1 ** np.arange(8)
+    for code in range(8):
+        write_point(tmp_path, f"t-40_c{code}_park", cold[code], 0.846, 0.85)
+        write_point(tmp_path, f"t125_c{code}_park", 0.93 * cold[code], 0.846, 0.86)
+    write_drifting_point(tmp_path, "t-40_c0_park", 0.846)
+    write_point(tmp_path, "t125_c3_bottom", 500 * MHZ, 0.46, 0.86)
+    write_point(tmp_path, "t125_c3_top", 700 * MHZ, 1.26, 0.86)
+    write_point(tmp_path, "t-40_c4_bottom", 600 * MHZ, 0.45, 0.85)
+    write_point(tmp_path, "t-40_c4_top", 900 * MHZ, 1.25, 0.85)
+    setup = Recorder(tmp_path)
+    osc.band_hold(setup)
+    assert "osc_temp_park_retry" in setup.decks and "* t-40_c0_park" in setup.decks["osc_temp_park_retry"]
+    assert "osc_temp_hold_retry" not in setup.decks

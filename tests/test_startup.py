@@ -223,7 +223,7 @@ def test_deck_runs_each_case_with_its_code():
 
 def test_bench_fails_without_the_divider(tmp_path):
     (tmp_path / "header.spice").write_text("* models\n")
-    (tmp_path / "cells.spice").write_text(".subckt ladclk_vco VDD VSS EN BAND0 BAND1 BAND2 VCTRL CKV IBCP\n.ends\n")
+    (tmp_path / "cells.spice").write_text((ROOT / "tests/cases/netlist/extracted_vco.spice").read_text())
     environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
     environment.update(SIGNOFF_HEADER=str(tmp_path / "header.spice"), SIGNOFF_NETLIST=str(tmp_path / "cells.spice"),
                        SIGNOFF_DIR=str(tmp_path), SIGNOFF_CORNER="tt", SIGNOFF_VDD="1.8",

@@ -118,3 +118,9 @@ def test_choice_matches_a_search_of_every_code():
                                     kvco=kvco, n=15).crossover() for code in trim.CODES]
         for target in (0.8e6, 1.2e6, 1.7e6):
             assert entry(fit, 15, band, target)[0] == nearest_code(crossovers, target)
+
+
+def test_the_header_names_the_view_of_the_vco():
+    rows = {(12, 0): (9, 1.2e6, False)}
+    assert "on the VCO's extraction named by LADCLK_VCO" in render_svh(rows, 1.2e6, "tt", True).splitlines()[0]
+    assert "on the VCO's schematic" in render_table(rows, 1.2e6, "tt", False).splitlines()[0]

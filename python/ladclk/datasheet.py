@@ -78,12 +78,32 @@ def worst(entries, sense):
     return min(measured) if sense == "min" else max(measured)
 
 
-def view(bench, netlist):
+def bench_views(path):
+    """The view of each bench of a configuration whose cells are partly drawn, such as
+    'extracted ladclk_vco, other blocks schematic'. signoff names such a run 'schematic'."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise DatasheetError(f"configuration {path}: {error}") from None
+    drawn = {cell["name"] for cell in data.get("cell", []) if cell.get("layout")}
+    views = {}
+    for bench in data.get("bench", []):
+        cells = bench.get("cell", [])
+        cells = [cells] if isinstance(cells, str) else cells
+        extracted = sorted(set(cells) & drawn)
+        if extracted and len(extracted) < len(cells):
+            views[bench["name"]] = f"extracted {', '.join(extracted)}, other blocks schematic"
+    return views
+
+
+def view(bench, netlist, mixed=None):
     plain = VIEWS.get(netlist, netlist)
+    if netlist == "schematic" and mixed and bench in mixed:
+        plain = mixed[bench]
     return DERIVED[bench].format(plain) if bench in DERIVED else plain
 
 
-def table(rows, figures, corners=CORNERS):
+def table(rows, figures, corners=CORNERS, mixed=None):
     shown = [corner for corner in corners if any(corner in figures.get(row["name"], {}) for row in rows)]
     lines = ["| " + " | ".join(["Row", "Limit", *shown, "View"]) + " |",
              "|---|---|" + "---|" * len(shown) + "---|"]
@@ -97,7 +117,7 @@ def table(rows, figures, corners=CORNERS):
                 continue
             value = worst(entries, row["sense"])
             cells.append("not measured" if value is None else f"{value:.4g}")
-            views |= {view(row["bench"], netlist) for _, _, netlist in entries}
+            views |= {view(row["bench"], netlist, mixed) for _, _, netlist in entries}
         name = row["about"]
         limit = f"{row['bound']} {row['unit']}".strip()
         source = ", ".join(sorted(views)) if views else "no value in this run"
@@ -120,6 +140,8 @@ def main(argv=None):
                         help="the run that made the figures, as the datasheet names it; once for all the pairs, "
                              "or once for each pair in order")
     parser.add_argument("--datasheet", default=str(ROOT / "doc/datasheet.md"))
+    parser.add_argument("--config", action="append", default=[],
+                        help="the configuration of each pair in order, which names the drawn cells")
     parser.add_argument("pairs", nargs="+", metavar="LIMITS=VALUES",
                         help="a limits file and the values.csv of the run that judged it")
     args = parser.parse_args(argv)
@@ -128,13 +150,16 @@ def main(argv=None):
         if len(args.run) not in (1, len(args.pairs)):
             raise DatasheetError(f"{len(args.run)} runs named for {len(args.pairs)} pairs")
         runs = args.run * len(args.pairs) if len(args.run) == 1 else args.run
-        for pair, run in zip(args.pairs, runs):
+        if args.config and len(args.config) != len(args.pairs):
+            raise DatasheetError(f"{len(args.config)} configurations named for {len(args.pairs)} pairs")
+        configs = args.config or [None] * len(args.pairs)
+        for pair, run, config in zip(args.pairs, runs, configs):
             if pair.count("=") != 1:
                 raise DatasheetError(f"'{pair}' is not LIMITS=VALUES")
             limits_path, values_path = pair.split("=")
             name = re.sub(r"\.limits\.toml$", "", Path(limits_path).name)
             block += ["", f"Configuration {name}, {run}:", ""]
-            block += table(limits(limits_path), values(values_path))
+            block += table(limits(limits_path), values(values_path), mixed=bench_views(config) if config else None)
         path = Path(args.datasheet)
         path.write_text(fill(path.read_text(), block + [""]))
     except (DatasheetError, OSError) as error:

@@ -7,7 +7,7 @@ import numpy as np
 
 from ladclk import measure, pll, vcofixture
 from ladclk.corner import header as corner_header
-from ladclk.loop import BLOCKS, ROOT, Setup, bits, run_ngspice
+from ladclk.loop import BLOCKS, ROOT, LoopError, Setup, bits, hand_blocks, run_ngspice
 from ladclk.vcofixture import BAND_STEP, REACH_DOWN, REACH_UP
 
 FREF = 40e6
@@ -31,6 +31,8 @@ KICK_AFTER = 50e-9
 KICK_RAMP = 5e-9
 KICK_TAUS = np.geomspace(0.5e-9, 100e-9, 93)
 KICK_LIMIT = 3.0
+# a VREF that the ramp moves by less than this share of the ramp's height leaves no slow share to fit
+VREF_PULL_FLOOR = 0.02
 SHAPE_LIMIT = 5.0
 
 # the window ends may differ from VREF -+ 0.40 V by the pass gate's drop alone
@@ -228,12 +230,13 @@ def kick_from(time, vctrl, edges, start, stop, before, slow_tau):
     The ring's frequency is taken as f_before + (f_after - f_before) (u - a1 hp1(u) - a2 hp2(u)), with u
     the ramp scaled from 0 to 1 and hp1, hp2 its high-passes of time constants tau1 and slow_tau. Each
     period's mean is fitted by least squares in f_after, a1 and a2 for every tau1 of a fixed grid. A fast
-    share above 1 is a ring that slows while VCTRL rises.
+    share above 1 is a ring that slows while VCTRL rises. With no slow_tau, a2 is held at zero.
     """
     time, vctrl = measure._waveform(time, vctrl)
     edges = measure._times("CKV edges", edges, minimum=2)
     before = measure._positive("frequency before the ramp", before)
-    slow_tau = measure._positive("slow time constant", slow_tau)
+    if slow_tau is not None:
+        slow_tau = measure._positive("slow time constant", slow_tau)
     if stop == start:
         raise FitError("the ramp has no height")
     moving = np.flatnonzero(np.abs(vctrl - start) > 0.01 * abs(stop - start))
@@ -245,19 +248,21 @@ def kick_from(time, vctrl, edges, start, stop, before, slow_tau):
     scaled = (vctrl - start) / (stop - start)
     rates = 1 / np.diff(edges) - before
     ramp = period_means(time, scaled, edges)
-    slow = period_means(time, highpass(time, scaled, slow_tau), edges)
+    columns = [] if slow_tau is None else [-period_means(time, highpass(time, scaled, slow_tau), edges)]
     best = None
     for tau in KICK_TAUS:
-        basis = np.column_stack([ramp, -period_means(time, highpass(time, scaled, tau), edges), -slow])
+        basis = np.column_stack([ramp, -period_means(time, highpass(time, scaled, tau), edges), *columns])
         solution, _, rank, _ = np.linalg.lstsq(basis, rates, rcond=None)
-        if rank < 3:
+        if rank < basis.shape[1]:
             continue
         residual = float(np.sum((basis @ solution - rates) ** 2))
         if best is None or residual < best[0]:
             best = (residual, float(tau), solution)
     if best is None:
         raise FitError("the ring's answer to the ramp cannot be fitted")
-    _, tau, (change, lag_fast, lag_slow) = best
+    _, tau, solution = best
+    change, lag_fast = solution[:2]
+    lag_slow = solution[2] if columns else 0.0
     if abs(change) < 1e-3 * before:
         raise FitError(f"the ramp moves the ring by {change / 1e6:.3f} MHz, too little to fit its answer")
     shares = (float(lag_fast / change), float(lag_slow / change))
@@ -438,7 +443,10 @@ def hand_setup(corner, folder):
     setup.header = setup.folder / "header.spice"
     setup.header.write_text(text)
     setup.vdd = float(text.rsplit("vdd=", 1)[1])
-    setup.blocks = [ROOT / "spice" / f"ladclk_{block}.spice" for block in BLOCKS]
+    try:
+        setup.blocks, setup.extracted = hand_blocks(BLOCKS)
+    except LoopError as error:
+        raise FitError(str(error)) from None
     for path in setup.blocks:
         if not path.is_file():
             raise FitError(f"missing input {path}")
@@ -660,7 +668,11 @@ def shape_and_kick(setup, band, curve):
     edges = measure.crossings(time, wave["v(ckv)"], level, "rise")
 
     # the slow share is VREF, pulled along through the steering pair and settling through its divider
-    slow_tau = recovery_tau(time, wave["v(xvco.vref)"], wave["v(xvco.vref)"][0], ramp_at + KICK_RAMP)
+    vref = wave["v(xvco.vref)"]
+    if np.max(np.abs(vref[~held] - vref[0])) < VREF_PULL_FLOOR * KICK_HEIGHT:
+        fast, fast_tau, _, _ = kick_from(time, wave["v(vctrl)"], edges, start, stop, before, None)
+        return start, before, fast, fast_tau, 0.0, BlockFit.kick_slow_tau
+    slow_tau = recovery_tau(time, vref, vref[0], ramp_at + KICK_RAMP)
     fast, fast_tau, slow, _ = kick_from(time, wave["v(vctrl)"], edges, start, stop, before, slow_tau)
     return start, before, fast, fast_tau, slow, slow_tau
 

@@ -10,6 +10,7 @@ import numpy as np
 
 from ladclk import measure
 from ladclk.corner import header as corner_header
+from ladclk.netlist import NetlistError, require_extracted
 
 ROOT = Path(__file__).resolve().parents[2]
 BLOCKS = ("pfd", "cp", "lpf", "vco", "div", "buf")
@@ -58,6 +59,25 @@ def bits(value, width):
     return [(value >> index) & 1 for index in range(width)]
 
 
+def hand_blocks(blocks):
+    """The project's blocks for a run by hand, and whether the VCO among them is drawn.
+
+    LADCLK_VCO names an extraction of ladclk_vco to take in place of its schematic.
+    """
+    paths = [ROOT / "spice" / f"ladclk_{block}.spice" for block in blocks]
+    drawn = os.environ.get("LADCLK_VCO")
+    if not drawn:
+        return paths, False
+    path = Path(drawn)
+    if not path.is_file():
+        raise LoopError(f"missing input {path}")
+    try:
+        require_extracted(path.read_text())
+    except NetlistError as error:
+        raise LoopError(f"LADCLK_VCO: {error}") from None
+    return [path if block == "vco" else other for block, other in zip(blocks, paths)], True
+
+
 class Setup:
     """Where a run's models and blocks come from, and where it works."""
 
@@ -68,6 +88,7 @@ class Setup:
             self.folder = Path(os.environ["SIGNOFF_DIR"])
             self.corner = os.environ["SIGNOFF_CORNER"]
             self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.extracted = True
         else:
             self.corner = os.environ.get("LADCLK_CORNER", "tt")
             self.folder = ROOT / "build/loop" / self.corner
@@ -76,17 +97,27 @@ class Setup:
             self.header = self.folder / "header.spice"
             self.header.write_text(text)
             self.vdd = float(text.rsplit("vdd=", 1)[1])
-            self.blocks = [ROOT / "spice" / f"ladclk_{block}.spice" for block in BLOCKS]
+            self.blocks, self.extracted = hand_blocks(BLOCKS)
         for path in [self.header, *self.blocks]:
             if not path.is_file():
                 raise LoopError(f"missing input {path}")
+
+        # a signoff run must simulate the drawn VCO, never its schematic
+        if os.environ.get("SIGNOFF_HEADER"):
+            try:
+                require_extracted(self.blocks[0].read_text())
+            except NetlistError as error:
+                raise LoopError(str(error)) from None
         (self.folder / ".spiceinit").write_text("set num_threads=1\n")
 
     def preamble(self, title):
         lines = [title, f".include {self.header}", f".include {kit_cells()}"]
         lines += [f".include {path}" for path in self.blocks]
-        lines += [f".include {ROOT / 'spice/ladclk_core.spice'}", ".option method=trap"]
-        return lines
+        lines += [f".include {ROOT / 'spice/ladclk_core.spice'}"]
+
+        # operating points go straight to gmin stepping, because on the VCO's extraction at ss
+        # and ff the first plain Newton pass overflows the 10 MOhm resistors' voltage coefficient
+        return lines + [".option method=trap noopiter"]
 
 
 def controls(vdd, band, icp, ndiv, park=0, enable=1):

@@ -54,3 +54,44 @@ def require_extracted(text, name="ladclk_vco"):
         raise NetlistError(f"{name} holds {capacitors} capacitors, fewer than an extraction's "
                            f"{EXTRACTED_MIN_CAPACITORS}, so it is not the extraction")
     return capacitors
+
+
+def _mos_key(fields):
+    """Model, gate, bulk, length and the unordered drain-source pair of a MOS line, or None."""
+    nodes = [field.lower() for field in fields[1:] if "=" not in field]
+    if len(nodes) != 5 or "fet" not in nodes[-1]:
+        return None
+    parameters = dict(field.lower().split("=", 1) for field in fields[1:] if "=" in field)
+    drain, gate, source, bulk, model = nodes
+    try:
+        length = round(float(parameters.get("l", "nan")), 3)
+    except ValueError:
+        raise NetlistError(f"device {fields[0]} has length '{parameters.get('l')}'") from None
+    return (model, gate, bulk, length, frozenset((drain, source)))
+
+
+def schematic_names(extracted, schematic, name="ladclk_vco"):
+    """Schematic instance of each extracted transistor, found by its model, nets and length.
+
+    Magic names devices by number and draws each finger apart, so several extracted devices
+    can stand for one schematic instance. Instances that share every net and the length are
+    joined by a slash. Resistors are cut into pieces on nets of their own, so they keep their
+    extracted names. A transistor with no counterpart raises.
+    """
+    _, drawn = subcircuit(extracted, name)
+    _, written = subcircuit(schematic, name)
+    counterparts = {}
+    for line in written:
+        key = _mos_key(line.split())
+        if key is not None:
+            counterparts.setdefault(key, []).append(line.split()[0].lower())
+    names = {}
+    for line in drawn:
+        fields = line.split()
+        key = _mos_key(fields)
+        if key is None:
+            continue
+        if key not in counterparts:
+            raise NetlistError(f"extracted device {fields[0]} has no counterpart in the schematic of {name}")
+        names[fields[0].lower()] = "/".join(counterparts[key])
+    return names

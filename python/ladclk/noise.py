@@ -10,6 +10,7 @@ import numpy as np
 from ladclk import fit as block_fit
 from ladclk import measure, pll, trim, vcofixture
 from ladclk.loop import ROOT, LoopError, Setup, bits, controls, run_ngspice
+from ladclk.netlist import NetlistError, schematic_names
 
 FREF = 40e6
 NDIV = 16
@@ -18,11 +19,12 @@ OFFSET_LOW = 10e3
 OFFSET_HIGH = 20e6
 BOLTZMANN = 1.380649e-23
 BAND_START = 4
+BAND_STEP = 1.10
 FREQUENCY_TOLERANCE = 0.02
 
 RING = ("rn1", "rn2", "rn3", "rn4", "rn5")
 KICKED = "rn3"
-REFERENCES = ("nr", "pr")
+REFERENCES = ("nf", "pf", "ns", "ps")
 KICKS = 40
 KICK_CYCLES = 5
 SETTLE_CYCLES = 3
@@ -398,15 +400,15 @@ def kick_times(period):
 
 
 def sensitivity_run(setup, band, vctrl, period):
-    """Ring sensitivity to charge from kicks on one node, then to the two references from
-    small currents injected into them."""
+    """Ring sensitivity to charge from kicks on one node, then to each reference line from
+    small currents injected into them one after another."""
     kicks = kick_times(period)
     peak = 2 * KICK_CHARGE / KICK_WIDTH
     points = ["0 0"]
     for time in kicks:
         points += [f"{time:.9e} 0", f"{time + KICK_WIDTH / 2:.9e} {peak:.6e}", f"{time + KICK_WIDTH:.9e} 0"]
     settled = kicks[-1] + KICK_CYCLES * period
-    steps = [settled + 10e-9, settled + 40e-9]
+    steps = [settled + 10e-9 + 30e-9 * index for index in range(len(REFERENCES))]
     stop = steps[-1] + 31e-9
     extra = ["ikick 0 {} pwl({})".format(node(KICKED), " ".join(points))]
     for name, time in zip(REFERENCES, steps):
@@ -429,17 +431,16 @@ def sensitivity_run(setup, band, vctrl, period):
         values = [float(np.trapezoid(wave[f"v({node(name)})"][window], time[window]) / span) for name in REFERENCES]
         return (inside.size - 1) / (inside[-1] - inside[0]), values
 
-    base = state(steps[0] - 10e-9, steps[0])
-    after_first = state(steps[0] + 15e-9, steps[1])
-    after_second = state(steps[1] + 15e-9, steps[1] + 30e-9)
-    moves = np.array([np.subtract(after_first[1], base[1]), np.subtract(after_second[1], after_first[1])])
-    shifts = np.array([after_first[0] - base[0], after_second[0] - after_first[0]])
+    states = [state(steps[0] - 10e-9, steps[0])]
+    states += [state(step + 15e-9, step + 30e-9) for step in steps]
+    moves = np.array([np.subtract(after[1], before[1]) for before, after in zip(states, states[1:])])
+    shifts = np.array([after[0] - before[0] for before, after in zip(states, states[1:])])
     if np.any(np.abs(np.diag(moves)) < 0.3e-3):
         raise NoiseError(f"the injected currents moved the references by only {np.diag(moves) * 1e3} mV")
     try:
         slopes = np.linalg.solve(moves, shifts)
     except np.linalg.LinAlgError:
-        raise NoiseError(f"the reference steps {moves * 1e3} mV do not separate the two slopes") from None
+        raise NoiseError(f"the reference steps {moves * 1e3} mV do not separate the slopes") from None
     return phases, gamma, dict(zip(REFERENCES, slopes)), cpu
 
 
@@ -486,12 +487,13 @@ def frozen_ring(setup, band, vctrl, voltages, references):
 
 
 def bias_noise(setup, band, vctrl, slopes):
-    """Frequency noise from the two references in Hz^2/Hz, with the devices of ladclk_vco
+    """Frequency noise from the reference lines in Hz^2/Hz, with the devices of ladclk_vco
     alone, by device. The fixture's own devices reach the references through VCTRL and are
     left out, because the pump and filter are counted apart."""
     lines = preamble(setup, "ladclk noise, band bias") + vco_lines(setup, band)
-    lines += [f"enr fn fmid {node('nr')} 0 {slopes['nr']:.6e}",
-              f"epr fmid 0 {node('pr')} 0 {slopes['pr']:.6e}"]
+    sums = ["fn"] + [f"fsum{index}" for index in range(1, len(REFERENCES))] + ["0"]
+    lines += [f"e{name} {sums[index]} {sums[index + 1]} {node(name)} 0 {slopes[name]:.6e}"
+              for index, name in enumerate(REFERENCES)]
     (plot,), cpu = noise_plot_runs(setup, "bias", lines, [("v(fn)", "vsup", [f"alter vwin dc = {vctrl:.5f}"])])
     devices, skipped = device_noise(plot)
     own = {name: value for name, value in devices.items() if name.startswith(node(""))}
@@ -525,18 +527,41 @@ def pump_noise(setup, band, icp, vctrl):
 
 # budget
 
+def by_instance(setup, devices):
+    """Noise of an extracted VCO's fingers summed under their schematic instance."""
+    if not getattr(setup, "extracted", False):
+        return devices
+    text = "\n".join(path.read_text() for path in setup.blocks)
+    try:
+        names = schematic_names(text, (ROOT / "spice/ladclk_vco.spice").read_text())
+    except NetlistError as error:
+        raise NoiseError(str(error)) from None
+    summed = {}
+    for device, value in devices.items():
+        head, _, tail = device.partition(".")
+        name = f"{head}.{names.get(tail, tail)}" if head == "xvco" else device
+        previous = summed.get(name, (0, 0))
+        summed[name] = (previous[0] + value[0], previous[1] + value[1])
+    return summed
+
+
 def choose_band(setup, characterize):
-    band, tried = BAND_START, set()
-    while band not in tried:
+    """The band that the search takes: of those that hold the carrier, the one whose frequency at
+    VPARK lies nearest it, found by walking from BAND_START towards the carrier."""
+    band, tried, holding = BAND_START, set(), {}
+    while band not in tried and 0 <= band <= 7:
         tried.add(band)
         fit = characterize(setup, bands=[band])
+        parked = fit.frequency(band, fit.vref)
         if fit.holds(band, CARRIER):
-            return fit, band
-        step = -1 if fit.frequency(band, fit.vref) > CARRIER else 1
-        if not 0 <= band + step <= 7:
-            break
-        band += step
-    raise NoiseError(f"no band holds {CARRIER / 1e6:.0f} MHz at {setup.corner} (tried {sorted(tried)})")
+            holding[band] = (fit, abs(math.log(parked / CARRIER)))
+            if holding[band][1] <= math.log(BAND_STEP) / 2:
+                break
+        band += -1 if parked > CARRIER else 1
+    if not holding:
+        raise NoiseError(f"no band holds {CARRIER / 1e6:.0f} MHz at {setup.corner} (tried {sorted(tried)})")
+    chosen = min(holding, key=lambda code: (holding[code][1], -code))
+    return holding[chosen][0], chosen
 
 
 def budget(setup):
@@ -598,7 +623,7 @@ def budget(setup):
     figures["ring_mhz"] = 1e-6 / period
 
     at_1mhz = {device: math.sqrt(density_at(bias_frequencies, value[0] + 1e-60, 1e6))
-               for device, value in bias_devices.items()}
+               for device, value in by_instance(setup, bias_devices).items()}
     details = {
         "bias_top": sorted(at_1mhz.items(), key=lambda item: -item[1])[:4],
         "slopes": slopes,

@@ -53,13 +53,28 @@ def range_deck(setup, ends_only=False):
 
 def retry_deck(setup, late):
     """The points that had not settled, each once more with the long settling, sized by the
-    period of its first record and held at its window end."""
+    period of its first record and held at its window end. A point named t<TEMP>_c<CODE>_<KIND>
+    runs at its own temperature."""
     lines = open_deck(setup, "ladclk osc, points run again with the long settling")
     for name, (period, vctrl) in late.items():
-        code, kind = int(name[1:name.index("_")]), name.split("_", 1)[1]
+        parts = name.split("_")
+        if parts[0].startswith("t"):
+            lines.append(f"option temp={int(parts[0][1:])}")
+            parts = parts[1:]
+        code, kind = int(parts[0][1:]), parts[1]
         lines += point_lines(name, code, setup.vdd, setup.vdd / 2, kind, f"{period:.6g}",
                              None if kind == "park" else f"{vctrl:.6g}", LONG_SETTLE_TIME)
     return lines + [".endc", ".end"]
+
+
+def run_settled(setup, name, deck, points):
+    """One deck of points, and the points whose ring had not settled once more with the long
+    settling; returns the names run again."""
+    setup.run(name, deck)
+    late = unsettled(setup.folder, points, setup.vdd / 2)
+    if late:
+        setup.run(f"{name}_retry", retry_deck(setup, late))
+    return set(late)
 
 
 def measure_codes(setup, ends_only=False, retried=()):
@@ -94,11 +109,8 @@ def measure_codes(setup, ends_only=False, retried=()):
 
 
 def tuning_range(setup, ends_only=False):
-    setup.run("osc", range_deck(setup, ends_only))
     points = [f"c{code}_{kind}" for code in CODES for kind in KINDS if kind != "park" or parked(code, ends_only)]
-    late = unsettled(setup.folder, points, setup.vdd / 2)
-    if late:
-        setup.run("osc_retry", retry_deck(setup, late))
+    late = run_settled(setup, "osc", range_deck(setup, ends_only), points)
     frequency, vpark, vref = measure_codes(setup, ends_only, late)
     low, high = cover(frequency["bottom"], frequency["top"])
     result = {
@@ -150,22 +162,29 @@ def hold_deck(setup, holds):
 
 def band_hold(setup):
     level = setup.vdd / 2
-    setup.run("osc_temp_park", park_deck(setup))
+    late = set()
+
+    def read(name):
+        return read_point(setup.folder, name, level, LONG_SETTLE_TIME if name in late else SETTLE_TIME)
+
+    names = [f"t{temp}_c{code}_park" for temp in (COLD, HOT) for code in CODES]
+    late |= run_settled(setup, "osc_temp_park", park_deck(setup), names)
     park = {temp: np.zeros(len(CODES)) for temp in (COLD, HOT)}
     vref = {temp: np.zeros(len(CODES)) for temp in (COLD, HOT)}
     for temp in (COLD, HOT):
         for code in CODES:
-            park[temp][code], _, vref[temp][code] = read_point(setup.folder, f"t{temp}_c{code}_park", level)
+            park[temp][code], _, vref[temp][code] = read(f"t{temp}_c{code}_park")
 
     chosen = {COLD: nearest_code(park[COLD]), HOT: nearest_code(park[HOT])}
     holds = [(other, chosen[temp], vref[other][chosen[temp]], 1 / park[other][chosen[temp]])
              for temp, other in ((COLD, HOT), (HOT, COLD))]
-    setup.run("osc_temp_hold", hold_deck(setup, holds))
+    names = [f"t{temp}_c{code}_{kind}" for temp, code, _, _ in holds for kind in ("top", "bottom")]
+    late |= run_settled(setup, "osc_temp_hold", hold_deck(setup, holds), names)
     ends = {}
     for temp, code, reference, _ in holds:
         for kind in ("bottom", "top"):
             name = f"t{temp}_c{code}_{kind}"
-            ends[temp, kind], vctrl, _ = read_point(setup.folder, name, level)
+            ends[temp, kind], vctrl, _ = read(name)
             check_window(name, vctrl, reference, kind)
         if not ends[temp, "bottom"] < park[temp][code] < ends[temp, "top"]:
             raise FixtureError(f"code {code} at {temp} C is not monotonic: {ends[temp, 'bottom'] / 1e6:.2f}, "

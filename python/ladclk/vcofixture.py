@@ -8,7 +8,7 @@ import numpy as np
 
 from ladclk import measure, netlist
 from ladclk.corner import header as corner_header
-from ladclk.loop import LoopError, bits, kit_cells, run_ngspice
+from ladclk.loop import LoopError, bits, hand_blocks, kit_cells, run_ngspice
 from ladclk.netlist import NetlistError, require_extracted
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -80,16 +80,21 @@ class Setup:
             self.header = self.folder / "header.spice"
             self.header.write_text(text)
             self.vdd = float(text.rsplit("vdd=", 1)[1])
-            self.netlists = [ROOT / "spice" / f"ladclk_{cell}.spice" for cell in CELLS]
+            try:
+                self.netlists, _ = hand_blocks(CELLS)
+            except LoopError as error:
+                raise FixtureError(str(error)) from None
         for path in [self.header, *self.netlists]:
             if not path.is_file():
                 raise FixtureError(f"missing input {path}")
-        if alone:
+        # a signoff run must simulate the drawn VCO, never its schematic
+        if os.environ.get("SIGNOFF_HEADER"):
             given = self.netlists[0].read_text()
             try:
                 require_extracted(given)
             except NetlistError as error:
                 raise FixtureError(str(error)) from None
+        if alone:
             for cell in CELLS:
                 named = len(re.findall(rf"^\s*\.subckt\s+ladclk_{cell}\s", given, re.IGNORECASE | re.MULTILINE))
                 if named != (cell == "vco"):
@@ -107,7 +112,10 @@ class Setup:
     def preamble(self, title):
         lines = [title, f".include {self.header}", f".include {kit_cells()}"]
         lines += [f".include {path}" for path in [*self.netlists, self.divider_input]]
-        return lines + [".option method=trap klu"]
+
+        # operating points go straight to gmin stepping, because on the extraction at ff and
+        # 125 C the first plain Newton pass overflows the 10 MOhm resistors' voltage coefficient
+        return lines + [".option method=trap klu noopiter"]
 
     def run(self, name, lines):
         self.cpu += run_ngspice(self.folder, name, "\n".join(lines) + "\n")

@@ -139,3 +139,13 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **A filtered line loses its corner when a load leaves it.** Moving the tails took about 9 pF off the filtered NMOS line, and the noise at 10 kHz rose (44.9 Hz/rtHz at tt in a trial). A MOS capacitor (XCNF) restores the line's corner.
 
 **Line capacitance behind a diode slows a band change.** With 1600 um2 capacitors on both filtered lines and an 8 um XTF, the ring was 3.83% slow 200 ns after a band change at tt. XCPF is removed, XTF is 4 um long and the bypass switches are four times wider, which gives -0.31% at tt and -0.75% at ss against 0.5%.
+
+**Noise bench on the first band that held.** With the reworked VCO the noise bench took the first band that held 640 MHz, which left the ring near the bottom of its window, where the fitted curve missed the ring by 2.5 to 4.7% (the bench's limit is 2%). The bench now walks on to the band whose frequency at VPARK lies nearest the carrier, as the band search does.
+
+**Slow share fitted to a quiet VREF.** The reworked VCO's steering pair moves VREF by only 0.6 mV on the fit's 100 mV ramp, and the recovery fit of that trace gave a time constant with no meaning, so the two lag shares came out as -37 and +28 and the fit failed. The slow share is fitted only where VREF moves by at least 2% of the ramp, and is zero otherwise.
+
+**Operating points that overflow on the extraction.** On the extracted VCO at ss, at ff and at 125 C, the first plain Newton pass of some operating points overflowed the voltage coefficient of the 10 MOhm res_xhigh_po ("out of range for ^", with "singular matrix" warnings). ngspice then converged by gmin stepping to the same waveforms, but the error line voids the run. The decks set noopiter, so every operating point starts with gmin stepping.
+
+**Filtered bias lines kicked at the end of the fast window.** On the extracted VCO at ff, I_B stepped +2.2% (code 0) and +1.5% (code 7) when the change detector's window closed, and stayed there behind 10 MOhm, so the start-up bench failed. The layout script raised every net that spans several bias channels in one met3 bundle at 0.8 um pitch and ran each channel track out to it, which laid NF for 190 um between FASTDB and NFR, and PF between NT and PFR (NF had 62.6 fF to switching nets, and the edge of FASTDB put 3.3 mV on it). NF, NFR, PF and PFR now rise in a column of their own between VSS lines, each of their channel tracks lies between two VSS shield tracks, and their landings keep 3 um from other drops. NF has 27.7 fF to switching nets and PF 13.4 fF, the step is -0.2%, and the bench settles in 0.125 us at ff.
+
+**Filtered lines drift in transients at the default reltol.** With the ring running from its operating point at fixed VCTRL (tt, band 2), NF drifts +0.1 mV/us and PF -0.25 mV/us at ngspice's default reltol of 1e-3, so the ring speeds up and the transistor loop follows it down by about 4 mV of VCTRL, and its lock error reads 109 ps at tt against 100 ps. The same fixture drifts 0.011 and 0.067 mV/us at reltol 1e-5 and 0.003 and 0.064 mV/us at 1e-6, and the loop's transistor deck gives 42 ps at reltol 1e-4 in twice the CPU, with VCTRL still creeping. NF's drift is thus mostly numerical, and PF keeps about 0.065 mV/us at the tightest tolerances. A likely cause, not tested, is that the step control judges the error on the 8.5 pF MOS capacitor behind each 10 MOhm resistor against the whole charge it holds. A start in which the band arrives from its neighbour code 1 ns into the run, so that the change detector settles the lines with the ring running, gave 14.9 ps at tt, but its window moved the ring by about 0.7% while the model ran without it, and the model agreement read 275%. Neither is installed, and the lock rows stand open with their figures.

@@ -1,6 +1,6 @@
 # Attempts on ladclk_vco
 
-This folder holds reworked ladclk_vco cells that were simulated but not installed, with the hand benches that use their inner nets. It is the record of the attempts on the VCO's bias noise, band hold over temperature, bias start-up, shared gate area and code 7 (the open items `vco-*` in `signoff/pending`). The decks run as `bench/run.sh doc/attempts/DECK CORNER`. The other hand benches (`bench/ladclk_vco_tune.sp`, `_step`, `_drift`, `_band`) were run on each cell with their include pointed at it, and the sign-off benches with a configuration whose ladclk_vco schematic is the cell, at one corner and with `--samples 0`.
+This folder holds the reworked ladclk_vco cells, with the hand benches that use their inner nets. Attempts 1 and 2 were not installed. Attempt 3 is installed, with fewer fingers on its static devices and without wire loads, as `spice/ladclk_vco.spice`, and drawn by `layout/ladclk_vco.py`. It is the record of the attempts on the VCO's bias noise, band hold over temperature, bias start-up, shared gate area and code 7 (the open items `vco-*` in `signoff/pending`). The decks run as `bench/run.sh doc/attempts/DECK CORNER`. The other hand benches (`bench/ladclk_vco_tune.sp`, `_step`, `_drift`, `_band`) were run on each cell with their include pointed at it, and the sign-off benches with a configuration whose ladclk_vco schematic is the cell, at one corner and with `--samples 0`.
 
 | Attempt | Cell | Decks |
 |---|---|---|
