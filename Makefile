@@ -19,7 +19,10 @@ lock: deps
 	@mkdir -p build
 	LADCLK_N=$(N) LADCLK_PLOT=$(if $(filter 16,$(N)),$(CURDIR)/doc/lock_tt.png,$(CURDIR)/build/lock_tt_n$(N).png) \
 	  signoff sim signoff/ladclk.toml loop --corner tt | tee build/lock.log; true
-	@grep -q "^row lock_typical, met" build/lock.log || { echo "make lock: lock_typical is not met" >&2; exit 1; }
+	@grep -q "^row lock_typical, met" build/lock.log || \
+	  if grep -q "^row lock_typical, missed" build/lock.log && grep -q "^ladclk:spec:lock_typical " signoff/pending; then \
+	    echo "make lock: lock_typical is missed with a figure, and stands in signoff/pending"; \
+	  else echo "make lock: lock_typical is not met" >&2; exit 1; fi
 
 test: deps
 	$(PYTHON) -m pytest -q

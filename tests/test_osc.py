@@ -555,3 +555,4 @@ def test_band_hold_runs_an_unsettled_point_again(tmp_path):
     osc.band_hold(setup)
     assert "osc_temp_park_retry" in setup.decks and "* t-40_c0_park" in setup.decks["osc_temp_park_retry"]
     assert "osc_temp_hold_retry" not in setup.decks
+

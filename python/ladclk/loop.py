@@ -78,6 +78,11 @@ def hand_blocks(blocks):
     return [path if block == "vco" else other for block, other in zip(blocks, paths)], True
 
 
+def view_name(setup):
+    """How a plot names the view of the VCO that made it."""
+    return "extracted VCO" if getattr(setup, "extracted", False) else "schematic"
+
+
 class Setup:
     """Where a run's models and blocks come from, and where it works."""
 
@@ -410,7 +415,7 @@ def plot_lock(path, setup, time, vctrl, ref, errors, figures, model_edges, model
     fig, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8), dpi=100)
     top.plot(time * 1e6, vctrl, lw=0.6)
     top.set_ylabel("VCTRL (V)")
-    top.set_title(f"ladclk loop, {setup.corner}, N = {figures['ndiv']}, transistors, schematic", fontsize=10)
+    top.set_title(f"ladclk loop, {setup.corner}, N = {figures['ndiv']}, transistors, {view_name(setup)}", fontsize=10)
     bottom.plot(np.asarray(ref[:len(errors)]) * 1e6, np.asarray(errors) * 1e12, ".-", ms=3, lw=0.6,
                 label="transistors")
     bottom.plot(np.asarray(model_edges) * 1e6, np.asarray(model_errors) * 1e12, "-", lw=0.8,

@@ -9,7 +9,7 @@ import numpy as np
 
 from ladclk import fit as block_fit
 from ladclk import measure, pll, trim, vcofixture
-from ladclk.loop import ROOT, LoopError, Setup, bits, controls, run_ngspice
+from ladclk.loop import ROOT, LoopError, Setup, bits, controls, run_ngspice, view_name
 from ladclk.netlist import NetlistError, schematic_names
 
 FREF = 40e6
@@ -634,7 +634,7 @@ def budget(setup):
     return figures, grid, spectra, total, details
 
 
-def plot_budget(path, corner, grid, spectra, total, figures):
+def plot_budget(path, corner, grid, spectra, total, figures, view="schematic"):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -649,7 +649,7 @@ def plot_budget(path, corner, grid, spectra, total, figures):
     axis.semilogx(grid, 10 * np.log10(total), "k", lw=1.6, label=f"total, {figures['rj_ps']:.1f} ps rms")
     axis.set_xlabel("offset from 640 MHz (Hz)")
     axis.set_ylabel("L(f) (dBc/Hz)")
-    axis.set_title(f"ladclk phase noise estimate, {corner}, schematic, fc {figures['crossover_mhz']:.2f} MHz",
+    axis.set_title(f"ladclk phase noise estimate, {corner}, {view}, fc {figures['crossover_mhz']:.2f} MHz",
                    fontsize=10)
     axis.grid(alpha=0.3, which="both")
     lowest = min(float(np.min(10 * np.log10(spectrum))) for spectrum in spectra.values())
@@ -671,7 +671,7 @@ def main():
             setup = block_fit.hand_setup(args.corner, ROOT / "build/noise")
         figures, grid, spectra, total, details = budget(setup)
         if args.plot:
-            plot_budget(args.plot, setup.corner, grid, spectra, total, figures)
+            plot_budget(args.plot, setup.corner, grid, spectra, total, figures, view_name(setup))
     except (NoiseError, LoopError, pll.LoopError, measure.MeasurementError, ValueError, ImportError) as error:
         sys.exit(f"noise: {error}")
 

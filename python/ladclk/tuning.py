@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from ladclk import measure
-from ladclk.loop import ICP_TYPICAL, LoopError, Setup, tuning_curve
+from ladclk.loop import ICP_TYPICAL, LoopError, Setup, tuning_curve, view_name
 
 
 def main():
@@ -42,7 +42,7 @@ def main():
             axis.axhline(edge, color="grey", lw=0.6, ls="--")
         axis.set_xlabel("VCTRL (V)")
         axis.set_ylabel("CKOUT frequency (MHz)")
-        axis.set_title(f"ladclk_vco tuning curves, {args.corner}, schematic with wire loads")
+        axis.set_title(f"ladclk_vco tuning curves, {args.corner}, {view_name(setup)}")
         axis.grid(alpha=0.3)
         axis.legend(fontsize=7, ncol=2)
         fig.tight_layout()

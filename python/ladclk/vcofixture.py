@@ -114,8 +114,10 @@ class Setup:
         lines += [f".include {path}" for path in [*self.netlists, self.divider_input]]
 
         # operating points go straight to gmin stepping, because on the extraction at ff and
-        # 125 C the first plain Newton pass overflows the 10 MOhm resistors' voltage coefficient
-        return lines + [".option method=trap klu noopiter"]
+        # 125 C the first plain Newton pass overflows the 10 MOhm resistors' voltage coefficient.
+        # Gear's method, because mismatch samples of the extraction stall the trapezoidal rule
+        # on a node of the change detector
+        return lines + [".option method=gear klu noopiter"]
 
     def run(self, name, lines):
         self.cpu += run_ngspice(self.folder, name, "\n".join(lines) + "\n")

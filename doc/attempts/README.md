@@ -198,6 +198,10 @@ An installation must change these files with it:
 - The divider must count the fastest ring. Code 7 reaches 1360 MHz at ff and 27 C with VCTRL at VREF + 0.4 V (osc), above the first cut's 1187 MHz, so the divider bench must run on this cell at every corner, ss_rlow included, and the CKFB domain's 8 ns must still cover the fastest ring divided by 12.
 - The pump trim table (`make trim`), the block fit and the loop bench must be run again, because I_B and the VCO gain change with the ladder and the steered share.
 
+### Installed
+
+The cell is installed as `spice/ladclk_vco.spice` with the same devices, each static device cut to fewer fingers at the same W, L and gate area (the ladder switches from 30 fingers to 6, the bias mirrors from 10 or 14 to 4, the shared references and capacitors to 1 or 2), because Magic extracts every finger as a device, and without its wire loads. `layout/ladclk_vco.py` draws it, and every bench of the models configuration runs on its extraction. The files listed above were changed with it. Its figures on the extraction are the rows of the README and the datasheet, and the open items in `signoff/pending` quote them.
+
 ### Trials not recorded at every corner
 
 These cells were simulated at one or two corners only, on the way to the cell above, so they do not count as recorded attempts. The first two have the ladder of attempt 2.
