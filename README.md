@@ -95,41 +95,46 @@ Configuration ladclk_vco, signoff run of signoff/ladclk_vco.toml on a clean clon
 
 <!-- end of rows -->
 
-In the CI run of 1b436a9 the VCO's own row had no value, because its run at ff and 125 C stopped on the osc bench's settling check: the extracted PR line recovers from the ring's start in about 30 ns, against the bench's 15 ns of settling. The bench now runs such a point once more with 45 ns of settling (two points at ff and 125 C), and the run of `signoff/ladclk_vco.toml` on a clean clone of 9be15fa ends in SIGNOFF PASS: DRC and LVS clean, and the top of the covered range at least 794.0 MHz (ss, -40 C) on the extraction.
+The generated table above is that of the CI run of 1b436a9, on the first-cut VCO's schematic with estimated wire loads, and is left until the next whole CI run fills it again. The VCO is now the third reworked cell of `doc/attempts/README.md`, drawn, and every bench that holds it simulates its extraction with the other blocks' schematics. Its figures are below, from runs of commit 5f653b3: the CI run of that commit on a clean clone, stopped before its last benches finished, and `signoff sim` runs of the same configuration: the osc bench at ff and 125 C and its eight mismatch samples on the working tree of that commit, and the loop bench on the working tree before it, with the same drawing, trim table and loop code. Where the CI run had no noise figure yet, the jitter estimate comes from the CI run of 91214db, whose noise bench ran on the same drawing and code. An empty cell was not run.
 
-The rows that are not met, and every part of the specification that is not built yet, stand in `signoff/pending` with their figures. The VCO is still the first cut, and its bias noise, drift, start-up time, shared gate area, code 7 span and code 7 power miss the plan's budgets. Three reworked cells were simulated and not installed, and their records are in `doc/attempts/README.md`. The third gives 13.5, 13.3 and 14.7 Hz/rtHz of bias noise at 1 MHz at tt, ss and ff, settles in 0.12 to 0.15 us after power-up, and meets both band-hold rows at every corner on its schematic, but draws 5.1 mW at code 7 at ff and settles a band change to 0.75% in 200 ns at ss.
+| Row | Limit | tt | ss | ff | Bench and run |
+|---|---|---|---|---|---|
+| Lowest covered frequency (MHz) | at most 480 | 359.1 | 301.5 | 431.6 | osc, CI; ff at 125 C from signoff sim |
+| Highest covered frequency (MHz) | at least 720 | 1059 | 791.2 | 1419 | osc, CI; ff at 125 C from signoff sim |
+| Least band overlap (%) | at least 5 | 43.54 | 39.81 | 49.29 | osc, CI; ff at 125 C from signoff sim |
+| Lowest covered frequency, 8 mismatch samples (MHz) | at most 480 | 363.6 |  |  | osc, signoff sim |
+| Highest covered frequency, 8 mismatch samples (MHz) | at least 720 | 1131 |  |  | osc, signoff sim |
+| Band hold at 125 C (%) | at least 5 | 38.34 | 3.632 | 13.06 | osc_temp, CI |
+| Band hold at -40 C (%) | at least 5 | 15.69 | -0.1243 | 21.83 | osc_temp, CI |
+| Miscounted division ratios | at most 0 | 0 | 0 | 0 | divider, CI |
+| Bias settled after supply ramp and enable (us) | at most 0.5 | 0.1797 | 0.2224 | 0.1216 | startup, CI |
+| Lock from reset release, worst N (us) | at most 10 | 7.003 | 6.178 | 7.103 | model, CI |
+| Least closed-loop bandwidth (MHz) | at least 1 | 1.902 | 0.9733 | 2.751 | model, CI |
+| Greatest closed-loop bandwidth (MHz) | at most 4 | 2.167 | 1.613 | 3.886 | model, CI |
+| Least phase margin (deg) | at least 50 | 57.1 | 58.11 | 52.87 | model, CI |
+| Integrated jitter, estimate (ps) | at most 15 | 15.38 | 18.85 |  | noise, CI |
+| Lock error over the last 20 cycles (ps) | at most 100 | 109.2 | 86.78 |  | loop, signoff sim |
+| Reference spur (dBc) | at most -33 | -57.21 | -59.92 |  | loop, signoff sim |
+| Analog power at 640 MHz (mW) | at most 12 | 3.284 | 2.866 |  | loop, signoff sim |
+| Model against transistor loop (%) | at most 20 | 8.013 | 10.03 |  | loop, signoff sim |
 
-The loop bench runs at N = 16 with the band and ICP that the model chooses at each corner (band 4 and ICP 13 at tt, band 5 and ICP 10 at ss, band 2 and ICP 20 at ff), presets VCTRL from the fit (moved by 1 mV steps where the operating point does not converge, twice at ff), steps CKREF by 2.5 ns, settles for as long as the model's response needs to fall under 10 ps (1.90, 2.56 and 1.50 us, the last a floor) and then measures 20 reference cycles.
+The cell settles after power-up in well under 0.5 us, covers 480 to 720 MHz with margin at every corner and temperature, and lowers the jitter estimate at tt from the first cut's 45 ps to 15.4 ps. The rows that are not met, and every part of the specification that is not built yet, stand in `signoff/pending` with their figures: band hold at ss, where the ring drifts 11% and more from -40 to 125 C; jitter, now led by the ring's own noise; the lock error at tt, where the 10 MOhm filtered bias lines drift in the transient at ngspice's default tolerance (`doc/failures.md`); and the logic flow and bring-up code. On the extracted VCO the benches take about twice their schematic CPU, and the whole CI run adds up to about the 180 CPU-minute budget with no margin (`ci-cpu-time` in `signoff/pending`).
 
-| Configuration | Bench | Runs | CPU a run |
-|---|---|---|---|
-| ladclk | osc | 9 corner and temperature runs and 8 mismatch samples | 69 to 99 s |
-| | osc_temp | 3 | 57 to 71 s |
-| | startup | 3, each case that has not settled in 0.6 us run again for 1.2 us | 361 to 1062 s |
-| | divider | 4 | 423 to 441 s, 832 s at ff |
-| | model | 3 | 159 to 209 s |
-| | noise | 3 | 153 to 173 s |
-| | loop | 3 | 884 to 984 s |
-| | logic | 1 | 14 s |
-| ladclk_vco | osc, VPARK at code 0 alone | 9 corner and temperature runs | 141 to 182 s (133 to 165 s in the run of 9be15fa) |
-
-The CPU times above are those of the CI run of commit 1b436a9 on a clean clone, which took 46 minutes on this machine's 8 cores and about 200 CPU-minutes in all, the four faults included, against the budget of about 180. The start-up bench's long record on the first-cut VCO (32 CPU-minutes) and the VCO's own configuration (24) are the new costs. Its figures are the ones in the table above.
-
-Figures of the blocks from their hand benches (`bench/run.sh DECK CORNER`), schematic:
+Figures of the blocks from their hand benches (`bench/run.sh DECK CORNER`): the VCO's from its extraction (`view=extracted`, the runs behind the datasheet's schematic-to-extraction table), the others from their schematics. The VCO's drift, step and band-change decks have not been run on the drawn cell.
 
 | Block | Figure | tt | ss | ff |
 |---|---|---|---|---|
 | ladclk_pfd, ladclk_cp | net charge per cycle at VREF - 0.4 V, VREF, VREF + 0.4 V (`make cp`) | 0.22, 0.80, 1.32 fC | 0.12, 0.50, 0.47 fC | -0.13, 0.59, 1.48 fC |
 | | static offset, same points | 4.4, 16.1, 26.5 ps | 2.4, 9.9, 9.3 ps | -2.6, 11.9, 29.8 ps |
 | | reset delay (`ladclk_pfd_reset.sp`) | 215 ps | 277 ps | 167 ps |
-| ladclk_vco | band 4 at VREF - 0.4 V, VREF, VREF + 0.4 V (`ladclk_vco_tune.sp`) | 507, 671, 801 MHz | 449, 601, 713 MHz | 570, 757, 917 MHz |
-| | code 0 bottom, code 7 top | 335, 1008 MHz | 295, 875 MHz | 371, 1187 MHz |
-| | band step | 1.097 to 1.101 | 1.088 to 1.103 | 1.106 to 1.109 |
-| | drift at VREF from -40 to 125 C, codes 0, 4 and 7 (`ladclk_vco_drift.sp`) | 12.7, 4.9, 6.2% | 5.6, 10.6, 14.3% | 25.3, 16.8, 7.0% |
-| | error 20 ns after a 50 mV VCTRL step (`make vco-step`) | -0.16% | -0.36% | -0.06% |
+| ladclk_vco | band 4 at VPARK - 0.4 V, VPARK, VPARK + 0.4 V (`ladclk_vco_tune.sp`) | 541, 763, 924 MHz | 457, 630, 772 MHz | 653, 951, 1140 MHz |
+| | code 0 bottom, code 7 top | 363, 1145 MHz | 297, 947 MHz | 439, 1425 MHz |
+| | band step at VPARK | 1.086 to 1.098 | 1.084 to 1.105 | 1.090 to 1.101 |
+| | power at codes 4 and 7 at VPARK | 2.93, 3.81 mW | | |
+| | bias frequency noise at 10 kHz and 1 MHz (`ladclk_vco_noise.sp`, on the extraction before the filtered lines were shielded) | 42.8, 15.1 Hz/rtHz | | |
 | ladclk_buf | rise, fall, duty into 100 fF at 640 MHz (`ladclk_buf_drive.sp`) | 87, 72 ps, 49.2% | | |
 
-`doc/tuning_tt.png` shows the eight bands at tt from `make tune`, `doc/lock_tt.png` the lock transient at tt with the model's response beside it, and `doc/noise_tt.png` the phase noise by source at tt, an estimate from ISF and .noise. What broke on the way is in `doc/failures.md`.
+`doc/noise_tt.png` shows the phase noise by source at tt on the extracted VCO, an estimate from ISF and .noise (`make noise`). `doc/tuning_tt.png` (the eight bands at tt, `make tune`) and `doc/lock_tt.png` (the lock transient at tt with the model's response beside it, `make lock`) are still those of the first-cut VCO's schematic, as their titles say, and have not been drawn again for the installed cell. What broke on the way is in `doc/failures.md`.
 
 ## Running it
 

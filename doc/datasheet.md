@@ -76,6 +76,33 @@ Configuration ladclk_vco, signoff run of signoff/ladclk_vco.toml on a clean clon
 
 <!-- end of rows -->
 
+The generated tables above are those of the CI run of 1b436a9 (on the first-cut VCO's schematic) and of the VCO's own configuration, and are left until the next whole CI run fills them again.
+
+### Installed VCO
+
+The figures of the installed, drawn VCO come from runs of commit 5f653b3 on its extraction with the other blocks' schematics: the CI run of that commit on a clean clone, stopped before its last benches finished, and `signoff sim` runs of the same configuration (the osc bench at ff and 125 C and its eight mismatch samples on that commit, the loop bench on the working tree before it with the same drawing, trim table and loop code). An empty cell was not run.
+
+| Row | Limit | tt | ss | ff | Bench and run |
+|---|---|---|---|---|---|
+| Lowest covered frequency (MHz) | at most 480 | 359.1 | 301.5 | 431.6 | osc, CI; ff at 125 C from signoff sim |
+| Highest covered frequency (MHz) | at least 720 | 1059 | 791.2 | 1419 | osc, CI; ff at 125 C from signoff sim |
+| Least band overlap (%) | at least 5 | 43.54 | 39.81 | 49.29 | osc, CI; ff at 125 C from signoff sim |
+| Lowest covered frequency, 8 mismatch samples (MHz) | at most 480 | 363.6 |  |  | osc, signoff sim |
+| Highest covered frequency, 8 mismatch samples (MHz) | at least 720 | 1131 |  |  | osc, signoff sim |
+| Band hold at 125 C (%) | at least 5 | 38.34 | 3.632 | 13.06 | osc_temp, CI |
+| Band hold at -40 C (%) | at least 5 | 15.69 | -0.1243 | 21.83 | osc_temp, CI |
+| Miscounted division ratios | at most 0 | 0 | 0 | 0 | divider, CI |
+| Bias settled after supply ramp and enable (us) | at most 0.5 | 0.1797 | 0.2224 | 0.1216 | startup, CI |
+| Lock from reset release, worst N (us) | at most 10 | 7.003 | 6.178 | 7.103 | model, CI |
+| Least closed-loop bandwidth (MHz) | at least 1 | 1.902 | 0.9733 | 2.751 | model, CI |
+| Greatest closed-loop bandwidth (MHz) | at most 4 | 2.167 | 1.613 | 3.886 | model, CI |
+| Least phase margin (deg) | at least 50 | 57.1 | 58.11 | 52.87 | model, CI |
+| Integrated jitter, estimate (ps) | at most 15 | 15.38 | 18.85 |  | noise, CI |
+| Lock error over the last 20 cycles (ps) | at most 100 | 109.2 | 86.78 |  | loop, signoff sim |
+| Reference spur (dBc) | at most -33 | -57.21 | -59.92 |  | loop, signoff sim |
+| Analog power at 640 MHz (mW) | at most 12 | 3.284 | 2.866 |  | loop, signoff sim |
+| Model against transistor loop (%) | at most 20 | 8.013 | 10.03 |  | loop, signoff sim |
+
 ## Schematic to extraction
 
 The VCO is drawn (`layout/ladclk_vco.py`, 231 by 623 um) and passes DRC and LVS in `signoff/ladclk_vco.toml`. Its schematic carries no wire loads, so the table below gives the whole effect of the layout on the ring: its frequency on the schematic and on the extraction (capacitance only), at 27 C, from `make vco-ratio` (hand runs of `bench/ladclk_vco_tune.sp` with both views of the VCO, on the working tree of the commit that installed the drawn cell). The ratio is extracted over schematic, and the points are VPARK (0.47 VDD) and VPARK ± 0.40 V.

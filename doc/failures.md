@@ -149,3 +149,5 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **Filtered bias lines kicked at the end of the fast window.** On the extracted VCO at ff, I_B stepped +2.2% (code 0) and +1.5% (code 7) when the change detector's window closed, and stayed there behind 10 MOhm, so the start-up bench failed. The layout script raised every net that spans several bias channels in one met3 bundle at 0.8 um pitch and ran each channel track out to it, which laid NF for 190 um between FASTDB and NFR, and PF between NT and PFR (NF had 62.6 fF to switching nets, and the edge of FASTDB put 3.3 mV on it). NF, NFR, PF and PFR now rise in a column of their own between VSS lines, each of their channel tracks lies between two VSS shield tracks, and their landings keep 3 um from other drops. NF has 27.7 fF to switching nets and PF 13.4 fF, the step is -0.2%, and the bench settles in 0.125 us at ff.
 
 **Filtered lines drift in transients at the default reltol.** With the ring running from its operating point at fixed VCTRL (tt, band 2), NF drifts +0.1 mV/us and PF -0.25 mV/us at ngspice's default reltol of 1e-3, so the ring speeds up and the transistor loop follows it down by about 4 mV of VCTRL, and its lock error reads 109 ps at tt against 100 ps. The same fixture drifts 0.011 and 0.067 mV/us at reltol 1e-5 and 0.003 and 0.064 mV/us at 1e-6, and the loop's transistor deck gives 42 ps at reltol 1e-4 in twice the CPU, with VCTRL still creeping. NF's drift is thus mostly numerical, and PF keeps about 0.065 mV/us at the tightest tolerances. A likely cause, not tested, is that the step control judges the error on the 8.5 pF MOS capacitor behind each 10 MOhm resistor against the whole charge it holds. A start in which the band arrives from its neighbour code 1 ns into the run, so that the change detector settles the lines with the ring running, gave 14.9 ps at tt, but its window moved the ring by about 0.7% while the model ran without it, and the model agreement read 275%. Neither is installed, and the lock rows stand open with their figures.
+
+**Mismatch samples stalled by the trapezoidal rule.** On the extracted VCO, two of the osc bench's eight mismatch samples at tt did not finish: one stopped on "timestep too small" at a pass gate of the change detector (its body node), at four points, and the other ran for more than 30 minutes on its fifth point. With Gear's method both samples ran, and so did the six others. The oscillator fixture's decks (osc, osc_temp, startup) take Gear's method.
