@@ -98,10 +98,10 @@ The figures of the installed, drawn VCO come from runs of commit 5f653b3 on its 
 | Greatest closed-loop bandwidth (MHz) | at most 4 | 2.167 | 1.613 | 3.886 | model, CI |
 | Least phase margin (deg) | at least 50 | 57.1 | 58.11 | 52.87 | model, CI |
 | Integrated jitter, estimate (ps) | at most 15 | 15.38 | 18.85 |  | noise, CI |
-| Lock error over the last 20 cycles (ps) | at most 100 | 109.2 | 86.78 |  | loop, signoff sim |
-| Reference spur (dBc) | at most -33 | -57.21 | -59.92 |  | loop, signoff sim |
-| Analog power at 640 MHz (mW) | at most 12 | 3.284 | 2.866 |  | loop, signoff sim |
-| Model against transistor loop (%) | at most 20 | 8.013 | 10.03 |  | loop, signoff sim |
+| Lock error over the last 20 cycles (ps) | at most 100 | 109.2 | 86.78 | 71.07 | loop, signoff sim |
+| Reference spur (dBc) | at most -33 | -57.21 | -59.92 | -56.61 | loop, signoff sim |
+| Analog power at 640 MHz (mW) | at most 12 | 3.284 | 2.866 | 3.827 | loop, signoff sim |
+| Model against transistor loop (%) | at most 20 | 8.013 | 10.03 | 20.22 | loop, signoff sim |
 
 ## Schematic to extraction
 
