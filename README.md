@@ -95,7 +95,7 @@ Configuration ladclk_vco, signoff run of signoff/ladclk_vco.toml on a clean clon
 
 <!-- end of rows -->
 
-The generated table above is that of the CI run of 1b436a9, on the first-cut VCO's schematic with estimated wire loads, and is left until the next whole CI run fills it again. The VCO is now the third reworked cell of `doc/attempts/README.md`, drawn, and every bench that holds it simulates its extraction with the other blocks' schematics. Its figures are below, from runs of commit 5f653b3: the CI run of that commit on a clean clone, stopped before its last benches finished, and `signoff sim` runs of the same configuration: the osc bench at ff and 125 C and its eight mismatch samples on the working tree of that commit, and the loop bench on the working tree before it, with the same drawing, trim table and loop code. Where the CI run had no noise figure yet, the jitter estimate comes from the CI run of 91214db, whose noise bench ran on the same drawing and code. An empty cell was not run.
+The generated table above is that of the CI run of 1b436a9, on the first-cut VCO's schematic with estimated wire loads, and is left until the next whole CI run fills it again. The VCO is now the third reworked cell of `doc/attempts/README.md`, drawn, and every bench that holds it simulates its extraction with the other blocks' schematics. Its figures are below, from runs of commit 5f653b3: the CI run of that commit on a clean clone, stopped before its last benches finished, and `signoff sim` runs of the same configuration: the osc bench at ff and 125 C and its eight mismatch samples on the working tree of that commit, and the loop bench at ff on that commit. Where the CI run had no noise figure yet, the jitter estimate comes from the CI run of 91214db, whose noise bench ran on the same drawing and code. An empty cell was not run.
 
 | Row | Limit | tt | ss | ff | Bench and run |
 |---|---|---|---|---|---|
@@ -113,12 +113,12 @@ The generated table above is that of the CI run of 1b436a9, on the first-cut VCO
 | Greatest closed-loop bandwidth (MHz) | at most 4 | 2.167 | 1.613 | 3.886 | model, CI |
 | Least phase margin (deg) | at least 50 | 57.1 | 58.11 | 52.87 | model, CI |
 | Integrated jitter, estimate (ps) | at most 15 | 15.38 | 18.85 |  | noise, CI |
-| Lock error over the last 20 cycles (ps) | at most 100 | 109.2 | 86.78 | 71.07 | loop, signoff sim |
-| Reference spur (dBc) | at most -33 | -57.21 | -59.92 | -56.61 | loop, signoff sim |
-| Analog power at 640 MHz (mW) | at most 12 | 3.284 | 2.866 | 3.827 | loop, signoff sim |
-| Model against transistor loop (%) | at most 20 | 8.013 | 10.03 | 20.22 | loop, signoff sim |
+| Lock error over the last 20 cycles (ps) | at most 100 | 109.2 | 103.8 | 71.07 | loop, CI; ff from signoff sim |
+| Reference spur (dBc) | at most -33 | -57.21 | -57.86 | -56.61 | loop, CI; ff from signoff sim |
+| Analog power at 640 MHz (mW) | at most 12 | 3.284 | 2.825 | 3.827 | loop, CI; ff from signoff sim |
+| Model against transistor loop (%) | at most 20 | 8.013 | 13.07 | 20.22 | loop, CI; ff from signoff sim |
 
-The cell settles after power-up in well under 0.5 us, covers 480 to 720 MHz with margin at every corner and temperature, and lowers the jitter estimate at tt from the first cut's 45 ps to 15.4 ps. The rows that are not met, and every part of the specification that is not built yet, stand in `signoff/pending` with their figures: band hold at ss, where the ring drifts 11% and more from -40 to 125 C; jitter, now led by the ring's own noise; the lock error at tt, where the 10 MOhm filtered bias lines drift in the transient at ngspice's default tolerance (`doc/failures.md`); and the logic flow and bring-up code. On the extracted VCO the benches take about twice their schematic CPU, and the whole CI run adds up to about the 180 CPU-minute budget with no margin (`ci-cpu-time` in `signoff/pending`).
+The cell settles after power-up in well under 0.5 us, covers 480 to 720 MHz with margin at every corner and temperature, and lowers the jitter estimate at tt from the first cut's 45 ps to 15.4 ps. The rows that are not met, and every part of the specification that is not built yet, stand in `signoff/pending` with their figures: band hold at ss, where the ring drifts 11% and more from -40 to 125 C; jitter, now led by the ring's own noise; the lock error at tt and ss, where the 10 MOhm filtered bias lines drift in the transient at ngspice's default tolerance (`doc/failures.md`); and the logic flow and bring-up code. On the extracted VCO the benches take about twice their schematic CPU, and the whole CI run adds up to about the 180 CPU-minute budget with no margin (`ci-cpu-time` in `signoff/pending`).
 
 Figures of the blocks from their hand benches (`bench/run.sh DECK CORNER`): the VCO's from its extraction (`view=extracted`, the runs behind the datasheet's schematic-to-extraction table), the others from their schematics. The VCO's drift, step and band-change decks have not been run on the drawn cell.
 

@@ -80,7 +80,7 @@ The generated tables above are those of the CI run of 1b436a9 (on the first-cut 
 
 ### Installed VCO
 
-The figures of the installed, drawn VCO come from runs of commit 5f653b3 on its extraction with the other blocks' schematics: the CI run of that commit on a clean clone, stopped before its last benches finished, and `signoff sim` runs of the same configuration (the osc bench at ff and 125 C and its eight mismatch samples on that commit, the loop bench on the working tree before it with the same drawing, trim table and loop code). An empty cell was not run.
+The figures of the installed, drawn VCO come from runs of commit 5f653b3 on its extraction with the other blocks' schematics: the CI run of that commit on a clean clone, stopped before its last benches finished, and `signoff sim` runs of the same configuration (the osc bench at ff and 125 C and its eight mismatch samples, and the loop bench at ff, on that commit). An empty cell was not run.
 
 | Row | Limit | tt | ss | ff | Bench and run |
 |---|---|---|---|---|---|
@@ -98,10 +98,10 @@ The figures of the installed, drawn VCO come from runs of commit 5f653b3 on its 
 | Greatest closed-loop bandwidth (MHz) | at most 4 | 2.167 | 1.613 | 3.886 | model, CI |
 | Least phase margin (deg) | at least 50 | 57.1 | 58.11 | 52.87 | model, CI |
 | Integrated jitter, estimate (ps) | at most 15 | 15.38 | 18.85 |  | noise, CI |
-| Lock error over the last 20 cycles (ps) | at most 100 | 109.2 | 86.78 | 71.07 | loop, signoff sim |
-| Reference spur (dBc) | at most -33 | -57.21 | -59.92 | -56.61 | loop, signoff sim |
-| Analog power at 640 MHz (mW) | at most 12 | 3.284 | 2.866 | 3.827 | loop, signoff sim |
-| Model against transistor loop (%) | at most 20 | 8.013 | 10.03 | 20.22 | loop, signoff sim |
+| Lock error over the last 20 cycles (ps) | at most 100 | 109.2 | 103.8 | 71.07 | loop, CI; ff from signoff sim |
+| Reference spur (dBc) | at most -33 | -57.21 | -57.86 | -56.61 | loop, CI; ff from signoff sim |
+| Analog power at 640 MHz (mW) | at most 12 | 3.284 | 2.825 | 3.827 | loop, CI; ff from signoff sim |
+| Model against transistor loop (%) | at most 20 | 8.013 | 13.07 | 20.22 | loop, CI; ff from signoff sim |
 
 ## Schematic to extraction
 
