@@ -9,7 +9,7 @@ import numpy as np
 
 from ladclk import fit as block_fit
 from ladclk import measure, pll, trim, vcofixture
-from ladclk.loop import ROOT, LoopError, Setup, bits, controls, run_ngspice, view_name
+from ladclk.loop import BAND_STEP, ROOT, LoopError, Setup, bits, controls, run_ngspice, view_name
 from ladclk.netlist import NetlistError, schematic_names
 
 FREF = 40e6
@@ -19,7 +19,6 @@ OFFSET_LOW = 10e3
 OFFSET_HIGH = 20e6
 BOLTZMANN = 1.380649e-23
 BAND_START = 4
-BAND_STEP = 1.10
 FREQUENCY_TOLERANCE = 0.02
 
 RING = ("rn1", "rn2", "rn3", "rn4", "rn5")

@@ -88,8 +88,8 @@ class Setup:
             if not path.is_file():
                 raise FixtureError(f"missing input {path}")
         # a signoff run must simulate the drawn VCO, never its schematic
+        given = self.netlists[0].read_text()
         if os.environ.get("SIGNOFF_HEADER"):
-            given = self.netlists[0].read_text()
             try:
                 require_extracted(given)
             except NetlistError as error:
