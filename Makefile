@@ -14,7 +14,7 @@ build/deps.stamp: requirements.txt
 deps: build/deps.stamp
 
 # typical-corner transistor lock
-lock: deps
+lock: deps layout
 	@case "$(N)" in 12|13|14|15|16|17|18) ;; *) echo "make lock: N must be 12 to 18, not '$(N)'" >&2; exit 2 ;; esac
 	@mkdir -p build
 	LADCLK_N=$(N) LADCLK_PLOT=$(if $(filter 16,$(N)),$(CURDIR)/doc/lock_tt.png,$(CURDIR)/build/lock_tt_n$(N).png) \

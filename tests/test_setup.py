@@ -46,3 +46,17 @@ def test_loop_refuses_ratio_outside_range(value):
                             capture_output=True, text=True, cwd=ROOT)
     assert result.returncode != 0
     assert "N must be" in result.stderr
+
+
+def test_lock_draws_the_layout_before_the_loop(tmp_path):
+    clone = tmp_path / "clone"
+    subprocess.run(["git", "clone", "-q", str(ROOT), str(clone)], check=True)
+    for name in ("Makefile",):
+        (clone / name).write_text((ROOT / name).read_text())
+    result = subprocess.run(["make", "-n", "lock"], cwd=clone, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    steps = result.stdout.splitlines()
+    layout = [index for index, line in enumerate(steps) if "layout/ladclk_vco.py" in line]
+    loop = [index for index, line in enumerate(steps) if "signoff sim" in line or "ladclk.loop" in line]
+    assert layout and loop, result.stdout
+    assert layout[0] < loop[0]
