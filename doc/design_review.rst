@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work the plan was checked against the requirements by working concrete cases through it by hand and by arithmetic, without circuit simulation. Each finding below is such a case, worked until it failed, with the change made to the plan or the design, and the test or run that covers it. Findings R1 to R9 and m1 to m5 were fixed in the plan before design work began. Findings S1 to S4 come from a second check of the plan and were held against the design as it stands. Findings V1 to V4 come from reading the netlists of the first closed loop and rerunning its block benches, and W1 to W5 from a check of the revised plan against the work that followed it.
+Before design work the plan was checked against the requirements by working concrete cases through it by hand and by arithmetic, without circuit simulation. Each finding below is such a case, worked until it failed, with the change made to the plan or the design, and the test or run that covers it. Findings R1 to R9 and m1 to m5 were fixed in the plan before design work began. Findings S1 to S4 come from a second check of the plan and were held against the design as it stands. Findings V1 to V4 come from reading the netlists of the first closed loop and rerunning its block benches, W1 to W5 from a check of the revised plan against the work that followed it, and X1 to X10 and Y1 to Y5 from runs of the drawn VCO in the loop and a check of the third revision of the plan.
 
 "Covered by" names a run that exists now only where it is in CI or in the Makefile today. Where the part is not built yet, the row says which part brings the test, and the item stands in ``signoff/pending``. The benches named are those of ``signoff/ladclk.toml``.
 
@@ -149,3 +149,33 @@ Before design work the plan was checked against the requirements by working conc
      - serious
      - The transistor loop settles until the model's residual at that corner is under 10 ps, and prints that residual.
      - The ``loop`` bench (``settle_us``, ``residual_ps``).
+   * - X1
+     - The 10 MOhm filtered lines NF and PF drift in the transistor loop. The operating point sets them with the ring stopped, the ring's start kicks PF about 2 mV above its diode's running value (1.9 mV at tt), and the line then creeps back through its filter for about 70 us, while at ngspice's default tolerance the tails' switching currents add a numerical drift. The lock error at tt rose from 32 to 109 ps.
+     - serious
+     - Every run that holds the extracted ring and must start as the chip does starts the lines at the values the change detector's window gives them with the ring running, found by two short runs of the ring at its band (``python/ladclk/lines.py``). The ring then runs 0.51% faster at tt, 0.28% at ss and 1.03% at ff (band 4 at VPARK) than from its operating point.
+     - ``tests/test_lines.py``; the block fits of the ``model``, ``noise`` and ``loop`` benches, the short transistor run of the ``loop`` bench, and the whole loop of ``make lock``, ``make loop-corners`` and ``make loop-tolerance``, whose tolerance pair is recorded in ``doc/failures.md``.
+   * - X5
+     - The README's generated table described the first-cut VCO's schematic, with the drawn cell's figures in a second, hand-kept table, and the tuning and lock plots were the first cut's.
+     - minor
+     - One generated table from one complete CI run of the landed code, and the plots drawn again on the extraction with their view in the title.
+     - ``make datasheet`` from the CI run named above the table, ``make tune`` and ``make lock``.
+   * - X8
+     - The noise bench stopped at ff because the fitted VCTRL put its own ring 2.3% off 640 MHz, so the jitter row had no ff figure.
+     - serious
+     - The noise bench starts from the running lines and sets VCTRL on its own ring for 640 MHz, and the fit's error is printed as a check of the fit.
+     - The ``noise`` bench at tt, ss and ff (``jitter``).
+   * - X9
+     - ``make lock`` on a clean clone stopped at once, because it ran the loop on the drawn VCO without drawing it.
+     - minor
+     - Every make target that runs a bench holding the VCO depends on the layout.
+     - ``tests/test_setup.py::test_lock_draws_the_layout_before_the_loop`` (``make -n lock`` on a fresh clone lists the layout before the loop).
+   * - X10
+     - A CI run on the drawn VCO took about 520 CPU-minutes on a machine of this kind, and the loop bench had not finished in 45 minutes at any corner.
+     - serious
+     - The lock rows take the specification's two-run substitute, the whole transistor loop is a make target, the extracted-VCO benches are made cheaper, and CI must stay within 150 CPU-minutes where the yardstick (the osc bench of d36e39d at tt and 27 C) takes 314 s, scaled by the yardstick elsewhere, with no bench over 15 minutes a corner there.
+     - ``.ci/run`` prints the run's wall and CPU time with the yardstick's figure (``.ci/yardstick``), and every bench prints ``cpu_s``. The README records the run.
+   * - Y1
+     - Running the change detector's window inside the closed loop moves the ring about 0.7% under the loop, which leaves 130 to 200 ps after 1 us, while the model starts from one VCTRL offset.
+     - serious
+     - One short run of the ring gives the lines' running values, and the block fits and the transistor runs start from them, so that model and transistors see the same ring.
+     - As X1.

@@ -114,3 +114,18 @@ def test_a_garbled_configuration_fails(tmp_path):
     config.write_text("[[cell]\n")
     with pytest.raises(DatasheetError, match="configuration"):
         datasheet.bench_views(config)
+
+
+def test_the_loop_rows_name_their_runs():
+    mixed = {"loop": "extracted ladclk_vco, other blocks schematic"}
+    settling = datasheet.view("loop", "schematic", mixed, "loop.lock_error_ps")
+    short = datasheet.view("loop", "schematic", mixed, "loop.spur_dbc")
+    assert settling.startswith("settling run: model oscillator and divider fitted to the extracted ladclk_vco")
+    assert short == "short run of the whole transistor loop: extracted ladclk_vco, other blocks schematic"
+    assert datasheet.view("loop", "schematic", mixed, "loop.cpu_s") == "extracted ladclk_vco, other blocks schematic"
+
+
+def test_the_fifth_corner_is_read(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\ndivider_fastest,ff_hot,0,,schematic\n")
+    assert values(path)["divider_fastest"]["ff_hot"] == [(0.0, "ff_hot", "schematic")]

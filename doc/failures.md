@@ -151,3 +151,5 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **Filtered lines drift in transients at the default reltol.** With the ring running from its operating point at fixed VCTRL (tt, band 2), NF drifts +0.1 mV/us and PF -0.25 mV/us at ngspice's default reltol of 1e-3, so the ring speeds up and the transistor loop follows it down by about 4 mV of VCTRL, and its lock error reads 109 ps at tt against 100 ps. The same fixture drifts 0.011 and 0.067 mV/us at reltol 1e-5 and 0.003 and 0.064 mV/us at 1e-6, and the loop's transistor deck gives 42 ps at reltol 1e-4 in twice the CPU, with VCTRL still creeping. NF's drift is thus mostly numerical, and PF keeps about 0.065 mV/us at the tightest tolerances. A likely cause, not tested, is that the step control judges the error on the 8.5 pF MOS capacitor behind each 10 MOhm resistor against the whole charge it holds. A start in which the band arrives from its neighbour code 1 ns into the run, so that the change detector settles the lines with the ring running, gave 14.9 ps at tt, but its window moved the ring by about 0.7% while the model ran without it, and the model agreement read 275%. Neither is installed, and the lock rows stand open with their figures.
 
 **Mismatch samples stalled by the trapezoidal rule.** On the extracted VCO, two of the osc bench's eight mismatch samples at tt did not finish: one stopped on "timestep too small" at a pass gate of the change detector (its body node), at four points, and the other ran for more than 30 minutes on its fifth point. With Gear's method both samples ran, and so did the six others. The oscillator fixture's decks (osc, osc_temp, startup) take Gear's method.
+
+**Filtered lines kicked at the ring's start.** An operating point sets NF and PF equal to their diodes with the ring stopped. When the ring starts from it, its gate charge kicks PF 1.9 mV above its diode's running value at tt (NF 0.1 mV below), and the line creeps back through its 10 MOhm filter for about 70 us, so every run from an operating point measured a ring 0.51% slower at tt, 0.28% at ss and 1.03% at ff (band 4 at VPARK, extracted VCO, two-run probes of `python/ladclk/lines.py`) than the chip's ring after the change detector's window. The block fits and the transistor runs start the lines from initial values found by two short runs of the ring, which leave each line within 0.005 mV of its diode's running value.
