@@ -44,7 +44,7 @@ In the models configuration `signoff/ladclk.toml` the VCO has its layout too, so
 
 ## Model
 
-The behavioural loop runs in ngspice. A Verilog-A oscillator (`model/ladclk_vco.va`, compiled by OpenVAF) integrates phase from each band's fitted tuning curve and gives CKV and the divided clock, a Verilog-A filter (`model/ladclk_lpf.va`) holds R, C1 and C2, the detector and pump are XSPICE parts with the measured delays and currents, and ladclk_ctrl runs through d_cosim with Verilator (`model/ladclk_ctrl_cosim.sv`). `python/ladclk/fit.py` measures the blocks at the bench's corner: three points of each band's tuning curve with the ring's real loads and a fourth point on the middle band for the curve's shape, the ring's lag behind a 5 ns VCTRL ramp (a fast share, and a slow one as VREF is pulled along and settles back), the band currents, the pump current at every code that the trim table gives each band, the park source, the detector's delay and reset, and the filter. `python/ladclk/pll.py` holds the loop's equations, G(s) = Icp Z(s) Kvco/(N s) exp(-s Tref/2), with its crossover, phase margin, bandwidth and phase-step response.
+The behavioural loop runs in ngspice. A Verilog-A oscillator (`model/ladclk_vco.va`, compiled by OpenVAF) integrates phase from each band's fitted tuning curve and gives CKV and the divided clock, a Verilog-A filter (`model/ladclk_lpf.va`) holds R, C1 and C2, the detector and pump are XSPICE parts with the measured delays and currents, and ladclk_ctrl runs through d_cosim with Verilator (`model/ladclk_ctrl_cosim.sv`). `python/ladclk/fit.py` measures the blocks at the bench's corner: three points of the tuning curve of four bands of the set (the other bands follow from a cubic in the band code fitted to the log of each point's frequency, which came within 0.05% at tt, 0.07% at ss and 0.15% at ff of the points of an earlier fit that tuned all eight) with the ring's real loads, and a fourth point on the middle band for the curve's shape. Each tuning run is read over four cycles from its second and taken to the frequency that the ring has with its filtered lines NF and PF at their running values, from two further runs with a line pushed, because the operating point sets those lines with the ring stopped (`python/ladclk/lines.py`). The fit also measures the ring's lag behind a 5 ns VCTRL ramp (a fast share, and a slow one as VREF is pulled along and settles back), the band currents, the pump current at every code that the trim table gives each band, the park source, the detector's delay and reset, and the filter. `python/ladclk/pll.py` holds the loop's equations, G(s) = Icp Z(s) Kvco/(N s) exp(-s Tref/2), with its crossover, phase margin, bandwidth and phase-step response.
 
 The loop bench compares the model with the transistors on the response to a 2.5 ns phase step. Both runs start from the same band, ICP, N and divider count, with VCTRL at the same offset from each one's own lock point, and give the edge error (CKFB - CKREF) at each reference edge. agreement_pct is 100 times the largest difference of the two edge errors over the settling window, divided by the step.
 

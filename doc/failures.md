@@ -153,3 +153,5 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **Mismatch samples stalled by the trapezoidal rule.** On the extracted VCO, two of the osc bench's eight mismatch samples at tt did not finish: one stopped on "timestep too small" at a pass gate of the change detector (its body node), at four points, and the other ran for more than 30 minutes on its fifth point. With Gear's method both samples ran, and so did the six others. The oscillator fixture's decks (osc, osc_temp, startup) take Gear's method.
 
 **Filtered lines kicked at the ring's start.** An operating point sets NF and PF equal to their diodes with the ring stopped. When the ring starts from it, its gate charge kicks PF 1.9 mV above its diode's running value at tt (NF 0.1 mV below), and the line creeps back through its 10 MOhm filter for about 70 us, so every run from an operating point measured a ring 0.51% slower at tt, 0.28% at ss and 1.03% at ff (band 4 at VPARK, extracted VCO, two-run probes of `python/ladclk/lines.py`) than the chip's ring after the change detector's window. The block fits and the transistor runs start the lines from initial values found by two short runs of the ring, which leave each line within 0.005 mV of its diode's running value.
+
+**Whole loop depends on the simulator's tolerance.** The whole transistor loop at tt from the 2.5 ns step (extracted VCO, band 2, ICP 14, N = 16, started from the running lines) gave a lock error of 88.7 ps at ngspice's default reltol of 1e-3 and 51.2 ps at 1e-4, against the 10 ps that the two runs must agree within; the agreement with the model was 6.3 and 5.3% (within the 3 points), and the spur -59.1 and -67.4 dBc (`make loop-tolerance` on commit fa23ee1, 2373 and 4165 s of CPU). In both records CKFB settles to a steady lag after about 1.2 us, while the model and the settling run of the loop bench (behavioural oscillator, transistor detector, pump and filter) settle to within 10 ps, so part of the whole loop's offset is numerical and part comes from what only the transistor ring adds, such as its load on VCTRL. The node at fault has not been found, and the pair stands open in `signoff/pending`.
