@@ -14,15 +14,15 @@ from ladclk.divider import (
     allowed_ratios,
     change_offsets,
     check_pauses,
+    clock_check,
     code_events,
     covered_bins,
     grid_candidates,
     offsets_hit,
     period_counts,
     plan,
-    probe_counts,
     ratio_for,
-    steps_per_ckv,
+    steps_deck,
     targets,
     wrong_periods,
 )
@@ -287,43 +287,68 @@ def test_grid_candidates(old, new, groups):
     assert grid_candidates(old, new) == groups
 
 
-# probe
+# the clock
 
-RUSAGE = """Transient iterations = 23402
-Transient timepoints = 1608
-Accepted timepoints = 1329
-Transient iterations for the last time point = 0
-"""
-
-
-def test_probe_counts_read_rusage():
-    assert probe_counts(RUSAGE) == (23402, 1608)
+def buffered(frequency, stop=40 * NS, step=10 * PS, low=0.0, high=1.8):
+    """A clock with straight 50 ps edges from `low` to `high`."""
+    time = np.arange(0, stop, step)
+    phase = (time * frequency) % 1
+    ramp = 50 * PS * frequency
+    level = np.where(phase < 0.5, np.clip(phase / ramp, 0, 1), np.clip(1 - (phase - 0.5) / ramp, 0, 1))
+    return time, low + (high - low) * level
 
 
-@pytest.mark.parametrize("log, message", [
-    ("", "no rusage line"),
-    ("Transient iterations = 100\n", "Transient timepoints"),
-    ("Transient iterations = lots\nTransient timepoints = 10\n", "garbled"),
-    ("Transient iterations = 5\nTransient timepoints = 10\n", "5 iterations for 10"),
-])
-def test_probe_counts_garbled(log, message):
-    with pytest.raises(MeasurementError, match=message):
-        probe_counts(log)
+def test_clock_check_reads_the_clock():
+    time, ckv = buffered(1800e6)
+    assert clock_check(time, ckv, 1.8, 1800e6, 1 * NS) == pytest.approx(1800e6, rel=1e-4)
 
 
-@pytest.mark.parametrize("iterations, timepoints, points", [
-    (23402, 1608, 20),      # ff at -40 C, 14.6 a point
-    (4556, 684, 10),        # tt, 6.7 a point
-    (1200, 100, 10),
-    (1201, 100, 20),
-])
-def test_steps_per_ckv(iterations, timepoints, points):
-    assert steps_per_ckv(iterations, timepoints) == points
+@pytest.mark.parametrize("made, asked", [(900e6, 1800e6), (1800e6, 900e6), (1800e6, 1804e6), (1804e6, 1800e6)])
+def test_clock_check_refuses_another_frequency(made, asked):
+    time, ckv = buffered(made)
+    with pytest.raises(MeasurementError, match="not the"):
+        clock_check(time, ckv, 1.8, asked, 1 * NS)
 
 
-def test_steps_per_ckv_refuses_nonsense():
+@pytest.mark.parametrize("low, high", [(0.3, 1.8), (0.0, 1.5)])
+def test_clock_check_refuses_a_short_swing(low, high):
+    time, ckv = buffered(1500e6, low=low, high=high)
+    with pytest.raises(MeasurementError, match="not rail to rail"):
+        clock_check(time, ckv, 1.8, 1500e6, 1 * NS)
+
+
+def test_clock_check_finds_one_short_period():
+    time, ckv = buffered(1500e6)
+    weak = (time > 19.9 * NS) & (time < 20.6 * NS)
+    ckv[weak] = np.minimum(ckv[weak], 1.2)
+    with pytest.raises(MeasurementError, match="not rail to rail"):
+        clock_check(time, ckv, 1.8, 1500e6, 1 * NS)
+
+
+@pytest.mark.parametrize("ckv", [np.zeros(4000), np.full(4000, np.nan)])
+def test_clock_check_garbled(ckv):
+    time = np.arange(4000) * 10 * PS
     with pytest.raises(MeasurementError):
-        steps_per_ckv(100, 0)
+        clock_check(time, ckv, 1.8, 1500e6, 1 * NS)
+
+
+class DeckSetup:
+    vdd = 1.8
+    header = Path("header.spice")
+    netlists = [Path("cells.spice")]
+
+
+def test_steps_deck_clocks_the_divider_from_a_kit_buffer(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
+    text, names, codes = steps_deck(DeckSetup(), 1500e6, "steps.txt")
+    lines = text.splitlines()
+    assert "vclock clock_source 0 sin(0.9 0.9 1.5e+09 0 0 90)" in lines
+    assert "rclock clock_source clock_in 50" in lines
+    assert "xclock clock_in 0 0 vdda vdda ckv sky130_fd_sc_hd__clkbuf_4" in lines
+    assert not [line for line in lines if line.split()[-1:] == ["ladclk_vco"]]
+    assert [line for line in lines if line.startswith(".tran ")][0].split()[1] == "6.667e-11"
+    assert "let period = 6.66666667e-10" in lines
+    assert codes[0] == STEP_PAIRS[0][0] and len(codes) == len(plan()) + 1
 
 
 # pauses of the closed-loop run

@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -271,7 +272,7 @@ def write_point(folder, name, frequency, vctrl, vref):
 class DeckSetup:
     vdd = 1.8
 
-    def preamble(self, title):
+    def preamble(self, title, kick=False):
         return [title]
 
 
@@ -303,36 +304,23 @@ def test_read_point_missing_file(tmp_path):
         read_point(tmp_path, "p", 0.9)
 
 
-def test_measure_codes(tmp_path):
-    write_codes(tmp_path, PARKS)
-    frequency, vpark, vref = osc.measure_codes(Folder(tmp_path))
-    assert frequency["park"] == pytest.approx(PARKS, rel=1e-4)
-    assert frequency["top"] / frequency["bottom"] == pytest.approx(np.full(8, 1.62), rel=1e-3)
-    assert vpark == pytest.approx(np.full(8, 0.846))
-
-
-def test_measure_codes_at_the_ends_only(tmp_path):
+def test_measure_codes_at_the_window_ends(tmp_path):
     write_codes(tmp_path, PARKS)
     for code in range(1, 8):
         (tmp_path / f"c{code}_park.txt").unlink()
-    frequency, vpark, vref = osc.measure_codes(Folder(tmp_path), ends_only=True)
+    frequency, vpark, vref = osc.measure_codes(Folder(tmp_path))
     assert frequency["top"] / frequency["bottom"] == pytest.approx(np.full(8, 1.62), rel=1e-3)
+    assert frequency["bottom"] == pytest.approx(PARKS / 1.35, rel=1e-4)
     assert frequency["park"][0] == pytest.approx(PARKS[0], rel=1e-4)
-    assert np.isnan(frequency["park"][1:]).all() and vpark[0] == pytest.approx(0.846)
+    assert np.isnan(frequency["park"][1:]).all() and (vpark, vref) == (0.846, 0.85)
 
 
-def test_ends_only_refuses_codes_out_of_order(tmp_path):
-    parks = PARKS.copy()
-    parks[5] = parks[4] * 0.99
-    write_codes(tmp_path, parks)
-    with pytest.raises(FixtureError, match="not in order at the window's bottom"):
-        osc.measure_codes(Folder(tmp_path), ends_only=True)
-
-
-def test_ends_only_deck_parks_code_0_alone():
-    lines = osc.range_deck(DeckSetup(), ends_only=True)
+def test_deck_parks_code_0_alone_and_kicks_the_ring():
+    lines = osc.range_deck(DeckSetup())
     assert [line for line in lines if line.startswith("* c") and line.endswith("_park")] == ["* c0_park"]
     assert sum(1 for line in lines if line.startswith("* c") and line.endswith(("_top", "_bottom"))) == 16
+    assert sum(1 for line in lines if line.startswith("ikick 0 xvco.rn1 pulse(0 0.0002 0 ")) == 1
+    assert lines.index("* c0_park") < lines.index("* c0_bottom") < lines.index("* c0_top") < lines.index("* c1_bottom")
 
 
 def test_measure_codes_checks_the_window(tmp_path):
@@ -343,7 +331,7 @@ def test_measure_codes_checks_the_window(tmp_path):
 
 def test_measure_codes_refuses_a_folded_curve(tmp_path):
     write_codes(tmp_path, PARKS)
-    write_point(tmp_path, "c3_top", PARKS[3] * 0.95, 1.25, 0.85)
+    write_point(tmp_path, "c3_top", PARKS[3] / 1.4, 1.25, 0.85)
     with pytest.raises(FixtureError, match="code 3 tuning curve is not monotonic"):
         osc.measure_codes(Folder(tmp_path))
 
@@ -352,7 +340,7 @@ def test_measure_codes_refuses_codes_out_of_order(tmp_path):
     parks = PARKS.copy()
     parks[5] = parks[4] * 0.99
     write_codes(tmp_path, parks)
-    with pytest.raises(FixtureError, match="not in order"):
+    with pytest.raises(FixtureError, match="not in order at the window's bottom"):
         osc.measure_codes(Folder(tmp_path))
 
 
@@ -361,6 +349,51 @@ def test_fixed_settings_hold_a_slow_first_code():
     period = 1 / (380 * MHZ)
     settled = max(vcofixture.SETTLE_TIME, (vcofixture.SETTLE_CYCLES + 2) * period)
     assert vcofixture.FIRST_STOP >= settled + (vcofixture.MIN_PERIODS + 1) * period
+
+
+
+# a kicked ring
+
+def test_kicked_ring_is_read_from_its_fourth_edge():
+    # a ring that runs 1% fast for its first three periods and then at 600 MHz
+    period = 1 / (600 * MHZ)
+    edges = np.concatenate([np.arange(1, 5) * 0.99 * period, 4 * 0.99 * period + np.arange(1, 8) * period])
+    time = np.sort(np.concatenate([edges - 1e-12, edges + 1e-12, edges - period / 2]))
+    ckv = np.where(np.isin(time, edges + 1e-12), 1.8, 0.0)
+    ckv[np.isin(time, edges - period / 2)] = 0.0
+    assert ring_frequency(time, ckv, 0.9, kicked=True) == pytest.approx(600 * MHZ, rel=1e-6)
+    with pytest.raises(FixtureError, match="after the first 7 and 15 ns"):
+        ring_frequency(time, ckv, 0.9)
+
+
+def test_kicked_point_records_what_its_reading_needs():
+    lines = point_lines("c1_top", 1, 1.8, 0.9, "top", "1.2e-9", "1.25", kicked=True)
+    assert "let settle = (1.2e-9)*4" in lines and "if settle < 0" in lines
+    assert "let stop = settle + (1.2e-9)*7.5" in lines
+    lines = point_lines("c1_top", 1, 1.8, 0.9, "top", "1.2e-9", "1.25")
+    assert "let settle = (1.2e-9)*9" in lines and "if settle < 1.5e-08" in lines
+    assert "let stop = settle + (1.2e-9)*9" in lines
+
+
+def test_kicked_first_point_holds_a_slow_first_code():
+    # the first point of a kicked series runs fixed settings, which must hold its edges at 360 MHz
+    # with its first rising edge a period after the kick
+    period = 1 / (360 * MHZ)
+    assert vcofixture.KICKED_FIRST_STOP >= (vcofixture.KICKED_CYCLES + vcofixture.MIN_PERIODS + 1) * period
+    assert "set stop = 3e-08" in point_lines("c0_park", 0, 1.8, 0.9, "park", kicked=True)
+
+
+def test_kick_needs_the_ring_node(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
+    text = (CASES / "netlist/extracted_vco.spice").read_text() + (CASES.parents[1] / "spice/ladclk_div.spice").read_text()
+    signoff_environment(monkeypatch, tmp_path, text)
+    assert "* deck" in Setup("osc").preamble("* deck", kick=True)
+    renamed = re.sub(r"\brn1\b", "ring1", text, flags=re.IGNORECASE)
+    signoff_environment(monkeypatch, tmp_path, renamed)
+    setup = Setup("osc")
+    assert "* deck" in setup.preamble("* deck")
+    with pytest.raises(FixtureError, match="no net rn1"):
+        setup.preamble("* deck", kick=True)
 
 
 # the command
@@ -410,7 +443,7 @@ class Recorder(Folder):
         super().__init__(path)
         self.decks = {}
 
-    def preamble(self, title):
+    def preamble(self, title, kick=False):
         return [title]
 
     def run(self, name, lines):

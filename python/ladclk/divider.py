@@ -4,7 +4,8 @@ import sys
 import numpy as np
 
 from ladclk import measure
-from ladclk.loop import LoopError, Setup, bits, kit_cells, run_ngspice
+from ladclk.loop import LoopError, bits, kit_cells, run_ngspice
+from ladclk.vcofixture import FixtureError, Setup, circuit as ring_circuit, point_lines, read_point
 
 RATIOS = range(12, 19)
 CODE_BITS = 5
@@ -12,18 +13,23 @@ BINS = 16
 BAND_FASTEST = 7
 EDGE = 100e-12
 SOURCE_OHMS = 50
-VCTRL_OHMS = 1e3
 RESET_RELEASE = 1e-9
 MERGE = 1e-9
 SETTLED_MINIMUM = 3
 
-# short runs that set the time step
-PERIOD_RUN = 10e-9
-PERIOD_STEP = 25e-12
-PERIOD_SETTLE = 4e-9
-PROBE = 12e-9
-STEPS_PER_CKV = (10, 20)
-ITERATIONS_LIMIT = 12
+# the divider is clocked this much faster than the ring at its fastest
+MARGIN = 1.2
+
+# ring run: a period guess that gives the fastest corner about 60 steps a cycle and the
+# slowest at least ten periods after settling
+RING_GUESS = 1.0e-9
+RING_STEPS = 100
+VCTRL_TOLERANCE = 10e-3
+
+# step run
+STEPS_PER_CKV = 10
+CLOCK_TOLERANCE = 1e-3
+SWING = 0.1
 
 # closed-loop schedule, in CKV periods unless stated
 FIRST_LAUNCH = 40e-9
@@ -33,7 +39,6 @@ DATA_LEAD = 100e-12
 SETUP = 1e-9
 STOP_MARGIN = 1.5
 CANDIDATE_GAP = 4
-PERIOD_EDGES = (20, 50)
 TAIL_COUNTS = 2.2
 STEP_PAIRS = ((15, 16), (12, 18))
 HELD_CODES = (13, 14, 17)
@@ -214,8 +219,7 @@ def grid_candidates(old, new):
     second end of count after it may lie, as (earliest, latest) groups.
 
     Either count may divide by the old or the new ratio. Sums closer than
-    CANDIDATE_GAP periods form one group, because the ring's period in a run with ten
-    points a period wanders by about 2%.
+    CANDIDATE_GAP periods form one group, which one stop at its latest sum serves.
     """
     n_old, n_new = ratio_for(old), ratio_for(new)
     groups = []
@@ -227,35 +231,29 @@ def grid_candidates(old, new):
     return groups
 
 
-def probe_counts(log):
-    """Transient iterations and time points from ngspice's rusage lines."""
-    found = {}
-    for line in log.splitlines():
-        for key in ("Transient iterations", "Transient timepoints"):
-            if line.startswith(key + " ="):
-                try:
-                    found[key] = int(line.split("=")[1])
-                except ValueError:
-                    raise measure.MeasurementError(f"garbled rusage line {line!r}") from None
-    missing = [key for key in ("Transient iterations", "Transient timepoints") if key not in found]
-    if missing:
-        raise measure.MeasurementError(f"no rusage line for {', '.join(missing)}")
-    if found["Transient timepoints"] <= 0 or found["Transient iterations"] < found["Transient timepoints"]:
-        raise measure.MeasurementError(f"rusage gives {found['Transient iterations']} iterations for "
-                                       f"{found['Transient timepoints']} time points")
-    return found["Transient iterations"], found["Transient timepoints"]
-
-
-def steps_per_ckv(iterations, timepoints):
-    """Time points a CKV period for the step run, from the probe's Newton iterations.
-
-    At twenty points a period every corner converges in about six iterations a point,
-    so halving the step pays only where the probe needs more than twelve.
-    """
-    iterations = measure._positive("iterations", iterations)
-    timepoints = measure._positive("time points", timepoints)
-    coarse, fine = STEPS_PER_CKV
-    return fine if iterations / timepoints > ITERATIONS_LIMIT else coarse
+def clock_check(time, ckv, vdd, frequency, start):
+    """CKV's frequency from `start` on, failing unless it is the clock asked for and every
+    period swings from rail to rail."""
+    edges = measure.crossings(time, ckv, vdd / 2, "rise")
+    edges = edges[edges >= start]
+    if edges.size < 3:
+        raise measure.MeasurementError(f"CKV has {edges.size} rising edges after {start * 1e9:.1f} ns")
+    measured = (edges.size - 1) / (edges[-1] - edges[0])
+    if abs(measured / frequency - 1) > CLOCK_TOLERANCE:
+        raise measure.MeasurementError(f"CKV runs at {measured / 1e6:.2f} MHz, not the {frequency / 1e6:.2f} MHz "
+                                       "of its source")
+    inside = (time >= edges[0]) & (time <= edges[-1])
+    cycle = np.searchsorted(edges, time[inside], side="right") - 1
+    low = np.full(edges.size - 1, np.inf)
+    high = np.full(edges.size - 1, -np.inf)
+    np.minimum.at(low, np.minimum(cycle, edges.size - 2), ckv[inside])
+    np.maximum.at(high, np.minimum(cycle, edges.size - 2), ckv[inside])
+    short = np.flatnonzero((low > SWING * vdd) | (high < (1 - SWING) * vdd))
+    if short.size:
+        index = int(short[0])
+        raise measure.MeasurementError(f"CKV swings {low[index]:.3f} to {high[index]:.3f} V in its period at "
+                                       f"{edges[index] * 1e9:.3f} ns, not rail to rail")
+    return measured
 
 
 def offsets_hit(offsets):
@@ -295,35 +293,32 @@ def driven(name, points, vdd):
             f"x{name}_drv {name}_in 0 0 vdig vdig {name} sky130_fd_sc_hd__inv_2"]
 
 
-def circuit(setup, first_code, first_launch, stop):
+def circuit(setup, frequency, first_code, first_launch, stop):
     vdd = setup.vdd
-    lines = ["ladclk divider at the ring's fastest", f".include {setup.header}", f".include {kit_cells()}"]
-    lines += [f".include {path}" for path in setup.blocks]
+    lines = ["ladclk divider clocked above the ring's fastest", f".include {setup.header}", f".include {kit_cells()}"]
+    lines += [f".include {path}" for path in setup.netlists]
 
     # counting needs the order of the edges, not their shape, so trtol=25 lets the step sit
-    # at its limit. Device bypass is left off, because at ff it starts the ring 50% slow
-    # and takes 500 ns to recover.
+    # at its limit
     lines += [".option method=trap klu trtol=25"]
-
-    # supplies, and VCTRL at the top through its source
-    lines += [f"vsup vsup 0 {vdd}", "rsup vsup vdda 1", f"vdig vdig 0 {vdd}",
-              f"rctl vdda vctrl {VCTRL_OHMS:g}", "xlpf vctrl 0 ladclk_lpf"]
+    lines += [f"vsup vsup 0 {vdd}", "rsup vsup vdda 1", f"vdig vdig 0 {vdd}"]
 
     # static bits
-    ties = [("en", 1)] + [(f"band{k}", b) for k, b in enumerate(bits(BAND_FASTEST, 3))]
-    ties += [("high", 1), ("low", 0)]
+    ties = [("en", 1), ("high", 1), ("low", 0)]
     for index, (name, value) in enumerate(ties):
         high, low = (name, f"{name}_unused") if value else (f"{name}_unused", name)
         lines.append(f"xtie{index} 0 0 vdig vdig {high} {low} sky130_fd_sc_hd__conb_1")
 
-    # ring, its pump reference and its loads
-    lines += ["xvco vdda 0 en band0 band1 band2 vctrl ckv ibcp ladclk_vco",
-              "xpump ibcp ibcp vdda vdda sky130_fd_pr__pfet_01v8 w=32 l=1 nf=16 ad=4.64 as=5.22 pd=36.64 "
-              "ps=41.22 $ the pump's reference diode, as in ladclk_cp",
-              "xbuf vdda 0 ckv en ckout ladclk_buf", "cout ckout 0 100f"]
+    # CKV from a sine through the source's 50 Ohm into a kit clock buffer, whose output stage
+    # is about the ring's own (n 2 um, p 4 um). A sine has no breakpoints, so the step stays
+    # at its limit and the buffer makes the edges.
+    lines += [f"vclock clock_source 0 sin({vdd / 2:.4g} {vdd / 2:.4g} {frequency:.6g} 0 0 90)",
+              f"rclock clock_source clock_in {SOURCE_OHMS}",
+              "xclock clock_in 0 0 vdda vdda ckv sky130_fd_sc_hd__clkbuf_4"]
 
-    # divider and the loads on CKFB
-    lines += ["xdiv vdda 0 ckv ndiv0 ndiv1 ndiv2 ndiv3 ndiv4 ckfb ladclk_div",
+    # loads on CKV and CKFB
+    lines += ["xbuf vdda 0 ckv en ckout ladclk_buf", "cout ckout 0 100f",
+              "xdiv vdda 0 ckv ndiv0 ndiv1 ndiv2 ndiv3 ndiv4 ckfb ladclk_div",
               "xpfd vdda 0 ckref ckfb up upb dn dnb ladclk_pfd",
               "xlogic ckfb low high 0 0 vdig vdig logic_q sky130_fd_sc_hd__dfrtp_1"]
 
@@ -338,14 +333,6 @@ def circuit(setup, first_code, first_launch, stop):
 
     names = ["v(ckv)", "v(ckfb)"] + [f"v(ndiv{bit})" for bit in range(CODE_BITS)]
     return lines, names
-
-
-def probe_deck(setup, length, step, data):
-    lines, names = circuit(setup, RATIOS[0], length + 1e-9, length)
-    lines += [f".save {' '.join(names)}", f".tran {step:.4g} {length:.6g} 0 {step:.4g}",
-              ".control", "set wr_singlescale", "set wr_vecnames", "run", "rusage all",
-              f"wrdata {data} {' '.join(names)}", ".endc", ".end"]
-    return "\n".join(lines) + "\n", names
 
 
 def control(vdd, ckv_period, changes, first_code):
@@ -363,12 +350,7 @@ def control(vdd, ckv_period, changes, first_code):
     lines = [f"stop when time > {FIRST_LAUNCH + FIRST_STOP + 2 * RATIOS[-1] * ckv_period:.6g}", "run",
              f"meas tran changed when v(ndiv2)={level} rise=1",
              f"let delay = changed - {FIRST_LAUNCH:.6g}"]
-    lines += last_edge("edge")
-
-    # the ring's period in this run, because the time step moves it by about 2%
-    lines += [f"meas tran early when v(ckv)={level} rise={PERIOD_EDGES[0]}",
-              f"meas tran late when v(ckv)={level} rise={PERIOD_EDGES[1]}",
-              f"let period = (late - early) / {PERIOD_EDGES[1] - PERIOD_EDGES[0]}"]
+    lines += last_edge("edge") + [f"let period = {ckv_period:.9g}"]
 
     old = first_code
     previous = None
@@ -416,12 +398,14 @@ def find_second_end(old, new, number, wait, last_edge):
     return lines
 
 
-def steps_deck(setup, ckv_period, step, data):
+def steps_deck(setup, frequency, data):
     changes = plan()
     first = STEP_PAIRS[0][0]
+    ckv_period = 1 / frequency
+    step = ckv_period / STEPS_PER_CKV
     longest = (2 * RATIOS[-1] + HELD_COUNTS * RATIOS[-1]) * ckv_period
     stop = FIRST_LAUNCH + 2 * longest + len(changes) * longest
-    lines, names = circuit(setup, first, FIRST_LAUNCH, stop)
+    lines, names = circuit(setup, frequency, first, FIRST_LAUNCH, stop)
     lines += [f".save {' '.join(names)}", f".tran {step:.4g} {stop:.6g} 0 {step:.4g}",
               ".control", "set wr_singlescale", "set wr_vecnames"]
     lines += control(setup.vdd, ckv_period, changes, first)
@@ -456,24 +440,26 @@ def check_pauses(log):
     return len(stops)
 
 
-def probe(setup):
-    """CKV period, from a run with a fine step, and time points a period for the step
-    run, from the Newton iterations of a short run at ten points a period."""
-    text, names = probe_deck(setup, PERIOD_RUN, PERIOD_STEP, "period.txt")
-    cpu = run_ngspice(setup.folder, "period", text)
-    wave = measure.load_wrdata(setup.folder / "period.txt", names)
-    period = 1 / measure.frequency(wave["time"], wave["v(ckv)"], setup.vdd / 2, start=PERIOD_SETTLE)
+def ring_fastest(setup):
+    """CKV frequency of the drawn ring at code 7 with VCTRL held at VDD, through the
+    oscillator fixture with its real loads."""
+    vdd = setup.vdd
+    lines = setup.preamble("ladclk divider, the ring at its fastest", kick=True)
+    lines += ring_circuit(vdd, f"dc {vdd}", ["dc 0"] * 3, "dc 0", "tie", kick=True)
+    lines += [".save v(ckv) v(vctrl) v(xvco.vref)", ".control", "set wr_singlescale", "set wr_vecnames"]
+    lines += point_lines("ring", BAND_FASTEST, vdd, vdd / 2, "top", f"{RING_GUESS:.4g}", f"{vdd:.4f}",
+                         steps=RING_STEPS)
+    setup.run("ring", lines + [".endc", ".end"])
+    frequency, vctrl, _ = read_point(setup.folder, "ring", vdd / 2)
+    if abs(vctrl - vdd) > VCTRL_TOLERANCE:
+        raise DividerError(f"VCTRL is {vctrl:.4f} V in the ring run, not VDD ({vdd:.4f} V)")
+    return frequency
 
-    text, _ = probe_deck(setup, PROBE, period / STEPS_PER_CKV[0], "probe.txt")
-    cpu += run_ngspice(setup.folder, "probe", text)
-    iterations, timepoints = probe_counts((setup.folder / "probe.log").read_text())
-    return period, steps_per_ckv(iterations, timepoints), iterations / timepoints, cpu
 
-
-def judge(setup, ckv_period, step):
-    """Counted ratios, allowed ratios, change offsets and ring frequency of the step run."""
-    text, names, codes = steps_deck(setup, ckv_period, step, "steps.txt")
-    cpu = run_ngspice(setup.folder, "steps", text, expected=(PAUSE, STALE))
+def judge(setup, frequency):
+    """Counted ratios, allowed ratios, change offsets and CKV frequency of the step run."""
+    text, names, codes = steps_deck(setup, frequency, "steps.txt")
+    setup.cpu += run_ngspice(setup.folder, "steps", text, expected=(PAUSE, STALE))
     log = (setup.folder / "steps.log").read_text()
     check_pauses(log)
     lost = [line for line in log.splitlines()
@@ -483,6 +469,7 @@ def judge(setup, ckv_period, step):
     wave = measure.load_wrdata(setup.folder / "steps.txt", names)
     time = wave["time"]
     level = setup.vdd / 2
+    measured = clock_check(time, wave["v(ckv)"], setup.vdd, frequency, RESET_RELEASE)
     ckv = measure.crossings(time, wave["v(ckv)"], level, "rise", minimum=2)
     ckfb = measure.crossings(time, wave["v(ckfb)"], level, "rise", minimum=2)
     initial, events = code_events(time, [wave[f"v(ndiv{bit})"] for bit in range(CODE_BITS)], level)
@@ -491,7 +478,7 @@ def judge(setup, ckv_period, step):
         raise DividerError(f"{len(codes)} codes launched, NDIV shows {len(seen)} changes ({seen[:6]}...)")
 
     # judged from the first launch on, the reset code's periods are start-up
-    judged = ckfb[ckfb >= events[0][0] - RATIOS[-1] * ckv_period]
+    judged = ckfb[ckfb >= events[0][0] - RATIOS[-1] / frequency]
 
     # a CKFB edge after the last CKV edge of the record closes no period that can be counted
     judged = judged[judged < ckv[-1]]
@@ -500,17 +487,12 @@ def judge(setup, ckv_period, step):
     for index in wrong_periods(ratios, allowed):
         print(f"wrong period at {judged[index] * 1e9:.3f} ns: {ratios[index]}, allowed "
               f"{sorted(allowed[index])}", file=sys.stderr)
-    frequency = (ckv.size - 1) / (ckv[-1] - ckv[0])
-    return ratios, allowed, change_offsets(judged, events), frequency, cpu
+    return ratios, allowed, change_offsets(judged, events), measured
 
 
-def run():
-    if not os.environ.get("SIGNOFF_HEADER"):
-        raise DividerError("run through signoff (signoff sim CONFIG divider), which sets SIGNOFF_HEADER")
-    setup = Setup()
-    ckv_period, points, probe_iterations, cpu = probe(setup)
-    ratios, allowed, offsets, frequency, steps_cpu = judge(setup, ckv_period, ckv_period / points)
-    cpu += steps_cpu
+def run(setup):
+    ring = ring_fastest(setup)
+    ratios, allowed, offsets, measured = judge(setup, MARGIN * ring)
 
     wrong = wrong_periods(ratios, allowed)
     settled = {n: sum(1 for ratios_of in allowed if ratios_of == {n}) for n in RATIOS}
@@ -524,7 +506,9 @@ def run():
         "ratio_errors": sum(1 for index in wrong if len(allowed[index]) == 1),
         "step_errors": sum(1 for index in wrong if len(allowed[index]) > 1),
         "n_periods_checked": len(ratios),
-        "ring_mhz": frequency / 1e6,
+        "ring_fastest_mhz": ring / 1e6,
+        "clock_mhz": MARGIN * ring / 1e6,
+        "ckv_mhz": measured / 1e6,
         "offsets_hit": hit,
     }
     for (old, new), count in hits.items():
@@ -533,16 +517,20 @@ def run():
         figures[f"offsets_{old}_{new}"] = count
     for n in RATIOS:
         figures[f"settled_n{n}"] = settled[n]
-    figures["probe_iterations_per_point"] = probe_iterations
-    figures["steps_per_ckv"] = points
-    figures["cpu_s"] = cpu
     return figures
 
 
 def main():
+    setup = None
     try:
-        figures = run()
-    except (DividerError, LoopError, measure.MeasurementError) as error:
+        if not os.environ.get("SIGNOFF_HEADER"):
+            raise DividerError("run through signoff (signoff sim CONFIG divider), which sets SIGNOFF_HEADER")
+        setup = Setup("divider")
+        figures = run(setup)
+        figures["cpu_s"] = setup.cpu_seconds()
+    except (DividerError, LoopError, FixtureError, measure.MeasurementError) as error:
+        if setup:
+            print(f"cpu_s = {setup.cpu_seconds():.6g}")
         sys.exit(f"divider: {error}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

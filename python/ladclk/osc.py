@@ -2,7 +2,7 @@ import argparse
 
 import numpy as np
 
-from ladclk.vcofixture import (BAND_STEP, LONG_SETTLE_TIME, REACH_DOWN, REACH_UP, SETTLE_TIME, WINDOW, FixtureError,
+from ladclk.vcofixture import (BAND_STEP, LONG_SETTLE_TIME, REACH_DOWN, REACH_UP, WINDOW, FixtureError,
                                circuit, cover, hold_pct, nearest_code, overlap_min_pct, point_lines, read_point, report,
                                unsettled)
 
@@ -16,8 +16,8 @@ WINDOW_TOLERANCE = 2e-3
 
 
 def open_deck(setup, title):
-    lines = setup.preamble(title)
-    lines += circuit(setup.vdd, f"dc {setup.vdd}", ["dc 0"] * 3, f"dc {setup.vdd}", "tie")
+    lines = setup.preamble(title, kick=True)
+    lines += circuit(setup.vdd, f"dc {setup.vdd}", ["dc 0"] * 3, f"dc {setup.vdd}", "tie", kick=True)
     return lines + [".save v(ckv) v(vctrl) v(xvco.vref)", ".control", "set wr_singlescale", "set wr_vecnames"]
 
 
@@ -27,27 +27,21 @@ def check_window(name, vctrl, vref, kind):
         raise FixtureError(f"{name}: VCTRL is {vctrl:.4f} V at the operating point, not {expected:.4f} V")
 
 
-# tuning range at VPARK and both window ends
+# tuning range at both window ends, VPARK at code 0 alone, whose VREF sets every window
 
-def parked(code, ends_only):
-    """Whether a code is measured at VPARK; with ends_only, code 0 alone sets the window."""
-    return code == 0 or not ends_only
-
-
-def range_deck(setup, ends_only=False):
-    lines = open_deck(setup, "ladclk osc, eight codes at VPARK and both window ends")
+def range_deck(setup):
+    lines = open_deck(setup, "ladclk osc, eight codes at both window ends")
 
     # each run is sized from the last one of its kind
+    lines += point_lines("c0_park", 0, setup.vdd, setup.vdd / 2, "park", kicked=True)
     for code in CODES:
         if code == 0:
-            guesses = {"park": None, "top": f"$park_period/{REACH_UP}", "bottom": f"$park_period*{REACH_DOWN}"}
+            guesses = {"top": f"$park_period/{REACH_UP}", "bottom": f"$park_period*{REACH_DOWN}"}
         else:
-            guesses = {kind: f"${kind}_period/{BAND_STEP}" for kind in KINDS}
-        for kind in KINDS:
-            if kind == "park" and not parked(code, ends_only):
-                continue
-            lines += point_lines(f"c{code}_{kind}", code, setup.vdd, setup.vdd / 2, kind, guesses[kind],
-                                 None if kind == "park" else f"${kind}")
+            guesses = {kind: f"${kind}_period/{BAND_STEP}" for kind in ("top", "bottom")}
+        for kind in ("bottom", "top"):
+            lines += point_lines(f"c{code}_{kind}", code, setup.vdd, setup.vdd / 2, kind, guesses[kind], f"${kind}",
+                                 kicked=True)
     return lines + [".endc", ".end"]
 
 
@@ -63,7 +57,7 @@ def retry_deck(setup, late):
             parts = parts[1:]
         code, kind = int(parts[0][1:]), parts[1]
         lines += point_lines(name, code, setup.vdd, setup.vdd / 2, kind, f"{period:.6g}",
-                             None if kind == "park" else f"{vctrl:.6g}", LONG_SETTLE_TIME)
+                             None if kind == "park" else f"{vctrl:.6g}", LONG_SETTLE_TIME, kicked=True)
     return lines + [".endc", ".end"]
 
 
@@ -71,47 +65,47 @@ def run_settled(setup, name, deck, points):
     """One deck of points, and the points whose ring had not settled once more with the long
     settling; returns the names run again."""
     setup.run(name, deck)
-    late = unsettled(setup.folder, points, setup.vdd / 2)
+    late = unsettled(setup.folder, points, setup.vdd / 2, kicked=True)
     if late:
         setup.run(f"{name}_retry", retry_deck(setup, late))
     return set(late)
 
 
-def measure_codes(setup, ends_only=False, retried=()):
-    """Each code's frequency at both window ends and at VPARK; with ends_only, VPARK at code 0
-    alone, whose VREF sets every window, and the codes are put in order by their bottoms."""
+def reader(setup, retried):
     level = setup.vdd / 2
 
     def read(name):
-        return read_point(setup.folder, name, level, LONG_SETTLE_TIME if name in retried else SETTLE_TIME)
+        return read_point(setup.folder, name, level, LONG_SETTLE_TIME if name in retried else None, kicked=True)
+    return read
 
+
+def measure_codes(setup, retried=()):
+    """Each code's frequency at both window ends and code 0's at VPARK, the codes put in
+    order by their bottoms."""
+    read = reader(setup, retried)
     frequency = {kind: np.full(len(CODES), np.nan) for kind in KINDS}
-    vpark, vref = np.full(len(CODES), np.nan), np.full(len(CODES), np.nan)
+    frequency["park"][0], vpark, vref = read("c0_park")
     for code in CODES:
-        if parked(code, ends_only):
-            frequency["park"][code], vpark[code], vref[code] = read(f"c{code}_park")
-        window_vref = vref[code] if parked(code, ends_only) else vref[0]
         for kind in ("bottom", "top"):
             name = f"c{code}_{kind}"
             frequency[kind][code], vctrl, _ = read(name)
-            check_window(name, vctrl, window_vref, kind)
-        middle = frequency["park"][code] if parked(code, ends_only) else None
+            check_window(name, vctrl, vref, kind)
+        middle = frequency["park"][code] if code == 0 else None
         inside = [value for value in (frequency["bottom"][code], middle, frequency["top"][code]) if value is not None]
         if any(later <= earlier for earlier, later in zip(inside, inside[1:])):
             raise FixtureError(f"code {code} tuning curve is not monotonic: "
                                f"{[round(value / 1e6, 2) for value in inside]} MHz")
-    order = "bottom" if ends_only else "park"
-    steps = frequency[order][1:] / frequency[order][:-1]
+    steps = frequency["bottom"][1:] / frequency["bottom"][:-1]
     if np.any(steps <= 1):
-        where = "at the window's bottom" if ends_only else "at VPARK"
-        raise FixtureError(f"the codes are not in order {where}: {np.round(frequency[order] / 1e6, 2).tolist()} MHz")
+        raise FixtureError(f"the codes are not in order at the window's bottom: "
+                           f"{np.round(frequency['bottom'] / 1e6, 2).tolist()} MHz")
     return frequency, vpark, vref
 
 
-def tuning_range(setup, ends_only=False):
-    points = [f"c{code}_{kind}" for code in CODES for kind in KINDS if kind != "park" or parked(code, ends_only)]
-    late = run_settled(setup, "osc", range_deck(setup, ends_only), points)
-    frequency, vpark, vref = measure_codes(setup, ends_only, late)
+def tuning_range(setup):
+    points = ["c0_park"] + [f"c{code}_{kind}" for code in CODES for kind in ("bottom", "top")]
+    late = run_settled(setup, "osc", range_deck(setup), points)
+    frequency, vpark, vref = measure_codes(setup, late)
     low, high = cover(frequency["bottom"], frequency["top"])
     result = {
         "cover_low_mhz": low / 1e6,
@@ -124,16 +118,11 @@ def tuning_range(setup, ends_only=False):
                 result[f"f_c{code}_{label}_mhz"] = frequency[kind][code] / 1e6
         result[f"span_c{code}"] = frequency["top"][code] / frequency["bottom"][code]
         if code:
-            order = "bottom" if ends_only else "park"
-            result[f"step_c{code}"] = frequency[order][code] / frequency[order][code - 1]
+            result[f"step_c{code}"] = frequency["bottom"][code] / frequency["bottom"][code - 1]
     result["retried_points"] = len(late)
-    result["vpark_v"] = float(np.nanmean(vpark))
-    result["vref_v"] = float(np.nanmean(vref))
+    result["vpark_v"] = vpark
+    result["vref_v"] = vref
     return result
-
-
-def tuning_ends(setup):
-    return tuning_range(setup, ends_only=True)
 
 
 # band hold, the code for 640 MHz chosen at one end of the temperature range and held at the other
@@ -144,7 +133,7 @@ def park_deck(setup):
         lines.append(f"option temp={temp}")
         for code in CODES:
             guess = None if code == 0 else f"$park_period/{BAND_STEP}"
-            lines += point_lines(f"t{temp}_c{code}_park", code, setup.vdd, setup.vdd / 2, "park", guess)
+            lines += point_lines(f"t{temp}_c{code}_park", code, setup.vdd, setup.vdd / 2, "park", guess, kicked=True)
     return lines + [".endc", ".end"]
 
 
@@ -154,18 +143,15 @@ def hold_deck(setup, holds):
     for temp, code, vref, period in holds:
         lines.append(f"option temp={temp}")
         lines += point_lines(f"t{temp}_c{code}_top", code, setup.vdd, setup.vdd / 2, "top",
-                             f"{period / REACH_UP:.6g}", f"{vref + WINDOW:.5f}")
+                             f"{period / REACH_UP:.6g}", f"{vref + WINDOW:.5f}", kicked=True)
         lines += point_lines(f"t{temp}_c{code}_bottom", code, setup.vdd, setup.vdd / 2, "bottom",
-                             f"{period * REACH_DOWN:.6g}", f"{vref - WINDOW:.5f}")
+                             f"{period * REACH_DOWN:.6g}", f"{vref - WINDOW:.5f}", kicked=True)
     return lines + [".endc", ".end"]
 
 
 def band_hold(setup):
-    level = setup.vdd / 2
     late = set()
-
-    def read(name):
-        return read_point(setup.folder, name, level, LONG_SETTLE_TIME if name in late else SETTLE_TIME)
+    read = reader(setup, late)
 
     names = [f"t{temp}_c{code}_park" for temp in (COLD, HOT) for code in CODES]
     late |= run_settled(setup, "osc_temp_park", park_deck(setup), names)
@@ -203,6 +189,9 @@ def band_hold(setup):
     for code in CODES:
         result[f"f_cold_c{code}_vpark_mhz"] = park[COLD][code] / 1e6
         result[f"f_hot_c{code}_vpark_mhz"] = park[HOT][code] / 1e6
+    for code in CODES[1:]:
+        result[f"step_cold_c{code}"] = park[COLD][code] / park[COLD][code - 1]
+        result[f"step_hot_c{code}"] = park[HOT][code] / park[HOT][code - 1]
     return result
 
 
@@ -212,12 +201,12 @@ def main():
                         help="osc_temp: choose the code for 640 MHz at -40 C and hold it at 125 C, and the reverse")
     parser.add_argument("--alone", action="store_true",
                         help="the VCO's own configuration: ladclk_vco from the sign-off netlist, its loads and "
-                             "drivers from the project's schematics, and VPARK at code 0 alone")
+                             "drivers from the project's schematics")
     args = parser.parse_args()
     if args.temp:
         report("osc_temp", band_hold, args.alone)
     else:
-        report("osc", tuning_ends if args.alone else tuning_range, args.alone)
+        report("osc", tuning_range, args.alone)
 
 if __name__ == "__main__":
     main()

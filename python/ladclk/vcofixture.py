@@ -18,11 +18,17 @@ ICP = 16
 TARGET = 640e6
 
 # the ring settles within 0.1% in about eight cycles, or in 15 to 20 ns where its bias nodes
-# are slower (hot, high codes), and trap at 55 steps a cycle reads about 0.3% low
+# are slower (hot, high codes). Gear's method at 55 steps a cycle reads 0.3 to 0.9% low against
+# 220 steps at tt, and the error moves irregularly with the step, so the step stays.
 STEPS_PER_CYCLE = 55
 SETTLE_CYCLES = 7
 SETTLE_TIME = 15e-9
 MIN_PERIODS = 6
+
+# a kicked ring is within 0.07% of its settled frequency from its fourth rising edge at tt
+KICKED_CYCLES = 3
+KICKED_TAIL = MIN_PERIODS + 1.5
+KICKED_FIRST_STOP = 30e-9
 PERIOD_SPREAD = 0.05
 HALVES_AGREE = 0.003
 
@@ -33,6 +39,11 @@ LONG_SETTLE_TIME = 45e-9
 # the first run of a series has no period to go by, so it takes 55 steps a cycle at 450 MHz
 FIRST_STEP = 40e-12
 FIRST_STOP = 45e-9
+
+# about 10 fC, most of a swing on a ring node
+KICK_NODE = "rn1"
+KICK_CURRENT = 200e-6
+KICK_WIDTH = 40e-12
 
 # period ratios of the band plan, for sizing the next run
 REACH_UP = 1.18
@@ -107,9 +118,14 @@ class Setup:
         text = "\n".join(path.read_text() for path in self.netlists)
         self.divider_input = self.folder / "ladclk_div_input.spice"
         self.divider_input.write_text(divider_input_stage(text))
+        self.ring_nets = subcircuit_nets(given, "ladclk_vco")
         self.cpu = 0.0
 
-    def preamble(self, title):
+    def preamble(self, title, kick=False):
+        """Title, includes and options of a deck; kick: the deck kicks the ring, whose node
+        must be a net of the VCO, because a kick into a net of its own would start nothing."""
+        if kick and KICK_NODE not in self.ring_nets:
+            raise FixtureError(f"ladclk_vco has no net {KICK_NODE} to kick the ring on")
         lines = [title, f".include {self.header}", f".include {kit_cells()}"]
         lines += [f".include {path}" for path in [*self.netlists, self.divider_input]]
 
@@ -135,6 +151,15 @@ def subcircuit(text, name):
         return netlist.subcircuit(text, name)
     except NetlistError as error:
         raise FixtureError(str(error)) from None
+
+
+def subcircuit_nets(text, name):
+    """Every net of a subcircuit that an element or a port names, in lower case."""
+    ports, body = subcircuit(text, name)
+    nets = {port.lower() for port in ports}
+    for line in body:
+        nets |= set(_element(line)[1])
+    return nets
 
 
 def _element(line):
@@ -198,13 +223,14 @@ def divider_input_stage(text):
 
 # test fixture
 
-def circuit(vdd, supply, band_supplies, park_supply, enable, window=True):
+def circuit(vdd, supply, band_supplies, park_supply, enable, window=True, kick=False):
     """The VCO with its real loads and drivers.
 
     supply: source of VDD and of the logic's supply; band_supplies and park_supply:
     sources of the tie cells of BAND0..2 and PARK; enable: 'tie' for EN from a tie
     cell, or the source behind the kit buffer that raises EN; window: whether vwin
-    can drive VCTRL.
+    can drive VCTRL; kick: a charge into one ring node at the start of every transient,
+    which is zero at the operating point.
     """
     lines = [f"vsup vsup 0 {supply}", "rsup vsup vdda 1", f"vdig vdig 0 {supply}"]
 
@@ -243,6 +269,10 @@ def circuit(vdd, supply, band_supplies, park_supply, enable, window=True):
     # loads on CKV
     lines += ["xbuf vdda 0 ckv en ckout ladclk_buf", "cload ckout 0 100f",
               "xdivider vdda 0 ckv ladclk_div_input"]
+
+    # the ring leaves its operating point at once rather than after some nanoseconds of growth
+    if kick:
+        lines.append(f"ikick 0 xvco.{KICK_NODE} pulse(0 {KICK_CURRENT:.3g} 0 20p 20p {KICK_WIDTH:.3g} 1)")
     return lines
 
 
@@ -252,12 +282,21 @@ def band_alters(code, vdd):
 
 # measurement
 
-def ring_frequency(time, ckv, level, settle=SETTLE_TIME):
-    """Mean CKV frequency once the ring has settled, failing on a stalled, bursting or drifting ring."""
-    edges = measure.crossings(time, ckv, level, "rise")[SETTLE_CYCLES:]
+def settle_time(settle, kicked):
+    if settle is not None:
+        return settle
+    return 0.0 if kicked else SETTLE_TIME
+
+
+def ring_frequency(time, ckv, level, settle=None, kicked=False):
+    """Mean CKV frequency once the ring has settled, failing on a stalled, bursting or drifting ring.
+    A kicked ring drops fewer of its first edges and needs no settling time of its own."""
+    settle = settle_time(settle, kicked)
+    skip = KICKED_CYCLES if kicked else SETTLE_CYCLES
+    edges = measure.crossings(time, ckv, level, "rise")[skip:]
     edges = edges[edges >= settle]
     if edges.size < MIN_PERIODS + 1:
-        raise FixtureError(f"CKV has {edges.size} rising edges after the first {SETTLE_CYCLES} and "
+        raise FixtureError(f"CKV has {edges.size} rising edges after the first {skip} and "
                            f"{settle * 1e9:.0f} ns, at least {MIN_PERIODS + 1} are needed")
     periods = np.diff(edges)
     typical = float(np.median(periods))
@@ -273,24 +312,29 @@ def ring_frequency(time, ckv, level, settle=SETTLE_TIME):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def point_lines(name, code, vdd, level, kind, guess=None, window=None, settle=SETTLE_TIME):
+def point_lines(name, code, vdd, level, kind, guess=None, window=None, settle=None, steps=STEPS_PER_CYCLE,
+                kicked=False):
     """Control lines for one ring point from its own operating point, written to NAME.txt.
 
     kind is 'park' (PARK asserted, VCTRL from the park divider) or 'bottom' or 'top'
     (VCTRL from vwin at `window`). guess is the expected CKV period as a control
-    expression, or None for fixed settings. The run's own period is kept in
+    expression, or None for fixed settings, and steps the time steps a period it gives.
+    kicked: the circuit kicks the ring, so the record is cut to what ring_frequency
+    reads of a kicked ring. The run's own period is kept in
     $KIND_period for the next guess, and a park point keeps VREF -+ 0.40 V in
     $bottom and $top.
     """
     lines = [f"* {name}", *band_alters(code, vdd), f"alter vpark dc = {vdd if kind == 'park' else 0}"]
     if kind != "park":
         lines.append(f"alter vwin dc = {window}")
+    settle = settle_time(settle, kicked)
+    lead, tail = (KICKED_CYCLES + 1, KICKED_TAIL) if kicked else (SETTLE_CYCLES + 2, MIN_PERIODS + 3)
     if guess is None:
-        lines += [f"set step = {FIRST_STEP:.4g}", f"set stop = {FIRST_STOP:.4g}"]
+        lines += [f"set step = {FIRST_STEP:.4g}", f"set stop = {KICKED_FIRST_STOP if kicked else FIRST_STOP:.4g}"]
     else:
-        lines += [f"let step = ({guess})/{STEPS_PER_CYCLE}", f"let settle = ({guess})*{SETTLE_CYCLES + 2}",
+        lines += [f"let step = ({guess})/{steps}", f"let settle = ({guess})*{lead}",
                   f"if settle < {settle:.4g}", f"let settle = {settle:.4g}", "end",
-                  f"let stop = settle + ({guess})*{MIN_PERIODS + 3}", 'set step = "$&step"', 'set stop = "$&stop"']
+                  f"let stop = settle + ({guess})*{tail}", 'set step = "$&step"', 'set stop = "$&stop"']
     lines += ["tran $step $stop 0 $step", f"wrdata {name}.txt v(ckv) v(vctrl) v(xvco.vref)"]
 
     # period for sizing the next run, where a failed measure is an ngspice error that fails the bench
@@ -305,23 +349,23 @@ def point_lines(name, code, vdd, level, kind, guess=None, window=None, settle=SE
     return lines + ["destroy all"]
 
 
-def read_point(folder, name, level, settle=SETTLE_TIME):
+def read_point(folder, name, level, settle=None, kicked=False):
     """CKV frequency and the operating point's VCTRL and VREF of one point."""
     wave = measure.load_wrdata(folder / f"{name}.txt", ["v(ckv)", "v(vctrl)", "v(xvco.vref)"])
     try:
-        frequency = ring_frequency(wave["time"], wave["v(ckv)"], level, settle)
+        frequency = ring_frequency(wave["time"], wave["v(ckv)"], level, settle, kicked)
     except FixtureError as error:
         raise type(error)(f"{name}: {error}") from None
     return frequency, float(wave["v(vctrl)"][0]), float(wave["v(xvco.vref)"][0])
 
 
-def unsettled(folder, points, level):
+def unsettled(folder, points, level, settle=None, kicked=False):
     """The points whose ring has not settled in its record, each with its CKV period and its
     operating point's VCTRL, for one run with the long settling."""
     late = {}
     for name in points:
         try:
-            read_point(folder, name, level)
+            read_point(folder, name, level, settle, kicked)
         except NotSettled:
             wave = measure.load_wrdata(folder / f"{name}.txt", ["v(ckv)", "v(vctrl)"])
             edges = measure.crossings(wave["time"], wave["v(ckv)"], level, "rise")
