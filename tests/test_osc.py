@@ -354,10 +354,10 @@ def test_fixed_settings_hold_a_slow_first_code():
 
 # a kicked ring
 
-def test_kicked_ring_is_read_from_its_fourth_edge():
-    # a ring that runs 1% fast for its first three periods and then at 600 MHz
+def test_kicked_ring_is_read_from_its_third_edge():
+    # a ring that runs 1% fast for its first two periods and then at 600 MHz
     period = 1 / (600 * MHZ)
-    edges = np.concatenate([np.arange(1, 5) * 0.99 * period, 4 * 0.99 * period + np.arange(1, 8) * period])
+    edges = np.concatenate([np.arange(1, 4) * 0.99 * period, 3 * 0.99 * period + np.arange(1, 8) * period])
     time = np.sort(np.concatenate([edges - 1e-12, edges + 1e-12, edges - period / 2]))
     ckv = np.where(np.isin(time, edges + 1e-12), 1.8, 0.0)
     ckv[np.isin(time, edges - period / 2)] = 0.0
@@ -368,8 +368,8 @@ def test_kicked_ring_is_read_from_its_fourth_edge():
 
 def test_kicked_point_records_what_its_reading_needs():
     lines = point_lines("c1_top", 1, 1.8, 0.9, "top", "1.2e-9", "1.25", kicked=True)
-    assert "let settle = (1.2e-9)*4" in lines and "if settle < 0" in lines
-    assert "let stop = settle + (1.2e-9)*7.5" in lines
+    assert "let settle = (1.2e-9)*3" in lines and "if settle < 0" in lines
+    assert "let stop = settle + (1.2e-9)*7" in lines
     lines = point_lines("c1_top", 1, 1.8, 0.9, "top", "1.2e-9", "1.25")
     assert "let settle = (1.2e-9)*9" in lines and "if settle < 1.5e-08" in lines
     assert "let stop = settle + (1.2e-9)*9" in lines
@@ -380,7 +380,7 @@ def test_kicked_first_point_holds_a_slow_first_code():
     # with its first rising edge a period after the kick
     period = 1 / (360 * MHZ)
     assert vcofixture.KICKED_FIRST_STOP >= (vcofixture.KICKED_CYCLES + vcofixture.MIN_PERIODS + 1) * period
-    assert "set stop = 3e-08" in point_lines("c0_park", 0, 1.8, 0.9, "park", kicked=True)
+    assert "set stop = 2.6e-08" in point_lines("c0_park", 0, 1.8, 0.9, "park", kicked=True)
 
 
 def test_kick_needs_the_ring_node(monkeypatch, tmp_path):
@@ -450,23 +450,95 @@ class Recorder(Folder):
         self.decks[name] = lines
 
 
+class Bench(Recorder):
+    """Writes each point that a deck runs, from frequencies at VPARK by temperature and code;
+    a window end reads 20% above or 25% below its code at VPARK."""
+
+    def __init__(self, path, parks):
+        super().__init__(path)
+        self.parks = parks
+
+    drifting = set()
+
+    def run(self, name, lines):
+        super().run(name, lines)
+        vref = {-40: 0.85, 125: 0.86}
+        for line in lines:
+            found = re.fullmatch(r"\* t(-?\d+)_c(\d)_(park|top|bottom)", line)
+            if found:
+                temp, code, kind = int(found[1]), int(found[2]), found[3]
+                park = self.parks[temp][code]
+                frequency, vctrl = {"park": (park, 0.846), "top": (1.2 * park, vref[temp] + 0.4),
+                                    "bottom": (0.75 * park, vref[temp] - 0.4)}[kind]
+                if line[2:] in self.drifting and not name.endswith("_retry"):
+                    write_drifting_point(self.folder, line[2:], vctrl)
+                else:
+                    write_point(self.folder, line[2:], frequency, vctrl, vref[temp])
+
+
 def test_band_hold_holds_each_choice_at_the_other_end(tmp_path):
-    cold = 460 * MHZ * 1.1 ** np.arange(8)
-    for code in range(8):
-        write_point(tmp_path, f"t-40_c{code}_park", cold[code], 0.846, 0.85)
-        write_point(tmp_path, f"t125_c{code}_park", 0.93 * cold[code], 0.846, 0.86)
-    write_point(tmp_path, "t125_c3_bottom", 500 * MHZ, 0.46, 0.86)
-    write_point(tmp_path, "t125_c3_top", 700 * MHZ, 1.26, 0.86)
-    write_point(tmp_path, "t-40_c4_bottom", 600 * MHZ, 0.45, 0.85)
-    write_point(tmp_path, "t-40_c4_top", 900 * MHZ, 1.25, 0.85)
-    setup = Recorder(tmp_path)
+    cold = np.array([510, 555, 603, 654, 710, 769, 836, 906]) * MHZ
+    hot = np.array([475, 537, 610, 686, 768, 856, 946, 1037]) * MHZ
+    setup = Bench(tmp_path, {-40: cold, 125: hot})
     result = osc.band_hold(setup)
-    assert (result["code_chosen_cold"], result["code_chosen_hot"]) == (3, 4)
-    assert result["hold_hot_pct"] == pytest.approx(100 * (700 / 640 - 1), rel=1e-3)
-    assert result["hold_cold_pct"] == pytest.approx(100 * (640 / 600 - 1), rel=1e-3)
+    assert (result["code_chosen_cold"], result["code_chosen_hot"]) == (3, 2)
+    assert result["hold_hot_pct"] == pytest.approx(100 * min(1.2 * 686 / 640 - 1, 640 / (0.75 * 686) - 1), rel=1e-3)
+    assert result["hold_cold_pct"] == pytest.approx(100 * min(1.2 * 603 / 640 - 1, 640 / (0.75 * 603) - 1), rel=1e-3)
+    assert result["park_points"] == 4
+    assert sorted(setup.decks) == ["osc_temp_hold", "osc_temp_park0", "osc_temp_park1"]
     hold = setup.decks["osc_temp_hold"]
     assert hold.index("option temp=125") < hold.index("* t125_c3_top") < hold.index("option temp=-40")
     assert "alter vwin dc = 1.26000" in hold and "alter vwin dc = 0.45000" in hold
+    assert "* t-40_c2_bottom" in hold
+
+
+def test_band_hold_runs_each_choice_at_vpark_at_the_other_end(tmp_path):
+    cold = 560 * MHZ * 1.1 ** (np.arange(8) - 3)
+    hot = 700 * MHZ * 1.1 ** (np.arange(8) - 3)
+    setup = Bench(tmp_path, {-40: cold, 125: hot})
+    result = osc.band_hold(setup)
+    assert (result["code_chosen_cold"], result["code_chosen_hot"]) == (4, 2)
+    held = setup.decks["osc_temp_park_held"]
+    assert "* t125_c4_park" in held and "* t-40_c2_park" in held
+    assert result["f_hot_c4_vpark_mhz"] == pytest.approx(hot[4] / MHZ, rel=1e-4)
+    assert result["park_points"] == 7
+
+
+def test_search_starts_with_fixed_settings_and_sizes_each_run_from_its_neighbour(tmp_path):
+    cold = 400 * MHZ * 1.1 ** np.arange(8)
+    setup = Bench(tmp_path, {-40: cold, 125: cold})
+    osc.band_hold(setup)
+    first = setup.decks["osc_temp_park0"]
+    assert "set step = 4e-11" in first
+    second = setup.decks["osc_temp_park1"]
+    assert f"let step = ({1 / cold[3] / 1.1:.6g})/55" in second
+
+
+@pytest.mark.parametrize("frequencies, code", [
+    ({3: 654}, 2),
+    ({3: 600}, 4),
+    ({2: 603, 3: 654}, None),
+    ({3: 640, 4: 700}, None),
+    ({0: 700}, None),
+    ({7: 600}, None),
+    ({1: 700, 2: 750}, 0),
+])
+def test_next_code_steps_towards_640_mhz(frequencies, code):
+    assert osc.next_code({key: value * MHZ for key, value in frequencies.items()}) == code
+
+
+@pytest.mark.parametrize("frequencies, message", [
+    ({2: 700, 3: 650}, "not in order"),
+    ({1: 500, 3: 700}, "no code run between them"),
+])
+def test_next_code_refuses(frequencies, message):
+    with pytest.raises(FixtureError, match=message):
+        osc.next_code({key: value * MHZ for key, value in frequencies.items()})
+
+
+def test_nearest_of_the_codes_run():
+    assert osc.nearest_of({2: 603 * MHZ, 3: 654 * MHZ}) == 3
+    assert osc.nearest_of({3: 654 * MHZ, 2: 630 * MHZ}) == 2
 
 
 # the VCO's own configuration
@@ -575,17 +647,9 @@ def test_retry_deck_runs_a_band_hold_point_at_its_temperature():
 
 
 def test_band_hold_runs_an_unsettled_point_again(tmp_path):
-    cold = 460 * MHZ * 1.1 ** np.arange(8)
-    for code in range(8):
-        write_point(tmp_path, f"t-40_c{code}_park", cold[code], 0.846, 0.85)
-        write_point(tmp_path, f"t125_c{code}_park", 0.93 * cold[code], 0.846, 0.86)
-    write_drifting_point(tmp_path, "t-40_c0_park", 0.846)
-    write_point(tmp_path, "t125_c3_bottom", 500 * MHZ, 0.46, 0.86)
-    write_point(tmp_path, "t125_c3_top", 700 * MHZ, 1.26, 0.86)
-    write_point(tmp_path, "t-40_c4_bottom", 600 * MHZ, 0.45, 0.85)
-    write_point(tmp_path, "t-40_c4_top", 900 * MHZ, 1.25, 0.85)
-    setup = Recorder(tmp_path)
+    cold = 545 * MHZ * 1.1 ** (np.arange(8) - 3)
+    setup = Bench(tmp_path, {-40: cold, 125: 1.05 * cold})
+    setup.drifting = {"t-40_c3_park"}
     osc.band_hold(setup)
-    assert "osc_temp_park_retry" in setup.decks and "* t-40_c0_park" in setup.decks["osc_temp_park_retry"]
+    assert "osc_temp_park0_retry" in setup.decks and "* t-40_c3_park" in setup.decks["osc_temp_park0_retry"]
     assert "osc_temp_hold_retry" not in setup.decks
-

@@ -3,8 +3,8 @@ import argparse
 import numpy as np
 
 from ladclk.vcofixture import (BAND_STEP, LONG_SETTLE_TIME, REACH_DOWN, REACH_UP, WINDOW, FixtureError,
-                               circuit, cover, hold_pct, nearest_code, overlap_min_pct, point_lines, read_point, report,
-                               unsettled)
+                               TARGET, circuit, cover, hold_pct, nearest_code, overlap_min_pct, point_lines, read_point,
+                               report, unsettled)
 
 CODES = range(8)
 KINDS = ("park", "top", "bottom")
@@ -127,14 +127,85 @@ def tuning_range(setup):
 
 # band hold, the code for 640 MHz chosen at one end of the temperature range and held at the other
 
-def park_deck(setup):
-    lines = open_deck(setup, "ladclk osc_temp, eight codes at VPARK at -40 and 125 C")
-    for temp in (COLD, HOT):
+# the codes rise in frequency (osc checks their order at the window's bottom), so the code nearest
+# 640 MHz at VPARK is one of the two that bracket it. The search starts at SEARCH_START and steps one
+# code at a time towards 640 MHz, so that each run is sized from its neighbour as in osc.
+SEARCH_START = 3
+
+
+def park_deck(setup, points):
+    """points: (temperature, code, (neighbour, its CKV period) or None) of each point at VPARK;
+    a point with no neighbour run takes the fixed settings."""
+    lines = open_deck(setup, "ladclk osc_temp, codes at VPARK near 640 MHz at -40 and 125 C")
+    for temp, code, neighbour in points:
         lines.append(f"option temp={temp}")
-        for code in CODES:
-            guess = None if code == 0 else f"$park_period/{BAND_STEP}"
-            lines += point_lines(f"t{temp}_c{code}_park", code, setup.vdd, setup.vdd / 2, "park", guess, kicked=True)
+        guess = None if neighbour is None else f"{neighbour[1] * BAND_STEP ** (neighbour[0] - code):.6g}"
+        lines += point_lines(f"t{temp}_c{code}_park", code, setup.vdd, setup.vdd / 2, "park", guess, kicked=True)
     return lines + [".endc", ".end"]
+
+
+def run_parked(setup, name, wanted, park, vref, late):
+    """Runs the (temperature, code) points of wanted at VPARK in one deck, each sized from a
+    neighbouring code run before, and enters their frequency and VREF in park and vref."""
+    points = []
+    for temp, code in wanted:
+        neighbours = [other for other in (code - 1, code + 1) if other in park[temp]]
+        points.append((temp, code, (neighbours[0], 1 / park[temp][neighbours[0]]) if neighbours else None))
+    names = [f"t{temp}_c{code}_park" for temp, code in wanted]
+    late |= run_settled(setup, name, park_deck(setup, points), names)
+    read = reader(setup, late)
+    for temp, code in wanted:
+        park[temp][code], _, vref[temp][code] = read(f"t{temp}_c{code}_park")
+
+
+def next_code(frequencies, target=TARGET):
+    """The code to run next at one temperature, from the frequencies at VPARK measured so
+    far ({code: Hz}), or None once the code nearest target is known."""
+    codes = sorted(frequencies)
+    values = [frequencies[code] for code in codes]
+    if any(later <= earlier for earlier, later in zip(values, values[1:])):
+        raise FixtureError("the codes at VPARK are not in order: " + ", ".join(
+            f"code {code} {frequencies[code] / 1e6:.2f} MHz" for code in codes))
+    below = [code for code in codes if frequencies[code] <= target]
+    above = [code for code in codes if frequencies[code] > target]
+    if below and above:
+        if below[-1] + 1 != above[0]:
+            raise FixtureError(f"codes {below[-1]} and {above[0]} bracket {target / 1e6:.0f} MHz with no code "
+                               "run between them")
+        return None
+    if not above:
+        return None if below[-1] == CODES[-1] else below[-1] + 1
+    return None if above[0] == CODES[0] else above[0] - 1
+
+
+def park_search(setup, late):
+    """Each temperature's frequencies ({code: Hz}) and VREF ({code: V}) at VPARK of the codes
+    run, enough to tell the code nearest 640 MHz at each and to hold it at the other.
+    late collects the points run again."""
+    park = {COLD: {}, HOT: {}}
+    vref = {COLD: {}, HOT: {}}
+    pending = {COLD: SEARCH_START, HOT: SEARCH_START}
+    for number in range(len(CODES)):
+        wanted = [(temp, code) for temp, code in pending.items() if code is not None]
+        if not wanted:
+            break
+        run_parked(setup, f"osc_temp_park{number}", wanted, park, vref, late)
+        pending = {temp: next_code(park[temp]) for temp in park}
+    else:
+        raise FixtureError(f"the search at VPARK did not end: {park}")
+
+    # each chosen code at the other temperature, where its VREF sets the window
+    chosen = {temp: nearest_of(park[temp]) for temp in park}
+    wanted = [(other, chosen[temp]) for temp, other in ((COLD, HOT), (HOT, COLD)) if chosen[temp] not in park[other]]
+    if wanted:
+        run_parked(setup, "osc_temp_park_held", wanted, park, vref, late)
+    return park, vref, chosen
+
+
+def nearest_of(frequencies):
+    """Code nearest 640 MHz of those run ({code: Hz})."""
+    codes = sorted(frequencies)
+    return codes[nearest_code([frequencies[code] for code in codes])]
 
 
 def hold_deck(setup, holds):
@@ -152,16 +223,7 @@ def hold_deck(setup, holds):
 def band_hold(setup):
     late = set()
     read = reader(setup, late)
-
-    names = [f"t{temp}_c{code}_park" for temp in (COLD, HOT) for code in CODES]
-    late |= run_settled(setup, "osc_temp_park", park_deck(setup), names)
-    park = {temp: np.zeros(len(CODES)) for temp in (COLD, HOT)}
-    vref = {temp: np.zeros(len(CODES)) for temp in (COLD, HOT)}
-    for temp in (COLD, HOT):
-        for code in CODES:
-            park[temp][code], _, vref[temp][code] = read(f"t{temp}_c{code}_park")
-
-    chosen = {COLD: nearest_code(park[COLD]), HOT: nearest_code(park[HOT])}
+    park, vref, chosen = park_search(setup, late)
     holds = [(other, chosen[temp], vref[other][chosen[temp]], 1 / park[other][chosen[temp]])
              for temp, other in ((COLD, HOT), (HOT, COLD))]
     names = [f"t{temp}_c{code}_{kind}" for temp, code, _, _ in holds for kind in ("top", "bottom")]
@@ -186,12 +248,11 @@ def band_hold(setup):
         "f_cold_bottom_mhz": ends[COLD, "bottom"] / 1e6,
         "f_cold_top_mhz": ends[COLD, "top"] / 1e6,
     }
-    for code in CODES:
-        result[f"f_cold_c{code}_vpark_mhz"] = park[COLD][code] / 1e6
-        result[f"f_hot_c{code}_vpark_mhz"] = park[HOT][code] / 1e6
-    for code in CODES[1:]:
-        result[f"step_cold_c{code}"] = park[COLD][code] / park[COLD][code - 1]
-        result[f"step_hot_c{code}"] = park[HOT][code] / park[HOT][code - 1]
+    for label, temp in (("cold", COLD), ("hot", HOT)):
+        for code in sorted(park[temp]):
+            result[f"f_{label}_c{code}_vpark_mhz"] = park[temp][code] / 1e6
+    result["park_points"] = len(park[COLD]) + len(park[HOT])
+    result["retried_points"] = len(late)
     return result
 
 

@@ -25,10 +25,12 @@ SETTLE_CYCLES = 7
 SETTLE_TIME = 15e-9
 MIN_PERIODS = 6
 
-# a kicked ring is within 0.07% of its settled frequency from its fourth rising edge at tt
-KICKED_CYCLES = 3
-KICKED_TAIL = MIN_PERIODS + 1.5
-KICKED_FIRST_STOP = 30e-9
+# a kicked ring read over six periods from its third rising edge agrees within 0.03% with its
+# reading from the fourth at tt, ss and ff (codes 0, 4 and 7 at VPARK). Both read up to 0.4% above
+# the ring 50 to 90 ns on, as its filtered lines move.
+KICKED_CYCLES = 2
+KICKED_TAIL = MIN_PERIODS + 1
+KICKED_FIRST_STOP = 26e-9
 PERIOD_SPREAD = 0.05
 HALVES_AGREE = 0.003
 
