@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -46,14 +47,26 @@ def test_settle_of_the_bias():
 
 
 def test_settle_waits_for_the_ring():
-    time, current, ckv, en = case(100 * NS, 20 * NS, 400 * NS)
-    assert settle(time, current, ckv, en, VDD, FINAL, 100 * NS, "fast") == pytest.approx(300 * NS, abs=2 * NS)
+    time, current, ckv, en = case(100 * NS, 20 * NS, 400 * NS, stop=700 * NS)
+    assert settle(time, current, ckv, en, VDD, FINAL, 100 * NS, "fast", 0.6 * US) == pytest.approx(300 * NS,
+                                                                                                abs=2 * NS)
 
 
 def test_settle_waits_for_the_bias_after_the_ring():
-    time, current, ckv, en = case(100 * NS, 80 * NS, 200 * NS)
+    time, current, ckv, en = case(100 * NS, 80 * NS, 200 * NS, stop=700 * NS)
     expected = 80 * NS * np.log(100)
-    assert settle(time, current, ckv, en, VDD, FINAL, 100 * NS, "fast") == pytest.approx(expected, abs=2 * NS)
+    assert settle(time, current, ckv, en, VDD, FINAL, 100 * NS, "fast", 0.6 * US) == pytest.approx(expected,
+                                                                                                abs=2 * NS)
+
+
+def test_settle_needs_the_hold_inside_the_record():
+    # settled 276 ns after the ramp, which a record of 0.35 us does not show held for 0.1 us
+    time, current, ckv, en = case(100 * NS, 60 * NS, 200 * NS, stop=100 * NS + startup.RECORDS[0])
+    with pytest.raises(vcofixture.NotSettled, match="at least 0.10 us"):
+        settle(time, current, ckv, en, VDD, FINAL, 100 * NS, "fast")
+    time, current, ckv, en = case(100 * NS, 50 * NS, 200 * NS, stop=100 * NS + startup.RECORDS[0])
+    assert settle(time, current, ckv, en, VDD, FINAL, 100 * NS, "fast") == pytest.approx(50 * NS * np.log(100),
+                                                                                        abs=2 * NS)
 
 
 def test_settle_is_zero_when_both_are_ready_at_the_end_of_the_ramp():
@@ -102,7 +115,7 @@ def test_settle_fails_against_a_wrong_final_value():
 
 def test_settle_fails_on_a_stopped_ring():
     time, current, ckv, en = case(100 * NS, 20 * NS, 60 * NS)
-    ckv[time > 500 * NS] = 0
+    ckv[time > 350 * NS] = 0
     with pytest.raises(FixtureError, match="not rail to rail"):
         settle(time, current, ckv, en, VDD, FINAL, 100 * NS, "fast")
 
@@ -215,7 +228,7 @@ def test_deck_runs_each_case_with_its_code():
     assert "alter @vsup[pwl] = [ 0 0 1e-05 1.8 ]" in block
     assert "alter @vband2[pwl] = [ 0 0 1e-05 1.8 ]" in block
     assert "alter @venable[pwl] = [ 0 0 1e-05 0 1.00001e-05 1.8 ]" in block
-    assert any(line.startswith("tran 2e-08 1.06e-05 ") for line in block)
+    assert any(line.startswith("tran 2e-08 1.035e-05 ") for line in block)
     fast_code0 = lines[lines.index("* fast ramp, code 0"):][:12]
     assert "alter @vband0[pwl] = [ 0 0 1e-07 0 ]" in fast_code0
     assert not any("vwin" in line for line in lines)
@@ -232,3 +245,50 @@ def test_bench_fails_without_the_divider(tmp_path):
                             cwd=ROOT)
     assert result.returncode != 0
     assert "0 subcircuits named ladclk_div" in result.stderr
+
+
+class Ramps:
+    """Writes the record of each case that a deck runs, I_B settling with the time constant of
+    its case from the end of the ramp or the rise of EN, and the operating points in its log."""
+
+    vdd = VDD
+
+    def __init__(self, folder, taus):
+        self.folder = folder
+        self.taus = taus
+        self.decks = {}
+
+    def preamble(self, title):
+        return [title]
+
+    def run(self, name, lines):
+        self.decks[name] = lines
+        (self.folder / f"{name}.log").write_text(f"final_c0 = {FINAL}\nfinal_c7 = {FINAL}\n")
+        for index, line in enumerate(lines):
+            found = re.fullmatch(r"\* (fast|slow) ramp, code (\d)", line)
+            if not found:
+                continue
+            ramp, code = found[1], int(found[2])
+            stop = float(next(line for line in lines[index:] if line.startswith("tran ")).split()[2])
+            start = startup.RAMPS[ramp]
+            time = np.concatenate([np.linspace(0, start - 1 * NS, 50), np.arange(start, stop, STEP)])
+            current = np.where(time > start, FINAL * (1 - np.exp(-(time - start) / self.taus[ramp, code])), 0.0)
+            ckv = clock(time, start + 10 * NS, 1.2 * NS)
+            en = np.where(time < start, 0.0, VDD)
+            rows = [f" time v(ckv) v(en) {startup.DIODE}"]
+            rows += [f" {a:.9e} {b:.6e} {c:.6e} {d:.6e}" for a, b, c, d in zip(time, ckv, en, current)]
+            (self.folder / f"{ramp}_c{code}.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_a_case_without_its_hold_runs_again_on_the_next_record(tmp_path):
+    taus = {(ramp, code): 30 * NS for ramp in startup.RAMPS for code in startup.CODES}
+    taus["fast", 7] = 60 * NS
+    setup = Ramps(tmp_path, taus)
+    result = startup.figures(setup)
+    assert list(setup.decks) == ["startup", "startup_record1"]
+    again = setup.decks["startup_record1"]
+    assert "* fast ramp, code 7" in again and "* fast ramp, code 0" not in again
+    assert "tran 2e-09 7e-07 0 2e-09" in again
+    assert result["settle_fast_c7_us"] == pytest.approx(0.06 * np.log(100), abs=0.002)
+    assert result["settle_slow_c0_us"] == pytest.approx(0.03 * np.log(100), abs=0.002)
+    assert result["settle_us"] == result["settle_fast_c7_us"]

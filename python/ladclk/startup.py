@@ -8,10 +8,14 @@ from ladclk.vcofixture import FixtureError, NotSettled, bits, circuit, report, r
 CODES = (0, 7)
 RAMPS = {"fast": 100e-9, "slow": 10e-6}
 LONGEST_STEP = {"fast": 2e-9, "slow": 20e-9}
-# the record runs 0.1 us past the bound, so that a pass shows I_B staying inside; a case that
-# has not settled by then runs again for the long record, so that its figure is still printed
-RECORD = 0.6e-6
-LONG_RECORD = 1.2e-6
+# a case is judged once I_B and the ring have stayed settled for HOLD, as long as a pass at the
+# 0.5 us bound stays settled on a 0.6 us record. The first record holds the corners' settling
+# (0.12 to 0.22 us) and the hold, and a case without its hold runs again on the next record, so
+# that its figure is still printed.
+HOLD = 0.1e-6
+RECORDS = (0.35e-6, 0.6e-6, 1.2e-6)
+RECORD = RECORDS[0]
+LONG_RECORD = RECORDS[-1]
 EDGE = 100e-12
 TOLERANCE = 0.01
 MEAN_WIDTH = 10e-9
@@ -100,7 +104,13 @@ def settle(time, current, ckv, en, vdd, final, ramp_end, name, record=RECORD):
         raise FixtureError(f"CKV swings {np.min(ckv[tail]):.3f} to {np.max(ckv[tail]):.3f} V at the end, "
                            "not rail to rail")
     running = running_since(measure.crossings(time, ckv, vdd / 2, "rise"), time[-1], STEADY_RATIO)
-    return max(biased, running, start) - start
+    settled = max(biased, running, start)
+    if grid[-1] - settled < HOLD:
+        raise NotSettled(f"I_B and the ring are settled {(settled - start) * 1e6:.3f} us after "
+                         f"{'EN rises' if name == 'slow' else 'the ramp ends'} and stay so for "
+                         f"{(grid[-1] - settled) * 1e6:.3f} us of the record, at least {HOLD * 1e6:.2f} us "
+                         "are needed")
+    return settled - start
 
 
 def judge(setup, cases, final, record, result, failures):
@@ -121,16 +131,18 @@ def judge(setup, cases, final, record, result, failures):
 
 
 def figures(setup):
-    cases = [(name, code) for name in RAMPS for code in CODES]
-    setup.run("startup", deck(setup, cases))
+    late = [(name, code) for name in RAMPS for code in CODES]
+    setup.run("startup", deck(setup, late, RECORDS[0]))
     final = final_currents((setup.folder / "startup.log").read_text())
     result, failures = {}, {}
-    late = judge(setup, cases, final, RECORD, result, failures)
-    if late:
+    late = judge(setup, late, final, RECORDS[0], result, failures)
+    for number, record in enumerate(RECORDS[1:], start=1):
+        if not late:
+            break
         for case in late:
             del failures[case]
-        setup.run("startup_long", deck(setup, late, LONG_RECORD))
-        judge(setup, late, final, LONG_RECORD, result, failures)
+        setup.run(f"startup_record{number}", deck(setup, late, record))
+        late = judge(setup, late, final, record, result, failures)
     if failures:
         raise FixtureError("; ".join(failures.values()))
     worst = max(result.values())
