@@ -218,7 +218,8 @@ def test_deck_of_the_late_cases_runs_the_long_record():
     lines = deck(Folder(), [("fast", 7)], startup.LONG_RECORD)
     assert "* fast ramp, code 7" in lines and "* fast ramp, code 0" not in lines
     assert not any(line.startswith("* slow ramp") for line in lines)
-    assert [line for line in lines if line.startswith("tran ")] == ["tran 2e-09 1.3e-06 0 2e-09"]
+    assert [line for line in lines if line.startswith("tran ")] == ["tran 5e-11 1.3e-06 0 5e-11"]
+    assert lines[lines.index("tran 5e-11 1.3e-06 0 5e-11") - 1] == "option trtol=25"
 
 
 def test_deck_runs_each_case_with_its_code():
@@ -228,7 +229,7 @@ def test_deck_runs_each_case_with_its_code():
     assert "alter @vsup[pwl] = [ 0 0 1e-05 1.8 ]" in block
     assert "alter @vband2[pwl] = [ 0 0 1e-05 1.8 ]" in block
     assert "alter @venable[pwl] = [ 0 0 1e-05 0 1.00001e-05 1.8 ]" in block
-    assert any(line.startswith("tran 2e-08 1.035e-05 ") for line in block)
+    assert "option trtol=7" in block and any(line.startswith("tran 2e-08 1.035e-05 ") for line in block)
     fast_code0 = lines[lines.index("* fast ramp, code 0"):][:12]
     assert "alter @vband0[pwl] = [ 0 0 1e-07 0 ]" in fast_code0
     assert not any("vwin" in line for line in lines)
@@ -288,7 +289,7 @@ def test_a_case_without_its_hold_runs_again_on_the_next_record(tmp_path):
     assert list(setup.decks) == ["startup", "startup_record1"]
     again = setup.decks["startup_record1"]
     assert "* fast ramp, code 7" in again and "* fast ramp, code 0" not in again
-    assert "tran 2e-09 7e-07 0 2e-09" in again
+    assert "tran 5e-11 7e-07 0 5e-11" in again
     assert result["settle_fast_c7_us"] == pytest.approx(0.06 * np.log(100), abs=0.002)
     assert result["settle_slow_c0_us"] == pytest.approx(0.03 * np.log(100), abs=0.002)
     assert result["settle_us"] == result["settle_fast_c7_us"]

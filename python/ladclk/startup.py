@@ -7,7 +7,11 @@ from ladclk.vcofixture import FixtureError, NotSettled, bits, circuit, report, r
 
 CODES = (0, 7)
 RAMPS = {"fast": 100e-9, "slow": 10e-6}
-LONGEST_STEP = {"fast": 2e-9, "slow": 20e-9}
+# the fast ramp's ring steps at its 50 ps limit with the error control eased (trtol 25), which moved
+# the settling of code 7 at tt by 0.5 ns for 31% fewer iterations. The slow ramp keeps the error
+# control, because its 10 us with EN low need long steps.
+LONGEST_STEP = {"fast": 50e-12, "slow": 20e-9}
+TRTOL = {"fast": 25, "slow": 7}
 # a case is judged once I_B and the ring have stayed settled for HOLD, as long as a pass at the
 # 0.5 us bound stays settled on a 0.6 us record. The first record holds the corners' settling
 # (0.12 to 0.22 us) and the hold, and a case without its hold runs again on the next record, so
@@ -63,7 +67,7 @@ def deck(setup, cases=None, record=RECORD):
 
         # large steps while EN is low, and the ring's edges set the step once it runs
         step = LONGEST_STEP[name]
-        lines += [f"tran {step:.3g} {length + record:.6g} 0 {step:.3g}",
+        lines += [f"option trtol={TRTOL[name]}", f"tran {step:.3g} {length + record:.6g} 0 {step:.3g}",
                   f"wrdata {name}_c{code}.txt v(ckv) v(en) {DIODE}", "destroy all"]
     return lines + [".endc", ".end"]
 
