@@ -321,6 +321,7 @@ def test_deck_parks_code_0_alone_and_kicks_the_ring():
     assert sum(1 for line in lines if line.startswith("* c") and line.endswith(("_top", "_bottom"))) == 16
     assert sum(1 for line in lines if line.startswith("ikick 0 xvco.rn1 pulse(0 0.0002 0 ")) == 1
     assert lines.index("* c0_park") < lines.index("* c0_bottom") < lines.index("* c0_top") < lines.index("* c1_bottom")
+    assert lines.count(".option trtol=25") == 1
 
 
 def test_measure_codes_checks_the_window(tmp_path):

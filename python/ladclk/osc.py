@@ -9,6 +9,7 @@ from ladclk.vcofixture import (BAND_STEP, LONG_SETTLE_TIME, REACH_DOWN, REACH_UP
 CODES = range(8)
 KINDS = ("park", "top", "bottom")
 COLD = -40
+TRTOL = 25
 HOT = 125
 
 # the window ends may differ from VREF -+ 0.40 V by the pass gate's drop alone
@@ -16,7 +17,9 @@ WINDOW_TOLERANCE = 2e-3
 
 
 def open_deck(setup, title):
-    lines = setup.preamble(title, kick=True)
+    # trtol 25 takes a third off the run and moves no frequency at tt by more than 0.26%, inside
+    # the 0.3 to 0.9% that the 55 steps a cycle already cost
+    lines = setup.preamble(title, kick=True) + [f".option trtol={TRTOL}"]
     lines += circuit(setup.vdd, f"dc {setup.vdd}", ["dc 0"] * 3, f"dc {setup.vdd}", "tie", kick=True)
     return lines + [".save v(ckv) v(vctrl) v(xvco.vref)", ".control", "set wr_singlescale", "set wr_vecnames"]
 
