@@ -2,13 +2,14 @@ import argparse
 
 import numpy as np
 
-from ladclk.vcofixture import (BAND_STEP, LONG_SETTLE_TIME, REACH_DOWN, REACH_UP, SETTLE_TIME, WINDOW, FixtureError,
-                               circuit, cover, hold_pct, nearest_code, overlap_min_pct, point_lines, read_point, report,
-                               unsettled)
+from ladclk.vcofixture import (BAND_STEP, LONG_SETTLE_TIME, REACH_DOWN, REACH_UP, WINDOW, FixtureError,
+                               TARGET, circuit, cover, hold_pct, nearest_code, overlap_min_pct, point_lines, read_point,
+                               report, unsettled)
 
 CODES = range(8)
 KINDS = ("park", "top", "bottom")
 COLD = -40
+TRTOL = 25
 HOT = 125
 
 # the window ends may differ from VREF -+ 0.40 V by the pass gate's drop alone
@@ -16,8 +17,10 @@ WINDOW_TOLERANCE = 2e-3
 
 
 def open_deck(setup, title):
-    lines = setup.preamble(title)
-    lines += circuit(setup.vdd, f"dc {setup.vdd}", ["dc 0"] * 3, f"dc {setup.vdd}", "tie")
+    # trtol 25 takes a third off the run and moves no frequency at tt by more than 0.26%, inside
+    # the 0.3 to 0.9% that the 55 steps a cycle already cost
+    lines = setup.preamble(title, kick=True) + [f".option trtol={TRTOL}"]
+    lines += circuit(setup.vdd, f"dc {setup.vdd}", ["dc 0"] * 3, f"dc {setup.vdd}", "tie", kick=True)
     return lines + [".save v(ckv) v(vctrl) v(xvco.vref)", ".control", "set wr_singlescale", "set wr_vecnames"]
 
 
@@ -27,27 +30,21 @@ def check_window(name, vctrl, vref, kind):
         raise FixtureError(f"{name}: VCTRL is {vctrl:.4f} V at the operating point, not {expected:.4f} V")
 
 
-# tuning range at VPARK and both window ends
+# tuning range at both window ends, VPARK at code 0 alone, whose VREF sets every window
 
-def parked(code, ends_only):
-    """Whether a code is measured at VPARK; with ends_only, code 0 alone sets the window."""
-    return code == 0 or not ends_only
-
-
-def range_deck(setup, ends_only=False):
-    lines = open_deck(setup, "ladclk osc, eight codes at VPARK and both window ends")
+def range_deck(setup):
+    lines = open_deck(setup, "ladclk osc, eight codes at both window ends")
 
     # each run is sized from the last one of its kind
+    lines += point_lines("c0_park", 0, setup.vdd, setup.vdd / 2, "park", kicked=True)
     for code in CODES:
         if code == 0:
-            guesses = {"park": None, "top": f"$park_period/{REACH_UP}", "bottom": f"$park_period*{REACH_DOWN}"}
+            guesses = {"top": f"$park_period/{REACH_UP}", "bottom": f"$park_period*{REACH_DOWN}"}
         else:
-            guesses = {kind: f"${kind}_period/{BAND_STEP}" for kind in KINDS}
-        for kind in KINDS:
-            if kind == "park" and not parked(code, ends_only):
-                continue
-            lines += point_lines(f"c{code}_{kind}", code, setup.vdd, setup.vdd / 2, kind, guesses[kind],
-                                 None if kind == "park" else f"${kind}")
+            guesses = {kind: f"${kind}_period/{BAND_STEP}" for kind in ("top", "bottom")}
+        for kind in ("bottom", "top"):
+            lines += point_lines(f"c{code}_{kind}", code, setup.vdd, setup.vdd / 2, kind, guesses[kind], f"${kind}",
+                                 kicked=True)
     return lines + [".endc", ".end"]
 
 
@@ -63,7 +60,7 @@ def retry_deck(setup, late):
             parts = parts[1:]
         code, kind = int(parts[0][1:]), parts[1]
         lines += point_lines(name, code, setup.vdd, setup.vdd / 2, kind, f"{period:.6g}",
-                             None if kind == "park" else f"{vctrl:.6g}", LONG_SETTLE_TIME)
+                             None if kind == "park" else f"{vctrl:.6g}", LONG_SETTLE_TIME, kicked=True)
     return lines + [".endc", ".end"]
 
 
@@ -71,47 +68,47 @@ def run_settled(setup, name, deck, points):
     """One deck of points, and the points whose ring had not settled once more with the long
     settling; returns the names run again."""
     setup.run(name, deck)
-    late = unsettled(setup.folder, points, setup.vdd / 2)
+    late = unsettled(setup.folder, points, setup.vdd / 2, kicked=True)
     if late:
         setup.run(f"{name}_retry", retry_deck(setup, late))
     return set(late)
 
 
-def measure_codes(setup, ends_only=False, retried=()):
-    """Each code's frequency at both window ends and at VPARK; with ends_only, VPARK at code 0
-    alone, whose VREF sets every window, and the codes are put in order by their bottoms."""
+def reader(setup, retried):
     level = setup.vdd / 2
 
     def read(name):
-        return read_point(setup.folder, name, level, LONG_SETTLE_TIME if name in retried else SETTLE_TIME)
+        return read_point(setup.folder, name, level, LONG_SETTLE_TIME if name in retried else None, kicked=True)
+    return read
 
+
+def measure_codes(setup, retried=()):
+    """Each code's frequency at both window ends and code 0's at VPARK, the codes put in
+    order by their bottoms."""
+    read = reader(setup, retried)
     frequency = {kind: np.full(len(CODES), np.nan) for kind in KINDS}
-    vpark, vref = np.full(len(CODES), np.nan), np.full(len(CODES), np.nan)
+    frequency["park"][0], vpark, vref = read("c0_park")
     for code in CODES:
-        if parked(code, ends_only):
-            frequency["park"][code], vpark[code], vref[code] = read(f"c{code}_park")
-        window_vref = vref[code] if parked(code, ends_only) else vref[0]
         for kind in ("bottom", "top"):
             name = f"c{code}_{kind}"
             frequency[kind][code], vctrl, _ = read(name)
-            check_window(name, vctrl, window_vref, kind)
-        middle = frequency["park"][code] if parked(code, ends_only) else None
+            check_window(name, vctrl, vref, kind)
+        middle = frequency["park"][code] if code == 0 else None
         inside = [value for value in (frequency["bottom"][code], middle, frequency["top"][code]) if value is not None]
         if any(later <= earlier for earlier, later in zip(inside, inside[1:])):
             raise FixtureError(f"code {code} tuning curve is not monotonic: "
                                f"{[round(value / 1e6, 2) for value in inside]} MHz")
-    order = "bottom" if ends_only else "park"
-    steps = frequency[order][1:] / frequency[order][:-1]
+    steps = frequency["bottom"][1:] / frequency["bottom"][:-1]
     if np.any(steps <= 1):
-        where = "at the window's bottom" if ends_only else "at VPARK"
-        raise FixtureError(f"the codes are not in order {where}: {np.round(frequency[order] / 1e6, 2).tolist()} MHz")
+        raise FixtureError(f"the codes are not in order at the window's bottom: "
+                           f"{np.round(frequency['bottom'] / 1e6, 2).tolist()} MHz")
     return frequency, vpark, vref
 
 
-def tuning_range(setup, ends_only=False):
-    points = [f"c{code}_{kind}" for code in CODES for kind in KINDS if kind != "park" or parked(code, ends_only)]
-    late = run_settled(setup, "osc", range_deck(setup, ends_only), points)
-    frequency, vpark, vref = measure_codes(setup, ends_only, late)
+def tuning_range(setup):
+    points = ["c0_park"] + [f"c{code}_{kind}" for code in CODES for kind in ("bottom", "top")]
+    late = run_settled(setup, "osc", range_deck(setup), points)
+    frequency, vpark, vref = measure_codes(setup, late)
     low, high = cover(frequency["bottom"], frequency["top"])
     result = {
         "cover_low_mhz": low / 1e6,
@@ -124,28 +121,94 @@ def tuning_range(setup, ends_only=False):
                 result[f"f_c{code}_{label}_mhz"] = frequency[kind][code] / 1e6
         result[f"span_c{code}"] = frequency["top"][code] / frequency["bottom"][code]
         if code:
-            order = "bottom" if ends_only else "park"
-            result[f"step_c{code}"] = frequency[order][code] / frequency[order][code - 1]
+            result[f"step_c{code}"] = frequency["bottom"][code] / frequency["bottom"][code - 1]
     result["retried_points"] = len(late)
-    result["vpark_v"] = float(np.nanmean(vpark))
-    result["vref_v"] = float(np.nanmean(vref))
+    result["vpark_v"] = vpark
+    result["vref_v"] = vref
     return result
-
-
-def tuning_ends(setup):
-    return tuning_range(setup, ends_only=True)
 
 
 # band hold, the code for 640 MHz chosen at one end of the temperature range and held at the other
 
-def park_deck(setup):
-    lines = open_deck(setup, "ladclk osc_temp, eight codes at VPARK at -40 and 125 C")
-    for temp in (COLD, HOT):
+# the codes rise in frequency (osc checks their order at the window's bottom), so the code nearest
+# 640 MHz at VPARK is one of the two that bracket it. The search starts at SEARCH_START and steps one
+# code at a time towards 640 MHz, so that each run is sized from its neighbour as in osc.
+SEARCH_START = 3
+
+
+def park_deck(setup, points):
+    """points: (temperature, code, (neighbour, its CKV period) or None) of each point at VPARK;
+    a point with no neighbour run takes the fixed settings."""
+    lines = open_deck(setup, "ladclk osc_temp, codes at VPARK near 640 MHz at -40 and 125 C")
+    for temp, code, neighbour in points:
         lines.append(f"option temp={temp}")
-        for code in CODES:
-            guess = None if code == 0 else f"$park_period/{BAND_STEP}"
-            lines += point_lines(f"t{temp}_c{code}_park", code, setup.vdd, setup.vdd / 2, "park", guess)
+        guess = None if neighbour is None else f"{neighbour[1] * BAND_STEP ** (neighbour[0] - code):.6g}"
+        lines += point_lines(f"t{temp}_c{code}_park", code, setup.vdd, setup.vdd / 2, "park", guess, kicked=True)
     return lines + [".endc", ".end"]
+
+
+def run_parked(setup, name, wanted, park, vref, late):
+    """Runs the (temperature, code) points of wanted at VPARK in one deck, each sized from a
+    neighbouring code run before, and enters their frequency and VREF in park and vref."""
+    points = []
+    for temp, code in wanted:
+        neighbours = [other for other in (code - 1, code + 1) if other in park[temp]]
+        points.append((temp, code, (neighbours[0], 1 / park[temp][neighbours[0]]) if neighbours else None))
+    names = [f"t{temp}_c{code}_park" for temp, code in wanted]
+    late |= run_settled(setup, name, park_deck(setup, points), names)
+    read = reader(setup, late)
+    for temp, code in wanted:
+        park[temp][code], _, vref[temp][code] = read(f"t{temp}_c{code}_park")
+
+
+def next_code(frequencies, target=TARGET):
+    """The code to run next at one temperature, from the frequencies at VPARK measured so
+    far ({code: Hz}), or None once the code nearest target is known."""
+    codes = sorted(frequencies)
+    values = [frequencies[code] for code in codes]
+    if any(later <= earlier for earlier, later in zip(values, values[1:])):
+        raise FixtureError("the codes at VPARK are not in order: " + ", ".join(
+            f"code {code} {frequencies[code] / 1e6:.2f} MHz" for code in codes))
+    below = [code for code in codes if frequencies[code] <= target]
+    above = [code for code in codes if frequencies[code] > target]
+    if below and above:
+        if below[-1] + 1 != above[0]:
+            raise FixtureError(f"codes {below[-1]} and {above[0]} bracket {target / 1e6:.0f} MHz with no code "
+                               "run between them")
+        return None
+    if not above:
+        return None if below[-1] == CODES[-1] else below[-1] + 1
+    return None if above[0] == CODES[0] else above[0] - 1
+
+
+def park_search(setup, late):
+    """Each temperature's frequencies ({code: Hz}) and VREF ({code: V}) at VPARK of the codes
+    run, enough to tell the code nearest 640 MHz at each and to hold it at the other.
+    late collects the points run again."""
+    park = {COLD: {}, HOT: {}}
+    vref = {COLD: {}, HOT: {}}
+    pending = {COLD: SEARCH_START, HOT: SEARCH_START}
+    for number in range(len(CODES)):
+        wanted = [(temp, code) for temp, code in pending.items() if code is not None]
+        if not wanted:
+            break
+        run_parked(setup, f"osc_temp_park{number}", wanted, park, vref, late)
+        pending = {temp: next_code(park[temp]) for temp in park}
+    else:
+        raise FixtureError(f"the search at VPARK did not end: {park}")
+
+    # each chosen code at the other temperature, where its VREF sets the window
+    chosen = {temp: nearest_of(park[temp]) for temp in park}
+    wanted = [(other, chosen[temp]) for temp, other in ((COLD, HOT), (HOT, COLD)) if chosen[temp] not in park[other]]
+    if wanted:
+        run_parked(setup, "osc_temp_park_held", wanted, park, vref, late)
+    return park, vref, chosen
+
+
+def nearest_of(frequencies):
+    """Code nearest 640 MHz of those run ({code: Hz})."""
+    codes = sorted(frequencies)
+    return codes[nearest_code([frequencies[code] for code in codes])]
 
 
 def hold_deck(setup, holds):
@@ -154,28 +217,16 @@ def hold_deck(setup, holds):
     for temp, code, vref, period in holds:
         lines.append(f"option temp={temp}")
         lines += point_lines(f"t{temp}_c{code}_top", code, setup.vdd, setup.vdd / 2, "top",
-                             f"{period / REACH_UP:.6g}", f"{vref + WINDOW:.5f}")
+                             f"{period / REACH_UP:.6g}", f"{vref + WINDOW:.5f}", kicked=True)
         lines += point_lines(f"t{temp}_c{code}_bottom", code, setup.vdd, setup.vdd / 2, "bottom",
-                             f"{period * REACH_DOWN:.6g}", f"{vref - WINDOW:.5f}")
+                             f"{period * REACH_DOWN:.6g}", f"{vref - WINDOW:.5f}", kicked=True)
     return lines + [".endc", ".end"]
 
 
 def band_hold(setup):
-    level = setup.vdd / 2
     late = set()
-
-    def read(name):
-        return read_point(setup.folder, name, level, LONG_SETTLE_TIME if name in late else SETTLE_TIME)
-
-    names = [f"t{temp}_c{code}_park" for temp in (COLD, HOT) for code in CODES]
-    late |= run_settled(setup, "osc_temp_park", park_deck(setup), names)
-    park = {temp: np.zeros(len(CODES)) for temp in (COLD, HOT)}
-    vref = {temp: np.zeros(len(CODES)) for temp in (COLD, HOT)}
-    for temp in (COLD, HOT):
-        for code in CODES:
-            park[temp][code], _, vref[temp][code] = read(f"t{temp}_c{code}_park")
-
-    chosen = {COLD: nearest_code(park[COLD]), HOT: nearest_code(park[HOT])}
+    read = reader(setup, late)
+    park, vref, chosen = park_search(setup, late)
     holds = [(other, chosen[temp], vref[other][chosen[temp]], 1 / park[other][chosen[temp]])
              for temp, other in ((COLD, HOT), (HOT, COLD))]
     names = [f"t{temp}_c{code}_{kind}" for temp, code, _, _ in holds for kind in ("top", "bottom")]
@@ -200,9 +251,11 @@ def band_hold(setup):
         "f_cold_bottom_mhz": ends[COLD, "bottom"] / 1e6,
         "f_cold_top_mhz": ends[COLD, "top"] / 1e6,
     }
-    for code in CODES:
-        result[f"f_cold_c{code}_vpark_mhz"] = park[COLD][code] / 1e6
-        result[f"f_hot_c{code}_vpark_mhz"] = park[HOT][code] / 1e6
+    for label, temp in (("cold", COLD), ("hot", HOT)):
+        for code in sorted(park[temp]):
+            result[f"f_{label}_c{code}_vpark_mhz"] = park[temp][code] / 1e6
+    result["park_points"] = len(park[COLD]) + len(park[HOT])
+    result["retried_points"] = len(late)
     return result
 
 
@@ -212,12 +265,12 @@ def main():
                         help="osc_temp: choose the code for 640 MHz at -40 C and hold it at 125 C, and the reverse")
     parser.add_argument("--alone", action="store_true",
                         help="the VCO's own configuration: ladclk_vco from the sign-off netlist, its loads and "
-                             "drivers from the project's schematics, and VPARK at code 0 alone")
+                             "drivers from the project's schematics")
     args = parser.parse_args()
     if args.temp:
         report("osc_temp", band_hold, args.alone)
     else:
-        report("osc", tuning_ends if args.alone else tuning_range, args.alone)
+        report("osc", tuning_range, args.alone)
 
 if __name__ == "__main__":
     main()
