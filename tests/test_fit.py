@@ -445,3 +445,105 @@ def test_kick_out_of_range_is_refused():
         plan_fit(kick_fast=3.5)
     with pytest.raises(FitError, match="kick"):
         plan_fit(kick_slow_tau=0.0)
+
+
+# tuning runs
+
+def ring_record(period=1.5e-9, stop=30e-9, drift=0.0, pf_kick=2e-3):
+    """A ring at 1/period whose period grows by `drift` over the record, with PF kicked above its diode."""
+    from ladclk.fit import POINT_VECTORS
+    time = np.linspace(0, stop, 60001)
+    phase = np.cumsum(np.concatenate([[0.0], np.diff(time) / (period * (1 + drift * time[1:] / stop))]))
+    wave = {"time": time, "v(ckv)": 0.9 + 0.9 * np.sin(2 * np.pi * phase)}
+    levels = {"v(vctrl)": 0.85, "v(xvco.vref)": 0.85, "v(xvco.nf)": 0.9, "v(xvco.nfr)": 0.9,
+              "v(xvco.pf)": 0.75 + pf_kick, "v(xvco.pfr)": 0.75}
+    wave.update({name: np.full_like(time, value) for name, value in levels.items()})
+    assert set(wave) == {"time", *POINT_VECTORS}
+    return wave
+
+
+def test_a_run_is_read_over_its_last_cycles():
+    from ladclk.fit import MEASURE_PERIODS, read_run
+    wave = ring_record()
+    reading = read_run(wave["time"], wave, 0.9)
+    assert reading.frequency == pytest.approx(1 / 1.5e-9, rel=1e-5)
+    assert reading.deviation()["pf"] == pytest.approx(-2e-3, abs=1e-9)
+    assert reading.deviation()["nf"] == pytest.approx(0.0, abs=1e-9)
+    assert reading.vctrl == pytest.approx(0.85)
+    cut = read_run(wave["time"], wave, 0.9, end=20e-9)
+    assert cut.frequency == pytest.approx(1 / 1.5e-9, rel=1e-5)
+    assert MEASURE_PERIODS >= 4
+
+
+def test_a_drifting_ring_fails():
+    wave = ring_record(drift=0.05)
+    from ladclk.fit import read_run
+    with pytest.raises(FitError, match="not settled"):
+        read_run(wave["time"], wave, 0.9)
+
+
+def test_a_short_or_stopped_record_fails():
+    from ladclk.fit import read_run
+    wave = ring_record(stop=12e-9)
+    with pytest.raises(FitError, match="before the ring has run"):
+        read_run(wave["time"], wave, 0.9)
+    wave = ring_record(stop=6e-9)
+    with pytest.raises(FitError, match="rising edges"):
+        read_run(wave["time"], wave, 0.9)
+    wave = ring_record()
+    wave["v(ckv)"] = np.zeros_like(wave["time"])
+    with pytest.raises(FitError, match="rising edges"):
+        read_run(wave["time"], wave, 0.9)
+
+
+def test_a_missing_edge_fails():
+    from ladclk.fit import read_run
+    wave = ring_record()
+    late = (wave["time"] > 25e-9) & (wave["time"] < 26.5e-9)
+    wave["v(ckv)"][late] = 0.0
+    with pytest.raises(FitError, match="missing or extra"):
+        read_run(wave["time"], wave, 0.9)
+
+
+def test_reference_band_runs_twice_more_with_each_line_pushed(tmp_path):
+    from ladclk.fit import KINDS, PUSH, tuning_deck
+    plan = [(band, f"$fit_{kind}") for band in (3, 4, 5) for kind in KINDS]
+    text = tuning_deck(deck_setup(tmp_path), plan, chain=True, reference=4)
+    assert text.count("\ntran ") == 11
+    for line in PUSH:
+        assert f"wrdata push_{line}.txt" in text
+        assert f"ipush_{line} 0 xvco.{line} pulse( 0 0 0 " in text
+        assert f"alter @ipush_{line}[pulse] = [ {PUSH[line]:.4g} 0 0 " in text
+    # the pushed runs follow band 4's top point and come before band 5
+    assert text.index("* tune_5\n") < text.index("* push_nf") < text.index("* tune_6\n")
+    assert "v(xvco.pfr)" in text
+
+
+# statics sweep
+
+def test_statics_states_put_every_code_up_then_down_and_park_last():
+    from ladclk.fit import statics_states
+    states = statics_states([2, 3], {2: [7, 31], 3: [7, 20, 31]})
+    assert states[:4] == [("up", 2, 7), ("up", 2, 31), ("dn", 2, 7), ("dn", 2, 31)]
+    assert len(states) == 2 * 5 + 2
+    assert states[-2:] == [("park", 3, 31), ("park", 3, 31)]
+
+
+def test_state_source_is_high_in_its_states_only():
+    from ladclk.fit import state_source
+    source = state_source("up", [0, 2], 1.8)[0]
+    assert source.startswith("bup_in up_in 0 v = 1.8 * (")
+    expression = source.split("v = ", 1)[1].replace("abs", "np.abs")
+    for state, high in [(0, 1.8), (1, 0.0), (2, 1.8), (3, 0.0)]:
+        assert eval(expression.replace("v(state)", str(state))) == pytest.approx(high)
+    assert state_source("park", [], 1.8)[0].endswith("* (0)")
+
+
+def test_statics_deck_reads_each_state_of_the_sweep(tmp_path):
+    from ladclk.fit import statics_deck, statics_names
+    codes = {4: [7, 31]}
+    text = statics_deck(deck_setup(tmp_path), [4], 0.85, codes)
+    assert "dc vstate 0 5 1" in text
+    assert 'echo "fit up_b4_c7 = $&x"' in text and "let x = -ictl[3]" in text and "let x = ictl[1]" in text
+    assert "let x = level[5]" in text
+    assert all(f"fit {name} = " in text for name in statics_names([4], codes))

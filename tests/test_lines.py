@@ -65,3 +65,78 @@ def test_a_garbled_record_fails():
 def test_band_out_of_range_fails(tmp_path):
     with pytest.raises(lines.LinesError, match="band"):
         lines.running_lines(tmp_path, [], 1.8, 8, 0.846)
+
+
+def runs(gain_nf=3.0, gain_pf=-0.3, follow=-0.8, frequency=760e6):
+    """A plain run and one run with each line pushed, from a linear ring with the given gains,
+    in which PF's diode follows NF."""
+    def run(nf, pf):
+        lines_ = {"nf": 0.9 + nf, "pf": 0.75 + pf}
+        diodes = {"nf": 0.9001, "pf": 0.7481 + follow * nf}
+        return frequency * (1 + gain_nf * nf + gain_pf * pf), lines_, diodes
+    return run(0, 0), [run(2e-3, 0.1e-3), run(0.05e-3, 2.5e-3)]
+
+
+def test_sensitivity_of_a_linear_ring():
+    plain, pushed = runs()
+    found = lines.sensitivity_from(plain, pushed)
+    assert found.gain["nf"] == pytest.approx(3.0, rel=1e-6)
+    assert found.gain["pf"] == pytest.approx(-0.3, rel=1e-6)
+    assert found.follow["pf"]["nf"] == pytest.approx(-0.8, rel=1e-6)
+    assert found.follow["nf"]["pf"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_sensitivity_does_not_depend_on_the_order_of_the_lines_moved():
+    plain, pushed = runs(gain_nf=-0.3, gain_pf=3.0)
+    found = lines.sensitivity_from(plain, pushed)
+    assert found.gain["nf"] == pytest.approx(-0.3, rel=1e-6)
+    assert found.gain["pf"] == pytest.approx(3.0, rel=1e-6)
+
+
+def test_correction_moves_both_lines_to_their_diodes():
+    found = lines.Sensitivity(gain={"nf": 3.0, "pf": -0.3}, follow={"nf": {"nf": 0.0, "pf": 0.0},
+                                                                     "pf": {"nf": -1.0, "pf": 0.0}})
+    # NF rises 1 mV, so PF's diode falls 1 mV and PF must fall 3 mV in all
+    assert found.shift({"nf": 1e-3, "pf": -2e-3}) == pytest.approx({"nf": 1e-3, "pf": -3e-3})
+    assert found.corrected(1e9, {"nf": 1e-3, "pf": -2e-3}) == pytest.approx(1e9 * (1 + 3e-3 + 0.9e-3))
+    assert found.corrected(1e9, {"nf": 0.0, "pf": 0.0}) == 1e9
+
+
+def test_a_push_too_small_fails():
+    plain, pushed = runs()
+    pushed[1][1]["pf"] = plain[1]["pf"] + 0.1e-3
+    with pytest.raises(lines.LinesError, match="moved pf"):
+        lines.sensitivity_from(plain, pushed)
+
+
+def test_pushes_that_move_the_lines_together_fail():
+    plain, pushed = runs()
+    pushed[1][1]["nf"] = plain[1]["nf"] + 2e-3
+    pushed[1][1]["pf"] = plain[1]["pf"] + 0.1e-3 + 0.3e-3
+    pushed[0][1]["pf"] = plain[1]["pf"] + 0.4e-3
+    with pytest.raises(lines.LinesError):
+        lines.sensitivity_from(plain, pushed)
+
+
+@pytest.mark.parametrize("count", [1, 3])
+def test_sensitivity_needs_one_push_a_line(count):
+    plain, pushed = runs()
+    with pytest.raises(lines.LinesError, match="pushed runs"):
+        lines.sensitivity_from(plain, (pushed * 2)[:count])
+
+
+def test_garbled_deviation_fails():
+    found = lines.Sensitivity(gain={"nf": 3.0, "pf": -0.3}, follow={"nf": {"nf": 0.0, "pf": 0.0},
+                                                                     "pf": {"nf": 0.0, "pf": 0.0}})
+    with pytest.raises(lines.LinesError):
+        found.corrected(1e9, {"nf": 1e-3})
+    with pytest.raises(lines.LinesError):
+        found.corrected(1e9, {"nf": float("nan"), "pf": 0.0})
+
+
+def test_window_means_of_a_record():
+    wave = record(kick=0.0, offset=0.3e-3)
+    edges = np.arange(10, 25) * 1.5e-9
+    means, diodes = lines.window_means(wave["time"], wave, edges)
+    assert means["pf"] == pytest.approx(0.75, abs=1e-6)
+    assert diodes["pf"] == pytest.approx(0.7497, abs=1e-6)

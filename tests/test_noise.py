@@ -373,3 +373,39 @@ def test_a_finger_with_no_counterpart_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(noise, "ROOT", tmp_path)
     with pytest.raises(noise.NoiseError, match="X0 has no counterpart"):
         noise.by_instance(Drawn(drawn), {"xvco.x0": (np.array([1.0]), np.array([0.0]))})
+
+
+# VCTRL set on the ring
+
+def test_first_step_follows_the_fitted_slope():
+    # 20 MHz low at 500 MHz/V wants 40 mV more
+    assert noise.next_vctrl([(0.80, 620e6)], 500e6) == pytest.approx(0.84)
+    assert noise.next_vctrl([(0.80, 660e6)], 500e6) == pytest.approx(0.76)
+
+
+@pytest.mark.parametrize("tries", [[(0.80, 620e6), (0.84, 636e6)], [(0.84, 636e6), (0.80, 620e6)]])
+def test_later_steps_take_the_secant_of_the_last_two(tries):
+    # 16 MHz over 40 mV is 400 MHz/V, whichever run came last
+    last_v, last_f = tries[-1]
+    assert noise.next_vctrl(tries, 500e6) == pytest.approx(last_v + (640e6 - last_f) / 400e6)
+
+
+def test_a_secant_that_falls_takes_the_fitted_slope():
+    assert noise.next_vctrl([(0.80, 620e6), (0.84, 610e6)], 500e6) == pytest.approx(0.84 + 30e6 / 500e6)
+
+
+@pytest.mark.parametrize("tries, slope", [([], 500e6), ([(0.8, float("nan"))], 500e6), ([(0.8, 620e6)], 0.0),
+                                          ([(0.8, -1.0)], 500e6), ([(0.8,)], 500e6)])
+def test_garbled_runs_fail(tries, slope):
+    with pytest.raises(NoiseError):
+        noise.next_vctrl(tries, slope)
+
+
+@pytest.mark.parametrize("frequency, band", [(759e6, 2), (640e6, 4), (540e6, 6), (2e9, 0), (100e6, 7)])
+def test_start_band_moves_by_the_band_step(frequency, band):
+    assert noise.band_towards(4, frequency) == band
+
+
+def test_start_band_refuses_a_frequency_that_is_not_positive():
+    with pytest.raises(NoiseError):
+        noise.band_towards(4, float("nan"))

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ladclk import measure, pll, vcofixture
+from ladclk import lines as filtered, measure, pll, vcofixture
 from ladclk.corner import header as corner_header
 from ladclk.loop import BLOCKS, ROOT, LoopError, Setup, bits, hand_blocks, run_ngspice
 from ladclk.vcofixture import BAND_STEP, REACH_DOWN, REACH_UP
@@ -38,13 +38,35 @@ SHAPE_LIMIT = 5.0
 # the window ends may differ from VREF -+ 0.40 V by the pass gate's drop alone
 WINDOW_TOLERANCE = 2e-3
 
-# window of a run with the fixture's first-run settings, for a plain frequency reading
-TUNE_STOP = vcofixture.FIRST_STOP
-TUNE_SETTLE = 20e-9
+# tuning runs. The ring starts from its operating point, runs at least four cycles and 5 ns, and
+# is read over its last four cycles; trap at 55 steps a cycle reads about 0.3% low, as the
+# transistor loop does at its 30 ps step, and fewer steps cost little less with the edges' own steps
+STEPS_PER_CYCLE = vcofixture.STEPS_PER_CYCLE
+SETTLE_PERIODS = 4
+SETTLE_MIN = 5e-9
+# the ring's first edge comes 2 to 3 ns after the start at tt, so every run is that much longer
+RING_START = 4e-9
+MEASURE_PERIODS = 4
+HALVES_AGREE = 3e-3
+TUNE_STEP = 40e-12
+TUNE_STOP = 35e-9
+POINT_VECTORS = ["v(ckv)", "v(vctrl)", "v(xvco.vref)", "v(xvco.nf)", "v(xvco.nfr)", "v(xvco.pf)", "v(xvco.pfr)"]
+
+# the window ends of the first band are sized from its middle point by the band plan's reach,
+# which the extracted ring exceeds by up to about 8% at the bottom
+FIRST_REACH = 1.15
+
+# currents that push each filtered line about 2 mV through its 10 MOhm in the operating point and
+# stop as the run starts, for the lines' sensitivity. A charge pulse after the start would leave
+# the bias nodes behind the lines at their unpushed values, which they leave only over tens of ns.
+PUSH = {"nf": 0.2e-9, "pf": 0.2e-9}
+PUSH_FALL = 0.1e-9
 
 # detector run
 PFD_EDGE = 1e-9
 PFD_STOP = 4e-9
+# the step's own control refines the edges, and a 10 ps bound keeps the ring's run short
+PFD_STEP = 10e-12
 EDGE = 100e-12
 
 
@@ -369,6 +391,10 @@ class BlockFit:
     kick_fast_tau: float = 1e-9
     kick_slow: float = 0.0
     kick_slow_tau: float = 1e-8
+    # the lines' sensitivity, and each band's points as read with the lines where the ring's start left them
+    sensitivity: object = None
+    operating: dict = field(default_factory=dict)
+    cpu: dict = field(default_factory=dict)
     curves: dict = field(init=False, repr=False)
 
     def __post_init__(self):
@@ -487,48 +513,63 @@ def pump_codes(bands):
             for band in bands}
 
 
+def statics_states(bands, codes):
+    """States of the statics sweep: at each band UP at every code, then DN, then PARK at VREF and a
+    step above. A point that flips the pump's side is the one that most often falls back to gmin
+    stepping, so each band flips it once."""
+    states = [(side, band, code) for band in bands for side in ("up", "dn") for code in codes[band]]
+    return states + [("park", bands[-1], codes[bands[-1]][-1])] * 2
+
+
+def state_source(name, high, vdd):
+    """A control input at VDD in the listed states of the sweep and at 0 V in the others."""
+    terms = " + ".join(f"(abs(v(state) - {index}) < 0.5)" for index in high)
+    return [f"b{name}_in {name}_in 0 v = {vdd} * ({terms or '0'})",
+            f"x{name}_drv {name}_in 0 0 vdig vdig {name} sky130_fd_sc_hd__buf_1"]
+
+
 def statics_deck(setup, bands, vref, codes):
+    """Band and pump currents and the park source in one DC sweep over the states of the control
+    bits, each point starting from the last, and the filter's admittance."""
     vdd = setup.vdd
+    states = statics_states(bands, codes)
     lines = setup.preamble("ladclk block fit, band and pump currents, filter")
-    lines += [".option klu", f"vsup vsup 0 {vdd}", "rsup vsup vdda 1", f"vdig vdig 0 {vdd}"]
+    lines += [".option klu", f"vsup vsup 0 {vdd}", "rsup vsup vdda 1", f"vdig vdig 0 {vdd}", "vstate state 0 dc 0"]
 
     # oscillator and pump with every control bit driven
-    for name, value in [("en", 1), ("park", 0), ("up", 0), ("upb", 1), ("dn", 0), ("dnb", 1)]:
-        lines += driven(name, value, vdd)
-    for index in range(3):
-        lines += driven(f"band{index}", 0, vdd)
-    for index in range(5):
-        lines += driven(f"icp{index}", 0, vdd)
+    lines += driven("en", 1, vdd)
+    high = {name: [] for name in ["park", "up", "upb", "dn", "dnb"] + [f"band{k}" for k in range(3)]
+            + [f"icp{k}" for k in range(5)]}
+    for index, (side, band, code) in enumerate(states):
+        for name in [f"band{k}" for k, bit in enumerate(bits(band, 3)) if bit]:
+            high[name].append(index)
+        for name in [f"icp{k}" for k, bit in enumerate(bits(code, 5)) if bit]:
+            high[name].append(index)
+        high[side].append(index)
+        high["upb"].extend([] if side == "up" else [index])
+        high["dnb"].extend([] if side == "dn" else [index])
+    for name, indices in high.items():
+        lines += state_source(name, indices, vdd)
     lines += [
         "xvco vdda 0 en band0 band1 band2 vctrl ckv ibcp_vco ladclk_vco",
         "vprobe ibcp_vco ibcp 0",
         "xcp vdda 0 up upb dn dnb ibcp icp0 icp1 icp2 icp3 icp4 park en vctrl ladclk_cp",
         "xlpf vctrl 0 ladclk_lpf",
-        f"vctl vctrl 0 dc {vref:.5f}",
+        "vctl vctrl vctl_level 0",
+        f"bctl vctl_level 0 v = {vref:.5f} + {PARK_STEP} * (v(state) > {len(states) - 1.5})",
     ]
 
     # filter alone
     lines += [f"vlpf lpfa 0 dc {vref:.5f} ac 1", "xlpfa lpfa 0 ladclk_lpf", ".control"]
-
-    # up and down current at VREF for each measured code, with the band current
-    for band in bands:
-        lines += alter_bits("band", band, 3, vdd)
-        for code in codes[band]:
-            lines += alter_bits("icp", code, 5, vdd)
-            lines += [f"alter vup_in dc = {vdd}", "alter vupb_in dc = 0", "op"]
-            lines += echo(f"up_b{band}_c{code}", "i(vctl)")
-            lines += echo(f"ib_b{band}_c{code}_up", "-i(vprobe)")
-            lines += ["alter vup_in dc = 0", f"alter vupb_in dc = {vdd}",
-                      f"alter vdn_in dc = {vdd}", "alter vdnb_in dc = 0", "op"]
-            lines += echo(f"dn_b{band}_c{code}", "-i(vctl)")
-            lines += echo(f"ib_b{band}_c{code}_dn", "-i(vprobe)")
-            lines += ["alter vdn_in dc = 0", f"alter vdnb_in dc = {vdd}"]
+    lines += [f"dc vstate 0 {len(states) - 1} 1", "let ictl = i(vctl)", "let iband = -i(vprobe)", "let level = v(vctrl)"]
+    for index, (side, band, code) in enumerate(states[:-2]):
+        sign = "" if side == "up" else "-"
+        lines += echo(f"{side}_b{band}_c{code}", f"{sign}ictl[{index}]")
+        lines += echo(f"ib_b{band}_c{code}_{side}", f"iband[{index}]")
 
     # park divider as a Thevenin source, from two held voltages
-    lines += [f"alter vpark_in dc = {vdd}", "op"]
-    lines += echo("park_v0", "v(vctrl)") + echo("park_i0", "i(vctl)")
-    lines += [f"alter vctl dc = {vref + PARK_STEP:.5f}", "op"]
-    lines += echo("park_v1", "v(vctrl)") + echo("park_i1", "i(vctl)")
+    for number, index in enumerate((len(states) - 2, len(states) - 1)):
+        lines += echo(f"park_v{number}", f"level[{index}]") + echo(f"park_i{number}", f"ictl[{index}]")
 
     lines += [f"ac dec 1 {LPF_FREQUENCIES[0]:g} {LPF_FREQUENCIES[-1]:g}", "let y = -i(vlpf)"]
     for index, _ in enumerate(LPF_FREQUENCIES):
@@ -565,7 +606,7 @@ def detector_deck(setup):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran 2p {PFD_STOP:.4g} 0 5p",
+        f"tran 2p {PFD_STOP:.4g} 0 {PFD_STEP:.3g}",
         "wrdata fit_pfd.txt v(ckref) v(up)",
         ".endc",
         ".end",
@@ -580,18 +621,55 @@ def tuning_preamble(setup, title):
     return setup.preamble(title) + [f".include {stage}", ".option klu"]
 
 
-def tuning_deck(setup, plan, chain=False):
+def push_pulse(current):
+    return f"[ {current:.4g} 0 0 {PUSH_FALL:.4g} {PUSH_FALL:.4g} 1 2 ]"
+
+
+def point_lines(name, band, vdd, level, kind, guess, window, push=None, reach=1.0):
+    """Control lines for one ring run from its own operating point, written to NAME.txt.
+
+    guess is the expected CKV period as a control expression, or None for fixed settings. The run's
+    own period is kept in $KIND_period for the next guess. push names a line whose start is pushed.
+    The run is long enough for a period up to `reach` times the guess.
+    """
+    lines = [f"* {name}", *vcofixture.band_alters(band, vdd), "alter vpark dc = 0", f"alter vwin dc = {window}"]
+    if push is not None:
+        lines.append(f"alter @ipush_{push}[pulse] = {push_pulse(PUSH[push])}")
+    if guess is None:
+        lines += [f"set step = {TUNE_STEP:.4g}", f"set stop = {TUNE_STOP:.4g}"]
+    else:
+        lines += [f"let step = ({guess})/{STEPS_PER_CYCLE}", f"let settle = ({guess})*{SETTLE_PERIODS}",
+                  f"if settle < {SETTLE_MIN:.4g}", f"let settle = {SETTLE_MIN:.4g}", "end",
+                  f"let stop = {RING_START:.4g} + (settle + ({guess})*{MEASURE_PERIODS + 2})*{reach}",
+                  'set step = "$&step"',
+                  'set stop = "$&stop"']
+    lines += ["tran $step $stop 0 $step", f"wrdata {name}.txt {' '.join(POINT_VECTORS)}"]
+
+    # period for sizing the next run, where a failed measure is an ngspice error that fails the bench
+    lines += ["let first = -1", "let last = -1",
+              f"meas tran first when v(ckv)={level:.4f} rise=3",
+              f"meas tran last when v(ckv)={level:.4f} rise=9",
+              "let period = (last - first)/6", f'set {kind}_period = "$&period"']
+    if push is not None:
+        lines.append(f"alter @ipush_{push}[pulse] = {push_pulse(0.0)}")
+    return lines + ["destroy all"]
+
+
+def tuning_deck(setup, plan, chain=False, reference=None):
     """Transients of the oscillator fixture, each from its own operating point, written to tune_INDEX.txt.
 
     plan holds (band, vctrl) pairs, vctrl a number or a control variable such as $fit_bottom.
     With chain, the plan's points come in threes (bottom, VREF, top) per band, and each run is
-    sized from the last of its kind; else every run has the fixture's first-run settings.
+    sized from the last of its kind; else every run has fixed settings. With a reference band,
+    that band's VREF point runs twice more, each with one filtered line pushed (push_nf.txt, push_pf.txt).
     """
     vdd = setup.vdd
     level = vdd / 2
     lines = tuning_preamble(setup, "ladclk block fit, tuning curves")
     lines += vcofixture.circuit(vdd, f"dc {vdd}", ["dc 0"] * 3, "dc 0", "tie")
-    lines += [".save v(ckv) v(vctrl) v(xvco.vref)", ".control", "set wr_singlescale", "set wr_vecnames"]
+    lines += [f"ipush_{line} 0 xvco.{line} pulse{push_pulse(0.0).replace('[', '(').replace(']', ')')}"
+              for line in PUSH]
+    lines += [".save " + " ".join(POINT_VECTORS), ".control", "set wr_singlescale", "set wr_vecnames"]
 
     # park level and VREF at the first band
     lines += vcofixture.band_alters(plan[0][0], vdd) + [f"alter vpark dc = {vdd}", "op"]
@@ -610,71 +688,141 @@ def tuning_deck(setup, plan, chain=False):
             guess = f"$mid_period*{REACH_DOWN}" if kind == "bottom" else f"$mid_period/{REACH_UP}"
         else:
             guess = f"${kind}_period/{BAND_STEP ** (band - previous):.6g}"
-        lines += vcofixture.point_lines(f"tune_{index}", band, vdd, level, kind, guess,
-                                        vctrl if isinstance(vctrl, str) else f"{vctrl:.5f}")
+        window = vctrl if isinstance(vctrl, str) else f"{vctrl:.5f}"
+        lines += point_lines(f"tune_{index}", band, vdd, level, kind, guess, window,
+                             reach=FIRST_REACH if previous is None and kind != "mid" else 1.0)
         if chain and kind == "top":
             previous = band
+            if band == reference:
+                for line in PUSH:
+                    lines += point_lines(f"push_{line}", band, vdd, level, "push", "$mid_period", "$fit_mid", line)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
+@dataclass(frozen=True)
+class Reading:
+    """A ring run's frequency over its last cycles, its operating point's VCTRL and VREF, and the
+    means of the filtered lines and their diode nodes over the same cycles."""
+
+    frequency: float
+    vctrl: float
+    vref: float
+    lines: dict
+    diodes: dict
+
+    def deviation(self):
+        return {line: self.diodes[line] - self.lines[line] for line in filtered.FILTERED}
+
+
+def settled_window(time, ckv, level, end=None):
+    """The last MEASURE_PERIODS cycles of CKV before `end`, after the ring has run SETTLE_PERIODS
+    cycles and SETTLE_MIN, failing on a stalled, bursting or drifting ring."""
+    edges = measure.crossings(time, ckv, level, "rise")
+    if end is not None:
+        edges = edges[edges <= end]
+    if edges.size < MEASURE_PERIODS + 1:
+        raise FitError(f"CKV has {edges.size} rising edges, at least {MEASURE_PERIODS + 1} are needed")
+    window = edges[-(MEASURE_PERIODS + 1):]
+    periods = np.diff(window)
+    typical = float(np.median(periods))
+    settle = max(SETTLE_MIN, SETTLE_PERIODS * typical)
+    if window[0] < settle:
+        raise FitError(f"the read cycles start at {window[0] * 1e9:.2f} ns, before the ring has run "
+                       f"{settle * 1e9:.2f} ns")
+    if np.max(np.abs(periods - typical)) > vcofixture.PERIOD_SPREAD * typical:
+        raise FitError(f"CKV periods from {periods.min() * 1e12:.1f} to {periods.max() * 1e12:.1f} ps, "
+                       "an edge is missing or extra")
+    half = MEASURE_PERIODS // 2
+    early, late = np.mean(periods[:half]), np.mean(periods[-half:])
+    if abs(early / late - 1) > HALVES_AGREE:
+        raise FitError(f"CKV runs at {1e-6 / early:.2f} MHz then {1e-6 / late:.2f} MHz, the ring has not settled")
+    return window
+
+
+def read_run(time, wave, level, end=None):
+    """Reading of one ring run from its record, cut at `end` where given."""
+    window = settled_window(time, wave["v(ckv)"], level, end)
+    lines, diodes = filtered.window_means(time, wave, window)
+    return Reading(frequency=float(MEASURE_PERIODS / (window[-1] - window[0])), vctrl=float(wave["v(vctrl)"][0]),
+                   vref=float(wave["v(xvco.vref)"][0]), lines=lines, diodes=diodes)
+
+
+def read_point(folder, name, level):
+    wave = measure.load_wrdata(folder / f"{name}.txt", POINT_VECTORS)
+    try:
+        return read_run(wave["time"], wave, level)
+    except (FitError, filtered.LinesError) as error:
+        raise FitError(f"{name}: {error}") from None
+
+
+def line_sensitivity(folder, plain, level):
+    """Sensitivity of the ring to its lines' starts, from a plain run and the two pushed runs."""
+    pushed = [read_point(folder, f"push_{line}", level) for line in PUSH]
+    try:
+        return filtered.sensitivity_from((plain.frequency, plain.lines, plain.diodes),
+                                         [(run.frequency, run.lines, run.diodes) for run in pushed])
+    except filtered.LinesError as error:
+        raise FitError(f"lines' sensitivity: {error}") from None
+
+
 def tuning_points(setup, plan):
-    """CKV frequency at each (band, vctrl) of the plan, as arrays of VCTRL at the operating point and Hz."""
+    """CKV frequency at each (band, vctrl) of the plan, as arrays of VCTRL at the operating point and Hz,
+    as read from the operating point, with the lines where the ring's start leaves them."""
     run_ngspice(setup.folder, "fit_point", tuning_deck(setup, plan))
-    points, frequencies = [], []
-    for index, _ in enumerate(plan):
-        frequency, vctrl, _ = vcofixture.read_point(setup.folder, f"tune_{index}", setup.vdd / 2)
-        points.append(vctrl)
-        frequencies.append(frequency)
-    return np.array(points), np.array(frequencies)
+    readings = [read_point(setup.folder, f"tune_{index}", setup.vdd / 2) for index, _ in enumerate(plan)]
+    return np.array([reading.vctrl for reading in readings]), np.array([reading.frequency for reading in readings])
 
 
 def kick_deck(setup, band, start, stop, ramp_at, period):
     """The oscillator fixture with VCTRL held at start, then ramped to stop, from its own operating point."""
     vdd = setup.vdd
-    step = period / vcofixture.STEPS_PER_CYCLE
+    step = period / STEPS_PER_CYCLE
     end = ramp_at + KICK_AFTER
     lines = tuning_preamble(setup, "ladclk block fit, shape point and the ring's answer to a VCTRL step")
     lines += vcofixture.circuit(vdd, f"dc {vdd}", [f"dc {vdd if bit else 0}" for bit in bits(band, 3)], "dc 0", "tie",
                                 window=False)
     lines += [f"vctl vctrl 0 pwl(0 {start:.5f} {ramp_at:.6g} {start:.5f} {ramp_at + KICK_RAMP:.6g} {stop:.5f})",
-              ".save v(ckv) v(vctrl) v(xvco.vref)", ".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran {step:.4g} {end:.6g} 0 {step:.4g}", "wrdata fit_kick.txt v(ckv) v(vctrl) v(xvco.vref)",
+              ".save " + " ".join(POINT_VECTORS), ".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran {step:.4g} {end:.6g} 0 {step:.4g}", "wrdata fit_kick.txt " + " ".join(POINT_VECTORS),
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def kick_timing(period):
-    """Start of the ramp: the ring's settling from its operating point, then ten periods at the shape point."""
-    return max(vcofixture.SETTLE_TIME, (vcofixture.SETTLE_CYCLES + 2) * period) + 10 * period
+    """Start of the ramp: the ring's settling from its operating point, then the read cycles at the shape point."""
+    return RING_START + max(SETTLE_MIN, SETTLE_PERIODS * period) + (MEASURE_PERIODS + 2) * period
 
 
-def shape_and_kick(setup, band, curve):
-    """Fourth point of one band and the ring's answer to a VCTRL ramp from there, in one transient."""
+def shape_and_kick(setup, band, curve, sensitivity=None):
+    """Fourth point of one band and the ring's answer to a VCTRL ramp from there, in one transient,
+    and the run's CPU time. With a sensitivity, the fourth point is taken to the lines' running values."""
     start = float(curve.points[1]) + SHAPE_OFFSET
     stop = start + KICK_HEIGHT
     period = 1 / curve.frequency(start)
     ramp_at = kick_timing(period)
-    run_ngspice(setup.folder, "fit_kick", kick_deck(setup, band, start, stop, ramp_at, period))
-    wave = measure.load_wrdata(setup.folder / "fit_kick.txt", ["v(ckv)", "v(vctrl)", "v(xvco.vref)"])
+    cpu = run_ngspice(setup.folder, "fit_kick", kick_deck(setup, band, start, stop, ramp_at, period))
+    wave = measure.load_wrdata(setup.folder / "fit_kick.txt", POINT_VECTORS)
     time, level = wave["time"], setup.vdd / 2
     held = time <= ramp_at
     if abs(wave["v(vctrl)"][0] - start) > WINDOW_TOLERANCE:
         raise FitError(f"VCTRL is {wave['v(vctrl)'][0]:.4f} V at the shape point, not {start:.4f} V")
     try:
-        before = vcofixture.ring_frequency(time[held], wave["v(ckv)"][held], level)
-    except vcofixture.FixtureError as error:
+        reading = read_run(time, wave, level, end=ramp_at)
+    except (FitError, filtered.LinesError) as error:
         raise FitError(f"shape point: {error}") from None
+    before = reading.frequency
+    shaped = before if sensitivity is None else sensitivity.corrected(before, reading.deviation())
     edges = measure.crossings(time, wave["v(ckv)"], level, "rise")
 
     # the slow share is VREF, pulled along through the steering pair and settling through its divider
     vref = wave["v(xvco.vref)"]
     if np.max(np.abs(vref[~held] - vref[0])) < VREF_PULL_FLOOR * KICK_HEIGHT:
         fast, fast_tau, _, _ = kick_from(time, wave["v(vctrl)"], edges, start, stop, before, None)
-        return start, before, fast, fast_tau, 0.0, BlockFit.kick_slow_tau
+        return start, shaped, fast, fast_tau, 0.0, BlockFit.kick_slow_tau, cpu
     slow_tau = recovery_tau(time, vref, vref[0], ramp_at + KICK_RAMP)
     fast, fast_tau, slow, _ = kick_from(time, wave["v(vctrl)"], edges, start, stop, before, slow_tau)
-    return start, before, fast, fast_tau, slow, slow_tau
+    return start, shaped, fast, fast_tau, slow, slow_tau, cpu
 
 
 # reading runs
@@ -732,32 +880,37 @@ def characterize(setup, bands=range(8)):
     temp = header_temp(setup.header)
     vdd = setup.vdd
 
-    # tuning curves, VREF and VPARK
+    # tuning curves, VREF and VPARK, and the lines' sensitivity at the middle band of the set
+    reference = bands[len(bands) // 2]
     plan = [(band, f"$fit_{kind}") for band in bands for kind in KINDS]
-    run_ngspice(setup.folder, "fit_tuning", tuning_deck(setup, plan, chain=True))
+    cpu = {"tuning": run_ngspice(setup.folder, "fit_tuning", tuning_deck(setup, plan, chain=True, reference=reference))}
     park = read_echoes((setup.folder / "fit_tuning.log").read_text(), ["vpark", "vref_park", "vref"])
     vref = park["vref"]
-    curves = {band: {} for band in bands}
+    readings = {band: {} for band in bands}
     for index, (band, _) in enumerate(plan):
-        frequency, vctrl, _ = vcofixture.read_point(setup.folder, f"tune_{index}", vdd / 2)
-        curves[band][KINDS[index % 3]] = (vctrl, frequency)
+        readings[band][KINDS[index % 3]] = read_point(setup.folder, f"tune_{index}", vdd / 2)
+    sensitivity = line_sensitivity(setup.folder, readings[reference]["mid"], vdd / 2)
     expected = {"bottom": vref - WINDOW, "mid": vref, "top": vref + WINDOW}
     for band in bands:
-        for kind, (vctrl, _) in curves[band].items():
-            if abs(vctrl - expected[kind]) > WINDOW_TOLERANCE:
-                raise FitError(f"band {band}: VCTRL is {vctrl:.4f} V at the {kind} point, not {expected[kind]:.4f} V")
-    ordered = {band: [curves[band][kind] for kind in ("bottom", "mid", "top")] for band in bands}
+        for kind, reading in readings[band].items():
+            if abs(reading.vctrl - expected[kind]) > WINDOW_TOLERANCE:
+                raise FitError(f"band {band}: VCTRL is {reading.vctrl:.4f} V at the {kind} point, "
+                               f"not {expected[kind]:.4f} V")
+    running = {band: [sensitivity.corrected(readings[band][kind].frequency, readings[band][kind].deviation())
+                      for kind in ("bottom", "mid", "top")] for band in bands}
+    ordered = {band: [(readings[band][kind].vctrl, frequency) for kind, frequency in zip(("bottom", "mid", "top"),
+                                                                                           running[band])]
+               for band in bands}
 
     # shape term and the ring's kick from the middle band of the set
-    reference = bands[len(bands) // 2]
     points = [vctrl for vctrl, _ in ordered[reference]]
     frequencies = [frequency for _, frequency in ordered[reference]]
-    vctrl, frequency, *kick = shape_and_kick(setup, reference, TuningCurve(points, frequencies))
+    vctrl, frequency, *kick, cpu["kick"] = shape_and_kick(setup, reference, TuningCurve(points, frequencies), sensitivity)
     shape = shape_from(points, frequencies, vctrl, frequency)
 
     # band and pump currents, filter
     codes = pump_codes(bands)
-    run_ngspice(setup.folder, "fit_statics", statics_deck(setup, bands, vref, codes))
+    cpu["statics"] = run_ngspice(setup.folder, "fit_statics", statics_deck(setup, bands, vref, codes))
     values = read_echoes((setup.folder / "fit_statics.log").read_text(), statics_names(bands, codes))
     band_current = {}
     for band in bands:
@@ -780,7 +933,7 @@ def characterize(setup, bands=range(8)):
                        "from the park divider's Thevenin source")
 
     # detector
-    run_ngspice(setup.folder, "fit_pfd", detector_deck(setup))
+    cpu["detector"] = run_ngspice(setup.folder, "fit_pfd", detector_deck(setup))
     wave = measure.load_wrdata(setup.folder / "fit_pfd.txt", ["v(ckref)", "v(up)"])
     delay, width = detector_timing(wave["time"], wave["v(ckref)"], wave["v(up)"], vdd)
 
@@ -790,4 +943,7 @@ def characterize(setup, bands=range(8)):
         bands={band: (np.array([p for p, _ in points]), np.array([f for _, f in points]))
                for band, points in ordered.items()},
         band_current=band_current, pump_up=up, pump_down=down, park_ohm=park_ohm,
-        shape=shape, kick_fast=kick[0], kick_fast_tau=kick[1], kick_slow=kick[2], kick_slow_tau=kick[3])
+        shape=shape, kick_fast=kick[0], kick_fast_tau=kick[1], kick_slow=kick[2], kick_slow_tau=kick[3],
+        sensitivity=sensitivity, cpu=cpu,
+        operating={band: np.array([readings[band][kind].frequency for kind in ("bottom", "mid", "top")])
+                   for band in bands})

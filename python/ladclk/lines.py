@@ -116,3 +116,72 @@ def probe(folder, preamble, vdd, band, vctrl, period, previous, name):
     wave = measure.load_wrdata(folder / "lines_probe.txt", names)
     return from_record(wave, vdd, band, vctrl, cpu + (0.0 if previous is None else previous.cpu_s),
                        None if previous is None else previous.start)
+
+
+def window_means(time, wave, edges):
+    """Cycle means of each line and of its diode node over the whole cycles between `edges`."""
+    lines = {line: cycle_means(time, wave[f"v(xvco.{line})"], edges) for line in FILTERED}
+    diodes = {line: cycle_means(time, wave[f"v(xvco.{behind})"], edges) for line, behind in FILTERED.items()}
+    return lines, diodes
+
+
+@dataclass(frozen=True)
+class Sensitivity:
+    """How a ring's frequency and diode nodes follow the start of its filtered lines.
+
+    gain holds the relative change of frequency per volt of each line, and follow[a][b] the move of
+    line a's diode node per volt of line b, both as read in the same window as the runs they correct.
+    """
+
+    gain: dict
+    follow: dict
+
+    def shift(self, deviation):
+        """Moves of the lines' starts that leave each line at its diode node, from a run's
+        deviations (diode less line). The diodes move with the lines, so the moves solve
+        (I - follow) x = deviation."""
+        names = list(FILTERED)
+        try:
+            values = np.array([float(deviation[line]) for line in names])
+        except (KeyError, TypeError, ValueError):
+            raise LinesError(f"deviations must give a number for each of {', '.join(names)}") from None
+        if not np.all(np.isfinite(values)):
+            raise LinesError("a deviation is not finite")
+        follow = np.array([[self.follow[a][b] for b in names] for a in names])
+        moves = np.linalg.solve(np.eye(len(names)) - follow, values)
+        return dict(zip(names, (float(move) for move in moves)))
+
+    def corrected(self, frequency, deviation):
+        """Frequency of a run from the operating point, taken to the lines' running values."""
+        moves = self.shift(deviation)
+        return float(frequency) * (1 + sum(self.gain[line] * moves[line] for line in FILTERED))
+
+
+def sensitivity_from(plain, pushed, smallest=0.3e-3):
+    """Sensitivity from a plain run and one run with each line's start pushed.
+
+    Each run is (frequency, lines, diodes), with the cycle means of the lines and diode nodes.
+    pushed holds one run for each line, in the order of FILTERED.
+    """
+    names = list(FILTERED)
+    if len(pushed) != len(names):
+        raise LinesError(f"{len(pushed)} pushed runs, one for each of {', '.join(names)} is needed")
+    for run in [plain, *pushed]:
+        frequency, lines, diodes = run
+        if not (np.isfinite(frequency) and frequency > 0):
+            raise LinesError(f"a run's frequency is {frequency}, not a positive number")
+        if not all(np.isfinite(lines[line]) and np.isfinite(diodes[line]) for line in names):
+            raise LinesError("a run's line or diode mean is not finite")
+    moves = np.array([[run[1][line] - plain[1][line] for line in names] for run in pushed])
+    pulled = np.array([[run[2][line] - plain[2][line] for line in names] for run in pushed])
+    rates = np.array([run[0] / plain[0] - 1 for run in pushed])
+    for index, line in enumerate(names):
+        if abs(moves[index, index]) < smallest:
+            raise LinesError(f"the pushed run moved {line} by {moves[index, index] * 1e3:.3f} mV, "
+                             f"less than {smallest * 1e3:.1f} mV")
+    if abs(np.linalg.det(moves)) < 0.25 * abs(np.prod(np.diag(moves))):
+        raise LinesError(f"the pushed runs move the lines together ({moves * 1e3} mV), so their effects do not separate")
+    gain = np.linalg.solve(moves, rates)
+    follow = np.linalg.solve(moves, pulled).T
+    return Sensitivity(gain=dict(zip(names, (float(value) for value in gain))),
+                       follow={a: {b: float(follow[i, j]) for j, b in enumerate(names)} for i, a in enumerate(names)})

@@ -64,11 +64,18 @@ def block_figures(fit):
                "pfd_reset_ps": fit.pfd_reset_s * 1e12, "pfd_delay_ps": fit.pfd_delay_s * 1e12,
                "vco_shape_per_v3": fit.shape, "kick_fast": fit.kick_fast, "kick_fast_ns": fit.kick_fast_tau * 1e9,
                "kick_slow": fit.kick_slow, "kick_slow_ns": fit.kick_slow_tau * 1e9}
+    if fit.sensitivity is not None:
+        for line in fit.sensitivity.gain:
+            figures[f"lines_gain_{line}_pct_per_mv"] = fit.sensitivity.gain[line] * 0.1
+    for part, seconds in fit.cpu.items():
+        figures[f"fit_{part}_cpu_s"] = seconds
     for band in sorted(fit.curves):
         curve = fit.curve(band)
         figures[f"f_b{band}_bottom_mhz"] = curve.low / 1e6
         figures[f"f_b{band}_vref_mhz"] = curve.frequencies[1] / 1e6
         figures[f"f_b{band}_top_mhz"] = curve.high / 1e6
+        if band in fit.operating:
+            figures[f"lines_b{band}_vref_pct"] = 100 * (curve.frequencies[1] / fit.operating[band][1] - 1)
         figures[f"ib_b{band}_ua"] = fit.band_current[band] * 1e6
         figures[f"icp16_b{band}_ua"] = fit.pump_current(16, band) * 1e6
     return figures

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from ladclk import fit as block_fit
+from ladclk import lines as filtered
 from ladclk import measure, pll, trim, vcofixture
 from ladclk.loop import BAND_STEP, ROOT, LoopError, Setup, bits, controls, run_ngspice, view_name
 from ladclk.netlist import NetlistError, schematic_names
@@ -21,16 +22,21 @@ BOLTZMANN = 1.380649e-23
 BAND_START = 4
 FREQUENCY_TOLERANCE = 0.02
 
+# VCTRL is set on the ring itself, with its lines at their running values, to this share of the carrier
+SET_TOLERANCE = 1e-3
+SET_TRIES = 4
+
 RING = ("rn1", "rn2", "rn3", "rn4", "rn5")
 KICKED = "rn3"
 REFERENCES = ("nf", "pf", "ns", "ps")
-KICKS = 40
+KICKS = 24
 KICK_CYCLES = 5
 SETTLE_CYCLES = 3
 KICK_CHARGE = 1e-15
 KICK_WIDTH = 10e-12
 LINEAR_LIMIT = 0.2
 INJECTION = 2e-6
+INJECTION_SPACING = 20e-9
 INSTANTS = 24
 WARMUP = 30e-9
 STEP = 10e-12
@@ -352,16 +358,57 @@ def held_lines(setup, band, vctrl):
                     "pd=36.64 ps=41.22 $ copy of the pump's reference"]
 
 
-def start_ring(vdd):
-    # alternate levels start the ring at once instead of from its balanced operating point
-    levels = [0, vdd, 0, vdd]
-    return [".ic " + " ".join(f"v({node(name)})={level}" for name, level in zip(RING, levels))]
+def next_vctrl(tries, slope, target=CARRIER):
+    """VCTRL for the target from the runs so far, each (vctrl, frequency): along the fitted slope
+    after one run, then through the last two."""
+    if not tries:
+        raise NoiseError("no run to set VCTRL from")
+    values = np.asarray(tries, dtype=float)
+    if values.ndim != 2 or values.shape[1] != 2 or not np.all(np.isfinite(values)) or np.any(values[:, 1] <= 0):
+        raise NoiseError(f"runs must be pairs of a voltage and a positive frequency, got {tries}")
+    if not slope > 0:
+        raise NoiseError(f"the fitted slope must be positive, got {slope}")
+    (v1, f1) = values[-1]
+    if len(values) > 1:
+        (v0, f0) = values[-2]
+        if f1 != f0 and (f1 - f0) / (v1 - v0) > 0:
+            slope = (f1 - f0) / (v1 - v0)
+    return float(v1 + (target - f1) / slope)
 
 
-def transient(setup, name, band, vctrl, stop, extra):
+def set_vctrl(setup, fit, band, vctrl, slope):
+    """VCTRL at which the fixture's ring runs at the carrier with its lines at their running values,
+    from the fitted VCTRL, the lines' starts there, the fit's miss there and the number of runs.
+
+    The first run starts from the operating point, and its frequency is taken to the running lines
+    by the fit's sensitivity for the first step. Every later run starts its lines where the one
+    before found their running values.
+    """
+    lines_preamble = preamble(setup, "ladclk noise, ring with its lines running", transient=True)
+    found = filtered.probe(setup.folder, lines_preamble, setup.vdd, band, vctrl, 1 / fit.frequency(band, vctrl),
+                           None, "lines_probe")
+    deviation = {line: found.diode[line] - found.running[line] for line in filtered.FILTERED}
+    tries = [(vctrl, fit.sensitivity.corrected(found.frequency, deviation))]
+    while len(tries) == 1 or abs(tries[-1][1] / CARRIER - 1) > SET_TOLERANCE:
+        if len(tries) >= SET_TRIES:
+            raise NoiseError(f"the ring runs at {tries[-1][1] / 1e6:.2f} MHz at VCTRL {tries[-1][0]:.4f} V after "
+                             f"{SET_TRIES} runs, not within {100 * SET_TOLERANCE:.1f}% of {CARRIER / 1e6:.0f} MHz")
+        guess = next_vctrl(tries, slope)
+        found = filtered.probe(setup.folder, lines_preamble, setup.vdd, band, guess, 1 / tries[-1][1], found,
+                               "lines_probe")
+        tries.append((guess, found.frequency))
+
+    # a probe's CPU time holds those of the probes it started from
+    vctrl, frequency = tries[-1]
+    return vctrl, found, fit.frequency(band, vctrl) / frequency - 1, len(tries), found.cpu_s
+
+
+def transient(setup, name, band, vctrl, stop, extra, running):
+    """A transient of the fixture from its operating point with the filtered lines started at
+    their running values, because the ring's start would otherwise kick them off by a few mV."""
     saves = [f"v({node(name)})" for name in RING + REFERENCES]
     lines = preamble(setup, f"ladclk noise, {name}", transient=True) + vco_lines(setup, band) + extra
-    lines += start_ring(setup.vdd)
+    lines.append(running.ic_line())
     lines += [".save " + " ".join(saves), ".control", "set wr_singlescale", "set wr_vecnames",
               f"alter vwin dc = {vctrl:.5f}", f"tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g}",
               f"wrdata {name}.txt " + " ".join(saves), ".endc", ".end"]
@@ -369,13 +416,12 @@ def transient(setup, name, band, vctrl, stop, extra):
     return measure.load_wrdata(setup.folder / f"{name}.txt", saves), cpu
 
 
-def free_run(setup, band, vctrl):
+def free_run(wave, level):
     """Period, node voltages at evenly spread instants of one settled cycle, node phases and
-    the references' mean voltages."""
-    stop = WARMUP + 10e-9
-    wave, cpu = transient(setup, "free", band, vctrl, stop, [])
+    the references' mean voltages, from the record of the free-running ring before WARMUP."""
+    kept = wave["time"] <= WARMUP
+    wave = {name: values[kept] for name, values in wave.items()}
     time = wave["time"]
-    level = setup.vdd / 2
     rises = {}
     for name in RING:
         edges = measure.crossings(time, wave[f"v({node(name)})"], level, "rise")
@@ -391,28 +437,29 @@ def free_run(setup, band, vctrl):
     lags = np.array([((rises[name][rises[name] > start][0] - start) / period) % 1.0 for name in RING])
     window = time > first[-4]
     references = {name: float(np.mean(wave[f"v({node(name)})"][window])) for name in REFERENCES}
-    return period, voltages, lags, references, cpu
+    return period, voltages, lags, references
 
 
 def kick_times(period):
     return WARMUP + np.arange(KICKS) * KICK_CYCLES * period + (np.arange(KICKS) + 0.5) / KICKS * period
 
 
-def sensitivity_run(setup, band, vctrl, period):
-    """Ring sensitivity to charge from kicks on one node, then to each reference line from
-    small currents injected into them one after another."""
+def sensitivity_run(setup, band, vctrl, period, lines):
+    """The free-running ring until WARMUP, then its sensitivity to charge from kicks on one node,
+    then to each reference line from small currents injected into them one after another. period
+    is the lines probe's, which places the kicks, and the free-running part gives the ring's own."""
     kicks = kick_times(period)
     peak = 2 * KICK_CHARGE / KICK_WIDTH
     points = ["0 0"]
     for time in kicks:
         points += [f"{time:.9e} 0", f"{time + KICK_WIDTH / 2:.9e} {peak:.6e}", f"{time + KICK_WIDTH:.9e} 0"]
     settled = kicks[-1] + KICK_CYCLES * period
-    steps = [settled + 10e-9 + 30e-9 * index for index in range(len(REFERENCES))]
-    stop = steps[-1] + 31e-9
+    steps = [settled + 10e-9 + INJECTION_SPACING * index for index in range(len(REFERENCES))]
+    stop = steps[-1] + INJECTION_SPACING + 1e-9
     extra = ["ikick 0 {} pwl({})".format(node(KICKED), " ".join(points))]
     for name, time in zip(REFERENCES, steps):
         extra.append(f"i{name} 0 {node(name)} pwl(0 0 {time:.9e} 0 {time + 100e-12:.9e} {INJECTION:.3e})")
-    wave, cpu = transient(setup, "kicks", band, vctrl, stop, extra)
+    wave, cpu = transient(setup, "kicks", band, vctrl, stop, extra, lines)
     time = wave["time"]
     edges = measure.crossings(time, wave[f"v({node(RING[0])})"], setup.vdd / 2, "rise")
     phases, gamma = impulse_sensitivity(edges[edges < settled + 5e-9], kicks, KICK_CHARGE)
@@ -431,7 +478,7 @@ def sensitivity_run(setup, band, vctrl, period):
         return (inside.size - 1) / (inside[-1] - inside[0]), values
 
     states = [state(steps[0] - 10e-9, steps[0])]
-    states += [state(step + 15e-9, step + 30e-9) for step in steps]
+    states += [state(step + INJECTION_SPACING / 2, step + INJECTION_SPACING) for step in steps]
     moves = np.array([np.subtract(after[1], before[1]) for before, after in zip(states, states[1:])])
     shifts = np.array([after[0] - before[0] for before, after in zip(states, states[1:])])
     if np.any(np.abs(np.diag(moves)) < 0.3e-3):
@@ -440,7 +487,7 @@ def sensitivity_run(setup, band, vctrl, period):
         slopes = np.linalg.solve(moves, shifts)
     except np.linalg.LinAlgError:
         raise NoiseError(f"the reference steps {moves * 1e3} mV do not separate the slopes") from None
-    return phases, gamma, dict(zip(REFERENCES, slopes)), cpu
+    return phases, gamma, dict(zip(REFERENCES, slopes)), free_run(wave, setup.vdd / 2), cpu
 
 
 def noise_plot_runs(setup, name, lines, runs):
@@ -544,10 +591,10 @@ def by_instance(setup, devices):
     return summed
 
 
-def choose_band(setup, characterize):
+def choose_band(setup, characterize, start=None):
     """The band that the search takes: of those that hold the carrier, the one whose frequency at
-    VPARK lies nearest it, found by walking from BAND_START towards the carrier."""
-    band, tried, holding = BAND_START, set(), {}
+    VPARK lies nearest it, found by walking from `start` towards the carrier."""
+    band, tried, holding = BAND_START if start is None else start, set(), {}
     while band not in tried and 0 <= band <= 7:
         tried.add(band)
         fit = characterize(setup, bands=[band])
@@ -563,18 +610,32 @@ def choose_band(setup, characterize):
     return holding[chosen][0], chosen
 
 
+def start_band(setup):
+    """The band to start the search from: BAND_START moved by the band plan's step from its middle
+    point, read in one short run, and that run's CPU time."""
+    run = block_fit.tuning_deck(setup, [(BAND_START, "$fit_mid")])
+    cpu = run_ngspice(setup.folder, "start_band", run)
+    middle = block_fit.read_point(setup.folder, "tune_0", setup.vdd / 2).frequency
+    return band_towards(BAND_START, middle), cpu
+
+
+def band_towards(band, frequency, target=CARRIER):
+    if not (math.isfinite(frequency) and frequency > 0):
+        raise NoiseError(f"the band's middle frequency is {frequency}, not a positive number")
+    return min(max(band + round(math.log(target / frequency) / math.log(BAND_STEP)), 0), 7)
+
+
 def budget(setup):
-    fit, band = choose_band(setup, block_fit.characterize)
+    start, cpu_start = start_band(setup)
+    fit, band = choose_band(setup, block_fit.characterize, start)
     icp = trim.icp_for(NDIV, band)
     loop = fit.loop(NDIV, band, icp)
-    vctrl = fit.vctrl_for(band, CARRIER)
+    fitted = fit.vctrl_for(band, CARRIER)
     grid = offsets()
 
-    period, voltages, lags, references, cpu_free = free_run(setup, band, vctrl)
-    if abs(1 / (period * CARRIER) - 1) > FREQUENCY_TOLERANCE:
-        raise NoiseError(f"the ring runs at {1e-6 / period:.2f} MHz at the fitted VCTRL {vctrl:.4f} V, "
-                         f"not within {100 * FREQUENCY_TOLERANCE:.0f}% of {CARRIER / 1e6:.0f} MHz")
-    phases, gamma, slopes, cpu_kicks = sensitivity_run(setup, band, vctrl, period)
+    vctrl, lines, miss, tries, cpu_lines = set_vctrl(setup, fit, band, fitted, loop.kvco)
+    phases, gamma, slopes, free, cpu_kicks = sensitivity_run(setup, band, vctrl, 1 / lines.frequency, lines)
+    period, voltages, lags, references = free
 
     # each node sees the kicked node's sensitivity, shifted by its own lag in the cycle
     instants = (np.arange(INSTANTS) + 0.5) / INSTANTS
@@ -616,6 +677,9 @@ def budget(setup):
     figures["band"] = band
     figures["icp"] = icp
     figures["vctrl_v"] = vctrl
+    figures["vctrl_fitted_v"] = fitted
+    figures["fit_miss_pct"] = 100 * miss
+    figures["vctrl_runs"] = tries
     figures["kvco_mhz_per_v"] = loop.kvco / 1e6
     figures["pump_duty"] = duty
     figures["kicks"] = phases.size
@@ -628,7 +692,9 @@ def budget(setup):
         "slopes": slopes,
         "skipped": sorted(skipped),
         "bias_fixture": math.sqrt(density_at(bias_frequencies, bias_fixture + 1e-60, 1e6)),
-        "cpu_runs": {"free": cpu_free, "kicks": cpu_kicks, "frozen": cpu_frozen, "bias": cpu_bias, "pump": cpu_pump},
+        "miss": miss,
+        "cpu_runs": {"start": cpu_start, "fit": sum(fit.cpu.values()), "lines": cpu_lines, "kicks": cpu_kicks,
+                     "frozen": cpu_frozen, "bias": cpu_bias, "pump": cpu_pump},
     }
     return figures, grid, spectra, total, details
 
@@ -686,6 +752,9 @@ def main():
         print(f"note: ngspice gives no finite value for {name}, which its device total leaves out")
     for name, value in details["slopes"].items():
         print(f"note: ring frequency moves {value / 1e6:.1f} MHz/V with v({name})")
+    if abs(details["miss"]) > FREQUENCY_TOLERANCE:
+        print(f"note: the fit reads {100 * details['miss']:+.2f}% against the ring at the VCTRL set for "
+              f"{CARRIER / 1e6:.0f} MHz, over its {100 * FREQUENCY_TOLERANCE:.0f}% check")
     for name, value in details["cpu_runs"].items():
         print(f"note: {name} run took {value:.1f} s of CPU")
     usage = resource.getrusage(resource.RUSAGE_SELF)
