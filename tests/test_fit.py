@@ -307,6 +307,11 @@ def test_chained_runs_are_sized_across_skipped_bands(tmp_path):
     assert text.count("\ntran ") == 6 and text.count("wrdata tune_") == 6
     assert "alter vwin dc = $fit_top" in text
 
+    # nine periods of the guess and a nanosecond, the first band's ends with the reach beyond the plan's
+    assert "let stop = 1e-09 + ($mid_period/1.331)*9*1.0" in text
+    assert "let stop = 1e-09 + ($mid_period*1.37)*9*1.15" in text
+    assert text.count("rise=2\n") == 6 and text.count("rise=6\n") == 6
+
 
 def test_single_runs_take_the_fixed_settings(tmp_path):
     from ladclk.fit import TUNE_STOP, tuning_deck
@@ -449,12 +454,17 @@ def test_kick_out_of_range_is_refused():
 
 # tuning runs
 
-def ring_record(period=1.5e-9, stop=30e-9, drift=0.0, pf_kick=2e-3):
-    """A ring at 1/period whose period grows by `drift` over the record, with PF kicked above its diode."""
+def ring_record(period=1.5e-9, stop=30e-9, drift=0.0, pf_kick=2e-3, delay=2.5e-9, first=1.0):
+    """A ring that starts after `delay` with a first cycle of `first` times its period, then runs at
+    1/period, its period growing by `drift` over the record, with PF kicked above its diode."""
     from ladclk.fit import POINT_VECTORS
     time = np.linspace(0, stop, 60001)
-    phase = np.cumsum(np.concatenate([[0.0], np.diff(time) / (period * (1 + drift * time[1:] / stop))]))
-    wave = {"time": time, "v(ckv)": 0.9 + 0.9 * np.sin(2 * np.pi * phase)}
+    local = period * (1 + drift * time / stop)
+    local = np.where(time < delay + first * period, first * period, local)
+    phase = np.cumsum(np.concatenate([[0.0], np.diff(time) / local[1:]]))
+    phase -= np.interp(delay, time, phase) - 0.75
+    ckv = np.where(time < delay, 0.0, 0.9 + 0.9 * np.sin(2 * np.pi * phase))
+    wave = {"time": time, "v(ckv)": ckv}
     levels = {"v(vctrl)": 0.85, "v(xvco.vref)": 0.85, "v(xvco.nf)": 0.9, "v(xvco.nfr)": 0.9,
               "v(xvco.pf)": 0.75 + pf_kick, "v(xvco.pfr)": 0.75}
     wave.update({name: np.full_like(time, value) for name, value in levels.items()})
@@ -462,21 +472,25 @@ def ring_record(period=1.5e-9, stop=30e-9, drift=0.0, pf_kick=2e-3):
     return wave
 
 
-def test_a_run_is_read_over_its_last_cycles():
-    from ladclk.fit import MEASURE_PERIODS, read_run
-    wave = ring_record()
+def test_a_run_is_read_over_the_cycles_after_its_start():
+    from ladclk.fit import MEASURE_PERIODS, SETTLE_PERIODS, read_run, settled_window
+    wave = ring_record(first=1.2)
     reading = read_run(wave["time"], wave, 0.9)
     assert reading.frequency == pytest.approx(1 / 1.5e-9, rel=1e-5)
     assert reading.deviation()["pf"] == pytest.approx(-2e-3, abs=1e-9)
     assert reading.deviation()["nf"] == pytest.approx(0.0, abs=1e-9)
     assert reading.vctrl == pytest.approx(0.85)
-    cut = read_run(wave["time"], wave, 0.9, end=20e-9)
-    assert cut.frequency == pytest.approx(1 / 1.5e-9, rel=1e-5)
-    assert MEASURE_PERIODS >= 4
+
+    # the same cycles however long the run, and from the second cycle on, past the slow first one
+    window = settled_window(wave["time"], wave["v(ckv)"], 0.9)
+    assert window.size == MEASURE_PERIODS + 1
+    assert SETTLE_PERIODS == 2 and window[0] == pytest.approx(2.5e-9 + 1.8e-9 + 1.25 * 1.5e-9, abs=2e-12)
+    cut = read_run(wave["time"], wave, 0.9, end=window[-1] + 1e-12)
+    assert cut.frequency == pytest.approx(reading.frequency, rel=1e-9)
 
 
 def test_a_drifting_ring_fails():
-    wave = ring_record(drift=0.05)
+    wave = ring_record(drift=0.2, stop=15e-9)
     from ladclk.fit import read_run
     with pytest.raises(FitError, match="not settled"):
         read_run(wave["time"], wave, 0.9)
@@ -484,13 +498,12 @@ def test_a_drifting_ring_fails():
 
 def test_a_short_or_stopped_record_fails():
     from ladclk.fit import read_run
-    wave = ring_record(stop=12e-9)
-    with pytest.raises(FitError, match="before the ring has run"):
-        read_run(wave["time"], wave, 0.9)
-    wave = ring_record(stop=6e-9)
-    with pytest.raises(FitError, match="rising edges"):
+    wave = ring_record(stop=11e-9)
+    with pytest.raises(FitError, match="rising edges, at least 7"):
         read_run(wave["time"], wave, 0.9)
     wave = ring_record()
+    with pytest.raises(FitError, match="rising edges"):
+        read_run(wave["time"], wave, 0.9, end=10e-9)
     wave["v(ckv)"] = np.zeros_like(wave["time"])
     with pytest.raises(FitError, match="rising edges"):
         read_run(wave["time"], wave, 0.9)
@@ -499,7 +512,7 @@ def test_a_short_or_stopped_record_fails():
 def test_a_missing_edge_fails():
     from ladclk.fit import read_run
     wave = ring_record()
-    late = (wave["time"] > 25e-9) & (wave["time"] < 26.5e-9)
+    late = (wave["time"] > 9.5e-9) & (wave["time"] < 11e-9)
     wave["v(ckv)"][late] = 0.0
     with pytest.raises(FitError, match="missing or extra"):
         read_run(wave["time"], wave, 0.9)
@@ -547,3 +560,44 @@ def test_statics_deck_reads_each_state_of_the_sweep(tmp_path):
     assert 'echo "fit up_b4_c7 = $&x"' in text and "let x = -ictl[3]" in text and "let x = ictl[1]" in text
     assert "let x = level[5]" in text
     assert all(f"fit {name} = " in text for name in statics_names([4], codes))
+
+
+# bands between the tuned ones
+
+def test_a_full_set_tunes_four_bands_with_the_reference_among_them():
+    from ladclk.fit import tuned_bands
+    assert tuned_bands(range(8)) == [0, 2, 4, 7]
+    assert tuned_bands([3, 4, 5]) == [3, 4, 5]
+    assert tuned_bands([5]) == [5]
+    assert tuned_bands([1, 2, 3, 4, 5]) == [1, 2, 3, 5]
+
+
+def test_bands_between_are_interpolated_on_the_log_of_frequency():
+    from ladclk.fit import interpolate_bands
+
+    # a cubic in the band code on log f comes back exactly, kept where measured
+    def points(band):
+        return 640e6 * np.exp(0.09 * (band - 3) + 0.002 * band ** 2 - 1e-4 * band ** 3) * np.array([0.7, 1.0, 1.22])
+
+    measured = {band: points(band) for band in (0, 2, 4, 7)}
+    spread = interpolate_bands(measured, range(8), log=True)
+    for band in range(8):
+        assert spread[band] == pytest.approx(points(band), rel=1e-9)
+    assert spread[2] is not measured[2] and list(spread[2]) == list(measured[2])
+
+    # a straight line in the values where log is not set
+    vctrl = {band: np.array([0.45, 0.85, 1.25]) + 1e-3 * band for band in (0, 2, 4, 7)}
+    assert interpolate_bands(vctrl, range(8))[5] == pytest.approx([0.455, 0.855, 1.255])
+
+
+def test_interpolation_refuses_bad_input():
+    from ladclk.fit import interpolate_bands
+    good = {band: np.array([5e8, 6e8, 7e8]) * 1.1 ** band for band in (0, 2, 4, 7)}
+    with pytest.raises(FitError, match="measured"):
+        interpolate_bands(good, [0, 2, 4])
+    with pytest.raises(FitError, match="three finite"):
+        interpolate_bands({**good, 4: np.array([5e8, np.nan, 7e8])}, range(8), log=True)
+    with pytest.raises(FitError, match="three finite"):
+        interpolate_bands({**good, 4: np.array([5e8, 7e8])}, range(8), log=True)
+    with pytest.raises(FitError, match="positive"):
+        interpolate_bands({**good, 4: np.array([5e8, -1.0, 7e8])}, range(8), log=True)

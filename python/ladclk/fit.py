@@ -38,18 +38,25 @@ SHAPE_LIMIT = 5.0
 # the window ends may differ from VREF -+ 0.40 V by the pass gate's drop alone
 WINDOW_TOLERANCE = 2e-3
 
-# tuning runs. The ring starts from its operating point, runs at least four cycles and 5 ns, and
-# is read over its last four cycles; trap at 55 steps a cycle reads about 0.3% low, as the
-# transistor loop does at its 30 ps step, and fewer steps cost little less with the edges' own steps
+# tuning runs. The ring starts from its operating point and is read over four cycles from the second
+# after its first rising edge, the same cycles in every run, so that the lines' correction holds for
+# each. After its first cycle the extracted ring's period stays within 0.2% of its later value. Trap
+# at 55 steps a cycle reads about 0.3% low, as the transistor loop does at its 30 ps step.
 STEPS_PER_CYCLE = vcofixture.STEPS_PER_CYCLE
-SETTLE_PERIODS = 4
-SETTLE_MIN = 5e-9
-# the ring's first edge comes 2 to 3 ns after the start at tt, so every run is that much longer
-RING_START = 4e-9
+SETTLE_PERIODS = 2
 MEASURE_PERIODS = 4
 HALVES_AGREE = 3e-3
 TUNE_STEP = 40e-12
-TUNE_STOP = 35e-9
+TUNE_STOP = 25e-9
+# the first edge comes 1.5 to 2 periods after the start, and one more period covers a short guess
+START_PERIODS = 2
+START_TIME = 1e-9
+RUN_PERIODS = START_PERIODS + SETTLE_PERIODS + MEASURE_PERIODS + 1
+
+# of a set of more than four bands the tuning runs take four, and the others are interpolated by a
+# cubic in the band code through the log of each point's frequency. On the extraction at tt that
+# cubic through bands 0, 2, 4 and 7 lies within 0.06% of every band's measured points.
+INTERPOLATED_FROM = 4
 POINT_VECTORS = ["v(ckv)", "v(vctrl)", "v(xvco.vref)", "v(xvco.nf)", "v(xvco.nfr)", "v(xvco.pf)", "v(xvco.pfr)"]
 
 # the window ends of the first band are sized from its middle point by the band plan's reach,
@@ -391,10 +398,12 @@ class BlockFit:
     kick_fast_tau: float = 1e-9
     kick_slow: float = 0.0
     kick_slow_tau: float = 1e-8
-    # the lines' sensitivity, and each band's points as read with the lines where the ring's start left them
+    # the lines' sensitivity, each band's points as read with the lines where the ring's start left them,
+    # and the bands that the tuning runs took
     sensitivity: object = None
     operating: dict = field(default_factory=dict)
     cpu: dict = field(default_factory=dict)
+    tuned: tuple = ()
     curves: dict = field(init=False, repr=False)
 
     def __post_init__(self):
@@ -638,18 +647,17 @@ def point_lines(name, band, vdd, level, kind, guess, window, push=None, reach=1.
     if guess is None:
         lines += [f"set step = {TUNE_STEP:.4g}", f"set stop = {TUNE_STOP:.4g}"]
     else:
-        lines += [f"let step = ({guess})/{STEPS_PER_CYCLE}", f"let settle = ({guess})*{SETTLE_PERIODS}",
-                  f"if settle < {SETTLE_MIN:.4g}", f"let settle = {SETTLE_MIN:.4g}", "end",
-                  f"let stop = {RING_START:.4g} + (settle + ({guess})*{MEASURE_PERIODS + 2})*{reach}",
-                  'set step = "$&step"',
-                  'set stop = "$&stop"']
+        lines += [f"let step = ({guess})/{STEPS_PER_CYCLE}",
+                  f"let stop = {START_TIME:.4g} + ({guess})*{RUN_PERIODS}*{reach}",
+                  'set step = "$&step"', 'set stop = "$&stop"']
     lines += ["tran $step $stop 0 $step", f"wrdata {name}.txt {' '.join(POINT_VECTORS)}"]
 
     # period for sizing the next run, where a failed measure is an ngspice error that fails the bench
+    first, last = SETTLE_PERIODS, SETTLE_PERIODS + MEASURE_PERIODS
     lines += ["let first = -1", "let last = -1",
-              f"meas tran first when v(ckv)={level:.4f} rise=3",
-              f"meas tran last when v(ckv)={level:.4f} rise=9",
-              "let period = (last - first)/6", f'set {kind}_period = "$&period"']
+              f"meas tran first when v(ckv)={level:.4f} rise={first}",
+              f"meas tran last when v(ckv)={level:.4f} rise={last}",
+              f"let period = (last - first)/{last - first}", f'set {kind}_period = "$&period"']
     if push is not None:
         lines.append(f"alter @ipush_{push}[pulse] = {push_pulse(0.0)}")
     return lines + ["destroy all"]
@@ -716,20 +724,17 @@ class Reading:
 
 
 def settled_window(time, ckv, level, end=None):
-    """The last MEASURE_PERIODS cycles of CKV before `end`, after the ring has run SETTLE_PERIODS
-    cycles and SETTLE_MIN, failing on a stalled, bursting or drifting ring."""
+    """The MEASURE_PERIODS cycles of CKV that follow its first SETTLE_PERIODS cycles, all before `end`,
+    failing on a stalled, bursting or drifting ring."""
     edges = measure.crossings(time, ckv, level, "rise")
     if end is not None:
         edges = edges[edges <= end]
-    if edges.size < MEASURE_PERIODS + 1:
-        raise FitError(f"CKV has {edges.size} rising edges, at least {MEASURE_PERIODS + 1} are needed")
-    window = edges[-(MEASURE_PERIODS + 1):]
+    needed = SETTLE_PERIODS + MEASURE_PERIODS + 1
+    if edges.size < needed:
+        raise FitError(f"CKV has {edges.size} rising edges, at least {needed} are needed")
+    window = edges[SETTLE_PERIODS:needed]
     periods = np.diff(window)
     typical = float(np.median(periods))
-    settle = max(SETTLE_MIN, SETTLE_PERIODS * typical)
-    if window[0] < settle:
-        raise FitError(f"the read cycles start at {window[0] * 1e9:.2f} ns, before the ring has run "
-                       f"{settle * 1e9:.2f} ns")
     if np.max(np.abs(periods - typical)) > vcofixture.PERIOD_SPREAD * typical:
         raise FitError(f"CKV periods from {periods.min() * 1e12:.1f} to {periods.max() * 1e12:.1f} ps, "
                        "an edge is missing or extra")
@@ -766,6 +771,38 @@ def line_sensitivity(folder, plain, level):
         raise FitError(f"lines' sensitivity: {error}") from None
 
 
+def tuned_bands(bands):
+    """Bands that the tuning runs take: every band of a set of up to four, else the first, the last,
+    the middle one, which is the reference, and the one halfway to it."""
+    bands = sorted(bands)
+    if len(bands) <= INTERPOLATED_FROM:
+        return bands
+    return sorted({bands[0], bands[len(bands) // 4], bands[len(bands) // 2], bands[-1]})
+
+
+def interpolate_bands(measured, bands, log=False):
+    """Each band's three points from those of the measured bands, by the polynomial in the band code
+    through every measured band, on the log of the values where `log` is set."""
+    codes = sorted(measured)
+    if not set(codes) <= set(bands):
+        raise FitError(f"bands {codes} were measured, but the set is {sorted(bands)}")
+    values = [np.asarray(measured[code], dtype=float) for code in codes]
+    if any(value.shape != (3,) or not np.all(np.isfinite(value)) for value in values):
+        raise FitError("each measured band needs three finite values")
+    values = np.array(values)
+    if log:
+        if np.any(values <= 0):
+            raise FitError("frequencies must be positive to interpolate")
+        values = np.log(values)
+    spread = np.array([np.polyval(np.polyfit(codes, values[:, kind], len(codes) - 1), list(bands))
+                       for kind in range(3)]).T
+    if log:
+        spread = np.exp(spread)
+    for code in codes:
+        spread[list(bands).index(code)] = measured[code]
+    return {band: spread[index] for index, band in enumerate(bands)}
+
+
 def tuning_points(setup, plan):
     """CKV frequency at each (band, vctrl) of the plan, as arrays of VCTRL at the operating point and Hz,
     as read from the operating point, with the lines where the ring's start leaves them."""
@@ -790,8 +827,8 @@ def kick_deck(setup, band, start, stop, ramp_at, period):
 
 
 def kick_timing(period):
-    """Start of the ramp: the ring's settling from its operating point, then the read cycles at the shape point."""
-    return RING_START + max(SETTLE_MIN, SETTLE_PERIODS * period) + (MEASURE_PERIODS + 2) * period
+    """Start of the ramp: the ring's start from its operating point, then the read cycles at the shape point."""
+    return START_TIME + RUN_PERIODS * period
 
 
 def shape_and_kick(setup, band, curve, sensitivity=None):
@@ -881,26 +918,35 @@ def characterize(setup, bands=range(8)):
     vdd = setup.vdd
 
     # tuning curves, VREF and VPARK, and the lines' sensitivity at the middle band of the set
+    bands = sorted(bands)
     reference = bands[len(bands) // 2]
-    plan = [(band, f"$fit_{kind}") for band in bands for kind in KINDS]
+    tuned = tuned_bands(bands)
+    plan = [(band, f"$fit_{kind}") for band in tuned for kind in KINDS]
     cpu = {"tuning": run_ngspice(setup.folder, "fit_tuning", tuning_deck(setup, plan, chain=True, reference=reference))}
     park = read_echoes((setup.folder / "fit_tuning.log").read_text(), ["vpark", "vref_park", "vref"])
     vref = park["vref"]
-    readings = {band: {} for band in bands}
+    readings = {band: {} for band in tuned}
     for index, (band, _) in enumerate(plan):
         readings[band][KINDS[index % 3]] = read_point(setup.folder, f"tune_{index}", vdd / 2)
     sensitivity = line_sensitivity(setup.folder, readings[reference]["mid"], vdd / 2)
     expected = {"bottom": vref - WINDOW, "mid": vref, "top": vref + WINDOW}
-    for band in bands:
+    for band in tuned:
         for kind, reading in readings[band].items():
             if abs(reading.vctrl - expected[kind]) > WINDOW_TOLERANCE:
                 raise FitError(f"band {band}: VCTRL is {reading.vctrl:.4f} V at the {kind} point, "
                                f"not {expected[kind]:.4f} V")
-    running = {band: [sensitivity.corrected(readings[band][kind].frequency, readings[band][kind].deviation())
-                      for kind in ("bottom", "mid", "top")] for band in bands}
-    ordered = {band: [(readings[band][kind].vctrl, frequency) for kind, frequency in zip(("bottom", "mid", "top"),
-                                                                                           running[band])]
-               for band in bands}
+    order = ("bottom", "mid", "top")
+    points = interpolate_bands({band: [readings[band][kind].vctrl for kind in order] for band in tuned}, bands)
+    running = interpolate_bands({band: [sensitivity.corrected(readings[band][kind].frequency,
+                                                              readings[band][kind].deviation()) for kind in order]
+                                 for band in tuned}, bands, log=True)
+    operating = interpolate_bands({band: [readings[band][kind].frequency for kind in order] for band in tuned},
+                                  bands, log=True)
+    for low, high in zip(bands, bands[1:]):
+        if np.any(running[high] <= running[low]):
+            raise FitError(f"band {high} does not run above band {low} at every point: "
+                           f"{np.round(running[low] / 1e6, 2)} and {np.round(running[high] / 1e6, 2)} MHz")
+    ordered = {band: list(zip(points[band], running[band])) for band in bands}
 
     # shape term and the ring's kick from the middle band of the set
     points = [vctrl for vctrl, _ in ordered[reference]]
@@ -944,6 +990,4 @@ def characterize(setup, bands=range(8)):
                for band, points in ordered.items()},
         band_current=band_current, pump_up=up, pump_down=down, park_ohm=park_ohm,
         shape=shape, kick_fast=kick[0], kick_fast_tau=kick[1], kick_slow=kick[2], kick_slow_tau=kick[3],
-        sensitivity=sensitivity, cpu=cpu,
-        operating={band: np.array([readings[band][kind].frequency for kind in ("bottom", "mid", "top")])
-                   for band in bands})
+        sensitivity=sensitivity, cpu=cpu, operating=operating, tuned=tuple(tuned))

@@ -67,6 +67,8 @@ def block_figures(fit):
     if fit.sensitivity is not None:
         for line in fit.sensitivity.gain:
             figures[f"lines_gain_{line}_pct_per_mv"] = fit.sensitivity.gain[line] * 0.1
+    if fit.tuned:
+        figures["fit_bands_tuned"] = len(fit.tuned)
     for part, seconds in fit.cpu.items():
         figures[f"fit_{part}_cpu_s"] = seconds
     for band in sorted(fit.curves):
