@@ -601,3 +601,14 @@ def test_interpolation_refuses_bad_input():
         interpolate_bands({**good, 4: np.array([5e8, 7e8])}, range(8), log=True)
     with pytest.raises(FitError, match="positive"):
         interpolate_bands({**good, 4: np.array([5e8, -1.0, 7e8])}, range(8), log=True)
+
+
+def test_a_shape_point_alone_stops_a_period_after_its_read_cycles(tmp_path):
+    from ladclk.fit import KICK_AFTER, kick_deck, kick_timing
+    period = 1.25e-9
+    ramp_at = kick_timing(period)
+    alone = kick_deck(deck_setup(tmp_path), 4, 1.05, 1.05, ramp_at, period, after=period)
+    assert f"tran {period / 55:.4g} {ramp_at + period:.6g} 0 " in alone
+    assert f"pwl(0 1.05000 {ramp_at:.6g} 1.05000 " in alone
+    whole = kick_deck(deck_setup(tmp_path), 4, 1.05, 1.15, ramp_at, period)
+    assert f"tran {period / 55:.4g} {ramp_at + KICK_AFTER:.6g} 0 " in whole

@@ -394,6 +394,54 @@ def test_a_secant_that_falls_takes_the_fitted_slope():
     assert noise.next_vctrl([(0.80, 620e6), (0.84, 610e6)], 500e6) == pytest.approx(0.84 + 30e6 / 500e6)
 
 
+class RingAt:
+    """A ring at 600 MHz + 400 MHz/V above 0.8 V whose first run reads `first` times its frequency."""
+
+    def __init__(self, first):
+        self.first, self.runs = first, []
+
+    def frequency(self, vctrl):
+        return 600e6 + 400e6 * (vctrl - 0.8)
+
+    def probe(self, folder, preamble, vdd, band, vctrl, period, previous, name):
+        self.runs.append(vctrl)
+        scale = self.first if previous is None else 1.0
+        return type("Found", (), {"frequency": scale * self.frequency(vctrl), "diode": {"nf": 0.0, "pf": 0.0},
+                                  "running": {"nf": 0.0, "pf": 0.0}, "cpu_s": 1.0 + len(self.runs)})()
+
+
+def set_on(ring, monkeypatch, tmp_path, start=0.85, slope=500e6):
+    class Fit:
+        sensitivity = type("Same", (), {"corrected": staticmethod(lambda frequency, deviation: frequency)})()
+
+        @staticmethod
+        def frequency(band, vctrl):
+            return 610e6 + 500e6 * (vctrl - 0.8)
+
+    setup = type("Setup", (), {"folder": tmp_path, "vdd": 1.8})()
+    monkeypatch.setattr(noise, "preamble", lambda *args, **kwargs: [])
+    monkeypatch.setattr(noise.filtered, "probe", ring.probe)
+    return noise.set_vctrl(setup, Fit(), 4, start, slope)
+
+
+def test_vctrl_is_set_on_the_ring_from_its_consistent_runs(monkeypatch, tmp_path):
+    # the first run reads 1% high; a secant through it would miss, so it sets the first step alone
+    ring = RingAt(1.01)
+    vctrl, found, miss, tries, cpu = set_on(ring, monkeypatch, tmp_path)
+    assert ring.frequency(vctrl) == pytest.approx(640e6, rel=1e-3)
+    assert tries[0] == (0.85, pytest.approx(1.01 * 620e6))
+    assert tries[2][0] == pytest.approx(tries[1][0] + (640e6 - tries[1][1]) / 500e6)
+    assert miss == pytest.approx((610e6 + 500e6 * (vctrl - 0.8)) / ring.frequency(vctrl) - 1)
+    assert len(tries) <= noise.SET_TRIES and cpu == found.cpu_s
+
+
+def test_a_ring_that_cannot_be_set_fails(monkeypatch, tmp_path):
+    ring = RingAt(1.0)
+    ring.frequency = lambda vctrl: 600e6
+    with pytest.raises(NoiseError, match="not within 0.1% of 640 MHz"):
+        set_on(ring, monkeypatch, tmp_path)
+
+
 @pytest.mark.parametrize("tries, slope", [([], 500e6), ([(0.8, float("nan"))], 500e6), ([(0.8, 620e6)], 0.0),
                                           ([(0.8, -1.0)], 500e6), ([(0.8,)], 500e6)])
 def test_garbled_runs_fail(tries, slope):

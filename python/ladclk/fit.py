@@ -811,11 +811,11 @@ def tuning_points(setup, plan):
     return np.array([reading.vctrl for reading in readings]), np.array([reading.frequency for reading in readings])
 
 
-def kick_deck(setup, band, start, stop, ramp_at, period):
+def kick_deck(setup, band, start, stop, ramp_at, period, after=KICK_AFTER):
     """The oscillator fixture with VCTRL held at start, then ramped to stop, from its own operating point."""
     vdd = setup.vdd
     step = period / STEPS_PER_CYCLE
-    end = ramp_at + KICK_AFTER
+    end = ramp_at + after
     lines = tuning_preamble(setup, "ladclk block fit, shape point and the ring's answer to a VCTRL step")
     lines += vcofixture.circuit(vdd, f"dc {vdd}", [f"dc {vdd if bit else 0}" for bit in bits(band, 3)], "dc 0", "tie",
                                 window=False)
@@ -831,14 +831,16 @@ def kick_timing(period):
     return START_TIME + RUN_PERIODS * period
 
 
-def shape_and_kick(setup, band, curve, sensitivity=None):
+def shape_and_kick(setup, band, curve, sensitivity=None, kick=True):
     """Fourth point of one band and the ring's answer to a VCTRL ramp from there, in one transient,
-    and the run's CPU time. With a sensitivity, the fourth point is taken to the lines' running values."""
+    and the run's CPU time. With a sensitivity, the fourth point is taken to the lines' running values.
+    Without the kick, the run stops a period after the fourth point and the kick is left at none."""
     start = float(curve.points[1]) + SHAPE_OFFSET
-    stop = start + KICK_HEIGHT
+    stop = start + KICK_HEIGHT if kick else start
     period = 1 / curve.frequency(start)
     ramp_at = kick_timing(period)
-    cpu = run_ngspice(setup.folder, "fit_kick", kick_deck(setup, band, start, stop, ramp_at, period))
+    deck = kick_deck(setup, band, start, stop, ramp_at, period, KICK_AFTER if kick else period)
+    cpu = run_ngspice(setup.folder, "fit_kick", deck)
     wave = measure.load_wrdata(setup.folder / "fit_kick.txt", POINT_VECTORS)
     time, level = wave["time"], setup.vdd / 2
     held = time <= ramp_at
@@ -850,6 +852,8 @@ def shape_and_kick(setup, band, curve, sensitivity=None):
         raise FitError(f"shape point: {error}") from None
     before = reading.frequency
     shaped = before if sensitivity is None else sensitivity.corrected(before, reading.deviation())
+    if not kick:
+        return start, shaped, 0.0, BlockFit.kick_fast_tau, 0.0, BlockFit.kick_slow_tau, cpu
     edges = measure.crossings(time, wave["v(ckv)"], level, "rise")
 
     # the slow share is VREF, pulled along through the steering pair and settling through its divider
@@ -910,7 +914,7 @@ def detector_timing(time, ckref, up, vdd):
     return float(delay), float(width)
 
 
-def characterize(setup, bands=range(8)):
+def characterize(setup, bands=range(8), kick=True):
     bands = sorted(set(int(band) for band in bands))
     if not bands or any(band not in BANDS for band in bands):
         raise FitError(f"bands must be codes from 0 to 7, got {bands}")
@@ -918,7 +922,6 @@ def characterize(setup, bands=range(8)):
     vdd = setup.vdd
 
     # tuning curves, VREF and VPARK, and the lines' sensitivity at the middle band of the set
-    bands = sorted(bands)
     reference = bands[len(bands) // 2]
     tuned = tuned_bands(bands)
     plan = [(band, f"$fit_{kind}") for band in tuned for kind in KINDS]
@@ -951,7 +954,8 @@ def characterize(setup, bands=range(8)):
     # shape term and the ring's kick from the middle band of the set
     points = [vctrl for vctrl, _ in ordered[reference]]
     frequencies = [frequency for _, frequency in ordered[reference]]
-    vctrl, frequency, *kick, cpu["kick"] = shape_and_kick(setup, reference, TuningCurve(points, frequencies), sensitivity)
+    vctrl, frequency, *answer, cpu["kick" if kick else "shape"] = shape_and_kick(
+        setup, reference, TuningCurve(points, frequencies), sensitivity, kick)
     shape = shape_from(points, frequencies, vctrl, frequency)
 
     # band and pump currents, filter
@@ -989,5 +993,5 @@ def characterize(setup, bands=range(8)):
         bands={band: (np.array([p for p, _ in points]), np.array([f for _, f in points]))
                for band, points in ordered.items()},
         band_current=band_current, pump_up=up, pump_down=down, park_ohm=park_ohm,
-        shape=shape, kick_fast=kick[0], kick_fast_tau=kick[1], kick_slow=kick[2], kick_slow_tau=kick[3],
+        shape=shape, kick_fast=answer[0], kick_fast_tau=answer[1], kick_slow=answer[2], kick_slow_tau=answer[3],
         sensitivity=sensitivity, cpu=cpu, operating=operating, tuned=tuple(tuned))

@@ -76,6 +76,7 @@ def block_figures(fit):
         figures[f"f_b{band}_bottom_mhz"] = curve.low / 1e6
         figures[f"f_b{band}_vref_mhz"] = curve.frequencies[1] / 1e6
         figures[f"f_b{band}_top_mhz"] = curve.high / 1e6
+        figures[f"kvco_b{band}_vref_mhz_per_v"] = curve.slope_at(curve.points[1]) / 1e6
         if band in fit.operating:
             figures[f"lines_b{band}_vref_pct"] = 100 * (curve.frequencies[1] / fit.operating[band][1] - 1)
         figures[f"ib_b{band}_ua"] = fit.band_current[band] * 1e6

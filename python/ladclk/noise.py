@@ -1,4 +1,5 @@
 import argparse
+import functools
 import math
 import os
 import resource
@@ -24,12 +25,12 @@ FREQUENCY_TOLERANCE = 0.02
 
 # VCTRL is set on the ring itself, with its lines at their running values, to this share of the carrier
 SET_TOLERANCE = 1e-3
-SET_TRIES = 4
+SET_TRIES = 5
 
 RING = ("rn1", "rn2", "rn3", "rn4", "rn5")
 KICKED = "rn3"
 REFERENCES = ("nf", "pf", "ns", "ps")
-KICKS = 24
+KICKS = 16
 KICK_CYCLES = 5
 SETTLE_CYCLES = 3
 KICK_CHARGE = 1e-15
@@ -37,8 +38,8 @@ KICK_WIDTH = 10e-12
 LINEAR_LIMIT = 0.2
 INJECTION = 2e-6
 INJECTION_SPACING = 20e-9
-INSTANTS = 24
-WARMUP = 30e-9
+INSTANTS = 16
+WARMUP = 16e-9
 STEP = 10e-12
 NOISE_SWEEP = "dec 2 10k 100meg"
 
@@ -382,7 +383,8 @@ def set_vctrl(setup, fit, band, vctrl, slope):
 
     The first run starts from the operating point, and its frequency is taken to the running lines
     by the fit's sensitivity for the first step. Every later run starts its lines where the one
-    before found their running values.
+    before found their running values, and only those runs set the secant, because the first
+    run's correction is off by up to about 1% at ff.
     """
     lines_preamble = preamble(setup, "ladclk noise, ring with its lines running", transient=True)
     found = filtered.probe(setup.folder, lines_preamble, setup.vdd, band, vctrl, 1 / fit.frequency(band, vctrl),
@@ -391,16 +393,17 @@ def set_vctrl(setup, fit, band, vctrl, slope):
     tries = [(vctrl, fit.sensitivity.corrected(found.frequency, deviation))]
     while len(tries) == 1 or abs(tries[-1][1] / CARRIER - 1) > SET_TOLERANCE:
         if len(tries) >= SET_TRIES:
-            raise NoiseError(f"the ring runs at {tries[-1][1] / 1e6:.2f} MHz at VCTRL {tries[-1][0]:.4f} V after "
-                             f"{SET_TRIES} runs, not within {100 * SET_TOLERANCE:.1f}% of {CARRIER / 1e6:.0f} MHz")
-        guess = next_vctrl(tries, slope)
+            runs = ", ".join(f"{frequency / 1e6:.2f} MHz at {vctrl:.4f} V" for vctrl, frequency in tries)
+            raise NoiseError(f"the ring runs at {runs} after {SET_TRIES} runs, "
+                             f"not within {100 * SET_TOLERANCE:.1f}% of {CARRIER / 1e6:.0f} MHz")
+        guess = next_vctrl(tries[1:] or tries, slope)
         found = filtered.probe(setup.folder, lines_preamble, setup.vdd, band, guess, 1 / tries[-1][1], found,
                                "lines_probe")
         tries.append((guess, found.frequency))
 
     # a probe's CPU time holds those of the probes it started from
     vctrl, frequency = tries[-1]
-    return vctrl, found, fit.frequency(band, vctrl) / frequency - 1, len(tries), found.cpu_s
+    return vctrl, found, fit.frequency(band, vctrl) / frequency - 1, tries, found.cpu_s
 
 
 def transient(setup, name, band, vctrl, stop, extra, running):
@@ -627,7 +630,8 @@ def band_towards(band, frequency, target=CARRIER):
 
 def budget(setup):
     start, cpu_start = start_band(setup)
-    fit, band = choose_band(setup, block_fit.characterize, start)
+    # the linear loop needs no kick, so the fits take the shape point alone
+    fit, band = choose_band(setup, functools.partial(block_fit.characterize, kick=False), start)
     icp = trim.icp_for(NDIV, band)
     loop = fit.loop(NDIV, band, icp)
     fitted = fit.vctrl_for(band, CARRIER)
@@ -679,7 +683,7 @@ def budget(setup):
     figures["vctrl_v"] = vctrl
     figures["vctrl_fitted_v"] = fitted
     figures["fit_miss_pct"] = 100 * miss
-    figures["vctrl_runs"] = tries
+    figures["vctrl_runs"] = len(tries)
     figures["kvco_mhz_per_v"] = loop.kvco / 1e6
     figures["pump_duty"] = duty
     figures["kicks"] = phases.size
@@ -693,6 +697,7 @@ def budget(setup):
         "skipped": sorted(skipped),
         "bias_fixture": math.sqrt(density_at(bias_frequencies, bias_fixture + 1e-60, 1e6)),
         "miss": miss,
+        "tries": tries,
         "cpu_runs": {"start": cpu_start, "fit": sum(fit.cpu.values()), "lines": cpu_lines, "kicks": cpu_kicks,
                      "frozen": cpu_frozen, "bias": cpu_bias, "pump": cpu_pump},
     }
@@ -755,6 +760,9 @@ def main():
     if abs(details["miss"]) > FREQUENCY_TOLERANCE:
         print(f"note: the fit reads {100 * details['miss']:+.2f}% against the ring at the VCTRL set for "
               f"{CARRIER / 1e6:.0f} MHz, over its {100 * FREQUENCY_TOLERANCE:.0f}% check")
+    for number, (vctrl, frequency) in enumerate(details["tries"]):
+        told = "the first run, taken to the running lines by the fit," if number == 0 else "the ring"
+        print(f"note: {told} runs at {frequency / 1e6:.3f} MHz at VCTRL {vctrl:.5f} V")
     for name, value in details["cpu_runs"].items():
         print(f"note: {name} run took {value:.1f} s of CPU")
     usage = resource.getrusage(resource.RUSAGE_SELF)
