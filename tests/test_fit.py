@@ -534,12 +534,13 @@ def test_reference_band_runs_twice_more_with_each_line_pushed(tmp_path):
 
 # statics sweep
 
-def test_statics_states_put_every_code_up_then_down_and_park_last():
+def test_statics_states_take_each_code_up_then_down_rising_and_falling_by_band():
     from ladclk.fit import statics_states
     states = statics_states([2, 3], {2: [7, 31], 3: [7, 20, 31]})
-    assert states[:4] == [("up", 2, 7), ("up", 2, 31), ("dn", 2, 7), ("dn", 2, 31)]
+    assert states[:4] == [("up", 2, 7), ("dn", 2, 7), ("up", 2, 31), ("dn", 2, 31)]
+    assert states[4:10] == [("up", 3, 31), ("dn", 3, 31), ("up", 3, 20), ("dn", 3, 20), ("up", 3, 7), ("dn", 3, 7)]
+    assert states[-2:] == [("park", 3, 7), ("park", 3, 7)]
     assert len(states) == 2 * 5 + 2
-    assert states[-2:] == [("park", 3, 31), ("park", 3, 31)]
 
 
 def test_state_source_is_high_in_its_states_only():
@@ -557,7 +558,8 @@ def test_statics_deck_reads_each_state_of_the_sweep(tmp_path):
     codes = {4: [7, 31]}
     text = statics_deck(deck_setup(tmp_path), [4], 0.85, codes)
     assert "dc vstate 0 5 1" in text
-    assert 'echo "fit up_b4_c7 = $&x"' in text and "let x = -ictl[3]" in text and "let x = ictl[1]" in text
+    assert text.index("let x = ictl[0]") < text.index("fit up_b4_c7 = ") < text.index("let x = -ictl[1]")
+    assert text.index("let x = -ictl[1]") < text.index("fit dn_b4_c7 = ") < text.index("let x = ictl[2]")
     assert "let x = level[5]" in text
     assert all(f"fit {name} = " in text for name in statics_names([4], codes))
 

@@ -523,11 +523,16 @@ def pump_codes(bands):
 
 
 def statics_states(bands, codes):
-    """States of the statics sweep: at each band UP at every code, then DN, then PARK at VREF and a
-    step above. A point that flips the pump's side is the one that most often falls back to gmin
-    stepping, so each band flips it once."""
-    states = [(side, band, code) for band in bands for side in ("up", "dn") for code in codes[band]]
-    return states + [("park", bands[-1], codes[bands[-1]][-1])] * 2
+    """States of the statics sweep: at each band every code with UP and then DN, the codes rising at
+    one band and falling at the next, then PARK at VREF and a step above. A point that switches a
+    band bit or one of the pump's two largest legs falls back to gmin stepping, while a switch of the
+    pump's side alone converges at once, so the order switches each band once and each leg twice."""
+    states = []
+    for number, band in enumerate(bands):
+        order = codes[band] if number % 2 == 0 else codes[band][::-1]
+        states += [(side, band, code) for code in order for side in ("up", "dn")]
+    _, band, code = states[-1]
+    return states + [("park", band, code)] * 2
 
 
 def state_source(name, high, vdd):
