@@ -5,7 +5,7 @@ CORNERS ?= tt ss ff
 DRAWN_VCO := $(CURDIR)/build/extracted/ladclk_vco.spice
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: deps lock test check layout extract layout-png cp vco-step vco-band vco-ratio tune trim noise logic datasheet
+.PHONY: deps lock loop-corners loop-tolerance test check layout extract layout-png cp vco-step vco-band vco-ratio tune trim noise logic datasheet
 
 build/deps.stamp: requirements.txt
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -13,16 +13,34 @@ build/deps.stamp: requirements.txt
 
 deps: build/deps.stamp
 
-# typical-corner transistor lock
-lock: deps layout
+# whole transistor loop from the 2.5 ns phase step on the extracted VCO, with its plot at N = 16.
+# A corner's result in build/wholeloop is reused by loop-corners and loop-tolerance until it is removed.
+LOOP_MINUTES ?= 150
+WHOLE_LOOP = LADCLK_VCO=$(DRAWN_VCO) timeout $(LOOP_MINUTES)m $(PYTHON) -m ladclk.wholeloop
+lock: deps layout extract
 	@case "$(N)" in 12|13|14|15|16|17|18) ;; *) echo "make lock: N must be 12 to 18, not '$(N)'" >&2; exit 2 ;; esac
-	@mkdir -p build
-	LADCLK_N=$(N) LADCLK_PLOT=$(if $(filter 16,$(N)),$(CURDIR)/doc/lock_tt.png,$(CURDIR)/build/lock_tt_n$(N).png) \
-	  signoff sim signoff/ladclk.toml loop --corner tt | tee build/lock.log; true
-	@grep -q "^row lock_typical, met" build/lock.log || \
-	  if grep -q "^row lock_typical, missed" build/lock.log && grep -q "^ladclk:spec:lock_typical " signoff/pending; then \
-	    echo "make lock: lock_typical is missed with a figure, and stands in signoff/pending"; \
-	  else echo "make lock: lock_typical is not met" >&2; exit 1; fi
+	@mkdir -p build/wholeloop
+	$(WHOLE_LOOP) --corner tt --ndiv $(N) --folder build/wholeloop/tt_n$(N) \
+	  --plot $(if $(filter 16,$(N)),$(CURDIR)/doc/lock_tt.png,$(CURDIR)/build/lock_tt_n$(N).png) \
+	  > build/wholeloop/tt_n$(N).part
+	mv build/wholeloop/tt_n$(N).part build/wholeloop/$(if $(filter 16,$(N)),tt,tt_n$(N)).txt
+	@cat build/wholeloop/$(if $(filter 16,$(N)),tt,tt_n$(N)).txt
+
+build/wholeloop/%.txt: | deps layout extract
+	@mkdir -p build/wholeloop
+	$(WHOLE_LOOP) --corner $(firstword $(subst _, ,$*)) $(if $(findstring _reltol,$*),--reltol $(lastword $(subst _reltol, ,$*))) \
+	  --folder build/wholeloop/$* > build/wholeloop/$*.part 2> build/wholeloop/$*.err
+	mv build/wholeloop/$*.part $@
+
+# the whole transistor loop at tt, ss and ff side by side
+loop-corners: deps layout extract
+	$(MAKE) -j3 $(patsubst %,build/wholeloop/%.txt,$(CORNERS))
+	@paste $(patsubst %,build/wholeloop/%.txt,$(CORNERS)) | column -t
+
+# the whole transistor loop at tt at reltol 1e-3 and 1e-4, which must agree
+loop-tolerance: deps layout extract
+	$(MAKE) -j2 build/wholeloop/tt.txt build/wholeloop/tt_reltol1e-4.txt
+	$(PYTHON) -m ladclk.wholeloop --agree build/wholeloop/tt.txt build/wholeloop/tt_reltol1e-4.txt
 
 test: deps
 	$(PYTHON) -m pytest -q

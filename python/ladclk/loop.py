@@ -86,7 +86,7 @@ def view_name(setup):
 class Setup:
     """Where a run's models and blocks come from, and where it works."""
 
-    def __init__(self):
+    def __init__(self, folder=None):
         if os.environ.get("SIGNOFF_HEADER"):
             self.header = Path(os.environ["SIGNOFF_HEADER"])
             self.blocks = [Path(os.environ["SIGNOFF_NETLIST"])]
@@ -96,7 +96,7 @@ class Setup:
             self.extracted = True
         else:
             self.corner = os.environ.get("LADCLK_CORNER", "tt")
-            self.folder = ROOT / "build/loop" / self.corner
+            self.folder = Path(folder) if folder else ROOT / "build/loop" / self.corner
             self.folder.mkdir(parents=True, exist_ok=True)
             text = corner_header(self.corner)
             self.header = self.folder / "header.spice"
@@ -195,8 +195,10 @@ def tuning_curve(setup, band, icp, ndiv, points=None, name=None):
     return np.asarray(points), np.array(frequencies)
 
 
-def loop_deck(setup, band, icp, ndiv, vctrl, first_edge, stop, title, data):
-    lines = setup.preamble(title)
+def loop_deck(setup, band, icp, ndiv, vctrl, first_edge, stop, title, data, start=None, options=()):
+    """The transistor core at a preset VCTRL, the reference held high or pulsing from first_edge.
+    `start` holds the running values of the ring's filtered lines, `options` extra option lines."""
+    lines = setup.preamble(title) + list(options)
     lines += [f"vsup vsup 0 {setup.vdd}", "rsup vsup vdda 1"]
     if first_edge is None:
         source = f"vref refsrc 0 {setup.vdd}"
@@ -208,6 +210,8 @@ def loop_deck(setup, band, icp, ndiv, vctrl, first_edge, stop, title, data):
     lines += controls(setup.vdd, band, icp, ndiv) + [core_instance()] + loads()
     # filter preset, and the detector idle as after a reset (its power-up state is arbitrary)
     lines += [f".ic v(vctrl)={vctrl:.5f} v(xcore.xlpf.zero)={vctrl:.5f}"]
+    if start is not None:
+        lines += [start.ic_line("xcore.xvco")]
     lines += [f".ic v(xcore.xpfd.ref_a)=0 v(xcore.xpfd.fb_a)=0 v(xcore.xpfd.ref_b)={setup.vdd} "
               f"v(xcore.xpfd.fb_b)={setup.vdd}"]
     lines += [".save v(ckref) v(ckfb) v(ckout) v(vctrl) i(vsup)",
@@ -230,12 +234,13 @@ def started_at(wave, vctrl):
     return abs(wave["v(vctrl)"][0] - vctrl) <= PRESET_HOLD and abs(wave["i(vsup)"][0]) < SUPPLY_HOLD
 
 
-def converged_preset(setup, band, icp, ndiv, vctrl):
+def converged_preset(setup, band, icp, ndiv, vctrl, start=None, options=()):
     """The first preset, from vctrl in mV steps up and down in turn, from which the loop's operating point converges."""
     folder = transistor_folder(setup)
     for attempt in range(PRESET_TRIES):
         preset = vctrl + PRESET_STEP * ((attempt + 1) // 2) * (1 if attempt % 2 else -1)
-        text = loop_deck(setup, band, icp, ndiv, preset, None, PROBE_STOP, "ladclk loop, operating point", "probe.txt")
+        text = loop_deck(setup, band, icp, ndiv, preset, None, PROBE_STOP, "ladclk loop, operating point", "probe.txt",
+                         start, options)
         run_ngspice(folder, "probe", text)
         wave = measure.load_wrdata(folder / "probe.txt", ["v(vctrl)", "i(vsup)"])
         if started_at(wave, preset):
@@ -244,18 +249,34 @@ def converged_preset(setup, band, icp, ndiv, vctrl):
                     f"{PRESET_STEP * (PRESET_TRIES // 2) * 1e3:.0f} mV of {vctrl:.4f} V")
 
 
-def first_feedback_edge(setup, band, icp, ndiv, vctrl):
+def first_feedback_edge(setup, band, icp, ndiv, vctrl, start=None, options=(), stop=120e-9):
     """Time of CKFB's first rising edge with the reference held, so the step can be placed."""
     folder = transistor_folder(setup)
-    text = loop_deck(setup, band, icp, ndiv, vctrl, None, 120e-9, "ladclk loop, reference held", "prerun.txt")
+    text = loop_deck(setup, band, icp, ndiv, vctrl, None, stop, "ladclk loop, reference held", "prerun.txt",
+                     start, options)
     run_ngspice(folder, "prerun", text)
     wave = measure.load_wrdata(folder / "prerun.txt", ["v(ckfb)", "v(vctrl)", "i(vsup)"])
     if not started_at(wave, vctrl):
         raise LoopError(f"the reference-held run does not start from its operating point at VCTRL {vctrl:.4f} V")
     edges = measure.crossings(wave["time"], wave["v(ckfb)"], setup.vdd / 2, "rise")
     if len(edges) == 0:
-        raise LoopError("CKFB has no rising edge within 120 ns of start")
+        raise LoopError(f"CKFB has no rising edge within {stop * 1e9:.0f} ns of start")
     return float(edges[0])
+
+
+def running_start(setup, fit, band, target, options=()):
+    """Running values of the ring's filtered lines at the fitted lock point, and VCTRL corrected
+    by the ring's frequency error with them over Kvco, so that a transistor run starts in lock."""
+    from ladclk import fit as fit_module
+    from ladclk import lines
+
+    vctrl = fit.vctrl_for(band, target)
+    preamble = fit_module.tuning_preamble(setup, "ladclk loop, running lines") + list(options)
+    try:
+        found = lines.running_lines(setup.folder, preamble, setup.vdd, band, vctrl, period=1 / target)
+    except lines.LinesError as error:
+        raise LoopError(f"running lines: {error}") from None
+    return found, vctrl - (found.frequency - target) / fit.kvco(band, target)
 
 
 def children_cpu():
