@@ -96,7 +96,7 @@ class Setup:
             self.extracted = True
         else:
             self.corner = os.environ.get("LADCLK_CORNER", "tt")
-            self.folder = Path(folder) if folder else ROOT / "build/loop" / self.corner
+            self.folder = Path(folder).resolve() if folder else ROOT / "build/loop" / self.corner
             self.folder.mkdir(parents=True, exist_ok=True)
             text = corner_header(self.corner)
             self.header = self.folder / "header.spice"
