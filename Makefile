@@ -26,7 +26,7 @@ lock: deps layout extract
 	mv build/wholeloop/tt_n$(N).part build/wholeloop/$(if $(filter 16,$(N)),tt,tt_n$(N)).txt
 	@cat build/wholeloop/$(if $(filter 16,$(N)),tt,tt_n$(N)).txt
 
-build/wholeloop/%.txt: | deps layout extract
+build/wholeloop/%.txt: | deps
 	@mkdir -p build/wholeloop
 	$(WHOLE_LOOP) --corner $(firstword $(subst _, ,$*)) $(if $(findstring _reltol,$*),--reltol $(lastword $(subst _reltol, ,$*))) \
 	  --folder build/wholeloop/$* > build/wholeloop/$*.part 2> build/wholeloop/$*.err

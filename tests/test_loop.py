@@ -187,3 +187,50 @@ def test_hand_run_refuses_a_vco_that_is_not_drawn(monkeypatch, named, message):
     with pytest.raises(loop.LoopError, match=message):
         loop.hand_blocks(("vco",))
 
+
+
+# short run
+
+def test_reference_falls_hold_each_edge_and_half_the_following_period():
+    points = loop.reference_falls([10e-9, 28.75e-9, 53.75e-9], 1.8)
+    times = [time for time, _ in points]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    assert points[1:5] == [(10e-9, 1.8), (10.1e-9, 0.0), (pytest.approx(19.375e-9), 0.0),
+                           (pytest.approx(19.475e-9), 1.8)]
+    assert points[-2][0] == pytest.approx(53.75e-9 + loop.TREF / 2)
+
+
+@pytest.mark.parametrize("falls", [[], [0.0, 25e-9], [30e-9, 20e-9]])
+def test_reference_falls_refuse_bad_times(falls):
+    with pytest.raises(loop.LoopError):
+        loop.reference_falls(falls, 1.8)
+
+
+def test_short_falls_follow_the_feedback_then_step_earlier():
+    delay = 40e-12
+    falls = loop.short_falls(30e-9, 48.75e-9, delay) + delay + loop.SOURCE_EDGE / 2
+    assert falls.size == loop.LOCK_CYCLES + loop.STEP_CYCLES
+    assert falls[:3] == pytest.approx([30e-9, 48.75e-9, 73.75e-9])
+    steps = np.diff(falls)
+    assert steps[loop.LOCK_CYCLES - 1] == pytest.approx(loop.TREF - loop.SHORT_STEP)
+    assert np.delete(steps[1:], loop.LOCK_CYCLES - 2) == pytest.approx(loop.TREF)
+
+
+def test_a_right_correction_has_no_fault():
+    assert loop.correction_faults([400e-12, 300e-12, 180e-12], 0.900, 0.903, 300e6) == []
+    assert loop.correction_faults([-400e-12, -250e-12], 0.900, 0.897, 300e6) == []
+
+
+def test_a_growing_error_is_a_fault():
+    faults = loop.correction_faults([400e-12, 450e-12], 0.900, 0.903, 300e6)
+    assert len(faults) == 1 and "grows" in faults[0]
+
+
+@pytest.mark.parametrize("errors, after", [([400e-12, 200e-12], 0.897), ([-400e-12, -200e-12], 0.903)])
+def test_vctrl_moving_the_wrong_way_is_a_fault(errors, after):
+    faults = loop.correction_faults(errors, 0.900, after, 300e6)
+    assert len(faults) == 1 and "VCTRL moves" in faults[0]
+
+
+def test_a_negative_gain_turns_the_expected_move():
+    assert loop.correction_faults([400e-12, 200e-12], 0.900, 0.897, -300e6) == []

@@ -7,8 +7,10 @@ import pytest
 from ladclk.measure import (
     MeasurementError,
     agreement_pct,
+    counts_per_period,
     crossings,
     edge_errors,
+    error_drift,
     frequency,
     load_wrdata,
     lock_error,
@@ -330,3 +332,46 @@ def test_agreement_late_difference_counts():
 def test_agreement_failures(model, transistor, step, message):
     with pytest.raises(MeasurementError, match=message):
         agreement_pct(model, transistor, step)
+
+
+# divider count and drift
+
+def clock(period, count, start=0.0):
+    return start + period * np.arange(count)
+
+
+def test_counts_per_period_of_a_divider_by_16():
+    out = clock(1 / 640e6, 200, start=0.1 * NS)
+    fb = out[3::16][:10] + 50 * PS
+    assert counts_per_period(fb, out).tolist() == [16] * 9
+
+
+def test_counts_per_period_show_a_missed_and_an_extra_edge():
+    out = clock(1 / 640e6, 200, start=0.1 * NS)
+    fb = out[3::16][:6] + 50 * PS
+    assert counts_per_period(fb, np.delete(out, 40)).tolist() == [16, 16, 15, 16, 16]
+    extra = np.sort(np.append(out, out[60] + 0.5 / 640e6))
+    assert counts_per_period(fb, extra).tolist() == [16, 16, 16, 17, 16]
+
+
+def test_counts_per_period_fail_when_the_output_ends_early():
+    out = clock(1 / 640e6, 50)
+    with pytest.raises(MeasurementError, match="do not cover"):
+        counts_per_period(clock(25 * NS, 5), out)
+
+
+def test_counts_per_period_need_two_feedback_edges():
+    with pytest.raises(MeasurementError, match="at least 2"):
+        counts_per_period([1 * NS], clock(1 / 640e6, 50))
+
+
+@pytest.mark.parametrize("slope", [-3 * PS, 2 * PS])
+def test_drift_known_slope(slope):
+    errors = 40 * PS + slope * np.arange(6) + np.array([0, 0.2, -0.2, 0.1, -0.1, 0]) * PS
+    assert error_drift(errors) == pytest.approx(slope, abs=0.1 * PS)
+
+
+@pytest.mark.parametrize("errors", [[1 * PS], [1 * PS, math.nan]])
+def test_drift_refuses_bad_input(errors):
+    with pytest.raises(MeasurementError):
+        error_drift(errors)

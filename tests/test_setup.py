@@ -57,6 +57,6 @@ def test_lock_draws_the_layout_before_the_loop(tmp_path):
     assert result.returncode == 0, result.stderr
     steps = result.stdout.splitlines()
     layout = [index for index, line in enumerate(steps) if "layout/ladclk_vco.py" in line]
-    loop = [index for index, line in enumerate(steps) if "signoff sim" in line or "ladclk.loop" in line]
+    loop = [index for index, line in enumerate(steps) if "signoff sim" in line or "ladclk.loop" in line or "ladclk.wholeloop" in line]
     assert layout and loop, result.stdout
     assert layout[0] < loop[0]

@@ -38,6 +38,19 @@ PRESET_HOLD = 1e-3
 SUPPLY_HOLD = 10e-3
 TRANSISTOR_INIT = "set num_threads=1\noptran 1 1 1 1p 1p 0\n"
 PROBE_STOP = 10e-12
+SOURCE_EDGE = 100e-12
+
+# settling run
+SETTLING_FIRST_FALL = 5e-9
+SETTLING_STEP = 100e-12
+
+# short run: lock cycles for the spur and power, then a step large against what a residual
+# frequency error of 0.1% moves in ten cycles (25 ps)
+SHORT_STEP = 400e-12
+LOCK_CYCLES = 4
+STEP_CYCLES = 11
+PRERUN_PERIODS = 2.5
+PRERUN_MARGIN = 10e-9
 
 # lines of a failed ngspice run; a preset on a node that is not there is only a warning
 NGSPICE_ERRORS = ("Error", "error:", "Timestep too small", "simulation(s) aborted",
@@ -195,18 +208,40 @@ def tuning_curve(setup, band, icp, ndiv, points=None, name=None):
     return np.asarray(points), np.array(frequencies)
 
 
+def reference_falls(falls, vdd):
+    """PWL points of a reference source that falls at each time of `falls`, low for half the
+    period that follows (half of TREF after the last)."""
+    falls = np.asarray(falls, dtype=float)
+    if falls.size == 0 or falls[0] <= 0 or np.any(np.diff(falls) <= 2 * SOURCE_EDGE):
+        raise LoopError("reference falls must be positive and rising")
+    points = [(0.0, vdd)]
+    for index, fall in enumerate(falls):
+        following = falls[index + 1] - fall if index + 1 < falls.size else TREF
+        low = min(TREF, following) / 2
+        points += [(fall, vdd), (fall + SOURCE_EDGE, 0.0), (fall + low, 0.0), (fall + low + SOURCE_EDGE, vdd)]
+    return points
+
+
+def reference_lines(vdd, first_edge):
+    """CKREF from a source through 50 Ohm and a kit inverter: held high (None), a pulse from
+    first_edge (a number), or falling at each time of a list."""
+    if first_edge is None:
+        source = f"vref refsrc 0 {vdd}"
+    elif np.ndim(first_edge) == 0:
+        source = (f"vref refsrc 0 pulse({vdd} 0 {first_edge:.6g} {SOURCE_EDGE:g} {SOURCE_EDGE:g} "
+                  f"{TREF / 2 - SOURCE_EDGE:.6g} {TREF:.6g})")
+    else:
+        points = " ".join(f"{time:.12g} {value:.6g}" for time, value in reference_falls(first_edge, vdd))
+        source = f"vref refsrc 0 pwl({points})"
+    return [source, "rref refsrc refin 50", "xrefinv refin 0 0 vdig vdig ckref sky130_fd_sc_hd__inv_2"]
+
+
 def loop_deck(setup, band, icp, ndiv, vctrl, first_edge, stop, title, data, start=None, options=()):
     """The transistor core at a preset VCTRL, the reference held high or pulsing from first_edge.
     `start` holds the running values of the ring's filtered lines, `options` extra option lines."""
     lines = setup.preamble(title) + list(options)
     lines += [f"vsup vsup 0 {setup.vdd}", "rsup vsup vdda 1"]
-    if first_edge is None:
-        source = f"vref refsrc 0 {setup.vdd}"
-    else:
-        source = (f"vref refsrc 0 pulse({setup.vdd} 0 {first_edge:.6g} 100p 100p "
-                  f"{TREF / 2 - 100e-12:.6g} {TREF:.6g})")
-    lines += [source, "rref refsrc refin 50",
-              "xrefinv refin 0 0 vdig vdig ckref sky130_fd_sc_hd__inv_2"]
+    lines += reference_lines(setup.vdd, first_edge)
     lines += controls(setup.vdd, band, icp, ndiv) + [core_instance()] + loads()
     # filter preset, and the detector idle as after a reset (its power-up state is arbitrary)
     lines += [f".ic v(vctrl)={vctrl:.5f} v(xcore.xlpf.zero)={vctrl:.5f}"]
@@ -325,6 +360,148 @@ def characterise(setup, target):
     raise LoopError(f"no band choice for {target / 1e6:.1f} MHz after fitting bands {sorted(bands)}")
 
 
+def settling_deck(setup, fit, band, icp, ndiv, vctrl, osdi, first_fall, stop):
+    """Behavioural oscillator and divider, fitted at this corner, closing the loop through the
+    transistor detector, pump and filter. CKFB leaves the model through a kit buffer so that
+    the detector sees real edges, and the model's first CKFB edge comes PHASE_STEP after the
+    reference's first fall."""
+    from ladclk import behavioural
+
+    vdd = setup.vdd
+    rate = fit.frequency(band, vctrl) / ndiv
+    start_phase = -(first_fall + PHASE_STEP) * rate
+    if not -0.5 < start_phase < 0:
+        raise LoopError(f"CKFB cannot start low before its first edge (phase {start_phase:.3f})")
+    lines = setup.preamble("ladclk settling run, behavioural oscillator and divider")
+    lines += [f"vsup vsup 0 {vdd}", "rsup vsup vdda 1"]
+    lines += reference_lines(vdd, first_fall)
+    lines += controls(vdd, band, icp, ndiv)
+    lines += ["xpfd vdda 0 ckref ckfb up upb dn dnb ladclk_pfd",
+              "xcp vdda 0 up upb dn dnb ibcp icp0 icp1 icp2 icp3 icp4 park en vctrl ladclk_cp",
+              "xlpf vctrl 0 ladclk_lpf"]
+    lines += behavioural.vco_model(fit, [band], vdd)
+    lines += ["nvco vctrl en band0 band1 band2 ndiv0 ndiv1 ndiv2 ndiv3 ndiv4 bias phv phfb ckv ckfb_vco 0 vco_model",
+              f"ivco_ibcp ibcp 0 dc {fit.band_current[band]:.6g}"]
+
+    # kit buffer for real CKFB edges, and the control logic's clock input as in the core
+    lines += ["xfbbuf ckfb_vco 0 0 vdig vdig ckfb sky130_fd_sc_hd__buf_2",
+              "xfbload ckfb 0 0 vdig vdig ckfb_logic sky130_fd_sc_hd__inv_2"]
+    lines += [f".ic v(vctrl)={vctrl:.5f} v(xlpf.zero)={vctrl:.5f} v(bias)=1 "
+              f"v(phfb)={start_phase:.9g} v(phv)={start_phase * ndiv:.9g}",
+              f".ic v(xpfd.ref_a)=0 v(xpfd.fb_a)=0 v(xpfd.ref_b)={vdd} v(xpfd.fb_b)={vdd}"]
+    lines += [".save v(ckref) v(ckfb) v(vctrl)", ".control", *[f"pre_osdi {path}" for path in osdi.values()],
+              "set wr_singlescale", "set wr_vecnames", f"tran 10p {stop:.6g} 0 {SETTLING_STEP:g}",
+              "wrdata settling.txt v(ckref) v(ckfb) v(vctrl)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def settling_run(setup, fit, band, icp, ndiv, vctrl, settle):
+    """lock_error over the last MEASURE_CYCLES reference cycles after the model's settling time,
+    the measured step, and the delay from the reference source's mid-fall to CKREF."""
+    from ladclk import behavioural
+
+    folder = setup.folder / "settling"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    osdi = behavioural.compile_models(folder)
+    first_fall = SETTLING_FIRST_FALL
+    stop = first_fall + settle + MEASURE_CYCLES * TREF + 2e-9
+    cpu = run_ngspice(folder, "settling", settling_deck(setup, fit, band, icp, ndiv, vctrl, osdi, first_fall, stop))
+    wave = measure.load_wrdata(folder / "settling.txt", ["v(ckref)", "v(ckfb)", "v(vctrl)"])
+    if abs(wave["v(vctrl)"][0] - vctrl) > PRESET_HOLD:
+        raise LoopError(f"the settling run starts at VCTRL {wave['v(vctrl)'][0]:.4f} V, not at {vctrl:.4f} V")
+    level = setup.vdd / 2
+    ref = measure.crossings(wave["time"], wave["v(ckref)"], level, "rise")
+    fb = measure.crossings(wave["time"], wave["v(ckfb)"], level, "rise")
+    step = measure.edge_errors(ref[:1], fb, TREF)[0]
+    lock = measure.lock_error(ref, fb, TREF, MEASURE_CYCLES)
+    return lock, step, ref[0] - (first_fall + SOURCE_EDGE / 2), cpu
+
+
+def feedback_start(setup, band, icp, ndiv, vctrl, start, target):
+    """The first two CKFB rises with the reference held, and the CKOUT count between them."""
+    folder = transistor_folder(setup)
+    stop = PRERUN_PERIODS * ndiv / target + PRERUN_MARGIN
+    text = loop_deck(setup, band, icp, ndiv, vctrl, None, stop, "ladclk loop, reference held", "prerun.txt", start)
+    cpu = run_ngspice(folder, "prerun", text)
+    wave = measure.load_wrdata(folder / "prerun.txt", ["v(ckfb)", "v(ckout)", "v(vctrl)", "i(vsup)"])
+    if not started_at(wave, vctrl):
+        raise LoopError(f"the reference-held run does not start from its operating point at VCTRL {vctrl:.4f} V")
+    level = setup.vdd / 2
+    fb = measure.crossings(wave["time"], wave["v(ckfb)"], level, "rise")
+    if fb.size < 2:
+        raise LoopError(f"CKFB rises {fb.size} times within {stop * 1e9:.0f} ns of start, two are needed")
+    out = measure.crossings(wave["time"], wave["v(ckout)"], level, "rise")
+    return fb[0], fb[1], int(measure.counts_per_period(fb[:2], out)[0]), cpu
+
+
+def short_falls(first, second, delay):
+    """Reference source falls for the short run: CKREF on the first two CKFB rises, on in steps
+    of TREF for LOCK_CYCLES, then SHORT_STEP earlier for STEP_CYCLES, so that CKFB lags by the step."""
+    edges = [first, second] + [second + TREF * cycle for cycle in range(1, LOCK_CYCLES - 1)]
+    last = edges[-1]
+    edges += [last + TREF * cycle - SHORT_STEP for cycle in range(1, STEP_CYCLES + 1)]
+    return np.array(edges) - delay - SOURCE_EDGE / 2
+
+
+def correction_faults(errors, vctrl_before, vctrl_after, kvco):
+    """Reasons a step's correction is wrong: the edge error must shrink, and VCTRL must move the
+    way that speeds a late feedback (up for a positive Kvco)."""
+    errors = np.asarray(errors, dtype=float)
+    faults = []
+    if not abs(errors[-1]) < abs(errors[0]):
+        faults.append(f"the edge error grows from {errors[0] * 1e12:.1f} to {errors[-1] * 1e12:.1f} ps")
+    move = (vctrl_after - vctrl_before) * np.sign(errors[0]) * np.sign(kvco)
+    if not move > 0:
+        faults.append(f"VCTRL moves {(vctrl_after - vctrl_before) * 1e3:+.2f} mV after a step of "
+                      f"{errors[0] * 1e12:+.1f} ps with Kvco {kvco / 1e6:+.0f} MHz/V")
+    return faults
+
+
+def cycle_mean(time, values, begin, end):
+    window = (time >= begin) & (time <= end)
+    if np.count_nonzero(window) < 2:
+        raise LoopError(f"no samples between {begin * 1e9:.2f} and {end * 1e9:.2f} ns")
+    return float(np.trapezoid(values[window], time[window]) / (time[window][-1] - time[window][0]))
+
+
+def short_run(setup, fit, band, icp, ndiv, delay):
+    """The whole transistor core started in lock, with a SHORT_STEP phase step after LOCK_CYCLES."""
+    target = ndiv * FREF
+    before = children_cpu()
+    start, vctrl = running_start(setup, fit, band, target)
+    lines_cpu = children_cpu() - before
+
+    before = children_cpu()
+    preset, attempts = converged_preset(setup, band, icp, ndiv, vctrl, start)
+    first, second, first_count, _ = feedback_start(setup, band, icp, ndiv, preset, start, target)
+    falls = short_falls(first, second, delay)
+    stop = falls[-1] + TREF / 2
+    folder = transistor_folder(setup)
+    run_ngspice(folder, "short", loop_deck(setup, band, icp, ndiv, preset, falls, stop,
+                                           "ladclk transistor loop, started in lock", "short.txt", start))
+    cpu = children_cpu() - before
+
+    names = ["v(ckref)", "v(ckfb)", "v(ckout)", "v(vctrl)", "i(vsup)"]
+    wave = measure.load_wrdata(folder / "short.txt", names)
+    if not started_at(wave, preset):
+        raise LoopError(f"the short run does not start from its operating point at VCTRL {preset:.4f} V")
+    time, level = wave["time"], setup.vdd / 2
+    ref = measure.crossings(time, wave["v(ckref)"], level, "rise")
+    fb = measure.crossings(time, wave["v(ckfb)"], level, "rise")
+    out = measure.crossings(time, wave["v(ckout)"], level, "rise")
+    if ref.size != LOCK_CYCLES + STEP_CYCLES:
+        raise LoopError(f"CKREF rises {ref.size} times in the short run, not {LOCK_CYCLES + STEP_CYCLES}")
+    errors = measure.edge_errors(ref, fb, TREF)
+
+    # every CKFB period after the divider's first count holds N CKOUT rises
+    counted = fb[(fb >= second - TREF / 4) & (fb <= ref[-1] + TREF / 4)]
+    counts = measure.counts_per_period(counted, out)
+    return {"start": start, "vctrl": vctrl, "preset": preset, "attempts": attempts, "first_count": first_count,
+            "lines_cpu": lines_cpu, "cpu": cpu, "time": time, "wave": wave, "ref": ref, "fb": fb, "out": out,
+            "errors": errors, "counts": counts}
+
+
 def run(ndiv, plot=None):
     from ladclk import behavioural, trim
 
@@ -332,77 +509,83 @@ def run(ndiv, plot=None):
     target = ndiv * FREF
 
     # model at this corner
+    before = children_cpu() + own_cpu()
     fit, band = characterise(setup, target)
+    fit_cpu = children_cpu() + own_cpu() - before
     icp = trim.icp_for(ndiv, band)
     model = fit.loop(ndiv, band, icp)
     vctrl = fit.vctrl_for(band, target)
     settle = max(model.settle_time(PHASE_STEP, SETTLE_RESIDUAL), SETTLE_MIN)
     residual = float(abs(model.phase_step_error(PHASE_STEP, [settle])[0]))
 
-    # transistor loop
-    preset, attempts = converged_preset(setup, band, icp, ndiv, vctrl)
-    print(f"preset band {band}, ICP {icp}, VCTRL {preset:.4f} V ({vctrl:.4f} V fitted), "
-          f"settling {settle * 1e6:.2f} us", file=sys.stderr)
-    edge = first_feedback_edge(setup, band, icp, ndiv, preset)
-    first_ref = max(edge - PHASE_STEP, 0.2e-9)
-    stop = first_ref + settle + MEASURE_CYCLES * TREF + 2e-9
-    before = children_cpu()
-    folder = transistor_folder(setup)
-    run_ngspice(folder, "loop",
-                loop_deck(setup, band, icp, ndiv, preset, first_ref, stop, "ladclk transistor loop", "loop.txt"))
-    transistor_cpu = children_cpu() - before
+    # settling run
+    lock, settling_step, delay, settling_cpu = settling_run(setup, fit, band, icp, ndiv, vctrl, settle)
+    print(f"lock_error_ps {lock * 1e12:.1f} from the settling run: behavioural oscillator and divider fitted at "
+          f"{setup.corner}, transistor detector, pump and filter, {settle * 1e6:.2f} us from a "
+          f"{settling_step * 1e9:.2f} ns step, then {MEASURE_CYCLES} cycles", file=sys.stderr)
 
-    names = ["v(ckref)", "v(ckfb)", "v(ckout)", "v(vctrl)", "i(vsup)"]
-    wave = measure.load_wrdata(folder / "loop.txt", names)
-    if not started_at(wave, preset):
-        raise LoopError(f"the transistor loop does not start from its operating point at VCTRL {preset:.4f} V")
-    time = wave["time"]
-    level = setup.vdd / 2
-    ref = measure.crossings(time, wave["v(ckref)"], level, "rise")
-    fb = measure.crossings(time, wave["v(ckfb)"], level, "rise")
-    lock = measure.lock_error(ref, fb, TREF, MEASURE_CYCLES)
-    step = measure.edge_errors(ref[:1], fb, TREF)[0]
-    window = time >= ref[-MEASURE_CYCLES]
-    out = measure.crossings(time[window], wave["v(ckout)"][window], level, "rise")
-    spur = measure.spur_dbc(out, FREF)
-    current = -np.trapezoid(wave["i(vsup)"][window], time[window]) / (time[window][-1] - time[window][0])
-    power = current * setup.vdd
+    # short whole-transistor run
+    short = short_run(setup, fit, band, icp, ndiv, delay)
+    print(f"spur, power, counts, correction and agreement from the short run: transistor core at band {band}, "
+          f"ICP {icp}, VCTRL {short['preset']:.4f} V ({vctrl:.4f} V fitted), lines at their running values",
+          file=sys.stderr)
+    time, wave, ref, fb, errors = short["time"], short["wave"], short["ref"], short["fb"], short["errors"]
+    counts = short["counts"]
+    if counts.size < STEP_CYCLES or np.any(counts != ndiv):
+        raise LoopError(f"CKFB periods hold {counts.tolist()} CKOUT rises, every one must hold {ndiv}")
 
-    # the ring in the loop settles a few mV away from the fitted lock point, so the model
-    # starts as far from its own lock point as the transistor loop did from its final VCTRL,
-    # and both answer the same phase and frequency step.
-    vctrl_final = float(np.mean(wave["v(vctrl)"][window]))
-    offset = preset - vctrl_final
-    settling = ref[ref < ref[0] + settle]
-    transistor_errors = measure.edge_errors(settling, fb, TREF)
+    # lock cycles before the step
+    locked = ref[:LOCK_CYCLES]
+    out_locked = short["out"][(short["out"] >= locked[1]) & (short["out"] <= locked[-1])]
+    spur = measure.spur_dbc(out_locked, FREF)
+    current = -cycle_mean(time, wave["i(vsup)"], locked[1], locked[-1])
+    short_lock = float(np.max(np.abs(errors[1:LOCK_CYCLES])))
+    drift = measure.error_drift(errors[1:LOCK_CYCLES])
 
-    # the divider powers up mid-count, and its first whole cycle can count another ratio
-    # (12 when the ratio copy powers up at zero), so the model is given the same first count.
-    ckout = measure.crossings(time, wave["v(ckout)"], level, "rise")
-    first_count = int(np.count_nonzero((ckout > fb[0]) & (ckout <= fb[1])))
+    # the step and its correction
+    stepped = errors[LOCK_CYCLES:]
+    step = stepped[0]
+    vctrl_before = cycle_mean(time, wave["v(vctrl)"], locked[-2], locked[-1])
+    vctrl_after = cycle_mean(time, wave["v(vctrl)"], ref[-2], ref[-1])
+    faults = correction_faults(stepped, vctrl_before, vctrl_after, model.kvco)
+    if faults:
+        raise LoopError("the short run's correction is wrong: " + ", ".join(faults))
+
+    # the model from the same frequency error, step and count
+    kvco = fit.kvco(band, target)
+    offset = -drift / TREF * target / kvco
     model_edges, model_errors = behavioural.phase_step(
-        fit, ndiv, band, icp, vctrl + offset, step, settle + 4 * TREF, setup.folder / "model",
-        first_count=None if first_count == ndiv else first_count)
-    if model_edges.size < settling.size:
-        raise LoopError(f"the model gives {model_edges.size} reference edges, the settling window holds {settling.size}")
-    agreement = measure.agreement_pct(model_errors[:settling.size], transistor_errors, step)
+        fit, ndiv, band, icp, vctrl + offset, step, (STEP_CYCLES + 2) * TREF, setup.folder / "model")
+    if model_errors.size < stepped.size:
+        raise LoopError(f"the model gives {model_errors.size} reference edges, the short run {stepped.size}")
+    agreement = measure.agreement_pct(model_errors[:stepped.size], stepped, step)
 
     figures = {
         "lock_error_ps": lock * 1e12,
         "spur_dbc": spur,
-        "power_mw": power * 1e3,
+        "power_mw": current * setup.vdd * 1e3,
         "agreement_pct": agreement,
+        "cpu_s": children_cpu() + own_cpu(),
+        "fit_cpu_s": fit_cpu,
+        "lines_cpu_s": short["lines_cpu"],
+        "settling_cpu_s": settling_cpu,
+        "short_cpu_s": short["cpu"],
         "settle_us": settle * 1e6,
         "residual_ps": residual * 1e12,
-        "cpu_s": children_cpu() + own_cpu(),
-        "transistor_cpu_s": transistor_cpu,
-        "step_ps": step * 1e12,
-        "vctrl_preset_v": preset,
+        "settling_step_ps": settling_step * 1e12,
+        "short_lock_error_ps": short_lock * 1e12,
+        "short_drift_ps_per_cycle": drift * 1e12,
+        "short_step_ps": step * 1e12,
+        "short_final_error_ps": stepped[-1] * 1e12,
+        "short_vctrl_move_mv": (vctrl_after - vctrl_before) * 1e3,
+        "short_counts": int(counts.size),
+        "first_count": short["first_count"],
+        "lines_frequency_mhz": short["start"].frequency / 1e6,
         "vctrl_fitted_v": vctrl,
-        "preset_attempts": attempts + 1,
-        "vctrl_final_v": vctrl_final,
-        "preset_offset_mv": offset * 1e3,
-        "first_count": first_count,
+        "vctrl_running_v": short["vctrl"],
+        "vctrl_preset_v": short["preset"],
+        "preset_attempts": short["attempts"] + 1,
+        "model_offset_mv": offset * 1e3,
         "kvco_mhz_per_v": model.kvco / 1e6,
         "vco_shape_per_v3": fit.shape,
         "kick_fast": fit.kick_fast,
@@ -416,10 +599,8 @@ def run(ndiv, plot=None):
         "ndiv": ndiv,
     }
     if plot:
-        # nearest feedback edge, wrapped, so cycle slips during acquisition still plot
-        errors = [fb[np.argmin(np.abs(fb - edge))] - edge for edge in ref]
         plot_lock(plot, setup, time, wave["v(vctrl)"], ref, errors, figures,
-                  model_edges - model_edges[0] + ref[0], model_errors)
+                  model_edges - model_edges[0] + ref[LOCK_CYCLES], model_errors)
     return figures
 
 

@@ -298,3 +298,27 @@ def agreement_pct(model_errors, transistor_errors, step):
             f"{model.size} model edge errors against {transistor.size} transistor edge errors, "
             "the two must cover the same reference edges")
     return float(100 * np.max(np.abs(model - transistor)) / abs(step))
+
+
+# divider count and drift
+
+def counts_per_period(fb_edges, out_edges):
+    """Output rising edges in each feedback period, counted over (fb[k], fb[k+1]]."""
+    fb = _times("feedback edges", fb_edges, minimum=2)
+    out = _times("output edges", out_edges, minimum=1)
+    if out[0] > fb[0] or out[-1] < fb[-1]:
+        raise MeasurementError("the output edges do not cover the feedback periods")
+    index = np.searchsorted(out, fb, side="right")
+    return np.diff(index)
+
+
+def error_drift(errors):
+    """Least-squares slope of edge errors against reference cycle, in seconds per cycle.
+    A negative slope is a feedback that runs fast."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 2:
+        raise MeasurementError(f"a drift needs at least 2 edge errors, got shape {errors.shape}")
+    if not np.all(np.isfinite(errors)):
+        raise MeasurementError("edge errors hold a value that is not finite")
+    cycles = np.arange(errors.size, dtype=float)
+    return float(np.polyfit(cycles, errors, 1)[0])
