@@ -206,14 +206,32 @@ def test_reference_falls_refuse_bad_times(falls):
         loop.reference_falls(falls, 1.8)
 
 
-def test_short_falls_follow_the_feedback_then_step_earlier():
-    delay = 40e-12
-    falls = loop.short_falls(30e-9, 48.75e-9, delay) + delay + loop.SOURCE_EDGE / 2
+@pytest.mark.parametrize("first_count", [16, 12])
+def test_short_falls_follow_the_feedback_then_step_earlier(first_count):
+    delay, period = 40e-12, 1 / 640e6
+    falls = loop.short_falls(30e-9, first_count, period, delay) + delay + loop.SOURCE_EDGE / 2
     assert falls.size == loop.LOCK_CYCLES + loop.STEP_CYCLES
-    assert falls[:3] == pytest.approx([30e-9, 48.75e-9, 73.75e-9])
+    second = 30e-9 + first_count * period
+    assert falls[:3] == pytest.approx([30e-9, second, second + loop.TREF])
     steps = np.diff(falls)
     assert steps[loop.LOCK_CYCLES - 1] == pytest.approx(loop.TREF - loop.SHORT_STEP)
     assert np.delete(steps[1:], loop.LOCK_CYCLES - 2) == pytest.approx(loop.TREF)
+
+
+def test_prerun_pauses_at_the_second_feedback_rise():
+    class Place:
+        vdd = 1.8
+        folder = loop.ROOT
+
+        def preamble(self, title):
+            return [title]
+
+    deck = loop.prerun_deck(Place(), 2, 14, 16, 0.85, None, 80e-9)
+    pauses = [line for line in deck.splitlines() if line.startswith(("stop when", "tran", "run", "resume", "delete"))]
+    assert pauses == ["stop when v(ckfb) < 0.36", "run", "delete all", "stop when v(ckfb) > 1.44", "resume",
+                      "delete all", "stop when v(ckfb) < 0.36", "resume", "delete all", "stop when v(ckfb) > 1.44",
+                      "resume"]
+    assert deck.index("resume") < deck.index("wrdata")
 
 
 def test_a_right_correction_has_no_fault():
@@ -234,3 +252,25 @@ def test_vctrl_moving_the_wrong_way_is_a_fault(errors, after):
 
 def test_a_negative_gain_turns_the_expected_move():
     assert loop.correction_faults([400e-12, 200e-12], 0.900, 0.897, -300e6) == []
+
+
+PAUSED_LOG = """Note: Dynamic gmin stepping completed
+6 : condition met: stop  when v(ckfb) < 0.36
+doAnalyses: Too many iterations without convergence
+run simulation interrupted
+7 : condition met: stop  when v(ckfb) > 1.44
+doAnalyses: pause requested
+simulation interrupted
+"""
+
+
+def test_a_pause_report_after_a_met_condition_is_expected():
+    assert loop.ngspice_failures(PAUSED_LOG, paused=True) == []
+    assert loop.ngspice_failures(PAUSED_LOG) == ["doAnalyses: Too many iterations without convergence",
+                                                 "doAnalyses: pause requested"]
+
+
+def test_a_failure_without_a_met_condition_still_fails():
+    log = "Note: Dynamic gmin stepping completed\ndoAnalyses: Too many iterations without convergence\n"
+    assert loop.ngspice_failures(log, paused=True) == ["doAnalyses: Too many iterations without convergence"]
+    assert loop.ngspice_failures("Error: no such vector v(ckfb)\n", paused=True) == ["Error: no such vector v(ckfb)"]

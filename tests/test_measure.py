@@ -360,6 +360,14 @@ def test_counts_per_period_fail_when_the_output_ends_early():
         counts_per_period(clock(25 * NS, 5), out)
 
 
+def test_counts_per_period_take_the_end_of_the_record():
+    out = clock(1 / 640e6, 33, start=0.1 * NS)
+    fb = out[[0, 16, 32]] + 50 * PS
+    with pytest.raises(MeasurementError, match="do not cover"):
+        counts_per_period(fb, out)
+    assert counts_per_period(fb, out, end=fb[-1] + 10 * PS).tolist() == [16, 16]
+
+
 def test_counts_per_period_need_two_feedback_edges():
     with pytest.raises(MeasurementError, match="at least 2"):
         counts_per_period([1 * NS], clock(1 / 640e6, 50))

@@ -47,10 +47,17 @@ SETTLING_STEP = 100e-12
 # short run: lock cycles for the spur and power, then a step large against what a residual
 # frequency error of 0.1% moves in ten cycles (25 ps)
 SHORT_STEP = 400e-12
-LOCK_CYCLES = 4
+LOCK_CYCLES = 3
 STEP_CYCLES = 11
-PRERUN_PERIODS = 2.5
+SHORT_MARGIN = 1e-9
+
+# the reference-held run pauses at CKFB's second rise, and stops at PRERUN_PERIODS divider
+# periods when there is none
+PRERUN_PERIODS = 3
 PRERUN_MARGIN = 10e-9
+PRERUN_LOW = 0.2
+PRERUN_HIGH = 0.8
+PERIOD_WINDOW = 8e-9
 
 # lines of a failed ngspice run; a preset on a node that is not there is only a warning
 NGSPICE_ERRORS = ("Error", "error:", "Timestep too small", "simulation(s) aborted",
@@ -162,9 +169,23 @@ def loads():
             "xfbload ckfb 0 0 vdig vdig ckfb_logic sky130_fd_sc_hd__inv_2"]
 
 
-def run_ngspice(folder, name, text, expected=()):
-    """Run a deck in folder and return its CPU time; `expected` lists whole lines that
-    look like errors but are not (such as a stop condition being met)."""
+def ngspice_failures(log, expected=(), paused=False):
+    """Lines of an ngspice log that report a failure. `expected` lists whole lines that look like
+    errors but are not. With `paused`, the report that follows a met stop condition is expected
+    too, because the first pause of a transient can repeat the last message of its operating point."""
+    lines = log.splitlines()
+    failed = []
+    for index, line in enumerate(lines):
+        if not any(word in line for word in NGSPICE_ERRORS) or line.strip() in expected:
+            continue
+        if paused and line.startswith("doAnalyses:") and index and "condition met: stop" in lines[index - 1]:
+            continue
+        failed.append(line)
+    return failed
+
+
+def run_ngspice(folder, name, text, expected=(), paused=False):
+    """Run a deck in folder and return its CPU time; see ngspice_failures for `expected` and `paused`."""
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     log = folder / f"{name}.log"
@@ -172,8 +193,7 @@ def run_ngspice(folder, name, text, expected=()):
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     log.write_text(result.stdout + result.stderr)
-    failed = [line for line in (result.stdout + result.stderr).splitlines()
-              if any(word in line for word in NGSPICE_ERRORS) and line.strip() not in expected]
+    failed = ngspice_failures(result.stdout + result.stderr, expected, paused)
     if result.returncode != 0 or failed:
         raise LoopError(f"ngspice failed in {deck}: {failed[:3] or result.returncode}")
     return after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
@@ -418,26 +438,43 @@ def settling_run(setup, fit, band, icp, ndiv, vctrl, settle):
     return lock, step, ref[0] - (first_fall + SOURCE_EDGE / 2), cpu
 
 
+def prerun_deck(setup, band, icp, ndiv, vctrl, start, stop):
+    """The core with the reference held, paused at CKFB's second rise: a stop condition is met
+    once and then deleted, so each waits for the next crossing in turn."""
+    text = loop_deck(setup, band, icp, ndiv, vctrl, None, stop, "ladclk loop, reference held", "prerun.txt", start)
+    low, high = PRERUN_LOW * setup.vdd, PRERUN_HIGH * setup.vdd
+    pauses = [f"stop when v(ckfb) < {low:.4g}", "run"]
+    for condition in (f"v(ckfb) > {high:.4g}", f"v(ckfb) < {low:.4g}", f"v(ckfb) > {high:.4g}"):
+        pauses += ["delete all", f"stop when {condition}", "resume"]
+    return text.replace("\nrun\n", "\n" + "\n".join(pauses) + "\n")
+
+
 def feedback_start(setup, band, icp, ndiv, vctrl, start, target):
-    """The first two CKFB rises with the reference held, and the CKOUT count between them."""
+    """CKFB's first rise with the reference held, the CKOUT count to its second, and CKOUT's
+    period before the first, which no pump pulse has yet moved."""
     folder = transistor_folder(setup)
     stop = PRERUN_PERIODS * ndiv / target + PRERUN_MARGIN
-    text = loop_deck(setup, band, icp, ndiv, vctrl, None, stop, "ladclk loop, reference held", "prerun.txt", start)
-    cpu = run_ngspice(folder, "prerun", text)
+    cpu = run_ngspice(folder, "prerun", prerun_deck(setup, band, icp, ndiv, vctrl, start, stop), paused=True)
     wave = measure.load_wrdata(folder / "prerun.txt", ["v(ckfb)", "v(ckout)", "v(vctrl)", "i(vsup)"])
     if not started_at(wave, vctrl):
         raise LoopError(f"the reference-held run does not start from its operating point at VCTRL {vctrl:.4f} V")
     level = setup.vdd / 2
     fb = measure.crossings(wave["time"], wave["v(ckfb)"], level, "rise")
     if fb.size < 2:
-        raise LoopError(f"CKFB rises {fb.size} times within {stop * 1e9:.0f} ns of start, two are needed")
+        raise LoopError(f"CKFB rises {fb.size} times within {wave['time'][-1] * 1e9:.0f} ns of start, two are needed")
     out = measure.crossings(wave["time"], wave["v(ckout)"], level, "rise")
-    return fb[0], fb[1], int(measure.counts_per_period(fb[:2], out)[0]), cpu
+    before = out[(out > fb[0] - PERIOD_WINDOW) & (out < fb[0])]
+    if before.size < 3:
+        raise LoopError(f"CKOUT rises {before.size} times in the {PERIOD_WINDOW * 1e9:.0f} ns before CKFB's first rise")
+    period = (before[-1] - before[0]) / (before.size - 1)
+    return fb[0], int(measure.counts_per_period(fb[:2], out, wave["time"][-1])[0]), period, cpu
 
 
-def short_falls(first, second, delay):
-    """Reference source falls for the short run: CKREF on the first two CKFB rises, on in steps
-    of TREF for LOCK_CYCLES, then SHORT_STEP earlier for STEP_CYCLES, so that CKFB lags by the step."""
+def short_falls(first, first_count, period, delay):
+    """Reference source falls for the short run: CKREF on CKFB's first rise, on the second after the
+    divider's first count, in steps of TREF to LOCK_CYCLES edges, then SHORT_STEP earlier for
+    STEP_CYCLES more, so that CKFB lags by the step."""
+    second = first + first_count * period
     edges = [first, second] + [second + TREF * cycle for cycle in range(1, LOCK_CYCLES - 1)]
     last = edges[-1]
     edges += [last + TREF * cycle - SHORT_STEP for cycle in range(1, STEP_CYCLES + 1)]
@@ -474,9 +511,9 @@ def short_run(setup, fit, band, icp, ndiv, delay):
 
     before = children_cpu()
     preset, attempts = converged_preset(setup, band, icp, ndiv, vctrl, start)
-    first, second, first_count, _ = feedback_start(setup, band, icp, ndiv, preset, start, target)
-    falls = short_falls(first, second, delay)
-    stop = falls[-1] + TREF / 2
+    first, first_count, period, _ = feedback_start(setup, band, icp, ndiv, preset, start, target)
+    falls = short_falls(first, first_count, period, delay)
+    stop = falls[-1] + delay + SHORT_STEP + SHORT_MARGIN
     folder = transistor_folder(setup)
     run_ngspice(folder, "short", loop_deck(setup, band, icp, ndiv, preset, falls, stop,
                                            "ladclk transistor loop, started in lock", "short.txt", start))
@@ -495,7 +532,7 @@ def short_run(setup, fit, band, icp, ndiv, delay):
     errors = measure.edge_errors(ref, fb, TREF)
 
     # every CKFB period after the divider's first count holds N CKOUT rises
-    counted = fb[(fb >= second - TREF / 4) & (fb <= ref[-1] + TREF / 4)]
+    counted = fb[(fb > ref[0] + TREF / 4) & (fb <= ref[-1] + TREF / 4)]
     counts = measure.counts_per_period(counted, out)
     return {"start": start, "vctrl": vctrl, "preset": preset, "attempts": attempts, "first_count": first_count,
             "lines_cpu": lines_cpu, "cpu": cpu, "time": time, "wave": wave, "ref": ref, "fb": fb, "out": out,
@@ -531,21 +568,20 @@ def run(ndiv, plot=None):
           file=sys.stderr)
     time, wave, ref, fb, errors = short["time"], short["wave"], short["ref"], short["fb"], short["errors"]
     counts = short["counts"]
-    if counts.size < STEP_CYCLES or np.any(counts != ndiv):
+    if counts.size < LOCK_CYCLES + STEP_CYCLES - 2 or np.any(counts != ndiv):
         raise LoopError(f"CKFB periods hold {counts.tolist()} CKOUT rises, every one must hold {ndiv}")
 
-    # lock cycles before the step
-    locked = ref[:LOCK_CYCLES]
-    out_locked = short["out"][(short["out"] >= locked[1]) & (short["out"] <= locked[-1])]
+    # lock cycles before the step, which comes at CKREF edge LOCK_CYCLES
+    out_locked = short["out"][(short["out"] >= ref[0]) & (short["out"] < ref[LOCK_CYCLES])]
     spur = measure.spur_dbc(out_locked, FREF)
-    current = -cycle_mean(time, wave["i(vsup)"], locked[1], locked[-1])
-    short_lock = float(np.max(np.abs(errors[1:LOCK_CYCLES])))
-    drift = measure.error_drift(errors[1:LOCK_CYCLES])
+    current = -cycle_mean(time, wave["i(vsup)"], ref[0], ref[LOCK_CYCLES - 1] + TREF)
+    short_lock = float(np.max(np.abs(errors[:LOCK_CYCLES])))
+    drift = measure.error_drift(errors[:LOCK_CYCLES])
 
     # the step and its correction
     stepped = errors[LOCK_CYCLES:]
     step = stepped[0]
-    vctrl_before = cycle_mean(time, wave["v(vctrl)"], locked[-2], locked[-1])
+    vctrl_before = cycle_mean(time, wave["v(vctrl)"], ref[LOCK_CYCLES - 2], ref[LOCK_CYCLES - 1])
     vctrl_after = cycle_mean(time, wave["v(vctrl)"], ref[-2], ref[-1])
     faults = correction_faults(stepped, vctrl_before, vctrl_after, model.kvco)
     if faults:

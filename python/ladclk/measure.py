@@ -302,11 +302,13 @@ def agreement_pct(model_errors, transistor_errors, step):
 
 # divider count and drift
 
-def counts_per_period(fb_edges, out_edges):
-    """Output rising edges in each feedback period, counted over (fb[k], fb[k+1]]."""
+def counts_per_period(fb_edges, out_edges, end=None):
+    """Output rising edges in each feedback period, counted over (fb[k], fb[k+1]]. The output's
+    record must reach the last feedback edge: `end` is where it ends, else its last edge."""
     fb = _times("feedback edges", fb_edges, minimum=2)
     out = _times("output edges", out_edges, minimum=1)
-    if out[0] > fb[0] or out[-1] < fb[-1]:
+    end = out[-1] if end is None else _finite("end", end)
+    if out[0] > fb[0] or end < fb[-1]:
         raise MeasurementError("the output edges do not cover the feedback periods")
     index = np.searchsorted(out, fb, side="right")
     return np.diff(index)
