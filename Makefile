@@ -15,6 +15,8 @@ deps: build/deps.stamp
 
 # whole transistor loop from the 2.5 ns phase step on the extracted VCO, with its plot at N = 16.
 # A corner's result in build/wholeloop is reused by loop-corners and loop-tolerance until it is removed.
+# A run reports its progress every 0.1 us simulated (on stderr, in build/wholeloop/RUN.err for the
+# corner targets), and LOOP_MINUTES bounds each run's wall time.
 LOOP_MINUTES ?= 150
 WHOLE_LOOP = LADCLK_VCO=$(DRAWN_VCO) timeout $(LOOP_MINUTES)m $(PYTHON) -m ladclk.wholeloop
 lock: deps layout extract
@@ -26,7 +28,7 @@ lock: deps layout extract
 	mv build/wholeloop/tt_n$(N).part build/wholeloop/$(if $(filter 16,$(N)),tt,tt_n$(N)).txt
 	@cat build/wholeloop/$(if $(filter 16,$(N)),tt,tt_n$(N)).txt
 
-build/wholeloop/%.txt: | deps
+build/wholeloop/%.txt: | deps extract
 	@mkdir -p build/wholeloop
 	$(WHOLE_LOOP) --corner $(firstword $(subst _, ,$*)) $(if $(findstring _reltol,$*),--reltol $(lastword $(subst _reltol, ,$*))) \
 	  --folder build/wholeloop/$* > build/wholeloop/$*.part 2> build/wholeloop/$*.err

@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from ladclk import loop, wholeloop
@@ -49,3 +50,78 @@ def test_a_missing_result_fails(tmp_path):
 def test_progress_reads_ngspice_reference_values():
     found = wholeloop.PROGRESS_VALUE.search(" Reference value :  1.23456e-07")
     assert float(found.group(1)) == pytest.approx(1.23456e-7)
+
+
+class Place:
+    vdd = 1.8
+    corner = "tt"
+    extracted = True
+
+    def __init__(self, folder):
+        self.folder = folder
+
+
+class Model:
+    kvco = 420e6
+
+    def crossover(self):
+        return 1.0e6
+
+    def phase_margin(self):
+        return 60.0
+
+
+def square(time, edges, start_phase=0.0):
+    """A 0 to 1.8 V clock rising at each of `edges`, high for the first half of every period."""
+    phase = np.interp(time, edges, np.arange(edges.size), left=np.nan, right=np.nan)
+    phase = np.where(np.isnan(phase), start_phase, phase)
+    return np.where((phase % 1.0) < 0.5, 1.8, 0.0)
+
+
+def whole_record(errors, ndiv=16, current=6e-3):
+    """A record whose CKFB lags CKREF by `errors`; the clocks run on one period past its end."""
+    ref = 20e-9 + loop.TREF * np.arange(errors.size + 1)
+    fb = ref + np.append(errors, errors[-1])
+    time = np.arange(0.0, ref[-2] + 10e-9, 5e-12)
+    out = np.concatenate([np.linspace(begin, end, ndiv, endpoint=False) for begin, end in zip(fb[:-1], fb[1:])]
+                         + [fb[-1:]])
+    return {"time": time, "v(ckref)": square(time, ref, 0.5), "v(ckfb)": square(time, fb, 0.5),
+            "v(ckout)": square(time, out, 0.5), "v(vctrl)": np.full(time.size, 0.85),
+            "i(vsup)": np.full(time.size, -current)}, ref[:-1]
+
+
+def test_the_whole_loop_figures_and_plot(tmp_path, monkeypatch):
+    from ladclk import behavioural
+
+    # edges on a 5 ps grid read within one step either way
+    cycles = 60
+    errors = 60e-12 + 2.4e-9 * np.exp(-np.arange(cycles) / 8.0)
+    wave, ref = whole_record(errors)
+    settle = 40 * loop.TREF
+    asked = {}
+
+    def phase_step(fit, ndiv, band, icp, vctrl, step, stop, folder, first_count=None):
+        asked.update(vctrl=vctrl, step=step, first_count=first_count)
+        count = 44
+        return ref[:count] - ref[0] + 5e-9, errors[:count] + 30e-12
+
+    monkeypatch.setattr(behavioural, "phase_step", phase_step)
+    plot = tmp_path / "lock.png"
+    figures = wholeloop.evaluate(Place(tmp_path), None, Model(), wave, 4, 16, 16, 0.85, 0.8465, settle, plot)
+    assert figures["whole_lock_error_ps"] == pytest.approx(errors[-loop.MEASURE_CYCLES] * 1e12, abs=6)
+    assert figures["step_ps"] == pytest.approx(2460, abs=6)
+    assert figures["whole_agreement_pct"] == pytest.approx(30 / 2460 * 100, abs=0.3)
+    assert figures["whole_power_mw"] == pytest.approx(6e-3 * 1.8 * 1e3)
+    assert figures["first_count"] == 16 and asked["first_count"] is None
+    assert asked["vctrl"] == pytest.approx(0.8465) and asked["step"] == pytest.approx(2.46e-9, abs=6e-12)
+    assert plot.stat().st_size > 10000
+
+
+def test_a_model_shorter_than_the_settling_window_fails(tmp_path, monkeypatch):
+    from ladclk import behavioural
+
+    errors = 2.4e-9 * np.exp(-np.arange(60) / 8.0)
+    wave, ref = whole_record(errors)
+    monkeypatch.setattr(behavioural, "phase_step", lambda *args, **kwargs: (ref[:10], errors[:10]))
+    with pytest.raises(loop.LoopError, match="the model gives 10 reference edges"):
+        wholeloop.evaluate(Place(tmp_path), None, Model(), wave, 4, 16, 16, 0.85, 0.8465, 40 * loop.TREF)

@@ -68,7 +68,7 @@ def interactive(text):
 
 
 def run(ndiv, folder=None, reltol=None, plot=None):
-    from ladclk import behavioural, trim
+    from ladclk import trim
 
     setup = loop.Setup(folder)
     target = ndiv * FREF
@@ -101,6 +101,25 @@ def run(ndiv, folder=None, reltol=None, plot=None):
 
     names = ["v(ckref)", "v(ckfb)", "v(ckout)", "v(vctrl)", "i(vsup)"]
     wave = measure.load_wrdata(folder / "loop.txt", names)
+    figures = evaluate(setup, fit, model, wave, band, icp, ndiv, preset, vctrl_fitted, settle, plot)
+    figures.update({
+        "reltol": reltol if reltol is not None else 1e-3,
+        "residual_ps": residual * 1e12,
+        "transistor_cpu_s": transistor_cpu,
+        "lines_cpu_s": lines_cpu,
+        "cpu_s": loop.children_cpu() + loop.own_cpu(),
+        "simulated_us": stop * 1e6,
+        "vctrl_running_v": vctrl,
+        "preset_attempts": attempts + 1,
+        "lines_frequency_mhz": start.frequency / 1e6,
+    })
+    return figures
+
+
+def evaluate(setup, fit, model, wave, band, icp, ndiv, preset, vctrl_fitted, settle, plot=None):
+    """Figures of the whole loop's record, the model's answer to the same step, and the plot."""
+    from ladclk import behavioural
+
     if not loop.started_at(wave, preset):
         raise LoopError(f"the transistor loop does not start from its operating point at VCTRL {preset:.4f} V")
     time = wave["time"]
@@ -136,20 +155,12 @@ def run(ndiv, folder=None, reltol=None, plot=None):
         "whole_spur_dbc": spur,
         "whole_power_mw": current * setup.vdd * 1e3,
         "whole_agreement_pct": agreement,
-        "reltol": reltol if reltol is not None else 1e-3,
         "settle_us": settle * 1e6,
-        "residual_ps": residual * 1e12,
-        "transistor_cpu_s": transistor_cpu,
-        "lines_cpu_s": lines_cpu,
-        "cpu_s": loop.children_cpu() + loop.own_cpu(),
         "step_ps": step * 1e12,
         "vctrl_fitted_v": vctrl_fitted,
-        "vctrl_running_v": vctrl,
         "vctrl_preset_v": preset,
-        "preset_attempts": attempts + 1,
         "vctrl_final_v": vctrl_final,
         "preset_offset_mv": offset * 1e3,
-        "lines_frequency_mhz": start.frequency / 1e6,
         "first_count": first_count,
         "kvco_mhz_per_v": model.kvco / 1e6,
         "crossover_mhz": model.crossover() / 1e6,
