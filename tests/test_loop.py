@@ -234,6 +234,39 @@ def test_prerun_pauses_at_the_second_feedback_rise():
     assert deck.index("resume") < deck.index("wrdata")
 
 
+
+def prerun_record(preset, period, first_rise, current=-2.1e-3):
+    """CKOUT from 1 ns at `period`, CKFB rising with every 16th CKOUT rise from `first_rise` on."""
+    time = np.arange(0.0, first_rise + 16 * period + 0.2e-9, 2e-12)
+    phase = (time - 1e-9) / period
+    ckout = np.where((time >= 1e-9) & (phase % 1.0 < 0.5), 1.8, 0.0)
+    fb_phase = (time - first_rise) / (16 * period)
+    ckfb = np.where((time >= first_rise) & (fb_phase % 1.0 < 0.5), 1.8, 0.0)
+    return {"time": time, "v(ckfb)": ckfb, "v(ckout)": ckout, "v(vctrl)": np.full(time.size, preset),
+            "i(vsup)": np.full(time.size, current)}
+
+
+def test_feedback_start_takes_the_first_converged_prerun(monkeypatch, tmp_path):
+    period, first_rise = 1 / 640e6, 1e-9 + 12 / 640e6
+    tried = []
+
+    def record(path, names):
+        preset = tried[-1]
+        if preset == pytest.approx(0.860):
+            return prerun_record(0.37, period, first_rise, current=-0.2)
+        return prerun_record(preset, period, first_rise)
+
+    monkeypatch.setattr(loop, "prerun_deck", lambda setup, band, icp, ndiv, vctrl, start, stop: vctrl)
+    monkeypatch.setattr(loop, "run_ngspice", lambda folder, name, preset, paused: tried.append(preset))
+    monkeypatch.setattr(loop.measure, "load_wrdata", record)
+    place = Folder(tmp_path)
+    place.vdd = 1.8
+    preset, attempt, first, count, found = loop.feedback_start(place, 2, 14, 16, 0.860, None, 640e6)
+    assert (preset, attempt, count) == (pytest.approx(0.861), 1, 16)
+    assert first == pytest.approx(first_rise, abs=2e-12)
+    assert found == pytest.approx(period, rel=1e-3)
+
+
 def test_a_right_correction_has_no_fault():
     assert loop.correction_faults([400e-12, 300e-12, 180e-12], 0.900, 0.903, 300e6) == []
     assert loop.correction_faults([-400e-12, -250e-12], 0.900, 0.897, 300e6) == []

@@ -289,19 +289,30 @@ def started_at(wave, vctrl):
     return abs(wave["v(vctrl)"][0] - vctrl) <= PRESET_HOLD and abs(wave["i(vsup)"][0]) < SUPPLY_HOLD
 
 
-def converged_preset(setup, band, icp, ndiv, vctrl, start=None, options=()):
-    """The first preset, from vctrl in mV steps up and down in turn, from which the loop's operating point converges."""
-    folder = transistor_folder(setup)
+def preset_trials(vctrl, trial):
+    """The first preset, from vctrl in mV steps up and down in turn, from which the loop's operating
+    point converges, its attempt and its record; `trial` runs a deck at a preset and returns its record."""
     for attempt in range(PRESET_TRIES):
         preset = vctrl + PRESET_STEP * ((attempt + 1) // 2) * (1 if attempt % 2 else -1)
+        wave = trial(preset)
+        if started_at(wave, preset):
+            return preset, attempt, wave
+    raise LoopError(f"the loop's operating point converges at no preset within "
+                    f"{PRESET_STEP * (PRESET_TRIES // 2) * 1e3:.0f} mV of {vctrl:.4f} V")
+
+
+def converged_preset(setup, band, icp, ndiv, vctrl, start=None, options=()):
+    """The first preset from which the loop's operating point converges, by short probe runs."""
+    folder = transistor_folder(setup)
+
+    def probe(preset):
         text = loop_deck(setup, band, icp, ndiv, preset, None, PROBE_STOP, "ladclk loop, operating point", "probe.txt",
                          start, options)
         run_ngspice(folder, "probe", text)
-        wave = measure.load_wrdata(folder / "probe.txt", ["v(vctrl)", "i(vsup)"])
-        if started_at(wave, preset):
-            return preset, attempt
-    raise LoopError(f"the loop's operating point converges at no preset within "
-                    f"{PRESET_STEP * (PRESET_TRIES // 2) * 1e3:.0f} mV of {vctrl:.4f} V")
+        return measure.load_wrdata(folder / "probe.txt", ["v(vctrl)", "i(vsup)"])
+
+    preset, attempt, _ = preset_trials(vctrl, probe)
+    return preset, attempt
 
 
 def first_feedback_edge(setup, band, icp, ndiv, vctrl, start=None, options=(), stop=120e-9):
@@ -450,14 +461,17 @@ def prerun_deck(setup, band, icp, ndiv, vctrl, start, stop):
 
 
 def feedback_start(setup, band, icp, ndiv, vctrl, start, target):
-    """CKFB's first rise with the reference held, the CKOUT count to its second, and CKOUT's
-    period before the first, which no pump pulse has yet moved."""
+    """The reference-held run at the first preset whose operating point converges: the preset and its
+    attempt, CKFB's first rise, the CKOUT count to its second, and CKOUT's period before the first,
+    which no pump pulse has yet moved."""
     folder = transistor_folder(setup)
     stop = PRERUN_PERIODS * ndiv / target + PRERUN_MARGIN
-    cpu = run_ngspice(folder, "prerun", prerun_deck(setup, band, icp, ndiv, vctrl, start, stop), paused=True)
-    wave = measure.load_wrdata(folder / "prerun.txt", ["v(ckfb)", "v(ckout)", "v(vctrl)", "i(vsup)"])
-    if not started_at(wave, vctrl):
-        raise LoopError(f"the reference-held run does not start from its operating point at VCTRL {vctrl:.4f} V")
+
+    def prerun(preset):
+        run_ngspice(folder, "prerun", prerun_deck(setup, band, icp, ndiv, preset, start, stop), paused=True)
+        return measure.load_wrdata(folder / "prerun.txt", ["v(ckfb)", "v(ckout)", "v(vctrl)", "i(vsup)"])
+
+    preset, attempt, wave = preset_trials(vctrl, prerun)
     level = setup.vdd / 2
     fb = measure.crossings(wave["time"], wave["v(ckfb)"], level, "rise")
     if fb.size < 2:
@@ -467,7 +481,8 @@ def feedback_start(setup, band, icp, ndiv, vctrl, start, target):
     if before.size < 3:
         raise LoopError(f"CKOUT rises {before.size} times in the {PERIOD_WINDOW * 1e9:.0f} ns before CKFB's first rise")
     period = (before[-1] - before[0]) / (before.size - 1)
-    return fb[0], int(measure.counts_per_period(fb[:2], out, wave["time"][-1])[0]), period, cpu
+    count = int(measure.counts_per_period(fb[:2], out, wave["time"][-1])[0])
+    return preset, attempt, fb[0], count, period
 
 
 def short_falls(first, first_count, period, delay):
@@ -510,8 +525,7 @@ def short_run(setup, fit, band, icp, ndiv, delay):
     lines_cpu = children_cpu() - before
 
     before = children_cpu()
-    preset, attempts = converged_preset(setup, band, icp, ndiv, vctrl, start)
-    first, first_count, period, _ = feedback_start(setup, band, icp, ndiv, preset, start, target)
+    preset, attempts, first, first_count, period = feedback_start(setup, band, icp, ndiv, vctrl, start, target)
     falls = short_falls(first, first_count, period, delay)
     stop = falls[-1] + delay + SHORT_STEP + SHORT_MARGIN
     folder = transistor_folder(setup)
