@@ -554,6 +554,10 @@ def short_run(setup, fit, band, icp, ndiv, delay):
 
 
 def run(ndiv, plot=None):
+    """The loop rows at this corner from two runs. lock_error_ps comes from the settling run, and
+    spur_dbc and power_mw from the short run's cycles in lock. agreement_pct is the largest difference
+    between the short run's edge errors after its step and the model's, started with the same step and
+    the same frequency error, over the STEP_CYCLES edges, in percent of the step."""
     from ladclk import behavioural, trim
 
     setup = Setup()
@@ -577,9 +581,10 @@ def run(ndiv, plot=None):
 
     # short whole-transistor run
     short = short_run(setup, fit, band, icp, ndiv, delay)
-    print(f"spur, power, counts, correction and agreement from the short run: transistor core at band {band}, "
-          f"ICP {icp}, VCTRL {short['preset']:.4f} V ({vctrl:.4f} V fitted), lines at their running values",
-          file=sys.stderr)
+    print(f"spur_dbc, power_mw, agreement_pct, the counts and the correction from the short run: transistor "
+          f"core at band {band}, ICP {icp}, VCTRL {short['preset']:.4f} V ({vctrl:.4f} V fitted), lines at their "
+          f"running values, {LOCK_CYCLES} reference cycles in lock, then a {SHORT_STEP * 1e12:.0f} ps step for "
+          f"{STEP_CYCLES}", file=sys.stderr)
     time, wave, ref, fb, errors = short["time"], short["wave"], short["ref"], short["fb"], short["errors"]
     counts = short["counts"]
     if counts.size < LOCK_CYCLES + STEP_CYCLES - 2 or np.any(counts != ndiv):
