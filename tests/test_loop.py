@@ -206,65 +206,46 @@ def test_reference_falls_refuse_bad_times(falls):
         loop.reference_falls(falls, 1.8)
 
 
-@pytest.mark.parametrize("first_count", [16, 12])
-def test_short_falls_follow_the_feedback_then_step_earlier(first_count):
-    delay, period = 40e-12, 1 / 640e6
-    falls = loop.short_falls(30e-9, first_count, period, delay) + delay + loop.SOURCE_EDGE / 2
+@pytest.mark.parametrize("ndiv", [16, 12])
+def test_short_falls_follow_the_feedback_then_step_earlier(ndiv):
+    delay, period, first_fall, first_rise = 40e-12, 1 / (40e6 * ndiv), 29.9e-9, 30e-9
+    falls = loop.short_falls(first_fall, first_rise, period, ndiv, delay)
     assert falls.size == loop.LOCK_CYCLES + loop.STEP_CYCLES
-    second = 30e-9 + first_count * period
-    assert falls[:3] == pytest.approx([30e-9, second, second + loop.TREF])
-    steps = np.diff(falls)
-    assert steps[loop.LOCK_CYCLES - 1] == pytest.approx(loop.TREF - loop.SHORT_STEP)
-    assert np.delete(steps[1:], loop.LOCK_CYCLES - 2) == pytest.approx(loop.TREF)
+    assert falls[0] == first_fall
+    edges = falls[1:] + delay + loop.SOURCE_EDGE / 2
+    second = first_rise + ndiv * period
+    assert edges[:2] == pytest.approx([second, second + loop.TREF])
+    steps = np.diff(edges)
+    assert steps[loop.LOCK_CYCLES - 2] == pytest.approx(loop.TREF - loop.SHORT_STEP)
+    assert np.delete(steps, loop.LOCK_CYCLES - 2) == pytest.approx(loop.TREF)
 
 
-def test_prerun_pauses_at_the_second_feedback_rise():
-    class Place:
-        vdd = 1.8
-        folder = loop.ROOT
+class DeckPlace:
+    vdd = 1.8
+    folder = loop.ROOT
 
-        def preamble(self, title):
-            return [title]
-
-    deck = loop.prerun_deck(Place(), 2, 14, 16, 0.85, None, 80e-9)
-    pauses = [line for line in deck.splitlines() if line.startswith(("stop when", "tran", "run", "resume", "delete"))]
-    assert pauses == ["stop when v(ckfb) < 0.36", "run", "delete all", "stop when v(ckfb) > 1.44", "resume",
-                      "delete all", "stop when v(ckfb) < 0.36", "resume", "delete all", "stop when v(ckfb) > 1.44",
-                      "resume"]
-    assert deck.index("resume") < deck.index("wrdata")
+    def preamble(self, title):
+        return [title]
 
 
-
-def prerun_record(preset, period, first_rise, current=-2.1e-3):
-    """CKOUT from 1 ns at `period`, CKFB rising with every 16th CKOUT rise from `first_rise` on."""
-    time = np.arange(0.0, first_rise + 16 * period + 0.2e-9, 2e-12)
-    phase = (time - 1e-9) / period
-    ckout = np.where((time >= 1e-9) & (phase % 1.0 < 0.5), 1.8, 0.0)
-    fb_phase = (time - first_rise) / (16 * period)
-    ckfb = np.where((time >= first_rise) & (fb_phase % 1.0 < 0.5), 1.8, 0.0)
-    return {"time": time, "v(ckfb)": ckfb, "v(ckout)": ckout, "v(vctrl)": np.full(time.size, preset),
-            "i(vsup)": np.full(time.size, current)}
+def test_short_deck_holds_the_reference_and_pauses_with_feedback_low():
+    deck = loop.short_deck(DeckPlace(), 2, 14, 16, 0.85, None, 480e-9)
+    assert "vref refsrc 0 pwl(0 1.8 4.8e-07 1.8)" in deck.splitlines()
+    control = deck[deck.index(".control"):]
+    assert [line for line in control.splitlines() if line.startswith(("stop", "run", "wrdata", "resume"))] == \
+        ["stop when v(ckfb) < 0.036", "run"]
 
 
-def test_feedback_start_takes_the_first_converged_prerun(monkeypatch, tmp_path):
-    period, first_rise = 1 / 640e6, 1e-9 + 12 / 640e6
-    tried = []
+def test_the_short_reference_falls_steeply_first():
+    falls = [30e-9, 55e-9]
+    points = loop.short_reference(falls, 1.8)
+    assert points[:3] == [(0.0, 1.8), (30e-9, 1.8), (pytest.approx(30.01e-9), 0.0)]
+    assert points[6] == (pytest.approx(55.1e-9), 0.0)
+    assert points[3:] == loop.reference_falls(falls, 1.8)[3:]
 
-    def record(path, names):
-        preset = tried[-1]
-        if preset == pytest.approx(0.860):
-            return prerun_record(0.37, period, first_rise, current=-0.2)
-        return prerun_record(preset, period, first_rise)
 
-    monkeypatch.setattr(loop, "prerun_deck", lambda setup, band, icp, ndiv, vctrl, start, stop: vctrl)
-    monkeypatch.setattr(loop, "run_ngspice", lambda folder, name, preset, paused: tried.append(preset))
-    monkeypatch.setattr(loop.measure, "load_wrdata", record)
-    place = Folder(tmp_path)
-    place.vdd = 1.8
-    preset, attempt, first, count, found = loop.feedback_start(place, 2, 14, 16, 0.860, None, 640e6)
-    assert (preset, attempt, count) == (pytest.approx(0.861), 1, 16)
-    assert first == pytest.approx(first_rise, abs=2e-12)
-    assert found == pytest.approx(period, rel=1e-3)
+def test_pwl_vector_lists_time_and_value_pairs():
+    assert loop.pwl_vector([(0.0, 1.8), (2.5e-8, 1.8), (2.51e-8, 0.0)]) == "[ 0 1.8 2.5e-08 1.8 2.51e-08 0 ]"
 
 
 def test_a_right_correction_has_no_fault():
@@ -307,3 +288,58 @@ def test_a_failure_without_a_met_condition_still_fails():
     log = "Note: Dynamic gmin stepping completed\ndoAnalyses: Too many iterations without convergence\n"
     assert loop.ngspice_failures(log, paused=True) == ["doAnalyses: Too many iterations without convergence"]
     assert loop.ngspice_failures("Error: no such vector v(ckfb)\n", paused=True) == ["Error: no such vector v(ckfb)"]
+
+
+TOY_DECK = """toy paused run
+vref a 0 pwl(0 1.8 1e-6 1.8)
+r1 a b 1k
+c1 b 0 0.1p
+vfb ckfb 0 pulse(1.8 0 3n 0.1n 0.1n 10n 25n)
+.tran 10p 300n 0 30p
+.control
+set wr_singlescale
+set wr_vecnames
+stop when v(ckfb) < 0.09
+run
+.endc
+.end
+"""
+
+
+def test_a_paused_run_takes_the_reference_falls_it_is_given(tmp_path):
+    run = loop.PausedRun(tmp_path, "toy", TOY_DECK)
+    run.send(["delete all", "stop when v(ckfb) > 0.18", "resume", "wrdata leave.txt v(ckfb) v(b)"])
+    leaving = loop.measure.load_wrdata(tmp_path / "leave.txt", ["v(ckfb)", "v(b)"])["time"][-1]
+    assert leaving == pytest.approx(13.1e-9, abs=0.1e-9)
+    falls = leaving + 1e-12 + loop.TREF * np.arange(6)
+    run.send([f"alter @vref[pwl] = {loop.pwl_vector(loop.reference_falls(falls, 1.8))}", "delete all",
+              "stop when time > 1.5e-7", "resume", "wrdata end.txt v(ckfb) v(b)"])
+    run.finish()
+    wave = loop.measure.load_wrdata(tmp_path / "end.txt", ["v(ckfb)", "v(b)"])
+    assert wave["time"][-1] == pytest.approx(1.5e-7, abs=0.1e-9)
+    falling = loop.measure.crossings(wave["time"], wave["v(b)"], 0.9, "fall")
+    assert falling - falls == pytest.approx(np.full(6, 0.12e-9), abs=0.03e-9)
+
+
+def test_a_paused_run_that_fails_raises(tmp_path):
+    run = loop.PausedRun(tmp_path, "toy", TOY_DECK.replace("r1 a b 1k", "r1 a b 1k\nxnone a b no_such_cell"))
+    with pytest.raises(loop.LoopError):
+        run.send(["delete all", "stop when v(ckfb) > 0.18", "resume", "wrdata leave.txt v(ckfb) v(b)"])
+        run.finish()
+
+
+def test_the_secant_step_lands_on_the_target_of_a_straight_ring():
+    def ring(vctrl):
+        return 640e6 + 545e6 * (vctrl - 0.8533)
+
+    first, kvco = 0.86043, 471.7e6
+    second = first - (ring(first) - 640e6) / kvco
+    assert ring(second) < 640e6 - 0.4e6
+    assert loop.secant_vctrl(first, ring(first), second, ring(second), 640e6, kvco) == pytest.approx(0.8533)
+    assert loop.secant_vctrl(second, ring(second), first, ring(first), 640e6, kvco) == pytest.approx(0.8533)
+
+
+@pytest.mark.parametrize("gain", [200e6, 1000e6, -545e6])
+def test_a_secant_slope_far_from_the_fit_fails(gain):
+    with pytest.raises(loop.LoopError, match="ring's gain"):
+        loop.secant_vctrl(0.86, 643e6, 0.853, 643e6 - gain * 0.007, 640e6, 471.7e6)

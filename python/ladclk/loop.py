@@ -4,6 +4,7 @@ import os
 import resource
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -44,20 +45,32 @@ SOURCE_EDGE = 100e-12
 SETTLING_FIRST_FALL = 5e-9
 SETTLING_STEP = 100e-12
 
-# short run: lock cycles for the spur and power, then a step large against what a residual
-# frequency error of 0.1% moves in ten cycles (25 ps)
+# short run: a first reference edge as CKFB first rises, LOCK_CYCLES - 1 cycles in lock for the
+# spur and power, then a step large against what a residual frequency error of 0.1% moves in ten
+# cycles (25 ps)
 SHORT_STEP = 400e-12
-LOCK_CYCLES = 3
+LOCK_CYCLES = 4
 STEP_CYCLES = 11
 SHORT_MARGIN = 1e-9
 
-# the reference-held run pauses at CKFB's second rise, and stops at PRERUN_PERIODS divider
-# periods when there is none
-PRERUN_PERIODS = 3
+# The short run holds the reference high until CKFB first rises. It pauses once CKFB is low,
+# again as CKFB leaves its low level, when the reference's first fall starts at once, and again
+# once CKFB has risen, when the remaining falls are placed from its crossing. CKFB rises within
+# PRERUN_PERIODS divider periods.
+PRERUN_PERIODS = 2
 PRERUN_MARGIN = 10e-9
-PRERUN_LOW = 0.2
-PRERUN_HIGH = 0.8
+PAUSE_LOW = 0.02
+PAUSE_LEAVE = 0.05
+PAUSE_HIGH = 0.8
 PERIOD_WINDOW = 8e-9
+
+# the first fall is steep, so that CKREF rises close to CKFB's crossing
+FIRST_EDGE = 10e-12
+
+# the secant step of the running lines needs a correction of at least 0.5 mV, and a ring gain
+# within a factor 2 of the fit's
+SECANT_MIN = 0.5e-3
+SECANT_SPREAD = 2.0
 
 # lines of a failed ngspice run; a preset on a node that is not there is only a warning
 NGSPICE_ERRORS = ("Error", "error:", "Timestep too small", "simulation(s) aborted",
@@ -331,18 +344,36 @@ def first_feedback_edge(setup, band, icp, ndiv, vctrl, start=None, options=(), s
 
 
 def running_start(setup, fit, band, target, options=()):
-    """Running values of the ring's filtered lines at the fitted lock point, and VCTRL corrected
-    by the ring's frequency error with them over Kvco, so that a transistor run starts in lock."""
+    """Running values of the ring's filtered lines near the lock point, and the VCTRL at which the
+    ring runs at `target` with them, so that a transistor run starts in lock. The first probe runs
+    at the fitted VCTRL, the second at that VCTRL corrected by the frequency error over the fit's
+    Kvco, and a secant step through the two gives the VCTRL. The ring's gain with its lines held
+    is steeper than the fit's curve, whose points each start from their own operating point."""
     from ladclk import fit as fit_module
     from ladclk import lines
 
-    vctrl = fit.vctrl_for(band, target)
+    fitted = fit.vctrl_for(band, target)
+    kvco = fit.kvco(band, target)
     preamble = fit_module.tuning_preamble(setup, "ladclk loop, running lines") + list(options)
     try:
-        found = lines.running_lines(setup.folder, preamble, setup.vdd, band, vctrl, period=1 / target)
+        found = lines.running_lines(setup.folder, preamble, setup.vdd, band, fitted, period=1 / target)
+        corrected = fitted - (found.frequency - target) / kvco
+        if abs(corrected - fitted) < SECANT_MIN:
+            return found, corrected
+        checked = lines.probe(setup.folder, preamble, setup.vdd, band, corrected, 1 / target, found, "lines_probe")
     except lines.LinesError as error:
         raise LoopError(f"running lines: {error}") from None
-    return found, vctrl - (found.frequency - target) / fit.kvco(band, target)
+    return checked, secant_vctrl(fitted, found.frequency, corrected, checked.frequency, target, kvco)
+
+
+def secant_vctrl(first, first_frequency, second, second_frequency, target, kvco):
+    """VCTRL for `target` on the line through two probe points, whose slope must lie within a
+    factor SECANT_SPREAD of the fit's Kvco."""
+    slope = (second_frequency - first_frequency) / (second - first)
+    if not kvco / SECANT_SPREAD < slope < kvco * SECANT_SPREAD:
+        raise LoopError(f"the ring's gain between {first:.4f} and {second:.4f} V is {slope / 1e6:.0f} MHz/V, "
+                        f"the fit's {kvco / 1e6:.0f} MHz/V")
+    return second - (second_frequency - target) / slope
 
 
 def children_cpu():
@@ -449,51 +480,125 @@ def settling_run(setup, fit, band, icp, ndiv, vctrl, settle):
     return lock, step, ref[0] - (first_fall + SOURCE_EDGE / 2), cpu
 
 
-def prerun_deck(setup, band, icp, ndiv, vctrl, start, stop):
-    """The core with the reference held, paused at CKFB's second rise: a stop condition is met
-    once and then deleted, so each waits for the next crossing in turn."""
-    text = loop_deck(setup, band, icp, ndiv, vctrl, None, stop, "ladclk loop, reference held", "prerun.txt", start)
-    low, high = PRERUN_LOW * setup.vdd, PRERUN_HIGH * setup.vdd
-    pauses = [f"stop when v(ckfb) < {low:.4g}", "run"]
-    for condition in (f"v(ckfb) > {high:.4g}", f"v(ckfb) < {low:.4g}", f"v(ckfb) > {high:.4g}"):
-        pauses += ["delete all", f"stop when {condition}", "resume"]
-    return text.replace("\nrun\n", "\n" + "\n".join(pauses) + "\n")
+class PausedRun:
+    """An ngspice run in pipe mode, told at each pause of its transient what to do next."""
+
+    def __init__(self, folder, name, text):
+        (folder / f"{name}.sp").write_text(text)
+        self.log = folder / f"{name}.log"
+        self.lines, self.read, self.marks, self.ended, self.finished = [], 0, 0, False, False
+        self.changed = threading.Condition()
+        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        threading.Thread(target=self._collect, daemon=True).start()
+
+    def _collect(self):
+        for line in self.process.stdout:
+            with self.changed:
+                self.lines.append(line.rstrip("\n"))
+                self.changed.notify_all()
+        with self.changed:
+            self.ended = True
+            self.changed.notify_all()
+
+    def _marked(self, mark):
+        found = any(line.strip().endswith(mark) and "echo" not in line for line in self.lines[self.read:])
+        self.read = len(self.lines)
+        return found
+
+    def send(self, commands):
+        """Send commands and wait until ngspice has carried them out."""
+        self.marks += 1
+        mark = f"paused_run_mark_{self.marks}"
+        try:
+            self.process.stdin.write("\n".join([*commands, f"echo {mark}"]) + "\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            pass
+        with self.changed:
+            self.changed.wait_for(lambda: self._marked(mark) or self.ended)
+            ended = self.ended
+        if ended:
+            self.finish()
+            raise LoopError(f"ngspice ended before it carried out {commands[-1]!r}, see {self.log}")
+
+    def finish(self):
+        """Quit ngspice, keep its log, and fail on any error it reports."""
+        if self.finished:
+            return
+        self.finished = True
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except BrokenPipeError:
+            pass
+        self.process.wait()
+        with self.changed:
+            self.changed.wait_for(lambda: self.ended)
+        log = "\n".join(self.lines)
+        self.log.write_text(log)
+        failed = ngspice_failures(log, paused=True)
+        if self.process.returncode != 0 or failed:
+            raise LoopError(f"ngspice failed in {self.log}: {failed[:3] or self.process.returncode}")
 
 
-def feedback_start(setup, band, icp, ndiv, vctrl, start, target):
-    """The reference-held run at the first preset whose operating point converges: the preset and its
-    attempt, CKFB's first rise, the CKOUT count to its second, and CKOUT's period before the first,
-    which no pump pulse has yet moved."""
-    folder = transistor_folder(setup)
-    stop = PRERUN_PERIODS * ndiv / target + PRERUN_MARGIN
-
-    def prerun(preset):
-        run_ngspice(folder, "prerun", prerun_deck(setup, band, icp, ndiv, preset, start, stop), paused=True)
-        return measure.load_wrdata(folder / "prerun.txt", ["v(ckfb)", "v(ckout)", "v(vctrl)", "i(vsup)"])
-
-    preset, attempt, wave = preset_trials(vctrl, prerun)
-    level = setup.vdd / 2
-    fb = measure.crossings(wave["time"], wave["v(ckfb)"], level, "rise")
-    if fb.size < 2:
-        raise LoopError(f"CKFB rises {fb.size} times within {wave['time'][-1] * 1e9:.0f} ns of start, two are needed")
-    out = measure.crossings(wave["time"], wave["v(ckout)"], level, "rise")
-    before = out[(out > fb[0] - PERIOD_WINDOW) & (out < fb[0])]
-    if before.size < 3:
-        raise LoopError(f"CKOUT rises {before.size} times in the {PERIOD_WINDOW * 1e9:.0f} ns before CKFB's first rise")
-    period = (before[-1] - before[0]) / (before.size - 1)
-    count = int(measure.counts_per_period(fb[:2], out, wave["time"][-1])[0])
-    return preset, attempt, fb[0], count, period
+def short_deck(setup, band, icp, ndiv, vctrl, start, stop):
+    """The core with the reference source held high by a PWL that the pauses alter, paused once CKFB is low."""
+    text = loop_deck(setup, band, icp, ndiv, vctrl, None, stop, "ladclk transistor loop, started in lock", "short.txt",
+                     start)
+    held = f"vref refsrc 0 {setup.vdd}\n"
+    control = text[text.index("\nrun\n"):text.index("\n.endc\n")]
+    return (text.replace(held, f"vref refsrc 0 pwl(0 {setup.vdd:g} {stop:.6g} {setup.vdd:g})\n")
+            .replace(control, f"\nstop when v(ckfb) < {PAUSE_LOW * setup.vdd:.4g}\nrun"))
 
 
-def short_falls(first, first_count, period, delay):
-    """Reference source falls for the short run: CKREF on CKFB's first rise, on the second after the
-    divider's first count, in steps of TREF to LOCK_CYCLES edges, then SHORT_STEP earlier for
-    STEP_CYCLES more, so that CKFB lags by the step."""
-    second = first + first_count * period
-    edges = [first, second] + [second + TREF * cycle for cycle in range(1, LOCK_CYCLES - 1)]
+def short_reference(falls, vdd):
+    """PWL points of the short run's reference source, whose first fall takes FIRST_EDGE."""
+    points = reference_falls(falls, vdd)
+    points[2] = (falls[0] + FIRST_EDGE, 0.0)
+    return points
+
+
+def pwl_vector(points):
+    return "[ " + " ".join(f"{time:.12g} {value:.6g}" for time, value in points) + " ]"
+
+
+def short_falls(first_fall, first_rise, period, ndiv, delay):
+    """Reference source falls for the short run: the first as CKFB first rises, the second so that
+    CKREF rises with CKFB after N CKOUT periods, in steps of TREF to LOCK_CYCLES edges, then
+    SHORT_STEP earlier for STEP_CYCLES more, so that CKFB lags by the step."""
+    second = first_rise + ndiv * period
+    edges = [second + TREF * cycle for cycle in range(LOCK_CYCLES - 1)]
     last = edges[-1]
     edges += [last + TREF * cycle - SHORT_STEP for cycle in range(1, STEP_CYCLES + 1)]
-    return np.array(edges) - delay - SOURCE_EDGE / 2
+    return np.array([first_fall] + [edge - delay - SOURCE_EDGE / 2 for edge in edges])
+
+
+def paused_record(folder, name):
+    return measure.load_wrdata(folder / name, ["v(ckfb)", "v(ckout)", "v(vctrl)", "i(vsup)"])
+
+
+def started_short_run(setup, band, icp, ndiv, vctrl, start, stop):
+    """The short run paused as CKFB leaves its low level, at the first preset whose operating point converges."""
+    folder = transistor_folder(setup)
+    record = "wrdata short_leave.txt v(ckfb) v(ckout) v(vctrl) i(vsup)"
+    leave = [f"stop when v(ckfb) > {PAUSE_LEAVE * setup.vdd:.4g}", "resume", record]
+    runs = []
+
+    def trial(preset):
+        if runs:
+            runs.pop().finish()
+        runs.append(PausedRun(folder, "short", short_deck(setup, band, icp, ndiv, preset, start, stop)))
+        runs[-1].send(["delete all", *leave])
+        return paused_record(folder, "short_leave.txt")
+
+    try:
+        preset, attempt, wave = preset_trials(vctrl, trial)
+    except LoopError:
+        for run in runs:
+            run.finish()
+        raise
+    return runs[-1], preset, attempt, wave
 
 
 def correction_faults(errors, vctrl_before, vctrl_after, kvco):
@@ -525,19 +630,44 @@ def short_run(setup, fit, band, icp, ndiv, delay):
     lines_cpu = children_cpu() - before
 
     before = children_cpu()
-    preset, attempts, first, first_count, period = feedback_start(setup, band, icp, ndiv, vctrl, start, target)
-    falls = short_falls(first, first_count, period, delay)
-    stop = falls[-1] + delay + SHORT_STEP + SHORT_MARGIN
     folder = transistor_folder(setup)
-    run_ngspice(folder, "short", loop_deck(setup, band, icp, ndiv, preset, falls, stop,
-                                           "ladclk transistor loop, started in lock", "short.txt", start))
+    vdd, level = setup.vdd, setup.vdd / 2
+    limit = PRERUN_PERIODS * ndiv / target + PRERUN_MARGIN + (LOCK_CYCLES + STEP_CYCLES + 1) * TREF
+    paused, preset, attempts, wave = started_short_run(setup, band, icp, ndiv, vctrl, start, limit)
+    try:
+        leaving = wave["time"][-1]
+        if wave["v(ckfb)"][-1] <= PAUSE_LEAVE * vdd:
+            raise LoopError(f"CKFB does not rise within {leaving * 1e9:.0f} ns of start")
+        out = measure.crossings(wave["time"], wave["v(ckout)"], level, "rise")
+        before_rise = out[out > leaving - PERIOD_WINDOW]
+        if before_rise.size < 3:
+            raise LoopError(f"CKOUT rises {before_rise.size} times in the {PERIOD_WINDOW * 1e9:.0f} ns "
+                            f"before CKFB first rises")
+        period = (before_rise[-1] - before_rise[0]) / (before_rise.size - 1)
+
+        # the first fall starts at once, and the rest follow CKFB's crossing
+        first_fall = leaving + 1e-12
+        paused.send([f"alter @vref[pwl] = {pwl_vector(short_reference([first_fall], vdd))}", "delete all",
+                     f"stop when v(ckfb) > {PAUSE_HIGH * vdd:.4g}", "resume",
+                     "wrdata short_rise.txt v(ckfb) v(ckout) v(vctrl) i(vsup)"])
+        risen = paused_record(folder, "short_rise.txt")
+        rises = measure.crossings(risen["time"], risen["v(ckfb)"], level, "rise")
+        if rises.size == 0:
+            raise LoopError("CKFB does not cross mid-supply after it leaves its low level")
+        falls = short_falls(first_fall, rises[0], period, ndiv, delay)
+        stop = falls[-1] + delay + SHORT_STEP + SHORT_MARGIN
+        paused.send([f"alter @vref[pwl] = {pwl_vector(short_reference(falls, vdd))}", "delete all",
+                     f"stop when time > {stop:.6g}", "resume",
+                     "wrdata short.txt v(ckref) v(ckfb) v(ckout) v(vctrl) i(vsup)"])
+    finally:
+        paused.finish()
     cpu = children_cpu() - before
 
     names = ["v(ckref)", "v(ckfb)", "v(ckout)", "v(vctrl)", "i(vsup)"]
     wave = measure.load_wrdata(folder / "short.txt", names)
     if not started_at(wave, preset):
         raise LoopError(f"the short run does not start from its operating point at VCTRL {preset:.4f} V")
-    time, level = wave["time"], setup.vdd / 2
+    time = wave["time"]
     ref = measure.crossings(time, wave["v(ckref)"], level, "rise")
     fb = measure.crossings(time, wave["v(ckfb)"], level, "rise")
     out = measure.crossings(time, wave["v(ckout)"], level, "rise")
@@ -545,7 +675,11 @@ def short_run(setup, fit, band, icp, ndiv, delay):
         raise LoopError(f"CKREF rises {ref.size} times in the short run, not {LOCK_CYCLES + STEP_CYCLES}")
     errors = measure.edge_errors(ref, fb, TREF)
 
-    # every CKFB period after the divider's first count holds N CKOUT rises
+    # the second reference edge assumed the divider's first count to be N, and every CKFB
+    # period after it holds N CKOUT rises
+    first_count = int(measure.counts_per_period(fb[:2], out)[0])
+    if first_count != ndiv:
+        raise LoopError(f"the divider's first count is {first_count}, not {ndiv}")
     counted = fb[(fb > ref[0] + TREF / 4) & (fb <= ref[-1] + TREF / 4)]
     counts = measure.counts_per_period(counted, out)
     return {"start": start, "vctrl": vctrl, "preset": preset, "attempts": attempts, "first_count": first_count,
@@ -583,19 +717,20 @@ def run(ndiv, plot=None):
     short = short_run(setup, fit, band, icp, ndiv, delay)
     print(f"spur_dbc, power_mw, agreement_pct, the counts and the correction from the short run: transistor "
           f"core at band {band}, ICP {icp}, VCTRL {short['preset']:.4f} V ({vctrl:.4f} V fitted), lines at their "
-          f"running values, {LOCK_CYCLES} reference cycles in lock, then a {SHORT_STEP * 1e12:.0f} ps step for "
+          f"running values, {LOCK_CYCLES - 1} reference cycles in lock, then a {SHORT_STEP * 1e12:.0f} ps step for "
           f"{STEP_CYCLES}", file=sys.stderr)
     time, wave, ref, fb, errors = short["time"], short["wave"], short["ref"], short["fb"], short["errors"]
     counts = short["counts"]
     if counts.size < LOCK_CYCLES + STEP_CYCLES - 2 or np.any(counts != ndiv):
         raise LoopError(f"CKFB periods hold {counts.tolist()} CKOUT rises, every one must hold {ndiv}")
 
-    # lock cycles before the step, which comes at CKREF edge LOCK_CYCLES
-    out_locked = short["out"][(short["out"] >= ref[0]) & (short["out"] < ref[LOCK_CYCLES])]
+    # cycles in lock between the first CKREF edge, which comes as CKFB first rises, and the step
+    # at edge LOCK_CYCLES
+    out_locked = short["out"][(short["out"] >= ref[1]) & (short["out"] < ref[LOCK_CYCLES])]
     spur = measure.spur_dbc(out_locked, FREF)
-    current = -cycle_mean(time, wave["i(vsup)"], ref[0], ref[LOCK_CYCLES - 1] + TREF)
-    short_lock = float(np.max(np.abs(errors[:LOCK_CYCLES])))
-    drift = measure.error_drift(errors[:LOCK_CYCLES])
+    current = -cycle_mean(time, wave["i(vsup)"], ref[1], ref[LOCK_CYCLES - 1] + TREF)
+    short_lock = float(np.max(np.abs(errors[1:LOCK_CYCLES])))
+    drift = measure.error_drift(errors[1:LOCK_CYCLES])
 
     # the step and its correction
     stepped = errors[LOCK_CYCLES:]
@@ -628,6 +763,7 @@ def run(ndiv, plot=None):
         "settle_us": settle * 1e6,
         "residual_ps": residual * 1e12,
         "settling_step_ps": settling_step * 1e12,
+        "short_first_error_ps": errors[0] * 1e12,
         "short_lock_error_ps": short_lock * 1e12,
         "short_drift_ps_per_cycle": drift * 1e12,
         "short_step_ps": step * 1e12,
