@@ -56,9 +56,9 @@ SHORT_MARGIN = 1e-9
 # The short run holds the reference high until CKFB first rises. It pauses once CKFB is low,
 # again as CKFB leaves its low level, when the reference's first fall starts at once, and again
 # once CKFB has risen, when the remaining falls are placed from its crossing. CKFB rises within
-# PRERUN_PERIODS divider periods.
-PRERUN_PERIODS = 2
-PRERUN_MARGIN = 10e-9
+# RISE_PERIODS divider periods.
+RISE_PERIODS = 2
+RISE_MARGIN = 10e-9
 PAUSE_LOW = 0.02
 PAUSE_LEAVE = 0.05
 PAUSE_HIGH = 0.8
@@ -632,7 +632,7 @@ def short_run(setup, fit, band, icp, ndiv, delay):
     before = children_cpu()
     folder = transistor_folder(setup)
     vdd, level = setup.vdd, setup.vdd / 2
-    limit = PRERUN_PERIODS * ndiv / target + PRERUN_MARGIN + (LOCK_CYCLES + STEP_CYCLES + 1) * TREF
+    limit = RISE_PERIODS * ndiv / target + RISE_MARGIN + (LOCK_CYCLES + STEP_CYCLES + 1) * TREF
     paused, preset, attempts, wave = started_short_run(setup, band, icp, ndiv, vctrl, start, limit)
     try:
         leaving = wave["time"][-1]
