@@ -208,16 +208,17 @@ def test_reference_falls_refuse_bad_times(falls):
 
 @pytest.mark.parametrize("ndiv", [16, 12])
 def test_short_falls_follow_the_feedback_then_step_earlier(ndiv):
-    delay, period, first_fall, first_rise = 40e-12, 1 / (40e6 * ndiv), 29.9e-9, 30e-9
-    falls = loop.short_falls(first_fall, first_rise, period, ndiv, delay)
+    delay, period, synced, last_rise = 40e-12, 1 / (40e6 * ndiv), [10.9e-9, 29.9e-9], 30e-9
+    falls = loop.short_falls(synced, last_rise, period, ndiv, delay)
     assert falls.size == loop.LOCK_CYCLES + loop.STEP_CYCLES
-    assert falls[0] == first_fall
-    edges = falls[1:] + delay + loop.SOURCE_EDGE / 2
-    second = first_rise + ndiv * period
-    assert edges[:2] == pytest.approx([second, second + loop.TREF])
+    assert falls[:loop.SYNCED].tolist() == synced
+    edges = falls[loop.SYNCED:] + delay + loop.SOURCE_EDGE / 2
+    first = last_rise + ndiv * period
+    assert edges[:2] == pytest.approx([first, first + loop.TREF])
     steps = np.diff(edges)
-    assert steps[loop.LOCK_CYCLES - 2] == pytest.approx(loop.TREF - loop.SHORT_STEP)
-    assert np.delete(steps, loop.LOCK_CYCLES - 2) == pytest.approx(loop.TREF)
+    step_at = loop.LOCK_CYCLES - loop.SYNCED - 1
+    assert steps[step_at] == pytest.approx(loop.TREF - loop.SHORT_STEP)
+    assert np.delete(steps, step_at) == pytest.approx(loop.TREF)
 
 
 class DeckPlace:
@@ -236,12 +237,19 @@ def test_short_deck_holds_the_reference_and_pauses_with_feedback_low():
         ["stop when v(ckfb) < 0.036", "run"]
 
 
-def test_the_short_reference_falls_steeply_first():
-    falls = [30e-9, 55e-9]
+def test_the_short_reference_falls_steeply_and_briefly_on_the_first_rises():
+    falls = [10e-9, 21e-9, 45e-9, 70e-9]
     points = loop.short_reference(falls, 1.8)
-    assert points[:3] == [(0.0, 1.8), (30e-9, 1.8), (pytest.approx(30.01e-9), 0.0)]
-    assert points[6] == (pytest.approx(55.1e-9), 0.0)
-    assert points[3:] == loop.reference_falls(falls, 1.8)[3:]
+    assert points[:5] == [(0.0, 1.8), (10e-9, 1.8), (pytest.approx(10.01e-9), 0.0), (pytest.approx(11e-9), 0.0),
+                          (pytest.approx(11.1e-9), 1.8)]
+    assert points[5:9] == [(21e-9, 1.8), (pytest.approx(21.01e-9), 0.0), (pytest.approx(22e-9), 0.0),
+                           (pytest.approx(22.1e-9), 1.8)]
+    assert points[9:] == loop.reference_falls(falls[2:], 1.8)[1:]
+
+
+def test_falls_on_the_first_rises_too_close_together_fail():
+    with pytest.raises(loop.LoopError, match="too close"):
+        loop.short_reference([10e-9, 10.5e-9], 1.8)
 
 
 def test_pwl_vector_lists_time_and_value_pairs():

@@ -45,27 +45,30 @@ SOURCE_EDGE = 100e-12
 SETTLING_FIRST_FALL = 5e-9
 SETTLING_STEP = 100e-12
 
-# short run: a first reference edge as CKFB first rises, LOCK_CYCLES - 1 cycles in lock for the
-# spur and power, then a step large against what a residual frequency error of 0.1% moves in ten
-# cycles (25 ps)
+# short run: reference edges on CKFB's first two rises, LOCK_CYCLES - 1 cycles in lock from the
+# second for the spur and power, then a step large against what a residual frequency error of
+# 0.1% moves in ten cycles (25 ps)
 SHORT_STEP = 400e-12
 LOCK_CYCLES = 4
 STEP_CYCLES = 11
 SHORT_MARGIN = 1e-9
 
-# The short run holds the reference high until CKFB first rises. It pauses once CKFB is low,
-# again as CKFB leaves its low level, when the reference's first fall starts at once, and again
-# once CKFB has risen, when the remaining falls are placed from its crossing. CKFB rises within
-# RISE_PERIODS divider periods.
-RISE_PERIODS = 2
+# The short run holds the reference high until CKFB first rises. It pauses once CKFB is low and
+# again as CKFB leaves its low level, when a reference fall starts at once, and does so for CKFB's
+# first two rises, because the divider powers up mid-count. The remaining falls follow the second
+# rise's crossing. CKFB rises twice within RISE_PERIODS divider periods.
+RISE_PERIODS = 3
+SYNCED = 2
 RISE_MARGIN = 10e-9
 PAUSE_LOW = 0.02
 PAUSE_LEAVE = 0.05
 PAUSE_HIGH = 0.8
 PERIOD_WINDOW = 8e-9
 
-# the first fall is steep, so that CKREF rises close to CKFB's crossing
+# the falls on CKFB's rises are steep, so that CKREF rises close to CKFB's crossing, and short,
+# so that the next can follow a short first count
 FIRST_EDGE = 10e-12
+SYNC_LOW = 1e-9
 
 # the secant step of the running lines needs a correction of at least 0.5 mV, and a ring gain
 # within a factor 2 of the fit's
@@ -553,9 +556,16 @@ def short_deck(setup, band, icp, ndiv, vctrl, start, stop):
 
 
 def short_reference(falls, vdd):
-    """PWL points of the short run's reference source, whose first fall takes FIRST_EDGE."""
-    points = reference_falls(falls, vdd)
-    points[2] = (falls[0] + FIRST_EDGE, 0.0)
+    """PWL points of the short run's reference source: the first SYNCED falls steep and short, the
+    rest as reference_falls gives them."""
+    falls = list(falls)
+    points = [(0.0, vdd)]
+    for fall in falls[:SYNCED]:
+        points += [(fall, vdd), (fall + FIRST_EDGE, 0.0), (fall + SYNC_LOW, 0.0), (fall + SYNC_LOW + SOURCE_EDGE, vdd)]
+    if len(falls) > SYNCED:
+        points += reference_falls(falls[SYNCED:], vdd)[1:]
+    if any(later <= earlier for (earlier, _), (later, _) in zip(points, points[1:])):
+        raise LoopError("the reference's falls on CKFB's first rises come too close together")
     return points
 
 
@@ -563,15 +573,15 @@ def pwl_vector(points):
     return "[ " + " ".join(f"{time:.12g} {value:.6g}" for time, value in points) + " ]"
 
 
-def short_falls(first_fall, first_rise, period, ndiv, delay):
-    """Reference source falls for the short run: the first as CKFB first rises, the second so that
-    CKREF rises with CKFB after N CKOUT periods, in steps of TREF to LOCK_CYCLES edges, then
-    SHORT_STEP earlier for STEP_CYCLES more, so that CKFB lags by the step."""
-    second = first_rise + ndiv * period
-    edges = [second + TREF * cycle for cycle in range(LOCK_CYCLES - 1)]
+def short_falls(synced, last_rise, period, ndiv, delay):
+    """Reference source falls for the short run: the SYNCED falls on CKFB's first rises, then falls
+    that make CKREF rise with CKFB after each N CKOUT periods from the last of those rises, to
+    LOCK_CYCLES edges, then SHORT_STEP earlier for STEP_CYCLES more, so that CKFB lags by the step."""
+    first = last_rise + ndiv * period
+    edges = [first + TREF * cycle for cycle in range(LOCK_CYCLES - SYNCED)]
     last = edges[-1]
     edges += [last + TREF * cycle - SHORT_STEP for cycle in range(1, STEP_CYCLES + 1)]
-    return np.array([first_fall] + [edge - delay - SOURCE_EDGE / 2 for edge in edges])
+    return np.array(list(synced) + [edge - delay - SOURCE_EDGE / 2 for edge in edges])
 
 
 def paused_record(folder, name):
@@ -635,26 +645,35 @@ def short_run(setup, fit, band, icp, ndiv, delay):
     limit = RISE_PERIODS * ndiv / target + RISE_MARGIN + (LOCK_CYCLES + STEP_CYCLES + 1) * TREF
     paused, preset, attempts, wave = started_short_run(setup, band, icp, ndiv, vctrl, start, limit)
     try:
-        leaving = wave["time"][-1]
-        if wave["v(ckfb)"][-1] <= PAUSE_LEAVE * vdd:
-            raise LoopError(f"CKFB does not rise within {leaving * 1e9:.0f} ns of start")
-        out = measure.crossings(wave["time"], wave["v(ckout)"], level, "rise")
-        before_rise = out[out > leaving - PERIOD_WINDOW]
+        synced, rise = [], None
+        for index in range(SYNCED):
+            if index:
+                paused.send(["delete all", f"stop when v(ckfb) < {PAUSE_LOW * vdd:.4g}", "resume", "delete all",
+                             f"stop when v(ckfb) > {PAUSE_LEAVE * vdd:.4g}", "resume",
+                             "wrdata short_leave.txt v(ckfb) v(ckout) v(vctrl) i(vsup)"])
+                wave = paused_record(folder, "short_leave.txt")
+            leaving = wave["time"][-1]
+            if wave["v(ckfb)"][-1] <= PAUSE_LEAVE * vdd:
+                raise LoopError(f"CKFB rises {index} times within {leaving * 1e9:.0f} ns of start, {SYNCED} are needed")
+
+            # a fall at once, then CKFB's crossing
+            synced.append(leaving + 1e-12)
+            paused.send([f"alter @vref[pwl] = {pwl_vector(short_reference(synced, vdd))}", "delete all",
+                         f"stop when v(ckfb) > {PAUSE_HIGH * vdd:.4g}", "resume",
+                         "wrdata short_rise.txt v(ckfb) v(ckout) v(vctrl) i(vsup)"])
+            risen = paused_record(folder, "short_rise.txt")
+            rises = measure.crossings(risen["time"], risen["v(ckfb)"], level, "rise")
+            if rises.size != index + 1:
+                raise LoopError(f"CKFB crosses mid-supply {rises.size} times by its rise {index + 1}")
+            rise = rises[-1]
+
+        out = measure.crossings(risen["time"], risen["v(ckout)"], level, "rise")
+        before_rise = out[(out > rise - PERIOD_WINDOW) & (out < rise)]
         if before_rise.size < 3:
             raise LoopError(f"CKOUT rises {before_rise.size} times in the {PERIOD_WINDOW * 1e9:.0f} ns "
-                            f"before CKFB first rises")
+                            f"before CKFB's rise {SYNCED}")
         period = (before_rise[-1] - before_rise[0]) / (before_rise.size - 1)
-
-        # the first fall starts at once, and the rest follow CKFB's crossing
-        first_fall = leaving + 1e-12
-        paused.send([f"alter @vref[pwl] = {pwl_vector(short_reference([first_fall], vdd))}", "delete all",
-                     f"stop when v(ckfb) > {PAUSE_HIGH * vdd:.4g}", "resume",
-                     "wrdata short_rise.txt v(ckfb) v(ckout) v(vctrl) i(vsup)"])
-        risen = paused_record(folder, "short_rise.txt")
-        rises = measure.crossings(risen["time"], risen["v(ckfb)"], level, "rise")
-        if rises.size == 0:
-            raise LoopError("CKFB does not cross mid-supply after it leaves its low level")
-        falls = short_falls(first_fall, rises[0], period, ndiv, delay)
+        falls = short_falls(synced, rise, period, ndiv, delay)
         stop = falls[-1] + delay + SHORT_STEP + SHORT_MARGIN
         paused.send([f"alter @vref[pwl] = {pwl_vector(short_reference(falls, vdd))}", "delete all",
                      f"stop when time > {stop:.6g}", "resume",
@@ -675,12 +694,9 @@ def short_run(setup, fit, band, icp, ndiv, delay):
         raise LoopError(f"CKREF rises {ref.size} times in the short run, not {LOCK_CYCLES + STEP_CYCLES}")
     errors = measure.edge_errors(ref, fb, TREF)
 
-    # the second reference edge assumed the divider's first count to be N, and every CKFB
-    # period after it holds N CKOUT rises
+    # every CKFB period after the divider's first count holds N CKOUT rises
     first_count = int(measure.counts_per_period(fb[:2], out)[0])
-    if first_count != ndiv:
-        raise LoopError(f"the divider's first count is {first_count}, not {ndiv}")
-    counted = fb[(fb > ref[0] + TREF / 4) & (fb <= ref[-1] + TREF / 4)]
+    counted = fb[1:][fb[1:] <= ref[-1] + TREF / 4]
     counts = measure.counts_per_period(counted, out)
     return {"start": start, "vctrl": vctrl, "preset": preset, "attempts": attempts, "first_count": first_count,
             "lines_cpu": lines_cpu, "cpu": cpu, "time": time, "wave": wave, "ref": ref, "fb": fb, "out": out,
