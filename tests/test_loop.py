@@ -187,3 +187,167 @@ def test_hand_run_refuses_a_vco_that_is_not_drawn(monkeypatch, named, message):
     with pytest.raises(loop.LoopError, match=message):
         loop.hand_blocks(("vco",))
 
+
+
+# short run
+
+def test_reference_falls_hold_each_edge_and_half_the_following_period():
+    points = loop.reference_falls([10e-9, 28.75e-9, 53.75e-9], 1.8)
+    times = [time for time, _ in points]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    assert points[1:5] == [(10e-9, 1.8), (10.1e-9, 0.0), (pytest.approx(19.375e-9), 0.0),
+                           (pytest.approx(19.475e-9), 1.8)]
+    assert points[-2][0] == pytest.approx(53.75e-9 + loop.TREF / 2)
+
+
+@pytest.mark.parametrize("falls", [[], [0.0, 25e-9], [30e-9, 20e-9]])
+def test_reference_falls_refuse_bad_times(falls):
+    with pytest.raises(loop.LoopError):
+        loop.reference_falls(falls, 1.8)
+
+
+@pytest.mark.parametrize("ndiv", [16, 12])
+def test_short_falls_follow_the_feedback_then_step_earlier(ndiv):
+    delay, period, synced, last_rise = 40e-12, 1 / (40e6 * ndiv), [10.9e-9, 29.9e-9], 30e-9
+    falls = loop.short_falls(synced, last_rise, period, ndiv, delay)
+    assert falls.size == loop.LOCK_CYCLES + loop.STEP_CYCLES
+    assert falls[:loop.SYNCED].tolist() == synced
+    edges = falls[loop.SYNCED:] + delay + loop.SOURCE_EDGE / 2
+    first = last_rise + ndiv * period
+    assert edges[:2] == pytest.approx([first, first + loop.TREF])
+    steps = np.diff(edges)
+    step_at = loop.LOCK_CYCLES - loop.SYNCED - 1
+    assert steps[step_at] == pytest.approx(loop.TREF - loop.SHORT_STEP)
+    assert np.delete(steps, step_at) == pytest.approx(loop.TREF)
+
+
+class DeckPlace:
+    vdd = 1.8
+    folder = loop.ROOT
+
+    def preamble(self, title):
+        return [title]
+
+
+def test_short_deck_holds_the_reference_and_pauses_with_feedback_low():
+    deck = loop.short_deck(DeckPlace(), 2, 14, 16, 0.85, None, 480e-9)
+    assert "vref refsrc 0 pwl(0 1.8 4.8e-07 1.8)" in deck.splitlines()
+    control = deck[deck.index(".control"):]
+    assert [line for line in control.splitlines() if line.startswith(("stop", "run", "wrdata", "resume"))] == \
+        ["stop when v(ckfb) < 0.036", "run"]
+
+
+def test_the_short_reference_falls_steeply_and_briefly_on_the_first_rises():
+    falls = [10e-9, 21e-9, 45e-9, 70e-9]
+    points = loop.short_reference(falls, 1.8)
+    assert points[:5] == [(0.0, 1.8), (10e-9, 1.8), (pytest.approx(10.01e-9), 0.0), (pytest.approx(11e-9), 0.0),
+                          (pytest.approx(11.1e-9), 1.8)]
+    assert points[5:9] == [(21e-9, 1.8), (pytest.approx(21.01e-9), 0.0), (pytest.approx(22e-9), 0.0),
+                           (pytest.approx(22.1e-9), 1.8)]
+    assert points[9:] == loop.reference_falls(falls[2:], 1.8)[1:]
+
+
+def test_falls_on_the_first_rises_too_close_together_fail():
+    with pytest.raises(loop.LoopError, match="too close"):
+        loop.short_reference([10e-9, 10.5e-9], 1.8)
+
+
+def test_pwl_vector_lists_time_and_value_pairs():
+    assert loop.pwl_vector([(0.0, 1.8), (2.5e-8, 1.8), (2.51e-8, 0.0)]) == "[ 0 1.8 2.5e-08 1.8 2.51e-08 0 ]"
+
+
+def test_a_right_correction_has_no_fault():
+    assert loop.correction_faults([400e-12, 300e-12, 180e-12], 0.900, 0.903, 300e6) == []
+    assert loop.correction_faults([-400e-12, -250e-12], 0.900, 0.897, 300e6) == []
+
+
+def test_a_growing_error_is_a_fault():
+    faults = loop.correction_faults([400e-12, 450e-12], 0.900, 0.903, 300e6)
+    assert len(faults) == 1 and "grows" in faults[0]
+
+
+@pytest.mark.parametrize("errors, after", [([400e-12, 200e-12], 0.897), ([-400e-12, -200e-12], 0.903)])
+def test_vctrl_moving_the_wrong_way_is_a_fault(errors, after):
+    faults = loop.correction_faults(errors, 0.900, after, 300e6)
+    assert len(faults) == 1 and "VCTRL moves" in faults[0]
+
+
+def test_a_negative_gain_turns_the_expected_move():
+    assert loop.correction_faults([400e-12, 200e-12], 0.900, 0.897, -300e6) == []
+
+
+PAUSED_LOG = """Note: Dynamic gmin stepping completed
+6 : condition met: stop  when v(ckfb) < 0.36
+doAnalyses: Too many iterations without convergence
+run simulation interrupted
+7 : condition met: stop  when v(ckfb) > 1.44
+doAnalyses: pause requested
+simulation interrupted
+"""
+
+
+def test_a_pause_report_after_a_met_condition_is_expected():
+    assert loop.ngspice_failures(PAUSED_LOG, paused=True) == []
+    assert loop.ngspice_failures(PAUSED_LOG) == ["doAnalyses: Too many iterations without convergence",
+                                                 "doAnalyses: pause requested"]
+
+
+def test_a_failure_without_a_met_condition_still_fails():
+    log = "Note: Dynamic gmin stepping completed\ndoAnalyses: Too many iterations without convergence\n"
+    assert loop.ngspice_failures(log, paused=True) == ["doAnalyses: Too many iterations without convergence"]
+    assert loop.ngspice_failures("Error: no such vector v(ckfb)\n", paused=True) == ["Error: no such vector v(ckfb)"]
+
+
+TOY_DECK = """toy paused run
+vref a 0 pwl(0 1.8 1e-6 1.8)
+r1 a b 1k
+c1 b 0 0.1p
+vfb ckfb 0 pulse(1.8 0 3n 0.1n 0.1n 10n 25n)
+.tran 10p 300n 0 30p
+.control
+set wr_singlescale
+set wr_vecnames
+stop when v(ckfb) < 0.09
+run
+.endc
+.end
+"""
+
+
+def test_a_paused_run_takes_the_reference_falls_it_is_given(tmp_path):
+    run = loop.PausedRun(tmp_path, "toy", TOY_DECK)
+    run.send(["delete all", "stop when v(ckfb) > 0.18", "resume", "wrdata leave.txt v(ckfb) v(b)"])
+    leaving = loop.measure.load_wrdata(tmp_path / "leave.txt", ["v(ckfb)", "v(b)"])["time"][-1]
+    assert leaving == pytest.approx(13.1e-9, abs=0.1e-9)
+    falls = leaving + 1e-12 + loop.TREF * np.arange(6)
+    run.send([f"alter @vref[pwl] = {loop.pwl_vector(loop.reference_falls(falls, 1.8))}", "delete all",
+              "stop when time > 1.5e-7", "resume", "wrdata end.txt v(ckfb) v(b)"])
+    run.finish()
+    wave = loop.measure.load_wrdata(tmp_path / "end.txt", ["v(ckfb)", "v(b)"])
+    assert wave["time"][-1] == pytest.approx(1.5e-7, abs=0.1e-9)
+    falling = loop.measure.crossings(wave["time"], wave["v(b)"], 0.9, "fall")
+    assert falling - falls == pytest.approx(np.full(6, 0.12e-9), abs=0.03e-9)
+
+
+def test_a_paused_run_that_fails_raises(tmp_path):
+    run = loop.PausedRun(tmp_path, "toy", TOY_DECK.replace("r1 a b 1k", "r1 a b 1k\nxnone a b no_such_cell"))
+    with pytest.raises(loop.LoopError):
+        run.send(["delete all", "stop when v(ckfb) > 0.18", "resume", "wrdata leave.txt v(ckfb) v(b)"])
+        run.finish()
+
+
+def test_the_secant_step_lands_on_the_target_of_a_straight_ring():
+    def ring(vctrl):
+        return 640e6 + 545e6 * (vctrl - 0.8533)
+
+    first, kvco = 0.86043, 471.7e6
+    second = first - (ring(first) - 640e6) / kvco
+    assert ring(second) < 640e6 - 0.4e6
+    assert loop.secant_vctrl(first, ring(first), second, ring(second), 640e6, kvco) == pytest.approx(0.8533)
+    assert loop.secant_vctrl(second, ring(second), first, ring(first), 640e6, kvco) == pytest.approx(0.8533)
+
+
+@pytest.mark.parametrize("gain", [200e6, 1000e6, -545e6])
+def test_a_secant_slope_far_from_the_fit_fails(gain):
+    with pytest.raises(loop.LoopError, match="ring's gain"):
+        loop.secant_vctrl(0.86, 643e6, 0.853, 643e6 - gain * 0.007, 640e6, 471.7e6)

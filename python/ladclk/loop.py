@@ -4,6 +4,7 @@ import os
 import resource
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -38,6 +39,41 @@ PRESET_HOLD = 1e-3
 SUPPLY_HOLD = 10e-3
 TRANSISTOR_INIT = "set num_threads=1\noptran 1 1 1 1p 1p 0\n"
 PROBE_STOP = 10e-12
+SOURCE_EDGE = 100e-12
+
+# settling run
+SETTLING_FIRST_FALL = 5e-9
+SETTLING_STEP = 100e-12
+
+# short run: reference edges on CKFB's first two rises, LOCK_CYCLES - 1 cycles in lock from the
+# second for the spur and power, then a step large against what a residual frequency error of
+# 0.1% moves in ten cycles (25 ps)
+SHORT_STEP = 400e-12
+LOCK_CYCLES = 4
+STEP_CYCLES = 11
+SHORT_MARGIN = 1e-9
+
+# The short run holds the reference high until CKFB first rises. It pauses once CKFB is low and
+# again as CKFB leaves its low level, when a reference fall starts at once, and does so for CKFB's
+# first two rises, because the divider powers up mid-count. The remaining falls follow the second
+# rise's crossing. CKFB rises twice within RISE_PERIODS divider periods.
+RISE_PERIODS = 3
+SYNCED = 2
+RISE_MARGIN = 10e-9
+PAUSE_LOW = 0.02
+PAUSE_LEAVE = 0.05
+PAUSE_HIGH = 0.8
+PERIOD_WINDOW = 8e-9
+
+# the falls on CKFB's rises are steep, so that CKREF rises close to CKFB's crossing, and short,
+# so that the next can follow a short first count
+FIRST_EDGE = 10e-12
+SYNC_LOW = 1e-9
+
+# the secant step of the running lines needs a correction of at least 0.5 mV, and a ring gain
+# within a factor 2 of the fit's
+SECANT_MIN = 0.5e-3
+SECANT_SPREAD = 2.0
 
 # lines of a failed ngspice run; a preset on a node that is not there is only a warning
 NGSPICE_ERRORS = ("Error", "error:", "Timestep too small", "simulation(s) aborted",
@@ -86,7 +122,7 @@ def view_name(setup):
 class Setup:
     """Where a run's models and blocks come from, and where it works."""
 
-    def __init__(self):
+    def __init__(self, folder=None):
         if os.environ.get("SIGNOFF_HEADER"):
             self.header = Path(os.environ["SIGNOFF_HEADER"])
             self.blocks = [Path(os.environ["SIGNOFF_NETLIST"])]
@@ -96,7 +132,7 @@ class Setup:
             self.extracted = True
         else:
             self.corner = os.environ.get("LADCLK_CORNER", "tt")
-            self.folder = ROOT / "build/loop" / self.corner
+            self.folder = Path(folder).resolve() if folder else ROOT / "build/loop" / self.corner
             self.folder.mkdir(parents=True, exist_ok=True)
             text = corner_header(self.corner)
             self.header = self.folder / "header.spice"
@@ -149,9 +185,23 @@ def loads():
             "xfbload ckfb 0 0 vdig vdig ckfb_logic sky130_fd_sc_hd__inv_2"]
 
 
-def run_ngspice(folder, name, text, expected=()):
-    """Run a deck in folder and return its CPU time; `expected` lists whole lines that
-    look like errors but are not (such as a stop condition being met)."""
+def ngspice_failures(log, expected=(), paused=False):
+    """Lines of an ngspice log that report a failure. `expected` lists whole lines that look like
+    errors but are not. With `paused`, the report that follows a met stop condition is expected
+    too, because the first pause of a transient can repeat the last message of its operating point."""
+    lines = log.splitlines()
+    failed = []
+    for index, line in enumerate(lines):
+        if not any(word in line for word in NGSPICE_ERRORS) or line.strip() in expected:
+            continue
+        if paused and line.startswith("doAnalyses:") and index and "condition met: stop" in lines[index - 1]:
+            continue
+        failed.append(line)
+    return failed
+
+
+def run_ngspice(folder, name, text, expected=(), paused=False):
+    """Run a deck in folder and return its CPU time; see ngspice_failures for `expected` and `paused`."""
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     log = folder / f"{name}.log"
@@ -159,8 +209,7 @@ def run_ngspice(folder, name, text, expected=()):
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     log.write_text(result.stdout + result.stderr)
-    failed = [line for line in (result.stdout + result.stderr).splitlines()
-              if any(word in line for word in NGSPICE_ERRORS) and line.strip() not in expected]
+    failed = ngspice_failures(result.stdout + result.stderr, expected, paused)
     if result.returncode != 0 or failed:
         raise LoopError(f"ngspice failed in {deck}: {failed[:3] or result.returncode}")
     return after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
@@ -195,19 +244,45 @@ def tuning_curve(setup, band, icp, ndiv, points=None, name=None):
     return np.asarray(points), np.array(frequencies)
 
 
-def loop_deck(setup, band, icp, ndiv, vctrl, first_edge, stop, title, data):
-    lines = setup.preamble(title)
-    lines += [f"vsup vsup 0 {setup.vdd}", "rsup vsup vdda 1"]
+def reference_falls(falls, vdd):
+    """PWL points of a reference source that falls at each time of `falls`, low for half the
+    period that follows (half of TREF after the last)."""
+    falls = np.asarray(falls, dtype=float)
+    if falls.size == 0 or falls[0] <= 0 or np.any(np.diff(falls) <= 2 * SOURCE_EDGE):
+        raise LoopError("reference falls must be positive and rising")
+    points = [(0.0, vdd)]
+    for index, fall in enumerate(falls):
+        following = falls[index + 1] - fall if index + 1 < falls.size else TREF
+        low = min(TREF, following) / 2
+        points += [(fall, vdd), (fall + SOURCE_EDGE, 0.0), (fall + low, 0.0), (fall + low + SOURCE_EDGE, vdd)]
+    return points
+
+
+def reference_lines(vdd, first_edge):
+    """CKREF from a source through 50 Ohm and a kit inverter: held high (None), a pulse from
+    first_edge (a number), or falling at each time of a list."""
     if first_edge is None:
-        source = f"vref refsrc 0 {setup.vdd}"
+        source = f"vref refsrc 0 {vdd}"
+    elif np.ndim(first_edge) == 0:
+        source = (f"vref refsrc 0 pulse({vdd} 0 {first_edge:.6g} {SOURCE_EDGE:g} {SOURCE_EDGE:g} "
+                  f"{TREF / 2 - SOURCE_EDGE:.6g} {TREF:.6g})")
     else:
-        source = (f"vref refsrc 0 pulse({setup.vdd} 0 {first_edge:.6g} 100p 100p "
-                  f"{TREF / 2 - 100e-12:.6g} {TREF:.6g})")
-    lines += [source, "rref refsrc refin 50",
-              "xrefinv refin 0 0 vdig vdig ckref sky130_fd_sc_hd__inv_2"]
+        points = " ".join(f"{time:.12g} {value:.6g}" for time, value in reference_falls(first_edge, vdd))
+        source = f"vref refsrc 0 pwl({points})"
+    return [source, "rref refsrc refin 50", "xrefinv refin 0 0 vdig vdig ckref sky130_fd_sc_hd__inv_2"]
+
+
+def loop_deck(setup, band, icp, ndiv, vctrl, first_edge, stop, title, data, start=None, options=()):
+    """The transistor core at a preset VCTRL, the reference held high or pulsing from first_edge.
+    `start` holds the running values of the ring's filtered lines, `options` extra option lines."""
+    lines = setup.preamble(title) + list(options)
+    lines += [f"vsup vsup 0 {setup.vdd}", "rsup vsup vdda 1"]
+    lines += reference_lines(setup.vdd, first_edge)
     lines += controls(setup.vdd, band, icp, ndiv) + [core_instance()] + loads()
     # filter preset, and the detector idle as after a reset (its power-up state is arbitrary)
     lines += [f".ic v(vctrl)={vctrl:.5f} v(xcore.xlpf.zero)={vctrl:.5f}"]
+    if start is not None:
+        lines += [start.ic_line("xcore.xvco")]
     lines += [f".ic v(xcore.xpfd.ref_a)=0 v(xcore.xpfd.fb_a)=0 v(xcore.xpfd.ref_b)={setup.vdd} "
               f"v(xcore.xpfd.fb_b)={setup.vdd}"]
     lines += [".save v(ckref) v(ckfb) v(ckout) v(vctrl) i(vsup)",
@@ -230,32 +305,78 @@ def started_at(wave, vctrl):
     return abs(wave["v(vctrl)"][0] - vctrl) <= PRESET_HOLD and abs(wave["i(vsup)"][0]) < SUPPLY_HOLD
 
 
-def converged_preset(setup, band, icp, ndiv, vctrl):
-    """The first preset, from vctrl in mV steps up and down in turn, from which the loop's operating point converges."""
-    folder = transistor_folder(setup)
+def preset_trials(vctrl, trial):
+    """The first preset, from vctrl in mV steps up and down in turn, from which the loop's operating
+    point converges, its attempt and its record; `trial` runs a deck at a preset and returns its record."""
     for attempt in range(PRESET_TRIES):
         preset = vctrl + PRESET_STEP * ((attempt + 1) // 2) * (1 if attempt % 2 else -1)
-        text = loop_deck(setup, band, icp, ndiv, preset, None, PROBE_STOP, "ladclk loop, operating point", "probe.txt")
-        run_ngspice(folder, "probe", text)
-        wave = measure.load_wrdata(folder / "probe.txt", ["v(vctrl)", "i(vsup)"])
+        wave = trial(preset)
         if started_at(wave, preset):
-            return preset, attempt
+            return preset, attempt, wave
     raise LoopError(f"the loop's operating point converges at no preset within "
                     f"{PRESET_STEP * (PRESET_TRIES // 2) * 1e3:.0f} mV of {vctrl:.4f} V")
 
 
-def first_feedback_edge(setup, band, icp, ndiv, vctrl):
+def converged_preset(setup, band, icp, ndiv, vctrl, start=None, options=()):
+    """The first preset from which the loop's operating point converges, by short probe runs."""
+    folder = transistor_folder(setup)
+
+    def probe(preset):
+        text = loop_deck(setup, band, icp, ndiv, preset, None, PROBE_STOP, "ladclk loop, operating point", "probe.txt",
+                         start, options)
+        run_ngspice(folder, "probe", text)
+        return measure.load_wrdata(folder / "probe.txt", ["v(vctrl)", "i(vsup)"])
+
+    preset, attempt, _ = preset_trials(vctrl, probe)
+    return preset, attempt
+
+
+def first_feedback_edge(setup, band, icp, ndiv, vctrl, start=None, options=(), stop=120e-9):
     """Time of CKFB's first rising edge with the reference held, so the step can be placed."""
     folder = transistor_folder(setup)
-    text = loop_deck(setup, band, icp, ndiv, vctrl, None, 120e-9, "ladclk loop, reference held", "prerun.txt")
+    text = loop_deck(setup, band, icp, ndiv, vctrl, None, stop, "ladclk loop, reference held", "prerun.txt",
+                     start, options)
     run_ngspice(folder, "prerun", text)
     wave = measure.load_wrdata(folder / "prerun.txt", ["v(ckfb)", "v(vctrl)", "i(vsup)"])
     if not started_at(wave, vctrl):
         raise LoopError(f"the reference-held run does not start from its operating point at VCTRL {vctrl:.4f} V")
     edges = measure.crossings(wave["time"], wave["v(ckfb)"], setup.vdd / 2, "rise")
     if len(edges) == 0:
-        raise LoopError("CKFB has no rising edge within 120 ns of start")
+        raise LoopError(f"CKFB has no rising edge within {stop * 1e9:.0f} ns of start")
     return float(edges[0])
+
+
+def running_start(setup, fit, band, target, options=()):
+    """Running values of the ring's filtered lines near the lock point, and the VCTRL at which the
+    ring runs at `target` with them, so that a transistor run starts in lock. The first probe runs
+    at the fitted VCTRL, the second at that VCTRL corrected by the frequency error over the fit's
+    Kvco, and a secant step through the two gives the VCTRL. The ring's gain with its lines held
+    is steeper than the fit's curve, whose points each start from their own operating point."""
+    from ladclk import fit as fit_module
+    from ladclk import lines
+
+    fitted = fit.vctrl_for(band, target)
+    kvco = fit.kvco(band, target)
+    preamble = fit_module.tuning_preamble(setup, "ladclk loop, running lines") + list(options)
+    try:
+        found = lines.running_lines(setup.folder, preamble, setup.vdd, band, fitted, period=1 / target)
+        corrected = fitted - (found.frequency - target) / kvco
+        if abs(corrected - fitted) < SECANT_MIN:
+            return found, corrected
+        checked = lines.probe(setup.folder, preamble, setup.vdd, band, corrected, 1 / target, found, "lines_probe")
+    except lines.LinesError as error:
+        raise LoopError(f"running lines: {error}") from None
+    return checked, secant_vctrl(fitted, found.frequency, corrected, checked.frequency, target, kvco)
+
+
+def secant_vctrl(first, first_frequency, second, second_frequency, target, kvco):
+    """VCTRL for `target` on the line through two probe points, whose slope must lie within a
+    factor SECANT_SPREAD of the fit's Kvco."""
+    slope = (second_frequency - first_frequency) / (second - first)
+    if not kvco / SECANT_SPREAD < slope < kvco * SECANT_SPREAD:
+        raise LoopError(f"the ring's gain between {first:.4f} and {second:.4f} V is {slope / 1e6:.0f} MHz/V, "
+                        f"the fit's {kvco / 1e6:.0f} MHz/V")
+    return second - (second_frequency - target) / slope
 
 
 def children_cpu():
@@ -304,84 +425,374 @@ def characterise(setup, target):
     raise LoopError(f"no band choice for {target / 1e6:.1f} MHz after fitting bands {sorted(bands)}")
 
 
+def settling_deck(setup, fit, band, icp, ndiv, vctrl, osdi, first_fall, stop):
+    """Behavioural oscillator and divider, fitted at this corner, closing the loop through the
+    transistor detector, pump and filter. CKFB leaves the model through a kit buffer so that
+    the detector sees real edges, and the model's first CKFB edge comes PHASE_STEP after the
+    reference's first fall."""
+    from ladclk import behavioural
+
+    vdd = setup.vdd
+    rate = fit.frequency(band, vctrl) / ndiv
+    start_phase = -(first_fall + PHASE_STEP) * rate
+    if not -0.5 < start_phase < 0:
+        raise LoopError(f"CKFB cannot start low before its first edge (phase {start_phase:.3f})")
+    lines = setup.preamble("ladclk settling run, behavioural oscillator and divider")
+    lines += [f"vsup vsup 0 {vdd}", "rsup vsup vdda 1"]
+    lines += reference_lines(vdd, first_fall)
+    lines += controls(vdd, band, icp, ndiv)
+    lines += ["xpfd vdda 0 ckref ckfb up upb dn dnb ladclk_pfd",
+              "xcp vdda 0 up upb dn dnb ibcp icp0 icp1 icp2 icp3 icp4 park en vctrl ladclk_cp",
+              "xlpf vctrl 0 ladclk_lpf"]
+    lines += behavioural.vco_model(fit, [band], vdd)
+    lines += ["nvco vctrl en band0 band1 band2 ndiv0 ndiv1 ndiv2 ndiv3 ndiv4 bias phv phfb ckv ckfb_vco 0 vco_model",
+              f"ivco_ibcp ibcp 0 dc {fit.band_current[band]:.6g}"]
+
+    # kit buffer for real CKFB edges, and the control logic's clock input as in the core
+    lines += ["xfbbuf ckfb_vco 0 0 vdig vdig ckfb sky130_fd_sc_hd__buf_2",
+              "xfbload ckfb 0 0 vdig vdig ckfb_logic sky130_fd_sc_hd__inv_2"]
+    lines += [f".ic v(vctrl)={vctrl:.5f} v(xlpf.zero)={vctrl:.5f} v(bias)=1 "
+              f"v(phfb)={start_phase:.9g} v(phv)={start_phase * ndiv:.9g}",
+              f".ic v(xpfd.ref_a)=0 v(xpfd.fb_a)=0 v(xpfd.ref_b)={vdd} v(xpfd.fb_b)={vdd}"]
+    lines += [".save v(ckref) v(ckfb) v(vctrl)", ".control", *[f"pre_osdi {path}" for path in osdi.values()],
+              "set wr_singlescale", "set wr_vecnames", f"tran 10p {stop:.6g} 0 {SETTLING_STEP:g}",
+              "wrdata settling.txt v(ckref) v(ckfb) v(vctrl)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def settling_run(setup, fit, band, icp, ndiv, vctrl, settle):
+    """lock_error over the last MEASURE_CYCLES reference cycles after the model's settling time,
+    the measured step, and the delay from the reference source's mid-fall to CKREF."""
+    from ladclk import behavioural
+
+    folder = setup.folder / "settling"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    osdi = behavioural.compile_models(folder)
+    first_fall = SETTLING_FIRST_FALL
+    stop = first_fall + settle + MEASURE_CYCLES * TREF + 2e-9
+    cpu = run_ngspice(folder, "settling", settling_deck(setup, fit, band, icp, ndiv, vctrl, osdi, first_fall, stop))
+    wave = measure.load_wrdata(folder / "settling.txt", ["v(ckref)", "v(ckfb)", "v(vctrl)"])
+    if abs(wave["v(vctrl)"][0] - vctrl) > PRESET_HOLD:
+        raise LoopError(f"the settling run starts at VCTRL {wave['v(vctrl)'][0]:.4f} V, not at {vctrl:.4f} V")
+    level = setup.vdd / 2
+    ref = measure.crossings(wave["time"], wave["v(ckref)"], level, "rise")
+    fb = measure.crossings(wave["time"], wave["v(ckfb)"], level, "rise")
+    step = measure.edge_errors(ref[:1], fb, TREF)[0]
+    lock = measure.lock_error(ref, fb, TREF, MEASURE_CYCLES)
+    return lock, step, ref[0] - (first_fall + SOURCE_EDGE / 2), cpu
+
+
+class PausedRun:
+    """An ngspice run in pipe mode, told at each pause of its transient what to do next."""
+
+    def __init__(self, folder, name, text):
+        (folder / f"{name}.sp").write_text(text)
+        self.log = folder / f"{name}.log"
+        self.lines, self.read, self.marks, self.ended, self.finished = [], 0, 0, False, False
+        self.changed = threading.Condition()
+        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        threading.Thread(target=self._collect, daemon=True).start()
+
+    def _collect(self):
+        for line in self.process.stdout:
+            with self.changed:
+                self.lines.append(line.rstrip("\n"))
+                self.changed.notify_all()
+        with self.changed:
+            self.ended = True
+            self.changed.notify_all()
+
+    def _marked(self, mark):
+        found = any(line.strip().endswith(mark) and "echo" not in line for line in self.lines[self.read:])
+        self.read = len(self.lines)
+        return found
+
+    def send(self, commands):
+        """Send commands and wait until ngspice has carried them out."""
+        self.marks += 1
+        mark = f"paused_run_mark_{self.marks}"
+        try:
+            self.process.stdin.write("\n".join([*commands, f"echo {mark}"]) + "\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            pass
+        with self.changed:
+            self.changed.wait_for(lambda: self._marked(mark) or self.ended)
+            ended = self.ended
+        if ended:
+            self.finish()
+            raise LoopError(f"ngspice ended before it carried out {commands[-1]!r}, see {self.log}")
+
+    def finish(self):
+        """Quit ngspice, keep its log, and fail on any error it reports."""
+        if self.finished:
+            return
+        self.finished = True
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except BrokenPipeError:
+            pass
+        self.process.wait()
+        with self.changed:
+            self.changed.wait_for(lambda: self.ended)
+        log = "\n".join(self.lines)
+        self.log.write_text(log)
+        failed = ngspice_failures(log, paused=True)
+        if self.process.returncode != 0 or failed:
+            raise LoopError(f"ngspice failed in {self.log}: {failed[:3] or self.process.returncode}")
+
+
+def short_deck(setup, band, icp, ndiv, vctrl, start, stop):
+    """The core with the reference source held high by a PWL that the pauses alter, paused once CKFB is low."""
+    text = loop_deck(setup, band, icp, ndiv, vctrl, None, stop, "ladclk transistor loop, started in lock", "short.txt",
+                     start)
+    held = f"vref refsrc 0 {setup.vdd}\n"
+    control = text[text.index("\nrun\n"):text.index("\n.endc\n")]
+    return (text.replace(held, f"vref refsrc 0 pwl(0 {setup.vdd:g} {stop:.6g} {setup.vdd:g})\n")
+            .replace(control, f"\nstop when v(ckfb) < {PAUSE_LOW * setup.vdd:.4g}\nrun"))
+
+
+def short_reference(falls, vdd):
+    """PWL points of the short run's reference source: the first SYNCED falls steep and short, the
+    rest as reference_falls gives them."""
+    falls = list(falls)
+    points = [(0.0, vdd)]
+    for fall in falls[:SYNCED]:
+        points += [(fall, vdd), (fall + FIRST_EDGE, 0.0), (fall + SYNC_LOW, 0.0), (fall + SYNC_LOW + SOURCE_EDGE, vdd)]
+    if len(falls) > SYNCED:
+        points += reference_falls(falls[SYNCED:], vdd)[1:]
+    if any(later <= earlier for (earlier, _), (later, _) in zip(points, points[1:])):
+        raise LoopError("the reference's falls on CKFB's first rises come too close together")
+    return points
+
+
+def pwl_vector(points):
+    return "[ " + " ".join(f"{time:.12g} {value:.6g}" for time, value in points) + " ]"
+
+
+def short_falls(synced, last_rise, period, ndiv, delay):
+    """Reference source falls for the short run: the SYNCED falls on CKFB's first rises, then falls
+    that make CKREF rise with CKFB after each N CKOUT periods from the last of those rises, to
+    LOCK_CYCLES edges, then SHORT_STEP earlier for STEP_CYCLES more, so that CKFB lags by the step."""
+    first = last_rise + ndiv * period
+    edges = [first + TREF * cycle for cycle in range(LOCK_CYCLES - SYNCED)]
+    last = edges[-1]
+    edges += [last + TREF * cycle - SHORT_STEP for cycle in range(1, STEP_CYCLES + 1)]
+    return np.array(list(synced) + [edge - delay - SOURCE_EDGE / 2 for edge in edges])
+
+
+def paused_record(folder, name):
+    return measure.load_wrdata(folder / name, ["v(ckfb)", "v(ckout)", "v(vctrl)", "i(vsup)"])
+
+
+def started_short_run(setup, band, icp, ndiv, vctrl, start, stop):
+    """The short run paused as CKFB leaves its low level, at the first preset whose operating point converges."""
+    folder = transistor_folder(setup)
+    record = "wrdata short_leave.txt v(ckfb) v(ckout) v(vctrl) i(vsup)"
+    leave = [f"stop when v(ckfb) > {PAUSE_LEAVE * setup.vdd:.4g}", "resume", record]
+    runs = []
+
+    def trial(preset):
+        if runs:
+            runs.pop().finish()
+        runs.append(PausedRun(folder, "short", short_deck(setup, band, icp, ndiv, preset, start, stop)))
+        runs[-1].send(["delete all", *leave])
+        return paused_record(folder, "short_leave.txt")
+
+    try:
+        preset, attempt, wave = preset_trials(vctrl, trial)
+    except LoopError:
+        for run in runs:
+            run.finish()
+        raise
+    return runs[-1], preset, attempt, wave
+
+
+def correction_faults(errors, vctrl_before, vctrl_after, kvco):
+    """Reasons a step's correction is wrong: the edge error must shrink, and VCTRL must move the
+    way that speeds a late feedback (up for a positive Kvco)."""
+    errors = np.asarray(errors, dtype=float)
+    faults = []
+    if not abs(errors[-1]) < abs(errors[0]):
+        faults.append(f"the edge error grows from {errors[0] * 1e12:.1f} to {errors[-1] * 1e12:.1f} ps")
+    move = (vctrl_after - vctrl_before) * np.sign(errors[0]) * np.sign(kvco)
+    if not move > 0:
+        faults.append(f"VCTRL moves {(vctrl_after - vctrl_before) * 1e3:+.2f} mV after a step of "
+                      f"{errors[0] * 1e12:+.1f} ps with Kvco {kvco / 1e6:+.0f} MHz/V")
+    return faults
+
+
+def cycle_mean(time, values, begin, end):
+    window = (time >= begin) & (time <= end)
+    if np.count_nonzero(window) < 2:
+        raise LoopError(f"no samples between {begin * 1e9:.2f} and {end * 1e9:.2f} ns")
+    return float(np.trapezoid(values[window], time[window]) / (time[window][-1] - time[window][0]))
+
+
+def short_run(setup, fit, band, icp, ndiv, delay):
+    """The whole transistor core started in lock, with a SHORT_STEP phase step after LOCK_CYCLES."""
+    target = ndiv * FREF
+    before = children_cpu()
+    start, vctrl = running_start(setup, fit, band, target)
+    lines_cpu = children_cpu() - before
+
+    before = children_cpu()
+    folder = transistor_folder(setup)
+    vdd, level = setup.vdd, setup.vdd / 2
+    limit = RISE_PERIODS * ndiv / target + RISE_MARGIN + (LOCK_CYCLES + STEP_CYCLES + 1) * TREF
+    paused, preset, attempts, wave = started_short_run(setup, band, icp, ndiv, vctrl, start, limit)
+    try:
+        synced, rise = [], None
+        for index in range(SYNCED):
+            if index:
+                paused.send(["delete all", f"stop when v(ckfb) < {PAUSE_LOW * vdd:.4g}", "resume", "delete all",
+                             f"stop when v(ckfb) > {PAUSE_LEAVE * vdd:.4g}", "resume",
+                             "wrdata short_leave.txt v(ckfb) v(ckout) v(vctrl) i(vsup)"])
+                wave = paused_record(folder, "short_leave.txt")
+            leaving = wave["time"][-1]
+            if wave["v(ckfb)"][-1] <= PAUSE_LEAVE * vdd:
+                raise LoopError(f"CKFB rises {index} times within {leaving * 1e9:.0f} ns of start, {SYNCED} are needed")
+
+            # a fall at once, then CKFB's crossing
+            synced.append(leaving + 1e-12)
+            paused.send([f"alter @vref[pwl] = {pwl_vector(short_reference(synced, vdd))}", "delete all",
+                         f"stop when v(ckfb) > {PAUSE_HIGH * vdd:.4g}", "resume",
+                         "wrdata short_rise.txt v(ckfb) v(ckout) v(vctrl) i(vsup)"])
+            risen = paused_record(folder, "short_rise.txt")
+            rises = measure.crossings(risen["time"], risen["v(ckfb)"], level, "rise")
+            if rises.size != index + 1:
+                raise LoopError(f"CKFB crosses mid-supply {rises.size} times by its rise {index + 1}")
+            rise = rises[-1]
+
+        out = measure.crossings(risen["time"], risen["v(ckout)"], level, "rise")
+        before_rise = out[(out > rise - PERIOD_WINDOW) & (out < rise)]
+        if before_rise.size < 3:
+            raise LoopError(f"CKOUT rises {before_rise.size} times in the {PERIOD_WINDOW * 1e9:.0f} ns "
+                            f"before CKFB's rise {SYNCED}")
+        period = (before_rise[-1] - before_rise[0]) / (before_rise.size - 1)
+        falls = short_falls(synced, rise, period, ndiv, delay)
+        stop = falls[-1] + delay + SHORT_STEP + SHORT_MARGIN
+        paused.send([f"alter @vref[pwl] = {pwl_vector(short_reference(falls, vdd))}", "delete all",
+                     f"stop when time > {stop:.6g}", "resume",
+                     "wrdata short.txt v(ckref) v(ckfb) v(ckout) v(vctrl) i(vsup)"])
+    finally:
+        paused.finish()
+    cpu = children_cpu() - before
+
+    names = ["v(ckref)", "v(ckfb)", "v(ckout)", "v(vctrl)", "i(vsup)"]
+    wave = measure.load_wrdata(folder / "short.txt", names)
+    if not started_at(wave, preset):
+        raise LoopError(f"the short run does not start from its operating point at VCTRL {preset:.4f} V")
+    time = wave["time"]
+    ref = measure.crossings(time, wave["v(ckref)"], level, "rise")
+    fb = measure.crossings(time, wave["v(ckfb)"], level, "rise")
+    out = measure.crossings(time, wave["v(ckout)"], level, "rise")
+    if ref.size != LOCK_CYCLES + STEP_CYCLES:
+        raise LoopError(f"CKREF rises {ref.size} times in the short run, not {LOCK_CYCLES + STEP_CYCLES}")
+    errors = measure.edge_errors(ref, fb, TREF)
+
+    # every CKFB period after the divider's first count holds N CKOUT rises
+    first_count = int(measure.counts_per_period(fb[:2], out)[0])
+    counted = fb[1:][fb[1:] <= ref[-1] + TREF / 4]
+    counts = measure.counts_per_period(counted, out)
+    return {"start": start, "vctrl": vctrl, "preset": preset, "attempts": attempts, "first_count": first_count,
+            "lines_cpu": lines_cpu, "cpu": cpu, "time": time, "wave": wave, "ref": ref, "fb": fb, "out": out,
+            "errors": errors, "counts": counts}
+
+
 def run(ndiv, plot=None):
+    """The loop rows at this corner from two runs. lock_error_ps comes from the settling run, and
+    spur_dbc and power_mw from the short run's cycles in lock. agreement_pct is the largest difference
+    between the short run's edge errors after its step and the model's, started with the same step and
+    the same frequency error, over the STEP_CYCLES edges, in percent of the step."""
     from ladclk import behavioural, trim
 
     setup = Setup()
     target = ndiv * FREF
 
     # model at this corner
+    before = children_cpu() + own_cpu()
     fit, band = characterise(setup, target)
+    fit_cpu = children_cpu() + own_cpu() - before
     icp = trim.icp_for(ndiv, band)
     model = fit.loop(ndiv, band, icp)
     vctrl = fit.vctrl_for(band, target)
     settle = max(model.settle_time(PHASE_STEP, SETTLE_RESIDUAL), SETTLE_MIN)
     residual = float(abs(model.phase_step_error(PHASE_STEP, [settle])[0]))
 
-    # transistor loop
-    preset, attempts = converged_preset(setup, band, icp, ndiv, vctrl)
-    print(f"preset band {band}, ICP {icp}, VCTRL {preset:.4f} V ({vctrl:.4f} V fitted), "
-          f"settling {settle * 1e6:.2f} us", file=sys.stderr)
-    edge = first_feedback_edge(setup, band, icp, ndiv, preset)
-    first_ref = max(edge - PHASE_STEP, 0.2e-9)
-    stop = first_ref + settle + MEASURE_CYCLES * TREF + 2e-9
-    before = children_cpu()
-    folder = transistor_folder(setup)
-    run_ngspice(folder, "loop",
-                loop_deck(setup, band, icp, ndiv, preset, first_ref, stop, "ladclk transistor loop", "loop.txt"))
-    transistor_cpu = children_cpu() - before
+    # settling run
+    lock, settling_step, delay, settling_cpu = settling_run(setup, fit, band, icp, ndiv, vctrl, settle)
+    print(f"lock_error_ps {lock * 1e12:.1f} from the settling run: behavioural oscillator and divider fitted at "
+          f"{setup.corner}, transistor detector, pump and filter, {settle * 1e6:.2f} us from a "
+          f"{settling_step * 1e9:.2f} ns step, then {MEASURE_CYCLES} cycles", file=sys.stderr)
 
-    names = ["v(ckref)", "v(ckfb)", "v(ckout)", "v(vctrl)", "i(vsup)"]
-    wave = measure.load_wrdata(folder / "loop.txt", names)
-    if not started_at(wave, preset):
-        raise LoopError(f"the transistor loop does not start from its operating point at VCTRL {preset:.4f} V")
-    time = wave["time"]
-    level = setup.vdd / 2
-    ref = measure.crossings(time, wave["v(ckref)"], level, "rise")
-    fb = measure.crossings(time, wave["v(ckfb)"], level, "rise")
-    lock = measure.lock_error(ref, fb, TREF, MEASURE_CYCLES)
-    step = measure.edge_errors(ref[:1], fb, TREF)[0]
-    window = time >= ref[-MEASURE_CYCLES]
-    out = measure.crossings(time[window], wave["v(ckout)"][window], level, "rise")
-    spur = measure.spur_dbc(out, FREF)
-    current = -np.trapezoid(wave["i(vsup)"][window], time[window]) / (time[window][-1] - time[window][0])
-    power = current * setup.vdd
+    # short whole-transistor run
+    short = short_run(setup, fit, band, icp, ndiv, delay)
+    print(f"spur_dbc, power_mw, agreement_pct, the counts and the correction from the short run: transistor "
+          f"core at band {band}, ICP {icp}, VCTRL {short['preset']:.4f} V ({vctrl:.4f} V fitted), lines at their "
+          f"running values, {LOCK_CYCLES - 1} reference cycles in lock, then a {SHORT_STEP * 1e12:.0f} ps step for "
+          f"{STEP_CYCLES}", file=sys.stderr)
+    time, wave, ref, fb, errors = short["time"], short["wave"], short["ref"], short["fb"], short["errors"]
+    counts = short["counts"]
+    if counts.size < LOCK_CYCLES + STEP_CYCLES - 2 or np.any(counts != ndiv):
+        raise LoopError(f"CKFB periods hold {counts.tolist()} CKOUT rises, every one must hold {ndiv}")
 
-    # the ring in the loop settles a few mV away from the fitted lock point, so the model
-    # starts as far from its own lock point as the transistor loop did from its final VCTRL,
-    # and both answer the same phase and frequency step.
-    vctrl_final = float(np.mean(wave["v(vctrl)"][window]))
-    offset = preset - vctrl_final
-    settling = ref[ref < ref[0] + settle]
-    transistor_errors = measure.edge_errors(settling, fb, TREF)
+    # cycles in lock between the first CKREF edge, which comes as CKFB first rises, and the step
+    # at edge LOCK_CYCLES
+    out_locked = short["out"][(short["out"] >= ref[1]) & (short["out"] < ref[LOCK_CYCLES])]
+    spur = measure.spur_dbc(out_locked, FREF)
+    current = -cycle_mean(time, wave["i(vsup)"], ref[1], ref[LOCK_CYCLES - 1] + TREF)
+    short_lock = float(np.max(np.abs(errors[1:LOCK_CYCLES])))
+    drift = measure.error_drift(errors[1:LOCK_CYCLES])
 
-    # the divider powers up mid-count, and its first whole cycle can count another ratio
-    # (12 when the ratio copy powers up at zero), so the model is given the same first count.
-    ckout = measure.crossings(time, wave["v(ckout)"], level, "rise")
-    first_count = int(np.count_nonzero((ckout > fb[0]) & (ckout <= fb[1])))
+    # the step and its correction
+    stepped = errors[LOCK_CYCLES:]
+    step = stepped[0]
+    vctrl_before = cycle_mean(time, wave["v(vctrl)"], ref[LOCK_CYCLES - 2], ref[LOCK_CYCLES - 1])
+    vctrl_after = cycle_mean(time, wave["v(vctrl)"], ref[-2], ref[-1])
+    faults = correction_faults(stepped, vctrl_before, vctrl_after, model.kvco)
+    if faults:
+        raise LoopError("the short run's correction is wrong: " + ", ".join(faults))
+
+    # the model from the same frequency error, step and count
+    kvco = fit.kvco(band, target)
+    offset = -drift / TREF * target / kvco
     model_edges, model_errors = behavioural.phase_step(
-        fit, ndiv, band, icp, vctrl + offset, step, settle + 4 * TREF, setup.folder / "model",
-        first_count=None if first_count == ndiv else first_count)
-    if model_edges.size < settling.size:
-        raise LoopError(f"the model gives {model_edges.size} reference edges, the settling window holds {settling.size}")
-    agreement = measure.agreement_pct(model_errors[:settling.size], transistor_errors, step)
+        fit, ndiv, band, icp, vctrl + offset, step, (STEP_CYCLES + 2) * TREF, setup.folder / "model")
+    if model_errors.size < stepped.size:
+        raise LoopError(f"the model gives {model_errors.size} reference edges, the short run {stepped.size}")
+    agreement = measure.agreement_pct(model_errors[:stepped.size], stepped, step)
 
     figures = {
         "lock_error_ps": lock * 1e12,
         "spur_dbc": spur,
-        "power_mw": power * 1e3,
+        "power_mw": current * setup.vdd * 1e3,
         "agreement_pct": agreement,
+        "cpu_s": children_cpu() + own_cpu(),
+        "fit_cpu_s": fit_cpu,
+        "lines_cpu_s": short["lines_cpu"],
+        "settling_cpu_s": settling_cpu,
+        "short_cpu_s": short["cpu"],
         "settle_us": settle * 1e6,
         "residual_ps": residual * 1e12,
-        "cpu_s": children_cpu() + own_cpu(),
-        "transistor_cpu_s": transistor_cpu,
-        "step_ps": step * 1e12,
-        "vctrl_preset_v": preset,
+        "settling_step_ps": settling_step * 1e12,
+        "short_first_error_ps": errors[0] * 1e12,
+        "short_lock_error_ps": short_lock * 1e12,
+        "short_drift_ps_per_cycle": drift * 1e12,
+        "short_step_ps": step * 1e12,
+        "short_final_error_ps": stepped[-1] * 1e12,
+        "short_vctrl_move_mv": (vctrl_after - vctrl_before) * 1e3,
+        "short_counts": int(counts.size),
+        "first_count": short["first_count"],
+        "lines_frequency_mhz": short["start"].frequency / 1e6,
         "vctrl_fitted_v": vctrl,
-        "preset_attempts": attempts + 1,
-        "vctrl_final_v": vctrl_final,
-        "preset_offset_mv": offset * 1e3,
-        "first_count": first_count,
+        "vctrl_running_v": short["vctrl"],
+        "vctrl_preset_v": short["preset"],
+        "preset_attempts": short["attempts"] + 1,
+        "model_offset_mv": offset * 1e3,
         "kvco_mhz_per_v": model.kvco / 1e6,
         "vco_shape_per_v3": fit.shape,
         "kick_fast": fit.kick_fast,
@@ -395,10 +806,8 @@ def run(ndiv, plot=None):
         "ndiv": ndiv,
     }
     if plot:
-        # nearest feedback edge, wrapped, so cycle slips during acquisition still plot
-        errors = [fb[np.argmin(np.abs(fb - edge))] - edge for edge in ref]
         plot_lock(plot, setup, time, wave["v(vctrl)"], ref, errors, figures,
-                  model_edges - model_edges[0] + ref[0], model_errors)
+                  model_edges - model_edges[0] + ref[LOCK_CYCLES], model_errors)
     return figures
 
 
