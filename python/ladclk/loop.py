@@ -752,7 +752,9 @@ def run(ndiv, plot=None):
     stepped = errors[LOCK_CYCLES:]
     step = stepped[0]
     vctrl_before = cycle_mean(time, wave["v(vctrl)"], ref[LOCK_CYCLES - 2], ref[LOCK_CYCLES - 1])
-    vctrl_after = cycle_mean(time, wave["v(vctrl)"], ref[-2], ref[-1])
+    # a phase step leaves the frequency as it was, so VCTRL rises and comes back within the run:
+    # its move is read over the two cycles after the step
+    vctrl_after = cycle_mean(time, wave["v(vctrl)"], ref[LOCK_CYCLES], ref[LOCK_CYCLES + 2])
     faults = correction_faults(stepped, vctrl_before, vctrl_after, model.kvco)
     if faults:
         raise LoopError("the short run's correction is wrong: " + ", ".join(faults))

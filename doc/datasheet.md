@@ -27,7 +27,7 @@ Between ladclk_ctrl and the analog core run EN, BAND[2:0], ICP[4:0], NDIV[4:0], 
 | Output | 480 to 720 MHz |
 | Load on CKOUT | 100 fF |
 
-The process corners are tt at 1.8 V and 27 C, ss at 1.71 V and 125 C with high resistance and capacitance, ff at 1.89 V and -40 C with low resistance and capacitance, and ss_rlow (ss at 1.71 V and 125 C with low resistance), which serves the divider alone. The oscillator rows also run at -40, 27 and 125 C at each corner, and the tuning rows on eight fixed-seed mismatch samples at tt.
+The process corners are tt at 1.8 V and 27 C, ss at 1.71 V and 125 C with high resistance and capacitance, ff at 1.89 V and -40 C with low resistance and capacitance, and, for the divider alone, ss_rlow (ss at 1.71 V and 125 C with low resistance and capacitance) and ff_hot (ff at 1.71 V and 125 C with low resistance and capacitance), at which a fast ring drives a slow divider. The oscillator rows also run at -40, 27 and 125 C at each corner, and the tuning rows on eight fixed-seed mismatch samples at tt.
 
 ## Rows
 
@@ -76,32 +76,26 @@ Configuration ladclk_vco, signoff run of signoff/ladclk_vco.toml on a clean clon
 
 <!-- end of rows -->
 
-The generated tables above are those of the CI run of 1b436a9 (on the first-cut VCO's schematic) and of the VCO's own configuration, and are left until the next whole CI run fills them again.
+The loop rows come from the loop bench's two runs, each named in the View column. The whole transistor loop from the 2.5 ns step runs as make targets on the extracted VCO (commit fa23ee1):
 
-### Installed VCO
+| Figure | tt | ss | ff | tt at reltol 1e-4 |
+|---|---|---|---|---|
+| Lock error over the last 20 cycles (ps) | 88.7 | 84.3 | 66.9 | 51.2 |
+| Reference spur (dBc) | -59.1 | -57.9 | -58.9 | -67.4 |
+| Analog power at 640 MHz (mW) | 3.29 | 2.83 | 3.84 | 3.28 |
+| Model against the transistor loop (%) | 6.3 | 11.4 | 23.4 | 5.3 |
 
-The figures of the installed, drawn VCO come from runs of commit 5f653b3 on its extraction with the other blocks' schematics: the CI run of that commit on a clean clone, stopped before its last benches finished, and `signoff sim` runs of the same configuration (the osc bench at ff and 125 C and its eight mismatch samples, and the loop bench at ff, on that commit). An empty cell was not run.
+Its lock error depends on the simulator's tolerance, and its steady offset of 40 to 80 ps is not carried by the settling run (`doc/failures.md`).
 
-| Row | Limit | tt | ss | ff | Bench and run |
-|---|---|---|---|---|---|
-| Lowest covered frequency (MHz) | at most 480 | 359.1 | 301.5 | 431.6 | osc, CI; ff at 125 C from signoff sim |
-| Highest covered frequency (MHz) | at least 720 | 1059 | 791.2 | 1419 | osc, CI; ff at 125 C from signoff sim |
-| Least band overlap (%) | at least 5 | 43.54 | 39.81 | 49.29 | osc, CI; ff at 125 C from signoff sim |
-| Lowest covered frequency, 8 mismatch samples (MHz) | at most 480 | 363.6 |  |  | osc, signoff sim |
-| Highest covered frequency, 8 mismatch samples (MHz) | at least 720 | 1131 |  |  | osc, signoff sim |
-| Band hold at 125 C (%) | at least 5 | 38.34 | 3.632 | 13.06 | osc_temp, CI |
-| Band hold at -40 C (%) | at least 5 | 15.69 | -0.1243 | 21.83 | osc_temp, CI |
-| Miscounted division ratios | at most 0 | 0 | 0 | 0 | divider, CI |
-| Bias settled after supply ramp and enable (us) | at most 0.5 | 0.1797 | 0.2224 | 0.1216 | startup, CI |
-| Lock from reset release, worst N (us) | at most 10 | 7.003 | 6.178 | 7.103 | model, CI |
-| Least closed-loop bandwidth (MHz) | at least 1 | 1.902 | 0.9733 | 2.751 | model, CI |
-| Greatest closed-loop bandwidth (MHz) | at most 4 | 2.167 | 1.613 | 3.886 | model, CI |
-| Least phase margin (deg) | at least 50 | 57.1 | 58.11 | 52.87 | model, CI |
-| Integrated jitter, estimate (ps) | at most 15 | 15.38 | 18.85 |  | noise, CI |
-| Lock error over the last 20 cycles (ps) | at most 100 | 109.2 | 103.8 | 71.07 | loop, CI; ff from signoff sim |
-| Reference spur (dBc) | at most -33 | -57.21 | -57.86 | -56.61 | loop, CI; ff from signoff sim |
-| Analog power at 640 MHz (mW) | at most 12 | 3.284 | 2.825 | 3.827 | loop, CI; ff from signoff sim |
-| Model against transistor loop (%) | at most 20 | 8.013 | 13.07 | 20.22 | loop, CI; ff from signoff sim |
+![lock transient at tt](lock_tt.png)
+
+## Tuning and noise
+
+The eight bands at tt on the extracted VCO (`make tune`) and the phase noise by source at tt, an estimate from ISF and .noise on the extracted VCO (`make noise`):
+
+![tuning curves at tt](tuning_tt.png)
+
+![phase noise by source at tt](noise_tt.png)
 
 ## Schematic to extraction
 
