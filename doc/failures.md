@@ -116,7 +116,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Step bench window.** The step bench's window before the step ran past the step on a ring below about 515 MHz, so its measure failed. The window starts at 35 ns.
 
-**Start-up bench without a figure.** With the first-cut VCO the bias was still 1 to 8% off at the end of the 0.6 us record, so the start-up bench failed without a figure. A case that has not settled in that record is run again with a 1.2 us record, so the figure is printed, and the row fails on it.
+**Start-up bench without a figure.** With the first-cut VCO the bias was still 1 to 8% off at the end of the 0.6 us record, so the start-up bench failed without a figure. A case that has not settled in that record is run again with a 1.2 us record, so the figure is printed, and the row fails on it. The bench now runs records of 0.35, 0.6 and 1.2 us in turn, and a case goes on to the next only while its bias has not held for 0.1 us.
 
 **Model agreement at ff blamed on the tuning window.** The model's phase-step response at ff differed from the transistor loop's by 28.6% of the step, which was put down to VCTRL leaving the fitted window. VCTRL in fact stayed within 0.09 V of its preset. The three-point quadratic understated the slope near lock by 6 to 9%, and the ring lags VCTRL: it slows at first while VCTRL rises (3.5 ns) and catches up as VREF settles back through its 42 kOhm divider (21 ns). The fit takes a fourth point for a shape term and a 5 ns VCTRL ramp for two lag terms, which the Verilog-A oscillator carries. The same ff record now gives 10.5%, and a new ff run 2.78%.
 
@@ -155,3 +155,9 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **Filtered lines kicked at the ring's start.** An operating point sets NF and PF equal to their diodes with the ring stopped. When the ring starts from it, its gate charge kicks PF 1.9 mV above its diode's running value at tt (NF 0.1 mV below), and the line creeps back through its 10 MOhm filter for about 70 us, so every run from an operating point measured a ring 0.51% slower at tt, 0.28% at ss and 1.03% at ff (band 4 at VPARK, extracted VCO, two-run probes of `python/ladclk/lines.py`) than the chip's ring after the change detector's window. The block fits and the transistor runs start the lines from initial values found by two short runs of the ring, which leave each line within 0.005 mV of its diode's running value.
 
 **Whole loop depends on the simulator's tolerance.** The whole transistor loop at tt from the 2.5 ns step (extracted VCO, band 2, ICP 14, N = 16, started from the running lines) gave a lock error of 88.7 ps at ngspice's default reltol of 1e-3 and 51.2 ps at 1e-4, against the 10 ps that the two runs must agree within; the agreement with the model was 6.3 and 5.3% (within the 3 points), and the spur -59.1 and -67.4 dBc (`make loop-tolerance` on commit fa23ee1, 2373 and 4165 s of CPU). In both records CKFB settles to a steady lag after about 1.2 us, while the model and the settling run of the loop bench (behavioural oscillator, transistor detector, pump and filter) settle to within 10 ps, so part of the whole loop's offset is numerical and part comes from what only the transistor ring adds, such as its load on VCTRL. The node at fault has not been found, and the pair stands open in `signoff/pending`.
+
+**Short run's correction read after the loop had undone it.** The loop bench's short transistor run first judged the correction by VCTRL over the last reference cycle against the last cycle before the 400 ps step. Once the block fits took the ring to its running lines, the short run started within 2 ps of lock, and the loop undid the phase step within its 11 cycles: VCTRL rose 2.6 to 3.8 mV over the cycles after the step and came back to within 0.01 mV of its start, so the bench reported a wrong correction at tt although the edge error fell from 429 to 16 ps in six cycles. A phase step leaves the frequency as it was, so the bench now reads VCTRL over the two cycles after the step (+3.1 mV in that record).
+
+**Divider powered up mid-count.** At ff the short transistor run failed because the divider's first count after its operating point was 12, not 16, so the second reference edge, placed N CKOUT periods after the first, did not fall on CKFB's second rise. The first two reference edges are now placed on CKFB's first two rises, and the step comes after two more cycles in lock.
+
+**Block fits read too few edges.** When the fits' tuning runs were shortened to read four cycles, the ring's first edge still came 2 to 3 ns after the start, and some runs ended with too few edges, so the model bench stopped at tt. Each run is now read over the same four cycles from the second cycle after its first edge, and its length allows for the first edge.
