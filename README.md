@@ -120,7 +120,7 @@ The whole transistor loop from the 2.5 ns step, on the extracted VCO with the ot
 | Simulated time (us) | 2.42 | 3.08 | 2.01 | 2.43 |
 | CPU (s) | 2373 | 2486 | 2539 | 4165 |
 
-The whole loop meets the lock rows at every corner, but its lock error depends on the simulator's tolerance (88.7 against 51.2 ps at tt), and in both records CKFB settles 40 to 80 ps ahead of CKREF while VCTRL keeps falling (1.5 mV/us at reltol 1e-3, 0.7 mV/us at 1e-4), which the settling run of the loop bench does not carry (`doc/failures.md`). The newer loop bench sets VCTRL by a secant step, so a new `make lock` will not repeat these figures exactly.
+The whole loop meets the lock rows at every corner, but its lock error depends on the simulator's tolerance (88.7 against 51.2 ps at tt), and in both records CKFB settles 40 to 80 ps ahead of CKREF while VCTRL keeps falling (1.5 mV/us at reltol 1e-3, 0.7 mV/us at 1e-4), which the settling run of the loop bench does not carry (`doc/failures.md`). Since that commit the whole loop sets VCTRL by a secant step through two runs of the ring, so a new `make lock` will not repeat these figures exactly.
 
 Figures of the blocks from their hand benches (`bench/run.sh DECK CORNER`): the VCO's from its extraction (`view=extracted`, the runs behind the datasheet's schematic-to-extraction table), the others from their schematics. The VCO's drift, step and band-change decks have not been run on the drawn cell.
 
