@@ -444,6 +444,8 @@ def settling_deck(setup, fit, band, icp, ndiv, vctrl, osdi, first_fall, stop):
     lines += ["xpfd vdda 0 ckref ckfb up upb dn dnb ladclk_pfd",
               "xcp vdda 0 up upb dn dnb ibcp icp0 icp1 icp2 icp3 icp4 park en vctrl ladclk_cp",
               "xlpf vctrl 0 ladclk_lpf"]
+    # the behavioural oscillator stands for the whole VCO, so its IBCP to the pump is the band
+    # current that the block fit measured at this corner
     lines += behavioural.vco_model(fit, [band], vdd)
     lines += ["nvco vctrl en band0 band1 band2 ndiv0 ndiv1 ndiv2 ndiv3 ndiv4 bias phv phfb ckv ckfb_vco 0 vco_model",
               f"ivco_ibcp ibcp 0 dc {fit.band_current[band]:.6g}"]
