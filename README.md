@@ -105,7 +105,7 @@ Configuration ladclk_vco, CI run of commit ce7dea9:
 
 <!-- end of rows -->
 
-The tables above are those of the CI run of commit ce7dea9 on a clean clone (`bash .ci/run` with an empty HOME on an 8-core machine of this kind), on the drawn VCO. That run took 28.8 minutes of wall time and 143.2 CPU-minutes, children included, where the yardstick took 215 s, so it is over its budget of 150 × 215 / 314 = 103 CPU-minutes (`ci-cpu-time` in `signoff/pending`), and a second CI run, of 6b393d4, gave the same figures in 27.2 minutes and 134.8 CPU-minutes; the longest bench a corner, the loop bench at ff, took 564 s against 616 s. The rows that are not met stand in `signoff/pending` with their figures: the model's agreement with the short transistor run at ss and ff, band hold at ss, where the ring drifts 11% and more from -40 to 125 C, and jitter at tt and ss, led by the ring's own noise. The logic flow and the bring-up code are not built yet.
+The tables above are those of the CI run of commit ce7dea9 on a clean clone (`bash .ci/run` with an empty HOME on an 8-core machine of this kind), on the drawn VCO. The same machine ran at different speeds over the day, so each CI run is set against the yardstick taken beside it. The CI run of c1521e4, which gave the same figures, took 18.1 minutes of wall time and 86.1 CPU-minutes, children included, and the yardstick alone right after it took 110 s, so the run is over its budget of 150 × 110 / 314 = 53 CPU-minutes by a factor of 1.6, and the loop bench at ff (350 s) is over the 315 s a corner that the same scaling allows (`ci-cpu-time` in `signoff/pending`). The run of ce7dea9 took 28.8 minutes and 143.2 CPU-minutes at a yardstick of 215 s, 1.4 times its budget. The rows that are not met stand in `signoff/pending` with their figures: the model's agreement with the short transistor run at ss and ff, band hold at ss, where the ring drifts 11% and more from -40 to 125 C, and jitter at tt and ss, led by the ring's own noise. The logic flow and the bring-up code are not built yet.
 
 The whole transistor loop from the 2.5 ns step, on the extracted VCO with the other blocks' schematics, from its make targets on commit fa23ee1 (`make lock`, and the runs of `make loop-corners` and `make loop-tolerance`, four at once on an 8-core machine of this kind). Agreement is that of the model started in step with the transistor loop over the whole record.
 
