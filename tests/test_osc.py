@@ -1,3 +1,4 @@
+import contextlib
 import os
 import re
 import subprocess
@@ -316,12 +317,14 @@ def test_measure_codes_at_the_window_ends(tmp_path):
 
 
 def test_deck_parks_code_0_alone_and_kicks_the_ring():
-    lines = osc.range_deck(DeckSetup())
+    deck = osc.open_deck(DeckSetup(), "* deck")
+    assert sum(1 for line in deck if line.startswith("ikick 0 xvco.rn1 pulse(0 0.0002 0 ")) == 1
+    assert deck.count(".option trtol=25") == 1
+    assert deck[-2:] == [".endc", ".end"] and not any(line.startswith("tran") for line in deck)
+    lines = osc.range_points(DeckSetup())
     assert [line for line in lines if line.startswith("* c") and line.endswith("_park")] == ["* c0_park"]
     assert sum(1 for line in lines if line.startswith("* c") and line.endswith(("_top", "_bottom"))) == 16
-    assert sum(1 for line in lines if line.startswith("ikick 0 xvco.rn1 pulse(0 0.0002 0 ")) == 1
     assert lines.index("* c0_park") < lines.index("* c0_bottom") < lines.index("* c0_top") < lines.index("* c1_bottom")
-    assert lines.count(".option trtol=25") == 1
 
 
 def test_measure_codes_checks_the_window(tmp_path):
@@ -370,7 +373,8 @@ def test_kicked_ring_is_read_from_its_third_edge():
 def test_kicked_point_records_what_its_reading_needs():
     lines = point_lines("c1_top", 1, 1.8, 0.9, "top", "1.2e-9", "1.25", kicked=True)
     assert "let settle = (1.2e-9)*3" in lines and "if settle < 0" in lines
-    assert "let stop = settle + (1.2e-9)*7" in lines
+    assert "let stop = settle + (1.2e-9)*5" in lines
+    assert "meas tran last when v(ckv)=0.9000 rise=7" in lines and "let period = (last - first)/4" in lines
     lines = point_lines("c1_top", 1, 1.8, 0.9, "top", "1.2e-9", "1.25")
     assert "let settle = (1.2e-9)*9" in lines and "if settle < 1.5e-08" in lines
     assert "let stop = settle + (1.2e-9)*9" in lines
@@ -380,8 +384,8 @@ def test_kicked_first_point_holds_a_slow_first_code():
     # the first point of a kicked series runs fixed settings, which must hold its edges at 360 MHz
     # with its first rising edge a period after the kick
     period = 1 / (360 * MHZ)
-    assert vcofixture.KICKED_FIRST_STOP >= (vcofixture.KICKED_CYCLES + vcofixture.MIN_PERIODS + 1) * period
-    assert "set stop = 2.6e-08" in point_lines("c0_park", 0, 1.8, 0.9, "park", kicked=True)
+    assert vcofixture.KICKED_FIRST_STOP >= (vcofixture.KICKED_CYCLES + vcofixture.KICKED_PERIODS + 1) * period
+    assert "set stop = 2e-08" in point_lines("c0_park", 0, 1.8, 0.9, "park", kicked=True)
 
 
 def test_kick_needs_the_ring_node(monkeypatch, tmp_path):
@@ -443,9 +447,14 @@ class Recorder(Folder):
     def __init__(self, path):
         super().__init__(path)
         self.decks = {}
+        self.sessions = []
 
     def preamble(self, title, kick=False):
         return [title]
+
+    def session(self, name, lines):
+        self.sessions.append(name)
+        return contextlib.nullcontext(self)
 
     def run(self, name, lines):
         self.decks[name] = lines
@@ -491,6 +500,13 @@ def test_band_hold_holds_each_choice_at_the_other_end(tmp_path):
     assert hold.index("option temp=125") < hold.index("* t125_c3_top") < hold.index("option temp=-40")
     assert "alter vwin dc = 1.26000" in hold and "alter vwin dc = 0.45000" in hold
     assert "* t-40_c2_bottom" in hold
+
+
+def test_band_hold_loads_the_models_once(tmp_path):
+    cold = 400 * MHZ * 1.1 ** np.arange(8)
+    setup = Bench(tmp_path, {-40: cold, 125: 1.05 * cold})
+    osc.band_hold(setup)
+    assert setup.sessions == ["osc_temp"] and len(setup.decks) >= 3
 
 
 def test_band_hold_runs_each_choice_at_vpark_at_the_other_end(tmp_path):
@@ -634,14 +650,14 @@ def test_a_missing_edge_is_no_late_point(tmp_path):
 
 
 def test_retry_deck_holds_each_point_at_its_window_end():
-    lines = osc.retry_deck(DeckSetup(), {"c0_top": (1.83e-9, 1.2895), "c3_park": (1.6e-9, 0.889)})
+    lines = osc.retry_points(DeckSetup(), {"c0_top": (1.83e-9, 1.2895), "c3_park": (1.6e-9, 0.889)})
     assert "* c0_top" in lines and "* c3_park" in lines
     assert "alter vwin dc = 1.2895" in lines
     assert lines.count("if settle < 4.5e-08") == 2
 
 
 def test_retry_deck_runs_a_band_hold_point_at_its_temperature():
-    lines = osc.retry_deck(DeckSetup(), {"t125_c0_park": (1.93e-9, 0.85), "t-40_c4_top": (1.2e-9, 1.25)})
+    lines = osc.retry_points(DeckSetup(), {"t125_c0_park": (1.93e-9, 0.85), "t-40_c4_top": (1.2e-9, 1.25)})
     assert lines.index("option temp=125") < lines.index("* t125_c0_park") < lines.index("option temp=-40")
     assert lines.index("option temp=-40") < lines.index("* t-40_c4_top")
     assert "alter vwin dc = 1.25" in lines and lines.count("if settle < 4.5e-08") == 2
@@ -654,3 +670,41 @@ def test_band_hold_runs_an_unsettled_point_again(tmp_path):
     osc.band_hold(setup)
     assert "osc_temp_park0_retry" in setup.decks and "* t-40_c3_park" in setup.decks["osc_temp_park0_retry"]
     assert "osc_temp_hold_retry" not in setup.decks
+
+
+# one ngspice process for the runs of a bench
+
+TOY = ["toy session", "v1 a 0 pulse(0 1 0 1p 1p 1 2)", "r1 a b 1k", "c1 b 0 1p", ".control", "set wr_singlescale", "set wr_vecnames",
+       ".endc", ".end"]
+
+
+class CpuFolder(Folder):
+    cpu = 0.0
+
+
+def test_session_runs_each_batch_in_one_process(tmp_path):
+    setup = CpuFolder(tmp_path)
+    with vcofixture.Session(setup, "toy", TOY) as session:
+        session.run("first", ["* one", "tran 1p 2n", "wrdata one.txt v(b)", "destroy all"])
+        first = measure_load(tmp_path / "one.txt")
+        session.run("second", ["* two", "tran 1p 4n", "wrdata two.txt v(b)", "destroy all"])
+        second = measure_load(tmp_path / "two.txt")
+    assert first[-1] == pytest.approx(1 - np.exp(-2), rel=1e-3)
+    assert second[-1] == pytest.approx(1 - np.exp(-4), rel=1e-3)
+    log = (tmp_path / "toy.log").read_text()
+    assert "wrdata one.txt" in log and "wrdata two.txt" in log
+    assert setup.cpu > 0
+
+
+def measure_load(path):
+    from ladclk.measure import load_wrdata
+    return load_wrdata(path, ["v(b)"])["v(b)"]
+
+
+def test_session_removes_a_stale_record_and_fails_on_an_error(tmp_path):
+    (tmp_path / "one.txt").write_text(" time v(b)\n 0 1\n")
+    setup = CpuFolder(tmp_path)
+    with pytest.raises((FixtureError, vcofixture.LoopError), match="ngspice failed"):
+        with vcofixture.Session(setup, "toy", TOY) as session:
+            session.run("first", ["* one", "tran 1p 2n", "wrdata one.txt v(nowhere)"])
+    assert not (tmp_path / "one.txt").exists()

@@ -21,7 +21,8 @@ def open_deck(setup, title):
     # the 0.3 to 0.9% that the 55 steps a cycle already cost
     lines = setup.preamble(title, kick=True) + [f".option trtol={TRTOL}"]
     lines += circuit(setup.vdd, f"dc {setup.vdd}", ["dc 0"] * 3, f"dc {setup.vdd}", "tie", kick=True)
-    return lines + [".save v(ckv) v(vctrl) v(xvco.vref)", ".control", "set wr_singlescale", "set wr_vecnames"]
+    return lines + [".save v(ckv) v(vctrl) v(xvco.vref)", ".control", "set wr_singlescale", "set wr_vecnames",
+                    ".endc", ".end"]
 
 
 def check_window(name, vctrl, vref, kind):
@@ -32,11 +33,9 @@ def check_window(name, vctrl, vref, kind):
 
 # tuning range at both window ends, VPARK at code 0 alone, whose VREF sets every window
 
-def range_deck(setup):
-    lines = open_deck(setup, "ladclk osc, eight codes at both window ends")
-
+def range_points(setup):
     # each run is sized from the last one of its kind
-    lines += point_lines("c0_park", 0, setup.vdd, setup.vdd / 2, "park", kicked=True)
+    lines = point_lines("c0_park", 0, setup.vdd, setup.vdd / 2, "park", kicked=True)
     for code in CODES:
         if code == 0:
             guesses = {"top": f"$park_period/{REACH_UP}", "bottom": f"$park_period*{REACH_DOWN}"}
@@ -45,14 +44,14 @@ def range_deck(setup):
         for kind in ("bottom", "top"):
             lines += point_lines(f"c{code}_{kind}", code, setup.vdd, setup.vdd / 2, kind, guesses[kind], f"${kind}",
                                  kicked=True)
-    return lines + [".endc", ".end"]
+    return lines
 
 
-def retry_deck(setup, late):
+def retry_points(setup, late):
     """The points that had not settled, each once more with the long settling, sized by the
     period of its first record and held at its window end. A point named t<TEMP>_c<CODE>_<KIND>
     runs at its own temperature."""
-    lines = open_deck(setup, "ladclk osc, points run again with the long settling")
+    lines = []
     for name, (period, vctrl) in late.items():
         parts = name.split("_")
         if parts[0].startswith("t"):
@@ -61,16 +60,16 @@ def retry_deck(setup, late):
         code, kind = int(parts[0][1:]), parts[1]
         lines += point_lines(name, code, setup.vdd, setup.vdd / 2, kind, f"{period:.6g}",
                              None if kind == "park" else f"{vctrl:.6g}", LONG_SETTLE_TIME, kicked=True)
-    return lines + [".endc", ".end"]
+    return lines
 
 
-def run_settled(setup, name, deck, points):
-    """One deck of points, and the points whose ring had not settled once more with the long
+def run_settled(setup, session, name, lines, points):
+    """One run of points, and the points whose ring had not settled once more with the long
     settling; returns the names run again."""
-    setup.run(name, deck)
+    session.run(name, lines)
     late = unsettled(setup.folder, points, setup.vdd / 2, kicked=True)
     if late:
-        setup.run(f"{name}_retry", retry_deck(setup, late))
+        session.run(f"{name}_retry", retry_points(setup, late))
     return set(late)
 
 
@@ -107,7 +106,8 @@ def measure_codes(setup, retried=()):
 
 def tuning_range(setup):
     points = ["c0_park"] + [f"c{code}_{kind}" for code in CODES for kind in ("bottom", "top")]
-    late = run_settled(setup, "osc", range_deck(setup), points)
+    with setup.session("osc", open_deck(setup, "ladclk osc, eight codes at both window ends")) as session:
+        late = run_settled(setup, session, "osc_range", range_points(setup), points)
     frequency, vpark, vref = measure_codes(setup, late)
     low, high = cover(frequency["bottom"], frequency["top"])
     result = {
@@ -136,26 +136,26 @@ def tuning_range(setup):
 SEARCH_START = 3
 
 
-def park_deck(setup, points):
+def park_points(setup, points):
     """points: (temperature, code, (neighbour, its CKV period) or None) of each point at VPARK;
     a point with no neighbour run takes the fixed settings."""
-    lines = open_deck(setup, "ladclk osc_temp, codes at VPARK near 640 MHz at -40 and 125 C")
+    lines = []
     for temp, code, neighbour in points:
         lines.append(f"option temp={temp}")
         guess = None if neighbour is None else f"{neighbour[1] * BAND_STEP ** (neighbour[0] - code):.6g}"
         lines += point_lines(f"t{temp}_c{code}_park", code, setup.vdd, setup.vdd / 2, "park", guess, kicked=True)
-    return lines + [".endc", ".end"]
+    return lines
 
 
-def run_parked(setup, name, wanted, park, vref, late):
-    """Runs the (temperature, code) points of wanted at VPARK in one deck, each sized from a
-    neighbouring code run before, and enters their frequency and VREF in park and vref."""
+def run_parked(setup, session, name, wanted, park, vref, late):
+    """Runs the (temperature, code) points of wanted at VPARK, each sized from a neighbouring
+    code run before, and enters their frequency and VREF in park and vref."""
     points = []
     for temp, code in wanted:
         neighbours = [other for other in (code - 1, code + 1) if other in park[temp]]
         points.append((temp, code, (neighbours[0], 1 / park[temp][neighbours[0]]) if neighbours else None))
     names = [f"t{temp}_c{code}_park" for temp, code in wanted]
-    late |= run_settled(setup, name, park_deck(setup, points), names)
+    late |= run_settled(setup, session, name, park_points(setup, points), names)
     read = reader(setup, late)
     for temp, code in wanted:
         park[temp][code], _, vref[temp][code] = read(f"t{temp}_c{code}_park")
@@ -181,7 +181,7 @@ def next_code(frequencies, target=TARGET):
     return None if above[0] == CODES[0] else above[0] - 1
 
 
-def park_search(setup, late):
+def park_search(setup, session, late):
     """Each temperature's frequencies ({code: Hz}) and VREF ({code: V}) at VPARK of the codes
     run, enough to tell the code nearest 640 MHz at each and to hold it at the other.
     late collects the points run again."""
@@ -192,7 +192,7 @@ def park_search(setup, late):
         wanted = [(temp, code) for temp, code in pending.items() if code is not None]
         if not wanted:
             break
-        run_parked(setup, f"osc_temp_park{number}", wanted, park, vref, late)
+        run_parked(setup, session, f"osc_temp_park{number}", wanted, park, vref, late)
         pending = {temp: next_code(park[temp]) for temp in park}
     else:
         raise FixtureError(f"the search at VPARK did not end: {park}")
@@ -201,7 +201,7 @@ def park_search(setup, late):
     chosen = {temp: nearest_of(park[temp]) for temp in park}
     wanted = [(other, chosen[temp]) for temp, other in ((COLD, HOT), (HOT, COLD)) if chosen[temp] not in park[other]]
     if wanted:
-        run_parked(setup, "osc_temp_park_held", wanted, park, vref, late)
+        run_parked(setup, session, "osc_temp_park_held", wanted, park, vref, late)
     return park, vref, chosen
 
 
@@ -211,26 +211,28 @@ def nearest_of(frequencies):
     return codes[nearest_code([frequencies[code] for code in codes])]
 
 
-def hold_deck(setup, holds):
+def hold_points(setup, holds):
     """holds: (temperature, code, VREF there, CKV period at VPARK there) of each held code."""
-    lines = open_deck(setup, "ladclk osc_temp, each chosen code at both window ends at the other temperature")
+    lines = []
     for temp, code, vref, period in holds:
         lines.append(f"option temp={temp}")
         lines += point_lines(f"t{temp}_c{code}_top", code, setup.vdd, setup.vdd / 2, "top",
                              f"{period / REACH_UP:.6g}", f"{vref + WINDOW:.5f}", kicked=True)
         lines += point_lines(f"t{temp}_c{code}_bottom", code, setup.vdd, setup.vdd / 2, "bottom",
                              f"{period * REACH_DOWN:.6g}", f"{vref - WINDOW:.5f}", kicked=True)
-    return lines + [".endc", ".end"]
+    return lines
 
 
 def band_hold(setup):
     late = set()
     read = reader(setup, late)
-    park, vref, chosen = park_search(setup, late)
-    holds = [(other, chosen[temp], vref[other][chosen[temp]], 1 / park[other][chosen[temp]])
-             for temp, other in ((COLD, HOT), (HOT, COLD))]
-    names = [f"t{temp}_c{code}_{kind}" for temp, code, _, _ in holds for kind in ("top", "bottom")]
-    late |= run_settled(setup, "osc_temp_hold", hold_deck(setup, holds), names)
+    title = "ladclk osc_temp, codes near 640 MHz at -40 and 125 C, each held at the other temperature"
+    with setup.session("osc_temp", open_deck(setup, title)) as session:
+        park, vref, chosen = park_search(setup, session, late)
+        holds = [(other, chosen[temp], vref[other][chosen[temp]], 1 / park[other][chosen[temp]])
+                 for temp, other in ((COLD, HOT), (HOT, COLD))]
+        names = [f"t{temp}_c{code}_{kind}" for temp, code, _, _ in holds for kind in ("top", "bottom")]
+        late |= run_settled(setup, session, "osc_temp_hold", hold_points(setup, holds), names)
     ends = {}
     for temp, code, reference, _ in holds:
         for kind in ("bottom", "top"):

@@ -8,7 +8,7 @@ import numpy as np
 
 from ladclk import measure, netlist
 from ladclk.corner import header as corner_header
-from ladclk.loop import LoopError, bits, hand_blocks, kit_cells, run_ngspice
+from ladclk.loop import LoopError, PausedRun, bits, children_cpu, hand_blocks, kit_cells, ngspice_failures, run_ngspice
 from ladclk.netlist import NetlistError, require_extracted
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -27,10 +27,13 @@ MIN_PERIODS = 6
 
 # a kicked ring read over six periods from its third rising edge agrees within 0.03% with its
 # reading from the fourth at tt, ss and ff (codes 0, 4 and 7 at VPARK). Both read up to 0.4% above
-# the ring 50 to 90 ns on, as its filtered lines move.
+# the ring 50 to 90 ns on, as its filtered lines move. Four periods from the third edge read within
+# 0.06% of six on every point of osc at tt, ss and ff and -40, 27 and 125 C, and their halves
+# agreed within 0.25%, where three periods came to 0.30% on one point.
 KICKED_CYCLES = 2
-KICKED_TAIL = MIN_PERIODS + 1
-KICKED_FIRST_STOP = 26e-9
+KICKED_PERIODS = 4
+KICKED_TAIL = KICKED_PERIODS + 1
+KICKED_FIRST_STOP = 20e-9
 PERIOD_SPREAD = 0.05
 HALVES_AGREE = 0.003
 
@@ -140,9 +143,45 @@ class Setup:
     def run(self, name, lines):
         self.cpu += run_ngspice(self.folder, name, "\n".join(lines) + "\n")
 
+    def session(self, name, lines):
+        return Session(self, name, lines)
+
     def cpu_seconds(self):
         own = resource.getrusage(resource.RUSAGE_SELF)
         return self.cpu + own.ru_utime + own.ru_stime
+
+
+class Session:
+    """One ngspice process in pipe mode that holds a deck and runs the control lines sent to it,
+    so that the models load once for all the runs of a bench."""
+
+    def __init__(self, setup, name, lines):
+        self.setup = setup
+        self.start = children_cpu()
+        self.process = PausedRun(setup.folder, name, "\n".join(lines) + "\n")
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *error):
+        self.close()
+
+    def run(self, name, lines):
+        """Carries out the control lines of one run; the records of its points ("* NAME" lines) are
+        removed first, so that a point that ngspice did not write can't be read from an earlier run."""
+        for line in lines:
+            if line.startswith("* "):
+                (self.setup.folder / f"{line[2:]}.txt").unlink(missing_ok=True)
+        self.process.send(lines)
+        failed = ngspice_failures("\n".join(self.process.lines))
+        if failed:
+            raise FixtureError(f"ngspice failed in run {name}: {failed[:3]}")
+
+    def close(self):
+        try:
+            self.process.finish()
+        finally:
+            self.setup.cpu += children_cpu() - self.start
 
 
 # divider input stage
@@ -294,12 +333,12 @@ def ring_frequency(time, ckv, level, settle=None, kicked=False):
     """Mean CKV frequency once the ring has settled, failing on a stalled, bursting or drifting ring.
     A kicked ring drops fewer of its first edges and needs no settling time of its own."""
     settle = settle_time(settle, kicked)
-    skip = KICKED_CYCLES if kicked else SETTLE_CYCLES
+    skip, least = (KICKED_CYCLES, KICKED_PERIODS) if kicked else (SETTLE_CYCLES, MIN_PERIODS)
     edges = measure.crossings(time, ckv, level, "rise")[skip:]
     edges = edges[edges >= settle]
-    if edges.size < MIN_PERIODS + 1:
+    if edges.size < least + 1:
         raise FixtureError(f"CKV has {edges.size} rising edges after the first {skip} and "
-                           f"{settle * 1e9:.0f} ns, at least {MIN_PERIODS + 1} are needed")
+                           f"{settle * 1e9:.0f} ns, at least {least + 1} are needed")
     periods = np.diff(edges)
     typical = float(np.median(periods))
     worst = int(np.argmax(np.abs(periods - typical)))
@@ -340,10 +379,11 @@ def point_lines(name, code, vdd, level, kind, guess=None, window=None, settle=No
     lines += ["tran $step $stop 0 $step", f"wrdata {name}.txt v(ckv) v(vctrl) v(xvco.vref)"]
 
     # period for sizing the next run, where a failed measure is an ngspice error that fails the bench
+    periods = KICKED_PERIODS if kicked else MIN_PERIODS
     lines += ["let first = -1", "let last = -1",
               f"meas tran first when v(ckv)={level:.4f} rise=3",
-              f"meas tran last when v(ckv)={level:.4f} rise=9",
-              "let period = (last - first)/6", f'set {kind}_period = "$&period"']
+              f"meas tran last when v(ckv)={level:.4f} rise={3 + periods}",
+              f"let period = (last - first)/{periods}", f'set {kind}_period = "$&period"']
     # the window is centred on VREF, an inner net of the VCO that no port carries
     if kind == "park":
         lines += [f"let bottom = v(xvco.vref)[0] - {WINDOW}", f"let top = v(xvco.vref)[0] + {WINDOW}",
