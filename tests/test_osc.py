@@ -370,6 +370,16 @@ def test_kicked_ring_is_read_from_its_third_edge():
         ring_frequency(time, ckv, 0.9)
 
 
+def test_kicked_ring_needs_four_periods_after_its_skipped_edges():
+    # rising crossings half a period after the start and every period on, seven of them in 7.2 periods
+    period = 1 / (600 * MHZ)
+    time, ckv = square(600 * MHZ, 7.2 * period, start=0.5 * period)
+    assert ring_frequency(time, ckv, 0.9, kicked=True) == pytest.approx(600 * MHZ, rel=1e-4)
+    short = time < 6.2 * period
+    with pytest.raises(FixtureError, match="CKV has 4 rising edges after the first 2 and 0 ns, at least 5 are needed"):
+        ring_frequency(time[short], ckv[short], 0.9, kicked=True)
+
+
 def test_kicked_point_records_what_its_reading_needs():
     lines = point_lines("c1_top", 1, 1.8, 0.9, "top", "1.2e-9", "1.25", kicked=True)
     assert "let settle = (1.2e-9)*3" in lines and "if settle < 0" in lines

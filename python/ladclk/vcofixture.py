@@ -28,8 +28,8 @@ MIN_PERIODS = 6
 # a kicked ring read over six periods from its third rising edge agrees within 0.03% with its
 # reading from the fourth at tt, ss and ff (codes 0, 4 and 7 at VPARK). Both read up to 0.4% above
 # the ring 50 to 90 ns on, as its filtered lines move. Four periods from the third edge read within
-# 0.06% of six on every point of osc at tt, ss and ff and -40, 27 and 125 C, and their halves
-# agreed within 0.25%, where three periods came to 0.30% on one point.
+# 0.06% of six on every point of osc at tt, ss and ff and -40, 27 and 125 C, and their halves agree
+# within 0.25% against the 0.3% that calls a ring unsettled (three periods came to 0.30% on one point).
 KICKED_CYCLES = 2
 KICKED_PERIODS = 4
 KICKED_TAIL = KICKED_PERIODS + 1
