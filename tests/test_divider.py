@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from ladclk import divider
 from ladclk.divider import (
     BINS,
     HELD_CODES,
@@ -17,11 +18,12 @@ from ladclk.divider import (
     clock_check,
     code_events,
     covered_bins,
-    grid_candidates,
+    header_temperature,
     offsets_hit,
     period_counts,
     plan,
     ratio_for,
+    second_ends,
     steps_deck,
     targets,
     wrong_periods,
@@ -278,13 +280,13 @@ def test_plan_meets_every_bin_in_both_directions_and_holds_the_other_codes():
     assert set(codes) >= set(range(12, 19))
 
 
-@pytest.mark.parametrize("old, new, groups", [
-    (15, 16, [(30, 32)]), (16, 15, [(30, 32)]),
-    (12, 18, [(24, 24), (30, 30), (36, 36)]), (18, 12, [(24, 24), (30, 30), (36, 36)]),
-    (0, 15, [(24, 30)]), (0, 12, [(24, 24)]), (17, 31, [(34, 36)]), (14, 17, [(28, 34)]),
+@pytest.mark.parametrize("old, new, lengths, beyond", [
+    (15, 16, [30, 31, 32], 23), (16, 15, [30, 31, 32], 23),
+    (12, 18, [24, 30, 36], 21), (18, 12, [24, 30, 36], 21),
+    (0, 15, [24, 27, 30], 19.5), (17, 31, [34, 35, 36], 26), (16, 16, [32], 24),
 ])
-def test_grid_candidates(old, new, groups):
-    assert grid_candidates(old, new) == groups
+def test_second_ends(old, new, lengths, beyond):
+    assert second_ends(old, new) == (lengths, beyond)
 
 
 # the clock
@@ -340,15 +342,127 @@ class DeckSetup:
 
 def test_steps_deck_clocks_the_divider_from_a_kit_buffer(monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
-    text, names, codes = steps_deck(DeckSetup(), 1500e6, "steps.txt")
+    text, names, codes = steps_deck(DeckSetup(), 1500e6, "steps.txt", 27)
     lines = text.splitlines()
     assert "vclock clock_source 0 sin(0.9 0.9 1.5e+09 0 0 90)" in lines
     assert "rclock clock_source clock_in 50" in lines
     assert "xclock clock_in 0 0 vdda vdda ckv sky130_fd_sc_hd__clkbuf_4" in lines
     assert not [line for line in lines if line.split()[-1:] == ["ladclk_vco"]]
-    assert [line for line in lines if line.startswith(".tran ")][0].split()[1] == "6.667e-11"
+    assert [line for line in lines if line.startswith(".tran ")][0].split()[1] == "1.111e-10"
     assert "let period = 6.66666667e-10" in lines
     assert codes[0] == STEP_PAIRS[0][0] and len(codes) == len(plan()) + 1
+
+
+# the step run judged end to end
+
+RAMP = 30 * PS
+
+
+def pulses(rises, width, stop):
+    """Level of a signal that rises at each time of `rises` and falls `width` later."""
+    times, levels = [0.0], [0.0]
+    for rise in rises:
+        times += [rise, rise + RAMP, rise + width, rise + width + RAMP]
+        levels += [0.0, 1.0, 1.0, 0.0]
+    return np.array(times + [stop]), np.array(levels + [0.0])
+
+
+def behavioural_steps(codes, frequency, late=None, long_period=None):
+    """Waves of a divider that takes NDIV from its change to the count after next, or to
+    the next count when the change comes in the first half of a count.
+
+    late: the change of this index reaches the divider one count after the last that the
+    judge allows.
+    long_period: the period of this index counts one CKV period too many.
+    """
+    period = 1 / frequency
+    delay = 0.3 * NS
+    changes = [(2 + 3 * index, 0.2 + 0.6 * (index % 2)) for index in range(len(codes))]
+    ratio, starts, ndiv = 12, [5], []
+    effective = {}
+    for index, ((counted, share), code) in enumerate(zip(changes, codes)):
+        effective[counted + (3 if index == late else 1 if share < 0.5 else 2)] = ratio_for(code)
+    for number in range(changes[-1][0] + 5):
+        ratio = effective.get(number, ratio)
+        starts.append(starts[-1] + ratio + (number == long_period))
+    edges = (np.arange(starts[-1] + 8) + 0.25) * period
+    stop = edges[-1] + period
+    ckfb = edges[starts] + delay
+    old = 0
+    for (counted, share), code in zip(changes, codes):
+        at = ckfb[counted] + share * (ckfb[counted + 1] - ckfb[counted])
+        ndiv.append((at, old, code))
+        old = code
+
+    time = np.arange(0, stop, period / 20)
+    waves = [np.interp(time, *pulses(edges, period / 2, stop)), np.interp(time, *pulses(ckfb, 4 * period, stop))]
+    for bit in range(5):
+        points = [(0.0, 0.0)]
+        for at, before, after in ndiv:
+            points += [(at + 10 * PS * bit, (before >> bit) & 1), (at + 10 * PS * bit + 100 * PS, (after >> bit) & 1)]
+        points.append((stop, points[-1][1]))
+        waves.append(np.interp(time, *zip(*points)))
+    return time, 1.8 * np.array(waves)
+
+
+SHORT_PLAN = [(16, 0.5, 2), (15, 0.5, 2), (18, 0.5, 2), (12, 0.5, 2), (13, 0.5, 5)]
+
+
+def judged(monkeypatch, tmp_path, **fault):
+    frequency = 1e9
+    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
+    monkeypatch.setattr(divider, "plan", lambda: SHORT_PLAN)
+    codes = [STEP_PAIRS[0][0]] + [code for code, _, _ in SHORT_PLAN]
+
+    def run(folder, name, text, expected=()):
+        time, waves = behavioural_steps(codes, frequency, **fault)
+        np.savetxt(folder / f"{name}.txt", np.column_stack([time, waves.T]), fmt="%.9e",
+                   header=" ".join(["time", "v(ckv)", "v(ckfb)"] + [f"v(ndiv{bit})" for bit in range(5)]),
+                   comments="")
+        (folder / f"{name}.log").write_text(pauses("doAnalyses: pause requested"))
+        return 0.0
+
+    monkeypatch.setattr(divider, "run_ngspice", run)
+    setup = DeckSetup()
+    setup.folder, setup.cpu, setup.header = tmp_path, 0.0, tmp_path / "header.spice"
+    setup.header.write_text(".temp 27\n")
+    ratios, allowed, _, measured = divider.judge(setup, frequency)
+    assert measured == pytest.approx(frequency, rel=1e-4)
+    return wrong_periods(ratios, allowed), ratios
+
+
+def test_judge_passes_a_divider_that_loads_in_time(monkeypatch, tmp_path):
+    wrong, ratios = judged(monkeypatch, tmp_path)
+    assert wrong == []
+    assert set(ratios) == {15, 16, 18, 12, 13}
+
+
+@pytest.mark.parametrize("fault", [{"late": 1}, {"late": 4}, {"long_period": 4}, {"long_period": 20}])
+def test_judge_catches_a_divider_that_miscounts(monkeypatch, tmp_path, fault):
+    wrong, _ = judged(monkeypatch, tmp_path, **fault)
+    assert len(wrong) == 1
+
+
+@pytest.mark.parametrize("temperature, step", [(27, "1.111e-10"), (125, "1.111e-10"), (0, "6.667e-11"),
+                                               (-40, "6.667e-11")])
+def test_steps_deck_takes_shorter_steps_when_cold(monkeypatch, temperature, step):
+    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
+    text, _, _ = steps_deck(DeckSetup(), 1500e6, "steps.txt", temperature)
+    assert [line for line in text.splitlines() if line.startswith(".tran ")][0].split()[1] == step
+
+
+@pytest.mark.parametrize("text, temperature", [(".temp -40\n", -40.0), ("* ff\n.param vdd=1.89\n  .TEMP 125\n", 125.0)])
+def test_header_temperature(tmp_path, text, temperature):
+    (tmp_path / "header.spice").write_text(text)
+    assert header_temperature(tmp_path / "header.spice") == temperature
+
+
+@pytest.mark.parametrize("text, message", [("* tt\n", "0 times"), (".temp 27\n.temp 125\n", "2 times"),
+                                           (".temp hot\n", "not a number")])
+def test_header_temperature_garbled(tmp_path, text, message):
+    (tmp_path / "header.spice").write_text(text)
+    with pytest.raises(DividerError, match=message):
+        header_temperature(tmp_path / "header.spice")
 
 
 # pauses of the closed-loop run

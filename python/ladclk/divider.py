@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 
 import numpy as np
@@ -27,7 +28,13 @@ RING_STEPS = 100
 VCTRL_TOLERANCE = 10e-3
 
 # step run
-STEPS_PER_CKV = 10
+# the step sits at its limit, and Newton needs more iterations a step the more edges a step spans.
+# Six steps a CKV period cost 0.62 to 0.67 of ten at 27 and 125 C, but 1.6 times ten at -40 C, so
+# a cold corner keeps ten. Against 40 steps at ff_hot, CKFB edges sit within 46 ps at six steps and
+# 39 ps at ten.
+STEPS_PER_CKV = 6
+COLD_STEPS_PER_CKV = 10
+COLD = 0.0
 CLOCK_TOLERANCE = 1e-3
 SWING = 0.1
 
@@ -37,8 +44,7 @@ FIRST_STOP = 2e-9
 REFERENCE_LOW = 4e-9
 DATA_LEAD = 100e-12
 SETUP = 1e-9
-STOP_MARGIN = 1.5
-CANDIDATE_GAP = 4
+STOP_MARGIN = 0.5
 TAIL_COUNTS = 2.2
 STEP_PAIRS = ((15, 16), (12, 18))
 HELD_CODES = (13, 14, 17)
@@ -214,21 +220,16 @@ def plan():
     return changes
 
 
-def grid_candidates(old, new):
-    """Where, in CKV periods from the start of the count that holds a change, the
-    second end of count after it may lie, as (earliest, latest) groups.
+def second_ends(old, new):
+    """Where, in CKV periods from the start of the count that holds a change, the second
+    end of count after it may lie, and a length that every first end of count falls short of.
 
-    Either count may divide by the old or the new ratio. Sums closer than
-    CANDIDATE_GAP periods form one group, which one stop at its latest sum serves.
+    Either count may divide by the old or the new ratio. The run stops just after each
+    length in turn, so that the next change can be placed early in the count that follows.
     """
     n_old, n_new = ratio_for(old), ratio_for(new)
-    groups = []
-    for length in sorted({2 * n_old, n_old + n_new, 2 * n_new}):
-        if groups and length - groups[-1][1] < CANDIDATE_GAP:
-            groups[-1] = (groups[-1][0], length)
-        else:
-            groups.append((length, length))
-    return groups
+    lengths = sorted({2 * n_old, n_old + n_new, 2 * n_new})
+    return lengths, (max(n_old, n_new) + lengths[0]) / 2
 
 
 def clock_check(time, ckv, vdd, frequency, start):
@@ -390,19 +391,31 @@ def control(vdd, ckv_period, changes, first_code):
 def find_second_end(old, new, number, wait, last_edge):
     """Lines that stop just after change `number`, take the CKFB edge before it as the
     start of its count, and stop at each possible second end of count until one is seen."""
+    lengths, beyond = second_ends(old, new)
     lines = wait("launch + delay + 5e-11") + last_edge("start") + ["let found = 0"]
-    for earliest, latest in grid_candidates(old, new):
-        lines += ["if found = 0"] + wait(f"start + {latest + STOP_MARGIN:g} * period") + last_edge("edge")
-        lines += [f"if edge > start + {earliest - CANDIDATE_GAP / 2:g} * period", "let found = 1", "end", "end"]
+    for length in lengths:
+        lines += ["if found = 0"] + wait(f"start + {length + STOP_MARGIN:g} * period") + last_edge("edge")
+        lines += [f"if edge > start + {beyond:g} * period", "let found = 1", "end", "end"]
     lines += ["if found = 0", f"echo divider: change {number} finds no CKFB edge that ends a count", "end"]
     return lines
 
 
-def steps_deck(setup, frequency, data):
+def header_temperature(header):
+    """The temperature that a corner's header sets."""
+    found = re.findall(r"^\s*\.temp\s+(\S+)", header.read_text(), re.IGNORECASE | re.MULTILINE)
+    if len(found) != 1:
+        raise DividerError(f"{header} sets the temperature {len(found)} times, once is needed")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise DividerError(f"{header} sets the temperature to '{found[0]}', not a number") from None
+
+
+def steps_deck(setup, frequency, data, temperature):
     changes = plan()
     first = STEP_PAIRS[0][0]
     ckv_period = 1 / frequency
-    step = ckv_period / STEPS_PER_CKV
+    step = ckv_period / (COLD_STEPS_PER_CKV if temperature <= COLD else STEPS_PER_CKV)
     longest = (2 * RATIOS[-1] + HELD_COUNTS * RATIOS[-1]) * ckv_period
     stop = FIRST_LAUNCH + 2 * longest + len(changes) * longest
     lines, names = circuit(setup, frequency, first, FIRST_LAUNCH, stop)
@@ -458,7 +471,7 @@ def ring_fastest(setup):
 
 def judge(setup, frequency):
     """Counted ratios, allowed ratios, change offsets and CKV frequency of the step run."""
-    text, names, codes = steps_deck(setup, frequency, "steps.txt")
+    text, names, codes = steps_deck(setup, frequency, "steps.txt", header_temperature(setup.header))
     setup.cpu += run_ngspice(setup.folder, "steps", text, expected=(PAUSE, STALE))
     log = (setup.folder / "steps.log").read_text()
     check_pauses(log)
