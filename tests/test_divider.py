@@ -353,6 +353,28 @@ def test_steps_deck_clocks_the_divider_from_a_kit_buffer(monkeypatch):
     assert codes[0] == STEP_PAIRS[0][0] and len(codes) == len(plan()) + 1
 
 
+@pytest.mark.parametrize("temperature, step", [(27, "1.111e-10"), (125, "1.111e-10"), (0, "6.667e-11"),
+                                               (-40, "6.667e-11")])
+def test_steps_deck_takes_shorter_steps_when_cold(monkeypatch, temperature, step):
+    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
+    text, _, _ = steps_deck(DeckSetup(), 1500e6, "steps.txt", temperature)
+    assert [line for line in text.splitlines() if line.startswith(".tran ")][0].split()[1] == step
+
+
+@pytest.mark.parametrize("text, temperature", [(".temp -40\n", -40.0), ("* ff\n.param vdd=1.89\n  .TEMP 125\n", 125.0)])
+def test_header_temperature(tmp_path, text, temperature):
+    (tmp_path / "header.spice").write_text(text)
+    assert header_temperature(tmp_path / "header.spice") == temperature
+
+
+@pytest.mark.parametrize("text, message", [("* tt\n", "0 times"), (".temp 27\n.temp 125\n", "2 times"),
+                                           (".temp hot\n", "not a number")])
+def test_header_temperature_garbled(tmp_path, text, message):
+    (tmp_path / "header.spice").write_text(text)
+    with pytest.raises(DividerError, match=message):
+        header_temperature(tmp_path / "header.spice")
+
+
 # the step run judged end to end
 
 RAMP = 30 * PS
@@ -441,28 +463,6 @@ def test_judge_passes_a_divider_that_loads_in_time(monkeypatch, tmp_path):
 def test_judge_catches_a_divider_that_miscounts(monkeypatch, tmp_path, fault):
     wrong, _ = judged(monkeypatch, tmp_path, **fault)
     assert len(wrong) == 1
-
-
-@pytest.mark.parametrize("temperature, step", [(27, "1.111e-10"), (125, "1.111e-10"), (0, "6.667e-11"),
-                                               (-40, "6.667e-11")])
-def test_steps_deck_takes_shorter_steps_when_cold(monkeypatch, temperature, step):
-    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
-    text, _, _ = steps_deck(DeckSetup(), 1500e6, "steps.txt", temperature)
-    assert [line for line in text.splitlines() if line.startswith(".tran ")][0].split()[1] == step
-
-
-@pytest.mark.parametrize("text, temperature", [(".temp -40\n", -40.0), ("* ff\n.param vdd=1.89\n  .TEMP 125\n", 125.0)])
-def test_header_temperature(tmp_path, text, temperature):
-    (tmp_path / "header.spice").write_text(text)
-    assert header_temperature(tmp_path / "header.spice") == temperature
-
-
-@pytest.mark.parametrize("text, message", [("* tt\n", "0 times"), (".temp 27\n.temp 125\n", "2 times"),
-                                           (".temp hot\n", "not a number")])
-def test_header_temperature_garbled(tmp_path, text, message):
-    (tmp_path / "header.spice").write_text(text)
-    with pytest.raises(DividerError, match=message):
-        header_temperature(tmp_path / "header.spice")
 
 
 # pauses of the closed-loop run
