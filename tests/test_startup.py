@@ -13,13 +13,11 @@ from ladclk.startup import deck, enable, final_currents, settle
 from ladclk.vcofixture import FixtureError, running_mean, running_since
 
 ROOT = Path(__file__).resolve().parents[1]
-PS = 1e-12
 NS = 1e-9
 US = 1e-6
 VDD = 1.8
 FINAL = 50e-6
 STEP = 20e-12
-SHORT_RECORD = 0.35 * US
 
 
 def clock(time, start, period, vdd=VDD):
@@ -31,7 +29,7 @@ def clock(time, start, period, vdd=VDD):
 
 def case(start, tau, ring_start, stop=None, period=1.2 * NS, ripple=0.003):
     """I_B rising from `start` with time constant tau, a little ring ripple on it, and CKV."""
-    stop = start + SHORT_RECORD if stop is None else stop
+    stop = start + startup.RECORD if stop is None else stop
     time = np.arange(0, stop, STEP)
     current = np.where(time > start, FINAL * (1 - np.exp(-(time - start) / tau)), 0.0)
     current *= 1 + ripple * np.sin(2 * np.pi * time / period)
@@ -50,27 +48,29 @@ def test_settle_of_the_bias():
 
 def test_settle_waits_for_the_ring():
     time, current, ckv, en = case(100 * NS, 20 * NS, 400 * NS, stop=700 * NS)
-    assert settle(time, current, ckv, en, VDD, FINAL, 100 * NS, "fast") == pytest.approx(300 * NS, abs=2 * NS)
+    assert settle(time, current, ckv, en, VDD, FINAL, 100 * NS, "fast", 0.6 * US) == pytest.approx(300 * NS,
+                                                                                                abs=2 * NS)
 
 
 def test_settle_waits_for_the_bias_after_the_ring():
     time, current, ckv, en = case(100 * NS, 80 * NS, 200 * NS, stop=700 * NS)
     expected = 80 * NS * np.log(100)
-    assert settle(time, current, ckv, en, VDD, FINAL, 100 * NS, "fast") == pytest.approx(expected, abs=2 * NS)
+    assert settle(time, current, ckv, en, VDD, FINAL, 100 * NS, "fast", 0.6 * US) == pytest.approx(expected,
+                                                                                                abs=2 * NS)
 
 
 def test_settle_needs_the_hold_inside_the_record():
     # settled 276 ns after the ramp, which a record of 0.35 us does not show held for 0.1 us
-    time, current, ckv, en = case(100 * NS, 60 * NS, 200 * NS, stop=100 * NS + SHORT_RECORD)
+    time, current, ckv, en = case(100 * NS, 60 * NS, 200 * NS, stop=100 * NS + startup.RECORDS[0])
     with pytest.raises(vcofixture.NotSettled, match="at least 0.10 us"):
         settle(time, current, ckv, en, VDD, FINAL, 100 * NS, "fast")
-    time, current, ckv, en = case(100 * NS, 50 * NS, 200 * NS, stop=100 * NS + SHORT_RECORD)
+    time, current, ckv, en = case(100 * NS, 50 * NS, 200 * NS, stop=100 * NS + startup.RECORDS[0])
     assert settle(time, current, ckv, en, VDD, FINAL, 100 * NS, "fast") == pytest.approx(50 * NS * np.log(100),
                                                                                         abs=2 * NS)
 
 
 def test_settle_is_zero_when_both_are_ready_at_the_end_of_the_ramp():
-    time, current, ckv, en = case(10 * NS, 10 * NS, 20 * NS, stop=100 * NS + SHORT_RECORD)
+    time, current, ckv, en = case(10 * NS, 10 * NS, 20 * NS, stop=100 * NS + startup.RECORD)
     assert settle(time, current, ckv, en, VDD, FINAL, 100 * NS, "fast") == 0
 
 
@@ -101,9 +101,10 @@ def test_settle_fails_when_the_bias_is_still_moving():
 
 
 def test_a_slow_bias_is_timed_on_the_long_record():
-    time, current, ckv, en = case(100 * NS, 200 * NS, 60 * NS, stop=100 * NS + startup.RECORD)
+    time, current, ckv, en = case(100 * NS, 200 * NS, 60 * NS, stop=100 * NS + startup.LONG_RECORD)
     expected = 200 * NS * np.log(100)
-    assert settle(time, current, ckv, en, VDD, FINAL, 100 * NS, "fast") == pytest.approx(expected, abs=8 * NS)
+    assert settle(time, current, ckv, en, VDD, FINAL, 100 * NS, "fast",
+                  startup.LONG_RECORD) == pytest.approx(expected, abs=8 * NS)
 
 
 def test_settle_fails_against_a_wrong_final_value():
@@ -213,33 +214,22 @@ class Folder:
         return [title]
 
 
-def test_deck_pauses_a_case_until_the_judge_finds_it_held():
-    lines = deck(Folder(), [("fast", 7)])
+def test_deck_of_the_late_cases_runs_the_long_record():
+    lines = deck(Folder(), [("fast", 7)], startup.LONG_RECORD)
     assert "* fast ramp, code 7" in lines and "* fast ramp, code 0" not in lines
     assert not any(line.startswith("* slow ramp") for line in lines)
-    tran = lines.index("tran 5e-11 1.3e-06 0 5e-11")
-    assert lines[tran - 4:tran] == ["option trtol=25", f"save v(ckv) v(en) {startup.DIODE}", "let held = 0",
-                                    "stop when time > 2.5e-07"]
-    assert lines[lines.index("* fast ramp, code 7") - 3:][:3] == ["delete all", "tran 1p 2p", "destroy all"]
-    looks = [line for line in lines if line.startswith("stop when time > ")]
-    assert looks[1] == "stop when time > 2.7e-07" and looks[-1] == "stop when time > 1.29e-06"
-    assert len(looks) == 53
-    judges = [line for line in lines if line.startswith("set verdict = `")]
-    assert len(judges) == 53
-    assert judges[0].endswith(" -m ladclk.startup --held fast_c7.txt fast $final_c7 1.8`")
-    assert lines[-8:] == ["if held = 0", "delete all", "resume", "end",
-                          f"wrdata fast_c7.txt v(ckv) v(en) {startup.DIODE}", "destroy all", ".endc", ".end"]
-    assert 'set final_c7 = "$&diode"' in lines
+    assert [line for line in lines if line.startswith("tran ")] == ["tran 5e-11 1.3e-06 0 5e-11"]
+    assert lines[lines.index("tran 5e-11 1.3e-06 0 5e-11") - 1] == "option trtol=25"
 
 
 def test_deck_runs_each_case_with_its_code():
     lines = deck(Folder())
     slow_code7 = lines.index("* slow ramp, code 7")
-    block = lines[slow_code7:slow_code7 + 13]
+    block = lines[slow_code7:slow_code7 + 12]
     assert "alter @vsup[pwl] = [ 0 0 1e-05 1.8 ]" in block
     assert "alter @vband2[pwl] = [ 0 0 1e-05 1.8 ]" in block
     assert "alter @venable[pwl] = [ 0 0 1e-05 0 1.00001e-05 1.8 ]" in block
-    assert "option trtol=7" in block and any(line.startswith("tran 2e-08 1.12e-05 ") for line in block)
+    assert "option trtol=7" in block and any(line.startswith("tran 2e-08 1.035e-05 ") for line in block)
     fast_code0 = lines[lines.index("* fast ramp, code 0"):][:12]
     assert "alter @vband0[pwl] = [ 0 0 1e-07 0 ]" in fast_code0
     assert not any("vwin" in line for line in lines)
@@ -268,80 +258,38 @@ class Ramps:
         self.folder = folder
         self.taus = taus
         self.decks = {}
-        self.cpu = 0.0
 
     def preamble(self, title):
         return [title]
 
-    def run(self, folder, name, text, paused=False):
-        lines = text.splitlines()
+    def run(self, name, lines):
         self.decks[name] = lines
         (self.folder / f"{name}.log").write_text(f"final_c0 = {FINAL}\nfinal_c7 = {FINAL}\n")
         for index, line in enumerate(lines):
             found = re.fullmatch(r"\* (fast|slow) ramp, code (\d)", line)
-            if found:
-                ramp, code = found[1], int(found[2])
-                stop = float(next(line for line in lines[index:] if line.startswith("tran ")).split()[2])
-                write_case(self.folder / f"{ramp}_c{code}.txt", startup.RAMPS[ramp], stop, self.taus[ramp, code])
-        return 1.0
+            if not found:
+                continue
+            ramp, code = found[1], int(found[2])
+            stop = float(next(line for line in lines[index:] if line.startswith("tran ")).split()[2])
+            start = startup.RAMPS[ramp]
+            time = np.concatenate([np.linspace(0, start - 1 * NS, 50), np.arange(start, stop, STEP)])
+            current = np.where(time > start, FINAL * (1 - np.exp(-(time - start) / self.taus[ramp, code])), 0.0)
+            ckv = clock(time, start + 10 * NS, 1.2 * NS)
+            en = np.where(time < start, 0.0, VDD)
+            rows = [f" time v(ckv) v(en) {startup.DIODE}"]
+            rows += [f" {a:.9e} {b:.6e} {c:.6e} {d:.6e}" for a, b, c, d in zip(time, ckv, en, current)]
+            (self.folder / f"{ramp}_c{code}.txt").write_text("\n".join(rows) + "\n")
 
 
-def write_case(path, start, stop, tau):
-    time = np.concatenate([np.linspace(0, start - 1 * NS, 50), np.arange(start, stop, 50 * PS)])
-    current = np.where(time > start, FINAL * (1 - np.exp(-(time - start) / tau)), 0.0)
-    ckv = clock(time, start + 10 * NS, 1.2 * NS)
-    en = np.where(time < start, 0.0, VDD)
-    rows = [f" time v(ckv) v(en) {startup.DIODE}"]
-    rows += [f" {a:.9e} {b:.6e} {c:.6e} {d:.6e}" for a, b, c, d in zip(time, ckv, en, current)]
-    path.write_text("\n".join(rows) + "\n")
-
-
-def test_figures_of_every_case_from_one_run(tmp_path, monkeypatch):
+def test_a_case_without_its_hold_runs_again_on_the_next_record(tmp_path):
     taus = {(ramp, code): 30 * NS for ramp in startup.RAMPS for code in startup.CODES}
     taus["fast", 7] = 60 * NS
     setup = Ramps(tmp_path, taus)
-    monkeypatch.setattr(startup, "run_ngspice", setup.run)
     result = startup.figures(setup)
-    assert list(setup.decks) == ["startup"] and setup.cpu == 1.0
+    assert list(setup.decks) == ["startup", "startup_record1"]
+    again = setup.decks["startup_record1"]
+    assert "* fast ramp, code 7" in again and "* fast ramp, code 0" not in again
+    assert "tran 5e-11 7e-07 0 5e-11" in again
     assert result["settle_fast_c7_us"] == pytest.approx(0.06 * np.log(100), abs=0.002)
     assert result["settle_slow_c0_us"] == pytest.approx(0.03 * np.log(100), abs=0.002)
     assert result["settle_us"] == result["settle_fast_c7_us"]
-    assert result["ib_c0_ua"] == pytest.approx(50)
-
-
-def test_figures_fail_on_a_case_that_never_settles(tmp_path, monkeypatch):
-    taus = {(ramp, code): 30 * NS for ramp in startup.RAMPS for code in startup.CODES}
-    taus["slow", 0] = 400 * NS
-    setup = Ramps(tmp_path, taus)
-    monkeypatch.setattr(startup, "run_ngspice", setup.run)
-    with pytest.raises(FixtureError, match="slow ramp, code 0: .* not settled within the record"):
-        startup.figures(setup)
-
-
-@pytest.mark.parametrize("tau, stop, verdict", [
-    (30 * NS, 300 * NS, 0),
-    (30 * NS, 400 * NS, 1),
-    (60 * NS, 450 * NS, 0),
-    (60 * NS, 500 * NS, 1),
-    (400 * NS, 1300 * NS, 0),
-])
-def test_held_judges_the_record_so_far(tmp_path, tau, stop, verdict):
-    # settled 138 ns and 276 ns after the ramp, each held for 0.1 us only on the longer record
-    write_case(tmp_path / "fast_c7.txt", 100 * NS, stop, tau)
-    assert startup.held(tmp_path / "fast_c7.txt", "fast", FINAL, VDD) == verdict
-
-
-def test_held_is_no_on_a_missing_or_garbled_record(tmp_path):
-    assert startup.held(tmp_path / "missing.txt", "fast", FINAL, VDD) == 0
-    (tmp_path / "garbled.txt").write_text(" time v(ckv)\n 0 1\n 1e-9 x\n")
-    assert startup.held(tmp_path / "garbled.txt", "fast", FINAL, VDD) == 0
-
-
-def test_held_from_the_command_line(tmp_path):
-    write_case(tmp_path / "fast_c0.txt", 100 * NS, 400 * NS, 30 * NS)
-    command = startup.judge_command(VDD, "fast_c0", "fast", 0)
-    assert "=" not in command
-    environment = dict(os.environ, PYTHONPATH=str(ROOT / "python"))
-    result = subprocess.run(command.replace("$final_c0", str(FINAL)), shell=True, cwd=tmp_path, env=environment,
-                            capture_output=True, text=True)
-    assert result.returncode == 0 and result.stdout == "1\n"

@@ -1,13 +1,9 @@
-import os
 import re
-import sys
 
 import numpy as np
 
 from ladclk import measure
-from ladclk.loop import run_ngspice
-from ladclk.vcofixture import (ROOT, FixtureError, NotSettled, bits, circuit, report, running_mean,
-                               running_since)
+from ladclk.vcofixture import FixtureError, NotSettled, bits, circuit, report, running_mean, running_since
 
 CODES = (0, 7)
 RAMPS = {"fast": 100e-9, "slow": 10e-6}
@@ -17,13 +13,13 @@ RAMPS = {"fast": 100e-9, "slow": 10e-6}
 LONGEST_STEP = {"fast": 50e-12, "slow": 20e-9}
 TRTOL = {"fast": 25, "slow": 7}
 # a case is judged once I_B and the ring have stayed settled for HOLD, as long as a pass at the
-# 0.5 us bound stays settled on a 0.6 us record. The run pauses every LOOK_STEP from FIRST_LOOK after
-# the ramp or EN's rise, and a case ends at the first pause at which the judge finds it held, or at
-# RECORD, so that a case that settles late still prints its figure.
+# 0.5 us bound stays settled on a 0.6 us record. The first record holds the corners' settling
+# (0.12 to 0.22 us) and the hold, and a case without its hold runs again on the next record, so
+# that its figure is still printed.
 HOLD = 0.1e-6
-FIRST_LOOK = 0.15e-6
-LOOK_STEP = 20e-9
-RECORD = 1.2e-6
+RECORDS = (0.35e-6, 0.6e-6, 1.2e-6)
+RECORD = RECORDS[0]
+LONG_RECORD = RECORDS[-1]
 EDGE = 100e-12
 TOLERANCE = 0.01
 MEAN_WIDTH = 10e-9
@@ -45,12 +41,7 @@ def enable(vdd, name):
     return f"[ 0 0 {length:.6g} 0 {length + EDGE:.6g} {vdd} ]"
 
 
-def judge_command(vdd, case, name, code):
-    """Command that prints 1 when the record so far of a case is settled and held, else 0."""
-    return f"{sys.executable} -m ladclk.startup --held {case}.txt {name} $final_c{code} {vdd}"
-
-
-def deck(setup, cases=None):
+def deck(setup, cases=None, record=RECORD):
     vdd = setup.vdd
     cases = [(name, code) for name in RAMPS for code in CODES] if cases is None else cases
     fast = f"dc {vdd} pwl(0 0 {RAMPS['fast']:.6g} {vdd})"
@@ -63,17 +54,10 @@ def deck(setup, cases=None):
     for code in CODES:
         for index, bit in enumerate(bits(code, 3)):
             lines += [f"alter vband{index} dc = {vdd if bit else 0}"]
-        lines += ["op", f"let diode = {DIODE}", f'echo "final_c{code} = $&diode"', f'set final_c{code} = "$&diode"',
-                  "destroy all"]
+        lines += ["op", f"let diode = {DIODE}", f'echo "final_c{code} = $&diode"', "destroy all"]
 
     for name, code in cases:
         length = RAMPS[name]
-        case = f"{name}_c{code}"
-
-        # a stop before the time at which the last case paused is refused, and a device vector
-        # stays at its old value after a paused run, so a short run resets the time and the saves
-        # are given again
-        lines += ["delete all", "tran 1p 2p", "destroy all"]
         lines.append(f"* {name} ramp, code {code}")
         for source in ("vsup", "vdig", "vpark"):
             lines.append(f"alter @{source}[pwl] = {ramp(vdd, length)}")
@@ -83,19 +67,8 @@ def deck(setup, cases=None):
 
         # large steps while EN is low, and the ring's edges set the step once it runs
         step = LONGEST_STEP[name]
-        looks = length + np.arange(FIRST_LOOK, RECORD, LOOK_STEP)
-        lines += [f"option trtol={TRTOL[name]}", f"save v(ckv) v(en) {DIODE}", "let held = 0",
-                  f"stop when time > {looks[0]:.6g}", f"tran {step:.3g} {length + RECORD:.6g} 0 {step:.3g}"]
-
-        # judged at each pause until held
-        for index, look in enumerate(looks):
-            if index:
-                lines += ["if held = 0", "delete all", f"stop when time > {look:.6g}", "resume", "end"]
-            lines += ["if held = 0", f"wrdata {case}.txt v(ckv) v(en) {DIODE}",
-                      f"set verdict = `{judge_command(vdd, case, name, code)}`",
-                      "if $verdict = 1", "let held = 1", "end", "end"]
-        lines += ["if held = 0", "delete all", "resume", "end",
-                  f"wrdata {case}.txt v(ckv) v(en) {DIODE}", "destroy all"]
+        lines += [f"option trtol={TRTOL[name]}", f"tran {step:.3g} {length + record:.6g} 0 {step:.3g}",
+                  f"wrdata {name}_c{code}.txt v(ckv) v(en) {DIODE}", "destroy all"]
     return lines + [".endc", ".end"]
 
 
@@ -114,7 +87,7 @@ def final_currents(log):
     return found
 
 
-def settle(time, current, ckv, en, vdd, final, ramp_end, name):
+def settle(time, current, ckv, en, vdd, final, ramp_end, name, record=RECORD):
     """Time from the end of the ramp, or EN's rise, until I_B stays within 1% of final and the ring runs."""
     start = ramp_end
     if name == "slow":
@@ -130,7 +103,7 @@ def settle(time, current, ckv, en, vdd, final, ramp_end, name):
                            "so it has not settled within the record")
     biased = measure.settling_time(grid, mean, final, TOLERANCE * abs(final))
 
-    tail = time >= time[-1] - 0.2 * (time[-1] - start)
+    tail = time >= time[-1] - 0.2 * record
     if np.min(ckv[tail]) > 0.1 * vdd or np.max(ckv[tail]) < 0.9 * vdd:
         raise FixtureError(f"CKV swings {np.min(ckv[tail]):.3f} to {np.max(ckv[tail]):.3f} V at the end, "
                            "not rail to rail")
@@ -144,45 +117,38 @@ def settle(time, current, ckv, en, vdd, final, ramp_end, name):
     return settled - start
 
 
-def held(path, name, final, vdd):
-    """1 when the record so far shows I_B and the ring settled and held, else 0."""
-    try:
-        wave = measure.load_wrdata(path, ["v(ckv)", "v(en)", DIODE])
-        settle(wave["time"], wave[DIODE], wave["v(ckv)"], wave["v(en)"], vdd, final, RAMPS[name], name)
-    except (FixtureError, measure.MeasurementError):
-        return 0
-    return 1
-
-
-def judge(setup, cases, final):
-    """Settling time of each case, and the reason for each case that failed."""
-    result, failures = {}, []
+def judge(setup, cases, final, record, result, failures):
+    """Settling time of each case into result; the cases that ran out of record are returned."""
+    late = []
     for name, code in cases:
         case = f"{name}_c{code}"
         try:
             wave = measure.load_wrdata(setup.folder / f"{case}.txt", ["v(ckv)", "v(en)", DIODE])
             result[f"settle_{case}_us"] = 1e6 * settle(wave["time"], wave[DIODE], wave["v(ckv)"], wave["v(en)"],
-                                                       setup.vdd, final[code], RAMPS[name], name)
+                                                       setup.vdd, final[code], RAMPS[name], name, record)
+        except NotSettled as error:
+            late.append((name, code))
+            failures[(name, code)] = f"{name} ramp, code {code}: {error}"
         except (FixtureError, measure.MeasurementError) as error:
-            failures.append(f"{name} ramp, code {code}: {error}")
-    return result, failures
-
-
-def run(setup, name, lines):
-    # ngspice's command substitution breaks at an equals sign, so the judge takes its path and a
-    # single BLAS thread from the environment, which also keeps numpy's start-up short
-    os.environ["PYTHONPATH"] = str(ROOT / "python")
-    os.environ["OPENBLAS_NUM_THREADS"] = "1"
-    setup.cpu += run_ngspice(setup.folder, name, "\n".join(lines) + "\n", paused=True)
+            failures[(name, code)] = f"{name} ramp, code {code}: {error}"
+    return late
 
 
 def figures(setup):
-    cases = [(name, code) for name in RAMPS for code in CODES]
-    run(setup, "startup", deck(setup, cases))
+    late = [(name, code) for name in RAMPS for code in CODES]
+    setup.run("startup", deck(setup, late, RECORDS[0]))
     final = final_currents((setup.folder / "startup.log").read_text())
-    result, failures = judge(setup, cases, final)
+    result, failures = {}, {}
+    late = judge(setup, late, final, RECORDS[0], result, failures)
+    for number, record in enumerate(RECORDS[1:], start=1):
+        if not late:
+            break
+        for case in late:
+            del failures[case]
+        setup.run(f"startup_record{number}", deck(setup, late, record))
+        late = judge(setup, late, final, record, result, failures)
     if failures:
-        raise FixtureError("; ".join(failures))
+        raise FixtureError("; ".join(failures.values()))
     worst = max(result.values())
     result = {"settle_us": worst, **result}
     for code in CODES:
@@ -191,12 +157,7 @@ def figures(setup):
 
 
 def main():
-    if sys.argv[1:2] == ["--held"]:
-        path, name, final, vdd = sys.argv[2:6]
-        print(held(path, name, float(final), float(vdd)))
-        return
     report("startup", figures)
-
 
 if __name__ == "__main__":
     main()
