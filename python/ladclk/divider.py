@@ -30,8 +30,9 @@ VCTRL_TOLERANCE = 10e-3
 # step run
 # the step sits at its limit, and Newton needs more iterations a step the more edges a step spans.
 # Six steps a CKV period cost 0.62 to 0.67 of ten at 27 and 125 C, but 1.6 times ten at -40 C, so
-# a cold corner keeps ten. Against 40 steps at ff_hot, CKFB edges sit within 46 ps at six steps and
-# 39 ps at ten.
+# a cold corner keeps ten. Against 20 or 40 steps at tt, ss, ss_rlow and ff_hot, CKFB edges come 13
+# to 46 ps late on average at six steps and 25 to 31 ps at ten, and at most 46 to 120 ps off at six
+# steps against 39 to 53 ps at ten.
 STEPS_PER_CKV = 6
 COLD_STEPS_PER_CKV = 10
 COLD = 0.0
