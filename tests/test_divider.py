@@ -18,7 +18,6 @@ from ladclk.divider import (
     clock_check,
     code_events,
     covered_bins,
-    header_temperature,
     offsets_hit,
     period_counts,
     plan,
@@ -342,37 +341,15 @@ class DeckSetup:
 
 def test_steps_deck_clocks_the_divider_from_a_kit_buffer(monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
-    text, names, codes = steps_deck(DeckSetup(), 1500e6, "steps.txt", 27)
+    text, names, codes = steps_deck(DeckSetup(), 1500e6, "steps.txt")
     lines = text.splitlines()
     assert "vclock clock_source 0 sin(0.9 0.9 1.5e+09 0 0 90)" in lines
     assert "rclock clock_source clock_in 50" in lines
     assert "xclock clock_in 0 0 vdda vdda ckv sky130_fd_sc_hd__clkbuf_4" in lines
     assert not [line for line in lines if line.split()[-1:] == ["ladclk_vco"]]
-    assert [line for line in lines if line.startswith(".tran ")][0].split()[1] == "1.111e-10"
+    assert [line for line in lines if line.startswith(".tran ")][0].split()[1] == "6.667e-11"
     assert "let period = 6.66666667e-10" in lines
     assert codes[0] == STEP_PAIRS[0][0] and len(codes) == len(plan()) + 1
-
-
-@pytest.mark.parametrize("temperature, step", [(27, "1.111e-10"), (125, "1.111e-10"), (0, "6.667e-11"),
-                                               (-40, "6.667e-11")])
-def test_steps_deck_takes_shorter_steps_when_cold(monkeypatch, temperature, step):
-    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
-    text, _, _ = steps_deck(DeckSetup(), 1500e6, "steps.txt", temperature)
-    assert [line for line in text.splitlines() if line.startswith(".tran ")][0].split()[1] == step
-
-
-@pytest.mark.parametrize("text, temperature", [(".temp -40\n", -40.0), ("* ff\n.param vdd=1.89\n  .TEMP 125\n", 125.0)])
-def test_header_temperature(tmp_path, text, temperature):
-    (tmp_path / "header.spice").write_text(text)
-    assert header_temperature(tmp_path / "header.spice") == temperature
-
-
-@pytest.mark.parametrize("text, message", [("* tt\n", "0 times"), (".temp 27\n.temp 125\n", "2 times"),
-                                           (".temp hot\n", "not a number")])
-def test_header_temperature_garbled(tmp_path, text, message):
-    (tmp_path / "header.spice").write_text(text)
-    with pytest.raises(DividerError, match=message):
-        header_temperature(tmp_path / "header.spice")
 
 
 # the step run judged end to end

@@ -1,5 +1,4 @@
 import os
-import re
 import sys
 
 import numpy as np
@@ -28,14 +27,11 @@ RING_STEPS = 100
 VCTRL_TOLERANCE = 10e-3
 
 # step run
-# the step sits at its limit, and Newton needs more iterations a step the more edges a step spans.
-# Six steps a CKV period cost 0.62 to 0.67 of ten at 27 and 125 C, but 1.6 times ten at -40 C, so
-# a cold corner keeps ten. Against 20 or 40 steps at tt, ss, ss_rlow and ff_hot, CKFB edges come 13
-# to 46 ps late on average at six steps and 25 to 31 ps at ten, and at most 46 to 120 ps off at six
-# steps against 39 to 53 ps at ten.
-STEPS_PER_CKV = 6
-COLD_STEPS_PER_CKV = 10
-COLD = 0.0
+# the step sits at its limit. Against 20 or 40 steps a CKV period at tt, ss, ss_rlow and ff_hot, CKFB
+# edges come 25 to 31 ps late on average at ten steps and at most 39 to 53 ps off. Six steps cost
+# 0.62 to 0.67 of ten when warm but put single edges up to 120 ps off, a fifth of the fastest CKV
+# period, so every corner keeps ten.
+STEPS_PER_CKV = 10
 CLOCK_TOLERANCE = 1e-3
 SWING = 0.1
 
@@ -401,22 +397,11 @@ def find_second_end(old, new, number, wait, last_edge):
     return lines
 
 
-def header_temperature(header):
-    """The temperature that a corner's header sets."""
-    found = re.findall(r"^\s*\.temp\s+(\S+)", header.read_text(), re.IGNORECASE | re.MULTILINE)
-    if len(found) != 1:
-        raise DividerError(f"{header} sets the temperature {len(found)} times, once is needed")
-    try:
-        return float(found[0])
-    except ValueError:
-        raise DividerError(f"{header} sets the temperature to '{found[0]}', not a number") from None
-
-
-def steps_deck(setup, frequency, data, temperature):
+def steps_deck(setup, frequency, data):
     changes = plan()
     first = STEP_PAIRS[0][0]
     ckv_period = 1 / frequency
-    step = ckv_period / (COLD_STEPS_PER_CKV if temperature <= COLD else STEPS_PER_CKV)
+    step = ckv_period / STEPS_PER_CKV
     longest = (2 * RATIOS[-1] + HELD_COUNTS * RATIOS[-1]) * ckv_period
     stop = FIRST_LAUNCH + 2 * longest + len(changes) * longest
     lines, names = circuit(setup, frequency, first, FIRST_LAUNCH, stop)
@@ -472,7 +457,7 @@ def ring_fastest(setup):
 
 def judge(setup, frequency):
     """Counted ratios, allowed ratios, change offsets and CKV frequency of the step run."""
-    text, names, codes = steps_deck(setup, frequency, "steps.txt", header_temperature(setup.header))
+    text, names, codes = steps_deck(setup, frequency, "steps.txt")
     setup.cpu += run_ngspice(setup.folder, "steps", text, expected=(PAUSE, STALE))
     log = (setup.folder / "steps.log").read_text()
     check_pauses(log)
