@@ -234,6 +234,19 @@ def test_detector_with_up_stuck_high_fails():
         detector_timing(time, ckref, up, 1.8)
 
 
+def test_detector_record_holds_a_slow_pulse_and_fails_on_a_late_one():
+    from ladclk.fit import PFD_EDGE, PFD_STOP
+    time, ckref, up = detector_waves(190e-12, 290e-12)
+    kept = time <= PFD_STOP
+    assert PFD_EDGE == 1e-9
+    delay, width = detector_timing(time[kept], ckref[kept], up[kept], 1.8)
+    assert (delay, width) == (pytest.approx(140e-12, abs=2e-12), pytest.approx(290e-12, abs=2e-12))
+    time, ckref, up = detector_waves(190e-12, 1.5e-9)
+    kept = time <= PFD_STOP
+    with pytest.raises(FitError, match="does not fall"):
+        detector_timing(time[kept], ckref[kept], up[kept], 1.8)
+
+
 # run output
 
 def test_echoes_are_read():
@@ -307,10 +320,10 @@ def test_chained_runs_are_sized_across_skipped_bands(tmp_path):
     assert text.count("\ntran ") == 6 and text.count("wrdata tune_") == 6
     assert "alter vwin dc = $fit_top" in text
 
-    # eight periods of the guess and a nanosecond, the first band's ends with the reach beyond the plan's
-    assert "let stop = 1e-09 + ($mid_period/1.331)*8*1.0" in text
-    assert "let stop = 1e-09 + ($mid_period*1.37)*8*1.15" in text
-    assert text.count("rise=1\n") == 6 and text.count("rise=5\n") == 6
+    # nine periods of the guess and a nanosecond, the first band's ends with the reach beyond the plan's
+    assert "let stop = 1e-09 + ($mid_period/1.331)*9*1.0" in text
+    assert "let stop = 1e-09 + ($mid_period*1.37)*9*1.15" in text
+    assert text.count("rise=2\n") == 6 and text.count("rise=6\n") == 6
 
 
 def test_single_runs_take_the_fixed_settings(tmp_path):
@@ -484,7 +497,7 @@ def test_a_run_is_read_over_the_cycles_after_its_start():
     # the same cycles however long the run, and from the second cycle on, past the slow first one
     window = settled_window(wave["time"], wave["v(ckv)"], 0.9)
     assert window.size == MEASURE_PERIODS + 1
-    assert SETTLE_PERIODS == 1 and window[0] == pytest.approx(2.5e-9 + 1.8e-9 + 0.25 * 1.5e-9, abs=2e-12)
+    assert SETTLE_PERIODS == 2 and window[0] == pytest.approx(2.5e-9 + 1.8e-9 + 1.25 * 1.5e-9, abs=2e-12)
     cut = read_run(wave["time"], wave, 0.9, end=window[-1] + 1e-12)
     assert cut.frequency == pytest.approx(reading.frequency, rel=1e-9)
 
@@ -498,12 +511,12 @@ def test_a_drifting_ring_fails():
 
 def test_a_short_or_stopped_record_fails():
     from ladclk.fit import read_run
-    wave = ring_record(stop=8e-9)
-    with pytest.raises(FitError, match="rising edges, at least 6"):
+    wave = ring_record(stop=11e-9)
+    with pytest.raises(FitError, match="rising edges, at least 7"):
         read_run(wave["time"], wave, 0.9)
     wave = ring_record()
     with pytest.raises(FitError, match="rising edges"):
-        read_run(wave["time"], wave, 0.9, end=8e-9)
+        read_run(wave["time"], wave, 0.9, end=10e-9)
     wave["v(ckv)"] = np.zeros_like(wave["time"])
     with pytest.raises(FitError, match="rising edges"):
         read_run(wave["time"], wave, 0.9)
@@ -512,7 +525,7 @@ def test_a_short_or_stopped_record_fails():
 def test_a_missing_edge_fails():
     from ladclk.fit import read_run
     wave = ring_record()
-    late = (wave["time"] > 6.5e-9) & (wave["time"] < 8e-9)
+    late = (wave["time"] > 9.5e-9) & (wave["time"] < 11e-9)
     wave["v(ckv)"][late] = 0.0
     with pytest.raises(FitError, match="missing or extra"):
         read_run(wave["time"], wave, 0.9)
@@ -606,16 +619,11 @@ def test_interpolation_refuses_bad_input():
 
 
 def test_a_shape_point_alone_stops_a_period_after_its_read_cycles(tmp_path):
-    from ladclk.fit import KICK_AFTER, RUN_PERIODS, START_TIME, kick_deck, kick_timing
+    from ladclk.fit import KICK_AFTER, kick_deck, kick_timing
     period = 1.25e-9
-    ramp_at = kick_timing(period, kick=False)
-    assert ramp_at + period == pytest.approx(START_TIME + RUN_PERIODS * period)
+    ramp_at = kick_timing(period)
     alone = kick_deck(deck_setup(tmp_path), 4, 1.05, 1.05, ramp_at, period, after=period)
     assert f"tran {period / 55:.4g} {ramp_at + period:.6g} 0 " in alone
     assert f"pwl(0 1.05000 {ramp_at:.6g} 1.05000 " in alone
-
-    # the ramp waits nine periods, whatever the tuning runs read
-    ramp_at = kick_timing(period)
-    assert ramp_at == pytest.approx(START_TIME + 9 * period)
     whole = kick_deck(deck_setup(tmp_path), 4, 1.05, 1.15, ramp_at, period)
     assert f"tran {period / 55:.4g} {ramp_at + KICK_AFTER:.6g} 0 " in whole

@@ -38,24 +38,20 @@ SHAPE_LIMIT = 5.0
 # the window ends may differ from VREF -+ 0.40 V by the pass gate's drop alone
 WINDOW_TOLERANCE = 2e-3
 
-# tuning runs. The ring starts from its operating point and is read over four cycles from its second
-# rising edge, the same cycles in every run, so that the lines' correction holds for each. After its
-# first cycle the extracted ring's period stays within 0.2% of its later value. Trap at 55 steps a
-# cycle reads about 0.3% low, as the transistor loop does at its 30 ps step. Single cycles scatter by
-# up to 0.5% at that step, so fewer than four cycles fail the check of the two halves at ff.
+# tuning runs. The ring starts from its operating point and is read over four cycles from the second
+# after its first rising edge, the same cycles in every run, so that the lines' correction holds for
+# each. After its first cycle the extracted ring's period stays within 0.2% of its later value. Trap
+# at 55 steps a cycle reads about 0.3% low, as the transistor loop does at its 30 ps step.
 STEPS_PER_CYCLE = vcofixture.STEPS_PER_CYCLE
-SETTLE_PERIODS = 1
+SETTLE_PERIODS = 2
 MEASURE_PERIODS = 4
 HALVES_AGREE = 3e-3
 TUNE_STEP = 40e-12
-TUNE_STOP = 22e-9
+TUNE_STOP = 25e-9
 # the first edge comes 1.5 to 2 periods after the start, and one more period covers a short guess
 START_PERIODS = 2
 START_TIME = 1e-9
 RUN_PERIODS = START_PERIODS + SETTLE_PERIODS + MEASURE_PERIODS + 1
-# the kick's ramp starts nine periods after the ring, a period after a tuning run ends, because the
-# ring's answer to it depends on how far the ring has settled at the ramp
-KICK_PERIODS = 9
 
 # of a set of more than four bands the tuning runs take four, and the others are interpolated by a
 # cubic in the band code through the log of each point's frequency. On the extraction at tt that
@@ -73,8 +69,8 @@ FIRST_REACH = 1.15
 PUSH = {"nf": 0.2e-9, "pf": 0.2e-9}
 PUSH_FALL = 0.1e-9
 
-# detector run. Only the first UP pulse is read, and it ends within 0.4 ns of the reference edge
-# at tt and ff, so the run stops 1.5 ns after that edge.
+# detector run. Only the first UP pulse is read, and it ends within 0.5 ns of the reference edge
+# at tt, ss and ff, so the run stops 1.5 ns after that edge.
 PFD_EDGE = 1e-9
 PFD_STOP = 2.5e-9
 # the step's own control refines the edges, and a 10 ps bound keeps the ring's run short
@@ -836,10 +832,9 @@ def kick_deck(setup, band, start, stop, ramp_at, period, after=KICK_AFTER):
     return "\n".join(lines) + "\n"
 
 
-def kick_timing(period, kick=True):
-    """Start of the ramp: the ring's start from its operating point, then the read cycles at the shape
-    point. A shape point alone ends a period later, where a tuning run ends."""
-    return START_TIME + (KICK_PERIODS if kick else RUN_PERIODS - 1) * period
+def kick_timing(period):
+    """Start of the ramp: the ring's start from its operating point, then the read cycles at the shape point."""
+    return START_TIME + RUN_PERIODS * period
 
 
 def shape_and_kick(setup, band, curve, sensitivity=None, kick=True):
@@ -849,7 +844,7 @@ def shape_and_kick(setup, band, curve, sensitivity=None, kick=True):
     start = float(curve.points[1]) + SHAPE_OFFSET
     stop = start + KICK_HEIGHT if kick else start
     period = 1 / curve.frequency(start)
-    ramp_at = kick_timing(period, kick)
+    ramp_at = kick_timing(period)
     deck = kick_deck(setup, band, start, stop, ramp_at, period, KICK_AFTER if kick else period)
     cpu = run_ngspice(setup.folder, "fit_kick", deck)
     wave = measure.load_wrdata(setup.folder / "fit_kick.txt", POINT_VECTORS)
