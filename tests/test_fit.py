@@ -234,6 +234,19 @@ def test_detector_with_up_stuck_high_fails():
         detector_timing(time, ckref, up, 1.8)
 
 
+def test_detector_record_holds_a_slow_pulse_and_fails_on_a_late_one():
+    from ladclk.fit import PFD_EDGE, PFD_STOP
+    time, ckref, up = detector_waves(190e-12, 290e-12)
+    kept = time <= PFD_STOP
+    assert PFD_EDGE == 1e-9
+    delay, width = detector_timing(time[kept], ckref[kept], up[kept], 1.8)
+    assert (delay, width) == (pytest.approx(140e-12, abs=2e-12), pytest.approx(290e-12, abs=2e-12))
+    time, ckref, up = detector_waves(190e-12, 1.5e-9)
+    kept = time <= PFD_STOP
+    with pytest.raises(FitError, match="does not fall"):
+        detector_timing(time[kept], ckref[kept], up[kept], 1.8)
+
+
 # run output
 
 def test_echoes_are_read():

@@ -69,9 +69,10 @@ FIRST_REACH = 1.15
 PUSH = {"nf": 0.2e-9, "pf": 0.2e-9}
 PUSH_FALL = 0.1e-9
 
-# detector run
+# detector run. Only the first UP pulse is read, and it ends within 0.5 ns of the reference edge
+# at tt, ss and ff, so the run stops 1.5 ns after that edge.
 PFD_EDGE = 1e-9
-PFD_STOP = 4e-9
+PFD_STOP = 2.5e-9
 # the step's own control refines the edges, and a 10 ps bound keeps the ring's run short
 PFD_STEP = 10e-12
 EDGE = 100e-12
