@@ -140,3 +140,24 @@ def test_window_means_of_a_record():
     means, diodes = lines.window_means(wave["time"], wave, edges)
     assert means["pf"] == pytest.approx(0.75, abs=1e-6)
     assert diodes["pf"] == pytest.approx(0.7497, abs=1e-6)
+
+
+def test_the_probe_takes_the_supply_it_is_given():
+    plain = lines.probe_deck([], 1.8, 2, 0.846).splitlines()
+    given = lines.probe_deck([], 1.8, 2, 0.846, supply=1e-3).splitlines()
+    assert [line for line in plain if line.startswith("rsup")] == ["rsup vsup vdda 1"]
+    assert [line for line in given if line.startswith("rsup")] == ["rsup vsup vdda 0.001"]
+    assert len(given) == len(plain)
+
+
+@pytest.mark.parametrize("circuit", [["vsup vsup 0 dc 1.8"],
+                                     ["rsup vsup vdda 1", "rsup vsup vdda 1"]])
+def test_a_fixture_without_exactly_one_supply_resistor_fails(circuit):
+    with pytest.raises(lines.LinesError, match="supply resistors"):
+        lines.supplied_through(circuit, 1e-3)
+
+
+@pytest.mark.parametrize("supply", [0.0, -1.0])
+def test_a_supply_resistance_that_is_not_positive_fails(supply):
+    with pytest.raises(lines.LinesError, match="positive"):
+        lines.supplied_through(["rsup vsup vdda 1"], supply)

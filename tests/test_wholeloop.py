@@ -125,3 +125,74 @@ def test_a_model_shorter_than_the_settling_window_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(behavioural, "phase_step", lambda *args, **kwargs: (ref[:10], errors[:10]))
     with pytest.raises(loop.LoopError, match="the model gives 10 reference edges"):
         wholeloop.evaluate(Place(tmp_path), None, Model(), wave, 4, 16, 16, 0.85, 0.8465, 40 * loop.TREF)
+
+
+def test_the_loop_deck_feeds_vdda_through_the_given_supply(tmp_path):
+    place = Place(tmp_path)
+    place.preamble = lambda title: [title]
+    default = loop.loop_deck(place, 2, 14, 16, 0.85, None, 10e-12, "loop", "loop.txt").splitlines()
+    whole = loop.loop_deck(place, 2, 14, 16, 0.85, None, 10e-12, "loop", "loop.txt", supply=1e-3).splitlines()
+    assert "rsup vsup vdda 1" in default
+    assert [line for line in whole if line.startswith("rsup")] == ["rsup vsup vdda 0.001"]
+
+
+class Stop(Exception):
+    pass
+
+
+def test_every_deck_of_the_whole_loop_takes_its_supply(tmp_path, monkeypatch):
+    from ladclk import trim
+
+    class LoopModel:
+        kvco = 420e6
+
+        def settle_time(self, step, residual):
+            return 1.6e-6
+
+        def phase_step_error(self, step, times):
+            return np.array([5e-12])
+
+    class Fit:
+        def vctrl_for(self, band, target):
+            return 0.85
+
+        def loop(self, ndiv, band, icp):
+            return LoopModel()
+
+    class Start:
+        frequency = 640e6
+
+        def ic_line(self, instance):
+            return f".ic v({instance}.nf)=0.867 v({instance}.pf)=0.795"
+
+    place = Place(tmp_path)
+    place.preamble = lambda title: [title]
+    taken = {}
+
+    def running_start(setup, fit, band, target, options, supply):
+        taken["lines"] = supply
+        return Start(), 0.851
+
+    def converged_preset(setup, band, icp, ndiv, vctrl, start, options, supply):
+        taken["preset"] = supply
+        return vctrl, 0
+
+    def first_feedback_edge(setup, band, icp, ndiv, vctrl, start, options, supply):
+        taken["edge"] = supply
+        return 12e-9
+
+    def run_with_progress(folder, name, text, stop, label):
+        taken["deck"] = [line for line in text.splitlines() if line.startswith("rsup")]
+        raise Stop
+
+    monkeypatch.setattr(loop, "Setup", lambda folder: place)
+    monkeypatch.setattr(loop, "characterise", lambda setup, target: (Fit(), 2))
+    monkeypatch.setattr(trim, "icp_for", lambda ndiv, band: 14)
+    monkeypatch.setattr(loop, "running_start", running_start)
+    monkeypatch.setattr(loop, "converged_preset", converged_preset)
+    monkeypatch.setattr(loop, "first_feedback_edge", first_feedback_edge)
+    monkeypatch.setattr(wholeloop, "run_with_progress", run_with_progress)
+    with pytest.raises(Stop):
+        wholeloop.run(16, tmp_path, 1e-4)
+    assert taken == {"lines": 1e-3, "preset": 1e-3, "edge": 1e-3, "deck": ["rsup vsup vdda 0.001"]}
+    assert wholeloop.SUPPLY_OHMS == 1e-3

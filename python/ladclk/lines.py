@@ -59,18 +59,32 @@ def cycle_means(time, values, edges):
     return float((at[1] - at[0]) / (edges[-1] - edges[0]))
 
 
-def probe_deck(preamble, vdd, band, vctrl, period=None):
-    """The oscillator fixture at one band with VCTRL held by vwin, from its own operating point."""
+def probe_deck(preamble, vdd, band, vctrl, period=None, supply=None):
+    """The oscillator fixture at one band with VCTRL held by vwin, from its own operating point.
+    `supply` replaces the fixture's supply resistance, in Ohms, where given."""
     period = PROBE_FIRST_PERIOD if period is None else period
     step = period / PROBE_STEPS_PER_CYCLE
     stop = PROBE_SETTLE + PROBE_MEASURE + 2 * period
     nodes = [f"v(xvco.{node})" for pair in FILTERED.items() for node in pair]
     lines = list(preamble)
-    lines += vcofixture.circuit(vdd, f"dc {vdd}", [f"dc {vdd if bit else 0}" for bit in bits(band, 3)], "dc 0", "tie")
+    circuit = vcofixture.circuit(vdd, f"dc {vdd}", [f"dc {vdd if bit else 0}" for bit in bits(band, 3)], "dc 0", "tie")
+    if supply is not None:
+        circuit = supplied_through(circuit, supply)
+    lines += circuit
     lines += [f".save v(ckv) {' '.join(nodes)}", ".control", "set wr_singlescale", "set wr_vecnames",
               f"alter vwin dc = {vctrl:.5f}", f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
               f"wrdata lines_probe.txt v(ckv) {' '.join(nodes)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def supplied_through(circuit, supply):
+    """Circuit lines with the resistor from vsup to vdda set to `supply` Ohms."""
+    found = [index for index, line in enumerate(circuit) if line.split()[:3] == ["rsup", "vsup", "vdda"]]
+    if len(found) != 1:
+        raise LinesError(f"the fixture has {len(found)} supply resistors from vsup to vdda, not one")
+    if not supply > 0:
+        raise LinesError(f"the supply resistance must be positive, not {supply}")
+    return circuit[:found[0]] + [f"rsup vsup vdda {supply:g}"] + circuit[found[0] + 1:]
 
 
 def from_record(wave, vdd, band, vctrl, cpu_s=0.0, start=None):
@@ -93,9 +107,10 @@ def from_record(wave, vdd, band, vctrl, cpu_s=0.0, start=None):
                         diode=diode, frequency=float(frequency), cpu_s=cpu_s)
 
 
-def running_lines(folder, preamble, vdd, band, vctrl, period=None, runs=2, name="lines_probe"):
+def running_lines(folder, preamble, vdd, band, vctrl, period=None, runs=2, name="lines_probe", supply=None):
     """Short runs of the ring at `band` and `vctrl`, in `folder`, with `preamble` holding the
-    models, the cells and the divider's input stage. `period` sizes the time step where known.
+    models, the cells and the divider's input stage. `period` sizes the time step where known,
+    and `supply` is the supply resistance where it is not the fixture's own.
     Each run after the first starts the lines where the one before put them, because a line's
     start moves its diode a little through the other line (PF's diode is fed from NF)."""
     if band not in range(8):
@@ -104,14 +119,14 @@ def running_lines(folder, preamble, vdd, band, vctrl, period=None, runs=2, name=
         raise LinesError(f"at least one probe run is needed, got {runs}")
     found = None
     for _ in range(runs):
-        found = probe(folder, preamble, vdd, band, vctrl, period, found, name)
+        found = probe(folder, preamble, vdd, band, vctrl, period, found, name, supply)
         period = 1 / found.frequency
     return found
 
 
-def probe(folder, preamble, vdd, band, vctrl, period, previous, name):
+def probe(folder, preamble, vdd, band, vctrl, period, previous, name, supply=None):
     preamble = list(preamble) + ([] if previous is None else [previous.ic_line()])
-    cpu = run_ngspice(folder, name, probe_deck(preamble, vdd, band, vctrl, period))
+    cpu = run_ngspice(folder, name, probe_deck(preamble, vdd, band, vctrl, period, supply))
     names = ["v(ckv)"] + [f"v(xvco.{node})" for pair in FILTERED.items() for node in pair]
     wave = measure.load_wrdata(folder / "lines_probe.txt", names)
     return from_record(wave, vdd, band, vctrl, cpu + (0.0 if previous is None else previous.cpu_s),

@@ -272,11 +272,12 @@ def reference_lines(vdd, first_edge):
     return [source, "rref refsrc refin 50", "xrefinv refin 0 0 vdig vdig ckref sky130_fd_sc_hd__inv_2"]
 
 
-def loop_deck(setup, band, icp, ndiv, vctrl, first_edge, stop, title, data, start=None, options=()):
+def loop_deck(setup, band, icp, ndiv, vctrl, first_edge, stop, title, data, start=None, options=(), supply=1.0):
     """The transistor core at a preset VCTRL, the reference held high or pulsing from first_edge.
-    `start` holds the running values of the ring's filtered lines, `options` extra option lines."""
+    `start` holds the running values of the ring's filtered lines, `options` extra option lines,
+    and `supply` the resistance from the supply source to VDDA in Ohms."""
     lines = setup.preamble(title) + list(options)
-    lines += [f"vsup vsup 0 {setup.vdd}", "rsup vsup vdda 1"]
+    lines += [f"vsup vsup 0 {setup.vdd}", f"rsup vsup vdda {supply:g}"]
     lines += reference_lines(setup.vdd, first_edge)
     lines += controls(setup.vdd, band, icp, ndiv) + [core_instance()] + loads()
     # filter preset, and the detector idle as after a reset (its power-up state is arbitrary)
@@ -317,13 +318,13 @@ def preset_trials(vctrl, trial):
                     f"{PRESET_STEP * (PRESET_TRIES // 2) * 1e3:.0f} mV of {vctrl:.4f} V")
 
 
-def converged_preset(setup, band, icp, ndiv, vctrl, start=None, options=()):
+def converged_preset(setup, band, icp, ndiv, vctrl, start=None, options=(), supply=1.0):
     """The first preset from which the loop's operating point converges, by short probe runs."""
     folder = transistor_folder(setup)
 
     def probe(preset):
         text = loop_deck(setup, band, icp, ndiv, preset, None, PROBE_STOP, "ladclk loop, operating point", "probe.txt",
-                         start, options)
+                         start, options, supply)
         run_ngspice(folder, "probe", text)
         return measure.load_wrdata(folder / "probe.txt", ["v(vctrl)", "i(vsup)"])
 
@@ -331,11 +332,11 @@ def converged_preset(setup, band, icp, ndiv, vctrl, start=None, options=()):
     return preset, attempt
 
 
-def first_feedback_edge(setup, band, icp, ndiv, vctrl, start=None, options=(), stop=120e-9):
+def first_feedback_edge(setup, band, icp, ndiv, vctrl, start=None, options=(), stop=120e-9, supply=1.0):
     """Time of CKFB's first rising edge with the reference held, so the step can be placed."""
     folder = transistor_folder(setup)
     text = loop_deck(setup, band, icp, ndiv, vctrl, None, stop, "ladclk loop, reference held", "prerun.txt",
-                     start, options)
+                     start, options, supply)
     run_ngspice(folder, "prerun", text)
     wave = measure.load_wrdata(folder / "prerun.txt", ["v(ckfb)", "v(vctrl)", "i(vsup)"])
     if not started_at(wave, vctrl):
@@ -346,12 +347,13 @@ def first_feedback_edge(setup, band, icp, ndiv, vctrl, start=None, options=(), s
     return float(edges[0])
 
 
-def running_start(setup, fit, band, target, options=()):
+def running_start(setup, fit, band, target, options=(), supply=None):
     """Running values of the ring's filtered lines near the lock point, and the VCTRL at which the
     ring runs at `target` with them, so that a transistor run starts in lock. The first probe runs
     at the fitted VCTRL, the second at that VCTRL corrected by the frequency error over the fit's
     Kvco, and a secant step through the two gives the VCTRL. The ring's gain with its lines held
-    is steeper than the fit's curve, whose points each start from their own operating point."""
+    is steeper than the fit's curve, whose points each start from their own operating point.
+    `supply` sets the probe's supply resistance where it is not the fixture's own."""
     from ladclk import fit as fit_module
     from ladclk import lines
 
@@ -359,11 +361,12 @@ def running_start(setup, fit, band, target, options=()):
     kvco = fit.kvco(band, target)
     preamble = fit_module.tuning_preamble(setup, "ladclk loop, running lines") + list(options)
     try:
-        found = lines.running_lines(setup.folder, preamble, setup.vdd, band, fitted, period=1 / target)
+        found = lines.running_lines(setup.folder, preamble, setup.vdd, band, fitted, period=1 / target, supply=supply)
         corrected = fitted - (found.frequency - target) / kvco
         if abs(corrected - fitted) < SECANT_MIN:
             return found, corrected
-        checked = lines.probe(setup.folder, preamble, setup.vdd, band, corrected, 1 / target, found, "lines_probe")
+        checked = lines.probe(setup.folder, preamble, setup.vdd, band, corrected, 1 / target, found, "lines_probe",
+                              supply)
     except lines.LinesError as error:
         raise LoopError(f"running lines: {error}") from None
     return checked, secant_vctrl(fitted, found.frequency, corrected, checked.frequency, target, kvco)

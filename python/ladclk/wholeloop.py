@@ -16,6 +16,11 @@ PROGRESS_STEP = 0.1e-6
 
 # how far the figures of two tolerances may differ
 TOLERANCE_LIMITS = {"whole_lock_error_ps": 10.0, "whole_agreement_pct": 3.0}
+
+# The whole loop and its lines probe feed VDDA through 1 mOhm rather than 1 Ohm. Behind 1 Ohm,
+# VDDA is solved only to reltol times the supply current, and PF, whose gate load sits on VDD
+# behind 10 MOhm, keeps the charge that every time step leaves, so it drifts with the tolerance.
+SUPPLY_OHMS = 1e-3
 PROGRESS_VALUE = re.compile(r"Reference value\s*:\s*(\S+)")
 
 
@@ -84,19 +89,19 @@ def run(ndiv, folder=None, reltol=None, plot=None):
 
     # lock point with the lines running
     lines_before = loop.children_cpu()
-    start, vctrl = loop.running_start(setup, fit, band, target, options)
+    start, vctrl = loop.running_start(setup, fit, band, target, options, SUPPLY_OHMS)
     lines_cpu = loop.children_cpu() - lines_before
 
     # transistor loop from the 2.5 ns step
-    preset, attempts = loop.converged_preset(setup, band, icp, ndiv, vctrl, start, options)
+    preset, attempts = loop.converged_preset(setup, band, icp, ndiv, vctrl, start, options, SUPPLY_OHMS)
     print(f"{setup.corner}: band {band}, ICP {icp}, VCTRL {preset:.4f} V ({vctrl_fitted:.4f} V fitted, "
           f"{vctrl:.4f} V with the lines running), settling {settle * 1e6:.2f} us", file=sys.stderr, flush=True)
-    edge = loop.first_feedback_edge(setup, band, icp, ndiv, preset, start, options)
+    edge = loop.first_feedback_edge(setup, band, icp, ndiv, preset, start, options, supply=SUPPLY_OHMS)
     first_ref = max(edge - PHASE_STEP, 0.2e-9)
     stop = first_ref + settle + MEASURE_CYCLES * TREF + 2e-9
     folder = loop.transistor_folder(setup)
     deck = loop.loop_deck(setup, band, icp, ndiv, preset, first_ref, stop, "ladclk transistor loop", "loop.txt",
-                          start, options)
+                          start, options, SUPPLY_OHMS)
     transistor_cpu = run_with_progress(folder, "loop", interactive(deck), stop, f"{setup.corner} transistor loop")
 
     names = ["v(ckref)", "v(ckfb)", "v(ckout)", "v(vctrl)", "i(vsup)"]
@@ -104,6 +109,7 @@ def run(ndiv, folder=None, reltol=None, plot=None):
     figures = evaluate(setup, fit, model, wave, band, icp, ndiv, preset, vctrl_fitted, settle, plot)
     figures.update({
         "reltol": reltol if reltol is not None else 1e-3,
+        "supply_ohms": SUPPLY_OHMS,
         "residual_ps": residual * 1e12,
         "transistor_cpu_s": transistor_cpu,
         "lines_cpu_s": lines_cpu,
