@@ -78,16 +78,23 @@ def square(time, edges, start_phase=0.0):
     return np.where((phase % 1.0) < 0.5, 1.8, 0.0)
 
 
-def whole_record(errors, ndiv=16, current=6e-3):
-    """A record whose CKFB lags CKREF by `errors`; the clocks run on one period past its end."""
-    ref = 20e-9 + loop.TREF * np.arange(errors.size + 1)
-    fb = ref + np.append(errors, errors[-1])
+def whole_record(errors, ndiv=16, current=6e-3, first_count=18):
+    """A record whose CKFB meets CKREF's first rise 10 ps late, counts `first_count` to its second
+    rise and then lags CKREF by `errors`; the clocks run on one period past its end. Returns the
+    record and the reference rises from the step on."""
+    synced = 20e-9
+    first = synced + 10e-12
+    second = first + first_count * loop.TREF / ndiv
+    stepped = second - errors[0] + loop.TREF * np.arange(errors.size + 1)
+    ref = np.concatenate([[synced], stepped])
+    fb = np.concatenate([[first], stepped + np.append(errors, errors[-1])])
     time = np.arange(0.0, ref[-2] + 10e-9, 5e-12)
-    out = np.concatenate([np.linspace(begin, end, ndiv, endpoint=False) for begin, end in zip(fb[:-1], fb[1:])]
-                         + [fb[-1:]])
+    counts = [first_count] + [ndiv] * (fb.size - 2)
+    out = np.concatenate([np.linspace(begin, end, count, endpoint=False)
+                          for begin, end, count in zip(fb[:-1], fb[1:], counts)] + [fb[-1:]])
     return {"time": time, "v(ckref)": square(time, ref, 0.5), "v(ckfb)": square(time, fb, 0.5),
             "v(ckout)": square(time, out, 0.5), "v(vctrl)": np.full(time.size, 0.85),
-            "i(vsup)": np.full(time.size, -current)}, ref[:-1]
+            "i(vsup)": np.full(time.size, -current)}, stepped[:-1]
 
 
 def test_the_whole_loop_figures_and_plot(tmp_path, monkeypatch):
@@ -112,7 +119,7 @@ def test_the_whole_loop_figures_and_plot(tmp_path, monkeypatch):
     assert figures["step_ps"] == pytest.approx(2460, abs=6)
     assert figures["whole_agreement_pct"] == pytest.approx(30 / 2460 * 100, abs=0.3)
     assert figures["whole_power_mw"] == pytest.approx(6e-3 * 1.8 * 1e3)
-    assert figures["first_count"] == 16 and asked["first_count"] is None
+    assert figures["first_count"] == 18 and figures["step_count"] == 16 and asked["first_count"] is None
     assert asked["vctrl"] == pytest.approx(0.8465) and asked["step"] == pytest.approx(2.46e-9, abs=6e-12)
     assert plot.stat().st_size > 10000
 
@@ -177,9 +184,9 @@ def test_every_deck_of_the_whole_loop_takes_its_supply(tmp_path, monkeypatch):
         taken["preset"] = supply
         return vctrl, 0
 
-    def first_feedback_edge(setup, band, icp, ndiv, vctrl, start, options, supply):
+    def first_rises(setup, band, icp, ndiv, vctrl, start, options, supply):
         taken["edge"] = supply
-        return 12e-9
+        return np.array([12e-9, 37e-9])
 
     def run_with_progress(folder, name, text, stop, label):
         taken["deck"] = [line for line in text.splitlines() if line.startswith("rsup")]
@@ -190,9 +197,39 @@ def test_every_deck_of_the_whole_loop_takes_its_supply(tmp_path, monkeypatch):
     monkeypatch.setattr(trim, "icp_for", lambda ndiv, band: 14)
     monkeypatch.setattr(loop, "running_start", running_start)
     monkeypatch.setattr(loop, "converged_preset", converged_preset)
-    monkeypatch.setattr(loop, "first_feedback_edge", first_feedback_edge)
+    monkeypatch.setattr(wholeloop, "first_rises", first_rises)
     monkeypatch.setattr(wholeloop, "run_with_progress", run_with_progress)
     with pytest.raises(Stop):
         wholeloop.run(16, tmp_path, 1e-4)
     assert taken == {"lines": 1e-3, "preset": 1e-3, "edge": 1e-3, "deck": ["rsup vsup vdda 0.001"]}
     assert wholeloop.SUPPLY_OHMS == 1e-3
+
+
+def test_the_reference_meets_the_first_rise_and_steps_at_the_second():
+    assert wholeloop.step_falls([10e-9, 38e-9], 110e-9) == pytest.approx([10e-9, 35.5e-9, 60.5e-9, 85.5e-9])
+    assert wholeloop.step_falls([10e-9, 38e-9], 111e-9)[-1] == pytest.approx(110.5e-9)
+
+
+@pytest.mark.parametrize("rises", [[10e-9, 12e-9], [38e-9, 10e-9]])
+def test_rises_without_room_for_the_step_fail(rises):
+    with pytest.raises(loop.LoopError, match="no room for the step"):
+        wholeloop.step_falls(rises, 110e-9)
+
+
+@pytest.mark.parametrize("edges, expected", [([12e-9, 37e-9, 62e-9], [12e-9, 37e-9]), ([12e-9], None)])
+def test_the_first_two_feedback_rises(tmp_path, monkeypatch, edges, expected):
+    place = Place(tmp_path)
+    place.preamble = lambda title: [title]
+    time = np.arange(0.0, wholeloop.RISES_STOP, 5e-12)
+    wave = {"time": time, "v(ckfb)": square(time, np.array(edges + [edges[-1] + 25e-9]), 0.5),
+            "v(vctrl)": np.full(time.size, 0.85), "i(vsup)": np.full(time.size, -3e-3)}
+    if len(edges) == 1:
+        wave["v(ckfb)"] = np.where(time < edges[0], 0.0, 1.8)
+    monkeypatch.setattr(loop, "run_ngspice", lambda folder, name, text: 1.0)
+    monkeypatch.setattr(loop.measure, "load_wrdata", lambda path, names: wave)
+    if expected is None:
+        with pytest.raises(loop.LoopError, match="CKFB rises 1 times"):
+            wholeloop.first_rises(place, 2, 14, 16, 0.85, None, [], 1e-3)
+    else:
+        rises = wholeloop.first_rises(place, 2, 14, 16, 0.85, None, [], 1e-3)
+        assert rises == pytest.approx(expected, abs=5e-12)

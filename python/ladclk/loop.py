@@ -332,21 +332,6 @@ def converged_preset(setup, band, icp, ndiv, vctrl, start=None, options=(), supp
     return preset, attempt
 
 
-def first_feedback_edge(setup, band, icp, ndiv, vctrl, start=None, options=(), stop=120e-9, supply=1.0):
-    """Time of CKFB's first rising edge with the reference held, so the step can be placed."""
-    folder = transistor_folder(setup)
-    text = loop_deck(setup, band, icp, ndiv, vctrl, None, stop, "ladclk loop, reference held", "prerun.txt",
-                     start, options, supply)
-    run_ngspice(folder, "prerun", text)
-    wave = measure.load_wrdata(folder / "prerun.txt", ["v(ckfb)", "v(vctrl)", "i(vsup)"])
-    if not started_at(wave, vctrl):
-        raise LoopError(f"the reference-held run does not start from its operating point at VCTRL {vctrl:.4f} V")
-    edges = measure.crossings(wave["time"], wave["v(ckfb)"], setup.vdd / 2, "rise")
-    if len(edges) == 0:
-        raise LoopError(f"CKFB has no rising edge within {stop * 1e9:.0f} ns of start")
-    return float(edges[0])
-
-
 def running_start(setup, fit, band, target, options=(), supply=None):
     """Running values of the ring's filtered lines near the lock point, and the VCTRL at which the
     ring runs at `target` with them, so that a transistor run starts in lock. The first probe runs

@@ -21,6 +21,11 @@ TOLERANCE_LIMITS = {"whole_lock_error_ps": 10.0, "whole_agreement_pct": 3.0}
 # VDDA is solved only to reltol times the supply current, and PF, whose gate load sits on VDD
 # behind 10 MOhm, keeps the charge that every time step leaves, so it drifts with the tolerance.
 SUPPLY_OHMS = 1e-3
+
+# The divider powers up at a count that the operating point sets (16 at reltol 1e-4 and 18 at 1e-3
+# in one pair), so the reference's first edge meets CKFB's first rise and the step is taken at CKFB's
+# second rise, after which the divider counts N. CKFB rises twice within this time of the start.
+RISES_STOP = 120e-9
 PROGRESS_VALUE = re.compile(r"Reference value\s*:\s*(\S+)")
 
 
@@ -96,11 +101,12 @@ def run(ndiv, folder=None, reltol=None, plot=None):
     preset, attempts = loop.converged_preset(setup, band, icp, ndiv, vctrl, start, options, SUPPLY_OHMS)
     print(f"{setup.corner}: band {band}, ICP {icp}, VCTRL {preset:.4f} V ({vctrl_fitted:.4f} V fitted, "
           f"{vctrl:.4f} V with the lines running), settling {settle * 1e6:.2f} us", file=sys.stderr, flush=True)
-    edge = loop.first_feedback_edge(setup, band, icp, ndiv, preset, start, options, supply=SUPPLY_OHMS)
-    first_ref = max(edge - PHASE_STEP, 0.2e-9)
-    stop = first_ref + settle + MEASURE_CYCLES * TREF + 2e-9
+    rises = first_rises(setup, band, icp, ndiv, preset, start, options, SUPPLY_OHMS)
+    stepped = rises[1] - PHASE_STEP
+    stop = stepped + settle + MEASURE_CYCLES * TREF + 2e-9
+    falls = step_falls(rises, stop)
     folder = loop.transistor_folder(setup)
-    deck = loop.loop_deck(setup, band, icp, ndiv, preset, first_ref, stop, "ladclk transistor loop", "loop.txt",
+    deck = loop.loop_deck(setup, band, icp, ndiv, preset, falls, stop, "ladclk transistor loop", "loop.txt",
                           start, options, SUPPLY_OHMS)
     transistor_cpu = run_with_progress(folder, "loop", interactive(deck), stop, f"{setup.corner} transistor loop")
 
@@ -122,6 +128,31 @@ def run(ndiv, folder=None, reltol=None, plot=None):
     return figures
 
 
+def first_rises(setup, band, icp, ndiv, vctrl, start, options, supply):
+    """Times of CKFB's first two rises with the reference held."""
+    folder = loop.transistor_folder(setup)
+    text = loop.loop_deck(setup, band, icp, ndiv, vctrl, None, RISES_STOP, "ladclk loop, reference held", "prerun.txt",
+                          start, options, supply)
+    loop.run_ngspice(folder, "prerun", text)
+    wave = measure.load_wrdata(folder / "prerun.txt", ["v(ckfb)", "v(vctrl)", "i(vsup)"])
+    if not loop.started_at(wave, vctrl):
+        raise LoopError(f"the reference-held run does not start from its operating point at VCTRL {vctrl:.4f} V")
+    rises = measure.crossings(wave["time"], wave["v(ckfb)"], setup.vdd / 2, "rise")
+    if rises.size < 2:
+        raise LoopError(f"CKFB rises {rises.size} times within {RISES_STOP * 1e9:.0f} ns of start, twice are needed")
+    return rises[:2]
+
+
+def step_falls(rises, stop):
+    """Falls of the reference source: on CKFB's first rise, PHASE_STEP ahead of its second, then
+    every reference period to `stop`."""
+    first, second = (float(rise) for rise in rises)
+    stepped = second - PHASE_STEP
+    if not 0 < first < stepped:
+        raise LoopError(f"CKFB's rises at {first * 1e9:.3f} and {second * 1e9:.3f} ns leave no room for the step")
+    return np.concatenate([[first], stepped + TREF * np.arange(int((stop - stepped) // TREF) + 1)])
+
+
 def evaluate(setup, fit, model, wave, band, icp, ndiv, preset, vctrl_fitted, settle, plot=None):
     """Figures of the whole loop's record, the model's answer to the same step, and the plot."""
     from ladclk import behavioural
@@ -133,7 +164,9 @@ def evaluate(setup, fit, model, wave, band, icp, ndiv, preset, vctrl_fitted, set
     ref = measure.crossings(time, wave["v(ckref)"], level, "rise")
     fb = measure.crossings(time, wave["v(ckfb)"], level, "rise")
     lock = measure.lock_error(ref, fb, TREF, MEASURE_CYCLES)
-    step = measure.edge_errors(ref[:1], fb, TREF)[0]
+    if ref.size < 2 or fb.size < 3:
+        raise LoopError(f"the record holds {ref.size} reference and {fb.size} feedback rises")
+    step = measure.edge_errors(ref[1:2], fb, TREF)[0]
     window = time >= ref[-MEASURE_CYCLES]
     out = measure.crossings(time[window], wave["v(ckout)"][window], level, "rise")
     spur = measure.spur_dbc(out, FREF)
@@ -143,15 +176,16 @@ def evaluate(setup, fit, model, wave, band, icp, ndiv, preset, vctrl_fitted, set
     # VCTRL, and both answer the same phase and frequency step
     vctrl_final = float(np.mean(wave["v(vctrl)"][window]))
     offset = preset - vctrl_final
-    settling = ref[ref < ref[0] + settle]
+    settling = ref[(ref >= ref[1]) & (ref < ref[1] + settle)]
     transistor_errors = measure.edge_errors(settling, fb, TREF)
 
-    # the divider powers up mid-count, so the model is given the same first count
+    # the model is given the divider's count from the step on, which is N once it has run a count
     ckout = measure.crossings(time, wave["v(ckout)"], level, "rise")
     first_count = int(np.count_nonzero((ckout > fb[0]) & (ckout <= fb[1])))
+    step_count = int(np.count_nonzero((ckout > fb[1]) & (ckout <= fb[2])))
     model_edges, model_errors = behavioural.phase_step(
         fit, ndiv, band, icp, vctrl_fitted + offset, step, settle + 4 * TREF, setup.folder / "model",
-        first_count=None if first_count == ndiv else first_count)
+        first_count=None if step_count == ndiv else step_count)
     if model_edges.size < settling.size:
         raise LoopError(f"the model gives {model_edges.size} reference edges, the settling window holds {settling.size}")
     agreement = measure.agreement_pct(model_errors[:settling.size], transistor_errors, step)
@@ -168,6 +202,7 @@ def evaluate(setup, fit, model, wave, band, icp, ndiv, preset, vctrl_fitted, set
         "vctrl_final_v": vctrl_final,
         "preset_offset_mv": offset * 1e3,
         "first_count": first_count,
+        "step_count": step_count,
         "kvco_mhz_per_v": model.kvco / 1e6,
         "crossover_mhz": model.crossover() / 1e6,
         "phase_margin_deg": model.phase_margin(),
@@ -179,7 +214,7 @@ def evaluate(setup, fit, model, wave, band, icp, ndiv, preset, vctrl_fitted, set
         # nearest feedback edge, wrapped, so cycle slips during acquisition still plot
         errors = [fb[np.argmin(np.abs(fb - edge))] - edge for edge in ref]
         loop.plot_lock(plot, setup, time, wave["v(vctrl)"], ref, errors, figures,
-                       model_edges - model_edges[0] + ref[0], model_errors)
+                       model_edges - model_edges[0] + ref[1], model_errors)
     return figures
 
 
