@@ -148,7 +148,33 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Filtered bias lines kicked at the end of the fast window.** On the extracted VCO at ff, I_B stepped +2.2% (code 0) and +1.5% (code 7) when the change detector's window closed, and stayed there behind 10 MOhm, so the start-up bench failed. The layout script raised every net that spans several bias channels in one met3 bundle at 0.8 um pitch and ran each channel track out to it, which laid NF for 190 um between FASTDB and NFR, and PF between NT and PFR (NF had 62.6 fF to switching nets, and the edge of FASTDB put 3.3 mV on it). NF, NFR, PF and PFR now rise in a column of their own between VSS lines, each of their channel tracks lies between two VSS shield tracks, and their landings keep 3 um from other drops. NF has 27.7 fF to switching nets and PF 13.4 fF, the step is -0.2%, and the bench settles in 0.125 us at ff.
 
-**Filtered lines drift in transients at the default reltol.** With the ring running from its operating point at fixed VCTRL (tt, band 2), NF drifts +0.1 mV/us and PF -0.25 mV/us at ngspice's default reltol of 1e-3, so the ring speeds up and the transistor loop follows it down by about 4 mV of VCTRL, and its lock error reads 109 ps at tt against 100 ps. The same fixture drifts 0.011 and 0.067 mV/us at reltol 1e-5 and 0.003 and 0.064 mV/us at 1e-6, and the loop's transistor deck gives 42 ps at reltol 1e-4 in twice the CPU, with VCTRL still creeping. NF's drift is thus mostly numerical, and PF keeps about 0.065 mV/us at the tightest tolerances. A likely cause, not tested, is that the step control judges the error on the 8.5 pF MOS capacitor behind each 10 MOhm resistor against the whole charge it holds. A start in which the band arrives from its neighbour code 1 ns into the run, so that the change detector settles the lines with the ring running, gave 14.9 ps at tt, but its window moved the ring by about 0.7% while the model ran without it, and the model agreement read 275%. Neither is installed, and the lock rows stand open with their figures.
+**Filtered lines drift in transients at the default reltol.** With the ring running at fixed VCTRL from its running lines (tt, band 2, the lines probe of `python/ladclk/lines.py` run for 0.3 to 0.6 us at 55 steps a cycle), PF drifted -1.28 mV/us at ngspice's default reltol of 1e-3, -0.15 mV/us at 1e-4 and -0.022 mV/us at 1e-5, while NF moved +0.07, +0.08 and +0.016 mV/us. The cause is the 1 Ohm through which the decks feed VDDA from an ideal source. VDDA is then solved only to 1 Ohm times the tolerance on the supply current (reltol times a few mA), and PF's gate load (XTF and the ring's PMOS tails, about 4 pF) sits on VDD, so the charge that every time step leaves on it stays behind the 10 MOhm filter. NF's MOS capacitor sits on VSS, which the source sets exactly. Through 1 mOhm, PF drifts -0.19 mV/us at 1e-3 and -0.028 mV/us at 1e-4, and the ring's frequency +321 and +45 ppm/us over 0.6 us, against +1584 and +331 ppm/us through 1 Ohm over 0.5 us. The whole loop and its lines probe now feed VDDA through 1 mOhm.
+
+| Supply | Setting (reltol 1e-3 unless given) | PF (mV/us) | NF (mV/us) |
+|---|---|---|---|
+| 1 Ohm | none | -1.28 | +0.07 |
+| 1 Ohm | reltol 1e-4 | -0.15 | +0.08 |
+| 1 Ohm | reltol 1e-5 | -0.022 | +0.016 |
+| 1 Ohm | abstol 1e-15 | -1.05 | +0.05 |
+| 1 Ohm | Gear's method | -0.78 | +0.10 |
+| 1 Ohm | xmu 0.4 (ring 1.8% faster) | -0.96 | +0.05 |
+| 1 Ohm | trtol 1 | -1.24 | +0.15 |
+| 1 Ohm | half the largest step | -0.75 | +0.60 |
+| 1 Ohm | Sparse 1.3 in place of KLU | -1.27 | +0.07 |
+| 1 Ohm | ground moved to VDD | -1.30 | +0.07 |
+| 1 Ohm | ground moved to PF's level | -1.44 | +0.12 |
+| 100 mOhm | none | -0.56 | +0.04 |
+| 10 mOhm | none | -0.21 | +0.035 |
+| 1 mOhm | none | -0.19 | +0.025 |
+| 1 mOhm | reltol 1e-4 | -0.028 | +0.015 |
+| 1 mOhm | Gear's method | -0.07 | +0.054 |
+| 1 mOhm | trtol 1 | -0.11 | +0.061 |
+| 1 mOhm | half the largest step | -0.56 | +0.098 |
+| 1 mOhm | ground moved to VDD | -0.27 | +0.046 |
+| 1 mOhm | ground moved to 0.8 V | -0.15 | +0.023 |
+| 1 uOhm | none | -0.19 | +0.026 |
+
+None of the options that both runs of a pair would carry removes the drift through 1 Ohm. The step control on the MOS capacitors' charge is not the cause, because a seven times tighter truncation tolerance (trtol 1) leaves the drift as it was, and neither is the tolerance on the lines' own voltage, because moving the deck's ground to PF's level does not reduce it. Below 10 mOhm the supply no longer matters, and about 0.16 mV/us of PF's drift at 1e-3 is still numerical. It moves with the step and shifts to NF under Gear's method and trtol 1, and no setting was found that removes it. At reltol 1e-5 both lines move less than 0.025 mV/us, which bounds the physical part.
 
 **Mismatch samples stalled by the trapezoidal rule.** On the extracted VCO, two of the osc bench's eight mismatch samples at tt did not finish: one stopped on "timestep too small" at a pass gate of the change detector (its body node), at four points, and the other ran for more than 30 minutes on its fifth point. With Gear's method both samples ran, and so did the six others. The oscillator fixture's decks (osc, osc_temp, startup) take Gear's method.
 
