@@ -26,6 +26,7 @@ SUPPLY_OHMS = 1e-3
 # in one pair), so the reference's first edge meets CKFB's first rise and the step is taken at CKFB's
 # second rise, after which the divider counts N. CKFB rises twice within this time of the start.
 RISES_STOP = 120e-9
+SYNC_HOLD = 1e-12
 PROGRESS_VALUE = re.compile(r"Reference value\s*:\s*(\S+)")
 
 
@@ -129,18 +130,31 @@ def run(ndiv, folder=None, reltol=None, plot=None):
 
 
 def first_rises(setup, band, icp, ndiv, vctrl, start, options, supply):
-    """Times of CKFB's first two rises with the reference held."""
+    """Times of CKFB's first two rises: the first with the reference held, the second with the
+    reference meeting the first. A held reference leaves the pump pulling VCTRL down after CKFB's
+    first rise, which would put the second rise about 5 ns late."""
+    first = feedback_rises(setup, band, icp, ndiv, vctrl, start, options, supply, None, "prerun",
+                           "ladclk loop, reference held")[0]
+    rises = feedback_rises(setup, band, icp, ndiv, vctrl, start, options, supply, [first], "synced",
+                           "ladclk loop, reference on CKFB's first rise")
+    if abs(rises[0] - first) > SYNC_HOLD:
+        raise LoopError(f"CKFB's first rise moved from {first * 1e9:.4f} to {rises[0] * 1e9:.4f} ns "
+                        "with the reference on it")
+    return rises[:2]
+
+
+def feedback_rises(setup, band, icp, ndiv, vctrl, start, options, supply, falls, name, title):
     folder = loop.transistor_folder(setup)
-    text = loop.loop_deck(setup, band, icp, ndiv, vctrl, None, RISES_STOP, "ladclk loop, reference held", "prerun.txt",
-                          start, options, supply)
-    loop.run_ngspice(folder, "prerun", text)
-    wave = measure.load_wrdata(folder / "prerun.txt", ["v(ckfb)", "v(vctrl)", "i(vsup)"])
+    text = loop.loop_deck(setup, band, icp, ndiv, vctrl, falls, RISES_STOP, title, f"{name}.txt", start, options,
+                          supply)
+    loop.run_ngspice(folder, name, text)
+    wave = measure.load_wrdata(folder / f"{name}.txt", ["v(ckfb)", "v(vctrl)", "i(vsup)"])
     if not loop.started_at(wave, vctrl):
-        raise LoopError(f"the reference-held run does not start from its operating point at VCTRL {vctrl:.4f} V")
+        raise LoopError(f"the {name} run does not start from its operating point at VCTRL {vctrl:.4f} V")
     rises = measure.crossings(wave["time"], wave["v(ckfb)"], setup.vdd / 2, "rise")
     if rises.size < 2:
         raise LoopError(f"CKFB rises {rises.size} times within {RISES_STOP * 1e9:.0f} ns of start, twice are needed")
-    return rises[:2]
+    return rises
 
 
 def step_falls(rises, stop):
