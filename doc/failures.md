@@ -180,7 +180,20 @@ None of the options that both runs of a pair would carry removes the drift throu
 
 **Filtered lines kicked at the ring's start.** An operating point sets NF and PF equal to their diodes with the ring stopped. When the ring starts from it, its gate charge kicks PF 1.9 mV above its diode's running value at tt (NF 0.1 mV below), and the line creeps back through its 10 MOhm filter for about 70 us, so every run from an operating point measured a ring 0.51% slower at tt, 0.28% at ss and 1.03% at ff (band 4 at VPARK, extracted VCO, two-run probes of `python/ladclk/lines.py`) than the chip's ring after the change detector's window. The block fits and the transistor runs start the lines from initial values found by two short runs of the ring, which leave each line within 0.005 mV of its diode's running value.
 
-**Whole loop depends on the simulator's tolerance.** The whole transistor loop at tt from the 2.5 ns step (extracted VCO, band 2, ICP 14, N = 16, started from the running lines) gave a lock error of 88.7 ps at ngspice's default reltol of 1e-3 and 51.2 ps at 1e-4, against the 10 ps that the two runs must agree within; the agreement with the model was 6.3 and 5.3% (within the 3 points), and the spur -59.1 and -67.4 dBc (`make loop-tolerance` on commit fa23ee1, 2373 and 4165 s of CPU). In both records CKFB settles to a steady lag after about 1.2 us, while the model and the settling run of the loop bench (behavioural oscillator, transistor detector, pump and filter) settle to within 10 ps, so part of the whole loop's offset is numerical and part comes from what only the transistor ring adds, such as its load on VCTRL. The node at fault has not been found, and the pair stands open in `signoff/pending`.
+**Whole loop depends on the simulator's tolerance.** The whole transistor loop at tt from the 2.5 ns step (extracted VCO, band 2, ICP 14, N = 16, started from the running lines) must give lock errors within 10 ps and agreements within 3 points at reltol 1e-3 and 1e-4. On commit fa23ee1 it gave 88.7 and 51.2 ps (agreement 6.3 and 5.3%, 2373 and 4165 s of CPU), with CKFB settling 40 to 80 ps ahead of CKREF while VCTRL fell 1.5 and 0.7 mV/us. Two causes were found in the deck. VDDA came through 1 Ohm, which let PF drift with the tolerance (see above). Once that was fixed, the divider's power-up count, which the operating point sets, came out 18 at 1e-3 and 16 at 1e-4, so the 1e-3 run met a step 3.1 ns larger and gave 109.4 against 60.3 ps. The whole loop now feeds VDDA through 1 mOhm, lets the reference meet CKFB's first rise and steps 2.5 ns ahead of CKFB's second rise. That rise is found by a short run whose reference meets the first, because a held reference lets the pump slow the ring and puts the second rise about 2 ns late. The model is given the divider's count from the step on.
+
+| Figure (`make loop-tolerance` on commit d0dfb1a) | reltol 1e-3 | reltol 1e-4 |
+|---|---|---|
+| Lock error (ps) | 85.9 | 60.5 |
+| Agreement with the model (%) | 6.8 | 5.7 |
+| Spur (dBc) | -58.2 | -61.2 |
+| Power (mW) | 3.29 | 3.29 |
+| Step (ps) | 2387 | 2383 |
+| Divider's power-up count | 18 | 16 |
+| VCTRL over the last 20 cycles (mV/us) | -1.50 | -0.75 |
+| CPU (s) | 1001 | 1819 |
+
+The lock errors still differ by 25.4 ps, so the pair stands open. In the closed loop the lines drift more than in the ring's fixture at fixed VCTRL, at both tolerances. Over 0.1 to 0.5 us of the transistor deck rerun with the lines saved, NF rises 0.09 and 0.13 mV/us and PF falls 0.65 and 0.26 mV/us at 1e-3 and 1e-4, against +0.025 and -0.19 mV/us at 1e-3 and +0.015 and -0.028 mV/us at 1e-4 at fixed VCTRL. PF's numerical drift in the loop is thus about 0.4 mV/us at 1e-3, more than twice the fixture's, and a further drift that the tolerance does not set comes with the closed loop. Its source was not found. Candidates are the step's excursion of VCTRL (about 35 mV in the first 0.3 us) reaching the lines through the steering stage, and the pump's reference XIB, whose gate is NF.
 
 **Short run's correction read after the loop had undone it.** The loop bench's short transistor run first judged the correction by VCTRL over the last reference cycle against the last cycle before the 400 ps step. Once the block fits took the ring to its running lines, the short run started within 2 ps of lock, and the loop undid the phase step within its 11 cycles: VCTRL rose 2.6 to 3.8 mV over the cycles after the step and came back to within 0.01 mV of its start, so the bench reported a wrong correction at tt although the edge error fell from 429 to 16 ps in six cycles. A phase step leaves the frequency as it was, so the bench now reads VCTRL over the two cycles after the step (+3.1 mV in that record).
 
