@@ -132,7 +132,7 @@ def run(ndiv, folder=None, reltol=None, plot=None):
 def first_rises(setup, band, icp, ndiv, vctrl, start, options, supply):
     """Times of CKFB's first two rises: the first with the reference held, the second with the
     reference meeting the first. A held reference leaves the pump pulling VCTRL down after CKFB's
-    first rise, which would put the second rise about 5 ns late."""
+    first rise, which puts the second rise about 2 ns late."""
     first = feedback_rises(setup, band, icp, ndiv, vctrl, start, options, supply, None, "prerun",
                            "ladclk loop, reference held")[0]
     rises = feedback_rises(setup, band, icp, ndiv, vctrl, start, options, supply, [first], "synced",
