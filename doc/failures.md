@@ -193,7 +193,7 @@ None of the options that both runs of a pair would carry removes the drift throu
 | VCTRL over the last 20 cycles (mV/us) | -1.50 | -0.75 |
 | CPU (s) | 1001 | 1819 |
 
-The lock errors still differ by 25.4 ps, so the pair stands open. In the closed loop the lines drift more than in the ring's fixture at fixed VCTRL, at both tolerances. Over 0.1 to 0.5 us of the transistor deck rerun with the lines saved, NF rises 0.09 and 0.13 mV/us and PF falls 0.65 and 0.26 mV/us at 1e-3 and 1e-4, against +0.025 and -0.19 mV/us at 1e-3 and +0.015 and -0.028 mV/us at 1e-4 at fixed VCTRL. PF's numerical drift in the loop is thus about 0.4 mV/us at 1e-3, more than twice the fixture's, and a further drift that the tolerance does not set comes with the closed loop. Its source was not found. It is not the step's excursion of VCTRL (about 35 mV in the first 0.3 us), because the same deck with every reference edge on CKFB's rises, where VCTRL stays within 2 mV, drifts as much (NF +0.07 and +0.13 mV/us, PF -0.83 and -0.38 mV/us at 1e-3 and 1e-4). Five of the differences between the closed loop and the fixture were added to the fixture (1 mOhm supply, 0.3 us) and change nothing.
+The lock errors still differ by 25.4 ps, so the pair stands open. In the closed loop the lines drift more than in the ring's fixture at fixed VCTRL, at both tolerances. Over 0.1 to 0.5 us of the transistor deck rerun with the lines saved, NF rises 0.09 and 0.13 mV/us and PF falls 0.65 and 0.26 mV/us at 1e-3 and 1e-4, against +0.025 and -0.19 mV/us at 1e-3 and +0.015 and -0.028 mV/us at 1e-4 at fixed VCTRL. PF's numerical drift in the loop is thus about 0.4 mV/us at 1e-3, more than twice the fixture's, and a further drift that the tolerance does not set comes with the closed loop. Its source was not found. It is not the step's excursion of VCTRL (about 35 mV in the first 0.3 us), because the same deck with every reference edge on CKFB's rises, where VCTRL stays within 2 mV, drifts as much (NF +0.07 and +0.13 mV/us, PF -0.83 and -0.38 mV/us at 1e-3 and 1e-4). Six of the differences between the closed loop and the fixture were added to the fixture (1 mOhm supply, 0.3 us) and change nothing.
 
 | Added to the fixture | NF at 1e-3, 1e-4 (mV/us) | PF at 1e-3, 1e-4 (mV/us) |
 |---|---|---|
@@ -203,8 +203,9 @@ The lock errors still differ by 25.4 ps, so the pair stands open. In the closed 
 | the whole divider at N = 16 | +0.022, +0.014 | -0.19, -0.013 |
 | breakpoints where the reference's fall | +0.036 | -0.18 |
 | the loop deck's first step of 5 ps and its operating-point fallback | +0.025 | -0.19 |
+| detector, pump and whole divider on a 40 MHz reference, VCTRL on a source | +0.024, +0.013 | -0.15, -0.011 |
 
-The detector and the reference's kit inverter remain to be tried.
+The drift that the closed loop adds thus needs the loop itself, with VCTRL moved by the pump through the filter, and it remains to be found whether it is physical.
 
 **Short run's correction read after the loop had undone it.** The loop bench's short transistor run first judged the correction by VCTRL over the last reference cycle against the last cycle before the 400 ps step. Once the block fits took the ring to its running lines, the short run started within 2 ps of lock, and the loop undid the phase step within its 11 cycles: VCTRL rose 2.6 to 3.8 mV over the cycles after the step and came back to within 0.01 mV of its start, so the bench reported a wrong correction at tt although the edge error fell from 429 to 16 ps in six cycles. A phase step leaves the frequency as it was, so the bench now reads VCTRL over the two cycles after the step (+3.1 mV in that record).
 
