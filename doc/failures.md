@@ -148,13 +148,64 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Filtered bias lines kicked at the end of the fast window.** On the extracted VCO at ff, I_B stepped +2.2% (code 0) and +1.5% (code 7) when the change detector's window closed, and stayed there behind 10 MOhm, so the start-up bench failed. The layout script raised every net that spans several bias channels in one met3 bundle at 0.8 um pitch and ran each channel track out to it, which laid NF for 190 um between FASTDB and NFR, and PF between NT and PFR (NF had 62.6 fF to switching nets, and the edge of FASTDB put 3.3 mV on it). NF, NFR, PF and PFR now rise in a column of their own between VSS lines, each of their channel tracks lies between two VSS shield tracks, and their landings keep 3 um from other drops. NF has 27.7 fF to switching nets and PF 13.4 fF, the step is -0.2%, and the bench settles in 0.125 us at ff.
 
-**Filtered lines drift in transients at the default reltol.** With the ring running from its operating point at fixed VCTRL (tt, band 2), NF drifts +0.1 mV/us and PF -0.25 mV/us at ngspice's default reltol of 1e-3, so the ring speeds up and the transistor loop follows it down by about 4 mV of VCTRL, and its lock error reads 109 ps at tt against 100 ps. The same fixture drifts 0.011 and 0.067 mV/us at reltol 1e-5 and 0.003 and 0.064 mV/us at 1e-6, and the loop's transistor deck gives 42 ps at reltol 1e-4 in twice the CPU, with VCTRL still creeping. NF's drift is thus mostly numerical, and PF keeps about 0.065 mV/us at the tightest tolerances. A likely cause, not tested, is that the step control judges the error on the 8.5 pF MOS capacitor behind each 10 MOhm resistor against the whole charge it holds. A start in which the band arrives from its neighbour code 1 ns into the run, so that the change detector settles the lines with the ring running, gave 14.9 ps at tt, but its window moved the ring by about 0.7% while the model ran without it, and the model agreement read 275%. Neither is installed, and the lock rows stand open with their figures.
+**Filtered lines drift in transients at the default reltol.** With the ring running at fixed VCTRL from its running lines (tt, band 2, the lines probe of `python/ladclk/lines.py` run for 0.3 to 0.6 us at 55 steps a cycle), PF drifted -1.28 mV/us at ngspice's default reltol of 1e-3, -0.15 mV/us at 1e-4 and -0.022 mV/us at 1e-5, while NF moved +0.07, +0.08 and +0.016 mV/us. The cause is the 1 Ohm through which the decks feed VDDA from an ideal source. VDDA is then solved only to 1 Ohm times the tolerance on the supply current (reltol times a few mA), and PF's gate load (XTF and the ring's PMOS tails, about 4 pF) sits on VDD, so the charge that every time step leaves on it stays behind the 10 MOhm filter. NF's MOS capacitor sits on VSS, which the source sets exactly. Through 1 mOhm, PF drifts -0.19 mV/us at 1e-3 and -0.028 mV/us at 1e-4, and the ring's frequency +321 and +45 ppm/us over 0.6 us, against +1584 and +331 ppm/us through 1 Ohm over 0.5 us. The whole loop and its lines probe now feed VDDA through 1 mOhm.
+
+| Supply | Setting (reltol 1e-3 unless given) | PF (mV/us) | NF (mV/us) |
+|---|---|---|---|
+| 1 Ohm | none | -1.28 | +0.07 |
+| 1 Ohm | reltol 1e-4 | -0.15 | +0.08 |
+| 1 Ohm | reltol 1e-5 | -0.022 | +0.016 |
+| 1 Ohm | abstol 1e-15 | -1.05 | +0.05 |
+| 1 Ohm | Gear's method | -0.78 | +0.10 |
+| 1 Ohm | xmu 0.4 (ring 1.8% faster) | -0.96 | +0.05 |
+| 1 Ohm | trtol 1 | -1.24 | +0.15 |
+| 1 Ohm | half the largest step | -0.75 | +0.60 |
+| 1 Ohm | Sparse 1.3 in place of KLU | -1.27 | +0.07 |
+| 1 Ohm | ground moved to VDD | -1.30 | +0.07 |
+| 1 Ohm | ground moved to PF's level | -1.44 | +0.12 |
+| 100 mOhm | none | -0.56 | +0.04 |
+| 10 mOhm | none | -0.21 | +0.035 |
+| 1 mOhm | none | -0.19 | +0.025 |
+| 1 mOhm | reltol 1e-4 | -0.028 | +0.015 |
+| 1 mOhm | Gear's method | -0.07 | +0.054 |
+| 1 mOhm | trtol 1 | -0.11 | +0.061 |
+| 1 mOhm | half the largest step | -0.56 | +0.098 |
+| 1 mOhm | ground moved to VDD | -0.27 | +0.046 |
+| 1 mOhm | ground moved to 0.8 V | -0.15 | +0.023 |
+| 1 uOhm | none | -0.19 | +0.026 |
+
+None of the options that both runs of a pair would carry removes the drift through 1 Ohm. The step control on the MOS capacitors' charge is not the cause, because a seven times tighter truncation tolerance (trtol 1) leaves the drift as it was, and neither is the tolerance on the lines' own voltage, because moving the deck's ground to PF's level does not reduce it. Below 10 mOhm the supply no longer matters, and about 0.16 mV/us of PF's drift at 1e-3 is still numerical. It moves with the step and shifts to NF under Gear's method and trtol 1, and no setting was found that removes it. At reltol 1e-5 both lines move less than 0.025 mV/us, which bounds the physical part.
 
 **Mismatch samples stalled by the trapezoidal rule.** On the extracted VCO, two of the osc bench's eight mismatch samples at tt did not finish: one stopped on "timestep too small" at a pass gate of the change detector (its body node), at four points, and the other ran for more than 30 minutes on its fifth point. With Gear's method both samples ran, and so did the six others. The oscillator fixture's decks (osc, osc_temp, startup) take Gear's method.
 
 **Filtered lines kicked at the ring's start.** An operating point sets NF and PF equal to their diodes with the ring stopped. When the ring starts from it, its gate charge kicks PF 1.9 mV above its diode's running value at tt (NF 0.1 mV below), and the line creeps back through its 10 MOhm filter for about 70 us, so every run from an operating point measured a ring 0.51% slower at tt, 0.28% at ss and 1.03% at ff (band 4 at VPARK, extracted VCO, two-run probes of `python/ladclk/lines.py`) than the chip's ring after the change detector's window. The block fits and the transistor runs start the lines from initial values found by two short runs of the ring, which leave each line within 0.005 mV of its diode's running value.
 
-**Whole loop depends on the simulator's tolerance.** The whole transistor loop at tt from the 2.5 ns step (extracted VCO, band 2, ICP 14, N = 16, started from the running lines) gave a lock error of 88.7 ps at ngspice's default reltol of 1e-3 and 51.2 ps at 1e-4, against the 10 ps that the two runs must agree within; the agreement with the model was 6.3 and 5.3% (within the 3 points), and the spur -59.1 and -67.4 dBc (`make loop-tolerance` on commit fa23ee1, 2373 and 4165 s of CPU). In both records CKFB settles to a steady lag after about 1.2 us, while the model and the settling run of the loop bench (behavioural oscillator, transistor detector, pump and filter) settle to within 10 ps, so part of the whole loop's offset is numerical and part comes from what only the transistor ring adds, such as its load on VCTRL. The node at fault has not been found, and the pair stands open in `signoff/pending`.
+**Whole loop depends on the simulator's tolerance.** The whole transistor loop at tt from the 2.5 ns step (extracted VCO, band 2, ICP 14, N = 16, started from the running lines) must give lock errors within 10 ps and agreements within 3 points at reltol 1e-3 and 1e-4. On commit fa23ee1 it gave 88.7 and 51.2 ps (agreement 6.3 and 5.3%, 2373 and 4165 s of CPU), with CKFB settling 40 to 80 ps ahead of CKREF while VCTRL fell 1.5 and 0.7 mV/us. Two causes were found in the deck. VDDA came through 1 Ohm, which let PF drift with the tolerance (see above). Once that was fixed, the divider's power-up count, which the operating point sets, came out 18 at 1e-3 and 16 at 1e-4, so the 1e-3 run met a step 3.1 ns larger and gave 109.4 against 60.3 ps. The whole loop now feeds VDDA through 1 mOhm, lets the reference meet CKFB's first rise and steps 2.5 ns ahead of CKFB's second rise. That rise is found by a short run whose reference meets the first, because a held reference lets the pump slow the ring and puts the second rise about 2 ns late. The model is given the divider's count from the step on.
+
+| Figure (`make loop-tolerance` on commit d0dfb1a) | reltol 1e-3 | reltol 1e-4 |
+|---|---|---|
+| Lock error (ps) | 85.9 | 60.5 |
+| Agreement with the model (%) | 6.8 | 5.7 |
+| Spur (dBc) | -58.2 | -61.2 |
+| Power (mW) | 3.29 | 3.29 |
+| Step (ps) | 2387 | 2383 |
+| Divider's power-up count | 18 | 16 |
+| VCTRL over the last 20 cycles (mV/us) | -1.50 | -0.75 |
+| CPU (s) | 1001 | 1819 |
+
+The lock errors still differ by 25.4 ps, so the pair stands open. In the closed loop the lines drift more than in the ring's fixture at fixed VCTRL, at both tolerances. Over 0.1 to 0.5 us of the transistor deck rerun with the lines saved, NF rises 0.09 and 0.13 mV/us and PF falls 0.65 and 0.26 mV/us at 1e-3 and 1e-4, against +0.025 and -0.19 mV/us at 1e-3 and +0.015 and -0.028 mV/us at 1e-4 at fixed VCTRL. PF's numerical drift in the loop is thus about 0.4 mV/us at 1e-3, more than twice the fixture's, and a further drift that the tolerance does not set comes with the closed loop. Its source was not found. It is not the step's excursion of VCTRL (about 35 mV in the first 0.3 us), because the same deck with every reference edge on CKFB's rises, where VCTRL stays within 2 mV, drifts as much (NF +0.07 and +0.13 mV/us, PF -0.83 and -0.38 mV/us at 1e-3 and 1e-4). Six of the differences between the closed loop and the fixture were added to the fixture (1 mOhm supply, 0.3 us) and change nothing.
+
+| Added to the fixture | NF at 1e-3, 1e-4 (mV/us) | PF at 1e-3, 1e-4 (mV/us) |
+|---|---|---|
+| nothing | +0.025, +0.015 | -0.19, -0.028 |
+| pump switching every 25 ns | +0.032, +0.015 | -0.20, -0.029 |
+| VCTRL left on the filter | +0.026, +0.015 | -0.195, -0.027 |
+| the whole divider at N = 16 | +0.022, +0.014 | -0.19, -0.013 |
+| breakpoints where the reference's fall | +0.036 | -0.18 |
+| the loop deck's first step of 5 ps and its operating-point fallback | +0.025 | -0.19 |
+| detector, pump and whole divider on a 40 MHz reference, VCTRL on a source | +0.024, +0.013 | -0.15, -0.011 |
+
+The drift that the closed loop adds thus needs the loop itself, with VCTRL moved by the pump through the filter, and it remains to be found whether it is physical.
 
 **Short run's correction read after the loop had undone it.** The loop bench's short transistor run first judged the correction by VCTRL over the last reference cycle against the last cycle before the 400 ps step. Once the block fits took the ring to its running lines, the short run started within 2 ps of lock, and the loop undid the phase step within its 11 cycles: VCTRL rose 2.6 to 3.8 mV over the cycles after the step and came back to within 0.01 mV of its start, so the bench reported a wrong correction at tt although the edge error fell from 429 to 16 ps in six cycles. A phase step leaves the frequency as it was, so the bench now reads VCTRL over the two cycles after the step (+3.1 mV in that record).
 
