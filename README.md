@@ -107,20 +107,21 @@ Configuration ladclk_vco, CI run of commit ce7dea9:
 
 The tables above are those of the CI run of commit ce7dea9 on a clean clone (`bash .ci/run` with an empty HOME on an 8-core machine of this kind), on the drawn VCO. The same machine ran at different speeds over the day, so each CI run is set against the yardstick taken beside it. The CI run of c1521e4, which gave the same figures, took 18.1 minutes of wall time and 86.1 CPU-minutes, children included, and the yardstick alone right after it took 110 s, so the run is over its budget of 150 × 110 / 314 = 53 CPU-minutes by a factor of 1.6, and the loop bench at ff (350 s) is over the 315 s a corner that the same scaling allows (`ci-cpu-time` in `signoff/pending`). The run of ce7dea9 took 28.8 minutes and 143.2 CPU-minutes at a yardstick of 215 s, 1.4 times its budget. The rows that are not met stand in `signoff/pending` with their figures: the model's agreement with the short transistor run at ss and ff, band hold at ss, where the ring drifts 11% and more from -40 to 125 C, and jitter at tt and ss, led by the ring's own noise. The logic flow and the bring-up code are not built yet.
 
-The whole transistor loop from the 2.5 ns step, on the extracted VCO with the other blocks' schematics, from its make targets on commit fa23ee1 (`make lock`, and the runs of `make loop-corners` and `make loop-tolerance`, four at once on an 8-core machine of this kind). Agreement is that of the model started in step with the transistor loop over the whole record.
+The whole transistor loop from the 2.5 ns step, on the extracted VCO with the other blocks' schematics, from its make targets. The tt pair comes from `make loop-tolerance` on commit d0dfb1a, whose deck feeds VDDA through 1 mOhm and places the step on CKFB's second rise; ss and ff come from `make loop-corners` on commit fa23ee1, whose deck fed VDDA through 1 Ohm. Agreement is that of the model started in step with the transistor loop over the whole record.
 
-| Figure | tt | ss | ff | tt at reltol 1e-4 |
+| Figure | tt | tt at reltol 1e-4 | ss | ff |
 |---|---|---|---|---|
-| Lock error over the last 20 cycles (ps) | 88.7 | 84.3 | 66.9 | 51.2 |
-| Reference spur (dBc) | -59.1 | -57.9 | -58.9 | -67.4 |
-| Analog power at 640 MHz (mW) | 3.29 | 2.83 | 3.84 | 3.28 |
-| Model against the transistor loop (%) | 6.3 | 11.4 | 23.4 | 5.3 |
-| Band, ICP | 2, 14 | 4, 9 | 0, 22 | 2, 14 |
-| Settling before the 20 cycles (us) | 1.90 | 2.55 | 1.50 | 1.90 |
-| Simulated time (us) | 2.42 | 3.08 | 2.01 | 2.43 |
-| CPU (s) | 2373 | 2486 | 2539 | 4165 |
+| Run | d0dfb1a | d0dfb1a | fa23ee1 | fa23ee1 |
+| Lock error over the last 20 cycles (ps) | 85.9 | 60.5 | 84.3 | 66.9 |
+| Reference spur (dBc) | -58.2 | -61.2 | -57.9 | -58.9 |
+| Analog power at 640 MHz (mW) | 3.29 | 3.29 | 2.83 | 3.84 |
+| Model against the transistor loop (%) | 6.8 | 5.7 | 11.4 | 23.4 |
+| Band, ICP | 2, 14 | 2, 14 | 4, 9 | 0, 22 |
+| Settling before the 20 cycles (us) | 1.90 | 1.90 | 2.55 | 1.50 |
+| Simulated time (us) | 2.43 | 2.45 | 3.08 | 2.01 |
+| CPU (s) | 1001 | 1819 | 2486 | 2539 |
 
-The whole loop meets the lock rows at every corner, but its lock error depends on the simulator's tolerance (88.7 against 51.2 ps at tt), and in both records CKFB settles 40 to 80 ps ahead of CKREF while VCTRL keeps falling (1.5 mV/us at reltol 1e-3, 0.7 mV/us at 1e-4), which the settling run of the loop bench does not carry (`doc/failures.md`). Since that commit the whole loop sets VCTRL by a secant step through two runs of the ring, so a new `make lock` will not repeat these figures exactly.
+The whole loop meets the lock rows at every corner, but its lock error still depends on the simulator's tolerance (85.9 against 60.5 ps at tt, against the 10 ps within which the pair must agree). In both records CKFB settles ahead of CKREF while VCTRL keeps falling (1.50 mV/us at reltol 1e-3, 0.75 mV/us at 1e-4), because the filtered line PF falls faster in the closed loop than in the ring's own fixture. The settling run of the loop bench does not carry that drift (`doc/failures.md`, `whole-loop-tolerance` in `signoff/pending`). `make lock`, run on a clean clone of commit fa83c1d with an empty HOME, drew the layout, extracted it and ran the whole loop at tt in 16.1 minutes of wall time (960 CPU-seconds), with a lock error of 89.1 ps, a spur of -58.5 dBc, 3.29 mW and an agreement of 6.8%. `doc/lock_tt.png` is that run's plot.
 
 Figures of the blocks from their hand benches (`bench/run.sh DECK CORNER`): the VCO's from its extraction (`view=extracted`, the runs behind the datasheet's schematic-to-extraction table), the others from their schematics. The VCO's drift, step and band-change decks have not been run on the drawn cell.
 
@@ -136,11 +137,11 @@ Figures of the blocks from their hand benches (`bench/run.sh DECK CORNER`): the 
 | | bias frequency noise at 10 kHz and 1 MHz (`ladclk_vco_noise.sp`, on the extraction before the filtered lines were shielded) | 42.8, 15.1 Hz/rtHz | | |
 | ladclk_buf | rise, fall, duty into 100 fF at 640 MHz (`ladclk_buf_drive.sp`) | 87, 72 ps, 49.2% | | |
 
-`doc/noise_tt.png` shows the phase noise by source at tt on the extracted VCO, an estimate from ISF and .noise (`make noise`), `doc/tuning_tt.png` the eight bands at tt on the extracted VCO (`make tune` on commit 7843488), and `doc/lock_tt.png` the whole transistor loop's lock at tt with the model's response beside it (`make lock` on commit fa23ee1). What broke on the way is in `doc/failures.md`.
+`doc/noise_tt.png` shows the phase noise by source at tt on the extracted VCO, an estimate from ISF and .noise (`make noise`), `doc/tuning_tt.png` the eight bands at tt on the extracted VCO (`make tune` on commit 7843488), and `doc/lock_tt.png` the whole transistor loop's lock at tt with the model's response beside it (`make lock` on a clean clone of commit fa83c1d). What broke on the way is in `doc/failures.md`.
 
 ## Running it
 
-Two commands set up and check a fresh machine from the project's root. The first draws and extracts the VCO's layout and runs the main job, the whole transistor loop at tt from the 2.5 ns step (about 45 minutes and 2400 CPU-seconds on an 8-core machine of this kind), prints its figures and writes `doc/lock_tt.png`; it fails if the run fails or outlasts `LOOP_MINUTES`. The second runs the tests.
+Two commands set up and check a fresh machine from the project's root. The first draws and extracts the VCO's layout and runs the main job, the whole transistor loop at tt from the 2.5 ns step (16 to 45 minutes of wall time and 960 to 2400 CPU-seconds on machines of this kind, whose speed differs up to three times), prints its figures and writes `doc/lock_tt.png`; it fails if the run fails or outlasts `LOOP_MINUTES`. The second runs the tests.
 
 ```
 make lock        # N=12..18 selects another ratio, default 16
