@@ -212,3 +212,9 @@ The drift that the closed loop adds thus needs the loop itself, with VCTRL moved
 **Divider powered up mid-count.** At ff the short transistor run failed because the divider's first count after its operating point was 12, not 16, so the second reference edge, placed N CKOUT periods after the first, did not fall on CKFB's second rise. The first two reference edges are now placed on CKFB's first two rises, and the step comes after two more cycles in lock.
 
 **Block fits read too few edges.** When the fits' tuning runs were shortened to read four cycles, the ring's first edge still came 2 to 3 ns after the start, and some runs ended with too few edges, so the model bench stopped at tt. Each run is now read over the same four cycles from the second cycle after its first edge, and its length allows for the first edge.
+
+**Divider bench's count run at six steps a CKV period.** To save CPU, the divider bench's count run was tried at six time steps a CKV period above 0 C in place of ten. It cost 0.62 to 0.67 of the ten-step run and counted every N and NDIV step with no error at all five corners, but against runs at 20 and 40 steps single CKFB edges came up to 120 ps off, a fifth of the fastest CKV period, against at most 53 ps at ten steps. That error is larger than the 20% by which the bench overclocks the divider, so the count run keeps ten steps at every corner, and only the stop at each possible second end of count was kept (0.88 of the earlier cost at tt).
+
+**Start-up judged before the bypass window closes.** A start-up bench that ended each case as soon as the bias had held for 0.1 us cost 0.6 to 0.8 of the staged records, with the same figures, but it stopped before the change detector's bypass window closed, whose close once kicked I_B by 2.2% at ff. The staged records stay. Note that the first record (0.35 us) holds the close at ff (0.31 us after the ramp) but not at tt (0.43 us, a kick of -0.15% in a longer run) or ss (0.59 us, about -0.1%), both well inside the 2% that the row allows.
+
+**Statics sweep falls back to gmin stepping.** The block fit's DC sweep of the band and pump currents holds 100 states in one sweep. ngspice tries a plain Newton step from the previous point at each state, and where that fails it makes a fresh gmin-stepped operating point, about 1 s each: 38 of 100 points at tt and 61 at ff, mostly at a change from UP to DN at one code and after each band switch. Other orders (pump code in Gray order, DN before UP, all UP then all DN, one sweep a code), itl1 40, itl2 150 and rshunt gave no fewer fallbacks or cost more, and dropping the trim codes that a band cannot hold saved 3% while moving the pump line by 0.2%. The sweep stays as it is.
