@@ -140,6 +140,63 @@ def test_preset_that_never_converges_fails(monkeypatch, tmp_path):
     assert len(probes.tried) == loop.PRESET_TRIES
 
 
+def test_a_probe_that_fails_with_a_singular_matrix_moves_to_the_next_preset(monkeypatch, tmp_path):
+    probes = Probes(monkeypatch, {0.947})
+
+    def run_ngspice(folder, name, preset):
+        probes.tried.append(round(preset, 6))
+        if preset != 0.947:
+            raise loop.LoopError("ngspice failed in probe.sp: ['Warning: singular matrix:  check node vctrl']")
+
+    monkeypatch.setattr(loop, "run_ngspice", run_ngspice)
+    assert loop.converged_preset(Folder(tmp_path), 2, 20, 16, 0.946) == (pytest.approx(0.947), 1)
+    assert probes.tried == [0.946, 0.947]
+
+
+class FailingRuns:
+    """Stands in for the short run's paused runs: those at a failed preset report a singular matrix when they quit."""
+
+    def __init__(self, monkeypatch, folder, converging):
+        self.converging, self.tried, self.quit = converging, [], []
+        runs = self
+
+        class Run:
+            def __init__(self, folder, name, preset):
+                self.folder, self.preset = folder, preset
+                runs.tried.append(round(preset, 6))
+
+            def send(self, commands):
+                good = round(self.preset, 6) in runs.converging
+                wave = start(self.preset) if good else start(0.37, current=-0.2)
+                lines = ["time v(ckfb) v(ckout) v(vctrl) i(vsup)"]
+                lines += [f"{t:g} 0 0 {v:g} {i:g}" for t, v, i in zip(wave["time"], wave["v(vctrl)"], wave["i(vsup)"])]
+                (self.folder / "short_leave.txt").write_text("\n".join(lines) + "\n")
+
+            def finish(self):
+                runs.quit.append(round(self.preset, 6))
+                if round(self.preset, 6) not in runs.converging:
+                    raise loop.LoopError("ngspice failed in short.log: ['Warning: singular matrix:  check node vctrl']")
+
+        monkeypatch.setattr(loop, "PausedRun", Run)
+        monkeypatch.setattr(loop, "short_deck", lambda setup, band, icp, ndiv, vctrl, start, stop: vctrl)
+
+
+def test_a_short_run_at_a_singular_preset_moves_to_the_next(monkeypatch, tmp_path):
+    runs = FailingRuns(monkeypatch, tmp_path, {0.87072})
+    run, preset, attempt, wave = loop.started_short_run(Folder(tmp_path), 2, 20, 16, 0.87172, None, 1e-6)
+    assert (preset, attempt) == (pytest.approx(0.87072), 2)
+    assert runs.tried == [0.87172, 0.87272, 0.87072]
+    assert runs.quit == [0.87172, 0.87272]
+    assert wave["v(vctrl)"][0] == pytest.approx(0.87072)
+
+
+def test_a_short_run_singular_at_every_preset_fails(monkeypatch, tmp_path):
+    runs = FailingRuns(monkeypatch, tmp_path, set())
+    with pytest.raises(loop.LoopError, match="converges at no preset"):
+        loop.started_short_run(Folder(tmp_path), 2, 20, 16, 0.87172, None, 1e-6)
+    assert len(runs.tried) == loop.PRESET_TRIES and runs.quit == runs.tried
+
+
 # the drawn VCO in a signoff run
 
 def signoff_setup(monkeypatch, tmp_path, netlist_text):

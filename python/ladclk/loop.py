@@ -307,14 +307,24 @@ def started_at(wave, vctrl):
 
 def preset_trials(vctrl, trial):
     """The first preset, from vctrl in mV steps up and down in turn, from which the loop's operating
-    point converges, its attempt and its record; `trial` runs a deck at a preset and returns its record."""
+    point converges, its attempt and its record; `trial` runs a deck at a preset and returns its record,
+    or None when the run failed."""
     for attempt in range(PRESET_TRIES):
         preset = vctrl + PRESET_STEP * ((attempt + 1) // 2) * (1 if attempt % 2 else -1)
         wave = trial(preset)
-        if started_at(wave, preset):
+        if wave is not None and started_at(wave, preset):
             return preset, attempt, wave
     raise LoopError(f"the loop's operating point converges at no preset within "
                     f"{PRESET_STEP * (PRESET_TRIES // 2) * 1e3:.0f} mV of {vctrl:.4f} V")
+
+
+def abandoned(run):
+    """Quit a paused run whose operating point failed, and keep its log. The log holds the failure
+    that made the trial move on (a singular matrix, for one), so it is not raised again here."""
+    try:
+        run.finish()
+    except LoopError:
+        pass
 
 
 def converged_preset(setup, band, icp, ndiv, vctrl, start=None, options=()):
@@ -324,7 +334,11 @@ def converged_preset(setup, band, icp, ndiv, vctrl, start=None, options=()):
     def probe(preset):
         text = loop_deck(setup, band, icp, ndiv, preset, None, PROBE_STOP, "ladclk loop, operating point", "probe.txt",
                          start, options)
-        run_ngspice(folder, "probe", text)
+        (folder / "probe.txt").unlink(missing_ok=True)
+        try:
+            run_ngspice(folder, "probe", text)
+        except LoopError:
+            return None
         return measure.load_wrdata(folder / "probe.txt", ["v(vctrl)", "i(vsup)"])
 
     preset, attempt, _ = preset_trials(vctrl, probe)
@@ -599,16 +613,20 @@ def started_short_run(setup, band, icp, ndiv, vctrl, start, stop):
 
     def trial(preset):
         if runs:
-            runs.pop().finish()
+            abandoned(runs.pop())
+        (folder / "short_leave.txt").unlink(missing_ok=True)
         runs.append(PausedRun(folder, "short", short_deck(setup, band, icp, ndiv, preset, start, stop)))
-        runs[-1].send(["delete all", *leave])
+        try:
+            runs[-1].send(["delete all", *leave])
+        except LoopError:
+            return None
         return paused_record(folder, "short_leave.txt")
 
     try:
         preset, attempt, wave = preset_trials(vctrl, trial)
     except LoopError:
         for run in runs:
-            run.finish()
+            abandoned(run)
         raise
     return runs[-1], preset, attempt, wave
 
