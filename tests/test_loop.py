@@ -21,6 +21,13 @@ class BandPlan:
         return 0.8 * self.park[band] <= frequency <= 1.2 * self.park[band]
 
 
+@pytest.fixture(autouse=True)
+def typical(monkeypatch):
+    # the band walk's cases are written around a typical band 4 at 640 MHz
+    monkeypatch.setattr(loop, "BAND_TYPICAL", 4)
+    monkeypatch.setattr(loop, "BAND_TYPICAL_FREQUENCY", 640e6)
+
+
 def plan(step=1.10, centre=650e6):
     return {band: centre * step ** (band - 4) for band in range(8)}
 
@@ -84,6 +91,109 @@ def test_characterise_fails_when_no_band_holds(monkeypatch):
     with pytest.raises(loop.LoopError, match="no band holds 640.0 MHz"):
         loop.characterise(Place(), 640e6)
     assert calls[-1] == list(range(8))
+
+
+def test_characterise_from_a_guessed_centre_fits_once(monkeypatch):
+    park = plan(centre=650e6 * 1.10 ** 2)
+    calls = []
+    monkeypatch.setattr(fit_module, "characterize", fake_characterize(park, calls))
+    _, band = loop.characterise(Place(), 640e6, 2)
+    assert calls == [[1, 2, 3]]
+    assert band == 2
+
+
+class Rings:
+    """Stands in for the ring's short runs: each band runs at the frequency given for it."""
+
+    def __init__(self, monkeypatch, park):
+        self.tried = []
+
+        def ring_frequency(setup, preamble, band, vctrl):
+            assert vctrl == pytest.approx(loop.VREF_SHARE * setup.vdd)
+            self.tried.append(band)
+            return park[band]
+
+        monkeypatch.setattr(loop, "ring_frequency", ring_frequency)
+        monkeypatch.setattr(fit_module, "tuning_preamble", lambda setup, title: [title])
+
+
+@pytest.mark.parametrize("bands, target, estimate", [([4], 640e6, 0.838), ([4], 900e6, 4.415), ([1], 640e6, 0.838),
+                                                     ([7], 640e6, 0.838), ([4, 1], 640e6, 0.838)])
+def test_band_estimate_follows_the_steps_measured(bands, target, estimate):
+    park = plan(centre=650e6 * 1.10 ** 3)
+    assert loop.band_estimate({code: park[code] for code in bands}, target) == pytest.approx(estimate, abs=1e-3)
+
+
+def test_band_estimate_takes_the_measured_step():
+    # at 1.15 a code BAND_STEP alone puts the target one code too far down
+    park = plan(step=1.15, centre=640e6 * 1.15 ** 3)
+    assert round(loop.band_estimate({4: park[4]}, 640e6)) == 0
+    assert loop.band_estimate({4: park[4], 0: park[0]}, 640e6) == pytest.approx(1)
+
+
+@pytest.mark.parametrize("low, high", [(700e6, 600e6), (600e6, 600e6), (300e6, 700e6)])
+def test_band_estimate_refuses_bands_out_of_step(low, high):
+    with pytest.raises(loop.LoopError, match="a step of"):
+        loop.band_estimate({1: low, 4: high}, 640e6)
+
+
+def test_band_guess_trusts_a_near_estimate_clear_of_a_midpoint(monkeypatch):
+    rings = Rings(monkeypatch, plan(centre=640e6 * 1.10 ** 2))
+    assert loop.band_guess(Folder("."), 640e6) == 2
+    assert rings.tried == [4]
+
+
+def test_band_guess_at_the_typical_band_runs_once(monkeypatch):
+    rings = Rings(monkeypatch, plan())
+    assert loop.band_guess(Folder("."), 640e6) == 4
+    assert rings.tried == [4]
+
+
+def test_band_guess_checks_a_far_estimate(monkeypatch):
+    rings = Rings(monkeypatch, plan(centre=650e6 * 1.10 ** 3))
+    assert loop.band_guess(Folder("."), 640e6) == 1
+    assert rings.tried == [4, 1]
+
+
+def test_band_guess_checks_an_estimate_near_a_midpoint(monkeypatch):
+    rings = Rings(monkeypatch, plan(centre=640e6 * 1.10 ** 1.6))
+    assert loop.band_guess(Folder("."), 640e6) == 2
+    assert rings.tried == [4, 2]
+
+
+def test_band_guess_takes_the_step_between_its_runs(monkeypatch):
+    rings = Rings(monkeypatch, plan(step=1.12, centre=640e6 * 1.12 ** 3))
+    assert loop.band_guess(Folder("."), 640e6) == 1
+    assert rings.tried == [4, 0]
+
+
+def test_band_guess_stops_after_its_runs(monkeypatch):
+    # every run leaves the estimate next to a midpoint, a code or more away
+    step = 1.10 ** (1.45 / 2.55)
+    rings = Rings(monkeypatch, {4: 640e6 * 1.10 ** 1.45, 3: 640e6 * step ** 1.55, 1: 622e6})
+    assert loop.band_guess(Folder("."), 640e6) == 2
+    assert rings.tried == [4, 3, 1]
+
+
+def test_ring_frequency_reads_the_guess_run(monkeypatch, tmp_path):
+    def run(folder, name, text):
+        assert "alter vwin dc = 0.84600" in text.splitlines()
+        time = np.arange(0, 20.001e-9, 10e-12)
+        level = np.where(np.sin(2 * np.pi * 640e6 * time) > 0, 1.8, 0.0)
+        (folder / "band_guess.txt").write_text(
+            "time v(ckv)\n" + "".join(f"{t:.6e} {v:g}\n" for t, v in zip(time, level)))
+
+    monkeypatch.setattr(loop, "run_ngspice", run)
+    place = Folder(tmp_path)
+    place.vdd = 1.8
+    assert loop.ring_frequency(place, [], 2, 0.846) == pytest.approx(640e6, rel=2e-3)
+
+
+def test_ring_frequency_without_its_record_fails(monkeypatch, tmp_path):
+    (tmp_path / "band_guess.txt").write_text("time v(ckv)\n0 0\n1e-9 1.8\n")
+    monkeypatch.setattr(loop, "run_ngspice", lambda folder, name, text: None)
+    with pytest.raises(loop.measure.MeasurementError, match="no such file"):
+        loop.ring_frequency(Folder(tmp_path), [], 2, 0.846)
 
 
 # operating point of the transistor loop
@@ -289,6 +399,7 @@ class DeckPlace:
 def test_short_deck_holds_the_reference_and_pauses_with_feedback_low():
     deck = loop.short_deck(DeckPlace(), 2, 14, 16, 0.85, None, 480e-9)
     assert "vref refsrc 0 pwl(0 1.8 4.8e-07 1.8)" in deck.splitlines()
+    assert ".option klu" in deck.splitlines()
     control = deck[deck.index(".control"):]
     assert [line for line in control.splitlines() if line.startswith(("stop", "run", "wrdata", "resume"))] == \
         ["stop when v(ckfb) < 0.036", "run"]

@@ -25,9 +25,18 @@ MAX_STEP = 30e-12
 VREF_SHARE = 0.47
 WINDOW = 0.40
 ICP_TYPICAL = 16
-BAND_TYPICAL = 4
-BAND_TYPICAL_FREQUENCY = 640e6
+# typical band: the drawn ring at tt, VCTRL at VREF_SHARE of the supply
+BAND_TYPICAL = 2
+BAND_TYPICAL_FREQUENCY = 632e6
 BAND_STEP = 1.10
+
+# band guess: ten ns take the ring past its start and the lines' kick, to within 0.3% of its frequency
+GUESS_SETTLE = 10e-9
+GUESS_STOP = 20e-9
+GUESS_STEP = 40e-12
+GUESS_FLOOR = 0.1
+GUESS_SPREAD = 0.1
+GUESS_RUNS = 3
 
 # The transistor loop's operating point converges at some VCTRL presets and not at others a mV
 # away, and ngspice's fallback, a 10 us transient of the running ring, does not end. The runs take
@@ -52,6 +61,9 @@ SHORT_STEP = 400e-12
 LOCK_CYCLES = 4
 STEP_CYCLES = 11
 SHORT_MARGIN = 1e-9
+
+# KLU takes the same time steps as the default solver on the whole core, in about two thirds of the CPU
+SHORT_OPTIONS = (".option klu",)
 
 # The short run holds the reference high until CKFB first rises. It pauses once CKFB is low and
 # again as CKFB leaves its low level, when a reference fall starts at once, and does so for CKFB's
@@ -408,12 +420,72 @@ def around(band):
     return {code for code in (band - 1, band, band + 1) if 0 <= code <= 7}
 
 
-def characterise(setup, target):
-    """Block fit over the chosen band and its neighbours. The search takes the band nearest the
-    target at VPARK, so a band at the edge of the fitted set moves the set towards the target."""
+def typical_band(target):
+    return min(max(BAND_TYPICAL + round(math.log(target / BAND_TYPICAL_FREQUENCY) / math.log(BAND_STEP)), 0), 7)
+
+
+def guess_deck(preamble, vdd, band, vctrl):
+    """The oscillator fixture at one band with VCTRL held by vwin, from its own operating point."""
+    from ladclk import vcofixture
+
+    lines = list(preamble)
+    lines += vcofixture.circuit(vdd, f"dc {vdd}", [f"dc {vdd if bit else 0}" for bit in bits(band, 3)], "dc 0", "tie")
+    lines += [".save v(ckv)", ".control", "set wr_singlescale", "set wr_vecnames", f"alter vwin dc = {vctrl:.5f}",
+              f"tran {GUESS_STEP:g} {GUESS_STOP:g} 0 {GUESS_STEP:g}", "wrdata band_guess.txt v(ckv)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def ring_frequency(setup, preamble, band, vctrl):
+    (setup.folder / "band_guess.txt").unlink(missing_ok=True)
+    run_ngspice(setup.folder, "band_guess", guess_deck(preamble, setup.vdd, band, vctrl))
+    wave = measure.load_wrdata(setup.folder / "band_guess.txt", ["v(ckv)"])
+    return measure.frequency(wave["time"], wave["v(ckv)"], setup.vdd / 2, start=GUESS_SETTLE, stop=GUESS_STOP)
+
+
+def band_guess(setup, target):
+    """The band whose ring runs nearest the target near VPARK, from short runs of the ring alone with
+    VCTRL at VREF_SHARE of the supply. The first run takes the typical band. Another run follows at
+    the band the runs point to while the estimate lies within its doubt of a midpoint between two
+    codes, up to GUESS_RUNS in all. The doubt is GUESS_FLOOR plus GUESS_SPREAD for each code from the
+    band run last, because BAND_STEP holds to about 1%."""
     from ladclk import fit as fit_module
 
-    bands = around(BAND_TYPICAL + round(math.log(target / BAND_TYPICAL_FREQUENCY) / math.log(BAND_STEP)))
+    preamble = fit_module.tuning_preamble(setup, "ladclk loop, band guess")
+    vctrl = VREF_SHARE * setup.vdd
+    band, measured = typical_band(target), {}
+    for _ in range(GUESS_RUNS):
+        measured[band] = ring_frequency(setup, preamble, band, vctrl)
+        estimate = band_estimate(measured, target)
+        nearer = min(max(round(estimate), 0), 7)
+        doubt = GUESS_FLOOR + GUESS_SPREAD * abs(estimate - band)
+        if nearer in measured or all(abs(estimate - code - 0.5) >= doubt for code in range(7)):
+            return nearer
+        band = nearer
+    return band
+
+
+def band_estimate(measured, target):
+    """The code, as a real number, at which frequencies measured at some bands put the target, by
+    the step between the two measured bands nearest the target, else BAND_STEP."""
+    nearest = min(measured, key=lambda band: abs(math.log(measured[band] / target)))
+    step = BAND_STEP
+    others = sorted((band for band in measured if band != nearest), key=lambda band: abs(band - nearest))
+    if others:
+        other = others[0]
+        step = (measured[other] / measured[nearest]) ** (1 / (other - nearest))
+        if not 1 < step < BAND_STEP ** 2:
+            raise LoopError(f"bands {nearest} and {other} run at {measured[nearest] / 1e6:.1f} and "
+                            f"{measured[other] / 1e6:.1f} MHz, a step of {step:.3f} a code")
+    return nearest + math.log(target / measured[nearest]) / math.log(step)
+
+
+def characterise(setup, target, centre=None):
+    """Block fit over the chosen band and its neighbours, from `centre` or else the typical band. The
+    search takes the band nearest the target at VPARK, so a band at the edge of the fitted set moves
+    the set towards the target."""
+    from ladclk import fit as fit_module
+
+    bands = around(typical_band(target) if centre is None else centre)
     for _ in range(8):
         fit = fit_module.characterize(setup, sorted(bands))
         holding = [band for band in sorted(bands) if fit.holds(band, target)]
@@ -564,7 +636,7 @@ class PausedRun:
 def short_deck(setup, band, icp, ndiv, vctrl, start, stop):
     """The core with the reference source held high by a PWL that the pauses alter, paused once CKFB is low."""
     text = loop_deck(setup, band, icp, ndiv, vctrl, None, stop, "ladclk transistor loop, started in lock", "short.txt",
-                     start)
+                     start, SHORT_OPTIONS)
     held = f"vref refsrc 0 {setup.vdd}\n"
     control = text[text.index("\nrun\n"):text.index("\n.endc\n")]
     return (text.replace(held, f"vref refsrc 0 pwl(0 {setup.vdd:g} {stop:.6g} {setup.vdd:g})\n")
@@ -735,7 +807,7 @@ def run(ndiv, plot=None):
 
     # model at this corner
     before = children_cpu() + own_cpu()
-    fit, band = characterise(setup, target)
+    fit, band = characterise(setup, target, band_guess(setup, target))
     fit_cpu = children_cpu() + own_cpu() - before
     icp = trim.icp_for(ndiv, band)
     model = fit.loop(ndiv, band, icp)
