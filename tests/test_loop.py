@@ -266,7 +266,7 @@ def test_a_probe_that_fails_with_a_singular_matrix_moves_to_the_next_preset(monk
 class FailingRuns:
     """Stands in for the short run's paused runs: those at a failed preset report a singular matrix when they quit."""
 
-    def __init__(self, monkeypatch, folder, converging):
+    def __init__(self, monkeypatch, converging):
         self.converging, self.tried, self.quit = converging, [], []
         runs = self
 
@@ -292,7 +292,7 @@ class FailingRuns:
 
 
 def test_a_short_run_at_a_singular_preset_moves_to_the_next(monkeypatch, tmp_path):
-    runs = FailingRuns(monkeypatch, tmp_path, {0.87072})
+    runs = FailingRuns(monkeypatch, {0.87072})
     run, preset, attempt, wave = loop.started_short_run(Folder(tmp_path), 2, 20, 16, 0.87172, None, 1e-6)
     assert (preset, attempt) == (pytest.approx(0.87072), 2)
     assert runs.tried == [0.87172, 0.87272, 0.87072]
@@ -301,7 +301,7 @@ def test_a_short_run_at_a_singular_preset_moves_to_the_next(monkeypatch, tmp_pat
 
 
 def test_a_short_run_singular_at_every_preset_fails(monkeypatch, tmp_path):
-    runs = FailingRuns(monkeypatch, tmp_path, set())
+    runs = FailingRuns(monkeypatch, set())
     with pytest.raises(loop.LoopError, match="converges at no preset"):
         loop.started_short_run(Folder(tmp_path), 2, 20, 16, 0.87172, None, 1e-6)
     assert len(runs.tried) == loop.PRESET_TRIES and runs.quit == runs.tried
