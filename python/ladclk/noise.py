@@ -176,18 +176,21 @@ def device_noise(plot):
                 return head
         return None
 
+    # an extracted VCO gives thousands of components, so they are checked as one table
+    heads = {name: parent(name) for name in names}
+    finite = dict(zip(names, np.all(np.isfinite(np.array([plot[name] for name in names], dtype=float)), axis=1)))
     devices = {}
     for name in names:
-        if parent(name) is None:
-            if not np.all(np.isfinite(plot[name])):
+        if heads[name] is None:
+            if not finite[name]:
                 raise NoiseError(f"the noise of {name} is not finite")
             devices[name] = [plot[name] ** 2, np.zeros_like(plot[name])]
     skipped = []
     for name in names:
-        head = parent(name)
+        head = heads[name]
         if head is None:
             continue
-        if not np.all(np.isfinite(plot[name])):
+        if not finite[name]:
             if name[len(head) + 1:] == "1overf":
                 raise NoiseError(f"the flicker noise {name} is not finite")
             skipped.append(name)
@@ -508,7 +511,10 @@ def noise_plot_runs(setup, name, lines, runs):
 
 def frozen_ring(setup, band, vctrl, voltages, references):
     """Noise current of every device into each ring node, with the ring held at instants of a cycle."""
-    lines = setup.preamble("ladclk noise, frozen ring") + held_lines(setup, band, vctrl)
+    # every analysis finds its operating point afresh, and with each ring node held three source steps
+    # reach it in a quarter of the time of the gmin stepping that ngspice takes by default
+    lines = setup.preamble("ladclk noise, frozen ring") + [".option gminsteps=0 srcsteps=3"]
+    lines += held_lines(setup, band, vctrl)
     for index, name in enumerate(RING):
         lines += [f"vhold{index} {node(name)} 0 dc {voltages[index, 0]:.5f} ac 1",
                   f"hsense{index} sense{index} 0 vhold{index} 1"]
