@@ -511,8 +511,8 @@ def noise_plot_runs(setup, name, lines, runs):
 
 def frozen_ring(setup, band, vctrl, voltages, references):
     """Noise current of every device into each ring node, with the ring held at instants of a cycle."""
-    # every analysis finds its operating point afresh, and with each ring node held three source steps
-    # reach it in a quarter of the time of the gmin stepping that ngspice takes by default
+    # every analysis finds its operating point afresh. With each ring node held, three source steps
+    # reach it in 0.09 s at ff, where the dynamic gmin stepping of the default takes 0.36 s.
     lines = setup.preamble("ladclk noise, frozen ring") + [".option gminsteps=0 srcsteps=3"]
     lines += held_lines(setup, band, vctrl)
     for index, name in enumerate(RING):
