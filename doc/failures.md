@@ -218,3 +218,5 @@ The drift that the closed loop adds thus needs the loop itself, with VCTRL moved
 **Start-up judged before the bypass window closes.** A start-up bench that ended each case as soon as the bias had held for 0.1 us cost 0.6 to 0.8 of the staged records, with the same figures, but it stopped before the change detector's bypass window closed, whose close once kicked I_B by 2.2% at ff. The staged records stay. Note that the first record (0.35 us) holds the close at ff (0.31 us after the ramp) but not at tt (0.43 us, a kick of -0.15% in a longer run) or ss (0.59 us, about -0.1%), both well inside the 2% that the row allows.
 
 **Statics sweep falls back to gmin stepping.** The block fit's DC sweep of the band and pump currents holds 100 states in one sweep. ngspice tries a plain Newton step from the previous point at each state, and where that fails it makes a fresh gmin-stepped operating point, about 1 s each: 38 of 100 points at tt and 61 at ff, mostly at a change from UP to DN at one code and after each band switch. Other orders (pump code in Gray order, DN before UP, all UP then all DN, one sweep a code), itl1 40, itl2 150 and rshunt gave no fewer fallbacks or cost more, and dropping the trim codes that a band cannot hold saved 3% while moving the pump line by 0.2%. The sweep stays as it is.
+
+**Short run through 1 mOhm.** With the loop bench's short run and its lines probe fed through 1 mOhm as the whole loop is, the model's agreement with the short run read 30.5, 5.2 and 38.6% at tt, ss and ff, against 13.0, 26.8 and 22.5% through 1 Ohm (CI run of 7f98f7e), with the lock error, spur and power as before. The short run's drift in lock moved to 11.2, -1.3 and 24.7 ps a cycle, and the agreement follows that drift: the model takes it as a frequency error, but the transistor core does not hold it through the step. The change is not installed, and model_agreement stays open with the 1 Ohm figures.
