@@ -205,7 +205,26 @@ The lock errors still differ by 25.4 ps, so the pair stands open. In the closed 
 | the loop deck's first step of 5 ps and its operating-point fallback | +0.025 | -0.19 |
 | detector, pump and whole divider on a 40 MHz reference, VCTRL on a source | +0.024, +0.013 | -0.15, -0.011 |
 
-The drift that the closed loop adds thus needs the loop itself, with VCTRL moved by the pump through the filter, and it remains to be found whether it is physical.
+The drift that the closed loop adds thus needs the loop itself, with VCTRL moved by the pump through the filter.
+
+The closed-loop deck was then run to 0.5 us with NF, PF and their diodes (NFR, PFR) saved, changing one setting at a time. The stepped runs take the reference falls that CKFB's rises gave at reltol 1e-3 with the 30 ps largest step, and a setting that moves CKFB's second rise changes the step (2.35 to 2.88 ns). The locked runs find their own rises at their own tolerance and place every reference edge on CKFB's rises. Drifts are straight-line fits over 0.1 to 0.5 us, and the CPU times (of the 0.5 us run alone) were taken with 8 to 11 other simulations on the machine.
+
+| Run at tt (reltol 1e-3, trapezoidal rule, 30 ps largest step unless given) | NF (mV/us) | PF (mV/us) | CPU (s) |
+|---|---|---|---|
+| stepped | +0.087 | -0.72 | 190 |
+| stepped, Gear's method | +0.11 | -0.36 | 213 |
+| stepped, chgtol 1e-16 | +0.25 | -0.85 | 330 |
+| stepped, largest step 10 ps | +0.72 | -0.44 | 377 |
+| stepped, largest step 5 ps | +0.18 | -0.10 | 655 |
+| stepped, reltol 1e-5 (divider's power-up count 12, VCTRL 52 mV low) | +0.051 | -0.48 | 817 |
+| stepped, reltol 1e-6 | +0.025 | +0.013 | 1546 |
+| locked | +0.066 | -0.83 | 169 |
+| locked, reltol 1e-4 | +0.12 | -0.35 | 323 |
+| locked, reltol 1e-5 | +0.040 | -0.23 | 761 |
+
+At reltol 1e-6 the closed loop holds both lines within 0.03 mV/us, as the fixture does at 1e-5, although VCTRL makes about the same excursion as at 1e-3 (up 18 mV within 0.1 us against 20 mV at 1e-3, and back within 5 mV of its start by 0.5 us). PF's extra drift in the closed loop is thus numerical and not a property of the circuit. The filter carries none of it, because the mean of PFR minus PF stayed between -0.08 and +0.24 mV in every run that saved it, which moves PF by less than 0.01 mV/us through 10 MOhm. It is charge that the integration leaves on PF's gate load. In the locked runs it falls only slowly with the tolerance (-0.83, -0.35 and -0.23 mV/us at 1e-3, 1e-4 and 1e-5), and a locked run at 1e-6 was not made. For 0.5 us the stepped deck costs 4.3 times the CPU of 1e-3 at 1e-5 and 8.1 times at 1e-6.
+
+No setting removes it at 1e-3, so the whole loop's deck is unchanged. The largest step moves the drift between the lines in no order (NF +0.09, +0.72 and +0.18 mV/us, PF -0.72, -0.44 and -0.10 mV/us at 30, 10 and 5 ps), as half the largest step did in the fixture, and 5 ps costs 3.4 times the CPU. Gear's method halves PF's drift but puts CKFB's first two rises 0.5 ns later, and chgtol 1e-16 leaves PF's drift as it was and triples NF's.
 
 **Short run's correction read after the loop had undone it.** The loop bench's short transistor run first judged the correction by VCTRL over the last reference cycle against the last cycle before the 400 ps step. Once the block fits took the ring to its running lines, the short run started within 2 ps of lock, and the loop undid the phase step within its 11 cycles: VCTRL rose 2.6 to 3.8 mV over the cycles after the step and came back to within 0.01 mV of its start, so the bench reported a wrong correction at tt although the edge error fell from 429 to 16 ps in six cycles. A phase step leaves the frequency as it was, so the bench now reads VCTRL over the two cycles after the step (+3.1 mV in that record).
 
