@@ -121,7 +121,7 @@ The whole transistor loop from the 2.5 ns step, on the extracted VCO with the ot
 | Simulated time (us) | 2.43 | 2.45 | 3.08 | 2.01 |
 | CPU (s) | 1001 | 1819 | 2486 | 2539 |
 
-The whole loop meets the lock rows at every corner, but its lock error still depends on the simulator's tolerance (85.9 against 60.5 ps at tt, against the 10 ps within which the pair must agree). In both records CKFB settles ahead of CKREF while VCTRL keeps falling (1.50 mV/us at reltol 1e-3, 0.75 mV/us at 1e-4), because the filtered line PF falls faster in the closed loop than in the ring's own fixture. The settling run of the loop bench does not carry that drift (`doc/failures.md`, `whole-loop-tolerance` in `signoff/pending`). `make lock`, run on a clean clone of commit fa83c1d with an empty HOME, drew the layout, extracted it and ran the whole loop at tt in 16.1 minutes of wall time (960 CPU-seconds), with a lock error of 89.1 ps, a spur of -58.5 dBc, 3.29 mW and an agreement of 6.8%. `doc/lock_tt.png` is that run's plot.
+The whole loop meets the lock rows at every corner, but its lock error still depends on the simulator's tolerance (85.9 against 60.5 ps at tt, against the 10 ps within which the pair must agree). In both records CKFB settles ahead of CKREF while VCTRL keeps falling (1.50 mV/us at reltol 1e-3, 0.75 mV/us at 1e-4), because the filtered line PF falls faster in the closed loop than in the ring's own fixture. That drift is numerical: over 0.5 us of the closed-loop deck it falls to +0.013 mV/us at reltol 1e-6, and no setting that both runs could carry removes it at 1e-3. The settling run of the loop bench does not carry that drift (`doc/failures.md`, `whole-loop-tolerance` in `signoff/pending`). `make lock`, run on a clean clone of commit fa83c1d with an empty HOME, drew the layout, extracted it and ran the whole loop at tt in 16.1 minutes of wall time (960 CPU-seconds), with a lock error of 89.1 ps, a spur of -58.5 dBc, 3.29 mW and an agreement of 6.8%. `doc/lock_tt.png` is that run's plot.
 
 Figures of the blocks from their hand benches (`bench/run.sh DECK CORNER`): the VCO's from its extraction (`view=extracted`, the runs behind the datasheet's schematic-to-extraction table), the others from their schematics. The VCO's drift, step and band-change decks have not been run on the drawn cell.
 
