@@ -207,7 +207,7 @@ The lock errors still differ by 25.4 ps, so the pair stands open. In the closed 
 
 The drift that the closed loop adds thus needs the loop itself, with VCTRL moved by the pump through the filter.
 
-The closed-loop deck was then run to 0.5 us with NF, PF and their diodes (NFR, PFR) saved, changing one setting at a time. The stepped runs take the reference falls that CKFB's rises gave at reltol 1e-3 with the 30 ps largest step, and a setting that moves CKFB's second rise changes the step (2.35 to 2.88 ns). The locked runs find their own rises at their own tolerance and place every reference edge on CKFB's rises. Drifts are straight-line fits over 0.1 to 0.5 us, and the CPU times (of the 0.5 us run alone) were taken with 8 to 11 other simulations on the machine.
+The closed-loop deck was then run to 0.5 us with NF, PF and their diodes (NFR, PFR) saved, changing one setting at a time. The stepped runs take the reference falls that CKFB's rises gave at reltol 1e-3 with the 30 ps largest step, and a setting that moves CKFB's second rise changes the step (2.35 to 2.88 ns). The run stepped on its own rises finds them at its own tolerance, as the whole loop does, and the locked runs do so too and place every reference edge on CKFB's rises. Drifts are straight-line fits over 0.1 to 0.5 us, and the CPU times (of the 0.5 us run alone) were taken with 8 to 11 other simulations on the machine.
 
 | Run at tt (reltol 1e-3, trapezoidal rule, 30 ps largest step unless given) | NF (mV/us) | PF (mV/us) | CPU (s) |
 |---|---|---|---|
@@ -217,12 +217,13 @@ The closed-loop deck was then run to 0.5 us with NF, PF and their diodes (NFR, P
 | stepped, largest step 10 ps | +0.72 | -0.44 | 377 |
 | stepped, largest step 5 ps | +0.18 | -0.10 | 655 |
 | stepped, reltol 1e-5 (divider's power-up count 12, VCTRL 52 mV low) | +0.051 | -0.48 | 817 |
+| stepped on its own rises, reltol 1e-5 | +0.040 | -0.16 | 770 |
 | stepped, reltol 1e-6 | +0.025 | +0.013 | 1546 |
 | locked | +0.066 | -0.83 | 169 |
 | locked, reltol 1e-4 | +0.12 | -0.35 | 323 |
 | locked, reltol 1e-5 | +0.040 | -0.23 | 761 |
 
-At reltol 1e-6 the closed loop holds both lines within 0.03 mV/us, as the fixture does at 1e-5, although VCTRL makes about the same excursion as at 1e-3 (up 18 mV within 0.1 us against 20 mV at 1e-3, and back within 5 mV of its start by 0.5 us). PF's extra drift in the closed loop is thus numerical and not a property of the circuit. The filter carries none of it, because the mean of PFR minus PF stayed between -0.08 and +0.24 mV in every run that saved it, which moves PF by less than 0.01 mV/us through 10 MOhm. It is charge that the integration leaves on PF's gate load. In the locked runs it falls only slowly with the tolerance (-0.83, -0.35 and -0.23 mV/us at 1e-3, 1e-4 and 1e-5), and a locked run at 1e-6 was not made. For 0.5 us the stepped deck costs 4.3 times the CPU of 1e-3 at 1e-5 and 8.1 times at 1e-6.
+At reltol 1e-6 the closed loop holds both lines within 0.03 mV/us, as the fixture does at 1e-5, although VCTRL makes about the same excursion as at 1e-3 (up 18 mV within 0.1 us against 20 mV at 1e-3, and back within 5 mV of its start by 0.5 us). With the step placed about as the whole loop places it, PF drifts -0.72, -0.16 and +0.013 mV/us at 1e-3, 1e-5 and 1e-6, so its extra drift in the closed loop is numerical and not a property of the circuit. The filter carries none of it, because the mean of PFR minus PF stayed between -0.08 and +0.24 mV in every run that saved it, which moves PF by less than 0.01 mV/us through 10 MOhm. It is charge that the integration leaves on PF's gate load. In the locked runs it falls only slowly with the tolerance (-0.83, -0.35 and -0.23 mV/us at 1e-3, 1e-4 and 1e-5), and a locked run at 1e-6 was not made. For 0.5 us the stepped deck costs 4.3 times the CPU of 1e-3 at 1e-5 and 8.1 times at 1e-6.
 
 No setting removes it at 1e-3, so the whole loop's deck is unchanged. The largest step moves the drift between the lines in no order (NF +0.09, +0.72 and +0.18 mV/us, PF -0.72, -0.44 and -0.10 mV/us at 30, 10 and 5 ps), as half the largest step did in the fixture, and 5 ps costs 3.4 times the CPU. Gear's method halves PF's drift but puts CKFB's first two rises 0.5 ns later, and chgtol 1e-16 leaves PF's drift as it was and triples NF's.
 
