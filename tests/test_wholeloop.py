@@ -235,6 +235,12 @@ def test_the_first_two_feedback_rises(tmp_path, monkeypatch, edges, expected):
         assert rises == pytest.approx(expected, abs=5e-12)
 
 
+def held_record(time, edges):
+    """A prerun's record: CKFB rising at `edges`, VCTRL and the supply current held."""
+    return {"time": time, "v(ckfb)": square(time, edges, 0.5), "v(vctrl)": np.full(time.size, 0.85),
+            "i(vsup)": np.full(time.size, -3e-3)}
+
+
 def test_a_first_rise_that_moves_with_the_reference_on_it_fails(tmp_path, monkeypatch):
     place = Place(tmp_path)
     place.preamble = lambda title: [title]
@@ -247,9 +253,7 @@ def test_a_first_rise_that_moves_with_the_reference_on_it_fails(tmp_path, monkey
         return 1.0
 
     def load_wrdata(path, names):
-        edges = waves[len(decks) - 1]
-        return {"time": time, "v(ckfb)": square(time, edges, 0.5), "v(vctrl)": np.full(time.size, 0.85),
-                "i(vsup)": np.full(time.size, -3e-3)}
+        return held_record(time, waves[len(decks) - 1])
 
     monkeypatch.setattr(loop, "run_ngspice", run_ngspice)
     monkeypatch.setattr(loop.measure, "load_wrdata", load_wrdata)
@@ -265,8 +269,6 @@ def test_the_second_rise_comes_from_the_run_synced_on_the_first(tmp_path, monkey
     waves = [np.array([12e-9, 42e-9, 72e-9]), np.array([12e-9, 37e-9, 62e-9])]
     runs = []
     monkeypatch.setattr(loop, "run_ngspice", lambda folder, name, text: runs.append(name) or 1.0)
-    monkeypatch.setattr(loop.measure, "load_wrdata", lambda path, names: {
-        "time": time, "v(ckfb)": square(time, waves[len(runs) - 1], 0.5), "v(vctrl)": np.full(time.size, 0.85),
-        "i(vsup)": np.full(time.size, -3e-3)})
+    monkeypatch.setattr(loop.measure, "load_wrdata", lambda path, names: held_record(time, waves[len(runs) - 1]))
     assert wholeloop.first_rises(place, 2, 14, 16, 0.85, None, [], 1e-3) == pytest.approx([12e-9, 37e-9], abs=5e-12)
     assert runs == ["prerun", "synced"]
