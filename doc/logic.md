@@ -1,6 +1,6 @@
 # ladclk_ctrl
 
-ladclk_ctrl powers the loop up, searches the band with VCTRL parked, loads the pump trim for the band and N, and watches lock and the reference on the divider clock. It is synthesisable SystemVerilog in `rtl/`, one block a file, with `ladclk_ctrl` as the top. The registers, the sequencer, the search window and the trim table run on CKREF. The search counter, the lock detector and the reference-loss detector run on CKFB, which is timed at 125 MHz (8 ns) because the divider clock runs that fast during acquisition.
+ladclk_ctrl powers the loop up, searches the band with VCTRL parked, loads the pump trim for the band and N, and watches lock and the reference on the divider clock. It is synthesisable SystemVerilog in `rtl/`, one block a file, with `ladclk_ctrl` as the top. The registers, the sequencer, the search window and the trim table run on CKREF. The search counter, the lock detector and the reference-loss detector run on CKFB, which is timed at 154 MHz (6.5 ns). That is 1.2 times the fastest ring at any corner and temperature divided by 12 (the drawn VCO reaches 1543 MHz at ff and 125 C, 128.6 MHz after division by 12), because the divider clock runs that fast during acquisition.
 
 ## Ports
 
