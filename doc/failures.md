@@ -110,7 +110,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **NDIV steps on a fixed time grid.** A step that lands after the divider's first ratio sample takes hold one count later, which moves every later count by the difference of the two ratios, so a schedule fixed in time reached only 9 to 13 of the 16 offset bins. The bench stops after each change, finds the CKFB edge that starts the second count after it, and places the next launch from that edge, so every step lands in its bin.
 
-**Device bypass.** ngspice's bypass option cut the divider bench's time by a quarter, but at ff it started the ring at a period of 1.20 ns instead of 0.79 ns, and the ring took 500 ns to recover. Bypass is not used.
+**Device bypass.** ngspice's bypass option cut the divider bench's time by a quarter, but at ff it started the ring at a period of 1.20 ns instead of 0.79 ns, and the ring took 500 ns to recover. Bypass is not used. Tried again on single runs of the CI's decks at tt and ff, it took 15% off an osc point pair at tt while moving both periods by 0.11 to 0.13%, 18% off the divider's count run at tt while moving its power-up count by two CKFB edges, and made the statics sweep at ff slower (87 s against 65 s of CPU, with 167 fallbacks to gmin stepping against 61).
 
 **Filtered bias line moved by VCTRL.** In the two reworked VCO cells in doc/attempts/, the steering tails hold their gates on the 10 MOhm filtered line while their drains follow VCTRL near the edge of saturation. Their gate-drain capacitance (0.5 to 0.8 pF each) copies each VCTRL move onto the filtered line for about 70 us, so the VCO gain above the filter's corner is 1.36 to 1.46 times the static gain and I_B creeps 2% after start-up at ff. Neither cell was installed. The tails need a gate that is low in impedance and quiet, or a drain held apart from VCTRL.
 
@@ -237,6 +237,6 @@ No setting removes it at 1e-3, so the whole loop's deck is unchanged. The larges
 
 **Start-up judged before the bypass window closes.** A start-up bench that ended each case as soon as the bias had held for 0.1 us cost 0.6 to 0.8 of the staged records, with the same figures, but it stopped before the change detector's bypass window closed, whose close once kicked I_B by 2.2% at ff. The staged records stay. Note that the first record (0.35 us) holds the close at ff (0.31 us after the ramp) but not at tt (0.43 us, a kick of -0.15% in a longer run) or ss (0.59 us, about -0.1%), both well inside the 2% that the row allows.
 
-**Statics sweep falls back to gmin stepping.** The block fit's DC sweep of the band and pump currents holds 100 states in one sweep. ngspice tries a plain Newton step from the previous point at each state, and where that fails it makes a fresh gmin-stepped operating point, about 1 s each: 38 of 100 points at tt and 61 at ff, mostly at a change from UP to DN at one code and after each band switch. Other orders (pump code in Gray order, DN before UP, all UP then all DN, one sweep a code), itl1 40, itl2 150 and rshunt gave no fewer fallbacks or cost more, and dropping the trim codes that a band cannot hold saved 3% while moving the pump line by 0.2%. The sweep stays as it is.
+**Statics sweep falls back to gmin stepping.** The block fit's DC sweep of the band and pump currents holds 100 states in one sweep. ngspice tries a plain Newton step from the previous point at each state, and where that fails it makes a fresh gmin-stepped operating point, about 1 s each: 38 of 100 points at tt and 61 at ff, mostly at a change from UP to DN at one code and after each band switch. Other orders (pump code in Gray order, DN before UP, all UP then all DN, one sweep a code), itl1 40, itl2 150 and rshunt gave no fewer fallbacks or cost more, and dropping the trim codes that a band cannot hold saved 3% while moving the pump line by 0.2%. At ff, itl2 200 took 102 s against 65 s with as many fallbacks, and source stepping in place of gmin stepping (gminsteps 0, srcsteps 3) failed at a point and fell back to a transient operating point. The sweep stays as it is.
 
 **Short run through 1 mOhm.** With the loop bench's short run and its lines probe fed through 1 mOhm as the whole loop is, the model's agreement with the short run read 30.5, 5.2 and 38.6% at tt, ss and ff, against 13.0, 26.8 and 22.5% through 1 Ohm (CI run of 7f98f7e), with the lock error, spur and power as before. The short run's drift in lock moved to 11.2, -1.3 and 24.7 ps a cycle, and the agreement follows that drift: the model takes it as a frequency error, but the transistor core does not hold it through the step. The change is not installed, and model_agreement stays open with the 1 Ohm figures.
