@@ -302,7 +302,7 @@ def test_band_not_characterised_fails():
 # decks
 
 def deck_setup(tmp_path):
-    from ladclk.loop import ROOT, Setup
+    from ladclk.blocks import ROOT, Setup
     setup = Setup.__new__(Setup)
     setup.corner, setup.vdd, setup.folder = "tt", 1.8, tmp_path
     setup.header = tmp_path / "header.spice"

@@ -2,7 +2,9 @@ import numpy as np
 import pytest
 
 from ladclk import fit as fit_module
-from ladclk import loop
+from ladclk import loop, spicerun
+from ladclk.blocks import ROOT
+from ladclk.spicerun import LoopError
 
 
 class BandPlan:
@@ -88,7 +90,7 @@ def test_characterise_fails_when_no_band_holds(monkeypatch):
     park = {band: 100e6 for band in range(8)}
     calls = []
     monkeypatch.setattr(fit_module, "characterize", fake_characterize(park, calls))
-    with pytest.raises(loop.LoopError, match="no band holds 640.0 MHz"):
+    with pytest.raises(LoopError, match="no band holds 640.0 MHz"):
         loop.characterise(Place(), 640e6)
     assert calls[-1] == list(range(8))
 
@@ -133,7 +135,7 @@ def test_band_estimate_takes_the_measured_step():
 
 @pytest.mark.parametrize("low, high", [(700e6, 600e6), (600e6, 600e6), (300e6, 700e6)])
 def test_band_estimate_refuses_bands_out_of_step(low, high):
-    with pytest.raises(loop.LoopError, match="a step of"):
+    with pytest.raises(LoopError, match="a step of"):
         loop.band_estimate({1: low, 4: high}, 640e6)
 
 
@@ -245,7 +247,7 @@ def test_preset_at_the_fitted_value_when_it_converges(monkeypatch, tmp_path):
 
 def test_preset_that_never_converges_fails(monkeypatch, tmp_path):
     probes = Probes(monkeypatch, set())
-    with pytest.raises(loop.LoopError, match="converges at no preset"):
+    with pytest.raises(LoopError, match="converges at no preset"):
         loop.converged_preset(Folder(tmp_path), 2, 20, 16, 0.946)
     assert len(probes.tried) == loop.PRESET_TRIES
 
@@ -256,7 +258,7 @@ def test_a_probe_that_fails_with_a_singular_matrix_moves_to_the_next_preset(monk
     def run_ngspice(folder, name, preset):
         probes.tried.append(round(preset, 6))
         if preset != 0.947:
-            raise loop.LoopError("ngspice failed in probe.sp: ['Warning: singular matrix:  check node vctrl']")
+            raise LoopError("ngspice failed in probe.sp: ['Warning: singular matrix:  check node vctrl']")
 
     monkeypatch.setattr(loop, "run_ngspice", run_ngspice)
     assert loop.converged_preset(Folder(tmp_path), 2, 20, 16, 0.946) == (pytest.approx(0.947), 1)
@@ -285,7 +287,7 @@ class FailingRuns:
             def finish(self):
                 runs.quit.append(round(self.preset, 6))
                 if round(self.preset, 6) not in runs.converging:
-                    raise loop.LoopError("ngspice failed in short.log: ['Warning: singular matrix:  check node vctrl']")
+                    raise LoopError("ngspice failed in short.log: ['Warning: singular matrix:  check node vctrl']")
 
         monkeypatch.setattr(loop, "PausedRun", Run)
         monkeypatch.setattr(loop, "short_deck", lambda setup, band, icp, ndiv, vctrl, start, stop: vctrl)
@@ -302,58 +304,9 @@ def test_a_short_run_at_a_singular_preset_moves_to_the_next(monkeypatch, tmp_pat
 
 def test_a_short_run_singular_at_every_preset_fails(monkeypatch, tmp_path):
     runs = FailingRuns(monkeypatch, set())
-    with pytest.raises(loop.LoopError, match="converges at no preset"):
+    with pytest.raises(LoopError, match="converges at no preset"):
         loop.started_short_run(Folder(tmp_path), 2, 20, 16, 0.87172, None, 1e-6)
     assert len(runs.tried) == loop.PRESET_TRIES and runs.quit == runs.tried
-
-
-# the drawn VCO in a signoff run
-
-def signoff_setup(monkeypatch, tmp_path, netlist_text):
-    netlist = tmp_path / "netlist.spice"
-    netlist.write_text(netlist_text)
-    (tmp_path / "header.spice").write_text("* corner\n")
-    for name, value in {"SIGNOFF_HEADER": tmp_path / "header.spice", "SIGNOFF_NETLIST": netlist,
-                        "SIGNOFF_DIR": tmp_path, "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8"}.items():
-        monkeypatch.setenv(name, str(value))
-
-
-def test_signoff_run_refuses_the_vco_schematic(monkeypatch, tmp_path):
-    root = loop.ROOT
-    text = "".join((root / f"spice/ladclk_{block}.spice").read_text() for block in loop.BLOCKS)
-    signoff_setup(monkeypatch, tmp_path, text)
-    with pytest.raises(loop.LoopError, match="is the schematic, not its extraction"):
-        loop.Setup()
-
-
-def test_signoff_run_takes_the_extracted_vco(monkeypatch, tmp_path):
-    root = loop.ROOT
-    text = (root / "tests/cases/netlist/extracted_vco.spice").read_text()
-    text += "".join((root / f"spice/ladclk_{block}.spice").read_text() for block in loop.BLOCKS if block != "vco")
-    signoff_setup(monkeypatch, tmp_path, text)
-    assert loop.Setup().extracted
-
-
-def test_hand_run_takes_the_schematics_by_default(monkeypatch):
-    monkeypatch.delenv("LADCLK_VCO", raising=False)
-    paths, drawn = loop.hand_blocks(("cp", "vco"))
-    assert [path.name for path in paths] == ["ladclk_cp.spice", "ladclk_vco.spice"] and not drawn
-
-
-def test_hand_run_takes_a_named_extraction(monkeypatch):
-    extraction = loop.ROOT / "tests/cases/netlist/extracted_vco.spice"
-    monkeypatch.setenv("LADCLK_VCO", str(extraction))
-    paths, drawn = loop.hand_blocks(("cp", "vco", "div"))
-    assert paths[1] == extraction and paths[0].name == "ladclk_cp.spice" and drawn
-
-
-@pytest.mark.parametrize("named, message", [("spice/ladclk_vco.spice", "is the schematic"),
-                                            ("build/none.spice", "missing input")])
-def test_hand_run_refuses_a_vco_that_is_not_drawn(monkeypatch, named, message):
-    monkeypatch.setenv("LADCLK_VCO", str(loop.ROOT / named))
-    with pytest.raises(loop.LoopError, match=message):
-        loop.hand_blocks(("vco",))
-
 
 
 # short run
@@ -369,7 +322,7 @@ def test_reference_falls_hold_each_edge_and_half_the_following_period():
 
 @pytest.mark.parametrize("falls", [[], [0.0, 25e-9], [30e-9, 20e-9]])
 def test_reference_falls_refuse_bad_times(falls):
-    with pytest.raises(loop.LoopError):
+    with pytest.raises(LoopError):
         loop.reference_falls(falls, 1.8)
 
 
@@ -390,7 +343,7 @@ def test_short_falls_follow_the_feedback_then_step_earlier(ndiv):
 
 class DeckPlace:
     vdd = 1.8
-    folder = loop.ROOT
+    folder = ROOT
 
     def preamble(self, title):
         return [title]
@@ -416,7 +369,7 @@ def test_the_short_reference_falls_steeply_and_briefly_on_the_first_rises():
 
 
 def test_falls_on_the_first_rises_too_close_together_fail():
-    with pytest.raises(loop.LoopError, match="too close"):
+    with pytest.raises(LoopError, match="too close"):
         loop.short_reference([10e-9, 10.5e-9], 1.8)
 
 
@@ -444,28 +397,6 @@ def test_a_negative_gain_turns_the_expected_move():
     assert loop.correction_faults([400e-12, 200e-12], 0.900, 0.897, -300e6) == []
 
 
-PAUSED_LOG = """Note: Dynamic gmin stepping completed
-6 : condition met: stop  when v(ckfb) < 0.36
-doAnalyses: Too many iterations without convergence
-run simulation interrupted
-7 : condition met: stop  when v(ckfb) > 1.44
-doAnalyses: pause requested
-simulation interrupted
-"""
-
-
-def test_a_pause_report_after_a_met_condition_is_expected():
-    assert loop.ngspice_failures(PAUSED_LOG, paused=True) == []
-    assert loop.ngspice_failures(PAUSED_LOG) == ["doAnalyses: Too many iterations without convergence",
-                                                 "doAnalyses: pause requested"]
-
-
-def test_a_failure_without_a_met_condition_still_fails():
-    log = "Note: Dynamic gmin stepping completed\ndoAnalyses: Too many iterations without convergence\n"
-    assert loop.ngspice_failures(log, paused=True) == ["doAnalyses: Too many iterations without convergence"]
-    assert loop.ngspice_failures("Error: no such vector v(ckfb)\n", paused=True) == ["Error: no such vector v(ckfb)"]
-
-
 TOY_DECK = """toy paused run
 vref a 0 pwl(0 1.8 1e-6 1.8)
 r1 a b 1k
@@ -483,7 +414,7 @@ run
 
 
 def test_a_paused_run_takes_the_reference_falls_it_is_given(tmp_path):
-    run = loop.PausedRun(tmp_path, "toy", TOY_DECK)
+    run = spicerun.PausedRun(tmp_path, "toy", TOY_DECK)
     run.send(["delete all", "stop when v(ckfb) > 0.18", "resume", "wrdata leave.txt v(ckfb) v(b)"])
     leaving = loop.measure.load_wrdata(tmp_path / "leave.txt", ["v(ckfb)", "v(b)"])["time"][-1]
     assert leaving == pytest.approx(13.1e-9, abs=0.1e-9)
@@ -498,8 +429,8 @@ def test_a_paused_run_takes_the_reference_falls_it_is_given(tmp_path):
 
 
 def test_a_paused_run_that_fails_raises(tmp_path):
-    run = loop.PausedRun(tmp_path, "toy", TOY_DECK.replace("r1 a b 1k", "r1 a b 1k\nxnone a b no_such_cell"))
-    with pytest.raises(loop.LoopError):
+    run = spicerun.PausedRun(tmp_path, "toy", TOY_DECK.replace("r1 a b 1k", "r1 a b 1k\nxnone a b no_such_cell"))
+    with pytest.raises(LoopError):
         run.send(["delete all", "stop when v(ckfb) > 0.18", "resume", "wrdata leave.txt v(ckfb) v(b)"])
         run.finish()
 
@@ -517,5 +448,5 @@ def test_the_secant_step_lands_on_the_target_of_a_straight_ring():
 
 @pytest.mark.parametrize("gain", [200e6, 1000e6, -545e6])
 def test_a_secant_slope_far_from_the_fit_fails(gain):
-    with pytest.raises(loop.LoopError, match="ring's gain"):
+    with pytest.raises(LoopError, match="ring's gain"):
         loop.secant_vctrl(0.86, 643e6, 0.853, 643e6 - gain * 0.007, 640e6, 471.7e6)

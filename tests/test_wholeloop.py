@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from ladclk import loop, wholeloop
+from ladclk.spicerun import LoopError, ngspice_failures
 
 
 def result(path, lock, agreement):
@@ -22,14 +23,14 @@ def test_tolerance_pair_apart_fails_in_either_order(tmp_path, order):
     pair = [result(tmp_path / "a.txt", 109.2, 7.0), result(tmp_path / "b.txt", 42.0, 11.0)]
     if order:
         pair.reverse()
-    with pytest.raises(loop.LoopError, match="whole_lock_error_ps, whole_agreement_pct differ"):
+    with pytest.raises(LoopError, match="whole_lock_error_ps, whole_agreement_pct differ"):
         wholeloop.agree(*pair)
 
 
 def test_a_missing_figure_fails(tmp_path):
     first = tmp_path / "a.txt"
     first.write_text("whole_lock_error_ps = 40\n")
-    with pytest.raises(loop.LoopError, match="no whole_agreement_pct"):
+    with pytest.raises(LoopError, match="no whole_agreement_pct"):
         wholeloop.agree(first, result(tmp_path / "b.txt", 40, 5))
 
 
@@ -38,12 +39,12 @@ def test_a_missing_figure_fails(tmp_path):
 def test_a_garbled_result_fails(tmp_path, text, message):
     path = tmp_path / "a.txt"
     path.write_text(text)
-    with pytest.raises(loop.LoopError, match=message):
+    with pytest.raises(LoopError, match=message):
         wholeloop.read_figures(path)
 
 
 def test_a_missing_result_fails(tmp_path):
-    with pytest.raises(loop.LoopError, match="no result file"):
+    with pytest.raises(LoopError, match="no result file"):
         wholeloop.read_figures(tmp_path / "none.txt")
 
 
@@ -130,7 +131,7 @@ def test_a_model_shorter_than_the_settling_window_fails(tmp_path, monkeypatch):
     errors = 2.4e-9 * np.exp(-np.arange(60) / 8.0)
     wave, ref = whole_record(errors)
     monkeypatch.setattr(behavioural, "phase_step", lambda *args, **kwargs: (ref[:10], errors[:10]))
-    with pytest.raises(loop.LoopError, match="the model gives 10 reference edges"):
+    with pytest.raises(LoopError, match="the model gives 10 reference edges"):
         wholeloop.evaluate(Place(tmp_path), None, Model(), wave, 4, 16, 16, 0.85, 0.8465, 40 * loop.TREF)
 
 
@@ -192,7 +193,7 @@ def test_every_deck_of_the_whole_loop_takes_its_supply(tmp_path, monkeypatch):
         taken["deck"] = [line for line in text.splitlines() if line.startswith("rsup")]
         raise Stop
 
-    monkeypatch.setattr(loop, "Setup", lambda folder: place)
+    monkeypatch.setattr(wholeloop, "Setup", lambda folder: place)
     monkeypatch.setattr(loop, "characterise", lambda setup, target: (Fit(), 2))
     monkeypatch.setattr(trim, "icp_for", lambda ndiv, band: 14)
     monkeypatch.setattr(loop, "running_start", running_start)
@@ -212,7 +213,7 @@ def test_the_reference_meets_the_first_rise_and_steps_at_the_second():
 
 @pytest.mark.parametrize("rises", [[10e-9, 12e-9], [38e-9, 10e-9]])
 def test_rises_without_room_for_the_step_fail(rises):
-    with pytest.raises(loop.LoopError, match="no room for the step"):
+    with pytest.raises(LoopError, match="no room for the step"):
         wholeloop.step_falls(rises, 110e-9)
 
 
@@ -225,10 +226,10 @@ def test_the_first_two_feedback_rises(tmp_path, monkeypatch, edges, expected):
             "v(vctrl)": np.full(time.size, 0.85), "i(vsup)": np.full(time.size, -3e-3)}
     if len(edges) == 1:
         wave["v(ckfb)"] = np.where(time < edges[0], 0.0, 1.8)
-    monkeypatch.setattr(loop, "run_ngspice", lambda folder, name, text: 1.0)
+    monkeypatch.setattr(wholeloop, "run_ngspice", lambda folder, name, text: 1.0)
     monkeypatch.setattr(loop.measure, "load_wrdata", lambda path, names: wave)
     if expected is None:
-        with pytest.raises(loop.LoopError, match="CKFB rises 1 times"):
+        with pytest.raises(LoopError, match="CKFB rises 1 times"):
             wholeloop.first_rises(place, 2, 14, 16, 0.85, None, [], 1e-3)
     else:
         rises = wholeloop.first_rises(place, 2, 14, 16, 0.85, None, [], 1e-3)
@@ -255,9 +256,9 @@ def test_a_first_rise_that_moves_with_the_reference_on_it_fails(tmp_path, monkey
     def load_wrdata(path, names):
         return held_record(time, waves[len(decks) - 1])
 
-    monkeypatch.setattr(loop, "run_ngspice", run_ngspice)
+    monkeypatch.setattr(wholeloop, "run_ngspice", run_ngspice)
     monkeypatch.setattr(loop.measure, "load_wrdata", load_wrdata)
-    with pytest.raises(loop.LoopError, match="first rise moved"):
+    with pytest.raises(LoopError, match="first rise moved"):
         wholeloop.first_rises(place, 2, 14, 16, 0.85, None, [], 1e-3)
     assert "pwl(" not in decks[0] and "pwl(" in decks[1]
 
@@ -268,7 +269,7 @@ def test_the_second_rise_comes_from_the_run_synced_on_the_first(tmp_path, monkey
     time = np.arange(0.0, wholeloop.RISES_STOP, 5e-12)
     waves = [np.array([12e-9, 42e-9, 72e-9]), np.array([12e-9, 37e-9, 62e-9])]
     runs = []
-    monkeypatch.setattr(loop, "run_ngspice", lambda folder, name, text: runs.append(name) or 1.0)
+    monkeypatch.setattr(wholeloop, "run_ngspice", lambda folder, name, text: runs.append(name) or 1.0)
     monkeypatch.setattr(loop.measure, "load_wrdata", lambda path, names: held_record(time, waves[len(runs) - 1]))
     assert wholeloop.first_rises(place, 2, 14, 16, 0.85, None, [], 1e-3) == pytest.approx([12e-9, 37e-9], abs=5e-12)
     assert runs == ["prerun", "synced"]

@@ -6,7 +6,8 @@ from pathlib import Path
 import numpy as np
 
 from ladclk import measure
-from ladclk.loop import bits, run_ngspice
+from ladclk.blocks import bits
+from ladclk.spicerun import run_ngspice
 
 ROOT = Path(__file__).resolve().parents[2]
 MODEL = ROOT / "model"

@@ -4,7 +4,8 @@ import sys
 import numpy as np
 
 from ladclk import measure
-from ladclk.loop import LoopError, bits, kit_cells, run_ngspice
+from ladclk.blocks import kit_cells
+from ladclk.spicerun import LoopError, run_ngspice
 from ladclk.vcofixture import FixtureError, Setup, circuit as ring_circuit, point_lines, read_point
 
 RATIOS = range(12, 19)

@@ -6,8 +6,9 @@ from pathlib import Path
 import numpy as np
 
 from ladclk import lines as filtered, measure, pll, vcofixture
+from ladclk.blocks import BLOCKS, Setup, bits, hand_blocks
 from ladclk.corner import header as corner_header
-from ladclk.loop import BLOCKS, ROOT, LoopError, Setup, bits, hand_blocks, run_ngspice
+from ladclk.spicerun import LoopError, run_ngspice
 from ladclk.vcofixture import BAND_STEP, REACH_DOWN, REACH_UP
 
 FREF = 40e6
@@ -465,7 +466,7 @@ class BlockFit:
 # decks
 
 def hand_setup(corner, folder):
-    """A run set up as loop.Setup sets one up by hand, with the project's blocks, in a folder of the caller's."""
+    """A run set up as Setup sets one up by hand, with the project's blocks, in a folder of the caller's."""
     try:
         text = corner_header(corner)
     except ValueError as error:

@@ -3,7 +3,8 @@ from dataclasses import dataclass
 import numpy as np
 
 from ladclk import measure, vcofixture
-from ladclk.loop import bits, run_ngspice
+from ladclk.blocks import bits
+from ladclk.spicerun import run_ngspice
 
 # filtered reference lines of ladclk_vco and the diode nodes behind their 10 MOhm filters
 FILTERED = {"nf": "nfr", "pf": "pfr"}

@@ -2,19 +2,19 @@ import argparse
 import math
 import os
 import resource
-import subprocess
 import sys
-import threading
-from pathlib import Path
 
 import numpy as np
 
-from ladclk import measure
-from ladclk.corner import header as corner_header
-from ladclk.netlist import NetlistError, require_extracted
+from ladclk import behavioural, measure, trim, vcofixture
+from ladclk import fit as fit_module
+from ladclk import lines as filtered
+from ladclk.behavioural import BehaviouralError
+from ladclk.blocks import Setup, bits, controls, core_instance, loads, view_name
+from ladclk.fit import FitError
+from ladclk.spicerun import LoopError, PausedRun, children_cpu, run_ngspice
+from ladclk.trim import TrimError
 
-ROOT = Path(__file__).resolve().parents[2]
-BLOCKS = ("pfd", "cp", "lpf", "vco", "div", "buf")
 FREF = 40e6
 TREF = 1 / FREF
 PHASE_STEP = 2.5e-9
@@ -86,145 +86,6 @@ SYNC_LOW = 1e-9
 # within a factor 2 of the fit's
 SECANT_MIN = 0.5e-3
 SECANT_SPREAD = 2.0
-
-# lines of a failed ngspice run; a preset on a node that is not there is only a warning
-NGSPICE_ERRORS = ("Error", "error:", "Timestep too small", "simulation(s) aborted",
-                  "Simulation interrupted", "doAnalyses", "singular matrix", "non-existent node")
-
-
-class LoopError(RuntimeError):
-    pass
-
-
-def kit_cells():
-    path = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    if not path.is_file():
-        raise LoopError(f"no kit cell netlist at {path}")
-    return path
-
-
-def bits(value, width):
-    return [(value >> index) & 1 for index in range(width)]
-
-
-def hand_blocks(blocks):
-    """The project's blocks for a run by hand, and whether the VCO among them is drawn.
-
-    LADCLK_VCO names an extraction of ladclk_vco to take in place of its schematic.
-    """
-    paths = [ROOT / "spice" / f"ladclk_{block}.spice" for block in blocks]
-    drawn = os.environ.get("LADCLK_VCO")
-    if not drawn:
-        return paths, False
-    path = Path(drawn)
-    if not path.is_file():
-        raise LoopError(f"missing input {path}")
-    try:
-        require_extracted(path.read_text())
-    except NetlistError as error:
-        raise LoopError(f"LADCLK_VCO: {error}") from None
-    return [path if block == "vco" else other for block, other in zip(blocks, paths)], True
-
-
-def view_name(setup):
-    """How a plot names the view of the VCO that made it."""
-    return "extracted VCO" if getattr(setup, "extracted", False) else "schematic"
-
-
-class Setup:
-    """Where a run's models and blocks come from, and where it works."""
-
-    def __init__(self, folder=None):
-        if os.environ.get("SIGNOFF_HEADER"):
-            self.header = Path(os.environ["SIGNOFF_HEADER"])
-            self.blocks = [Path(os.environ["SIGNOFF_NETLIST"])]
-            self.folder = Path(os.environ["SIGNOFF_DIR"])
-            self.corner = os.environ["SIGNOFF_CORNER"]
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-            self.extracted = True
-        else:
-            self.corner = os.environ.get("LADCLK_CORNER", "tt")
-            self.folder = Path(folder).resolve() if folder else ROOT / "build/loop" / self.corner
-            self.folder.mkdir(parents=True, exist_ok=True)
-            text = corner_header(self.corner)
-            self.header = self.folder / "header.spice"
-            self.header.write_text(text)
-            self.vdd = float(text.rsplit("vdd=", 1)[1])
-            self.blocks, self.extracted = hand_blocks(BLOCKS)
-        for path in [self.header, *self.blocks]:
-            if not path.is_file():
-                raise LoopError(f"missing input {path}")
-
-        # a signoff run must simulate the drawn VCO, never its schematic
-        if os.environ.get("SIGNOFF_HEADER"):
-            try:
-                require_extracted(self.blocks[0].read_text())
-            except NetlistError as error:
-                raise LoopError(str(error)) from None
-        (self.folder / ".spiceinit").write_text("set num_threads=1\n")
-
-    def preamble(self, title):
-        lines = [title, f".include {self.header}", f".include {kit_cells()}"]
-        lines += [f".include {path}" for path in self.blocks]
-        lines += [f".include {ROOT / 'spice/ladclk_core.spice'}"]
-
-        # operating points go straight to gmin stepping, because on the VCO's extraction at ss
-        # and ff the first plain Newton pass overflows the 10 MOhm resistors' voltage coefficient
-        return lines + [".option method=trap noopiter"]
-
-
-def controls(vdd, band, icp, ndiv, park=0, enable=1):
-    """Kit tie cells for every static control bit of the core."""
-    lines = [f"vdig vdig 0 {vdd}"]
-    for index, (name, value) in enumerate(
-            [("en", enable), ("park", park)]
-            + [(f"band{k}", b) for k, b in enumerate(bits(band, 3))]
-            + [(f"icp{k}", b) for k, b in enumerate(bits(icp, 5))]
-            + [(f"ndiv{k}", b) for k, b in enumerate(bits(ndiv, 5))]):
-        high, low = (name, f"{name}_unused") if value else (f"{name}_unused", name)
-        lines.append(f"xtie{index} 0 0 vdig vdig {high} {low} sky130_fd_sc_hd__conb_1")
-    return lines
-
-
-def core_instance():
-    return ("xcore vdda 0 ckref en park band0 band1 band2 icp0 icp1 icp2 icp3 icp4 "
-            "ndiv0 ndiv1 ndiv2 ndiv3 ndiv4 ckout ckfb vctrl ladclk_core")
-
-
-def loads():
-    # serializer input, and the control logic's clock input on CKFB
-    return ["cload ckout 0 100f",
-            "xfbload ckfb 0 0 vdig vdig ckfb_logic sky130_fd_sc_hd__inv_2"]
-
-
-def ngspice_failures(log, expected=(), paused=False):
-    """Lines of an ngspice log that report a failure. `expected` lists whole lines that look like
-    errors but are not. With `paused`, the report that follows a met stop condition is expected
-    too, because the first pause of a transient can repeat the last message of its operating point."""
-    lines = log.splitlines()
-    failed = []
-    for index, line in enumerate(lines):
-        if not any(word in line for word in NGSPICE_ERRORS) or line.strip() in expected:
-            continue
-        if paused and line.startswith("doAnalyses:") and index and "condition met: stop" in lines[index - 1]:
-            continue
-        failed.append(line)
-    return failed
-
-
-def run_ngspice(folder, name, text, expected=(), paused=False):
-    """Run a deck in folder and return its CPU time; see ngspice_failures for `expected` and `paused`."""
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    log = folder / f"{name}.log"
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log.write_text(result.stdout + result.stderr)
-    failed = ngspice_failures(result.stdout + result.stderr, expected, paused)
-    if result.returncode != 0 or failed:
-        raise LoopError(f"ngspice failed in {deck}: {failed[:3] or result.returncode}")
-    return after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
 
 
 def tuning_curve(setup, band, icp, ndiv, points=None, name=None):
@@ -365,20 +226,17 @@ def running_start(setup, fit, band, target, options=(), supply=None):
     Kvco, and a secant step through the two gives the VCTRL. The ring's gain with its lines held
     is steeper than the fit's curve, whose points each start from their own operating point.
     `supply` sets the probe's supply resistance where it is not the fixture's own."""
-    from ladclk import fit as fit_module
-    from ladclk import lines
-
     fitted = fit.vctrl_for(band, target)
     kvco = fit.kvco(band, target)
     preamble = fit_module.tuning_preamble(setup, "ladclk loop, running lines") + list(options)
     try:
-        found = lines.running_lines(setup.folder, preamble, setup.vdd, band, fitted, period=1 / target, supply=supply)
+        found = filtered.running_lines(setup.folder, preamble, setup.vdd, band, fitted, period=1 / target, supply=supply)
         corrected = fitted - (found.frequency - target) / kvco
         if abs(corrected - fitted) < SECANT_MIN:
             return found, corrected
-        checked = lines.probe(setup.folder, preamble, setup.vdd, band, corrected, 1 / target, found, "lines_probe",
+        checked = filtered.probe(setup.folder, preamble, setup.vdd, band, corrected, 1 / target, found, "lines_probe",
                               supply)
-    except lines.LinesError as error:
+    except filtered.LinesError as error:
         raise LoopError(f"running lines: {error}") from None
     return checked, secant_vctrl(fitted, found.frequency, corrected, checked.frequency, target, kvco)
 
@@ -391,11 +249,6 @@ def secant_vctrl(first, first_frequency, second, second_frequency, target, kvco)
         raise LoopError(f"the ring's gain between {first:.4f} and {second:.4f} V is {slope / 1e6:.0f} MHz/V, "
                         f"the fit's {kvco / 1e6:.0f} MHz/V")
     return second - (second_frequency - target) / slope
-
-
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def park_choice(fit, bands, target):
@@ -414,8 +267,6 @@ def typical_band(target):
 
 def guess_deck(preamble, vdd, band, vctrl):
     """The oscillator fixture at one band with VCTRL held by vwin, from its own operating point."""
-    from ladclk import vcofixture
-
     lines = list(preamble)
     lines += vcofixture.circuit(vdd, f"dc {vdd}", [f"dc {vdd if bit else 0}" for bit in bits(band, 3)], "dc 0", "tie")
     lines += [".save v(ckv)", ".control", "set wr_singlescale", "set wr_vecnames", f"alter vwin dc = {vctrl:.5f}",
@@ -436,8 +287,6 @@ def band_guess(setup, target):
     the band the runs point to while the estimate lies within its doubt of a midpoint between two
     codes, up to GUESS_RUNS in all. The doubt is GUESS_FLOOR plus GUESS_SPREAD for each code from the
     band run last, because BAND_STEP holds to about 1%."""
-    from ladclk import fit as fit_module
-
     preamble = fit_module.tuning_preamble(setup, "ladclk loop, band guess")
     vctrl = VREF_SHARE * setup.vdd
     band, measured = typical_band(target), {}
@@ -471,8 +320,6 @@ def characterise(setup, target, centre=None):
     """Block fit over the chosen band and its neighbours, from `centre` or else the typical band. The
     search takes the band nearest the target at VPARK, so a band at the edge of the fitted set moves
     the set towards the target."""
-    from ladclk import fit as fit_module
-
     bands = around(typical_band(target) if centre is None else centre)
     for _ in range(8):
         fit = fit_module.characterize(setup, sorted(bands))
@@ -504,8 +351,6 @@ def settling_deck(setup, fit, band, icp, ndiv, vctrl, osdi, first_fall, stop):
     transistor detector, pump and filter. CKFB leaves the model through a kit buffer so that
     the detector sees real edges, and the model's first CKFB edge comes PHASE_STEP after the
     reference's first fall."""
-    from ladclk import behavioural
-
     vdd = setup.vdd
     rate = fit.frequency(band, vctrl) / ndiv
     start_phase = -(first_fall + PHASE_STEP) * rate
@@ -539,8 +384,6 @@ def settling_deck(setup, fit, band, icp, ndiv, vctrl, osdi, first_fall, stop):
 def settling_run(setup, fit, band, icp, ndiv, vctrl, settle):
     """lock_error over the last MEASURE_CYCLES reference cycles after the model's settling time,
     the measured step, and the delay from the reference source's mid-fall to CKREF."""
-    from ladclk import behavioural
-
     folder = setup.folder / "settling"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
@@ -557,68 +400,6 @@ def settling_run(setup, fit, band, icp, ndiv, vctrl, settle):
     step = measure.edge_errors(ref[:1], fb, TREF)[0]
     lock = measure.lock_error(ref, fb, TREF, MEASURE_CYCLES)
     return lock, step, ref[0] - (first_fall + SOURCE_EDGE / 2), cpu
-
-
-class PausedRun:
-    """An ngspice run in pipe mode, told at each pause of its transient what to do next."""
-
-    def __init__(self, folder, name, text):
-        (folder / f"{name}.sp").write_text(text)
-        self.log = folder / f"{name}.log"
-        self.lines, self.read, self.marks, self.ended, self.finished = [], 0, 0, False, False
-        self.changed = threading.Condition()
-        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=folder, stdin=subprocess.PIPE,
-                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-        threading.Thread(target=self._collect, daemon=True).start()
-
-    def _collect(self):
-        for line in self.process.stdout:
-            with self.changed:
-                self.lines.append(line.rstrip("\n"))
-                self.changed.notify_all()
-        with self.changed:
-            self.ended = True
-            self.changed.notify_all()
-
-    def _marked(self, mark):
-        found = any(line.strip().endswith(mark) and "echo" not in line for line in self.lines[self.read:])
-        self.read = len(self.lines)
-        return found
-
-    def send(self, commands):
-        """Send commands and wait until ngspice has carried them out."""
-        self.marks += 1
-        mark = f"paused_run_mark_{self.marks}"
-        try:
-            self.process.stdin.write("\n".join([*commands, f"echo {mark}"]) + "\n")
-            self.process.stdin.flush()
-        except BrokenPipeError:
-            pass
-        with self.changed:
-            self.changed.wait_for(lambda: self._marked(mark) or self.ended)
-            ended = self.ended
-        if ended:
-            self.finish()
-            raise LoopError(f"ngspice ended before it carried out {commands[-1]!r}, see {self.log}")
-
-    def finish(self):
-        """Quit ngspice, keep its log, and fail on any error it reports."""
-        if self.finished:
-            return
-        self.finished = True
-        try:
-            self.process.stdin.write("quit\n")
-            self.process.stdin.close()
-        except BrokenPipeError:
-            pass
-        self.process.wait()
-        with self.changed:
-            self.changed.wait_for(lambda: self.ended)
-        log = "\n".join(self.lines)
-        self.log.write_text(log)
-        failed = ngspice_failures(log, paused=True)
-        if self.process.returncode != 0 or failed:
-            raise LoopError(f"ngspice failed in {self.log}: {failed[:3] or self.process.returncode}")
 
 
 def short_deck(setup, band, icp, ndiv, vctrl, start, stop):
@@ -788,8 +569,6 @@ def run(ndiv, plot=None):
     spur_dbc and power_mw from the short run's cycles in lock. agreement_pct is the largest difference
     between the short run's edge errors after its step and the model's, started with the same step and
     the same frequency error, over the STEP_CYCLES edges, in percent of the step."""
-    from ladclk import behavioural, trim
-
     setup = Setup()
     target = ndiv * FREF
 
@@ -931,10 +710,6 @@ def main():
         sys.exit(f"loop: N must be a whole number from 12 to 18, not '{os.environ['LADCLK_N']}'")
     if not 12 <= ndiv <= 18:
         sys.exit(f"loop: N must be from 12 to 18, not {ndiv}")
-    from ladclk.behavioural import BehaviouralError
-    from ladclk.fit import FitError
-    from ladclk.trim import TrimError
-
     try:
         figures = run(ndiv, args.plot or os.environ.get("LADCLK_PLOT"))
     except (LoopError, BehaviouralError, FitError, TrimError, measure.MeasurementError) as error:
@@ -943,9 +718,5 @@ def main():
         print(f"{name} = {value:.6g}")
 
 
-# run as the package's module, so that the blocks' fit, which imports this module,
-# raises the same LoopError that main catches.
 if __name__ == "__main__":
-    from ladclk import loop
-
-    loop.main()
+    main()

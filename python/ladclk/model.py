@@ -7,7 +7,8 @@ from pathlib import Path
 
 from ladclk import fit as fitting
 from ladclk import measure, pll, trim, vcofixture
-from ladclk.loop import LoopError, Setup
+from ladclk.blocks import Setup
+from ladclk.spicerun import LoopError
 
 ROOT = Path(__file__).resolve().parents[2]
 NDIVS = range(12, 19)

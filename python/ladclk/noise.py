@@ -11,8 +11,10 @@ import numpy as np
 from ladclk import fit as block_fit
 from ladclk import lines as filtered
 from ladclk import measure, pll, trim, vcofixture
-from ladclk.loop import BAND_STEP, ROOT, LoopError, Setup, bits, controls, run_ngspice, view_name
+from ladclk.blocks import ROOT, Setup, bits, controls, view_name
 from ladclk.netlist import NetlistError, schematic_names
+from ladclk.spicerun import LoopError, run_ngspice
+from ladclk.vcofixture import BAND_STEP
 
 FREF = 40e6
 NDIV = 16

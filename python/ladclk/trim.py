@@ -5,7 +5,7 @@ from pathlib import Path
 
 from ladclk import fit as fitting
 from ladclk import measure, pll
-from ladclk.loop import LoopError
+from ladclk.spicerun import LoopError
 
 ROOT = Path(__file__).resolve().parents[2]
 COMMAND = "python3 -m ladclk.trim"

@@ -5,7 +5,9 @@ import sys
 import numpy as np
 
 from ladclk import measure
-from ladclk.loop import ICP_TYPICAL, LoopError, Setup, tuning_curve, view_name
+from ladclk.blocks import Setup, view_name
+from ladclk.loop import ICP_TYPICAL, tuning_curve
+from ladclk.spicerun import LoopError
 
 
 def main():

@@ -7,9 +7,10 @@ from pathlib import Path
 import numpy as np
 
 from ladclk import measure, netlist
+from ladclk.blocks import bits, hand_blocks, kit_cells
 from ladclk.corner import header as corner_header
-from ladclk.loop import LoopError, PausedRun, bits, children_cpu, hand_blocks, kit_cells, ngspice_failures, run_ngspice
 from ladclk.netlist import NetlistError, require_extracted
+from ladclk.spicerun import LoopError, PausedRun, children_cpu, ngspice_failures, run_ngspice
 
 ROOT = Path(__file__).resolve().parents[2]
 CELLS = ("vco", "cp", "lpf", "buf", "div")

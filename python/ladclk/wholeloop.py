@@ -8,8 +8,13 @@ from pathlib import Path
 
 import numpy as np
 
-from ladclk import loop, measure
-from ladclk.loop import FREF, MEASURE_CYCLES, PHASE_STEP, SETTLE_MIN, SETTLE_RESIDUAL, TREF, LoopError
+from ladclk import behavioural, loop, measure, trim
+from ladclk.behavioural import BehaviouralError
+from ladclk.blocks import Setup
+from ladclk.fit import FitError
+from ladclk.loop import FREF, MEASURE_CYCLES, PHASE_STEP, SETTLE_MIN, SETTLE_RESIDUAL, TREF
+from ladclk.spicerun import NGSPICE_ERRORS, LoopError, children_cpu, run_ngspice
+from ladclk.trim import TrimError
 
 ROOT = Path(__file__).resolve().parents[2]
 PROGRESS_STEP = 0.1e-6
@@ -37,7 +42,7 @@ def run_with_progress(folder, name, text, stop, label):
     with no input, and its control section ends with quit."""
     deck = folder / f"{name}.sp"
     deck.write_text(text)
-    before = loop.children_cpu()
+    before = children_cpu()
     process = subprocess.Popen(["ngspice", deck.name], cwd=folder, stdin=subprocess.DEVNULL,
                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     begun = monotonic()
@@ -68,10 +73,10 @@ def run_with_progress(folder, name, text, stop, label):
     kept.append(buffer)
     log = "\n".join(kept)
     (folder / f"{name}.log").write_text(log)
-    failed = [line for line in log.splitlines() if any(word in line for word in loop.NGSPICE_ERRORS)]
+    failed = [line for line in log.splitlines() if any(word in line for word in NGSPICE_ERRORS)]
     if process.returncode != 0 or failed:
         raise LoopError(f"ngspice failed in {deck}: {failed[:3] or process.returncode}")
-    return loop.children_cpu() - before
+    return children_cpu() - before
 
 
 def interactive(text):
@@ -79,9 +84,7 @@ def interactive(text):
 
 
 def run(ndiv, folder=None, reltol=None, plot=None):
-    from ladclk import trim
-
-    setup = loop.Setup(folder)
+    setup = Setup(folder)
     target = ndiv * FREF
     options = [] if reltol is None else [f".option reltol={reltol:g}"]
 
@@ -94,9 +97,9 @@ def run(ndiv, folder=None, reltol=None, plot=None):
     residual = float(abs(model.phase_step_error(PHASE_STEP, [settle])[0]))
 
     # lock point with the lines running
-    lines_before = loop.children_cpu()
+    lines_before = children_cpu()
     start, vctrl = loop.running_start(setup, fit, band, target, options, SUPPLY_OHMS)
-    lines_cpu = loop.children_cpu() - lines_before
+    lines_cpu = children_cpu() - lines_before
 
     # transistor loop from the 2.5 ns step
     preset, attempts = loop.converged_preset(setup, band, icp, ndiv, vctrl, start, options, SUPPLY_OHMS)
@@ -120,7 +123,7 @@ def run(ndiv, folder=None, reltol=None, plot=None):
         "residual_ps": residual * 1e12,
         "transistor_cpu_s": transistor_cpu,
         "lines_cpu_s": lines_cpu,
-        "cpu_s": loop.children_cpu() + loop.own_cpu(),
+        "cpu_s": children_cpu() + loop.own_cpu(),
         "simulated_us": stop * 1e6,
         "vctrl_running_v": vctrl,
         "preset_attempts": attempts + 1,
@@ -147,7 +150,7 @@ def feedback_rises(setup, band, icp, ndiv, vctrl, start, options, supply, falls,
     folder = loop.transistor_folder(setup)
     text = loop.loop_deck(setup, band, icp, ndiv, vctrl, falls, RISES_STOP, title, f"{name}.txt", start, options,
                           supply)
-    loop.run_ngspice(folder, name, text)
+    run_ngspice(folder, name, text)
     wave = measure.load_wrdata(folder / f"{name}.txt", ["v(ckfb)", "v(vctrl)", "i(vsup)"])
     if not loop.started_at(wave, vctrl):
         raise LoopError(f"the {name} run does not start from its operating point at VCTRL {vctrl:.4f} V")
@@ -169,8 +172,6 @@ def step_falls(rises, stop):
 
 def evaluate(setup, fit, model, wave, band, icp, ndiv, preset, vctrl_fitted, settle, plot=None):
     """Figures of the whole loop's record, the model's answer to the same step, and the plot."""
-    from ladclk import behavioural
-
     if not loop.started_at(wave, preset):
         raise LoopError(f"the transistor loop does not start from its operating point at VCTRL {preset:.4f} V")
     time = wave["time"]
@@ -292,10 +293,6 @@ def main():
     if os.environ.get("SIGNOFF_HEADER"):
         sys.exit("wholeloop: a make target, not a sign-off bench (the loop bench is python3 -m ladclk.loop)")
     os.environ["LADCLK_CORNER"] = args.corner
-    from ladclk.behavioural import BehaviouralError
-    from ladclk.fit import FitError
-    from ladclk.trim import TrimError
-
     folder = Path(args.folder) if args.folder else ROOT / "build/wholeloop" / args.corner
     try:
         figures = run(args.ndiv, folder, args.reltol, args.plot)
