@@ -1,12 +1,11 @@
 import argparse
-import importlib
 import os
 import resource
 import sys
 from pathlib import Path
 
+from ladclk import behavioural, measure, pll, trim, vcofixture
 from ladclk import fit as fitting
-from ladclk import measure, pll, trim, vcofixture
 from ladclk.blocks import Setup
 from ladclk.spicerun import LoopError
 
@@ -16,6 +15,10 @@ NDIVS = range(12, 19)
 
 class ModelError(RuntimeError):
     pass
+
+
+FAILURES = (LoopError, ModelError, measure.MeasurementError, fitting.FitError, pll.LoopError, trim.TrimError,
+            vcofixture.FixtureError, behavioural.BehaviouralError)
 
 
 def lock_points(fit, icp_for=trim.icp_for):
@@ -86,17 +89,8 @@ def block_figures(fit):
 
 
 def behavioural_lock(fit, folder):
-    """Largest lock time over N from the behavioural loop, or None when that loop is not built."""
-    try:
-        behavioural = importlib.import_module("ladclk.behavioural")
-    except ModuleNotFoundError as error:
-        if error.name != "ladclk.behavioural":
-            raise
-        return None
-    lock_time = getattr(behavioural, "lock_time", None)
-    if lock_time is None:
-        return None
-    times = {ndiv: lock_time(fit, ndiv, folder) for ndiv in NDIVS}
+    """Largest lock time over N from the behavioural loop, and its N."""
+    times = {ndiv: behavioural.lock_time(fit, ndiv, folder) for ndiv in NDIVS}
     slowest = max(times, key=times.get)
     return times[slowest], slowest
 
@@ -112,23 +106,11 @@ def run(setup):
     figures = block_figures(fit)
     figures["fit_cpu_s"] = cpu_seconds()
     figures.update(loop_figures(lock_points(fit)))
-    lock = behavioural_lock(fit, setup.folder / "lock")
-    if lock is None:
-        print("model: the behavioural loop is not built, so lock_us is not measured", file=sys.stderr)
-    else:
-        figures["lock_us"] = lock[0] * 1e6
-        figures["lock_n"] = lock[1]
+    lock_time, lock_n = behavioural_lock(fit, setup.folder / "lock")
+    figures["lock_us"] = lock_time * 1e6
+    figures["lock_n"] = lock_n
     figures["cpu_s"] = cpu_seconds()
     return figures
-
-
-def failures():
-    kinds = [LoopError, ModelError, measure.MeasurementError, fitting.FitError, pll.LoopError, trim.TrimError,
-             vcofixture.FixtureError]
-    behavioural = sys.modules.get("ladclk.behavioural")
-    if behavioural is not None and hasattr(behavioural, "BehaviouralError"):
-        kinds.append(behavioural.BehaviouralError)
-    return tuple(kinds)
 
 
 def main():
@@ -141,10 +123,8 @@ def main():
         else:
             setup = fitting.hand_setup(args.corner, ROOT / "build/model/bench")
         figures = run(setup)
-    except Exception as error:
-        if isinstance(error, failures()):
-            sys.exit(f"model: {error}")
-        raise
+    except FAILURES as error:
+        sys.exit(f"model: {error}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -750,7 +750,7 @@ def main():
         figures, grid, spectra, total, details = budget(setup)
         if args.plot:
             plot_budget(args.plot, setup.corner, grid, spectra, total, figures, view_name(setup))
-    except (NoiseError, LoopError, pll.LoopError, measure.MeasurementError, ValueError, ImportError) as error:
+    except (NoiseError, LoopError, pll.LoopError, measure.MeasurementError, ValueError) as error:
         sys.exit(f"noise: {error}")
 
     print("note: rj_ps is an estimate from the ring's impulse sensitivity and .noise of the VCO, pump and "
