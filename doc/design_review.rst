@@ -138,7 +138,7 @@ Before design work the plan was checked against the requirements by working conc
      - A drawn VCO simulated as its bare schematic after its wire loads are removed would read fast in every bench.
      - serious
      - The run's notes must no longer list ladclk_vco as simulated from SPICE, and the benches fail without an extracted VCO.
-     - Every bench of both configurations that holds the VCO refuses a netlist whose ladclk_vco holds named devices, ``cw_`` loads or fewer than 20 capacitors (``python/ladclk/netlist.py``, ``tests/test_netlist.py``, ``tests/test_loop.py``, ``tests/test_osc.py``), and ladclk_vco has its layout in ``signoff/ladclk.toml``, so the run's notes list only the other blocks as simulated from SPICE.
+     - Every bench of both configurations that holds the VCO refuses a netlist whose ladclk_vco holds named devices, ``cw_`` loads or fewer than 20 capacitors (``python/ladclk/netlist.py``, ``tests/test_netlist.py``, ``tests/test_blocks.py``, ``tests/test_osc.py``), and ladclk_vco has its layout in ``signoff/ladclk.toml``, so the run's notes list only the other blocks as simulated from SPICE.
    * - W4
      - A fault patching ``spice/ladclk_vco.spice`` is no longer simulated once the layout lands.
      - serious
