@@ -11,8 +11,10 @@ import numpy as np
 from ladclk import fit as block_fit
 from ladclk import lines as filtered
 from ladclk import measure, pll, trim, vcofixture
-from ladclk.loop import BAND_STEP, ROOT, LoopError, Setup, bits, controls, run_ngspice, view_name
+from ladclk.blocks import ROOT, Setup, bits, controls, view_name
 from ladclk.netlist import NetlistError, schematic_names
+from ladclk.spicerun import LoopError, run_ngspice
+from ladclk.vcofixture import BAND_STEP
 
 FREF = 40e6
 NDIV = 16
@@ -748,7 +750,7 @@ def main():
         figures, grid, spectra, total, details = budget(setup)
         if args.plot:
             plot_budget(args.plot, setup.corner, grid, spectra, total, figures, view_name(setup))
-    except (NoiseError, LoopError, pll.LoopError, measure.MeasurementError, ValueError, ImportError) as error:
+    except (NoiseError, LoopError, pll.LoopError, measure.MeasurementError, ValueError) as error:
         sys.exit(f"noise: {error}")
 
     print("note: rj_ps is an estimate from the ring's impulse sensitivity and .noise of the VCO, pump and "
