@@ -10,8 +10,8 @@ import pytest
 
 from ladclk import osc, vcofixture
 from ladclk.measure import MeasurementError
-from ladclk.vcofixture import (FixtureError, Setup, circuit, cover, divider_input_stage, hold_pct, nearest_code,
-                               overlap_min_pct, point_lines, read_point, ring_frequency)
+from ladclk.vcofixture import (FixtureError, Setup, circuit, cover, cover_high, divider_input_stage, hold_pct,
+                               nearest_code, overlap_min_pct, point_lines, read_point, ring_frequency)
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).resolve().parents[1]
@@ -21,6 +21,14 @@ NS = 1e-9
 # eight codes as the schematic gives them at tt, bottom and top of the window
 BOTTOMS = np.array([334, 370, 410, 455, 505, 561, 625, 696]) * MHZ
 TOPS = np.array([575, 627, 681, 739, 800, 866, 935, 1008]) * MHZ
+
+# band sets for the top of the range alone: a gap above code 5, which covers 640 MHz; code 7
+# alone starting below 640 MHz; no code reaching 640 MHz
+GAP_BOTTOMS = np.array([334, 370, 410, 455, 505, 561, 880, 950]) * MHZ
+GAP_TOPS = np.array([575, 627, 681, 739, 800, 866, 1000, 1100]) * MHZ
+LOW_BOTTOMS = np.array([300, 333, 369, 410, 455, 505, 563, 626]) * MHZ
+SHORT_BOTTOMS = np.array([334, 370, 410, 455, 505, 561, 660, 696]) * MHZ
+SHORT_TOPS = np.array([500, 540, 570, 590, 605, 620, 935, 1008]) * MHZ
 
 
 def square(frequency, stop, start=0.0, step=10e-12, vdd=1.8, duty=0.5, edge=0.05):
@@ -64,6 +72,53 @@ def test_cover_from_one_end_code():
 def test_cover_fails_when_no_code_holds_the_target():
     with pytest.raises(FixtureError, match="no code covers 640.0 MHz"):
         cover(BOTTOMS[:2], TOPS[:2])
+
+
+def highest_start(bottoms, target=640 * MHZ):
+    return int(np.flatnonzero(bottoms <= target)[-1])
+
+
+@pytest.mark.parametrize("bottoms, tops, first, high", [
+    (BOTTOMS, TOPS, 6, 1008),
+    (GAP_BOTTOMS, GAP_TOPS, 5, 866),
+    (LOW_BOTTOMS, TOPS, 7, 1008),
+])
+def test_cover_high_from_the_upper_codes_as_cover_gives_it(bottoms, tops, first, high):
+    assert highest_start(bottoms) == first
+    assert cover_high(bottoms[first:], tops[first:]) == cover(bottoms, tops)[1] == high * MHZ
+    assert cover_high(bottoms, tops) == cover(bottoms, tops)[1]
+
+
+def test_cover_high_reads_the_highest_top_of_the_walk():
+    tops = TOPS.copy()
+    tops[7] = 960 * MHZ
+    assert cover_high(BOTTOMS[6:], tops[6:]) == cover(BOTTOMS, tops)[1] == 960 * MHZ
+    tops[7] = 900 * MHZ
+    assert cover_high(BOTTOMS[6:], tops[6:]) == cover(BOTTOMS, tops)[1] == 935 * MHZ
+
+
+def test_cover_high_fails_when_no_code_holds_the_target():
+    first = highest_start(SHORT_BOTTOMS)
+    with pytest.raises(FixtureError, match="no code covers 640.0 MHz"):
+        cover(SHORT_BOTTOMS, SHORT_TOPS)
+    with pytest.raises(FixtureError, match="no code covers 640.0 MHz"):
+        cover_high(SHORT_BOTTOMS[first:], SHORT_TOPS[first:])
+
+
+def test_cover_high_needs_a_code_that_starts_below_the_target():
+    with pytest.raises(FixtureError, match="starts at 696.0 MHz, above 640.0 MHz"):
+        cover_high(BOTTOMS[7:], TOPS[7:])
+
+
+@pytest.mark.parametrize("bottoms, tops, message", [
+    (BOTTOMS[6:], TOPS[5:], "2 bottom frequencies against 3"),
+    ([], [], "must be a list"),
+    ([600e6, np.nan], [700e6, 800e6], "not finite"),
+    ([600e6, 700e6], [700e6, 690e6], "code 1 has its bottom"),
+])
+def test_cover_high_garbled(bottoms, tops, message):
+    with pytest.raises(FixtureError, match=message):
+        cover_high(bottoms, tops)
 
 
 @pytest.mark.parametrize("bottoms, tops, message", [

@@ -456,6 +456,22 @@ def cover(bottoms, tops, target=TARGET):
     return float(np.min(bottoms[low:high + 1])), float(np.max(tops[low:high + 1]))
 
 
+def cover_high(bottoms, tops, target=TARGET):
+    """Highest frequency of the codes that cover target without a gap, from the upper codes of a
+    band set alone, as cover gives it on the whole set.
+
+    The codes given run up to the highest one, and the lowest of them must start at or below
+    target. The highest code that covers target is then among them, and so is the walk up from it.
+    A code left out could change the result only if its band held all of the lowest one given,
+    and then cover would read higher or succeed where this fails, never the reverse.
+    """
+    bottoms, tops = _band_set(bottoms, tops)
+    if bottoms[0] > target:
+        raise FixtureError(f"the lowest code given starts at {bottoms[0] / 1e6:.1f} MHz, above "
+                           f"{target / 1e6:.1f} MHz, so the code that covers it may not be among them")
+    return cover(bottoms, tops, target)[1]
+
+
 def overlap_min_pct(bottoms, tops):
     """Least overlap of adjacent codes, 100*(f_top(k-1)/f_bottom(k) - 1), negative for a gap."""
     bottoms, tops = _band_set(bottoms, tops)
