@@ -661,6 +661,122 @@ def test_alone_refuses_the_schematic(monkeypatch, tmp_path):
         Setup("osc", alone=True)
 
 
+class AloneBench(Recorder):
+    """Writes each point that a deck runs from a band set; the sizing runs write nothing,
+    because only ngspice reads them."""
+
+    def __init__(self, path, bottoms, tops, shift=0.0, park=500 * MHZ):
+        super().__init__(path)
+        self.bands = {"bottom": bottoms, "top": tops}
+        self.shift = shift
+        self.park = park
+
+    drifting = set()
+
+    def run(self, name, lines):
+        super().run(name, lines)
+        for line in lines:
+            found = re.fullmatch(r"\* c(\d)_(park|top|bottom)", line)
+            if not found:
+                continue
+            code, kind = int(found[1]), found[2]
+            if kind == "park":
+                write_point(self.folder, line[2:], self.park, 0.846, 0.85)
+            elif line[2:] in self.drifting and not name.endswith("_retry"):
+                write_drifting_point(self.folder, line[2:], 0.85 + (0.4 if kind == "top" else -0.4))
+            else:
+                vctrl = 0.85 + (0.4 if kind == "top" else -0.4) + self.shift
+                write_point(self.folder, line[2:], self.bands[kind][code], vctrl, 0.85)
+
+
+def test_alone_runs_the_codes_from_7_down_to_the_first_that_starts_below_640_mhz(tmp_path):
+    setup = AloneBench(tmp_path, BOTTOMS, TOPS)
+    result = osc.top_of_range(setup)
+    assert setup.sessions == ["osc"] and list(setup.decks) == ["osc_c7", "osc_c6"]
+    assert result["cover_high_mhz"] == pytest.approx(1008, rel=1e-4)
+    assert result["f_c0_vpark_mhz"] == pytest.approx(500, rel=1e-4)
+    assert result["f_c6_bottom_mhz"] == pytest.approx(625, rel=1e-4)
+    assert result["step_c7"] == pytest.approx(696 / 625, rel=1e-4)
+    assert "f_c5_bottom_mhz" not in result and "step_c6" not in result
+    assert (result["points_run"], result["retried_points"]) == (7, 0)
+    assert (result["vpark_v"], result["vref_v"]) == (0.846, 0.85)
+
+
+@pytest.mark.parametrize("bottoms, tops, decks, high", [
+    (GAP_BOTTOMS, GAP_TOPS, 3, 866),
+    (LOW_BOTTOMS, TOPS, 1, 1008),
+])
+def test_alone_gives_what_the_whole_band_set_gives(tmp_path, bottoms, tops, decks, high):
+    setup = AloneBench(tmp_path, bottoms, tops)
+    result = osc.top_of_range(setup)
+    assert len(setup.decks) == decks and result["points_run"] == 3 + 2 * decks
+    assert result["cover_high_mhz"] == pytest.approx(cover(bottoms, tops)[1] / MHZ, rel=1e-4)
+    assert result["cover_high_mhz"] == pytest.approx(high, rel=1e-4)
+
+
+def test_alone_fails_when_no_code_holds_640_mhz(tmp_path):
+    with pytest.raises(FixtureError, match="no code covers 640.0 MHz"):
+        osc.top_of_range(AloneBench(tmp_path, SHORT_BOTTOMS, SHORT_TOPS))
+
+
+def test_alone_fails_when_every_code_starts_above_640_mhz(tmp_path):
+    setup = AloneBench(tmp_path, 2 * BOTTOMS, 2 * TOPS, park=900 * MHZ)
+    with pytest.raises(FixtureError, match="starts at 668.0 MHz, above 640.0 MHz"):
+        osc.top_of_range(setup)
+    assert list(setup.decks) == [f"osc_c{code}" for code in range(7, -1, -1)]
+
+
+def test_alone_sizes_code_7_from_vpark_and_each_lower_code_from_the_one_above(tmp_path):
+    setup = AloneBench(tmp_path, BOTTOMS, TOPS)
+    osc.top_of_range(setup)
+    first, second = setup.decks["osc_c7"], setup.decks["osc_c6"]
+    order = ["* c0_park", "* c7_bottom_sizing", "* c7_top_sizing", "* c7_bottom", "* c7_top"]
+    assert [line for line in first if line.startswith("* ")] == order
+    assert f"let step = ($park_period*{1.37 / 1.1 ** 7 * 1.3:.6g})/39" in first
+    assert f"let step = ($park_period*{1 / (1.18 * 1.1 ** 7) * 1.3:.6g})/39" in first
+    assert "let step = ($bottom_period)/55" in first and "let step = ($top_period)/55" in first
+    assert [line for line in second if line.startswith("* ")] == ["* c6_bottom", "* c6_top"]
+    assert "let step = ($bottom_period*1.1)/55" in second and "let step = ($top_period*1.1)/55" in second
+
+
+def test_alone_checks_the_window(tmp_path):
+    with pytest.raises(FixtureError, match="c7_bottom: VCTRL is 0.4600 V"):
+        osc.top_of_range(AloneBench(tmp_path, BOTTOMS, TOPS, shift=0.01))
+
+
+def test_alone_refuses_a_folded_curve(tmp_path):
+    tops = TOPS.copy()
+    tops[7] = 690 * MHZ
+    with pytest.raises(FixtureError, match="code 7 tuning curve is not monotonic"):
+        osc.top_of_range(AloneBench(tmp_path, BOTTOMS, tops))
+
+
+def test_alone_refuses_codes_out_of_order(tmp_path):
+    bottoms = BOTTOMS.copy()
+    bottoms[6] = 700 * MHZ
+    with pytest.raises(FixtureError, match="code 6 at 700.00 MHz, code 7 at 696.00 MHz"):
+        osc.top_of_range(AloneBench(tmp_path, bottoms, TOPS))
+
+
+def test_alone_runs_an_unsettled_point_again(tmp_path):
+    bottoms = np.array([300, 330, 360, 400, 440, 480, 545, 600]) * MHZ
+    setup = AloneBench(tmp_path, bottoms, TOPS)
+    setup.drifting = {"c7_bottom"}
+    result = osc.top_of_range(setup)
+    assert list(setup.decks) == ["osc_c7", "osc_c7_retry"]
+    assert "* c7_bottom" in setup.decks["osc_c7_retry"] and result["retried_points"] == 1
+    assert result["f_c7_bottom_mhz"] == pytest.approx(600, rel=1e-4)
+
+
+@pytest.mark.parametrize("args, figures", [(["--alone"], "top_of_range"), ([], "tuning_range")])
+def test_alone_measures_the_top_of_the_range_alone(monkeypatch, args, figures):
+    called = []
+    monkeypatch.setattr(osc, "report", lambda bench, function, alone: called.append((bench, function, alone)))
+    monkeypatch.setattr(sys, "argv", ["osc", *args])
+    osc.main()
+    assert called == [("osc", getattr(osc, figures), bool(args))]
+
+
 def test_the_models_configuration_refuses_the_schematic(monkeypatch, tmp_path):
     blocks = "".join((CASES.parents[1] / f"spice/ladclk_{cell}.spice").read_text() for cell in ("vco", "cp", "lpf"))
     signoff_environment(monkeypatch, tmp_path, blocks)

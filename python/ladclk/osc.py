@@ -3,8 +3,8 @@ import argparse
 import numpy as np
 
 from ladclk.vcofixture import (BAND_STEP, LONG_SETTLE_TIME, REACH_DOWN, REACH_UP, WINDOW, FixtureError,
-                               TARGET, circuit, cover, hold_pct, nearest_code, overlap_min_pct, point_lines, read_point,
-                               report, unsettled)
+                               TARGET, circuit, cover, cover_high, hold_pct, nearest_code, overlap_min_pct, point_lines,
+                               read_point, report, unsettled)
 
 CODES = range(8)
 KINDS = ("park", "top", "bottom")
@@ -14,6 +14,12 @@ HOT = 125
 
 # the window ends may differ from VREF -+ 0.40 V by the pass gate's drop alone
 WINDOW_TOLERANCE = 2e-3
+
+# the band plan's ratios over seven codes miss code 7's period by up to 23%, so that a record sized
+# from code 0 at VPARK ends before its seventh rising edge or reads up to 0.23% low. A coarse run
+# of 30 steps a cycle on a record 1.3 times as long sizes code 7 instead.
+SIZING_STEPS = 30
+SIZING_LENGTH = 1.3
 
 
 def open_deck(setup, title):
@@ -122,6 +128,87 @@ def tuning_range(setup):
         result[f"span_c{code}"] = frequency["top"][code] / frequency["bottom"][code]
         if code:
             result[f"step_c{code}"] = frequency["bottom"][code] / frequency["bottom"][code - 1]
+    result["retried_points"] = len(late)
+    result["vpark_v"] = vpark
+    result["vref_v"] = vref
+    return result
+
+
+# top of the range alone, from code 7 down to the highest code that starts at or below 640 MHz
+
+def descent_points(setup, code):
+    """Both window ends of one code on the walk down, each sized from the code above. Code 7 is
+    first run on a coarse step and a long record, sized from code 0's period at VPARK by the band
+    plan's ratios, and is then sized from that run."""
+    level = setup.vdd / 2
+    lines = []
+    if code == CODES[-1]:
+        reach = BAND_STEP ** code
+        ratios = {"bottom": REACH_DOWN / reach, "top": 1 / (REACH_UP * reach)}
+        for kind in ("bottom", "top"):
+            lines += point_lines(f"c{code}_{kind}_sizing", code, setup.vdd, level, kind,
+                                 f"$park_period*{ratios[kind] * SIZING_LENGTH:.6g}", f"${kind}",
+                                 steps=round(SIZING_STEPS * SIZING_LENGTH), kicked=True)
+        guesses = {kind: f"${kind}_period" for kind in ("bottom", "top")}
+    else:
+        guesses = {kind: f"${kind}_period*{BAND_STEP}" for kind in ("bottom", "top")}
+    for kind in ("bottom", "top"):
+        lines += point_lines(f"c{code}_{kind}", code, setup.vdd, level, kind, guesses[kind], f"${kind}", kicked=True)
+    return lines
+
+
+def descend(setup):
+    """Code 0's frequency at VPARK and each code's at both window ends from code 7 down, until a
+    code whose bottom lies at or below 640 MHz has run; codes not run stay NaN. Also returns VPARK,
+    VREF, the points run again and the number of points run."""
+    frequency = {kind: np.full(len(CODES), np.nan) for kind in KINDS}
+    late = set()
+    count = 0
+    title = "ladclk osc, code 0 at VPARK and the codes from 7 down at both window ends"
+    with setup.session("osc", open_deck(setup, title)) as session:
+        lines = point_lines("c0_park", 0, setup.vdd, setup.vdd / 2, "park", kicked=True)
+        points = ["c0_park"]
+        for code in reversed(CODES):
+            lines += descent_points(setup, code)
+            points += [f"c{code}_bottom", f"c{code}_top"]
+            count += sum(1 for line in lines if line.startswith("* "))
+            late |= run_settled(setup, session, f"osc_c{code}", lines, points)
+            read = reader(setup, late)
+            if code == CODES[-1]:
+                frequency["park"][0], vpark, vref = read("c0_park")
+
+            for kind in ("bottom", "top"):
+                name = f"c{code}_{kind}"
+                frequency[kind][code], vctrl, _ = read(name)
+                check_window(name, vctrl, vref, kind)
+            inside = [frequency["bottom"][code], frequency["park"][code], frequency["top"][code]]
+            inside = [value for value in inside if np.isfinite(value)]
+            if any(later <= earlier for earlier, later in zip(inside, inside[1:])):
+                raise FixtureError(f"code {code} tuning curve is not monotonic: "
+                                   f"{[round(value / 1e6, 2) for value in inside]} MHz")
+            if code < CODES[-1] and frequency["bottom"][code] >= frequency["bottom"][code + 1]:
+                raise FixtureError(f"the codes are not in order at the window's bottom: code {code} at "
+                                   f"{frequency['bottom'][code] / 1e6:.2f} MHz, code {code + 1} at "
+                                   f"{frequency['bottom'][code + 1] / 1e6:.2f} MHz")
+
+            if frequency["bottom"][code] <= TARGET:
+                break
+            lines, points = [], []
+    return frequency, vpark, vref, late, count
+
+
+def top_of_range(setup):
+    frequency, vpark, vref, late, count = descend(setup)
+    run = [code for code in CODES if np.isfinite(frequency["bottom"][code])]
+    result = {"cover_high_mhz": cover_high(frequency["bottom"][run[0]:], frequency["top"][run[0]:]) / 1e6,
+              "f_c0_vpark_mhz": frequency["park"][0] / 1e6}
+    for code in run:
+        result[f"f_c{code}_bottom_mhz"] = frequency["bottom"][code] / 1e6
+        result[f"f_c{code}_top_mhz"] = frequency["top"][code] / 1e6
+        result[f"span_c{code}"] = frequency["top"][code] / frequency["bottom"][code]
+        if code - 1 in run:
+            result[f"step_c{code}"] = frequency["bottom"][code] / frequency["bottom"][code - 1]
+    result["points_run"] = count
     result["retried_points"] = len(late)
     result["vpark_v"] = vpark
     result["vref_v"] = vref
@@ -272,7 +359,7 @@ def main():
     if args.temp:
         report("osc_temp", band_hold, args.alone)
     else:
-        report("osc", tuning_range, args.alone)
+        report("osc", top_of_range if args.alone else tuning_range, args.alone)
 
 if __name__ == "__main__":
     main()
