@@ -10,8 +10,8 @@ import pytest
 
 from ladclk import osc, vcofixture
 from ladclk.measure import MeasurementError
-from ladclk.vcofixture import (FixtureError, Setup, circuit, cover, divider_input_stage, hold_pct, nearest_code,
-                               overlap_min_pct, point_lines, read_point, ring_frequency)
+from ladclk.vcofixture import (FixtureError, Setup, circuit, cover, cover_high, divider_input_stage, hold_pct,
+                               nearest_code, overlap_min_pct, point_lines, read_point, ring_frequency)
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).resolve().parents[1]
@@ -21,6 +21,14 @@ NS = 1e-9
 # eight codes as the schematic gives them at tt, bottom and top of the window
 BOTTOMS = np.array([334, 370, 410, 455, 505, 561, 625, 696]) * MHZ
 TOPS = np.array([575, 627, 681, 739, 800, 866, 935, 1008]) * MHZ
+
+# band sets for the top of the range alone: a gap above code 5, which covers 640 MHz; code 7
+# alone starting below 640 MHz; no code reaching 640 MHz
+GAP_BOTTOMS = np.array([334, 370, 410, 455, 505, 561, 880, 950]) * MHZ
+GAP_TOPS = np.array([575, 627, 681, 739, 800, 866, 1000, 1100]) * MHZ
+LOW_BOTTOMS = np.array([300, 333, 369, 410, 455, 505, 563, 626]) * MHZ
+SHORT_BOTTOMS = np.array([334, 370, 410, 455, 505, 561, 660, 696]) * MHZ
+SHORT_TOPS = np.array([500, 540, 570, 590, 605, 620, 935, 1008]) * MHZ
 
 
 def square(frequency, stop, start=0.0, step=10e-12, vdd=1.8, duty=0.5, edge=0.05):
@@ -64,6 +72,53 @@ def test_cover_from_one_end_code():
 def test_cover_fails_when_no_code_holds_the_target():
     with pytest.raises(FixtureError, match="no code covers 640.0 MHz"):
         cover(BOTTOMS[:2], TOPS[:2])
+
+
+def highest_start(bottoms, target=640 * MHZ):
+    return int(np.flatnonzero(bottoms <= target)[-1])
+
+
+@pytest.mark.parametrize("bottoms, tops, first, high", [
+    (BOTTOMS, TOPS, 6, 1008),
+    (GAP_BOTTOMS, GAP_TOPS, 5, 866),
+    (LOW_BOTTOMS, TOPS, 7, 1008),
+])
+def test_cover_high_from_the_upper_codes_as_cover_gives_it(bottoms, tops, first, high):
+    assert highest_start(bottoms) == first
+    assert cover_high(bottoms[first:], tops[first:]) == cover(bottoms, tops)[1] == high * MHZ
+    assert cover_high(bottoms, tops) == cover(bottoms, tops)[1]
+
+
+def test_cover_high_reads_the_highest_top_of_the_walk():
+    tops = TOPS.copy()
+    tops[7] = 960 * MHZ
+    assert cover_high(BOTTOMS[6:], tops[6:]) == cover(BOTTOMS, tops)[1] == 960 * MHZ
+    tops[7] = 900 * MHZ
+    assert cover_high(BOTTOMS[6:], tops[6:]) == cover(BOTTOMS, tops)[1] == 935 * MHZ
+
+
+def test_cover_high_fails_when_no_code_holds_the_target():
+    first = highest_start(SHORT_BOTTOMS)
+    with pytest.raises(FixtureError, match="no code covers 640.0 MHz"):
+        cover(SHORT_BOTTOMS, SHORT_TOPS)
+    with pytest.raises(FixtureError, match="no code covers 640.0 MHz"):
+        cover_high(SHORT_BOTTOMS[first:], SHORT_TOPS[first:])
+
+
+def test_cover_high_needs_a_code_that_starts_below_the_target():
+    with pytest.raises(FixtureError, match="starts at 696.0 MHz, above 640.0 MHz"):
+        cover_high(BOTTOMS[7:], TOPS[7:])
+
+
+@pytest.mark.parametrize("bottoms, tops, message", [
+    (BOTTOMS[6:], TOPS[5:], "2 bottom frequencies against 3"),
+    ([], [], "must be a list"),
+    ([600e6, np.nan], [700e6, 800e6], "not finite"),
+    ([600e6, 700e6], [700e6, 690e6], "code 1 has its bottom"),
+])
+def test_cover_high_garbled(bottoms, tops, message):
+    with pytest.raises(FixtureError, match=message):
+        cover_high(bottoms, tops)
 
 
 @pytest.mark.parametrize("bottoms, tops, message", [
@@ -604,6 +659,122 @@ def test_alone_refuses_the_schematic(monkeypatch, tmp_path):
     signoff_environment(monkeypatch, tmp_path, (CASES.parents[1] / "spice/ladclk_vco.spice").read_text())
     with pytest.raises(FixtureError, match="is the schematic, not its extraction"):
         Setup("osc", alone=True)
+
+
+class AloneBench(Recorder):
+    """Writes each point that a deck runs from a band set; the sizing runs write nothing,
+    because only ngspice reads them."""
+
+    def __init__(self, path, bottoms, tops, shift=0.0, park=500 * MHZ):
+        super().__init__(path)
+        self.bands = {"bottom": bottoms, "top": tops}
+        self.shift = shift
+        self.park = park
+
+    drifting = set()
+
+    def run(self, name, lines):
+        super().run(name, lines)
+        for line in lines:
+            found = re.fullmatch(r"\* c(\d)_(park|top|bottom)", line)
+            if not found:
+                continue
+            code, kind = int(found[1]), found[2]
+            if kind == "park":
+                write_point(self.folder, line[2:], self.park, 0.846, 0.85)
+            elif line[2:] in self.drifting and not name.endswith("_retry"):
+                write_drifting_point(self.folder, line[2:], 0.85 + (0.4 if kind == "top" else -0.4))
+            else:
+                vctrl = 0.85 + (0.4 if kind == "top" else -0.4) + self.shift
+                write_point(self.folder, line[2:], self.bands[kind][code], vctrl, 0.85)
+
+
+def test_alone_runs_the_codes_from_7_down_to_the_first_that_starts_below_640_mhz(tmp_path):
+    setup = AloneBench(tmp_path, BOTTOMS, TOPS)
+    result = osc.top_of_range(setup)
+    assert setup.sessions == ["osc"] and list(setup.decks) == ["osc_c7", "osc_c6"]
+    assert result["cover_high_mhz"] == pytest.approx(1008, rel=1e-4)
+    assert result["f_c0_vpark_mhz"] == pytest.approx(500, rel=1e-4)
+    assert result["f_c6_bottom_mhz"] == pytest.approx(625, rel=1e-4)
+    assert result["step_c7"] == pytest.approx(696 / 625, rel=1e-4)
+    assert "f_c5_bottom_mhz" not in result and "step_c6" not in result
+    assert (result["points_run"], result["retried_points"]) == (7, 0)
+    assert (result["vpark_v"], result["vref_v"]) == (0.846, 0.85)
+
+
+@pytest.mark.parametrize("bottoms, tops, decks, high", [
+    (GAP_BOTTOMS, GAP_TOPS, 3, 866),
+    (LOW_BOTTOMS, TOPS, 1, 1008),
+])
+def test_alone_gives_what_the_whole_band_set_gives(tmp_path, bottoms, tops, decks, high):
+    setup = AloneBench(tmp_path, bottoms, tops)
+    result = osc.top_of_range(setup)
+    assert len(setup.decks) == decks and result["points_run"] == 3 + 2 * decks
+    assert result["cover_high_mhz"] == pytest.approx(cover(bottoms, tops)[1] / MHZ, rel=1e-4)
+    assert result["cover_high_mhz"] == pytest.approx(high, rel=1e-4)
+
+
+def test_alone_fails_when_no_code_holds_640_mhz(tmp_path):
+    with pytest.raises(FixtureError, match="no code covers 640.0 MHz"):
+        osc.top_of_range(AloneBench(tmp_path, SHORT_BOTTOMS, SHORT_TOPS))
+
+
+def test_alone_fails_when_every_code_starts_above_640_mhz(tmp_path):
+    setup = AloneBench(tmp_path, 2 * BOTTOMS, 2 * TOPS, park=900 * MHZ)
+    with pytest.raises(FixtureError, match="starts at 668.0 MHz, above 640.0 MHz"):
+        osc.top_of_range(setup)
+    assert list(setup.decks) == [f"osc_c{code}" for code in range(7, -1, -1)]
+
+
+def test_alone_sizes_code_7_from_vpark_and_each_lower_code_from_the_one_above(tmp_path):
+    setup = AloneBench(tmp_path, BOTTOMS, TOPS)
+    osc.top_of_range(setup)
+    first, second = setup.decks["osc_c7"], setup.decks["osc_c6"]
+    order = ["* c0_park", "* c7_bottom_sizing", "* c7_top_sizing", "* c7_bottom", "* c7_top"]
+    assert [line for line in first if line.startswith("* ")] == order
+    assert f"let step = ($park_period*{1.37 / 1.1 ** 7 * 1.3:.6g})/39" in first
+    assert f"let step = ($park_period*{1 / (1.18 * 1.1 ** 7) * 1.3:.6g})/39" in first
+    assert "let step = ($bottom_period)/55" in first and "let step = ($top_period)/55" in first
+    assert [line for line in second if line.startswith("* ")] == ["* c6_bottom", "* c6_top"]
+    assert "let step = ($bottom_period*1.1)/55" in second and "let step = ($top_period*1.1)/55" in second
+
+
+def test_alone_checks_the_window(tmp_path):
+    with pytest.raises(FixtureError, match="c7_bottom: VCTRL is 0.4600 V"):
+        osc.top_of_range(AloneBench(tmp_path, BOTTOMS, TOPS, shift=0.01))
+
+
+def test_alone_refuses_a_folded_curve(tmp_path):
+    tops = TOPS.copy()
+    tops[7] = 690 * MHZ
+    with pytest.raises(FixtureError, match="code 7 tuning curve is not monotonic"):
+        osc.top_of_range(AloneBench(tmp_path, BOTTOMS, tops))
+
+
+def test_alone_refuses_codes_out_of_order(tmp_path):
+    bottoms = BOTTOMS.copy()
+    bottoms[6] = 700 * MHZ
+    with pytest.raises(FixtureError, match="code 6 at 700.00 MHz, code 7 at 696.00 MHz"):
+        osc.top_of_range(AloneBench(tmp_path, bottoms, TOPS))
+
+
+def test_alone_runs_an_unsettled_point_again(tmp_path):
+    bottoms = np.array([300, 330, 360, 400, 440, 480, 545, 600]) * MHZ
+    setup = AloneBench(tmp_path, bottoms, TOPS)
+    setup.drifting = {"c7_bottom"}
+    result = osc.top_of_range(setup)
+    assert list(setup.decks) == ["osc_c7", "osc_c7_retry"]
+    assert "* c7_bottom" in setup.decks["osc_c7_retry"] and result["retried_points"] == 1
+    assert result["f_c7_bottom_mhz"] == pytest.approx(600, rel=1e-4)
+
+
+@pytest.mark.parametrize("args, figures", [(["--alone"], "top_of_range"), ([], "tuning_range")])
+def test_alone_measures_the_top_of_the_range_alone(monkeypatch, args, figures):
+    called = []
+    monkeypatch.setattr(osc, "report", lambda bench, function, alone: called.append((bench, function, alone)))
+    monkeypatch.setattr(sys, "argv", ["osc", *args])
+    osc.main()
+    assert called == [("osc", getattr(osc, figures), bool(args))]
 
 
 def test_the_models_configuration_refuses_the_schematic(monkeypatch, tmp_path):
