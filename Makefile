@@ -92,7 +92,8 @@ vco-ratio: extract
 tune: deps extract
 	LADCLK_VCO=$(DRAWN_VCO) $(PYTHON) -m ladclk.tuning --corner tt --plot doc/tuning_tt.png
 
-# pump trim table from the block fit at tt (rtl/ladclk_trim.svh, python/ladclk/trim_table.py)
+# pump trim table and CALFAIL bounds from the block fits at tt, ss and ff, three processes side by side
+# (rtl/ladclk_trim.svh, python/ladclk/trim_table.py, the CALFAIL parameters of rtl/ladclk_ctrl.sv)
 trim: deps extract
 	LADCLK_VCO=$(DRAWN_VCO) $(PYTHON) -m ladclk.trim
 

@@ -6,10 +6,11 @@ module ladclk_ctrl #(
     parameter int COUNT_CYCLES   = 32,
     parameter int TARGET_COUNT   = 32,
     parameter int RESULT_TIMEOUT = 16,
-    // least reach of the extracted ring from VPARK over tt, ss, ff and -40 to 125 C: code 0 down
-    // 1.347 (43.1 counts), code 7 up 1.163 (27.5 counts)
-    parameter int CALFAIL_ABOVE  = 43,
-    parameter int CALFAIL_BELOW  = 28,
+    // least reach from VPARK less one count, code 0 down 1.457 (46.6 counts) and code 7 up 1.161
+    // (27.6 counts), written by `python3 -m ladclk.trim` from the block fits at tt, ss, ff
+    // on the VCO's extraction named by LADCLK_VCO
+    parameter int CALFAIL_ABOVE  = 45,
+    parameter int CALFAIL_BELOW  = 29,
     parameter int LOCK_TIMEOUT   = 256
 ) (
     input  logic        CKREF,
