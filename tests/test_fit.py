@@ -577,6 +577,20 @@ def test_statics_deck_reads_each_state_of_the_sweep(tmp_path):
     assert all(f"fit {name} = " in text for name in statics_names([4], codes))
 
 
+def test_statics_sweep_anchors_the_nets_behind_the_long_lines(tmp_path):
+    from ladclk.fit import statics_deck, sweep_anchors
+    assert sweep_anchors(5, 1.8) == ".nodeset v(xvco.dl0)=1.8000 v(xvco.dl1)=0.0000 v(xvco.dl2)=1.8000 v(xvco.dle)=1.8000"
+    line = sweep_anchors(2, 1.71, {"nf": 0.8006, "pf": 0.8356})
+    assert line.endswith("v(xvco.dl0)=0.0000 v(xvco.dl1)=1.7100 v(xvco.dl2)=0.0000 v(xvco.dle)=1.7100 "
+                         "v(xvco.nf)=0.8006 v(xvco.pf)=0.8356")
+
+    # the anchors follow the band of the sweep's first state and stand before the control section
+    text = statics_deck(deck_setup(tmp_path), [3, 4], 0.85, {3: [7, 31], 4: [7, 31]}, {"nf": 0.8, "pf": 0.84})
+    nodesets = [line for line in text.splitlines() if line.startswith(".nodeset")]
+    assert nodesets == [sweep_anchors(3, 1.8, {"nf": 0.8, "pf": 0.84})]
+    assert text.index(".nodeset") < text.index(".control")
+
+
 # bands between the tuned ones
 
 def test_a_full_set_tunes_four_bands_with_the_reference_among_them():

@@ -543,13 +543,27 @@ def state_source(name, high, vdd):
             f"x{name}_drv {name}_in 0 0 vdig vdig {name} sky130_fd_sc_hd__buf_1"]
 
 
-def statics_deck(setup, bands, vref, codes):
+def sweep_anchors(band, vdd, lines=None):
+    """Nodeset of the VCO's nets whose only DC path is a res_xhigh_po line: the change detector's
+    delay nets at their inputs' levels, and the filtered lines at the values given."""
+    levels = {f"dl{k}": vdd if bit else 0.0 for k, bit in enumerate(bits(band, 3))}
+    levels["dle"] = vdd
+    levels.update(lines or {})
+    return ".nodeset " + " ".join(f"v(xvco.{net})={level:.4f}" for net, level in levels.items())
+
+
+def statics_deck(setup, bands, vref, codes, lines_at=None):
     """Band and pump currents and the park source in one DC sweep over the states of the control
     bits, each point starting from the last, and the filter's admittance."""
     vdd = setup.vdd
     states = statics_states(bands, codes)
     lines = setup.preamble("ladclk block fit, band and pump currents, filter")
     lines += [".option klu", f"vsup vsup 0 {vdd}", "rsup vsup vdda 1", f"vdig vdig 0 {vdd}", "vstate state 0 dc 0"]
+
+    # ngspice starts a DC sweep with a plain Newton pass whatever noopiter says. From the junction
+    # guesses the nets behind the long res_xhigh_po lines have almost no conductance, and that pass
+    # overflowed their voltage coefficient at ss with the ICP 16 leg at half size, so they are anchored.
+    lines.append(sweep_anchors(states[0][1], vdd, lines_at))
 
     # oscillator and pump with every control bit driven
     lines += driven("en", 1, vdd)
@@ -966,7 +980,8 @@ def characterize(setup, bands=range(8), kick=True):
 
     # band and pump currents, filter
     codes = pump_codes(bands)
-    cpu["statics"] = run_ngspice(setup.folder, "fit_statics", statics_deck(setup, bands, vref, codes))
+    cpu["statics"] = run_ngspice(setup.folder, "fit_statics",
+                                 statics_deck(setup, bands, vref, codes, readings[reference]["mid"].lines))
     values = read_echoes((setup.folder / "fit_statics.log").read_text(), statics_names(bands, codes))
     band_current = {}
     for band in bands:
