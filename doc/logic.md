@@ -55,23 +55,17 @@ Each step applies a code with VCTRL parked, waits 8 reference cycles for park se
 
 The first three steps are binary and try code 4, then code 2 or 6, then an odd code, going down when the count is above 32 and up otherwise. The neighbour step tries the code on the other side of 32 from the third, and runs only when that code has not been counted yet, which in practice means code 0. The search takes the code whose count is nearest 32 among those counted, and a tie goes to the higher code. A search therefore takes 3 steps, or 4 when it ends near code 0.
 
-The search ends in CALFAIL only when the chosen code is an end code whose count lies beyond its reach, above 43 at code 0 or below 28 at code 7. Any other count closes the loop as usual, and if the ring cannot reach the target WAIT_LOCK ends in CALFAIL after its time-out.
+The search ends in CALFAIL only when the chosen code is an end code whose count lies beyond its reach, above 45 at code 0 or below 29 at code 7. Any other count closes the loop as usual, and if the ring cannot reach the target WAIT_LOCK ends in CALFAIL after its time-out.
 
-The bounds follow the least reach of the end codes from VPARK over the corners and temperatures, measured by the osc bench of the models configuration on the extracted VCO (`signoff sim signoff/ladclk.toml osc --corner C`, runs of the working tree before the filtered lines were shielded in the layout, which moves these figures by less than 0.1%). A count within the bound reaches 32 at every corner and temperature.
+The bounds are written into `rtl/ladclk_ctrl.sv` by `make trim` from the block fits at tt, ss and ff on the extracted VCO. The reach of code 0 below VPARK and of code 7 above it is taken at each corner, and the least of each over the corners, counted in the 32-cycle window, is shortened by one count, so that an end code accepted at the bound keeps about 3% of reach beyond the target.
 
-| Corner | Temperature | Code 7 at VPARK and top | Reach above | Code 7 count that still reaches 32 | Code 0 at VPARK and bottom | Reach below | Code 0 count that still reaches 32 |
-|---|---|---|---|---|---|---|---|
-| tt | -40 C | 908, 1061 MHz | 1.169 | 27.4 | 510, 359 MHz | 1.419 | 45.4 |
-| tt | 27 C | 975, 1142 MHz | 1.171 | 27.3 | 523, 357 MHz | 1.462 | 46.8 |
-| tt | 125 C | 1044, 1227 MHz | 1.175 | 27.2 | 476, 316 MHz | 1.506 | 48.2 |
-| ss | -40 C | 664, 792 MHz | 1.193 | 26.8 | 381, 283 MHz | 1.348 | 43.1 |
-| ss | 27 C | 729, 861 MHz | 1.181 | 27.1 | 417, 302 MHz | 1.381 | 44.2 |
-| ss | 125 C | 808, 943 MHz | 1.167 | 27.4 | 424, 291 MHz | 1.457 | 46.6 |
-| ff | -40 C | 1223, 1422 MHz | 1.163 | 27.5 | 638, 432 MHz | 1.476 | 47.2 |
-| ff | 27 C | 1278, 1500 MHz | 1.174 | 27.3 | 614, 408 MHz | 1.504 | 48.1 |
-| ff | 125 C | 1295, 1543 MHz | 1.191 | 26.9 | 515, 347 MHz | 1.485 | 47.5 |
+| Corner | Code 0 reach below VPARK | Code 7 reach above VPARK |
+|---|---|---|
+| tt, 27 C | 1.462 (46.8 counts) | 1.169 (27.4 counts) |
+| ss, 125 C | 1.457 (46.6 counts) | 1.167 (27.4 counts) |
+| ff, -40 C | 1.478 (47.3 counts) | 1.161 (27.6 counts) |
 
-At code 7 a count of 28 reaches 32 everywhere, and 27 misses at some corner. At code 0 a count of 43 reaches 32 everywhere, and 44 misses at ss and -40 C.
+The bounds are therefore 45 (46.6 counts less one, rounded down) and 29 (27.6 counts plus one, rounded up). The fits run at the three CI corners only. At ss and -40 C the osc bench gave code 0 a reach of 1.348 (43.1 counts), so a count of 44 or 45 at code 0 there closes the loop and ends in the WAIT_LOCK time-out rather than at the search.
 
 ## Lock detector
 
@@ -109,8 +103,8 @@ The CKFB-domain detectors are cleared on entry to SEARCH, held for the 8 settlin
 | COUNT_CYCLES | 32 | reference cycles in the search window |
 | TARGET_COUNT | 32 | count at the target frequency |
 | RESULT_TIMEOUT | 16 | reference cycles allowed for a count to come back |
-| CALFAIL_ABOVE | 43 | code 0 counts above this are out of reach |
-| CALFAIL_BELOW | 28 | code 7 counts below this are out of reach |
+| CALFAIL_ABOVE | 45 | code 0 counts above this are out of reach |
+| CALFAIL_BELOW | 29 | code 7 counts below this are out of reach |
 | LOCK_TIMEOUT | 256 | reference cycles in WAIT_LOCK before CALFAIL |
 
 ## Verification
@@ -124,8 +118,8 @@ The closed-loop bench `tb/ladclk_ctrl_tb.sv` runs ladclk_ctrl against `tb/ladclk
 | lock at N = 12 to 18 | lock within 10 us of reset release, the code nearest 32 within one count, COUNT, ICP from the table, CKFB at 40 MHz, no LOL or REFLOST over 3 us |
 | change of N while locked | LOCK falls, relock at 12, 18, 15 and 16, LOL stays clear |
 | reference stopped high and low for 5 us | PARK, LOCK low, VCTRL parked, CKFB at the parked frequency, relock and REFLOST after the return, both sticky bits cleared by writing ones |
-| calibration out of reach | one count beyond either bound (27 at code 7, 44 at code 0, from the RTL's parameters) ends in CALFAIL with VCTRL parked and the code applied, and START with a good ring locks |
-| counts at the bounds | 28 at code 7 and 43 at code 0 lock with enough reach, and 28 at code 7 with too little reach ends in the WAIT_LOCK time-out without LOCK |
+| calibration out of reach | one count beyond either bound (28 at code 7, 46 at code 0, from the RTL's parameters) ends in CALFAIL with VCTRL parked and the code applied, and START with a good ring locks |
+| counts at the bounds | 29 at code 7 and 45 at code 0 lock with enough reach, and 29 at code 7 with too little reach ends in the WAIT_LOCK time-out without LOCK |
 | ties | counts 30 and 34 go to the higher code, with the higher code counted last and first |
 | ring 1 and 2% slow and fast | LOCK never rises, and WAIT_LOCK ends in CALFAIL |
 | disable and enable | LOCK, EN and CKFB stop at the disable, LOCK stays low through the next search, lock after the enable |
