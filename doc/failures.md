@@ -52,6 +52,19 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Preset from a stepped tuning curve.** The loop bench first measured the tuning curve in one transient, with VCTRL stepped every 60 ns and the frequency read 25 to 60 ns after each step. The ring's frequency was still moving 60 ns after a step, so the curve read up to 5% fast. The preset VCTRL was 92 mV low at ss, the loop had to pull in 32 MHz, and it was still 485 ps off at the end of the run. Each point of the curve is now a transient of its own from its own operating point, which agrees within 0.1 MHz with an 800 ns run at a fixed VCTRL.
 
+**Pump trim centred over tt, ss and ff (attempt).** `make trim` fits the blocks at tt, ss and ff on the extracted VCO and centres each entry's crossover, on a log scale, over the corners at which its band holds N × 40 MHz. No common target keeps every held entry inside 1.2 to 3.4 MHz of bandwidth, 54 degrees and 0.75 MHz of crossover. The least shortfall is at a target of 1.19 MHz, where N = 15 in band 1 (ICP 18), which holds 600 MHz at all three corners, crosses over at 0.73 MHz at ss and 1.98 MHz at ff, with 1.17 and 3.66 MHz of bandwidth and 53.5 degrees at ff. The entries held at all three corners spread by 1.79 to 2.71 in crossover. The bandwidth window is 2.83 wide, but the ratio of bandwidth to crossover (1.60 at ss, 1.85 at ff) narrows it to about 2.45 in crossover. The factors of G(s) for the widest entry, from the fits of `make trim`, are these.
+
+| N = 15, band 1, ICP 18 | tt | ss | ff |
+|---|---|---|---|
+| Icp/I_B | 1.188 | 1.199 | 1.188 |
+| Icp·R | 0.318 V | 0.294 V | 0.340 V |
+| R·C1 | 528 ns | 708 ns | 390 ns |
+| VCTRL at lock, from VPARK | +47 mV | +363 mV | -199 mV |
+| Kvco/f at lock | 0.75/V | 0.40/V | 0.99/V |
+| Crossover | 1.41 MHz | 0.73 MHz | 1.98 MHz |
+
+Icp/I_B holds within 1%. R·C1 moves the zero from 225 to 408 kHz but not the crossover, because C1/(C1 + C2) is fixed. Icp·R moves by 1.16 from ss to ff, because I_B·R follows the Vgs of the bias device. The rest, a factor of 2.46, is the ring's relative gain at the lock point. The ring is slow at ss, so the lock point in band 1 sits near the top of the window, where kappa has fallen to 0.40/V, while at ff it sits below VPARK at 0.99/V. Over the bands and corners the fitted kappa runs from 0.65 to 1.41/V at the bottom of the window and from 0.07 to 0.54/V at its top. No pump code can centre such an entry, so the lever is a steering stage with a flatter kappa in `layout/ladclk_vco.py` and its extraction, which is not made yet. Note that the band search itself would take band 3 or 4 for N = 15 at ss, but the loop rows are judged at every band that holds N × 40 MHz. With the table the model bench gives bw_min 1.408, 1.171 and 2.021 MHz and pm_min 55.9, 56.3 and 53.5 degrees at tt, ss and ff, so the rows (1 to 4 MHz, 50 degrees) hold. With the pump's largest DAC leg at half size (the pump_dac_leg fault) bandwidth_low reads 0.920, 0.716 and 1.180 MHz, so the row fails at tt and ss. It still passes at ff, where the only entry held with a code of 16 or more is N = 18 at band 0 (ICP 17, 2.02 MHz without the fault).
+
 ## ladclk_div and ladclk_buf
 
 **Ratio copy too late.** The first cut copied NDIV as counter state 5 began and used it in the same prescaler cycle, so at 1.55 GHz the state-0 decision missed the new copy and NDIV steps gave mixed ratios. The copy is now taken as state 4 begins, and state 5 repeats state 4's decision, which leaves a whole prescaler cycle of slack.
@@ -238,5 +251,7 @@ No setting removes it at 1e-3, so the whole loop's deck is unchanged. The larges
 **Start-up judged before the bypass window closes.** A start-up bench that ended each case as soon as the bias had held for 0.1 us cost 0.6 to 0.8 of the staged records, with the same figures, but it stopped before the change detector's bypass window closed, whose close once kicked I_B by 2.2% at ff. The staged records stay. Note that the first record (0.35 us) holds the close at ff (0.31 us after the ramp) but not at tt (0.43 us, a kick of -0.15% in a longer run) or ss (0.59 us, about -0.1%), both well inside the 2% that the row allows.
 
 **Statics sweep falls back to gmin stepping.** The block fit's DC sweep of the band and pump currents holds 100 states in one sweep. ngspice tries a plain Newton step from the previous point at each state, and where that fails it makes a fresh gmin-stepped operating point, about 1 s each: 38 of 100 points at tt and 61 at ff, mostly at a change from UP to DN at one code and after each band switch. Other orders (pump code in Gray order, DN before UP, all UP then all DN, one sweep a code), itl1 40, itl2 150 and rshunt gave no fewer fallbacks or cost more, and dropping the trim codes that a band cannot hold saved 3% while moving the pump line by 0.2%. The sweep stays as it is.
+
+**Statics sweep overflowed at its first point.** With the pump's largest DAC leg at half size (the pump_dac_leg fault), the block fit's statics sweep at ss stopped on "out of range for ^" in the res_xhigh_po between BAND0 and the change detector's delay net dl0. The decks set noopiter, but ngspice starts a DC sweep with a plain Newton pass at its first point whatever that option says, and turns to gmin stepping only when the pass fails. From the junction guesses the nets behind the long res_xhigh_po lines (dl0 to dl2, dle, and the filtered lines nf and pf) have almost no conductance, so that pass sent them far enough to overflow the model's voltage coefficient. A sweep that first raised every source from zero in six steps overflowed at ss even without the fault (on nf's line), so it was dropped. The sweep now sets a nodeset on those nets, the delay nets at their inputs' levels and the filtered lines at their means in the tuning run, which ngspice holds only through the first iterations of a point that starts from the junction guesses and then releases, so the converged currents do not depend on it. At ss under the fault the sweep then runs through with the same 17 fallbacks to gmin stepping and the same currents as the run that overflowed.
 
 **Short run through 1 mOhm.** With the loop bench's short run and its lines probe fed through 1 mOhm as the whole loop is, the model's agreement with the short run read 30.5, 5.2 and 38.6% at tt, ss and ff, against 13.0, 26.8 and 22.5% through 1 Ohm (CI run of 7f98f7e), with the lock error, spur and power as before. The short run's drift in lock moved to 11.2, -1.3 and 24.7 ps a cycle, and the agreement follows that drift: the model takes it as a frequency error, but the transistor core does not hold it through the step. The change is not installed, and model_agreement stays open with the 1 Ohm figures.
