@@ -154,6 +154,11 @@ Before design work the plan was checked against the requirements by working conc
      - serious
      - Every run that holds the extracted ring and must start as the chip does starts the lines at the values the change detector's window gives them with the ring running, found by two short runs of the ring at its band (``python/ladclk/lines.py``). The ring then runs 0.51% faster at tt, 0.28% at ss and 1.03% at ff (band 4 at VPARK) than from its operating point.
      - ``tests/test_lines.py``; the block fits of the ``model``, ``noise`` and ``loop`` benches, the short transistor run of the ``loop`` bench, and the whole loop of ``make lock``, ``make loop-corners`` and ``make loop-tolerance``, whose tolerance pair is recorded in ``doc/failures.md``.
+   * - X2
+     - The trim table, fitted at tt alone, extrapolated the bands that the search takes at ss and ff. The model bench gave 1.00 MHz of bandwidth at ss and up to 3.94 MHz at ff, nearly the whole 4:1 window, and the pump fault's row had no margin left to move.
+     - serious
+     - ``make trim`` fits the blocks at tt, ss and ff and centres each entry's crossover, on a log scale, over the corners at which its band holds N x 40 MHz. The aim of 1.2 to 3.4 MHz and 54 degrees is not reached, because the ring's relative gain at the lock point moves by 2.46 between ss and ff, so a steering stage with a flatter kappa remains the fix.
+     - ``tests/test_trim.py``; the ``model`` bench at tt, ss and ff (``bandwidth_low``, ``bandwidth_high``, ``phase_margin``); the fault ``tests/faults/cp_dac_leg.patch``, caught at tt and ss.
    * - X5
      - The README's generated table described the first-cut VCO's schematic, with the drawn cell's figures in a second, hand-kept table, and the tuning and lock plots were the first cut's.
      - minor
