@@ -157,7 +157,9 @@ def test_an_aim_out_of_reach_takes_the_least_shortfall():
     targets = np.geomspace(0.5e6, 3.0e6, 20)
     target, _, _, room = generator.choose(targets)
     assert room < 0
-    assert all(headroom(generator.figures(generator.table(value)).values()) <= room + 1e-12 for value in targets)
+    rooms = {value: headroom(generator.figures(generator.table(value)).values()) for value in targets}
+    assert all(value <= room + 1e-12 for value in rooms.values())
+    assert all(rooms[value] < room for value in targets if value > target)
 
 
 def test_current_range_over_held_entries():

@@ -142,9 +142,10 @@ class Generator:
         self.fits = dict(fits)
         self.held = {}
         self.source = {}
+        fref = self._fref()
         for ndiv in NDIVS:
             for band in BANDS:
-                frequency = ndiv * self._fref()
+                frequency = ndiv * fref
                 held = tuple(corner for corner, fit in self.fits.items() if fit.holds(band, frequency))
                 self.held[(ndiv, band)] = held
                 if held:
@@ -192,8 +193,8 @@ class Generator:
                 for (ndiv, band), row in rows.items() for corner in row.held}
 
     def choose(self, targets=TARGETS):
-        """Highest target whose table keeps every held entry inside the aim, else the target with
-        the least shortfall, with its table, figures and headroom."""
+        """Highest target whose table keeps every held entry inside the aim, else the highest target
+        with the least shortfall, with its table, figures and headroom."""
         best = None
         feasible = None
         for target in targets:
@@ -202,7 +203,7 @@ class Generator:
             room = headroom(figures.values())
             if room >= 0:
                 feasible = (target, rows, figures, room)
-            if best is None or room > best[3]:
+            if best is None or room >= best[3]:
                 best = (target, rows, figures, room)
         return feasible or best
 
