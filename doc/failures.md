@@ -52,7 +52,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Preset from a stepped tuning curve.** The loop bench first measured the tuning curve in one transient, with VCTRL stepped every 60 ns and the frequency read 25 to 60 ns after each step. The ring's frequency was still moving 60 ns after a step, so the curve read up to 5% fast. The preset VCTRL was 92 mV low at ss, the loop had to pull in 32 MHz, and it was still 485 ps off at the end of the run. Each point of the curve is now a transient of its own from its own operating point, which agrees within 0.1 MHz with an 800 ns run at a fixed VCTRL.
 
-**Pump trim centred over tt, ss and ff (attempt).** `make trim` fits the blocks at tt, ss and ff on the extracted VCO and centres each entry's crossover, on a log scale, over the corners at which its band holds N × 40 MHz. No common target keeps every held entry inside 1.2 to 3.4 MHz of bandwidth, 54 degrees and 0.75 MHz of crossover. The least shortfall is at a target of 1.19 MHz, where N = 15 in band 1 (ICP 18), which holds 600 MHz at all three corners, crosses over at 0.73 MHz at ss and 1.98 MHz at ff, with 1.17 and 3.66 MHz of bandwidth and 53.5 degrees at ff. The entries held at all three corners spread by 1.79 to 2.71 in crossover. The bandwidth window is 2.83 wide, but the ratio of bandwidth to crossover (1.60 at ss, 1.85 at ff) narrows it to about 2.45 in crossover. The factors of G(s) for the widest entry, from the fits of `make trim`, are these.
+**Pump trim centred over tt, ss and ff (attempt).** `make trim` fits the blocks at tt, ss and ff on the extracted VCO and centres each entry's crossover, on a log scale, over the corners at which its band holds N × 40 MHz. No common target keeps every held entry inside 1.2 to 3.4 MHz of bandwidth, 54 degrees and 0.75 MHz of crossover. The least shortfall is at a target of 1.22 MHz, where N = 15 in band 1 (ICP 18), which holds 600 MHz at all three corners, crosses over at 0.73 MHz at ss and 1.98 MHz at ff, with 1.17 and 3.66 MHz of bandwidth and 53.5 degrees at ff. The entries held at all three corners spread by 1.79 to 2.71 in crossover. The bandwidth window is 2.83 wide, but the ratio of bandwidth to crossover (1.60 at ss, 1.85 at ff) narrows it to about 2.45 in crossover. The factors of G(s) for the widest entry, from the fits of `make trim`, are these.
 
 | N = 15, band 1, ICP 18 | tt | ss | ff |
 |---|---|---|---|
@@ -63,7 +63,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 | Kvco/f at lock | 0.75/V | 0.40/V | 0.99/V |
 | Crossover | 1.41 MHz | 0.73 MHz | 1.98 MHz |
 
-Icp/I_B holds within 1%. R·C1 moves the zero from 225 to 408 kHz but not the crossover, because C1/(C1 + C2) is fixed. Icp·R moves by 1.16 from ss to ff, because I_B·R follows the Vgs of the bias device. The rest, a factor of 2.46, is the ring's relative gain at the lock point. The ring is slow at ss, so the lock point in band 1 sits near the top of the window, where kappa has fallen to 0.40/V, while at ff it sits below VPARK at 0.99/V. Over the bands and corners the fitted kappa runs from 0.65 to 1.41/V at the bottom of the window and from 0.07 to 0.54/V at its top. No pump code can centre such an entry, so the lever is a steering stage with a flatter kappa in `layout/ladclk_vco.py` and its extraction, which is not made yet. Note that the band search itself would take band 3 or 4 for N = 15 at ss, but the loop rows are judged at every band that holds N × 40 MHz. With the table the model bench gives bw_min 1.408, 1.171 and 2.021 MHz and pm_min 55.9, 56.3 and 53.5 degrees at tt, ss and ff, so the rows (1 to 4 MHz, 50 degrees) hold. With the pump's largest DAC leg at half size (the pump_dac_leg fault) bandwidth_low reads 0.920, 0.716 and 1.180 MHz, so the row fails at tt and ss. It still passes at ff, where the only entry held with a code of 16 or more is N = 18 at band 0 (ICP 17, 2.02 MHz without the fault).
+Icp/I_B holds within 1%. R·C1 moves the zero from 225 to 408 kHz but not the crossover, because C1/(C1 + C2) is fixed. Icp·R moves by 1.16 from ss to ff, because I_B·R follows the Vgs of the bias device. The rest, a factor of 2.46, is the ring's relative gain at the lock point. The ring is slow at ss, so the lock point in band 1 sits near the top of the window, where kappa has fallen to 0.40/V, while at ff it sits below VPARK at 0.99/V. Over the bands and corners the fitted kappa runs from 0.65 to 1.41/V at the bottom of the window and from 0.07 to 0.54/V at its top. No pump code can centre such an entry, so the lever is a steering stage with a flatter kappa in `layout/ladclk_vco.py` and its extraction, which is not made yet. Note that the band search itself would take band 3 or 4 for N = 15 at ss, but the loop rows are judged at every band that holds N × 40 MHz. With the table the model bench gives bw_min 1.471, 1.171 and 2.021 MHz and pm_min 55.9, 55.9 and 53.5 degrees at tt, ss and ff, so the rows (1 to 4 MHz, 50 degrees) hold. With the pump's largest DAC leg at half size (the pump_dac_leg fault) bandwidth_low reads 0.900, 0.716 and 1.180 MHz, so the row fails at tt and ss. It still passes at ff, where the only entry held with a code of 16 or more is N = 18 at band 0 (ICP 17, 2.02 MHz without the fault).
 
 ## ladclk_div and ladclk_buf
 
