@@ -31,8 +31,7 @@ CROSSOVER_AIM = 0.75e6
 # common crossover targets tried, in steps of 1%
 TARGETS = np.geomspace(0.5e6, 3.0e6, 181)
 
-# search window in reference cycles and the count at the target
-COUNT_CYCLES = 32
+# search count at the target frequency
 TARGET_COUNT = 32
 
 
