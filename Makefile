@@ -71,9 +71,18 @@ extract: layout
 layout-png: layout
 	$(PYTHON) layout/plot_vco.py build/layout/ladclk_vco.gds doc/layout_vco.png
 
-# pump and detector charge per reference cycle at each corner
+# pump and detector charge per reference cycle, and the pump current through a 5 ns pulse,
+# at the lowest and highest Icp of the trim table at each corner
 cp:
-	@for corner in $(CORNERS); do echo "== $$corner"; bench/run.sh bench/ladclk_cp_charge.sp $$corner || exit 1; done
+	@for corner in $(CORNERS); do \
+	  range=$$($(PYTHON) -m ladclk.pump range $$corner) || exit 1; \
+	  for icp in $$range; do \
+	    echo "== $$corner, Icp $$icp uA"; \
+	    bench/run.sh bench/ladclk_cp_charge.sp $$corner icp=$$icp || exit 1; \
+	    bench/run.sh bench/ladclk_cp_pulse.sp $$corner icp=$$icp || exit 1; \
+	    $(PYTHON) -m ladclk.pump pulse build/bench/ladclk_cp_pulse/$$corner/icp_$$icp/pulse.txt || exit 1; \
+	  done; \
+	done
 
 # ring frequency 20 ns after a 50 mV step of VCTRL at each corner
 vco-step:

@@ -4,17 +4,17 @@ pfd and pump charge per reference cycle at coincident edges
 .include root/spice/ladclk_cp.spice
 .include pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .option method=trap
-.param tref=25n vref={0.47*vdd}
+.param tref=25n vref={0.47*vdd} ib={icp_ua*1u*16/17}
 
 vdd vdd 0 {vdd}
 
-* one pfd and pump per lane, kit inverters in front, ICP = 16, I_B = 47 uA
+* one pfd and pump per lane, kit inverters in front, ICP = 16 with I_B set for the Icp asked
 .subckt lane sr sf vdd vsup vctrl
 xir sr 0 0 vdd vdd ckref sky130_fd_sc_hd__inv_2
 xif sf 0 0 vdd vdd ckfb sky130_fd_sc_hd__inv_2
 xp vsup 0 ckref ckfb up upb dn dnb ladclk_pfd
 xc vsup 0 up upb dn dnb ibcp 0 0 0 0 vsup 0 vsup vctrl ladclk_cp
-ib ibcp 0 dc 47u
+ib ibcp 0 dc {ib}
 .ends
 
 * edges at 2 ns + k tref, the leading lane 2 ns early on CKREF
@@ -41,7 +41,7 @@ vclead vlead 0 {vref}
 run
 
 * one reference period around the third edge, the one before it to show settling
-* The supply of the VREF lane includes the 47 uA of I_B drawn through the pump's diode.
+* The supply of the VREF lane includes I_B, drawn through the pump's diode.
 meas tran q_low integ i(vclow) from=40n to=65n
 meas tran q_mid integ i(vcmid) from=40n to=65n
 meas tran q_high integ i(vchigh) from=40n to=65n

@@ -1,22 +1,26 @@
 #!/usr/bin/env bash
 # Runs a hand bench at one corner of the design's range:
-#   bench/run.sh bench/DECK.sp CORNER [temp=T] [vdd=V] [view=schematic|view=extracted]
+#   bench/run.sh bench/DECK.sp CORNER [temp=T] [vdd=V] [icp=UA] [view=schematic|view=extracted]
 # The run folder build/bench/DECK/CORNER gets header.spice (models, .temp,
-# .param vdd), a link "root" to the project and .spiceinit with one thread.
+# .param vdd, and .param icp_ua if icp is given), a link "root" to the project
+# and .spiceinit with one thread.
 # view=extracted runs the deck on build/extracted/ladclk_vco.spice in place of
 # the VCO's schematic.
 set -euo pipefail
 
-usage="usage: bench/run.sh DECK CORNER [temp=T] [vdd=V] [view=schematic|view=extracted]"
+usage="usage: bench/run.sh DECK CORNER [temp=T] [vdd=V] [icp=UA] [view=schematic|view=extracted]"
 deck=${1:?$usage}
 corner=${2:?$usage}
 shift 2
 options=()
 view=schematic
+icp_ua=
 for arg in "$@"; do
   case $arg in
     temp=*) options+=(--temp "${arg#temp=}") ;;
     vdd=*)  options+=(--vdd "${arg#vdd=}") ;;
+    icp=*)  icp_ua=${arg#icp=}
+            [[ $icp_ua =~ ^[0-9]+(\.[0-9]+)?$ ]] || { echo "run.sh: icp must be a current in uA, not '$icp_ua'" >&2; exit 2; } ;;
     view=schematic|view=extracted) view=${arg#view=} ;;
     *) echo "run.sh: unknown argument '$arg'" >&2; exit 2 ;;
   esac
@@ -37,9 +41,12 @@ if [ "$view" = extracted ]; then
   sed -i 's|^\.include root/spice/ladclk_vco\.spice$|.include root/build/extracted/ladclk_vco.spice|' "$dir/deck.sp"
 fi
 PYTHONPATH=$root/python python3 -m ladclk.corner "$corner" "${options[@]}" > "$dir/header.spice"
+[ -z "$icp_ua" ] || echo ".param icp_ua=$icp_ua" >> "$dir/header.spice"
 
 cd "$dir"
 echo "set num_threads=1" > .spiceinit
-ngspice -b deck.sp > run.log 2>&1 || { tail -20 run.log; echo "run.sh: ngspice failed in $dir" >&2; exit 1; }
+TIMEFORMAT='%3U %3S'
+cpu=$( { time ngspice -b deck.sp > run.log 2>&1; } 2>&1 ) || { tail -20 run.log; echo "run.sh: ngspice failed in $dir" >&2; exit 1; }
 grep -E '^[a-z_0-9]+ *= *[-+0-9.eE]+' run.log || true
+echo "$cpu" | awk '{ printf "cpu_s = %.1f\n", $1 + $2 }'
 echo "run.sh: log in $dir/run.log"
