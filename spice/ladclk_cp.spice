@@ -75,15 +75,21 @@ XMNDB vbp vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps
 XMPDR vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ eighth of the source
 XMPOFF vbp run VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the sources off
 
+* sensed VCTRL
+* The replica amplifier sees VCTRL through a 0.3 us low-pass. In a long pulse VCTRL runs tens
+* of mV ahead of vr within a few ns, and the amplifier would pull vbp and the source current with it.
+XRS VCTRL vs VSS sky130_fd_pr__res_xhigh_po w=0.35 l=52.5 $ 300 kOhm, with xcs far slower than a 5 ns pulse
+XCS vs VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, swamps the gate charge of the pair
+
 * replica amplifier, current into the source bias diode
 XMNrepT rep_tn vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail at Icp/8
 XMNrep1 rep_dn vr rep_tn VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt, works down to 0.40 V
-XMNrep2 vbp VCTRL rep_tn VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt, works down to 0.40 V
+XMNrep2 vbp vs rep_tn VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt, works down to 0.40 V
 XMPrep3 rep_dn rep_dn VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror, long against offset
 XMPrep4 vbp rep_dn VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror, long against offset
 XMPrepT rep_tp vbt VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail at Icp/8
 XMPrep1 rep_dp vr rep_tp VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt, works up to VDD - 0.5 V
-XMPrep2 vbp VCTRL rep_tp VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt, works up to VDD - 0.5 V
+XMPrep2 vbp vs rep_tp VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt, works up to VDD - 0.5 V
 XMNrep3 rep_dp rep_dp rep_foot VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror, long against offset
 XMNrep4 vbp rep_dp rep_foot VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror, long against offset
 * Open the mirror while the pump is off, or the pmos pair conducts backwards from the
@@ -101,7 +107,9 @@ XMPbuf1 buf_dp VCTRL buf_tp VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as
 XMPbuf2 vx vx buf_tp VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt, works up to VDD - 0.5 V
 XMNbuf3 buf_dp buf_dp VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror, long against offset
 XMNbuf4 vx buf_dp VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror, long against offset
-XCX1 vx VSS sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ holds the idle node over a switch edge
+* In a long UP pulse the sink draws Icp from vx while the buffer gives at most Icp/4, and
+* the sink's drain charge, left low, goes to VCTRL at the reset. XCX1 sets that droop.
+XCX1 vx VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF, a 5 ns lead's charge within 2% at the window bottom
 
 * park divider and enable clamp
 XMPPK pt holdb VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ long against leakage at 125 C, wide for on-resistance
@@ -149,6 +157,7 @@ cw_buf_dn buf_dn VSS 3f
 cw_buf_tp buf_tp VSS 3f
 cw_buf_dp buf_dp VSS 3f
 cw_vx vx VSS 3f
+cw_vs vs VSS 3f
 cw_pt pt VSS 3f
 cw_pb pb VSS 3f
 cw_up UP VSS 5f
