@@ -5,7 +5,8 @@ import numpy as np
 
 from ladclk.measure import MeasurementError, crossings, load_wrdata
 
-# lowest and highest pump current of the trim table at each corner, in uA
+# lowest and highest pump current that the trim table gives at each corner, in uA, entered here
+# until the generated table carries its own ICP_RANGE_UA
 ICP_RANGE_UA = {"tt": (30.0, 75.0), "ss": (23.0, 55.0), "ff": (35.0, 95.0)}
 
 LEAD_S = 5e-9

@@ -24,7 +24,7 @@ Each analog block is a hand-written SPICE subcircuit in `spice/`, with the reaso
 | Cell | Function |
 |---|---|
 | ladclk_pfd | tri-state detector of dynamic edge stages, reset by the NOR of the two, 215 ps reset at tt |
-| ladclk_cp | current-steering pump of (ICP+1)/16 times the band current, replica amplifier holding the idle branch at VCTRL, park divider to 0.47 VDD, VCTRL grounded while EN is low |
+| ladclk_cp | current-steering pump of (ICP+1)/16 times the band current, replica amplifier matching the source to the sink at VCTRL seen through a 0.3 us low-pass, buffer holding the idle branch at VCTRL, park divider to 0.47 VDD, VCTRL grounded while EN is low |
 | ladclk_lpf | 8 kOhm res_high_po with C1 of 66 pF and C2 of 4.1 pF in cap_mim_m3_1 units |
 | ladclk_vco | Vgs/R band bias with an eight-tap ladder and decoder, start-up, the band current copied onto fixed reference lines (NF, PF) filtered through 10 MOhm and onto steered lines (NS, PS), a change detector on EN and the band bits that shorts the filters for about 0.5 us, steering pair referenced to VREF with its tails on their own diode line (NT), five-stage current-starved ring, restore to CKV, IBCP to the pump |
 | ladclk_div | 2/3 true single-phase prescaler and a self-correcting divide-by-6 counter (N = 12 + S), every NDIV code clamped to 12 to 18, ratio sampled twice early in the count and loaded in state 4 only when the samples agree |
@@ -127,8 +127,11 @@ Figures of the blocks from their hand benches (`bench/run.sh DECK CORNER`): the 
 
 | Block | Figure | tt | ss | ff |
 |---|---|---|---|---|
-| ladclk_pfd, ladclk_cp | net charge per cycle at VREF - 0.4 V, VREF, VREF + 0.4 V (`make cp`) | 0.22, 0.80, 1.32 fC | 0.12, 0.50, 0.47 fC | -0.13, 0.59, 1.48 fC |
-| | static offset, same points | 4.4, 16.1, 26.5 ps | 2.4, 9.9, 9.3 ps | -2.6, 11.9, 29.8 ps |
+| ladclk_pfd, ladclk_cp | lowest and highest Icp that the trim table gives, as measured (`make cp`) | 30.9, 74.5 uA | 24.2, 55.4 uA | 36.0, 94.0 uA |
+| | static offset at VREF - 0.4 V, VREF, VREF + 0.4 V, lowest Icp | -14.1, 1.8, 33.8 ps | -36.6, -17.3, 36.1 ps | -14.2, 2.1, 31.4 ps |
+| | same, highest Icp | 9.2, 11.8, 2.0 ps | 4.5, 8.3, 0.9 ps | 7.5, 11.5, 4.4 ps |
+| | largest deviation of the source and sink currents from static through a 5 ns pulse, same points, lowest and highest Icp | 0.8, 1.5% | 0.8, 1.5% | 0.9, 1.7% |
+| | largest deviation of a 5 ns lead's charge from the static current times 5 ns, lowest and highest Icp | 0.8, 1.1% | 1.6, 1.1% | 0.9, 1.2% |
 | | reset delay (`ladclk_pfd_reset.sp`) | 215 ps | 277 ps | 167 ps |
 | ladclk_vco | band 4 at VPARK - 0.4 V, VPARK, VPARK + 0.4 V (`ladclk_vco_tune.sp`) | 541, 763, 924 MHz | 457, 630, 772 MHz | 653, 951, 1140 MHz |
 | | code 0 bottom, code 7 top | 363, 1145 MHz | 297, 947 MHz | 439, 1425 MHz |
@@ -148,7 +151,7 @@ make lock        # N=12..18 selects another ratio, default 16
 make test
 ```
 
-`make check` is what CI runs: the tests, the VCO's layout, the whole sign-off of `signoff/ladclk_vco.toml` and `signoff/ladclk.toml`, then the list of open items. `make loop-corners` runs the whole transistor loop at tt, ss and ff and `make loop-tolerance` at tt at two tolerances, as above. `make cp` runs the pump and detector design bench at tt, ss and ff, `make vco-step` the VCO's step bench, `make vco-band` its band-change bench, `make vco-ratio` the tuning bench on the schematic and on the extraction, `make tune` the tuning curves of the eight bands, `make trim` the pump trim table, `make noise` the noise plot (these three on the extracted VCO), `make logic` the logic bench, `make layout` and `make layout-png` the VCO's layout and its picture, `make extract` its extraction for runs by hand, `make datasheet RUN=...` the rows of the datasheet from the last sign-off run, and `bench/run.sh DECK CORNER [view=extracted]` any hand bench of a block.
+`make check` is what CI runs: the tests, the VCO's layout, the whole sign-off of `signoff/ladclk_vco.toml` and `signoff/ladclk.toml`, then the list of open items. `make loop-corners` runs the whole transistor loop at tt, ss and ff and `make loop-tolerance` at tt at two tolerances, as above. `make cp` runs the pump and detector design benches, in lock and through a 5 ns pulse, at the lowest and highest Icp that the trim table gives at tt, ss and ff (`ICP_RANGE_UA` in `python/ladclk/pump.py`), `make vco-step` the VCO's step bench, `make vco-band` its band-change bench, `make vco-ratio` the tuning bench on the schematic and on the extraction, `make tune` the tuning curves of the eight bands, `make trim` the pump trim table, `make noise` the noise plot (these three on the extracted VCO), `make logic` the logic bench, `make layout` and `make layout-png` the VCO's layout and its picture, `make extract` its extraction for runs by hand, `make datasheet RUN=...` the rows of the datasheet from the last sign-off run, and `bench/run.sh DECK CORNER [icp=UA] [view=extracted]` any hand bench of a block.
 
 The project needs ngspice, OpenVAF, Verilator, Icarus Verilog, Yosys, g++, Magic, Netgen, KLayout, the SKY130 PDK under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and `signoff`, the sign-off command installed on this machine. `signoff run signoff/ladclk.toml` runs the benches at every corner and holds each figure to the limits in `signoff/ladclk.limits.toml`, and `signoff run signoff/ladclk_vco.toml` checks the VCO's layout and its row in `signoff/ladclk_vco.limits.toml`; both limits files are exact copies of the locked ones. Only a last line of SIGNOFF PASS is signed off. Until then every row that is not met, and every part of the specification that is not built, stands in `signoff/pending` with its figure or reason, and the run ends in SIGNOFF OPEN.
 
