@@ -14,7 +14,7 @@ LEAD_S = 5e-9
 # The switch-over of the source's node takes up to 0.7 ns at ss, because UPB falls slowly by design.
 BODY_START_S = 1e-9
 BODY_END_S = 0.2e-9
-# an event's charge is taken from 1 ns before its rise to 1.5 ns before the next edge
+# an event's charge is integrated from 1 ns before its rise over 24.5 ns, inside its reference period
 EVENT_BEFORE_S = 1e-9
 EVENT_AFTER_S = 23.5e-9
 
