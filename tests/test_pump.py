@@ -147,9 +147,10 @@ def test_missing_run_fails(tmp_path, capsys):
 # current range
 
 def test_range_of_each_corner(capsys):
-    assert icp_range("ss") == (23.0, 55.0)
+    assert icp_range("ss") == ICP_RANGE_UA["ss"]
     assert main(["range", "ff"]) == 0
-    assert capsys.readouterr().out.split() == ["35", "95"]
+    low, high = ICP_RANGE_UA["ff"]
+    assert capsys.readouterr().out.split() == [f"{low:g}", f"{high:g}"]
     assert set(ICP_RANGE_UA) == {"tt", "ss", "ff"}
 
 
