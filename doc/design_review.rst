@@ -159,6 +159,16 @@ Before design work the plan was checked against the requirements by working conc
      - serious
      - ``make trim`` fits the blocks at tt, ss and ff and centres each entry's crossover, on a log scale, over the corners at which its band holds N x 40 MHz. The aim of 1.2 to 3.4 MHz and 54 degrees is not reached, because the ring's relative gain at the lock point moves by 2.46 between ss and ff, so a steering stage with a flatter kappa remains the fix.
      - ``tests/test_trim.py``; the ``model`` bench at tt, ss and ff (``bandwidth_low``, ``bandwidth_high``, ``phase_margin``); the fault ``tests/faults/cp_dac_leg.patch``, caught at tt and ss.
+   * - X3
+     - The pump's UP current rose through a long pulse (61 to 102 uA over 4.5 ns at ff), because the replica amplifier compared its node with VCTRL, which runs ahead during a pulse, and pulled the source's gate with it. A phase step's charge was then larger than the model's.
+     - serious
+     - The replica amplifier sees VCTRL through a 0.3 us low-pass (300 kOhm and 1 pF), and the idle node's capacitor is 2 pF, so the sink's drain charge no longer reaches VCTRL at the reset. Through a 5 ns pulse the source and sink stay within 1.8% of their static value at tt, ss and ff, at the window's ends and VREF, and at the lowest and highest Icp of the trim table.
+     - ``make cp`` (``bench/ladclk_cp_pulse.sp``, figures by ``python/ladclk/pump.py``, ``tests/test_pump.py``).
+   * - X4
+     - The bench package held an import circle. The loop bench was also the home of the ngspice runner, the bit helpers, the set-up and the error that the fits and fixtures imported, while it imported them back, and the model bench skipped its lock figure when the behavioural model did not import.
+     - minor
+     - The shared ground is in modules of its own (``spicerun``, ``blocks``), the package reads in floors, and every import is a plain one, so a missing part is an error.
+     - ``tests/test_imports.py`` reads the package's imports with ``ast`` and fails on a circle, with planted circles as known answers.
    * - X5
      - The README's generated table described the first-cut VCO's schematic, with the drawn cell's figures in a second, hand-kept table, and the tuning and lock plots were the first cut's.
      - minor
@@ -184,3 +194,8 @@ Before design work the plan was checked against the requirements by working conc
      - serious
      - One short run of the ring gives the lines' running values, and the block fits and the transistor runs start from them, so that model and transistors see the same ring.
      - As X1.
+   * - Y2
+     - The pump was checked at ICP 16 and 47 uA only, while the trimmed loop runs it from about 20 uA at ss to 56 uA at ff, where the plan's 2 fC of charge error would be 100 ps of offset at the lowest current.
+     - serious
+     - ``make cp`` runs at the lowest and the highest pump current that the generated trim table gives at each corner (``ICP_RANGE_UA`` in ``python/ladclk/trim_table.py``). The static offset at the lowest current stays inside the 55 ps that the lock row leaves, so the loop is not rescaled.
+     - ``make cp`` at tt, ss and ff, recorded in the README.
