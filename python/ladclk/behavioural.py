@@ -58,31 +58,42 @@ def compile_models(folder):
     return built
 
 
-def logic_sources(include=RTL):
+def logic_sources(include=RTL, wrapper=MODEL / "ladclk_ctrl_cosim.sv"):
     """The wrapper first, then the block's RTL without its untimed delay cell."""
     if not (RTL / "ladclk_ctrl.sv").is_file():
         raise BehaviouralError(f"no {RTL / 'ladclk_ctrl.sv'}")
     if not (Path(include) / "ladclk_trim.svh").is_file():
         raise BehaviouralError(f"no {Path(include) / 'ladclk_trim.svh'} (written by python3 -m ladclk.trim)")
-    sources = [MODEL / "ladclk_ctrl_cosim.sv"]
+    if not Path(wrapper).is_file():
+        raise BehaviouralError(f"no {wrapper}")
+    sources = [Path(wrapper)]
     sources += sorted(path for path in RTL.glob("*.sv") if path.name != "ladclk_lock_delay.sv")
     return sources
 
 
-def build_logic(folder, include=RTL):
+def build_logic(folder, include=RTL, wrapper=MODEL / "ladclk_ctrl_cosim.sv", software=(),
+                library_name=LOGIC_LIBRARY):
     """ladclk_ctrl and its bus master as a d_cosim library, built by vlnggen with Verilator.
-    The trim table is read from `include`."""
+    The trim table is read from `include`. `software` lists C sources of a bus master that the
+    wrapper calls through DPI; Verilator compiles them with g++ beside the model."""
     folder = Path(folder).resolve()
     if shutil.which("verilator") is None:
         raise BehaviouralError("verilator is not on PATH")
-    sources = logic_sources(include)
+    sources = logic_sources(include, wrapper)
+    software = [Path(path).resolve() for path in software]
+    for path in software:
+        if not path.is_file():
+            raise BehaviouralError(f"no {path}")
     work = folder / "logic"
     if work.exists():
         shutil.rmtree(work)
     work.mkdir(parents=True)
     (work / ".spiceinit").write_text("set num_threads=1\n")
+    flags = []
+    for path in sorted({str(path.parent) for path in software}):
+        flags += ["-CFLAGS", f"-I{path}"]
     command = ["ngspice", "vlnggen", "--", "--timing", "-Wno-fatal", f"-I{Path(include).resolve()}", f"-I{RTL}",
-               "--top-module", "ladclk_ctrl_cosim", *map(str, sources)]
+               *flags, "--top-module", Path(wrapper).stem, *map(str, sources), *map(str, software)]
     result = subprocess.run(command, cwd=work, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (work / "vlnggen.log").write_text(log)
@@ -92,9 +103,30 @@ def build_logic(folder, include=RTL):
     errors = [line for line in log.splitlines() if line.startswith("%Error") or " error:" in line]
     if result.returncode != 0 or errors or not built.is_file():
         raise BehaviouralError(f"vlnggen failed in {work}: {errors[:3] or result.returncode}")
-    library = folder / LOGIC_LIBRARY
+    if software:
+        link_software(work, software)
+    library = folder / library_name
     built.replace(library)
     return library
+
+
+def link_software(work, software):
+    """Link the library again with the bus master's objects. vlnggen links only its shim, the
+    runtime and the model's archive, so the C objects that Verilator built beside them would be
+    left out and the DPI calls unresolved."""
+    objects = work / "_obj_dir"
+    names = ["verilator_shim", "verilated", "verilated_threads", "verilated_timing",
+             *[path.stem for path in software]]
+    inputs = [objects / f"{name}.o" for name in names] + [objects / "Vlng__ALL.a"]
+    missing = [path.name for path in inputs if not path.is_file()]
+    if missing:
+        raise BehaviouralError(f"vlnggen left no {', '.join(missing)} in {objects}")
+    command = ["g++", "--shared", "-Wl,--no-undefined", *map(str, inputs), "-pthread", "-lpthread", "-latomic",
+               "-o", str(work / ".so")]
+    result = subprocess.run(command, capture_output=True, text=True)
+    (work / "link.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BehaviouralError(f"linking the bus master failed in {work}: {result.stderr.strip()[-400:]}")
 
 
 # deck parts
