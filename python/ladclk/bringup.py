@@ -182,8 +182,11 @@ def figures_of(report, held):
 
 
 def run(setup):
-    fit = fitting.characterize(setup)
-    figures = {"fit_cpu_s": cpu_seconds()}
+    # The ring's kick shapes the loop's dynamics, which the model bench judges. The sequence needs
+    # the curves, the pump and the detector, so the kick is left out to save its run.
+    fit = fitting.characterize(setup, kick=False)
+    figures = {f"fit_{part}_cpu_s": seconds for part, seconds in fit.cpu.items()}
+    figures["fit_cpu_s"] = cpu_seconds()
     report, held, cpu = run_sequence(fit, setup.folder / "bringup")
     for line in report.garbled:
         print(f"bringup: not understood: {line}", file=sys.stderr)

@@ -107,6 +107,60 @@ The CKFB-domain detectors are cleared on entry to SEARCH, held for the 8 settlin
 | CALFAIL_BELOW | 29 | code 7 counts below this are out of reach |
 | LOCK_TIMEOUT | 256 | reference cycles in WAIT_LOCK before CALFAIL |
 
+## Bring-up code
+
+The C bring-up code in `sw/` drives the register block over APB. `sw/ladclk_driver.c` holds the driver and `sw/ladclk_bringup.c` the bring-up sequence. Both are plain C built with g++, and they reach the bus only through `struct ladclk_bus`, whose read and write return 0, 1 for PSLVERR, or 2 when PREADY has not come within 16 edges, and whose idle waits whole CKREF cycles. Every wait in the driver is a poll of STATUS whose limit is a count of reads, never a time. A STATUS read takes two CKREF cycles and each poll waits two more, so the 160 polls of a lock wait cover 640 reference cycles, more than BIAS, a four-step search and the WAIT_LOCK time-out together.
+
+| Call | Action |
+|---|---|
+| `ladclk_init(pll, bus)` | binds the driver to a bus |
+| `ladclk_enable(pll)` | sets CTRL.EN and AUTO_RELOCK, keeping MANUAL |
+| `ladclk_disable(pll)` | clears CTRL.EN |
+| `ladclk_start(pll)` | writes START, which searches again from any state but OFF and BIAS |
+| `ladclk_set_ratio(pll, n)` | writes DIVN. The value is not checked here, because the block refuses one outside 12 to 18 |
+| `ladclk_read_status(pll, &status)` | reads STATUS and keeps it in `pll->status` |
+| `ladclk_wait_state(pll, state, polls)` | polls until STATE reaches `state` |
+| `ladclk_wait_lock(pll, polls)` | polls until LOCK is set |
+| `ladclk_wait_status(pll, mask, polls)` | polls until a STATUS bit of `mask` is set |
+| `ladclk_clear_flags(pll, flags)` | writes ones to LOL and REFLOST |
+| `ladclk_read(pll, address, &value)`, `ladclk_write(pll, address, value)` | one register transfer |
+
+Every call returns one of these codes.
+
+| Code | Name | Returned when |
+|---|---|---|
+| 0 | `LADCLK_OK` | the call did what it must |
+| 1 | `LADCLK_TIMEOUT` | a poll reached its limit, or PREADY never came |
+| 2 | `LADCLK_REFUSED` | the transfer ended with PSLVERR, and the block kept its old value |
+| 3 | `LADCLK_CALFAIL_SEEN` | a poll read CALFAIL in STATUS or in STATE |
+
+The bring-up sequence `ladclk_bringup()` runs these steps in order and prints one line for each, with its verdict, its start and end in us, its code and the values it read. A last line gives the count of failed steps and of STATUS reads.
+
+| Step | Action | Must hold |
+|---|---|---|
+| power_up | DIVN = 16, enable | STATE leaves BIAS |
+| band_search | wait for WAIT_LOCK | no CALFAIL, COUNT within 3 of 32 (half the widest band step, 1.16, is 2.6 counts) |
+| lock | wait for LOCK | LOCK set in LOCKED |
+| repeat_search | START | the same code and a count within one of the first search, although C1 started from ground at power-up, then lock |
+| refused_writes | DIVN = 11, then 19 | both refused, DIVN, BAND and ICP unchanged, LOCK still set |
+| change_n | DIVN = 18 | DIVN reads 18, LOCK reads 0 on the next read, then lock |
+| reference_loss | poll for REFLOST while CKREF is stopped | REFLOST set with LOCK low, lock again, LOL and REFLOST cleared by writing ones |
+| disable_enable | clear EN, eight STATUS reads, enable | STATE OFF on the eight reads, LOCK 0 on every read from the disable until the new lock, which must follow a read with BUSY set |
+
+In the co-simulation `model/ladclk_ctrl_bringup.sv` wraps ladclk_ctrl for d_cosim and calls `ladclk_bus_edge` through DPI at each rising edge of CKREF, from the third edge after reset release. `model/ladclk_ctrl_bringup.c` runs the sequence as a coroutine (ucontext), which returns to the wrapper at each bus phase and idle cycle, so the driver stays sequential code. The bus stops with CKREF. Verilator compiles the C sources with g++ inside `ngspice vlnggen`, but vlnggen links only its shim, the runtime and the Verilated model, so `behavioural.build_logic` links the library again with the C objects and with `--no-undefined`.
+
+The command bench `bringup` (`PYTHONPATH=python python3 -m ladclk.bringup`) fits the blocks at its corner as the model bench does, without the ring's kick, and runs the sequence in the behavioural loop until the program ends or 60 us have passed. CKREF is stopped low from 24 us to 29 us. The bench prints `failures`, the duration of each step that passed (`power_up_us` and so on), `first_lock_us` from reset release, and `cpu_s`. A failed step, a step that did not run, a report line that cannot be read and a missing or disagreeing last line each count as a failure. So does a LOCK pin that does not fall exactly once in the disable step and rise once, at most 8 reference cycles before the program reads the new lock.
+
+The runs of `signoff sim signoff/ladclk.toml bringup` on the extracted VCO gave these figures. The tt and ff runs shared the machine with each other.
+
+| Corner | failures | First lock | Band and count | change_n | repeat_search | disable_enable | cpu_s |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 4.93 us | 2, 32 | 4.9 us | 5.4 us | 6.45 us | 102 |
+| ss | 0 | 6.13 us | 4, 31 | 5.6 us | 5.6 us | 6.75 us | 107 |
+| ff | 0 | 6.73 us | 0, 32 | 4.5 us | 6.3 us | 5.55 us | 160 |
+
+At ff the block fits take 129 s of the 160 s, the Verilator build about 18 s and the sequence 12 s.
+
 ## Verification
 
 The command bench `logic` (`PYTHONPATH=python python3 -m ladclk.logic`) lints the RTL with Verilator (`-Wall`), builds three Icarus runs and prints `failures`, `reset_unknowns` and `cpu_s`. It fails when a tool is missing, a build warns or fails, or a log lacks its final count. `--include DIR` adds a folder to search for `ladclk_trim.svh`.
