@@ -74,6 +74,9 @@ module ladclk_ctrl_bringup (
       done    <= finished != 0;
     end
 
+  logic unused;
+  assign unused = ^{address[31:6], data[31:16]};
+
 endmodule
 
 // timed view of the lock window's delay cell, 1.5 ns as in the logic's own bench,

@@ -278,3 +278,15 @@ def test_link_needs_the_objects_that_verilator_built(tmp_path):
     (tmp_path / "_obj_dir").mkdir()
     with pytest.raises(behavioural.BehaviouralError, match="ladclk_driver.o"):
         behavioural.link_software(tmp_path, [SW / "ladclk_driver.c"])
+
+
+def test_reference_stops_in_a_low_phase():
+    gate = next(line for line in bringup.reference(1.8) if line.startswith("vgate"))
+    times = [float(value) for value in gate.split("pwl(")[1].rstrip(")").split()[0::2]]
+    period = bringup.TREF
+    stop, restart = times[1], times[3]
+    assert stop == pytest.approx(bringup.REFERENCE_STOP, abs=period)
+    assert restart - stop == pytest.approx(bringup.REFERENCE_GAP)
+    # the raw clock rises half a period into each cycle, so a quarter period in is low
+    for time in (stop, restart):
+        assert (time % period) == pytest.approx(period / 4, abs=1e-12)
