@@ -290,3 +290,14 @@ def test_reference_stops_in_a_low_phase():
     # the raw clock rises half a period into each cycle, so a quarter period in is low
     for time in (stop, restart):
         assert (time % period) == pytest.approx(period / 4, abs=1e-12)
+
+
+def test_figures_count_a_lock_pin_that_stayed_high():
+    report = bringup.judge(PASSED)
+    assert bringup.figures_of(report, True)["failures"] == 0
+    figures = bringup.figures_of(report, False)
+    assert figures["failures"] == 1
+    assert figures["lock_pin_held_low"] == 0
+    assert figures["change_n_us"] == pytest.approx(5.1)
+    assert figures["first_lock_us"] == pytest.approx(6.0875 - 0.06)
+    assert (figures["search_band"], figures["search_count"]) == (4, 33)

@@ -167,10 +167,8 @@ def run_sequence(fit, folder, library=None):
 
 def figures_of(report, held):
     figures = {"failures": report.failures + (held is False)}
-    for name in STEPS:
-        step = report.steps.get(name)
-        if step is not None and step.passed:
-            figures[f"{name}_us"] = step.end_us - step.start_us
+    for name, step in report.steps.items():
+        figures[f"{name}_us"] = step.end_us - step.start_us
     if "lock" in report.steps and report.steps["lock"].passed:
         figures["first_lock_us"] = report.steps["lock"].end_us - RESET_RELEASE * 1e6
     for key in ("band", "count"):
