@@ -17,10 +17,11 @@ WRAPPER = ROOT / "model" / "ladclk_ctrl_bringup.sv"
 SOFTWARE = [ROOT / "model" / "ladclk_ctrl_bringup.c", ROOT / "sw" / "ladclk_driver.c", ROOT / "sw" / "ladclk_bringup.c"]
 LIBRARY = "ladclk_ctrl_bringup.so"
 
-STEPS = ("power_up", "band_search", "lock", "repeat_search", "refused_writes", "change_n", "reference_loss", "disable_enable")
+STEPS = ("power_up", "band_search", "lock", "repeat_search", "refused_writes", "change_n", "reference_loss",
+         "disable_enable")
 
-# The reference stops low for 5 us once the first lock and the change of N have had 10 us each,
-# so that the stop falls while the C sequence polls for REFLOST.
+# CKREF stops low for 5 us. The stop must fall while the C sequence polls for REFLOST, after the
+# change of N, which ends by 18.1 us at tt, ss and ff.
 REFERENCE_STOP = 24e-6
 REFERENCE_GAP = 5e-6
 RUN_LIMIT = 60e-6

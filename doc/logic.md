@@ -149,17 +149,17 @@ The bring-up sequence `ladclk_bringup()` runs these steps in order and prints on
 
 In the co-simulation `model/ladclk_ctrl_bringup.sv` wraps ladclk_ctrl for d_cosim and calls `ladclk_bus_edge` through DPI at each rising edge of CKREF, from the third edge after reset release. `model/ladclk_ctrl_bringup.c` runs the sequence as a coroutine (ucontext), which returns to the wrapper at each bus phase and idle cycle, so the driver stays sequential code. The bus stops with CKREF. Verilator compiles the C sources with g++ inside `ngspice vlnggen`, but vlnggen links only its shim, the runtime and the Verilated model, so `behavioural.build_logic` links the library again with the C objects and with `--no-undefined`.
 
-The command bench `bringup` (`PYTHONPATH=python python3 -m ladclk.bringup`) fits the blocks at its corner as the model bench does, without the ring's kick, and runs the sequence in the behavioural loop until the program ends or 60 us have passed. CKREF is stopped low from 24 us to 29 us. The bench prints `failures`, the duration of each step that passed (`power_up_us` and so on), `first_lock_us` from reset release, and `cpu_s`. A failed step, a step that did not run, a report line that cannot be read and a missing or disagreeing last line each count as a failure. So does a LOCK pin that does not fall exactly once in the disable step and rise once, at most 8 reference cycles before the program reads the new lock.
+The command bench `bringup` (`PYTHONPATH=python python3 -m ladclk.bringup`) fits the blocks at its corner as the model bench does, without the ring's kick, and runs the sequence in the behavioural loop until the program ends or 60 us have passed. CKREF is stopped low from 24 us to 29 us. The bench prints `failures`, the duration of each step that ran (`power_up_us` and so on), `first_lock_us` from reset release, and `cpu_s`. A failed step, a step that did not run, a report line that cannot be read and a missing or disagreeing last line each count as a failure. So does a LOCK pin that does not fall once and then rise once in the disable step, with the rise at most 8 reference cycles before the program reads the new lock.
 
-The runs of `signoff sim signoff/ladclk.toml bringup` on the extracted VCO gave these figures. The tt and ff runs shared the machine with each other.
+The runs of `signoff sim signoff/ladclk.toml bringup` on the extracted VCO gave these figures. The tt and ss runs shared the machine with each other.
 
 | Corner | failures | First lock | Band and count | change_n | repeat_search | disable_enable | cpu_s |
 |---|---|---|---|---|---|---|---|
-| tt | 0 | 4.93 us | 2, 32 | 4.9 us | 5.4 us | 6.45 us | 102 |
-| ss | 0 | 6.13 us | 4, 31 | 5.6 us | 5.6 us | 6.75 us | 107 |
-| ff | 0 | 6.73 us | 0, 32 | 4.5 us | 6.3 us | 5.55 us | 160 |
+| tt | 0 | 4.93 us | 2, 32 | 4.9 us | 5.4 us | 6.45 us | 100 |
+| ss | 0 | 6.13 us | 4, 31 | 5.6 us | 5.6 us | 6.75 us | 83 |
+| ff | 0 | 6.73 us | 0, 32 | 4.5 us | 6.3 us | 5.55 us | 170 |
 
-At ff the block fits take 129 s of the 160 s, the Verilator build about 18 s and the sequence 12 s.
+At ff the block fits take 146 s of the 170 s, the Verilator build about 14 s and the sequence 10 s. The fits at ff took from 129 to 146 s in the runs on this machine.
 
 ## Verification
 
