@@ -46,6 +46,16 @@ static int power_up(struct ladclk *pll)
     return finish(pll, step, result == LADCLK_OK, result, detail);
 }
 
+/* the code and count are read after CALFAIL too, for the report */
+static int read_search(struct ladclk *pll, int result, uint16_t *band, uint16_t *count)
+{
+    int answer = ladclk_read(pll, LADCLK_BAND, band);
+
+    if (answer == LADCLK_OK)
+        answer = ladclk_read(pll, LADCLK_COUNT, count);
+    return answer == LADCLK_OK ? result : answer;
+}
+
 static int band_search(struct ladclk *pll, uint16_t *band, uint16_t *count)
 {
     struct step step = begin(pll, "band_search");
@@ -55,10 +65,8 @@ static int band_search(struct ladclk *pll, uint16_t *band, uint16_t *count)
 
     *band = 0xFFFFu;
     *count = 0xFFFFu;
-    if (result == LADCLK_OK)
-        result = ladclk_read(pll, LADCLK_BAND, band);
-    if (result == LADCLK_OK)
-        result = ladclk_read(pll, LADCLK_COUNT, count);
+    if (result == LADCLK_OK || result == LADCLK_CALFAIL_SEEN)
+        result = read_search(pll, result, band, count);
     passed = result == LADCLK_OK && *band <= 7 && abs((int)*count - LADCLK_TARGET_COUNT) <= LADCLK_COUNT_SPAN;
     snprintf(detail, sizeof detail, "band=%u count=%u", *band, *count);
     return finish(pll, step, passed, result, detail);
@@ -89,10 +97,8 @@ static int repeat_search(struct ladclk *pll, uint16_t band, uint16_t count)
 
     if (result == LADCLK_OK)
         result = ladclk_wait_state(pll, LADCLK_WAIT_LOCK, LADCLK_LOCK_POLLS);
-    if (result == LADCLK_OK)
-        result = ladclk_read(pll, LADCLK_BAND, &again_band);
-    if (result == LADCLK_OK)
-        result = ladclk_read(pll, LADCLK_COUNT, &again_count);
+    if (result == LADCLK_OK || result == LADCLK_CALFAIL_SEEN)
+        result = read_search(pll, result, &again_band, &again_count);
     if (result == LADCLK_OK)
         result = ladclk_wait_lock(pll, LADCLK_LOCK_POLLS);
     snprintf(detail, sizeof detail, "band=%u count=%u", again_band, again_count);
