@@ -159,7 +159,7 @@ The runs of `signoff sim signoff/ladclk.toml bringup` on the extracted VCO gave 
 | ss | 0 | 6.13 us | 4, 31 | 5.6 us | 5.6 us | 6.75 us | 78 |
 | ff | 0 | 6.73 us | 0, 32 | 4.5 us | 6.3 us | 5.55 us | 144 |
 
-At ff the block fits take 120 s of the 144 s, the Verilator build about 14 s and the sequence 9 s. The fits at ff took from 120 to 146 s over four runs on this machine.
+At ff the block fits take 120 s of the 144 s, the Verilator build about 14 s and the sequence 9 s. The fits at ff took from 120 to 146 s over three runs on this machine.
 
 ## Verification
 
