@@ -68,7 +68,7 @@ Before design work the plan was checked against the requirements by working conc
      - VPARK cannot settle C1 in 8 reference cycles, because C1 follows through R with 455 ns.
      - minor
      - VPARK holds VCTRL within 20 mV at the first count, which is what the search needs, and C1 has settled before CLOSE.
-     - The fitted park source (0.6 to 0.9 kOhm) is part of the ``model`` bench's behavioural loop. The bring-up's comparison of a first and a repeated search count comes with the bring-up code (pending).
+     - The fitted park source (0.6 to 0.9 kOhm) is part of the ``model`` bench's behavioural loop. The ``bringup`` bench's repeat_search step compares a first and a repeated search (the same band and a count within one) at tt, ss and ff.
    * - m3
      - At 1.71 V the tuning window is 0.40 to 1.20 V, so the pump must comply down to 0.40 V.
      - minor
@@ -103,7 +103,7 @@ Before design work the plan was checked against the requirements by working conc
      - After CTRL.EN is cleared in LOCKED the ring and CKFB stop, so the CKFB-domain lock detector has no clock to drop LOCK. The next enable reads the old LOCK during BIAS, and the serializer is released before the band search.
      - serious
      - The lock detector is reset asynchronously while EN is low or PARK is asserted, with its release synchronised to CKFB. The bring-up test gains a disable and re-enable step.
-     - The ``logic`` bench's disable and re-enable case, in which LOCK must read 0 from the disable until the new lock. The bring-up step comes with the bring-up code (pending).
+     - The ``logic`` bench's disable and re-enable case, in which LOCK must read 0 from the disable until the new lock. The ``bringup`` bench's disable_enable step at tt, ss and ff, which reads LOCK at 0 on the pin from the disable until the new lock.
    * - V1
      - The ring's feed gave 139 Hz/rtHz at 1 MHz and 837 Hz/rtHz at 10 kHz at tt, mostly the flicker of two 4.2 um2 ring references, worth about 43 ps at tt and 49 ps at ss against the 15 ps row.
      - serious
