@@ -176,7 +176,7 @@ The whole loop (`wholeloop`) and the tuning curves (`tuning`) are built on the l
 | `doc/design_review.rst` | findings against the plan, their fixes and the runs that cover them |
 | `doc/failures.md` | design failures met, with cause and fix |
 | `doc/logic.md` | reference for ladclk_ctrl: ports, registers, sequencer, band search, lock detector |
-| `doc/datasheet.md` | the IP, its pins, its operating range and every row of the last CI run |
+| `doc/datasheet.md` | the IP, its pins, its registers, its operating range and every row of the last CI run |
 | `doc/attempts/README.md` | the reworked VCO cells, of which the third is installed |
 | `doc/layout_vco.png` | the VCO's layout, made by `make layout-png` |
 | `doc/lock_tt.png` | lock transient at tt, made by `make lock` |

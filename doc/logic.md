@@ -20,18 +20,7 @@ ladclk_ctrl powers the loop up, searches the band with VCTRL parked, loads the p
 
 ## Registers
 
-Addresses are byte addresses of 16-bit registers. An unaligned or unmapped address is refused with PSLVERR on read and write. A refused write changes nothing.
-
-| Address | Register | Bits | Reset | Access |
-|---|---|---|---|---|
-| 0x00 | CTRL | 0 EN, 1 START, 2 AUTO_RELOCK, 3 MANUAL | EN and AUTO_RELOCK set | read and write. START is not stored and reads 0 |
-| 0x04 | DIVN | 4:0 N | 16 | read and write. A value outside 12 to 18 (for example 11, 19 or 31) is refused with PSLVERR and the old value is kept |
-| 0x08 | STATUS | 0 LOCK, 1 LOL, 2 REFLOST, 3 CALFAIL, 4 BUSY, 10:8 STATE | 0 | read. Writing a 1 to LOL or REFLOST clears it |
-| 0x0C | BAND | 2:0 applied code | 4 | read. A write is accepted only in MANUAL |
-| 0x10 | ICP | 4:0 applied trim | 16 | read. A write is accepted only in MANUAL |
-| 0x14 | COUNT | 6:0 count of the chosen code in the last search | 0 | read. A write is refused |
-
-CTRL.EN is set at reset, so the loop starts at reset release at N = 16 without software. BUSY is set in BIAS, SEARCH, CLOSE and WAIT_LOCK. LOL is set when lock is lost in LOCKED, and REFLOST when the reference returns after a loss. Both are sticky. In MANUAL a write to BAND or ICP reaches the output at once, and the sequencer closes the loop on those values without a search.
+The register map, with each field's reset value and access, is in the datasheet (`doc/datasheet.md`, Registers).
 
 ## Sequencer
 
