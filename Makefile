@@ -5,7 +5,7 @@ CORNERS ?= tt ss ff
 DRAWN_VCO := $(CURDIR)/build/extracted/ladclk_vco.spice
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: deps lock loop-corners loop-tolerance test check layout extract layout-png cp vco-step vco-band vco-ratio tune trim noise logic datasheet
+.PHONY: deps lock loop-corners loop-tolerance test check layout extract layout-png cp vco-step vco-band vco-ratio tune trim noise logic flow datasheet
 
 build/deps.stamp: requirements.txt
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -104,6 +104,10 @@ noise: deps extract
 # closed-loop logic bench and reset test
 logic: deps
 	$(PYTHON) -m ladclk.logic
+
+# ladclk_ctrl through the stock OpenROAD flow, routed and timed at the slow and fast corners
+flow:
+	$(PYTHON) flow/ladclk_flow.py
 
 # the datasheet's rows from the last sign-off run of both configurations, RUN naming it (RUN_VCO
 # names the VCO configuration's run where that differs)
