@@ -136,3 +136,20 @@ A second build replaces `rtl/ladclk_sync.sv` with `tb/ladclk_sync_aperture.sv`, 
 The reset test `tb/ladclk_reset_tb.sv` runs the RTL as it is, reads every register in turn, and counts the outputs that hold an unknown bit in the 20 reference cycles after reset release with CKFB still and in the 40 cycles after CKFB starts.
 
 The deliberate fault `tests/faults/logic_phase_window_or.patch` accepts a lock cycle when either phase sample passes. The logic bench fails with it, in the 1 and 2% cases and in relocks that report lock before CKFB has settled.
+
+## Flow
+
+`flow/ladclk_flow.py` runs the stock OpenROAD flow on ladclk_ctrl for sky130hd through routing, with `flow/config.mk` and `flow/ladclk_ctrl.sdc`, and then runs KLayout's DRC on the GDS. It is the command bench `flow` and `make flow`, and works in `$SIGNOFF_DIR` or `build/flow`. CKREF is constrained at 25 ns and CKFB at 6.5 ns. The two clocks are asynchronous groups, because every crossing is a Gray count, a level through two flops of the receiving clock or the search count read while it holds still. NDIV must reach the divider within 3.1 ns of the falling edge of CKREF that launches it, which is an output delay of 9.4 ns. The APB inputs and every other output are given 5 ns against CKREF, and RST_N is not timed. The flow repairs at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners together, with margins of 0.4 ns for setup and hold over the derate below.
+
+The lock delay is built from `flow/ladclk_lock_delay.sv`, a structural view of three sky130_fd_sc_hd__dlygate4sd3_1 that replaces the RTL's wire in synthesis. Its cells carry keep through synthesis and are set dont_touch before floorplanning, so that the resizer does not remove them as buffers. The clock tree builder takes the first cell of each chain as a sink of its clock and must rewire its input, so that cell is released for the tree and set dont_touch again after it. The builder also runs without insertion delay, because it otherwise delays the whole CKFB register tree by the chain's 3 ns to balance it, which left 0.02 ns on the early side of the lock window at the fast corner. The script fails unless the routed netlist holds both chains of three cells, each driving the next.
+
+The routed design is judged with one corner's Liberty loaded at a time, the flow's extracted parasitics, propagated clocks and a derate of 0.95 early and 1.05 late on cells and nets. The slack of a corner is the worst of setup and hold over every timed path, recovery and removal included. Violations add the router's DRC count, its antenna violations and KLayout's DRC items. A failed step or a missing or unreadable report fails the bench. The script also prints the sides of the lock window in the routed design, measured from the arrival of both clocks' edges together at the ports to each phase flop.
+
+| Figure | slow | fast |
+|---|---|---|
+| worst setup slack | 0.051 ns | 2.271 ns |
+| worst hold slack | 1.165 ns | 0.375 ns |
+| lock window, early side | 3.40 ns | 1.22 ns |
+| lock window, late side | 3.14 ns | 1.11 ns |
+
+These come from `signoff sim signoff/ladclk.toml flow` on commit 88ac906, which gave 0 violations (router, antenna and KLayout), 0.051 ns at the slow corner and 0.375 ns at the fast corner, with 235 s of CPU. Pin access took 77 s of it and detailed routing 70 s. The window of 6.5 ns at the slow corner stays below the 8 ns by which a ring 1% off slips in 32 reference cycles.
