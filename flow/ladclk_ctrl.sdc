@@ -5,9 +5,7 @@ create_clock -name CKREF -period 25.0 [get_ports CKREF]
 # 1.2 times the drawn ring's fastest (1543 MHz at ff and 125 C) divided by 12
 create_clock -name CKFB -period 6.5 [get_ports CKFB]
 
-# Every crossing is a Gray count, a level through two flops of the receiving clock or the search
-# count read while it holds still, so no path between CKREF and CKFB is timed. NDIV stays in the
-# CKREF domain, launched on the falling edge.
+# every crossing is a Gray count, a level through two flops or a count read while it holds still
 set_clock_groups -asynchronous -group CKREF -group CKFB
 
 # reset asserted at once, released through each domain's own flops
