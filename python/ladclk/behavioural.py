@@ -131,8 +131,9 @@ def link_software(work, software):
 
 # deck parts
 
-def vco_model(fit, bands, vdd, first_count=None):
-    """Model card of the oscillator with the fitted curve of every listed band."""
+def vco_model(fit, bands, vdd, first_count=None, extra=()):
+    """Model card of the oscillator with the fitted curve of every listed band, and `extra`
+    parameters (name=value) after them."""
     values = [f"vdd={vdd:.6g}", f"settle={BIAS_SETTLE:.6g}",
               f"kick_fast={fit.kick_fast:.6g}", f"kick_fast_tau={fit.kick_fast_tau:.6g}",
               f"kick_slow={fit.kick_slow:.6g}", f"kick_slow_tau={fit.kick_slow_tau:.6g}"]
@@ -144,6 +145,7 @@ def vco_model(fit, bands, vdd, first_count=None):
         values += [f"c0_{band}={c0:.9g}", f"c1_{band}={c1:.9g}", f"c2_{band}={c2:.9g}", f"k_{band}={curve.shape:.9g}",
                    f"vlow{band}={curve.points[0]:.9g}", f"vmid{band}={curve.points[1]:.9g}",
                    f"vhigh{band}={curve.points[-1]:.9g}"]
+    values += list(extra)
     lines = [".model vco_model ladclk_vco_model"]
     lines += ["+ " + " ".join(values[index:index + 4]) for index in range(0, len(values), 4)]
     return lines
@@ -269,10 +271,15 @@ def pump_lines(fit, vdd):
     ]
 
 
-def lock_deck(fit, ndiv, osdi, library, stop):
+LOCK_VECTORS = ("v(lock)", "v(vctrl)", "v(en)", "v(park)", "v(band0)", "v(band1)", "v(band2)")
+
+
+def lock_deck(fit, ndiv, osdi, library, stop, oscillator=(), until_lock=True, vectors=LOCK_VECTORS):
+    """The loop from reset release with the control logic, stopped at LOCK unless `until_lock` is
+    cleared. `oscillator` holds extra parameters of the oscillator's model card."""
     vdd = fit.vdd
     lines = ["ladclk behavioural lock with the control logic"]
-    lines += vco_model(fit, BANDS, vdd) + filter_and_oscillator(fit)
+    lines += vco_model(fit, BANDS, vdd, extra=oscillator) + filter_and_oscillator(fit)
     lines += reference(vdd, TREF / 2)
     lines += [f"vrst rst 0 pwl(0 0 {RESET_RELEASE:.6g} 0 {RESET_RELEASE + EDGE:.6g} {vdd:.6g})"]
     lines += ["aclocks [ckref ckfb rst] [refd fbd rstd] fromanalog"] + detector(fit, vdd)
@@ -288,9 +295,9 @@ def lock_deck(fit, ndiv, osdi, library, stop):
     analog = [name[:-2] for name in outputs]
     lines += [f"aoutputs [{' '.join(outputs)}] [{' '.join(analog)}] tobridge"]
     lines += pump_lines(fit, vdd)
-    lines += control([f"stop when v(lock) > {vdd / 2:.6g}",
-                      f"tran 10p {stop:.6g} 0 {MAX_STEP:g} uic",
-                      "wrdata lock.txt v(lock) v(vctrl) v(en) v(park) v(band0) v(band1) v(band2)"], osdi)
+    commands = [f"stop when v(lock) > {vdd / 2:.6g}"] if until_lock else []
+    commands += [f"tran 10p {stop:.6g} 0 {MAX_STEP:g} uic", "wrdata lock.txt " + " ".join(vectors)]
+    lines += control(commands, osdi)
     return "\n".join(lines) + "\n"
 
 

@@ -465,10 +465,11 @@ class BlockFit:
 
 # decks
 
-def hand_setup(corner, folder):
-    """A run set up as Setup sets one up by hand, with the project's blocks, in a folder of the caller's."""
+def hand_setup(corner, folder, temp=None):
+    """A run set up as Setup sets one up by hand, with the project's blocks, in a folder of the caller's,
+    at the corner's own temperature unless `temp` is given."""
     try:
-        text = corner_header(corner)
+        text = corner_header(corner, temp=temp)
     except ValueError as error:
         raise FitError(str(error)) from None
 
