@@ -5,7 +5,7 @@ CORNERS ?= tt ss ff
 DRAWN_VCO := $(CURDIR)/build/extracted/ladclk_vco.spice
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: deps lock loop-corners loop-tolerance test check layout extract layout-png cp vco-step vco-band vco-ratio tune trim noise logic datasheet
+.PHONY: deps lock loop-corners loop-tolerance test check layout extract layout-png cp vco-step vco-band vco-ratio tune trim noise logic datasheet drift-ramp
 
 build/deps.stamp: requirements.txt
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -109,6 +109,11 @@ trim: deps extract
 # phase noise by source at tt
 noise: deps extract
 	LADCLK_VCO=$(DRAWN_VCO) $(PYTHON) -m ladclk.noise --corner tt --plot doc/noise_tt.png
+
+# behavioural loop locked at -40 C at N = 16, with the ring's fitted curves ramped to their 125 C fit
+# and back, at tt and 1.8 V. The result replaces its own section of doc/crossings.md.
+drift-ramp: deps extract
+	LADCLK_VCO=$(DRAWN_VCO) $(PYTHON) -m ladclk.drift --corner tt --record doc/crossings.md
 
 # closed-loop logic bench and reset test
 logic: deps
