@@ -18,7 +18,7 @@ Before design work the plan was checked against the requirements by working conc
      - With a band span of 1.30, a step of 1.13 and 5% drift, the code chosen at -40 C keeps only 1.6 to 2.2% of margin at 125 C, and a searched code with one count of error leaves its band when the die heats.
      - serious
      - The band plan must meet U/(sqrt(s)(1+d)) >= 1.05. The steering share is 0.50 (span at least 1.45 at every corner), the step 1.10 (1.09 to 1.11), drift 3% as target and 5% as bound, and search ties go to the higher code.
-     - The ``osc_temp`` bench at tt, ss and ff (``band_hold_hot``, ``band_hold_cold``). The model make target that ramps the fitted drift from -40 C to 125 C in lock is not built (``model-drift-ramp`` in ``signoff/pending``).
+     - The ``osc_temp`` bench at tt, ss and ff (``band_hold_hot``, ``band_hold_cold``). ``make drift-ramp`` locks the behavioural loop at -40 C at tt and N = 16 and ramps the ring's fitted curves to their 125 C fit and back at 4.1 C/us, with its result in ``doc/crossings.md``.
    * - R2
      - The tuning-range bounds had no margin: code 0 bottom at 400 MHz times 1.20 of spread is exactly 480 MHz, and code 7 top fell to 659 MHz at ss.
      - serious

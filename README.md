@@ -151,7 +151,7 @@ make lock        # N=12..18 selects another ratio, default 16
 make test
 ```
 
-`make check` is what CI runs: the tests, the VCO's layout, the whole sign-off of `signoff/ladclk_vco.toml` and `signoff/ladclk.toml`, then the list of open items. `make loop-corners` runs the whole transistor loop at tt, ss and ff and `make loop-tolerance` at tt at two tolerances, as above. `make cp` runs the pump and detector design benches, in lock and through a 5 ns pulse, at the lowest and highest Icp that the trim table gives at tt, ss and ff (`ICP_RANGE_UA` in `python/ladclk/trim_table.py`), `make vco-step` the VCO's step bench, `make vco-band` its band-change bench, `make vco-ratio` the tuning bench on the schematic and on the extraction, `make tune` the tuning curves of the eight bands, `make trim` the pump trim table and the CALFAIL bounds, `make noise` the noise plot (these three on the extracted VCO), `make logic` the logic bench, `make layout` and `make layout-png` the VCO's layout and its picture, `make extract` its extraction for runs by hand, `make datasheet RUN=...` the rows of the datasheet from the last sign-off run, and `bench/run.sh DECK CORNER [icp=UA] [view=extracted]` any hand bench of a block.
+`make check` is what CI runs: the tests, the VCO's layout, the whole sign-off of `signoff/ladclk_vco.toml` and `signoff/ladclk.toml`, then the list of open items. `make loop-corners` runs the whole transistor loop at tt, ss and ff and `make loop-tolerance` at tt at two tolerances, as above. `make cp` runs the pump and detector design benches, in lock and through a 5 ns pulse, at the lowest and highest Icp that the trim table gives at tt, ss and ff (`ICP_RANGE_UA` in `python/ladclk/trim_table.py`), `make vco-step` the VCO's step bench, `make vco-band` its band-change bench, `make vco-ratio` the tuning bench on the schematic and on the extraction, `make tune` the tuning curves of the eight bands, `make trim` the pump trim table and the CALFAIL bounds, `make noise` the noise plot (these three on the extracted VCO), `make drift-ramp` the behavioural loop at tt, locked at -40 C while the ring's fitted curves move to their 125 C fit and back, with its result in `doc/crossings.md`, `make logic` the logic bench, `make layout` and `make layout-png` the VCO's layout and its picture, `make extract` its extraction for runs by hand, `make datasheet RUN=...` the rows of the datasheet from the last sign-off run, and `bench/run.sh DECK CORNER [icp=UA] [view=extracted]` any hand bench of a block.
 
 The project needs ngspice, OpenVAF, Verilator, Icarus Verilog, Yosys, g++, Magic, Netgen, KLayout, the SKY130 PDK under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and `signoff`, the sign-off command installed on this machine. `signoff run signoff/ladclk.toml` runs the benches at every corner and holds each figure to the limits in `signoff/ladclk.limits.toml`, and `signoff run signoff/ladclk_vco.toml` checks the VCO's layout and its row in `signoff/ladclk_vco.limits.toml`; both limits files are exact copies of the locked ones. Only a last line of SIGNOFF PASS is signed off. Until then every row that is not met, and every part of the specification that is not built, stands in `signoff/pending` with its figure or reason, and the run ends in SIGNOFF OPEN.
 
@@ -165,7 +165,7 @@ The Python package `python/ladclk` is built in floors. A module imports only mod
 | block fixtures | `vcofixture`, `lines` |
 | block fits | `fit` |
 | behavioural model and trim generator | `behavioural`, `trim` |
-| benches | `osc`, `startup`, `divider`, `model`, `noise`, `loop`, `wholeloop`, `logic`, `tuning`, `datasheet` |
+| benches | `osc`, `startup`, `divider`, `model`, `noise`, `loop`, `wholeloop`, `logic`, `tuning`, `datasheet`, `drift` |
 
 The whole loop (`wholeloop`) and the tuning curves (`tuning`) are built on the loop bench's runs, so they import `loop`.
 
