@@ -95,6 +95,20 @@ def test_largest_edge_error_keeps_its_sign(early, late):
     assert hold.error_ps == pytest.approx(worst / PS, abs=2)
 
 
+def test_edge_errors_while_heating_and_cooling():
+    # CKFB leads by up to 200 ps while the ring heats and lags by up to 150 ps while it cools
+    def delay(time):
+        share = np.clip(2 * RAMP.share(time), 0, 1)
+        heating = time < RAMP.at + RAMP.rise + RAMP.hold
+        return np.where(heating, -200 * PS * share, 150 * PS * share)
+
+    hold = judge(record(delay=delay))
+    assert hold.held, hold.reasons
+    assert hold.error_rise_ps == pytest.approx(-200, abs=2)
+    assert hold.error_fall_ps == pytest.approx(150, abs=2)
+    assert hold.error_ps == pytest.approx(-200, abs=2)
+
+
 def test_vctrl_leaving_the_window_fails_at_its_temperature():
     # VCTRL falls 0.5 V over the ramp, so it passes VREF - 0.40 V at a share of 0.808
     hold = judge(record(vctrl=lambda time: 0.85 - 0.5 * RAMP.share(time)))

@@ -142,6 +142,8 @@ class Hold:
     margin_mv: float
     leaves_at: float
     error_ps: float
+    error_rise_ps: float
+    error_fall_ps: float
     slips: int
     edges: int
 
@@ -160,6 +162,13 @@ def paired_errors(ref, fb):
     first = int(np.argmin(np.abs(fb - ref[0])))
     paired = min(ref.size, fb.size - first)
     return fb[first:first + paired] - ref[:paired], ref.size - paired
+
+
+def largest(errors):
+    """The error of largest magnitude, with its sign."""
+    if errors.size == 0:
+        raise measure.MeasurementError("no edge errors to take the largest of")
+    return float(errors[np.argmax(np.abs(errors))])
 
 
 def judge(wave, ramp, bounds, vdd, bound=SLIP_BOUND):
@@ -219,12 +228,16 @@ def judge(wave, ramp, bounds, vdd, bound=SLIP_BOUND):
     if np.any(outside):
         reasons.append(f"the edge error reaches {errors[np.argmax(outside)] * 1e9:.2f} ns at "
                        f"{ref[np.argmax(outside)] * 1e6:.3f} us, beyond {bound * 1e9:.3g} ns")
-    worst = float(errors[np.argmax(np.abs(errors))])
+    worst = largest(errors)
+    edges = ref[:errors.size]
+    rising = (edges > ramp.at) & (edges < ramp.at + ramp.rise)
+    falling = (edges > ramp.at + ramp.rise + ramp.hold) & (edges < ramp.at + ramp.rise + ramp.hold + ramp.fall)
     slips = int(round(np.ptp(errors) / TREF))
 
     return Hold(held=not reasons, reasons=reasons, lock_us=lock_us, band=band, lock_low_us=lock_low * 1e6,
                 vctrl_min=float(vctrl.min()), vctrl_max=float(vctrl.max()), margin_mv=float(margin.min()) * 1e3,
-                leaves_at=leaves_at, error_ps=worst * 1e12, slips=slips, edges=int(ref.size))
+                leaves_at=leaves_at, error_ps=worst * 1e12, error_rise_ps=largest(errors[rising]) * 1e12,
+                error_fall_ps=largest(errors[falling]) * 1e12, slips=slips, edges=int(ref.size))
 
 
 # runs
@@ -285,6 +298,8 @@ def section(run, figures, hold, corner, ramp):
         ("VCTRL during the ramp, lowest and highest", f"{hold.vctrl_min:.4f} and {hold.vctrl_max:.4f} V"),
         ("Least margin of VCTRL to the window", f"{hold.margin_mv:.1f} mV"),
         ("Largest edge error during the ramp", f"{hold.error_ps:.1f} ps over {hold.edges} reference edges"),
+        ("Largest edge error while heating and while cooling", f"{hold.error_rise_ps:.1f} and "
+                                                                f"{hold.error_fall_ps:.1f} ps"),
         ("Time with LOCK low during the ramp", f"{hold.lock_low_us:.3f} us"),
         ("Cycle slips", f"{hold.slips}"),
         ("CPU time of the run", f"{figures['cpu_s']:.0f} s"),
@@ -344,7 +359,8 @@ def run(corner, ramp, folder):
         "vpark_hot_mhz": blended_frequency(cold.curve(hold.band), hot.curve(hold.band), 1, hot.vpark) / 1e6,
         "fit_vctrl_cold_v": start, "fit_vctrl_hot_v": end, "reach_leaves_c": leaves if leaves is not None else math.nan,
         "vctrl_min_v": hold.vctrl_min, "vctrl_max_v": hold.vctrl_max, "window_margin_mv": hold.margin_mv,
-        "edge_error_ps": hold.error_ps, "lock_low_us": hold.lock_low_us, "slips": hold.slips,
+        "edge_error_ps": hold.error_ps, "edge_error_rise_ps": hold.error_rise_ps,
+        "edge_error_fall_ps": hold.error_fall_ps, "lock_low_us": hold.lock_low_us, "slips": hold.slips,
         "ramp_rate_c_per_us": (HOT - COLD) / (ramp.rise * 1e6), "held": int(hold.held),
         "ramp_cpu_s": ramp_cpu,
     }
