@@ -16,8 +16,9 @@ Lock holds when LOCK stays high and the band unchanged from the start of the ram
 | VCTRL during the ramp, lowest and highest | 0.7647 and 0.8065 V |
 | Least margin of VCTRL to the window | 313.3 mV |
 | Largest edge error during the ramp | 79.7 ps over 3599 reference edges |
+| Largest edge error while heating and while cooling | -75.4 and 79.6 ps |
 | Time with LOCK low during the ramp | 0.000 us |
 | Cycle slips | 0 |
 | CPU time of the run | 216 s |
 
-Lock holds. From the fits, VCTRL for 640 MHz stays inside the window from -40 to 125 C. Run: `make drift-ramp` on commit bf5e1f7.
+Lock holds. From the fits, VCTRL for 640 MHz stays inside the window from -40 to 125 C. Run: `make drift-ramp` on commit a5fc5dd.
