@@ -5,7 +5,7 @@ CORNERS ?= tt ss ff
 DRAWN_VCO := $(CURDIR)/build/extracted/ladclk_vco.spice
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: deps lock loop-corners loop-tolerance test check layout extract layout-png cp vco-step vco-band vco-ratio tune trim noise logic datasheet
+.PHONY: deps lock loop-corners loop-tolerance test check layout extract layout-png cp crossings vco-step vco-band vco-ratio tune trim noise logic datasheet
 
 build/deps.stamp: requirements.txt
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -83,6 +83,12 @@ cp:
 	    $(PYTHON) -m ladclk.pump pulse build/bench/ladclk_cp_pulse/$$corner/icp_$$icp/pulse.txt || exit 1; \
 	  done; \
 	done
+
+# each block's shortest bench at ss_cold, ff_hot, ss_rlow and ff_rhigh, three runs at a time, into
+# doc/crossings.md; it fails while any run misses or fails, after writing the file
+crossings: deps layout extract
+	rm -rf build/crossings
+	$(PYTHON) -m ladclk.crossings --jobs 3 --folder build/crossings --doc doc/crossings.md
 
 # ring frequency 20 ns after a 50 mV step of VCTRL at each corner
 vco-step:

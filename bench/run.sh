@@ -3,7 +3,7 @@
 #   bench/run.sh bench/DECK.sp CORNER [temp=T] [vdd=V] [icp=UA] [view=schematic|view=extracted]
 # The run folder build/bench/DECK/CORNER gets header.spice (models, .temp,
 # .param vdd, and .param icp_ua if icp is given), a link "root" to the project
-# and .spiceinit with one thread.
+# and .spiceinit with one thread. LADCLK_FOLDER names another run folder.
 # view=extracted runs the deck on build/extracted/ladclk_vco.spice in place of
 # the VCO's schematic.
 set -euo pipefail
@@ -29,9 +29,14 @@ done
 : "${PDK_ROOT:?PDK_ROOT is not set}"
 root=$(cd "$(dirname "$0")/.." && pwd)
 name=$(basename "$deck" .sp)
-dir=$root/build/bench/$name/$corner
-[ $# -gt 0 ] && dir=$dir/$(echo "$*" | tr ' =' '__')
-mkdir -p "$dir"
+if [ -n "${LADCLK_FOLDER:-}" ]; then
+  mkdir -p "$LADCLK_FOLDER"
+  dir=$(cd "$LADCLK_FOLDER" && pwd)
+else
+  dir=$root/build/bench/$name/$corner
+  [ $# -gt 0 ] && dir=$dir/$(echo "$*" | tr ' =' '__')
+  mkdir -p "$dir"
+fi
 ln -sfn "$root" "$dir/root"
 ln -sfn "$PDK_ROOT" "$dir/pdk"
 if [ -f "$root/$deck" ]; then cp "$root/$deck" "$dir/deck.sp"; else cp "$deck" "$dir/deck.sp"; fi

@@ -472,10 +472,23 @@ def test_pauses_garbled(log, message):
         check_pauses(log)
 
 
-def test_bench_refuses_to_run_outside_signoff():
-    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    environment["PYTHONPATH"] = str(ROOT / "python")
-    result = subprocess.run([sys.executable, "-m", "ladclk.divider"], env=environment,
-                            capture_output=True, text=True, cwd=ROOT)
+def hand_run(**settings):
+    environment = {key: value for key, value in os.environ.items()
+                   if not key.startswith("SIGNOFF_") and key != "LADCLK_VCO"}
+    environment.update(settings, PYTHONPATH=str(ROOT / "python"))
+    return subprocess.run([sys.executable, "-m", "ladclk.divider"], env=environment,
+                          capture_output=True, text=True, cwd=ROOT)
+
+
+def test_bench_by_hand_needs_the_extraction():
+    result = hand_run()
     assert result.returncode != 0
-    assert "SIGNOFF_HEADER" in result.stderr
+    assert "LADCLK_VCO" in result.stderr
+    assert result.stdout == ""
+
+
+def test_bench_by_hand_refuses_the_schematic(tmp_path):
+    result = hand_run(LADCLK_VCO=str(ROOT / "spice/ladclk_vco.spice"), LADCLK_FOLDER=str(tmp_path))
+    assert result.returncode != 0
+    assert "is the schematic, not its extraction" in result.stderr
+    assert "count_errors" not in result.stdout

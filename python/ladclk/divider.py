@@ -51,6 +51,10 @@ STEP_COUNTS = 2
 HELD_TARGET = 0.5
 
 
+# the blocks of a run by hand, the detector being CKFB's load
+HAND_CELLS = ("vco", "cp", "lpf", "buf", "div", "pfd")
+
+
 class DividerError(RuntimeError):
     pass
 
@@ -523,9 +527,11 @@ def run(setup):
 def main():
     setup = None
     try:
-        if not os.environ.get("SIGNOFF_HEADER"):
-            raise DividerError("run through signoff (signoff sim CONFIG divider), which sets SIGNOFF_HEADER")
-        setup = Setup("divider")
+        # by hand as in signoff, the divider runs on the drawn ring alone
+        if not os.environ.get("SIGNOFF_HEADER") and not os.environ.get("LADCLK_VCO"):
+            raise DividerError("by hand, LADCLK_VCO must name the VCO's extraction (make extract); "
+                               "signoff sets SIGNOFF_HEADER instead")
+        setup = Setup("divider", cells=HAND_CELLS)
         figures = run(setup)
         figures["cpu_s"] = setup.cpu_seconds()
     except (DividerError, LoopError, FixtureError, measure.MeasurementError) as error:

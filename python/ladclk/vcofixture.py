@@ -71,7 +71,7 @@ FAILURES = (LoopError, measure.MeasurementError, FixtureError)
 class Setup:
     """Models, cell netlists and run folder of one bench run."""
 
-    def __init__(self, bench, alone=False):
+    def __init__(self, bench, alone=False, cells=CELLS):
         if os.environ.get("SIGNOFF_HEADER"):
             try:
                 self.header = Path(os.environ["SIGNOFF_HEADER"])
@@ -92,13 +92,16 @@ class Setup:
                 text = corner_header(self.corner, temp=None if temp is None else float(temp))
             except ValueError as error:
                 raise FixtureError(str(error)) from None
-            self.folder = ROOT / "build/osc" / bench / (self.corner if temp is None else f"{self.corner}_{temp}c")
+            if os.environ.get("LADCLK_FOLDER"):
+                self.folder = Path(os.environ["LADCLK_FOLDER"]).resolve()
+            else:
+                self.folder = ROOT / "build/osc" / bench / (self.corner if temp is None else f"{self.corner}_{temp}c")
             self.folder.mkdir(parents=True, exist_ok=True)
             self.header = self.folder / "header.spice"
             self.header.write_text(text)
             self.vdd = float(text.rsplit("vdd=", 1)[1])
             try:
-                self.netlists, _ = hand_blocks(CELLS)
+                self.netlists, _ = hand_blocks(cells)
             except LoopError as error:
                 raise FixtureError(str(error)) from None
         for path in [self.header, *self.netlists]:
