@@ -102,7 +102,7 @@ def benches(rows, crossing):
     vdd = CORNERS[crossing][2]
     python = (sys.executable, "-m")
     run = ("bench/run.sh",)
-    osc = ("cover_low_mhz", "cover_high_mhz", "overlap_min_pct")
+    osc = ("cover_low_mhz", "cover_high_mhz", "overlap_min_pct", "f_c0_bottom_mhz", "f_c0_vpark_mhz", "f_c7_top_mhz")
     charge = tuple(f"{kind}_{point}_{unit}" for kind, unit in (("offset", "ps"), ("q", "fc"))
                    for point in ("low", "mid", "high"))
     buffer = ("rise_ps", "fall_ps", "duty_pct", "delay_ps", "power_mw", "hold_max_mv")
@@ -271,11 +271,11 @@ def document(results, run):
     text = [
         "# Crossings",
         "",
-        "Each block's shortest bench runs once at each crossing of the specification's ranges that the CI "
-        "corners leave out: slow and cold, fast and hot at the low supply, and passives against transistors. "
-        "The benches that hold the VCO (divider, start-up, osc) simulate its extraction, "
-        "build/extracted/ladclk_vco.spice, and every such run is checked for it. The other blocks are "
-        "simulated from their schematics.",
+        "Each block's shortest bench runs once at four crossings of the specification's ranges: slow and cold "
+        "(ss_cold), fast and hot at the low supply (ff_hot), and passives against transistors (ss_rlow, "
+        "ff_rhigh). CI runs the divider bench alone at ff_hot and ss_rlow. The benches that hold the VCO "
+        "(divider, startup and osc) simulate its extraction, build/extracted/ladclk_vco.spice, and each of "
+        "their decks is checked for it. The other blocks are simulated from their schematics.",
         "",
         f"This file is written by `python3 -m ladclk.crossings` (`make crossings`). {run}",
         "",
