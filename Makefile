@@ -85,7 +85,7 @@ cp:
 	done
 
 # each block's shortest bench at ss_cold, ff_hot, ss_rlow and ff_rhigh, three runs at a time, into
-# doc/crossings.md; it fails while any run misses or fails, after writing the file
+# doc/crossings.md, which is written before the target fails on a run that missed or failed
 crossings: deps layout extract
 	rm -rf build/crossings
 	$(PYTHON) -m ladclk.crossings --jobs 3 --folder build/crossings --doc doc/crossings.md

@@ -30,6 +30,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Drift follows the supply.** At tt, code 4, the ring's own drift at fixed current is 6.1% at 1.71 V, 12.5% at 1.80 V and 19.9% at 1.89 V (trial build of the reworked bias), so a temperature slope of the band current alone cannot hold every supply corner. The stages leave current-starved operation as VDD rises.
 
+**Filtered line left short by the start-up window, slow and cold.** At ss_cold (ss, res and cap high, 1.71 V, -40 C) the change detector's window after EN ends 0.64 us after the ramp, while NF is still 18 mV under its diode NFR. The transmission gate XFN1 and XFN2 passes NF near mid-supply, where at ss and -40 C its devices have only 0.78 V (nmos) and 0.95 V (pmos) of gate drive, so NF closes on NFR slowly (104 mV short at 0.1 us after the ramp, 20 mV at 0.6 us). When the window closes NF holds its value behind the 10 MOhm filter, and at code 7 I_B stays at 50.2 uA, 10% under the operating point's 55.8 uA, for the filter's time constant. The startup bench then has no figure at ss_cold: code 0 settles in 0.25 us (fast ramp) and 0.32 us (slow ramp), and code 7 is still 10% off after 1.2 us (within 2% of its own end value after 0.56 and 0.65 us, against 0.5 us). At ss (125 C) the same probe leaves NF 0.7 mV from NFR when the window ends. Every other crossing meets the start-up row. Wider or low-threshold fast switches (XFN1, XFN2, XFP1, XFP2) or a longer window at the cold corner would mend it, but either changes the drawn cell, its extraction and the CI corners' start-up and fit figures, so the case is listed (`startup-ss-cold` in `signoff/pending`). Figures from `make crossings` on commit 467c90c (extracted VCO) and a probe of the startup deck at ss and ss_cold with FAST, NF, NFR, PF and PFR saved.
+
 ## ladclk_pfd and ladclk_cp
 
 **Reset too long.** The first reset path (a NAND and three inverters, two of them long) gave 706 ps. The reset is now the NOR of the two edge-stage nodes with sized pull-ups, 215 ps at tt.
