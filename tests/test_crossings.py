@@ -181,3 +181,14 @@ def test_a_used_run_folder_is_refused(tmp_path):
     (tmp_path / "old").mkdir()
     with pytest.raises(SystemExit, match="not empty"):
         crossings.main(["--folder", str(tmp_path), "--doc", str(tmp_path / "doc.md")])
+
+
+def test_record_keeps_the_ramp_section(tmp_path):
+    from ladclk.crossings import ramp_section
+    from ladclk.drift import HEADING
+    path = tmp_path / "crossings.md"
+    assert ramp_section(path) == ""
+    path.write_text("# Crossings\n\nold results\n\n" + HEADING + "\n\nLock holds.\n")
+    assert ramp_section(path) == "\n" + HEADING + "\n\nLock holds.\n"
+    path.write_text("# Crossings\n\nno ramp here\n")
+    assert ramp_section(path) == ""

@@ -10,6 +10,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ladclk.corner import CORNERS
+from ladclk.drift import HEADING as RAMP_HEADING
 from ladclk.measure import MeasurementError
 from ladclk.pump import pulse_figures
 from ladclk.trim_table import ICP_RANGE_UA
@@ -345,8 +346,18 @@ def main(argv=None):
     for result in results:
         print(f"{result.crossing} {result.bench.run_name()}: {result.verdict} cpu_s = {cell(result.cpu_s)}"
               + (f" ({'; '.join(result.reasons)})" if result.reasons else ""))
-    Path(args.doc).write_text(document(results, f"The runs were made on commit {commit}."))
+    Path(args.doc).write_text(document(results, f"The runs were made on commit {commit}.") + ramp_section(args.doc))
     return 1 if any(result.verdict != "pass" for result in results) else 0
+
+
+def ramp_section(path):
+    """The section that make drift-ramp keeps at the end of the file, so that a new record of the
+    crossings leaves it in place."""
+    path = Path(path)
+    text = path.read_text() if path.is_file() else ""
+    if RAMP_HEADING not in text:
+        return ""
+    return "\n" + text[text.index(RAMP_HEADING):]
 
 
 if __name__ == "__main__":
