@@ -258,7 +258,7 @@ No setting removes it at 1e-3, so the whole loop's deck is unchanged. The larges
 
 **Start-up judged before the bypass window closes.** A start-up bench that ended each case as soon as the bias had held for 0.1 us cost 0.6 to 0.8 of the staged records, with the same figures, but it stopped before the change detector's bypass window closed, whose close once kicked I_B by 2.2% at ff. The staged records stay. Note that the first record (0.35 us) holds the close at ff (0.31 us after the ramp) but not at tt (0.43 us, a kick of -0.15% in a longer run) or ss (0.59 us, about -0.1%), both well inside the 2% that the row allows.
 
-**Statics sweep falls back to gmin stepping.** The block fit's DC sweep of the band and pump currents holds 100 states in one sweep. ngspice tries a plain Newton step from the previous point at each state, and where that fails it makes a fresh gmin-stepped operating point, about 1 s each: 38 of 100 points at tt and 61 at ff, mostly at a change from UP to DN at one code and after each band switch. Other orders (pump code in Gray order, DN before UP, all UP then all DN, one sweep a code), itl1 40, itl2 150 and rshunt gave no fewer fallbacks or cost more, and dropping the trim codes that a band cannot hold saved 3% while moving the pump line by 0.2%. At ff, itl2 200 took 102 s against 65 s with as many fallbacks, and source stepping in place of gmin stepping (gminsteps 0, srcsteps 3) failed at a point and fell back to a transient operating point. The sweep stays as it is.
+**Statics sweep falls back to gmin stepping.** The block fit's DC sweep of the band and pump currents holds 100 states in one sweep. ngspice tries a plain Newton step from the previous point at each state, and where that fails it makes a fresh gmin-stepped operating point, about 1 s each: 38 of 100 points at tt and 61 at ff, mostly at a change from UP to DN at one code and after each band switch. Other orders (pump code in Gray order, DN before UP, all UP then all DN, one sweep a code), itl1 40, itl2 150 and rshunt gave no fewer fallbacks or cost more, and dropping the trim codes that a band cannot hold saved 3% while moving the pump line by 0.2%. At ff, itl2 200 took 102 s against 65 s with as many fallbacks, and source stepping in place of gmin stepping (gminsteps 0, srcsteps 3) failed at a point and fell back to a transient operating point. gminsteps 10 made the osc bench's operating points at ff and -40 C twice as fast with the same solutions (about 0.7 s saved a point, 1 to 2% of a CI run) and the other corners' slightly slower, and sent the statics sweep at ff into the same transient fallback, so it is not used. The sweep stays as it is.
 
 **Statics sweep overflowed at its first point.** With the pump's largest DAC leg at half size (the pump_dac_leg fault), the block fit's statics sweep at ss stopped on "out of range for ^" in the res_xhigh_po between BAND0 and the change detector's delay net dl0. The decks set noopiter, but ngspice starts a DC sweep with a plain Newton pass at its first point whatever that option says, and turns to gmin stepping only when the pass fails. From the junction guesses the nets behind the long res_xhigh_po lines (dl0 to dl2, dle, and the filtered lines nf and pf) have almost no conductance, so that pass sent them far enough to overflow the model's voltage coefficient. A sweep that first raised every source from zero in six steps overflowed at ss even without the fault (on nf's line), so it was dropped. The sweep now sets a nodeset on those nets, the delay nets at their inputs' levels and the filtered lines at their means in the tuning run, which ngspice holds only through the first iterations of a point that starts from the junction guesses and then releases, so the converged currents do not depend on it. At ss under the fault the sweep then runs through with the same 17 fallbacks to gmin stepping and the same currents as the run that overflowed.
 
