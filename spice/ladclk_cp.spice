@@ -109,7 +109,7 @@ XMNbuf3 buf_dp buf_dp VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 
 XMNbuf4 vx buf_dp VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror, long against offset
 * In a long UP pulse the sink draws Icp from vx while the buffer gives at most Icp/4, and
 * the sink's drain charge, left low, goes to VCTRL at the reset. XCX1 sets that droop.
-XCX1 vx VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF, a 5 ns lead's charge within 2% at the window bottom
+XCX1 vx VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF, a 5 ns pulse's charge within 2% at the window bottom
 
 * park divider and enable clamp
 XMPPK pt holdb VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ long against leakage at 125 C, wide for on-resistance

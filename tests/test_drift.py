@@ -96,7 +96,7 @@ def test_largest_edge_error_keeps_its_sign(early, late):
 
 
 def test_edge_errors_while_heating_and_cooling():
-    # CKFB leads by up to 200 ps while the ring heats and lags by up to 150 ps while it cools
+    # CKFB runs up to 200 ps ahead while the ring heats and lags by up to 150 ps while it cools
     def delay(time):
         share = np.clip(2 * RAMP.share(time), 0, 1)
         heating = time < RAMP.at + RAMP.rise + RAMP.hold

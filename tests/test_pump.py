@@ -16,7 +16,7 @@ def gate(pulses):
     return level
 
 
-# a coincident pulse of 0.2 ns at 2 ns and a lead of 5 ns at 27 ns, both ending with the reset
+# a coincident pulse of 0.2 ns at 2 ns and a long pulse of 5 ns at 27 ns, both ending with the reset
 GATE = gate([(2 * NS, 2.2 * NS), (27 * NS, 32.2 * NS)])
 
 

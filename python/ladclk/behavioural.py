@@ -66,7 +66,7 @@ def logic_sources(include=RTL, wrapper=MODEL / "ladclk_ctrl_cosim.sv"):
         raise BehaviouralError(f"no {Path(include) / 'ladclk_trim.svh'} (written by python3 -m ladclk.trim)")
     if not Path(wrapper).is_file():
         raise BehaviouralError(f"no {wrapper}")
-    sources = [Path(wrapper)]
+    sources = [Path(wrapper), MODEL / "ladclk_lock_delay_timed.sv"]
     sources += sorted(path for path in RTL.glob("*.sv") if path.name != "ladclk_lock_delay.sv")
     return sources
 

@@ -65,7 +65,7 @@ def pulse(time, current, gate, static, lead=LEAD_S):
     relative = current[body] / static - 1
     deviation = float(relative[np.argmax(np.abs(relative))]) * 100
 
-    # charge of the lead
+    # charge of the long pulse
     events = []
     for rise in (rises[long_pulse - 1], rises[long_pulse]):
         start, stop = rise - EVENT_BEFORE_S, rise + EVENT_AFTER_S

@@ -131,7 +131,7 @@ Figures of the blocks from their hand benches (`bench/run.sh DECK CORNER`): the 
 | | static offset at VREF - 0.4 V, VREF, VREF + 0.4 V, lowest Icp | -21.7, -4.5, 34.1 ps | -46.7, -25.9, 36.7 ps | -17.2, -0.4, 31.6 ps |
 | | same, highest Icp | 0.9, 13.5, 29.8 ps | -15.9, -0.7, 32.0 ps | 1.4, 14.3, 27.4 ps |
 | | largest deviation of the source and sink currents from static through a 5 ns pulse, same points, lowest and highest Icp | 0.8, 1.0% | 0.8, 0.9% | 0.9, 1.1% |
-| | largest deviation of a 5 ns lead's charge from the static current times 5 ns, lowest and highest Icp | 0.9, 0.9% | 1.9, 1.2% | 0.9, 1.1% |
+| | largest deviation of the charge of a 5 ns pulse from the static current times 5 ns, lowest and highest Icp | 0.9, 0.9% | 1.9, 1.2% | 0.9, 1.1% |
 | | reset delay (`ladclk_pfd_reset.sp`) | 215 ps | 277 ps | 167 ps |
 | ladclk_vco | band 4 at VPARK - 0.4 V, VPARK, VPARK + 0.4 V (`ladclk_vco_tune.sp`) | 541, 763, 924 MHz | 457, 630, 772 MHz | 653, 951, 1140 MHz |
 | | code 0 bottom, code 7 top | 363, 1145 MHz | 297, 947 MHz | 439, 1425 MHz |

@@ -46,9 +46,9 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Park switch leakage at ff and 125 C.** The park switch (PMOS 40/0.15) leaked 1.75 uA into VCTRL, 44 fC per cycle. It is now 0.5 um long (0.2 nA), and the divider's top resistor was shortened to restore 0.47 VDD.
 
-**UP current rising through a long pulse.** In a 5 ns UP pulse into the loop filter at tt and 50 uA, VCTRL rose 60 mV through C2 while the replica node vr, held back by XCR1, moved 4 mV. The replica amplifier answered the difference by pulling vbp down 21 mV, so the source current climbed through the pulse, by up to 45% at tt and 92% at ff and 95 uA, and the lead's charge by 18% and 45%. In a DN pulse vbp rose 47 mV, which the idle source does not pass on, and the sink stayed within 2%. The amplifier now compares vr with VCTRL through a 0.3 us low-pass (XRS, XCS), which leaves the static current and the charge in lock as they were.
+**UP current rising through a long pulse.** In a 5 ns UP pulse into the loop filter at tt and 50 uA, VCTRL rose 60 mV through C2 while the replica node vr, held back by XCR1, moved 4 mV. The replica amplifier answered the difference by pulling vbp down 21 mV, so the source current climbed through the pulse, by up to 45% at tt and 92% at ff and 95 uA, and the pulse's charge by 18% and 45%. In a DN pulse vbp rose 47 mV, which the idle source does not pass on, and the sink stayed within 2%. The amplifier now compares vr with VCTRL through a 0.3 us low-pass (XRS, XCS), which leaves the static current and the charge in lock as they were.
 
-**Idle node droops in a long pulse.** While UP is on, the sink draws Icp from the idle node vx and the buffer returns at most Icp/4, so vx fell 370 mV in 5 ns on its 0.5 pF at tt and 50 uA, and rose 300 mV in a DN pulse. At the reset the sink's drain, left low, took its charge from VCTRL, and at the bottom of the window the sink left saturation. At ff and 95 uA this took the UP current 3.9% and the lead's charge 6.8% below static. XCX1 is now 2 pF, which brings both within 2%.
+**Idle node droops in a long pulse.** While UP is on, the sink draws Icp from the idle node vx and the buffer returns at most Icp/4, so vx fell 370 mV in 5 ns on its 0.5 pF at tt and 50 uA, and rose 300 mV in a DN pulse. At the reset the sink's drain, left low, took its charge from VCTRL, and at the bottom of the window the sink left saturation. At ff and 95 uA this took the UP current 3.9% and the pulse's charge 6.8% below static. XCX1 is now 2 pF, which brings both within 2%.
 
 ## Loop
 
