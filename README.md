@@ -105,7 +105,7 @@ Configuration ladclk_vco, CI run of commit 9e45366:
 
 <!-- end of rows -->
 
-The tables above are those of the CI run of commit 9e45366 on a clean clone (`bash .ci/run` with an empty HOME on an 8-core machine of this kind), on the drawn VCO; the commits after it change documents, tests and make targets outside CI only. It ended in SIGNOFF PASS for ladclk_vco and SIGNOFF OPEN for ladclk, with exit status 0. The same machine runs at different speeds over a day, so each CI run is set against the yardstick taken alone beside it. The run took 19.8 minutes of wall time and 101.8 CPU-minutes, children included, with three simulations of `make crossings` beside it for its first ten minutes, and the yardstick alone right after it took 131 s, so the run is over its budget of 150 × 131 / 314 = 63 CPU-minutes by a factor of 1.6 (`ci-cpu-time` in `signoff/pending`). Every bench stays within the 375 s a corner that the same scaling allows: the longest were the divider (328 s), the loop bench (268 s) and the startup bench (260 s), all at ff. The benches printed 1212 s for the divider over five corners, 736 s for osc over 17 runs, 760 s for the loop, 608 s for noise, 535 s for startup, 408 s for the model, 354 s for the bring-up, 246 s for the flow, 206 s for osc over nine runs in the VCO's own configuration (which now measures only the codes that the top of the covered range needs) and 90 s for osc_temp, and the two circuit faults' reruns of the model bench took 780 s. Benches share no results, so the block fits are made again in the model, loop, noise and bringup benches and under each fault. The rows that are not met stand in `signoff/pending` with their figures: the model's agreement with the short transistor run at tt and ff, band hold at ss, where the ring drifts 11% and more from -40 to 125 C, and jitter at ss, led by the ring's own noise.
+The tables above are those of the CI run of commit 9e45366 on a clean clone (`bash .ci/run` with an empty HOME on an 8-core machine of this kind), on the drawn VCO; the commits after it change documents, tests and make targets outside CI, and put the co-simulation's timed lock delay into one file shared by both wrappers, after which the model and bringup benches at tt gave the same figures. It ended in SIGNOFF PASS for ladclk_vco and SIGNOFF OPEN for ladclk, with exit status 0. The same machine runs at different speeds over a day, so each CI run is set against the yardstick taken alone beside it. The run took 19.8 minutes of wall time and 101.8 CPU-minutes, children included, with three simulations of `make crossings` beside it for its first ten minutes, and the yardstick alone right after it took 131 s, so the run is over its budget of 150 × 131 / 314 = 63 CPU-minutes by a factor of 1.6 (`ci-cpu-time` in `signoff/pending`). Every bench stays within the 375 s a corner that the same scaling allows: the longest were the divider (328 s), the loop bench (268 s) and the startup bench (260 s), all at ff. The benches printed 1212 s for the divider over five corners, 736 s for osc over 17 runs, 760 s for the loop, 608 s for noise, 535 s for startup, 408 s for the model, 354 s for the bring-up, 246 s for the flow, 206 s for osc over nine runs in the VCO's own configuration (which now measures only the codes that the top of the covered range needs) and 90 s for osc_temp, and the two circuit faults' reruns of the model bench took 780 s. Benches share no results, so the block fits are made again in the model, loop, noise and bringup benches and under each fault. The rows that are not met stand in `signoff/pending` with their figures: the model's agreement with the short transistor run at tt and ff, band hold at ss, where the ring drifts 11% and more from -40 to 125 C, and jitter at ss, led by the ring's own noise.
 
 The whole transistor loop from the 2.5 ns step, on the extracted VCO with the other blocks' schematics, from its make targets. The tt pair comes from `make loop-tolerance` on commit d0dfb1a, whose deck feeds VDDA through 1 mOhm and places the step on CKFB's second rise; ss and ff come from `make loop-corners` on commit fa23ee1, whose deck fed VDDA through 1 Ohm. Agreement is that of the model started in step with the transistor loop over the whole record.
 
