@@ -246,7 +246,7 @@ def test_a_first_rise_that_moves_with_the_reference_on_it_fails(tmp_path, monkey
     place = Place(tmp_path)
     place.preamble = lambda title: [title]
     time = np.arange(0.0, wholeloop.RISES_STOP, 5e-12)
-    waves = [np.array([12e-9, 42e-9, 72e-9]), np.array([12.01e-9, 37e-9, 62e-9])]
+    waves = [np.array([12e-9, 42e-9, 72e-9]), np.array([12.1e-9, 37e-9, 62e-9])]
     decks = []
 
     def run_ngspice(folder, name, text):
@@ -273,3 +273,18 @@ def test_the_second_rise_comes_from_the_run_synced_on_the_first(tmp_path, monkey
     monkeypatch.setattr(loop.measure, "load_wrdata", lambda path, names: held_record(time, waves[len(runs) - 1]))
     assert wholeloop.first_rises(place, 2, 14, 16, 0.85, None, [], 1e-3) == pytest.approx([12e-9, 37e-9], abs=5e-12)
     assert runs == ["prerun", "synced"]
+
+
+def test_sync_hold_follows_the_step():
+    assert wholeloop.SYNC_HOLD == pytest.approx(25e-12)
+
+
+@pytest.mark.parametrize("synced", [3.9161e-9, 3.9171e-9 + 24e-12, 3.9171e-9 - 24e-12])
+def test_first_rises_inside_the_hold_pass(synced):
+    wholeloop.check_sync(3.9171e-9, synced)
+
+
+@pytest.mark.parametrize("synced", [3.9171e-9 + 26e-12, 3.9171e-9 - 40e-12, 4.5e-9])
+def test_first_rises_outside_the_hold_stop_the_run(synced):
+    with pytest.raises(LoopError, match="CKFB's first rise moved from 3.9171 to .* with the reference on it"):
+        wholeloop.check_sync(3.9171e-9, synced)

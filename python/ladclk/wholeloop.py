@@ -31,7 +31,14 @@ SUPPLY_OHMS = 1e-3
 # in one pair), so the reference's first edge meets CKFB's first rise and the step is taken at CKFB's
 # second rise, after which the divider counts N. CKFB rises twice within this time of the start.
 RISES_STOP = 120e-9
-SYNC_HOLD = 1e-12
+
+# A reference that misses CKFB's first rise by d gives the detector a first phase error of d a cycle
+# before the step, which the loop answers as it answers the step. At 1% of PHASE_STEP the step is
+# known to 1%, the lock error moves by at most 1% of the 10 ps residual left at the window, and the
+# agreement by at most 1 point, a third of what the tolerance pair allows. Two runs place the rise
+# only as closely as their time steps (up to MAX_STEP, 30 ps) and interpolation allow, 1 ps apart on
+# one machine, so a hold near that would judge the arithmetic rather than the deck.
+SYNC_HOLD = 0.01 * PHASE_STEP
 PROGRESS_VALUE = re.compile(r"Reference value\s*:\s*(\S+)")
 
 
@@ -140,10 +147,16 @@ def first_rises(setup, band, icp, ndiv, vctrl, start, options, supply):
                            "ladclk loop, reference held")[0]
     rises = feedback_rises(setup, band, icp, ndiv, vctrl, start, options, supply, [first], "synced",
                            "ladclk loop, reference on CKFB's first rise")
-    if abs(rises[0] - first) > SYNC_HOLD:
-        raise LoopError(f"CKFB's first rise moved from {first * 1e9:.4f} to {rises[0] * 1e9:.4f} ns "
-                        "with the reference on it")
+    check_sync(first, rises[0])
     return rises[:2]
+
+
+def check_sync(held, synced):
+    """CKFB's first rise with the reference held and with the reference on it must agree within
+    SYNC_HOLD."""
+    if abs(synced - held) > SYNC_HOLD:
+        raise LoopError(f"CKFB's first rise moved from {held * 1e9:.4f} to {synced * 1e9:.4f} ns "
+                        f"with the reference on it, more than {SYNC_HOLD * 1e12:.0f} ps")
 
 
 def feedback_rises(setup, band, icp, ndiv, vctrl, start, options, supply, falls, name, title):
