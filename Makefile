@@ -117,9 +117,10 @@ noise: deps extract
 	LADCLK_VCO=$(DRAWN_VCO) $(PYTHON) -m ladclk.noise --corner tt --plot doc/noise_tt.png
 
 # behavioural loop locked at -40 C at N = 16, with the ring's fitted curves ramped to their 125 C fit
-# and back, at tt and 1.8 V. The result replaces its own section of doc/crossings.md.
+# and back, at DRIFT_CORNER's process and supply. The result replaces its corner's section of doc/crossings.md.
+DRIFT_CORNER ?= tt
 drift-ramp: deps extract
-	LADCLK_VCO=$(DRAWN_VCO) $(PYTHON) -m ladclk.drift --corner tt --record doc/crossings.md
+	LADCLK_VCO=$(DRAWN_VCO) $(PYTHON) -m ladclk.drift --corner $(DRIFT_CORNER) --record doc/crossings.md
 
 # closed-loop logic bench and reset test
 logic: deps

@@ -267,3 +267,11 @@ def test_oscillator_ramp_moves_to_the_hot_curve_and_back(tmp_path):
 
 def test_oscillator_without_ramp_keeps_the_cold_curve(tmp_path):
     assert oscillator_frequencies(tmp_path, 0) == pytest.approx([40e6] * 3, rel=2e-3)
+
+
+def test_a_corner_other_than_tt_keeps_a_section_of_its_own(tmp_path):
+    path = tmp_path / "crossings.md"
+    path.write_text("# Crossings\n\n" + drift.HEADING + "\n\nTypical.\n")
+    drift.write_section(path, drift.heading("ss") + "\n\nSlow.\n", drift.heading("ss"))
+    assert path.read_text() == ("# Crossings\n\n" + drift.HEADING + "\n\nTypical.\n\n"
+                                + drift.HEADING + " at ss\n\nSlow.\n")

@@ -18,6 +18,11 @@ FOLDER = ROOT / "build/drift"
 RECORD = ROOT / "doc/crossings.md"
 HEADING = "## Temperature ramp in the behavioural loop"
 
+
+def heading(corner):
+    """The record's section heading: tt's is the plain one, every other corner's names it."""
+    return HEADING if corner == "tt" else f"{HEADING} at {corner}"
+
 COLD = -40.0
 HOT = 125.0
 NDIV = 16
@@ -304,8 +309,9 @@ def section(run, figures, hold, corner, ramp):
         ("Cycle slips", f"{hold.slips}"),
         ("CPU time of the run", f"{figures['cpu_s']:.0f} s"),
     ]
+    command = "make drift-ramp" + ("" if corner == "tt" else f" DRIFT_CORNER={corner}")
     lines = [
-        HEADING, "",
+        heading(corner), "",
         f"The blocks are fitted on the extracted VCO at {corner} and {figures['vdd_v']:.2f} V, at -40 C and at 125 C. "
         f"The behavioural loop locks at -40 C at N = {NDIV} from reset release, band search included, and the "
         f"oscillator's tuning curves are then moved from the -40 C fit to the 125 C fit in {ramp.rise * 1e6:.0f} us, "
@@ -322,7 +328,7 @@ def section(run, figures, hold, corner, ramp):
         "|---|---|",
         *[f"| {name} | {value} |" for name, value in rows],
         "",
-        f"{verdict} From the fits, {reach_text}. Run: `make drift-ramp` on commit {run}.",
+        f"{verdict} From the fits, {reach_text}. Run: `{command}` on commit {run}.",
         "",
     ]
     return "\n".join(lines)
@@ -380,7 +386,7 @@ def main():
     try:
         name = commit()
         figures, hold = run(args.corner, ramp, args.folder)
-        write_section(args.record, section(name, figures, hold, args.corner, ramp))
+        write_section(args.record, section(name, figures, hold, args.corner, ramp), heading(args.corner))
     except (*FAILURES, DriftError) as error:
         sys.exit(f"drift: {error}")
     for key, value in figures.items():
