@@ -107,21 +107,21 @@ Configuration ladclk_vco, CI run of commit 92bb215:
 
 The tables above are those of the CI run of commit 92bb215 on a clean clone (`bash .ci/run` with an empty HOME on an 8-core machine of this kind), on the drawn VCO, with every figure as in the CI run of 9e45366 before it; the commits after it change documents only. It ended in SIGNOFF PASS for ladclk_vco and SIGNOFF OPEN for ladclk, with exit status 0. The same machine runs at different speeds over a day, so each CI run is set against the yardstick taken alone beside it. The run took 18.9 minutes of wall time and 102.5 CPU-minutes, children included, and the yardstick alone right after it took 124 s, so the run is over its budget of 150 × 124 / 314 = 59 CPU-minutes by a factor of 1.7 (`ci-cpu-time` in `signoff/pending`). Every bench stays within the 355 s a corner that the same scaling allows: the longest was the divider at ff (340 s). The benches printed 1229 s for the divider over five corners, 755 s for osc over 17 runs, 788 s for the loop, 636 s for noise, 533 s for startup, 385 s for the model, 370 s for the bring-up, 237 s for the flow, 196 s for osc over nine runs in the VCO's own configuration (which now measures only the codes that the top of the covered range needs) and 86 s for osc_temp, and the two circuit faults' reruns of the model bench took 762 s. Benches share no results, so the block fits are made again in the model, loop, noise and bringup benches and under each fault. The rows that are not met stand in `signoff/pending` with their figures: the model's agreement with the short transistor run at tt and ff, band hold at ss, where the ring drifts 11% and more from -40 to 125 C, and jitter at ss, led by the ring's own noise.
 
-The whole transistor loop from the 2.5 ns step, on the extracted VCO with the other blocks' schematics, from its make targets. The tt pair comes from `make loop-tolerance` on commit d0dfb1a, whose deck feeds VDDA through 1 mOhm and places the step on CKFB's second rise; ss and ff come from `make loop-corners` on commit fa23ee1, whose deck fed VDDA through 1 Ohm. Agreement is that of the model started in step with the transistor loop over the whole record.
+The whole transistor loop from the 2.5 ns step, on the extracted VCO with the other blocks' schematics, from its make targets. The first column is `make lock` run on a clean clone of commit af97861 with an empty HOME, which drew and extracted the layout and ran the loop in 17.6 minutes of wall time and 1001 CPU-seconds (`/usr/bin/time`), and drew `doc/lock_tt.png`. The tt pair comes from `make loop-tolerance` on commit d0dfb1a, whose deck feeds VDDA through 1 mOhm and places the step on CKFB's second rise; ss and ff come from `make loop-corners` on commit fa23ee1, whose deck fed VDDA through 1 Ohm. Agreement is that of the model started in step with the transistor loop over the whole record.
 
-| Figure | tt | tt at reltol 1e-4 | ss | ff |
-|---|---|---|---|---|
-| Run | d0dfb1a | d0dfb1a | fa23ee1 | fa23ee1 |
-| Lock error over the last 20 cycles (ps) | 85.9 | 60.5 | 84.3 | 66.9 |
-| Reference spur (dBc) | -58.2 | -61.2 | -57.9 | -58.9 |
-| Analog power at 640 MHz (mW) | 3.29 | 3.29 | 2.83 | 3.84 |
-| Model against the transistor loop (%) | 6.8 | 5.7 | 11.4 | 23.4 |
-| Band, ICP | 2, 14 | 2, 14 | 4, 9 | 0, 22 |
-| Settling before the 20 cycles (us) | 1.90 | 1.90 | 2.55 | 1.50 |
-| Simulated time (us) | 2.43 | 2.45 | 3.08 | 2.01 |
-| CPU (s) | 1001 | 1819 | 2486 | 2539 |
+| Figure | tt, `make lock` | tt | tt at reltol 1e-4 | ss | ff |
+|---|---|---|---|---|---|
+| Run | af97861 | d0dfb1a | d0dfb1a | fa23ee1 | fa23ee1 |
+| Lock error over the last 20 cycles (ps) | 87.5 | 85.9 | 60.5 | 84.3 | 66.9 |
+| Reference spur (dBc) | -57.5 | -58.2 | -61.2 | -57.9 | -58.9 |
+| Analog power at 640 MHz (mW) | 3.31 | 3.29 | 3.29 | 2.83 | 3.84 |
+| Model against the transistor loop (%) | 6.4 | 6.8 | 5.7 | 11.4 | 23.4 |
+| Band, ICP | 2, 15 | 2, 14 | 2, 14 | 4, 9 | 0, 22 |
+| Settling before the 20 cycles (us) | 1.90 | 1.90 | 1.90 | 2.55 | 1.50 |
+| Simulated time (us) | 2.43 | 2.43 | 2.45 | 3.08 | 2.01 |
+| CPU (s) | 992 | 1001 | 1819 | 2486 | 2539 |
 
-The whole loop meets the lock rows at every corner, but its lock error still depends on the simulator's tolerance (85.9 against 60.5 ps at tt, against the 10 ps within which the pair must agree). In both records CKFB settles ahead of CKREF while VCTRL keeps falling (1.50 mV/us at reltol 1e-3, 0.75 mV/us at 1e-4), because the filtered line PF falls faster in the closed loop than in the ring's own fixture. That drift is numerical: over 0.5 us of the closed-loop deck it falls to +0.013 mV/us at reltol 1e-6, and no setting that both runs could carry removes it at 1e-3. The settling run of the loop bench does not carry that drift (`doc/failures.md`, `whole-loop-tolerance` in `signoff/pending`). `make lock`, run on a clean clone of commit fa83c1d with an empty HOME, drew the layout, extracted it and ran the whole loop at tt in 16.1 minutes of wall time (960 CPU-seconds), with a lock error of 89.1 ps, a spur of -58.5 dBc, 3.29 mW and an agreement of 6.8%. `doc/lock_tt.png` is that run's plot.
+The whole loop meets the lock rows at every corner, but its lock error still depends on the simulator's tolerance (85.9 against 60.5 ps at tt, against the 10 ps within which the pair must agree). In both records CKFB settles ahead of CKREF while VCTRL keeps falling (1.50 mV/us at reltol 1e-3, 0.75 mV/us at 1e-4), because the filtered line PF falls faster in the closed loop than in the ring's own fixture. That drift is numerical: over 0.5 us of the closed-loop deck it falls to +0.013 mV/us at reltol 1e-6, and no setting that both runs could carry removes it at 1e-3. The settling run of the loop bench does not carry that drift (`doc/failures.md`, `whole-loop-tolerance` in `signoff/pending`). The whole loop's sync check holds CKFB's first rise with the reference on it to within 1% of the phase step of its rise with the reference held (`SYNC_HOLD` in `python/ladclk/wholeloop.py`).
 
 Figures of the blocks from their hand benches (`bench/run.sh DECK CORNER`): the VCO's from its extraction (`view=extracted`, the runs behind the datasheet's schematic-to-extraction table), the others from their schematics. The VCO's drift, step and band-change decks have not been run on the drawn cell.
 
@@ -140,7 +140,7 @@ Figures of the blocks from their hand benches (`bench/run.sh DECK CORNER`): the 
 | | bias frequency noise at 10 kHz and 1 MHz (`ladclk_vco_noise.sp`, on the extraction before the filtered lines were shielded) | 42.8, 15.1 Hz/rtHz | | |
 | ladclk_buf | rise, fall, duty into 100 fF at 640 MHz (`ladclk_buf_drive.sp`) | 87, 72 ps, 49.2% | | |
 
-`doc/noise_tt.png` shows the phase noise by source at tt on the extracted VCO, an estimate from ISF and .noise (`make noise`), `doc/tuning_tt.png` the eight bands at tt on the extracted VCO (`make tune` on commit 7843488), and `doc/lock_tt.png` the whole transistor loop's lock at tt with the model's response beside it (`make lock` on a clean clone of commit fa83c1d). What broke on the way is in `doc/failures.md`.
+`doc/noise_tt.png` shows the phase noise by source at tt on the extracted VCO, an estimate from ISF and .noise (`make noise`), `doc/tuning_tt.png` the eight bands at tt on the extracted VCO (`make tune` on commit 7843488), and `doc/lock_tt.png` the whole transistor loop's lock at tt with the model's response beside it (`make lock` on a clean clone of commit af97861). What broke on the way is in `doc/failures.md`.
 
 ## Running it
 

@@ -91,16 +91,16 @@ Configuration ladclk_vco, CI run of commit 92bb215:
 
 <!-- end of rows -->
 
-The loop rows come from the loop bench's two runs, each named in the View column. The whole transistor loop from the 2.5 ns step runs as make targets on the extracted VCO, at tt on commit d0dfb1a (`make loop-tolerance`) and at ss and ff on commit fa23ee1 (`make loop-corners`):
+The loop rows come from the loop bench's two runs, each named in the View column. The whole transistor loop from the 2.5 ns step runs as make targets on the extracted VCO, at tt on a clean clone of commit af97861 (`make lock`) and on commit d0dfb1a (`make loop-tolerance`), and at ss and ff on commit fa23ee1 (`make loop-corners`):
 
-| Figure | tt | tt at reltol 1e-4 | ss | ff |
-|---|---|---|---|---|
-| Lock error over the last 20 cycles (ps) | 85.9 | 60.5 | 84.3 | 66.9 |
-| Reference spur (dBc) | -58.2 | -61.2 | -57.9 | -58.9 |
-| Analog power at 640 MHz (mW) | 3.29 | 3.29 | 2.83 | 3.84 |
-| Model against the transistor loop (%) | 6.8 | 5.7 | 11.4 | 23.4 |
+| Figure | tt, `make lock` | tt | tt at reltol 1e-4 | ss | ff |
+|---|---|---|---|---|---|
+| Lock error over the last 20 cycles (ps) | 87.5 | 85.9 | 60.5 | 84.3 | 66.9 |
+| Reference spur (dBc) | -57.5 | -58.2 | -61.2 | -57.9 | -58.9 |
+| Analog power at 640 MHz (mW) | 3.31 | 3.29 | 3.29 | 2.83 | 3.84 |
+| Model against the transistor loop (%) | 6.4 | 6.8 | 5.7 | 11.4 | 23.4 |
 
-Its lock error depends on the simulator's tolerance, and its steady offset is not carried by the settling run (`doc/failures.md`). The plot below is from `make lock` on a clean clone of commit fa83c1d (89.1 ps at tt).
+Its lock error depends on the simulator's tolerance, and its steady offset is not carried by the settling run (`doc/failures.md`). The plot below is from `make lock` on a clean clone of commit af97861 (87.5 ps at tt).
 
 ![lock transient at tt](lock_tt.png)
 
