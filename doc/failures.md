@@ -263,3 +263,32 @@ No setting removes it at 1e-3, so the whole loop's deck is unchanged. The larges
 **Statics sweep overflowed at its first point.** With the pump's largest DAC leg at half size (the pump_dac_leg fault), the block fit's statics sweep at ss stopped on "out of range for ^" in the res_xhigh_po between BAND0 and the change detector's delay net dl0. The decks set noopiter, but ngspice starts a DC sweep with a plain Newton pass at its first point whatever that option says, and turns to gmin stepping only when the pass fails. From the junction guesses the nets behind the long res_xhigh_po lines (dl0 to dl2, dle, and the filtered lines nf and pf) have almost no conductance, so that pass sent them far enough to overflow the model's voltage coefficient. A sweep that first raised every source from zero in six steps overflowed at ss even without the fault (on nf's line), so it was dropped. The sweep now sets a nodeset on those nets, the delay nets at their inputs' levels and the filtered lines at their means in the tuning run, which ngspice holds only through the first iterations of a point that starts from the junction guesses and then releases, so the converged currents do not depend on it. At ss under the fault the sweep then runs through with the same 17 fallbacks to gmin stepping and the same currents as the run that overflowed.
 
 **Short run through 1 mOhm.** With the loop bench's short run and its lines probe fed through 1 mOhm as the whole loop is, the model's agreement with the short run read 30.5, 5.2 and 38.6% at tt, ss and ff, against 13.0, 26.8 and 22.5% through 1 Ohm (CI run of 7f98f7e), with the lock error, spur and power as before. The short run's drift in lock moved to 11.2, -1.3 and 24.7 ps a cycle, and the agreement follows that drift: the model takes it as a frequency error, but the transistor core does not hold it through the step. The change is not installed, and model_agreement stays open with the 1 Ohm figures.
+
+## Open rows
+
+These rows are still unmet in CI and stand in `signoff/pending` with their best figures. Each has the analysis below and at least three recorded attempts, named by their entries above or in `doc/attempts/README.md`.
+
+### Model agreement (model_agreement)
+
+The loop bench compares the model with the short transistor run over the 11 cycles after a 400 ps step. The run starts in lock from the running lines and a preset found by a secant step, but it still drifts by several picoseconds a cycle before the step, and the agreement follows that drift rather than the loop's answer to the step. The model is given the drift as a frequency error, while the transistor core does not hold it through the step. The same model agrees with the whole transistor loop from the 2.5 ns step within 6.4% at tt (`make lock` on af97861), where the step is six times larger and the drift's share is small.
+
+| Attempt | Entry | tt | ss | ff |
+|---|---|---|---|---|
+| shape point and the ring's lag behind a VCTRL ramp in the fit (schematic VCO) | Model agreement at ff blamed on the tuning window | 3.58% | 7.71% | 2.78% |
+| fits and transistor runs from the lines' running values (extracted VCO, CI run of 7f98f7e) | Filtered lines kicked at the ring's start | 13.0% | 26.8% | 22.5% |
+| short run and lines probe through 1 mOhm (not installed) | Short run through 1 mOhm | 30.5% | 5.2% | 38.6% |
+| pump held through long pulses, trim centred over three corners (CI run of 92bb215) | UP current rising through a long pulse, Pump trim centred over tt, ss and ff | 25.86% | 9.82% | 23.57% |
+
+The best figure at the worst corner is 25.86% (tt, CI run of 92bb215), against 26.8% (ss) in the CI run of 7f98f7e.
+
+### Whole loop against the simulator's tolerance (whole-loop-tolerance)
+
+The whole loop's lock error at tt moves with reltol, because PF's numerical drift in the closed loop sets CKFB's steady offset. The attempts were the 1 mOhm supply feed and the step placed on CKFB's second rise (Filtered lines drift in transients at the default reltol, Whole loop depends on the simulator's tolerance), then Gear's method, chgtol 1e-16 and largest steps of 10 and 5 ps on the closed-loop deck (same entry). The pair stands at 85.9 and 60.5 ps (`make loop-tolerance` on d0dfb1a). Only reltol 1e-6 holds PF within 0.03 mV/us, at eight times the CPU of 1e-3.
+
+### Band hold over temperature (band_hold_hot, band_hold_cold)
+
+At ss the code chosen at -40 C keeps 3.70% of margin at 125 C and the code chosen at 125 C misses 640 MHz at -40 C by 0.27% (CI run of 92bb215). The ring's drift at fixed current moves with the supply (Drift follows the supply), so one temperature slope of the band current cannot hold every process and supply corner. The three reworked cells of `doc/attempts/README.md` were the attempts, and the third is installed. In the behavioural loop at ss the drift of band 7 (+21.9% from -40 to 125 C) still leaves lock held through the ramp (`doc/crossings.md`), but without the row's 5% margin. The remedy is a regulated ring supply.
+
+### Jitter (jitter)
+
+The noise estimate gives 17.27 ps at ss against 15 ps (14.52 ps at tt, 14.59 ps at ff, CI run of 92bb215). The ring's own noise is the largest share (14.1 ps at tt and 17.3 ps at ss alone, against its 8 ps budget). The three reworked cells of `doc/attempts/README.md` brought the bias noise from 42.8 to 16.3 Hz/rtHz at 1 MHz at tt, and between the CI runs of c1521e4 and 92bb215, which brought the trim centred over three corners, the estimate at ss fell from 18.90 to 17.27 ps. The ring's stages must be resized for lower flicker and thermal noise.
