@@ -574,8 +574,10 @@ def run(ndiv, plot=None):
 
     # model at this corner
     before = children_cpu() + own_cpu()
-    fit, band = characterise(setup, target, band_guess(setup, target))
-    fit_cpu = children_cpu() + own_cpu() - before
+    guess = band_guess(setup, target)
+    guessed = children_cpu() + own_cpu()
+    fit, band = characterise(setup, target, guess)
+    guess_cpu, fit_cpu = guessed - before, children_cpu() + own_cpu() - guessed
     icp = trim.icp_for(ndiv, band)
     model = fit.loop(ndiv, band, icp)
     vctrl = fit.vctrl_for(band, target)
@@ -633,6 +635,7 @@ def run(ndiv, plot=None):
         "power_mw": current * setup.vdd * 1e3,
         "agreement_pct": agreement,
         "cpu_s": children_cpu() + own_cpu(),
+        "guess_cpu_s": guess_cpu,
         "fit_cpu_s": fit_cpu,
         "lines_cpu_s": short["lines_cpu"],
         "settling_cpu_s": settling_cpu,
