@@ -889,3 +889,35 @@ def test_session_removes_a_stale_record_and_fails_on_an_error(tmp_path):
         with vcofixture.Session(setup, "toy", TOY) as session:
             session.run("first", ["* one", "tran 1p 2n", "wrdata one.txt v(nowhere)"])
     assert not (tmp_path / "one.txt").exists()
+
+
+# a kicked point stops at the edge that ends its reading
+
+CLOCK = ["toy clock", "v1 ckv 0 pulse(0 1 0.5n 20p 20p 0.48n 1n)", "r1 ckv 0 1k", ".control", "set wr_singlescale",
+         "set wr_vecnames", ".endc", ".end"]
+
+
+def test_kicked_point_stops_at_its_last_rising_edge(tmp_path):
+    setup = CpuFolder(tmp_path)
+    rises = vcofixture.READ_RISES
+    with vcofixture.Session(setup, "clock", CLOCK) as session:
+        session.run("long", ["* long", "set step = 10p", "set stop = 20n", *vcofixture.until_read(0.5),
+                             "wrdata long.txt v(ckv)", "destroy all"])
+        session.run("short", ["* short", "set step = 10p", "set stop = 4n", *vcofixture.until_read(0.5),
+                              "wrdata short.txt v(ckv)", "destroy all"])
+    from ladclk.measure import crossings, load_wrdata
+    long = load_wrdata(tmp_path / "long.txt", ["v(ckv)"])
+    edges = crossings(long["time"], long["v(ckv)"], 0.5, "rise")
+    assert edges.size == rises
+    assert edges[-1] == pytest.approx((rises - 0.5) * NS, abs=20e-12)
+    assert long["time"][-1] - edges[-1] < 20e-12
+    short = load_wrdata(tmp_path / "short.txt", ["v(ckv)"])
+    assert short["time"][-1] == pytest.approx(4 * NS)
+    assert crossings(short["time"], short["v(ckv)"], 0.5, "rise").size == 4
+
+
+def test_only_a_kicked_point_with_no_settling_of_its_own_stops_at_its_edge():
+    stopped = point_lines("c1_top", 1, 1.8, 0.9, "top", "1.2e-9", "1.25", kicked=True)
+    assert "stop when v(ckv) ge 0.9000" in stopped and f"while rises < {vcofixture.READ_RISES}" in stopped
+    retried = point_lines("c1_top", 1, 1.8, 0.9, "top", "1.2e-9", "1.25", vcofixture.LONG_SETTLE_TIME, kicked=True)
+    assert "tran $step $stop 0 $step" in retried and not any(line.startswith("stop when") for line in retried)

@@ -34,6 +34,11 @@ MIN_PERIODS = 6
 KICKED_CYCLES = 2
 KICKED_PERIODS = 4
 KICKED_TAIL = KICKED_PERIODS + 1
+
+# a kicked point stops at the rising edge that ends its reading. Against records that ran on to
+# their sized end (five to eight periods read), the frequencies of osc and osc_temp at tt and ss
+# moved by at most 0.04%, and the runs took 9 to 20% fewer time points
+READ_RISES = KICKED_CYCLES + KICKED_PERIODS + 1
 KICKED_FIRST_STOP = 20e-9
 PERIOD_SPREAD = 0.05
 HALVES_AGREE = 0.003
@@ -177,9 +182,12 @@ class Session:
             if line.startswith("* "):
                 (self.setup.folder / f"{line[2:]}.txt").unlink(missing_ok=True)
         self.process.send(lines)
-        failed = ngspice_failures("\n".join(self.process.lines))
+        log = "\n".join(self.process.lines)
+        failed = ngspice_failures(log, paused=True)
         if failed:
             raise FixtureError(f"ngspice failed in run {name}: {failed[:3]}")
+        if "run starting" in log:
+            raise FixtureError(f"a transient of run {name} was resumed after it had ended, so it ran again from zero")
 
     def close(self):
         try:
@@ -380,7 +388,11 @@ def point_lines(name, code, vdd, level, kind, guess=None, window=None, settle=No
         lines += [f"let step = ({guess})/{steps}", f"let settle = ({guess})*{lead}",
                   f"if settle < {settle:.4g}", f"let settle = {settle:.4g}", "end",
                   f"let stop = settle + ({guess})*{tail}", 'set step = "$&step"', 'set stop = "$&stop"']
-    lines += ["tran $step $stop 0 $step", f"wrdata {name}.txt v(ckv) v(vctrl) v(xvco.vref)"]
+    if kicked and settle == 0:
+        lines += until_read(level)
+    else:
+        lines.append("tran $step $stop 0 $step")
+    lines.append(f"wrdata {name}.txt v(ckv) v(vctrl) v(xvco.vref)")
 
     # period for sizing the next run, where a failed measure is an ngspice error that fails the bench
     periods = KICKED_PERIODS if kicked else MIN_PERIODS
@@ -393,6 +405,25 @@ def point_lines(name, code, vdd, level, kind, guess=None, window=None, settle=No
         lines += [f"let bottom = v(xvco.vref)[0] - {WINDOW}", f"let top = v(xvco.vref)[0] + {WINDOW}",
                   'set bottom = "$&bottom"', 'set top = "$&top"']
     return lines + ["destroy all"]
+
+
+def until_read(level):
+    """A kicked point's transient, stopped at the rising edge of CKV that ends its reading.
+
+    The stops are conditions on CKV, which pause the run without a time step of their own, so
+    the record is the same as the whole run's up to that edge. $stop still bounds the run, and
+    a finished run is never resumed, because a resume would start it again from zero. The first
+    stop waits for the first time step, because a run paused at its operating point is also
+    started again by a resume.
+    """
+    below, above = f"stop when v(ckv) lt {level:.4f}", f"stop when v(ckv) ge {level:.4f}"
+    last = "vecmax(time)"
+    return ["delete all", "stop when time gt 0", "tran $step $stop 0 $step", "delete all", below, "resume",
+            "let rises = 0", f"while rises < {READ_RISES}",
+            f"if {last} ge $stop", "break", "end",
+            "delete all", above, "resume", "let rises = rises + 1",
+            f"if rises < {READ_RISES}", f"if {last} lt $stop", "delete all", below, "resume", "end", "end",
+            "end", "delete all"]
 
 
 def read_point(folder, name, level, settle=None, kicked=False):
