@@ -264,6 +264,14 @@ No setting removes it at 1e-3, so the whole loop's deck is unchanged. The larges
 
 **Short run through 1 mOhm.** With the loop bench's short run and its lines probe fed through 1 mOhm as the whole loop is, the model's agreement with the short run read 30.5, 5.2 and 38.6% at tt, ss and ff, against 13.0, 26.8 and 22.5% through 1 Ohm (CI run of 7f98f7e), with the lock error, spur and power as before. The short run's drift in lock moved to 11.2, -1.3 and 24.7 ps a cycle, and the agreement follows that drift: the model takes it as a frequency error, but the transistor core does not hold it through the step. The change is not installed, and model_agreement stays open with the 1 Ohm figures.
 
+**Statics sweep fallbacks traced to leakage-held nets.** The gmin fallbacks in the block fit's statics sweep do not come from the ring's DC point. Holding the ring node RN1 with a source gave 40 fallbacks against 38 at tt and a slower sweep, and a schematic VCO without its ring still gave 33. The pump alone, fed an ideal band current for each band, gives 11 fallbacks in about 9 s, and 34 with the VCO attached even when XIB's gate is buffered, so the pump's Newton steps fail on what the VCO feeds back through XIB. Several nets are set only by leakage (the fast VREF divider while FAST is low, the decoder's PMOS tree and the pump's buf_dp), and a gmin-stepped solution leaves them about 0.1 mV off, so the next one or two points fail again. Tying them fixed a sweep of unchanged sources but not the real sweep (38 fallbacks). A 1 kOhm bypass of each filtered line halved the sweep's CPU at tt (24.2 to 12.3 s, every figure within 1.4e-5), but at ss and 125 C it moved the band and pump currents by -0.27% and bw_min by -0.25%, because each 10 MOhm line carries about 20 pA of junction leakage. One sweep a band gave the same figures and 29 fallbacks at tt (17.5 against 24.2 s), but cost more at ss (16.6 against 10.4 s) and ff (60.8 against 53.7 s), because every `dc` command repeats the model set-up and each band starts with a plain Newton pass. A nested sweep padded to 16 states a band took 108 s at ff. Holding the ring in the detector run raised its CPU from 4.0 to 4.8 s. None is used. Runs: the model bench on af97861 under shared load, and the sweep and detector decks from its run folders run alone.
+
+**Kicked points read past their last edge.** A kicked osc point ran to its sized end, 7.3 to 10.4 periods, and was read over every rising edge it held, while the reading needs four periods from the third rise. Each point now pauses on CKV crossings and stops at its seventh rise. The pauses add no time step, so the record is the same as before up to that edge. The runs took 9 to 11% fewer time points in osc and 16 to 20% fewer in osc_temp, frequencies moved by at most 0.037% and band ratios by at most 0.041% (osc and osc_temp at tt and ss, two mismatch samples at tt), and the osc bench's CPU fell 6 to 8% (122.9 to 114.4 s at tt, 113.3 to 106.4 s at ss, old and new run side by side, commit 7dd8fe3). Note that ngspice starts a transient again from zero when it is resumed after its end or after a pause at its operating point, so the first stop waits for a time step, a run that has reached its end is never resumed, and the fixture fails if a run starts again.
+
+**Start-up bench cost.** At tt, ss and ff every case settles within the first 0.35 us record, so no case is run again and continuing a late case would save nothing in CI. The cost is in the slow ramp's 0.35 us after EN rises, where trtol 7 sets steps of 25 to 37 ps and rejects about 30% of them. Raising trtol at EN's rise with a pause and resume changed nothing (7,937 and 12,349 points as before), because a resumed run keeps the trtol that it started with.
+
+**Coarser step in the loop bench's settling run.** The settling run's largest step was raised from 100 ps to cut its steps by a third or more (tt: 28,364 steps at 100 ps, 17,315 at 200 ps and 15,207 at 250 ps). Replays of the bench's own settling decks gave lock errors of 10.66, 10.96, 10.19 and 10.72 ps at tt for 100, 150, 200 and 250 ps, 9.37, 9.47, 9.37 and 9.62 ps at ff, and 13.18, 13.77 and 17.73 ps at ss for 100, 200 and 250 ps. At 250 ps the ss record was still at -17.9 ps twenty cycles before its end, so the coarse step moves the slow tail itself. KLU alone moved the tt figure to 11.09 ps. The settling run keeps its 100 ps step and the default solver. A replay of the ff short run in one piece, with only its breakpoints different, moved edge errors by up to 6.6 ps and the spur by 0.49 dB, so the short run's steps and start are left as they are.
+
 ## Open rows
 
 These rows are still unmet in CI and stand in `signoff/pending` with their best figures. Each has the analysis below and at least three recorded attempts, named by their entries above or in `doc/attempts/README.md`.
