@@ -237,6 +237,31 @@ def test_raw_refuses_garbled_files(tmp_path, text, message):
         noise.load_raw(path)
 
 
+def raw_binary(names, rows):
+    lines = ["Title: case", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    return ("\n".join(lines) + "\nBinary:\n").encode() + np.array(rows, dtype="<f8").tobytes()
+
+
+def test_raw_binary_plot_reads_as_its_ascii_twin(tmp_path):
+    names = ["frequency", "onoise_spectrum", "onoise.m.xvco.xnr.msky130_fd_pr__nfet_01v8"]
+    rows = [[1e4, 2e-8, 2e-8], [1e6, 1.5e-9, float("nan")]]
+    (tmp_path / "plot.raw").write_bytes(raw_binary(names, rows))
+    (tmp_path / "plot.txt").write_text(raw_text(names, rows))
+    binary, ascii = noise.load_raw(tmp_path / "plot.raw"), noise.load_raw(tmp_path / "plot.txt")
+    assert list(binary) == ["frequency", "onoise_spectrum", "onoise.m.xvco.xnr.msky130_fd_pr__nfet_01v8"]
+    for name in names:
+        np.testing.assert_array_equal(binary[name], ascii[name])
+
+
+def test_raw_binary_refuses_a_short_plot(tmp_path):
+    path = tmp_path / "short.raw"
+    path.write_bytes(raw_binary(["frequency", "onoise_spectrum"], [[1e4, 1e-9], [1e6, 1e-9]])[:-8])
+    with pytest.raises(NoiseError, match="bytes of values"):
+        noise.load_raw(path)
+
+
 def test_raw_refuses_a_missing_file(tmp_path):
     with pytest.raises(NoiseError, match="no such file"):
         noise.load_raw(tmp_path / "absent.raw")

@@ -108,11 +108,16 @@ def loglog(frequencies, values, at):
 # ngspice raw files and noise by device
 
 def load_raw(path):
-    """One plot of an ngspice ascii raw file, as a dict of real arrays."""
+    """One plot of an ngspice raw file, ascii or binary, as a dict of real arrays."""
     path = Path(path)
     if not path.is_file():
         raise NoiseError(f"{path}: no such file")
-    lines = path.read_text(errors="replace").splitlines()
+    data = path.read_bytes()
+    mark = data.find(b"\nBinary:\n")
+    if mark < 0:
+        lines, values = data.decode(errors="replace").splitlines(), None
+    else:
+        lines, values = data[:mark].decode(errors="replace").splitlines(), data[mark + len(b"\nBinary:\n"):]
     fields = {}
     for number, line in enumerate(lines):
         if line.startswith("Variables:"):
@@ -121,7 +126,7 @@ def load_raw(path):
         key, _, value = line.partition(":")
         fields[key.strip()] = value.strip()
     else:
-        raise NoiseError(f"{path}: no 'Variables:' line, not an ascii raw file")
+        raise NoiseError(f"{path}: no 'Variables:' line, not an ngspice raw file")
     if "complex" in fields.get("Flags", ""):
         raise NoiseError(f"{path}: complex data, a noise plot is real")
     try:
@@ -140,6 +145,14 @@ def load_raw(path):
         names.append(name)
     if len(names) != count or len(set(names)) != count:
         raise NoiseError(f"{path}: {len(names)} distinct variable names, the header says {count}")
+
+    # a binary plot holds each point's variables as doubles, an ascii plot each point's index first
+    if values is not None:
+        if len(values) != points * count * 8:
+            raise NoiseError(f"{path}: {len(values)} bytes of values, {points} points of {count} variables "
+                             f"need {points * count * 8}")
+        table = np.frombuffer(values, dtype="<f8").reshape(points, count)
+        return {name: table[:, index].copy() for index, name in enumerate(names)}
     if start + count >= len(lines) or not lines[start + count].startswith("Values:"):
         raise NoiseError(f"{path}: no 'Values:' line after the variables")
     tokens = " ".join(lines[start + count + 1:]).split()
@@ -500,7 +513,7 @@ def sensitivity_run(setup, band, vctrl, period, lines):
 
 def noise_plot_runs(setup, name, lines, runs):
     """One ngspice run of several noise analyses, each written to its own raw file."""
-    body = list(lines) + [".control", "set filetype=ascii"]
+    body = list(lines) + [".control", "set filetype=binary"]
     for index, (output, source, extra) in enumerate(runs):
         body += extra
         # destroying the plots keeps every analysis as cheap as the first and its plot as noise1
