@@ -146,7 +146,9 @@ def load_raw(path):
     if len(names) != count or len(set(names)) != count:
         raise NoiseError(f"{path}: {len(names)} distinct variable names, the header says {count}")
 
-    # a binary plot holds each point's variables as doubles, an ascii plot each point's index first
+    # ngspice writes nan for a component that the kit's model makes negative, so the values are
+    # checked where they are used. A binary plot holds each point's variables as doubles, and an
+    # ascii plot each point's index first.
     if values is not None:
         if len(values) != points * count * 8:
             raise NoiseError(f"{path}: {len(values)} bytes of values, {points} points of {count} variables "
@@ -162,8 +164,6 @@ def load_raw(path):
         table = np.array(tokens, dtype=float).reshape(points, count + 1)[:, 1:]
     except ValueError:
         raise NoiseError(f"{path}: a value is not a number") from None
-    # ngspice writes nan for a component that the kit's model makes negative, so the
-    # values are checked where they are used
     return {name: table[:, index] for index, name in enumerate(names)}
 
 
