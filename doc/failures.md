@@ -131,7 +131,7 @@ Icp/I_B holds within 1%. R·C1 moves the zero from 225 to 408 kHz but not the cr
 
 **NDIV steps on a fixed time grid.** A step that lands after the divider's first ratio sample takes hold one count later, which moves every later count by the difference of the two ratios, so a schedule fixed in time reached only 9 to 13 of the 16 offset bins. The bench stops after each change, finds the CKFB edge that starts the second count after it, and places the next launch from that edge, so every step lands in its bin.
 
-**Device bypass.** ngspice's bypass option cut the divider bench's time by a quarter, but at ff it started the ring at a period of 1.20 ns instead of 0.79 ns, and the ring took 500 ns to recover. Bypass is not used. Tried again on single runs of the CI's decks at tt and ff, it took 15% off an osc point pair at tt while moving both periods by 0.11 to 0.13%, 18% off the divider's count run at tt while moving its power-up count by two CKFB edges, and made the statics sweep at ff slower (87 s against 65 s of CPU, with 167 fallbacks to gmin stepping against 61).
+**Device bypass.** ngspice's bypass option cut the divider bench's time by a quarter, but at ff it started the ring at a period of 1.20 ns instead of 0.79 ns, and the ring took 500 ns to recover. Bypass is not used. On the noise bench's kick transient at tt it took 11 to 15% off, but gave an rms impulse sensitivity 3.9 times too high and moved the reference slopes by up to 36%. Tried again on single runs of the CI's decks at tt and ff, it took 15% off an osc point pair at tt while moving both periods by 0.11 to 0.13%, 18% off the divider's count run at tt while moving its power-up count by two CKFB edges, and made the statics sweep at ff slower (87 s against 65 s of CPU, with 167 fallbacks to gmin stepping against 61).
 
 **Filtered bias line moved by VCTRL.** In the two reworked VCO cells in doc/attempts/, the steering tails hold their gates on the 10 MOhm filtered line while their drains follow VCTRL near the edge of saturation. Their gate-drain capacitance (0.5 to 0.8 pF each) copies each VCTRL move onto the filtered line for about 70 us, so the VCO gain above the filter's corner is 1.36 to 1.46 times the static gain and I_B creeps 2% after start-up at ff. Neither cell was installed. The tails need a gate that is low in impedance and quiet, or a drain held apart from VCTRL.
 
@@ -271,6 +271,10 @@ No setting removes it at 1e-3, so the whole loop's deck is unchanged. The larges
 **Start-up bench cost.** At tt, ss and ff every case settles within the first 0.35 us record, so no case is run again and continuing a late case would save nothing in CI. The cost is in the slow ramp's 0.35 us after EN rises, where trtol 7 sets steps of 25 to 37 ps and rejects about 30% of them. Raising trtol at EN's rise with a pause and resume changed nothing (7,937 and 12,349 points as before), because a resumed run keeps the trtol that it started with.
 
 **Coarser step in the loop bench's settling run.** The settling run's largest step was raised from 100 ps to cut its steps by a third or more (tt: 28,364 steps at 100 ps, 17,315 at 200 ps and 15,207 at 250 ps). Replays of the bench's own settling decks gave lock errors of 10.66, 10.96, 10.19 and 10.72 ps at tt for 100, 150, 200 and 250 ps, 9.37, 9.47, 9.37 and 9.62 ps at ff, and 13.18, 13.77 and 17.73 ps at ss for 100, 200 and 250 ps. At 250 ps the ss record was still at -17.9 ps twenty cycles before its end, so the coarse step moves the slow tail itself. KLU alone moved the tt figure to 11.09 ps. The settling run keeps its 100 ps step and the default solver. A replay of the ff short run in one piece, with only its breakpoints different, moved edge errors by up to 6.6 ps and the spur by 0.49 dB, so the short run's steps and start are left as they are.
+
+**Plain Newton on the frozen ring.** With a plain Newton pass before source stepping, each frozen-ring operating point of the noise bench took 31 iterations instead of 107 at tt and gave the same noise. At ff every one failed and fell back to ngspice's transient operating point, which raised the 120 analyses from 21 to 87 s of CPU. The frozen ring keeps noopiter with three source steps, which also beat one, two and four steps at tt and ff.
+
+**Noise plots in ascii.** Writing and reading the frozen ring's 120 noise plots, each of 3677 vectors, as ascii cost about 1.5 s of ngspice and 1.7 s of Python at tt. The plots are written as binary raw files, which give the same values to 6e-16, and the noise bench's figures are unchanged at tt, ss and ff (commit 2b1891c). The cut is about 3 s a corner, within the load's own scatter.
 
 ## Open rows
 
