@@ -349,6 +349,11 @@ def test_steps_deck_clocks_the_divider_from_a_kit_buffer(monkeypatch):
     assert not [line for line in lines if line.split()[-1:] == ["ladclk_vco"]]
     assert [line for line in lines if line.startswith(".tran ")][0].split()[1] == "6.667e-11"
     assert "let period = 6.66666667e-10" in lines
+    drivers = [line for line in lines if line.startswith("xndiv")]
+    assert [line.split()[0] for line in drivers] == [f"xndiv{bit}_drv" for bit in range(5)]
+    assert {line.split()[-1] for line in drivers} == {"sky130_fd_sc_hd__inv_1"}
+    assert not [line for line in lines if "dfrtn" in line]
+    assert "alter @vndiv0[pwl] = [ 0 1.8 $&launch 1.8 $&rising 0 ]" in lines
     assert codes[0] == STEP_PAIRS[0][0] and len(codes) == len(plan()) + 1
 
 

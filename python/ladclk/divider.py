@@ -14,7 +14,7 @@ BINS = 16
 BAND_FASTEST = 7
 EDGE = 100e-12
 SOURCE_OHMS = 50
-RESET_RELEASE = 1e-9
+CLOCK_START = 1e-9
 MERGE = 1e-9
 SETTLED_MINIMUM = 3
 
@@ -40,7 +40,6 @@ SWING = 0.1
 FIRST_LAUNCH = 40e-9
 FIRST_STOP = 2e-9
 REFERENCE_LOW = 4e-9
-DATA_LEAD = 100e-12
 SETUP = 1e-9
 STOP_MARGIN = 0.5
 TAIL_COUNTS = 2.2
@@ -288,12 +287,12 @@ def pwl(name, node, points, vdd):
     return f"{name} {node} 0 pwl({text})"
 
 
-def driven(name, points, vdd):
+def driven(name, points, vdd, cell="sky130_fd_sc_hd__inv_2"):
     """A bench source through 50 Ohm into a kit inverter; the source is the inverse."""
     inverse = [(at, 1 - level) for at, level in points]
     return [pwl(f"v{name}", f"{name}_src", inverse, vdd),
             f"r{name} {name}_src {name}_in {SOURCE_OHMS}",
-            f"x{name}_drv {name}_in 0 0 vdig vdig {name} sky130_fd_sc_hd__inv_2"]
+            f"x{name}_drv {name}_in 0 0 vdig vdig {name} {cell}"]
 
 
 def circuit(setup, frequency, first_code, first_launch, stop):
@@ -325,14 +324,16 @@ def circuit(setup, frequency, first_code, first_launch, stop):
               "xpfd vdda 0 ckref ckfb up upb dn dnb ladclk_pfd",
               "xlogic ckfb low high 0 0 vdig vdig logic_q sky130_fd_sc_hd__dfrtp_1"]
 
-    # reference, reset and data into the NDIV flops; CKREF idles high
+    # CKREF idles high and falls at each launch
     reference = [(first_launch, 0), (first_launch + REFERENCE_LOW, 1)]
     lines += driven("ckref", levels(reference, 1, stop), vdd)
-    lines += driven("rstb", levels([(RESET_RELEASE, 1)], 0, stop), vdd)
+
+    # NDIV starts at the reset code 0 and changes at each launch. Each bit is driven by an
+    # inv_1, the output stage of the kit's dfrtn_1, because only that stage of a launching flop
+    # reaches the divider, and five whole flops cost a quarter of the run.
     for bit in range(CODE_BITS):
-        level = (first_code >> bit) & 1
-        lines += driven(f"d{bit}", [(0.0, level), (stop, level)], vdd)
-        lines.append(f"xflop{bit} ckref d{bit} rstb 0 0 vdig vdig ndiv{bit} sky130_fd_sc_hd__dfrtn_1")
+        bits = [(first_launch, (first_code >> bit) & 1)]
+        lines += driven(f"ndiv{bit}", levels(bits, 0, stop), vdd, cell="sky130_fd_sc_hd__inv_1")
 
     names = ["v(ckv)", "v(ckfb)"] + [f"v(ndiv{bit})" for bit in range(CODE_BITS)]
     return lines, names
@@ -341,7 +342,7 @@ def circuit(setup, frequency, first_code, first_launch, stop):
 def control(vdd, ckv_period, changes, first_code):
     """Control lines that stop the run after each change, find the CKFB edge that
     starts the second count after it, and place the next change at its share of a
-    count from the latest CKFB edge by altering the CKREF and data sources."""
+    count from the latest CKFB edge by altering the CKREF and NDIV sources."""
     level = f"{vdd / 2:.4g}"
 
     def wait(until):
@@ -372,14 +373,13 @@ def control(vdd, ckv_period, changes, first_code):
 
         # next change
         lines += [f"if launch < now + {SETUP / 2:.6g}", f"echo divider: change {number} is placed too late", "end",
-                  f"let data = now + {DATA_LEAD:.6g}", f"let settled = data + {EDGE:.6g}",
                   f"let rising = launch + {EDGE:.6g}", f"let back = launch + {REFERENCE_LOW:.6g}",
                   f"let high = back + {EDGE:.6g}"]
         for bit in range(CODE_BITS):
             before, after = (old >> bit) & 1, (code >> bit) & 1
             if before != after:
-                lines.append(f"alter @vd{bit}[pwl] = [ 0 {vdd * (1 - before):.4g} $&data {vdd * (1 - before):.4g} "
-                             f"$&settled {vdd * (1 - after):.4g} ]")
+                lines.append(f"alter @vndiv{bit}[pwl] = [ 0 {vdd * (1 - before):.4g} $&launch {vdd * (1 - before):.4g} "
+                             f"$&rising {vdd * (1 - after):.4g} ]")
         lines.append(f"alter @vckref[pwl] = [ 0 0 $&launch 0 $&rising {vdd:.4g} $&back {vdd:.4g} $&high 0 ]")
         lines.append(f"echo divider: change {number} to {code} edge $&edge launch $&launch")
         previous, old, held = old, code, hold
@@ -473,7 +473,7 @@ def judge(setup, frequency):
     wave = measure.load_wrdata(setup.folder / "steps.txt", names)
     time = wave["time"]
     level = setup.vdd / 2
-    measured = clock_check(time, wave["v(ckv)"], setup.vdd, frequency, RESET_RELEASE)
+    measured = clock_check(time, wave["v(ckv)"], setup.vdd, frequency, CLOCK_START)
     ckv = measure.crossings(time, wave["v(ckv)"], level, "rise", minimum=2)
     ckfb = measure.crossings(time, wave["v(ckfb)"], level, "rise", minimum=2)
     initial, events = code_events(time, [wave[f"v(ndiv{bit})"] for bit in range(CODE_BITS)], level)
