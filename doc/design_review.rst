@@ -33,7 +33,7 @@ Before design work the plan was checked against the requirements by working conc
      - In lock CKFB coincides with CKREF, so an NDIV launched on CKREF changes 0.3 to 1.5 ns after the divider's end of count. A change from 15 to 16 flips all five bits and a load in the middle can divide by 3.
      - serious
      - NDIV is launched on CKREF's falling edge, the divider copies the ratio mid-count and loads it at the end, every 5-bit code divides by 12 to 18, and the CKFB-domain detectors are cleared on entry to SEARCH.
-     - ``ladclk_div`` samples the ratio twice early in the count, loads it in state 4 only when the two samples agree, and clamps every code to 12 to 18. The ``divider`` bench steps NDIV 15 to 16 and 12 to 18 from kit flops at 16 offsets across a count at all four corners, and the ``logic`` bench checks that NDIV moves only on CKREF's falling edge.
+     - ``ladclk_div`` samples the ratio twice early in the count, loads it in state 4 only when the two samples agree, and clamps every code to 12 to 18. The ``divider`` bench steps NDIV 15 to 16 and 12 to 18 through the kit flop's output stage (inv_1), driven at each launch, at 16 offsets across a count at all five corners, and the ``logic`` bench checks that NDIV moves only on CKREF's falling edge.
    * - R5
      - A CKFB-domain detector that samples CKREF's level reads the same in lock and with the reference stopped high. A toggle sample inside the flop's aperture resolves at random and fires a false REFLOST about every 6 us.
      - serious

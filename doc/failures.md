@@ -276,6 +276,8 @@ No setting removes it at 1e-3, so the whole loop's deck is unchanged. The larges
 
 **Noise plots in ascii.** Writing and reading the frozen ring's 120 noise plots, each of 3677 vectors, as ascii cost about 1.5 s of ngspice and 1.7 s of Python at tt. The plots are written as binary raw files, which give the same values to 6e-16, and the noise bench's figures are unchanged at tt, ss and ff (commit 2b1891c). The cut is about 3 s a corner, within the load's own scatter.
 
+**Divider bench's NDIV flops.** The divider bench's count run took NDIV from five kit dfrtn_1 flops clocked by CKREF, each with its own data driver, plus a reset driver. Together they held about 30% of the transistors of a deck whose time goes mostly into loading devices, while only each flop's output stage, an inv_1, reaches the divider. Each bit is now a bench source into that inv_1 and changes at the launch, and the NDIV edges stay within 10 ps of the flop's (138 and 106 ps against 145 and 115 ps at tt). The count run's equations fell from 3052 to 2248, and the bench's CPU from 186 to 142 s at tt, 271 to 200 s at ff and 187 to 132 s at ff_hot (commit e42e0bb, each run alone). Every figure is unchanged except n_periods_checked (two fewer at tt, ff and ff_hot, because the change now lands about 15 ps after the launch rather than 245 ps) and settled_n12 at ff_hot (18 against 19). A launch margin cut from 1 to 0.2 ns gave 3 to 4% fewer time points but moved n_periods_checked to 155, so the margin stays at 1 ns. ff costs the most because a time point takes 9.2 Newton iterations there against 6.2 at tt. Cutting ladclk_buf to its input stage moved CKFB edges by up to 31 ps, and reltol 2e-3, vntol 1e-4 and abstol 1e-10 saved 1 to 5% of the iterations, so none is used.
+
 ## Open rows
 
 These rows are still unmet in CI and stand in `signoff/pending` with their best figures. Each has the analysis below and at least three recorded attempts, named by their entries above or in `doc/attempts/README.md`.
