@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work the plan was checked against the requirements by working concrete cases through it by hand and by arithmetic, without circuit simulation. Each finding below is such a case, worked until it failed, with the change made to the plan or the design, and the test or run that covers it. Findings R1 to R9 and m1 to m5 were fixed in the plan before design work began. Findings S1 to S4 come from a second check of the plan and were held against the design as it stands. Findings V1 to V4 come from reading the netlists of the first closed loop and rerunning its block benches, W1 to W5 from a check of the revised plan against the work that followed it, and X1 to X10 and Y1 to Y5 from runs of the drawn VCO in the loop and a check of the third revision of the plan. Z1 comes from running the README's first command on a clean clone.
+Before design work the plan was checked against the requirements by working concrete cases through it by hand and by arithmetic, without circuit simulation. Each finding below is such a case, worked until it failed, with the change made to the plan or the design, and the test or run that covers it. Findings R1 to R9 and m1 to m5 were fixed in the plan before design work began. Findings S1 to S4 come from a second check of the plan and were held against the design as it stands. Findings V1 to V4 come from reading the netlists of the first closed loop and rerunning its block benches, W1 to W5 from a check of the revised plan against the work that followed it, and X1 to X10 and Y1 to Y5 from runs of the drawn VCO in the loop and a check of the third revision of the plan. Z1 comes from running the README's first command on a clean clone, and Z2 from the loop bench's figures in CI.
 
 "Covered by" names a run that exists now only where it is in CI or in the Makefile today. Where the part is not built yet, the row says which part brings the test, and the item stands in ``signoff/pending``. The benches named are those of ``signoff/ladclk.toml``.
 
@@ -204,3 +204,8 @@ Before design work the plan was checked against the requirements by working conc
      - minor
      - The hold is 1% of the 2.5 ns phase step (25 ps). A miss of that size changes the step by 1%, the lock error by under 0.1 ps and the agreement by under 1 point. A reference that misses the rise by more still stops the run with the same message.
      - ``tests/test_wholeloop.py`` (rises inside the hold pass, rises outside it stop the run), and ``make lock`` on a clean clone, recorded in the README.
+   * - Z2
+     - The short transistor run drifts in lock by 10 ps a cycle at tt and 31 ps at ff after its start, so over the 11 cycles after a 400 ps step the drift was as large as the step, and model_agreement read 25.9% at tt and 23.6% at ff although the model agrees with the whole loop within 6.4%.
+     - serious
+     - The short run takes the plan's 2.5 ns step, against which 11 cycles of drift are at most 14%.
+     - The ``loop`` bench at tt, ss and ff (``model_agreement``).

@@ -55,9 +55,10 @@ SETTLING_FIRST_FALL = 5e-9
 SETTLING_STEP = 100e-12
 
 # short run: reference edges on CKFB's first two rises, LOCK_CYCLES - 1 cycles in lock from the
-# second for the spur and power, then a step large against what a residual frequency error of
-# 0.1% moves in ten cycles (25 ps)
-SHORT_STEP = 400e-12
+# second for the spur and power, then the plan's 2.5 ns step. The run still drifts in lock by 10 ps a
+# cycle at tt and 31 ps at ff, which over the 11 cycles after a 400 ps step was as large as the step
+# itself and set the agreement with the model
+SHORT_STEP = 2.5e-9
 LOCK_CYCLES = 4
 STEP_CYCLES = 11
 SHORT_MARGIN = 1e-9

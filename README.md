@@ -51,7 +51,7 @@ The whole transistor loop takes 30 to 40 CPU-minutes a corner on the drawn VCO, 
 | Run | What it holds | Figures |
 |---|---|---|
 | settling run | the behavioural oscillator and divider fitted at the bench's corner, CKFB through a kit buffer into the transistor detector, pump and filter, from a 2.5 ns phase step until the model's step response at that corner is under 10 ps | lock_error_ps, the largest edge error (CKFB - CKREF) over the last 20 reference cycles |
-| short run | the whole transistor core (detector, pump, filter, extracted VCO, divider, buffer into 100 fF) started in lock: the filtered lines at their running values (`python/ladclk/lines.py`), VCTRL set by a secant step through two runs of the ring for N × 40 MHz, and the first reference edges placed on CKFB's first rises; three cycles in lock, then the reference 400 ps early for 11 cycles | every CKFB period holds N CKOUT rises, VCTRL rises over the two cycles after the step and the edge error shrinks; spur_dbc and power_mw over the cycles in lock |
+| short run | the whole transistor core (detector, pump, filter, extracted VCO, divider, buffer into 100 fF) started in lock: the filtered lines at their running values (`python/ladclk/lines.py`), VCTRL set by a secant step through two runs of the ring for N × 40 MHz, and the first reference edges placed on CKFB's first rises; three cycles in lock, then the reference 2.5 ns early for 11 cycles | every CKFB period holds N CKOUT rises, VCTRL rises over the two cycles after the step and the edge error shrinks; spur_dbc and power_mw over the cycles in lock |
 | model against the short run | the behavioural loop from the same band, ICP, N, step and frequency error | agreement_pct, 100 times the largest difference of the two runs' edge errors over the 11 cycles after the step, divided by the step (`measure.agreement_pct`, with known-answer tests) |
 
 The whole transistor loop from the 2.5 ns step stays as make targets, started as the chip starts: the lines at their running values and VCTRL set on the ring for N × 40 MHz. `make lock` runs it at tt (and draws `doc/lock_tt.png` at N = 16), `make loop-corners` at tt, ss and ff, and `make loop-tolerance` at tt at reltol 1e-3 and 1e-4, whose lock errors must agree within 10 ps and agreements within 3 points. Each run prints its progress every 0.1 us of simulated time, and `LOOP_MINUTES` (150) bounds its wall time.

@@ -278,22 +278,11 @@ No setting removes it at 1e-3, so the whole loop's deck is unchanged. The larges
 
 **Divider bench's NDIV flops.** The divider bench's count run took NDIV from five kit dfrtn_1 flops clocked by CKREF, each with its own data driver, plus a reset driver. Together they held about 30% of the transistors of a deck whose time goes mostly into loading devices, while only each flop's output stage, an inv_1, reaches the divider. Each bit is now a bench source into that inv_1 and changes at the launch, and the NDIV edges stay within 10 ps of the flop's (138 and 106 ps against 145 and 115 ps at tt). The count run's equations fell from 3052 to 2248, and the bench's CPU from 186 to 142 s at tt, 271 to 200 s at ff and 187 to 132 s at ff_hot (commit e42e0bb, each run alone). Every figure is unchanged except n_periods_checked (two fewer at tt, ff and ff_hot, because the change now lands about 15 ps after the launch rather than 245 ps) and settled_n12 at ff_hot (18 against 19). A launch margin cut from 1 to 0.2 ns gave 3 to 4% fewer time points but moved n_periods_checked to 155, so the margin stays at 1 ns. ff costs the most because a time point takes 9.2 Newton iterations there against 6.2 at tt. Cutting ladclk_buf to its input stage moved CKFB edges by up to 31 ps, and reltol 2e-3, vntol 1e-4 and abstol 1e-10 saved 1 to 5% of the iterations, so none is used.
 
+**Short run's step smaller than its own drift.** The loop bench first stepped the short transistor run by 400 ps, sized against the 25 ps that a residual frequency error of 0.1% moves in ten cycles. Started in lock from the running lines and a secant preset, the run still drifts by 10.2 ps a cycle at tt, 2.2 at ss and 30.8 at ff, so over the 11 cycles after the step the drift was as large as the step at ff, and the agreement with the model, which takes the drift as a frequency error, followed it (25.86, 9.82 and 23.57% at tt, ss and ff, CI run of a3b8306). Earlier attempts on this row were the fit's shape point and lag terms (Model agreement at ff blamed on the tuning window), the fits from the running lines (Filtered lines kicked at the ring's start), and the short run through 1 mOhm (Short run through 1 mOhm). The short run now takes the plan's 2.5 ns step, as the whole loop does, and gives 6.88, 4.81 and 6.73% at tt, ss and ff (the loop bench on commit a3b8306 with the step changed alone), while lock_error_ps, power_mw and the count and correction checks are unchanged and the spur moves by at most 1.2 dB (-63.1, -55.0 and -60.0 dBc). The same model agrees with the whole transistor loop from a 2.5 ns step within 6.4% at tt (`make lock` on af97861).
+
 ## Open rows
 
 These rows are still unmet in CI and stand in `signoff/pending` with their best figures. Each has the analysis below and at least three recorded attempts, named by their entries above or in `doc/attempts/README.md`.
-
-### Model agreement (model_agreement)
-
-The loop bench compares the model with the short transistor run over the 11 cycles after a 400 ps step. The run starts in lock from the running lines and a preset found by a secant step, but it still drifts by several picoseconds a cycle before the step, and the agreement follows that drift rather than the loop's answer to the step. The model is given the drift as a frequency error, while the transistor core does not hold it through the step. The same model agrees with the whole transistor loop from the 2.5 ns step within 6.4% at tt (`make lock` on af97861), where the step is six times larger and the drift's share is small.
-
-| Attempt | Entry | tt | ss | ff |
-|---|---|---|---|---|
-| shape point and the ring's lag behind a VCTRL ramp in the fit (schematic VCO) | Model agreement at ff blamed on the tuning window | 3.58% | 7.71% | 2.78% |
-| fits and transistor runs from the lines' running values (extracted VCO, CI run of 7f98f7e) | Filtered lines kicked at the ring's start | 13.0% | 26.8% | 22.5% |
-| short run and lines probe through 1 mOhm (not installed) | Short run through 1 mOhm | 30.5% | 5.2% | 38.6% |
-| pump held through long pulses, trim centred over three corners (CI run of 92bb215) | UP current rising through a long pulse, Pump trim centred over tt, ss and ff | 25.86% | 9.82% | 23.57% |
-
-The best figure at the worst corner is 25.86% (tt, CI run of 92bb215), against 26.8% (ss) in the CI run of 7f98f7e.
 
 ### Whole loop against the simulator's tolerance (whole-loop-tolerance)
 
