@@ -282,16 +282,20 @@ No setting removes it at 1e-3, so the whole loop's deck is unchanged. The larges
 
 ## Open rows
 
-These rows are still unmet in CI and stand in `signoff/pending` with their best figures. Each has the analysis below and at least three recorded attempts, named by their entries above or in `doc/attempts/README.md`.
+These rows and the CI time are still unmet and stand in `signoff/pending` with their best figures. Each has the analysis below and at least three recorded attempts, named by their entries above or in `doc/attempts/README.md`.
 
 ### Whole loop against the simulator's tolerance (whole-loop-tolerance)
 
-The whole loop's lock error at tt moves with reltol, because PF's numerical drift in the closed loop sets CKFB's steady offset. The attempts were the 1 mOhm supply feed and the step placed on CKFB's second rise (Filtered lines drift in transients at the default reltol, Whole loop depends on the simulator's tolerance), then Gear's method, chgtol 1e-16 and largest steps of 10 and 5 ps on the closed-loop deck (same entry). The pair stands at 85.9 and 60.5 ps (`make loop-tolerance` on d0dfb1a). Only reltol 1e-6 holds PF within 0.03 mV/us, at eight times the CPU of 1e-3.
+The whole loop's lock error at tt moves with reltol, because PF's numerical drift in the closed loop sets CKFB's steady offset. The attempts were the 1 mOhm supply feed and the step placed on CKFB's second rise (Filtered lines drift in transients at the default reltol, Whole loop depends on the simulator's tolerance), then Gear's method, chgtol 1e-16 and largest steps of 10 and 5 ps on the closed-loop deck (same entry). The pair stands at 87.5 and 60.1 ps (`make loop-tolerance` on 2e0d4f9, 85.9 and 60.5 ps on d0dfb1a). Only reltol 1e-6 holds PF within 0.03 mV/us, at eight times the CPU of 1e-3.
 
 ### Band hold over temperature (band_hold_hot, band_hold_cold)
 
-At ss the code chosen at -40 C keeps 3.70% of margin at 125 C and the code chosen at 125 C misses 640 MHz at -40 C by 0.27% (CI run of 92bb215). The ring's drift at fixed current moves with the supply (Drift follows the supply), so one temperature slope of the band current cannot hold every process and supply corner. The three reworked cells of `doc/attempts/README.md` were the attempts, and the third is installed. In the behavioural loop at ss the drift of band 7 (+21.9% from -40 to 125 C) still leaves lock held through the ramp (`doc/crossings.md`), but without the row's 5% margin. The remedy is a regulated ring supply.
+At ss the code chosen at -40 C keeps 3.70% of margin at 125 C and the code chosen at 125 C misses 640 MHz at -40 C by 0.27% (CI run of 2e0d4f9). The ring's drift at fixed current moves with the supply (Drift follows the supply), so one temperature slope of the band current cannot hold every process and supply corner. The three reworked cells of `doc/attempts/README.md` were the attempts, and the third is installed. In the behavioural loop at ss the drift of band 7 (+21.9% from -40 to 125 C) still leaves lock held through the ramp (`doc/crossings.md`), but without the row's 5% margin. The remedy is a regulated ring supply.
 
 ### Jitter (jitter)
 
-The noise estimate gives 17.27 ps at ss against 15 ps (14.52 ps at tt, 14.59 ps at ff, CI run of 92bb215). The ring's own noise is the largest share (14.1 ps at tt and 17.3 ps at ss alone, against its 8 ps budget). The three reworked cells of `doc/attempts/README.md` brought the bias noise from 42.8 to 16.3 Hz/rtHz at 1 MHz at tt, and between the CI runs of c1521e4 and 92bb215, which brought the trim centred over three corners, the estimate at ss fell from 18.90 to 17.27 ps. The ring's stages must be resized for lower flicker and thermal noise.
+The noise estimate gives 17.27 ps at ss against 15 ps (14.52 ps at tt, 14.59 ps at ff, CI run of 2e0d4f9). The ring's own noise is the largest share (14.1 ps at tt and 17.3 ps at ss alone, against its 8 ps budget). The three reworked cells of `doc/attempts/README.md` brought the bias noise from 42.8 to 16.3 Hz/rtHz at 1 MHz at tt, and between the CI runs of c1521e4 and 92bb215, which brought the trim centred over three corners, the estimate at ss fell from 18.90 to 17.27 ps. The ring's stages must be resized for lower flicker and thermal noise.
+
+### CI time (ci-cpu-time)
+
+CI must stay within 150 CPU-minutes where the yardstick takes 314 s. The CI run of 2e0d4f9 took 87.0 CPU-minutes against a yardstick of 134 s, 1.36 times its budget of 64 CPU-minutes, down from 102.5 CPU-minutes and 1.7 times in the CI run of 92bb215. Every bench runs at the corners of its rows, and benches share no results, so the block fit is made 18 times a run (model, loop, noise and bringup at three corners, and the two circuit faults' reruns of the model bench), about a quarter of the whole. The attempts that were kept are the osc benches read over four periods in one ngspice process, the divider clocked from a kit-buffered source with its NDIV drivers cut to the flop's output stage, the loop bench's two-run substitute with KLU in its short run, the noise bench's source-stepped frozen ring, and the kicked points stopped at their last edge. The attempts tried and rejected, each with its figures above, are bypass, six steps a CKV period in the divider, start-up cases ended early, every statics option and order of the fit's sweep, the ring held in the statics and detector decks, a coarser settling step, and plain Newton on the frozen ring. A tuning point of the fit costs about 0.5 s of operating point and 2.0 s of transient, 93% of it device evaluation (model bench at tt on af97861).
