@@ -18,11 +18,6 @@ FOLDER = ROOT / "build/drift"
 RECORD = ROOT / "doc/crossings.md"
 HEADING = "## Temperature ramp in the behavioural loop"
 
-
-def heading(corner):
-    """The record's section heading: tt's is the plain one, every other corner's names it."""
-    return HEADING if corner == "tt" else f"{HEADING} at {corner}"
-
 COLD = -40.0
 HOT = 125.0
 NDIV = 16
@@ -39,6 +34,11 @@ RAMP_AFTER = 5e-6
 SLIP_BOUND = TREF / 4
 
 VECTORS = ("v(lock)", "v(vctrl)", "v(ckref)", "v(ckfb)", "v(band0)", "v(band1)", "v(band2)")
+
+
+def heading(corner):
+    """The record's section heading: tt's is the plain one, every other corner's names it."""
+    return HEADING if corner == "tt" else f"{HEADING} at {corner}"
 
 
 class DriftError(RuntimeError):
