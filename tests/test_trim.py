@@ -299,3 +299,68 @@ def test_swept_crossovers_agree_with_the_loop_at_each_current():
         trim.sweep_crossovers(base, [1e3])
     with pytest.raises(TrimError):
         trim.sweep_crossovers(base, [float("nan")])
+
+
+def held_case(name, fit, ndiv, band, scale):
+    """A held case at the fit's pump and filter whose gain is `scale` times the fit's own."""
+    kvco, _ = band_gain(fit, band, ndiv * fit.fref)
+    return trim.HeldCase(name, fit, scale * kvco)
+
+
+def test_an_entry_inside_the_bounds_with_its_held_cases_keeps_its_centred_code():
+    fit = flat_fit()
+    generator = Generator({"tt": fit}, {(15, 4): [held_case("tt -40 C", fit, 15, 4, 1.2)]})
+    centred = generator.table(1.2e6)
+    rows = generator.sized(centred)
+    assert rows[(15, 4)].code == centred[(15, 4)].code
+    assert rows[(15, 4)].over == ("tt -40 C",)
+    assert all(rows[key] == centred[key] for key in rows if key != (15, 4))
+
+
+def test_a_held_case_below_the_bounds_raises_the_code_with_the_corners_kept_inside():
+    fit = flat_fit()
+    generator = Generator({"tt": fit}, {(15, 4): [held_case("tt -40 C", fit, 15, 4, 0.4)]})
+    centred = generator.table(1.2e6)
+    code = generator.sized(centred)[(15, 4)].code
+    assert code > centred[(15, 4)].code
+    own = generator.point("tt", 15, 4, code)
+    weak = generator.held_point(generator.held_cases[(15, 4)][0], 15, 4, code)
+    assert trim.within_limits(own) and trim.within_limits(weak)
+
+    # the most headroom over both: one code either way leaves one of them with less
+    room = headroom([own, weak])
+    for other in (code - 1, code + 1):
+        points = [generator.point("tt", 15, 4, other),
+                  generator.held_point(generator.held_cases[(15, 4)][0], 15, 4, other)]
+        assert headroom(points) <= room
+
+
+@pytest.mark.parametrize("scale", [0.15, 6.0])
+def test_a_held_case_out_of_reach_never_takes_the_corners_outside_the_bounds(scale):
+    fit = flat_fit()
+    generator = Generator({"tt": fit}, {(15, 4): [held_case("tt 125 C", fit, 15, 4, scale)]})
+    code = generator.sized(generator.table(1.2e6))[(15, 4)].code
+    assert trim.within_limits(generator.point("tt", 15, 4, code))
+    assert not trim.within_limits(generator.held_point(generator.held_cases[(15, 4)][0], 15, 4, code))
+
+
+def test_held_cases_take_no_part_in_the_target():
+    fit = flat_fit()
+    alone = Generator({"tt": fit}).choose(np.geomspace(0.5e6, 3.0e6, 40))
+    both = Generator({"tt": fit}, {(15, 4): [held_case("tt -40 C", fit, 15, 4, 0.4)]}).choose(
+        np.geomspace(0.5e6, 3.0e6, 40))
+    assert alone[0] == both[0] and alone[1] == both[1]
+
+
+def test_a_held_case_for_an_entry_the_table_lacks_fails():
+    fit = flat_fit()
+    with pytest.raises(TrimError):
+        Generator({"tt": fit}, {(19, 4): [held_case("tt -40 C", fit, 15, 4, 1.0)]})
+
+
+def test_the_table_lists_the_entries_sized_over_held_cases():
+    rows = {(12, 0): Entry(9, ("tt",)), (12, 1): Entry(7, ("tt",), "", ("ss -40 C", "ss 125 C"))}
+    namespace = {}
+    exec(render_table(rows, 1.2e6, ("tt",), {"tt": (20e-6, 40e-6)}, True), namespace)
+    assert namespace["HELD_CASES"] == {(12, 1): ("ss -40 C", "ss 125 C")}
+    assert namespace["ICP"] == {(12, 0): 9, (12, 1): 7}

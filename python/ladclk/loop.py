@@ -11,7 +11,7 @@ from ladclk import fit as fit_module
 from ladclk import lines as filtered
 from ladclk.behavioural import BehaviouralError
 from ladclk.blocks import Setup, bits, controls, core_instance, loads, view_name
-from ladclk.fit import FitError
+from ladclk.fit import FitError, park_choice
 from ladclk.spicerun import LoopError, PausedRun, children_cpu, run_ngspice
 from ladclk.trim import TrimError
 
@@ -250,12 +250,6 @@ def secant_vctrl(first, first_frequency, second, second_frequency, target, kvco)
         raise LoopError(f"the ring's gain between {first:.4f} and {second:.4f} V is {slope / 1e6:.0f} MHz/V, "
                         f"the fit's {kvco / 1e6:.0f} MHz/V")
     return second - (second_frequency - target) / slope
-
-
-def park_choice(fit, bands, target):
-    """The code the band search takes: frequency at VPARK nearest the target, ties to the higher code."""
-    distance = {band: abs(fit.frequency(band, fit.vpark) - target) for band in bands}
-    return min(sorted(bands, reverse=True), key=lambda band: distance[band])
 
 
 def around(band):

@@ -4,7 +4,7 @@ import resource
 import sys
 from pathlib import Path
 
-from ladclk import behavioural, measure, pll, trim, vcofixture
+from ladclk import behavioural, held, measure, pll, trim, vcofixture
 from ladclk import fit as fitting
 from ladclk.blocks import Setup
 from ladclk.spicerun import LoopError
@@ -18,7 +18,7 @@ class ModelError(RuntimeError):
 
 
 FAILURES = (LoopError, ModelError, measure.MeasurementError, fitting.FitError, pll.LoopError, trim.TrimError,
-            vcofixture.FixtureError, behavioural.BehaviouralError)
+            vcofixture.FixtureError, behavioural.BehaviouralError, held.HeldError)
 
 
 def lock_points(fit, icp_for=trim.icp_for):
@@ -58,7 +58,57 @@ def loop_figures(rows):
         figures[name] = row[key] * scale
         figures[f"{stem}_n"] = row["ndiv"]
         figures[f"{stem}_band"] = row["band"]
+        for key in ("at", "chosen"):
+            if key in row:
+                figures[f"{stem}_{key}_c"] = row[key]
     figures["lock_points"] = len(rows)
+    return figures
+
+
+def held_points(fits, gains, icp_for=trim.icp_for):
+    """The linear loop at each N's band chosen at -40 C and at 125 C, at both temperatures, with ICP from
+    the trim table, and the cases whose band misses N x fref. A held band takes the ring's gain at its
+    locked VCTRL from gains ({temp: {(N, band): Hz/V}})."""
+    holding, outside = held.inside(fits, held.cases(fits))
+    rows = []
+    for case in holding:
+        fit = fits[case.at]
+        icp = icp_for(case.ndiv, case.band)
+        kvco = held.gain(fit, case, gains[case.at])
+        loop = held.loop(fit, case.ndiv, case.band, icp, kvco)
+        rows.append({"ndiv": case.ndiv, "band": case.band, "icp": icp, "at": case.at, "chosen": case.chosen,
+                     "kvco": kvco, "crossover": loop.crossover(), "bandwidth": loop.bandwidth(),
+                     "margin": loop.phase_margin()})
+    return rows, outside
+
+
+def held_run(setup):
+    """Fits at -40 C and 125 C at the corner's process and supply, then the loop over the bands chosen at
+    either end and held at the other."""
+    setups = {temp: held.setup_at(setup, temp) for temp in held.ENDS}
+    fits = {temp: fitting.characterize(setups[temp], kick=False) for temp in held.ENDS}
+    figures = {"fit_cpu_s": cpu_seconds()}
+    holding, outside = held.inside(fits, held.cases(fits))
+    gains = {}
+    for temp in held.ENDS:
+        gains[temp], _ = held.ring_gains(setups[temp], fits[temp],
+                                         [case for case in holding if case.held and case.at == temp])
+    rows, _ = held_points(fits, gains)
+    figures.update(loop_figures(rows))
+    figures["held_points"] = sum(1 for row in rows if row["at"] != row["chosen"])
+    for row in rows:
+        if row["at"] != row["chosen"]:
+            label = f"n{row['ndiv']}_b{row['band']}_{'cold' if row['at'] == held.COLD else 'hot'}"
+            figures[f"kvco_{label}_mhz_per_v"] = row["kvco"] / 1e6
+            figures[f"kvco_{label}_fit_mhz_per_v"] = fits[row["at"]].kvco(row["band"], row["ndiv"] * fits[row["at"]].fref) / 1e6
+
+    # a band that misses N x fref at the other end cannot lock there; band_hold_hot and band_hold_cold judge it
+    figures["out_of_band"] = len(outside)
+    for case in outside:
+        fit = fits[case.at]
+        label = f"n{case.ndiv}_b{case.band}_{'cold' if case.at == held.COLD else 'hot'}"
+        figures[f"out_of_band_{label}_pct"] = held.shortfall_pct(fit, case.band, case.ndiv * fit.fref)
+    figures["cpu_s"] = cpu_seconds()
     return figures
 
 
@@ -116,13 +166,15 @@ def run(setup):
 def main():
     parser = argparse.ArgumentParser(description="block fits and the linear and behavioural loop at one corner")
     parser.add_argument("--corner", default="tt", help="corner of a run by hand, outside signoff")
+    parser.add_argument("--held", action="store_true",
+                        help="model_held: the loop over each band chosen at -40 C or 125 C and held at the other")
     args = parser.parse_args()
     try:
         if os.environ.get("SIGNOFF_HEADER"):
             setup = Setup()
         else:
-            setup = fitting.hand_setup(args.corner, ROOT / "build/model/bench")
-        figures = run(setup)
+            setup = fitting.hand_setup(args.corner, ROOT / ("build/model/held" if args.held else "build/model/bench"))
+        figures = held_run(setup) if args.held else run(setup)
     except FAILURES as error:
         sys.exit(f"model: {error}")
     for name, value in figures.items():

@@ -9,7 +9,8 @@ from pathlib import Path
 import numpy as np
 
 from ladclk import fit as fitting
-from ladclk import measure, pll
+from ladclk import held, measure, pll
+from ladclk.corner import CORNERS as CORNER_SETTINGS
 from ladclk.spicerun import LoopError
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -27,6 +28,10 @@ CODES = range(32)
 BANDWIDTH_AIM = (1.2e6, 3.4e6)
 MARGIN_AIM = 54.0
 CROSSOVER_AIM = 0.75e6
+
+# the rows' own bounds, which an entry's corners keep when its held cases move its code
+BANDWIDTH_LIMIT = (1.0e6, 4.0e6)
+MARGIN_LIMIT = 50.0
 
 # common crossover targets tried, in steps of 1%
 TARGETS = np.geomspace(0.5e6, 3.0e6, 181)
@@ -48,12 +53,23 @@ class Point:
 
 @dataclass(frozen=True)
 class Entry:
-    """One (N, band) entry: its code, the corners that hold N x fref in that band, and, for an
-    entry held at no corner, the corner whose curve it was taken from."""
+    """One (N, band) entry: its code, the corners that hold N x fref in that band, for an entry held
+    at no corner the corner whose curve it was taken from, and the held cases that sized it."""
 
     code: int
     held: tuple
     source: str = ""
+    over: tuple = ()
+
+
+@dataclass(frozen=True)
+class HeldCase:
+    """The band that the search chose for N at one end of the temperature range, with the loop at the
+    fit's temperature, and its gain there (the ring's, read at the locked VCTRL, for a held band)."""
+
+    name: str
+    fit: object
+    kvco: float
 
 
 def band_gain(fit, band, frequency):
@@ -133,12 +149,17 @@ def distance_outside(curve, frequency):
 
 
 class Generator:
-    """Trim table over a set of block fits, with each loop figure worked out once."""
+    """Trim table over a set of block fits, each at its corner's own temperature, and the held cases
+    ({(N, band): [HeldCase]}), with each loop figure worked out once."""
 
-    def __init__(self, fits):
+    def __init__(self, fits, held_cases=None):
         if not fits:
             raise TrimError("no block fits")
         self.fits = dict(fits)
+        self.held_cases = {key: list(cases) for key, cases in (held_cases or {}).items() if cases}
+        for ndiv, band in self.held_cases:
+            if ndiv not in NDIVS or band not in BANDS:
+                raise TrimError(f"a held case names N = {ndiv}, band {band}, which the table has no entry for")
         self.held = {}
         self.source = {}
         fref = self._fref()
@@ -179,6 +200,13 @@ class Generator:
             self._points[key] = Point(crossover, loop.bandwidth(), margin)
         return self._points[key]
 
+    def held_point(self, case, ndiv, band, code):
+        key = (case.name, ndiv, band, code)
+        if key not in self._points:
+            loop = held.loop(case.fit, ndiv, band, code, case.kvco)
+            self._points[key] = Point(loop.crossover(), loop.bandwidth(), loop.phase_margin())
+        return self._points[key]
+
     def table(self, target):
         rows = {}
         for key, corners in self.source.items():
@@ -186,19 +214,49 @@ class Generator:
             rows[key] = Entry(code, self.held[key], "" if self.held[key] else corners[0])
         return rows
 
-    def figures(self, rows):
-        """{(N, band, corner): Point} at every corner that holds the entry."""
-        return {(ndiv, band, corner): self.point(corner, ndiv, band, row.code)
-                for (ndiv, band), row in rows.items() for corner in row.held}
+    def sized(self, rows):
+        """The table with each entry whose centred code leaves a held case outside the rows' bounds moved to
+        the code with the most headroom against the aim over its corners and its held cases, among the
+        codes that keep its corners within the bounds. Ties go to the code nearest the centred one, which
+        stays where no code qualifies."""
+        result = dict(rows)
+        for key, cases in self.held_cases.items():
+            row = rows[key]
+            names = tuple(case.name for case in cases)
+            points = [self.point(corner, *key, row.code) for corner in row.held]
+            points += [self.held_point(case, *key, row.code) for case in cases]
+            if all(within_limits(point) for point in points):
+                result[key] = Entry(row.code, row.held, row.source, names)
+                continue
+            best = None
+            for code in CODES:
+                own = [self.point(corner, *key, code) for corner in row.held]
+                if not all(within_limits(point) for point in own):
+                    continue
+                rank = (headroom(own + [self.held_point(case, *key, code) for case in cases]), -abs(code - row.code))
+                if best is None or rank > best[0]:
+                    best = (rank, code)
+            result[key] = Entry(row.code if best is None else best[1], row.held, row.source, names)
+        return result
+
+    def figures(self, rows, with_held=True):
+        """{(N, band, corner or held case): Point} at every corner that holds the entry and every held case."""
+        figures = {(ndiv, band, corner): self.point(corner, ndiv, band, row.code)
+                   for (ndiv, band), row in rows.items() for corner in row.held}
+        for (ndiv, band), cases in self.held_cases.items() if with_held else ():
+            for case in cases:
+                figures[(ndiv, band, case.name)] = self.held_point(case, ndiv, band, rows[(ndiv, band)].code)
+        return figures
 
     def choose(self, targets=TARGETS):
-        """Highest target whose table keeps every held entry inside the aim, else the highest target
-        with the least shortfall, with its table, figures and headroom."""
+        """Highest target whose table keeps every entry inside the aim at the corners that hold it, else
+        the highest target with the least shortfall, with its table, figures and headroom. The held cases
+        take no part, because they size their entries after the target is chosen."""
         best = None
         feasible = None
         for target in targets:
             rows = self.table(target)
-            figures = self.figures(rows)
+            figures = self.figures(rows, with_held=False)
             room = headroom(figures.values())
             if room >= 0:
                 feasible = (target, rows, figures, room)
@@ -215,6 +273,11 @@ class Generator:
                 raise TrimError(f"no entry is held at {corner}")
             ranges[corner] = (min(currents), max(currents))
         return ranges
+
+
+def within_limits(point):
+    low, high = BANDWIDTH_LIMIT
+    return low <= point.bandwidth <= high and point.margin >= MARGIN_LIMIT
 
 
 def headroom(points):
@@ -285,7 +348,8 @@ def source(corners, extracted):
 def render_svh(rows, target, corners, extracted=False):
     lines = [f"// generated by `{COMMAND}` {source(corners, extracted)}, "
              f"crossover target {target / 1e6:.3g} MHz; do not edit",
-             "// an entry held at no corner is taken from the curve of the corner named beside it",
+             "// an entry held at no corner is taken from the curve of the corner named beside it; one with held",
+             "// cases is also sized over each N's band chosen at -40 C or 125 C and held at the other temperature",
              "function automatic logic [4:0] ladclk_trim_icp(input logic [4:0] n, input logic [2:0] band);",
              "  case ({n, band})"]
     for (ndiv, band), row in sorted(rows.items()):
@@ -304,6 +368,9 @@ def render_table(rows, target, corners, ranges, extracted=False):
     lines += [f"    ({ndiv}, {band}): {row.code}," for (ndiv, band), row in sorted(rows.items())]
     lines += ["}", "# entries held at no corner, with the corner whose curve gave them", "NOT_HELD = {"]
     lines += [f"    ({ndiv}, {band}): {row.source!r}," for (ndiv, band), row in sorted(rows.items()) if not row.held]
+    lines += ["}", "# entries sized over held cases too, with the cases (corner and temperature of the loop)",
+              "HELD_CASES = {"]
+    lines += [f"    ({ndiv}, {band}): {row.over!r}," for (ndiv, band), row in sorted(rows.items()) if row.over]
     lines += ["}", "# lowest and highest pump current in uA over the entries held at each corner", "ICP_RANGE_UA = {"]
     lines += [f"    {corner!r}: ({low * 1e6:.2f}, {high * 1e6:.2f})," for corner, (low, high) in ranges.items()]
     lines += ["}"]
@@ -336,19 +403,74 @@ def report(generator, rows, target, room):
     return "\n".join(lines)
 
 
-def fit_corner(corner):
-    setup = fitting.hand_setup(corner, FOLDER)
-    return fitting.characterize(setup), setup.extracted
+def held_report(generator, rows, outside):
+    lines = ["held cases: N, band, ICP, then crossover and bandwidth in MHz and margin in degrees at each case, "
+             "with the ring's gain in MHz/V"]
+    for (ndiv, band), cases in sorted(generator.held_cases.items()):
+        code = rows[(ndiv, band)].code
+        cells = []
+        for case in cases:
+            point = generator.held_point(case, ndiv, band, code)
+            cells.append(f"{case.name}: {point.crossover / 1e6:.2f} {point.bandwidth / 1e6:.2f} {point.margin:.1f} "
+                         f"({case.kvco / 1e6:.0f})")
+        lines.append(f"{ndiv:<3} {band:>4} {code:>3}  " + "; ".join(cells))
+    for corner, case in outside:
+        lines.append(f"out of band at {corner}: {case.label()}")
+    return "\n".join(lines)
+
+
+def fit_corner(corner, temp=None):
+    """Block fit of a corner, at its own temperature or at `temp` without the ring's kick."""
+    if temp is None:
+        setup = fitting.hand_setup(corner, FOLDER)
+        return fitting.characterize(setup), setup.extracted
+    setup = fitting.hand_setup(corner, FOLDER / f"t{temp:g}", temp=temp)
+    return fitting.characterize(setup, kick=False), setup.extracted
+
+
+def gains_at(corner, temp, fit, cases):
+    setup = fitting.hand_setup(corner, FOLDER / f"t{temp:g}", temp=temp)
+    return held.ring_gains(setup, fit, cases)[0]
+
+
+def held_cases(fits, ends, pool):
+    """{(N, band): [HeldCase]} over each corner's band chosen at -40 C or 125 C and held at the other,
+    from the fits at both ends ({corner: {temp: fit}}), and the cases whose band misses N x fref."""
+    jobs, outside = {}, []
+    for corner in fits:
+        holding, missing = held.inside(ends[corner], held.cases(ends[corner]))
+        outside += [(corner, case) for case in missing]
+        for temp in held.ENDS:
+            found = [case for case in holding if case.at == temp]
+            measured = [case for case in found if case.held]
+            jobs[(corner, temp)] = (found, pool.submit(gains_at, corner, temp, ends[corner][temp], measured))
+    result = {}
+    for (corner, temp), (found, job) in jobs.items():
+        gains, fit = job.result(), ends[corner][temp]
+        for case in found:
+            result.setdefault((case.ndiv, case.band), []).append(
+                HeldCase(f"{corner} {temp:g} C", fit, held.gain(fit, case, gains)))
+    return result, outside
 
 
 def fit_corners(corners):
-    """Block fits of the corners, side by side, one process each."""
-    with ProcessPoolExecutor(max_workers=len(corners)) as pool:
-        results = dict(zip(corners, pool.map(fit_corner, corners)))
-    views = {extracted for _, extracted in results.values()}
-    if len(views) != 1:
-        raise TrimError("the corners' fits were made on different views of the VCO")
-    return {corner: fit for corner, (fit, _) in results.items()}, views.pop()
+    """Block fits of the corners at their own temperatures, and at -40 C and 125 C where that is another,
+    side by side, one process each; then the ring's gain at each held case. Returns the fits at the own
+    temperatures, whether the VCO is drawn, the held cases and the cases out of band."""
+    wanted = [(corner, None) for corner in corners]
+    with ProcessPoolExecutor(max_workers=len(corners) * 3) as pool:
+        temps = {corner: float(CORNER_SETTINGS[corner][3]) for corner in corners}
+        wanted += [(corner, temp) for corner in corners for temp in held.ENDS if temp != temps[corner]]
+        jobs = {key: pool.submit(fit_corner, *key) for key in wanted}
+        results = {key: job.result() for key, job in jobs.items()}
+        views = {extracted for _, extracted in results.values()}
+        if len(views) != 1:
+            raise TrimError("the corners' fits were made on different views of the VCO")
+        fits = {corner: results[(corner, None)][0] for corner in corners}
+        ends = {corner: {temp: fits[corner] if temp == temps[corner] else results[(corner, temp)][0]
+                         for temp in held.ENDS} for corner in corners}
+        cases, outside = held_cases(fits, ends, pool)
+    return fits, views.pop(), cases, outside
 
 
 def icp_for(ndiv, band, icp_table=None):
@@ -367,22 +489,25 @@ def main():
     parser = argparse.ArgumentParser(description="pump trim table and CALFAIL bounds from the block fits at tt, ss and ff")
     parser.parse_args()
     try:
-        fits, extracted = fit_corners(CORNERS)
-        generator = Generator(fits)
+        fits, extracted, cases, outside = fit_corners(CORNERS)
+        generator = Generator(fits, cases)
         target, rows, _, room = generator.choose()
+        rows = generator.sized(rows)
         ranges = generator.current_range(rows)
         reaches = {corner: reach(fit) for corner, fit in fits.items()}
         down = min(value[0] for value in reaches.values())
         up = min(value[1] for value in reaches.values())
         above, below = calfail_bounds(down, up)
         ctrl = with_bounds(CTRL.read_text(), above, below, down, up, CORNERS, extracted)
-    except (LoopError, measure.MeasurementError, fitting.FitError, pll.LoopError, TrimError) as error:
+    except (LoopError, measure.MeasurementError, fitting.FitError, pll.LoopError, TrimError, held.HeldError) as error:
         sys.exit(f"trim: {error}")
     SVH.write_text(render_svh(rows, target, CORNERS, extracted))
     TABLE.write_text(render_table(rows, target, CORNERS, ranges, extracted))
     CTRL.write_text(ctrl)
 
     print(report(generator, rows, target, room))
+    print()
+    print(held_report(generator, rows, outside))
     print()
     print("corner  ICP range uA    reach below  reach above VPARK")
     for corner in CORNERS:
