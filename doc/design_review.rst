@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work the plan was checked against the requirements by working concrete cases through it by hand and by arithmetic, without circuit simulation. Each finding below is such a case, worked until it failed, with the change made to the plan or the design, and the test or run that covers it. Findings R1 to R9 and m1 to m5 were fixed in the plan before design work began. Findings S1 to S4 come from a second check of the plan and were held against the design as it stands. Findings V1 to V4 come from reading the netlists of the first closed loop and rerunning its block benches, W1 to W5 from a check of the revised plan against the work that followed it, and X1 to X10 and Y1 to Y5 from runs of the drawn VCO in the loop and a check of the third revision of the plan. Z1 comes from running the README's first command on a clean clone, and Z2 from the loop bench's figures in CI.
+Before design work the plan was checked against the requirements by working concrete cases through it by hand and by arithmetic, without circuit simulation. Each finding below is such a case, worked until it failed, with the change made to the plan or the design, and the test or run that covers it. Findings R1 to R9 and m1 to m5 were fixed in the plan before design work began. Findings S1 to S4 come from a second check of the plan and were held against the design as it stands. Findings V1 to V4 come from reading the netlists of the first closed loop and rerunning its block benches, W1 to W5 from a check of the revised plan against the work that followed it, and X1 to X10 and Y1 to Y5 from runs of the drawn VCO in the loop and a check of the third revision of the plan. Z1 comes from running the README's first command on a clean clone, Z2 from the loop bench's figures in CI, and Z3 from the loop of a band held over temperature.
 
 "Covered by" names a run that exists now only where it is in CI or in the Makefile today. Where the part is not built yet, the row says which part brings the test, and the item stands in ``signoff/pending``. The benches named are those of ``signoff/ladclk.toml``.
 
@@ -209,3 +209,8 @@ Before design work the plan was checked against the requirements by working conc
      - serious
      - The short run takes the plan's 2.5 ns step, against which 11 cycles of drift are at most 14%.
      - The ``loop`` bench at tt, ss and ff (``model_agreement``).
+   * - Z3
+     - At ss, N = 18 in band 6, chosen at 125 C and held at -40 C, gets 0.75 MHz of bandwidth.
+     - serious
+     - The pump trim is sized over held bands.
+     - The ``model_held`` bench at tt, ss and ff.

@@ -91,6 +91,18 @@ Icp/I_B holds within 1%. R·C1 moves the zero from 225 to 408 kHz but not the cr
 
 **Aperture model resolved nothing at random in lock.** The bench's random-resolving synchroniser compared its input with the value held at the clock edge. In lock the Gray count changes in the same time step as that edge, so only 17 samples in 200 us resolved at random. The model now tracks its input in a process of its own, and 3201 samples resolve at random.
 
+**Held band at the top of its window.** The sequencer keeps its band while it stays locked, and the trim table was centred over tt, ss and ff at their own temperatures only. The model_held bench fits each corner at -40 C and 125 C, takes each N's band as the search takes it at either end and evaluates the loop at both ends. With the table centred over the three corners it gave 0.752 MHz at ss (`signoff sim signoff/ladclk.toml model_held --corner ss` on the working tree of be002dc with the bench added). N = 18 in band 6, chosen at 125 C with ICP 9, locks at 1.13 V at -40 C, where the ring gives 198 MHz/V against 469 MHz/V near VREF (N = 12 in band 3 at 0.79 V), because the ring at ss runs about 11% slower cold than hot. The same cases taken on the fit's curve alone, from the same fits, gave 0.53 MHz and 48.5 degrees at N = 17 in band 5 at 1.19 V, because the quadratic through a band's three points misses the ring's local slope. The secant of two ring runs 40 mV apart against the fit's slope at some of the held cases (the ring's frequencies taken to the running lines, MHz/V):
+
+| Case | Locked VCTRL | Fit | Ring |
+|---|---|---|---|
+| ss, -40 C, N = 17, band 5 chosen at 125 C | 1.192 V | 123 | 192 |
+| ss, -40 C, N = 15, band 4 chosen at 125 C | 1.034 V | 280 | 232 |
+| ss, 125 C, N = 16, band 7 chosen at -40 C | 0.455 V | 424 | 239 |
+| ff, -40 C, N = 17, band 2 chosen at 125 C | 0.707 V | 639 | 873 |
+| tt, 125 C, N = 16, band 3 chosen at -40 C | 0.765 V | 615 | 765 |
+
+The bench therefore reads each held band's Kvco on the ring at its locked VCTRL, and `make trim` takes the same cases. An entry whose centred code leaves one of them outside 1 to 4 MHz or 50 degrees moves to the code with the most headroom against the aim among those that keep its own corners within the bounds. Five entries moved: N = 14 in band 3 from 11 to 14, N = 15 in band 1 from 18 to 16, N = 15 in band 4 from 10 to 14, N = 17 in band 5 from 10 to 16 and N = 18 in band 6 from 9 to 14. The common target (1.22 MHz) and the CALFAIL bounds did not change. The bench then gave 1.026 MHz and 53.5 degrees at ss (signoff sim, same tree), and 1.18 to 3.04 MHz with 53.8 degrees at tt and 2.28 to 4.24 MHz with 51.7 degrees at ff (`python3 -m ladclk.model --held` by hand on the extraction). The pump's current at 1.19 V and -40 C at ss is within 0.3% of its value at VREF, so the fit's pump current serves at every held case.
+
 ## Benches and model
 
 **Pump current read at the filter.** The pulse bench first read the pump's current in the filter's branch, which ran about 3% low in both directions, because the pump's own capacitance on VCTRL takes its share while VCTRL slews through C2. The bench reads the channel currents of the two output switches instead.
@@ -291,6 +303,10 @@ The whole loop's lock error at tt moves with reltol, because PF's numerical drif
 ### Band hold over temperature (band_hold_hot, band_hold_cold)
 
 At ss the code chosen at -40 C keeps 3.70% of margin at 125 C and the code chosen at 125 C misses 640 MHz at -40 C by 0.27% (CI run of 2e0d4f9). The ring's drift at fixed current moves with the supply (Drift follows the supply), so one temperature slope of the band current cannot hold every process and supply corner. The three reworked cells of `doc/attempts/README.md` were the attempts, and the third is installed. In the behavioural loop at ss the drift of band 7 (+21.9% from -40 to 125 C) still leaves lock held through the ramp (`doc/crossings.md`), but without the row's 5% margin. The remedy is a regulated ring supply.
+
+### Held bandwidth at ff (bandwidth_high_held)
+
+N = 15 in band 1, chosen at 125 C at ff and held at -40 C, locks at 0.68 V, where the ring gives 768 MHz/V (the fit's curve 596), and ICP 16 gives 4.24 MHz against 4 MHz (model_held by hand on the extraction). The same entry serves band 1 at ss at 125 C, which holds 600 MHz near the top of its window and which the bandwidth_low row judges on the fit's curve (241 MHz/V). There ICP 16 gives 1.03 MHz, so the entry would need a bandwidth ratio of 4.12 where the rows allow 4. The attempts, each from the fits of `make trim`, were ICP 18 (the table centred over tt, ss and ff, 4.74 MHz at ff), ICP 16 (the code centred over the corners and the held cases at the common target, and the code of most headroom with the corners kept within their bounds, 4.24 MHz) and ICP 15 (4.02 MHz, with bandwidth_low at ss at 0.99 MHz, not installed). The ring itself gives 264 MHz/V at the ss case (two runs 40 mV apart at 1.17 V), which would leave ICP 14 inside both rows (1.02 and 3.76 MHz). The remedy is a tuning-curve model whose slope follows the ring near the window ends (`model-kvco-slope` in `signoff/pending`).
 
 ### Jitter (jitter)
 
