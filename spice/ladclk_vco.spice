@@ -100,7 +100,8 @@ XEP4 RN1 EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 
 * change detector
 * any edge on en or a band bit raises fast for a few tenths of a microsecond; the delay runs from
-* the true signal, so a bit that is high when the supply comes up also raises fast
+* the true signal, so a bit that follows a 100 ns supply ramp also raises fast, but one that follows
+* a ramp of about 1 us does not, because the delayed copy keeps up with it
 XRDE EN DLE VSS sky130_fd_pr__res_xhigh_po w=0.35 l=175 $ sets a fast window of 0.35 to 0.7 us
 XCDE DLE VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ as xrde
 XDE1N DEE DLE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, so the slow ramp draws little crowbar

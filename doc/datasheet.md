@@ -9,7 +9,7 @@ ladclk is an integer-N charge-pump PLL for SKY130 that multiplies a 40 MHz refer
 | VDD, VSS | supply | 1.8 V ± 5% |
 | CKREF | in | 40 MHz reference, also the bus clock |
 | CKOUT | out | N × 40 MHz into 100 fF, held low while disabled |
-| RST_N | in | asynchronous reset, released in step with each clock |
+| RST_N | in | asynchronous reset, released in step with each clock. It must stay low until VDD is within 1.71 to 1.89 V, because the bias starts on the rise of EN that follows release |
 | PSEL, PENABLE, PWRITE, PADDR[5:0], PWDATA[15:0] | in | APB in the CKREF domain |
 | PRDATA[15:0], PREADY, PSLVERR | out | APB |
 | LOCK | out | lock flag |
@@ -18,7 +18,7 @@ Between ladclk_ctrl and the analog core run EN, BAND[2:0], ICP[4:0], NDIV[4:0], 
 
 ## Registers
 
-Addresses are byte addresses of 16-bit registers. An unaligned or unmapped address is refused with PSLVERR on read and write. A refused write changes nothing.
+Addresses are byte addresses of 16-bit registers. An unaligned or unmapped address is refused with PSLVERR on read and write. A refused write changes nothing. The registers take transfers from the third rising edge of CKREF after RST_N rises, because the CKREF-domain reset is released through two flops. A transfer whose access phase ends on the first or second edge is ignored without PSLVERR, since PREADY is always high, so a write of DIVN there is lost and the loop locks at the reset value.
 
 | Address | Register | Bits | Reset | Access |
 |---|---|---|---|---|
@@ -90,6 +90,8 @@ Configuration ladclk_vco, CI run of commit 2e0d4f9:
 | Highest frequency of the band set that covers 640 MHz without a gap, extracted | at least 720 MHz | 1058 | 791.4 | 1417 | extracted |
 
 <!-- end of rows -->
+
+The bias start-up row is run in two cases at each corner, a 100 ns supply ramp with EN high and EN raised through a kit buffer at the end of a 10 us ramp. The change detector fires on EN against its own RC-delayed copy (0.35 to 0.7 us), so with EN high through a slower supply ramp (about 1 us) no FAST pulse comes, the filtered line NF charges only through its 10 MOhm, and the bias can fail to start. For this reason RST_N is held low until the supply is up.
 
 The loop rows come from the loop bench's two runs, each named in the View column. The whole transistor loop from the 2.5 ns step runs as make targets on the extracted VCO (`make loop-corners` and `make loop-tolerance` on commit 2e0d4f9):
 

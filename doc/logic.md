@@ -136,7 +136,7 @@ The bring-up sequence `ladclk_bringup()` runs these steps in order and prints on
 | reference_loss | poll for REFLOST while CKREF is stopped | REFLOST set with LOCK low, lock again, LOL and REFLOST cleared by writing ones |
 | disable_enable | clear EN, eight STATUS reads, enable | STATE OFF on the eight reads, LOCK 0 on every read from the disable until the new lock, which must follow a read with BUSY set |
 
-In the co-simulation `model/ladclk_ctrl_bringup.sv` wraps ladclk_ctrl for d_cosim and calls `ladclk_bus_edge` through DPI at each rising edge of CKREF, from the fourth edge after reset release, once the block's own reset has been released. `model/ladclk_ctrl_bringup.c` runs the sequence as a coroutine (ucontext), which returns to the wrapper at each bus phase and idle cycle, so the driver stays sequential code. The bus stops with CKREF. Verilator compiles the C sources with g++ inside `ngspice vlnggen`, but vlnggen links only its shim, the runtime and the Verilated model, so `behavioural.build_logic` links the library again with the C objects and with `--no-undefined`.
+In the co-simulation `model/ladclk_ctrl_bringup.sv` wraps ladclk_ctrl for d_cosim and calls `ladclk_bus_edge` through DPI at each rising edge of CKREF, from the fourth edge after reset release. The registers take transfers from the third rising edge of CKREF after RST_N rises, once the CKREF-domain reset has passed its two flops, and a transfer that ends on the first or second edge is ignored without PSLVERR. `model/ladclk_ctrl_bringup.c` runs the sequence as a coroutine (ucontext), which returns to the wrapper at each bus phase and idle cycle, so the driver stays sequential code. The bus stops with CKREF. Verilator compiles the C sources with g++ inside `ngspice vlnggen`, but vlnggen links only its shim, the runtime and the Verilated model, so `behavioural.build_logic` links the library again with the C objects and with `--no-undefined`.
 
 The command bench `bringup` (`PYTHONPATH=python python3 -m ladclk.bringup`) fits the blocks at its corner as the model bench does, without the ring's kick, and runs the sequence in the behavioural loop until the program ends or 60 us have passed. CKREF is stopped low from 24 us to 29 us. The bench prints `failures`, the duration of each step that ran (`power_up_us` and so on), `first_lock_us` from reset release, and `cpu_s`. A failed step, a step that did not run, a report line that cannot be read and a missing or disagreeing last line each count as a failure. So does a LOCK pin that does not fall once and then rise once in the disable step, with the rise at most 8 reference cycles before the program reads the new lock.
 
