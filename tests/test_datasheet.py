@@ -129,3 +129,29 @@ def test_the_fifth_corner_is_read(tmp_path):
     path = tmp_path / "values.csv"
     path.write_text("row,where,value,unit,netlist\ndivider_fastest,ff_hot,0,,schematic\n")
     assert values(path)["divider_fastest"]["ff_hot"] == [(0.0, "ff_hot", "schematic")]
+
+
+def test_a_configuration_adds_its_own_rows_after_the_limits(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text('[[cell]]\nname = "ladclk_vco"\nlayout = "vco.gds"\n[[cell]]\nname = "ladclk_cp"\n'
+                      '[[bench]]\nname = "model_held"\ncell = ["ladclk_vco", "ladclk_cp"]\n'
+                      '[[spec]]\nname = "held_low"\nabout = "Least held bandwidth"\nfigure = "model_held.bw_min_mhz"\n'
+                      'min = 1\nunit = "MHz"\n')
+    figures = tmp_path / "values.csv"
+    figures.write_text((CASES / "values.csv").read_text().rstrip("\n")
+                       + "\nheld_low,tt,1.18,MHz,schematic\nheld_low,ss,1.03,MHz,schematic\n")
+    sheet = tmp_path / "datasheet.md"
+    shutil.copy(CASES / "datasheet.md", sheet)
+    datasheet.main(["--run", "CI run of commit abc1234", "--datasheet", str(sheet), "--config", str(config),
+                    f"{CASES / 'rows.limits.toml'}={figures}"])
+    text = sheet.read_text()
+    assert text.index("| Highest covered frequency |") < text.index("| Least held bandwidth |")
+    assert ("| Least held bandwidth | at least 1 MHz | 1.18 | 1.03 | model of the extracted ladclk_vco, "
+            "other blocks schematic |") in text
+
+    # a configuration with no rows of its own adds none, while a limits file without rows fails
+    empty = tmp_path / "empty.toml"
+    empty.write_text('[[cell]]\nname = "ladclk_vco"\n')
+    assert datasheet.limits(empty, required=False) == []
+    with pytest.raises(DatasheetError, match="no rows"):
+        datasheet.limits(empty)
