@@ -11,11 +11,10 @@ HOT = 125.0
 ENDS = (COLD, HOT)
 NDIVS = range(12, 19)
 
-# A band chosen at one temperature locks within about half a band step of VPARK there and is judged on
-# the fit's curve, as the model bench judges it. Held at the other temperature it can lock near a window
-# end, where the quadratic through three points missed the extracted ring's slope by -36% to +82% (band 5
-# at ss and -40 C gave 123 against 192 MHz/V at 1.19 V), so its gain is the secant of two ring runs this
-# far apart about the locked VCTRL, inside the window.
+# A held band can lock near a window end, where the fit's quadratic missed the ring's slope (123 against
+# 192 MHz/V at 1.19 V, band 5 at ss and -40 C), so its gain is the secant of two ring runs this far apart
+# about its locked VCTRL. A band chosen at the loop's own temperature is judged on the fit's curve, as the
+# model bench judges it.
 GAIN_SPAN = 0.04
 
 
