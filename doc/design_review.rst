@@ -188,7 +188,7 @@ Before design work the plan was checked against the requirements by working conc
      - A CI run on the drawn VCO took about 520 CPU-minutes on a machine of this kind, and the loop bench had not finished in 45 minutes at any corner.
      - serious
      - The lock rows take the specification's two-run substitute, the whole transistor loop is a make target, the extracted-VCO benches are made cheaper, and CI must stay within 150 CPU-minutes where the yardstick (the osc bench of d36e39d at tt and 27 C) takes 314 s, scaled by the yardstick elsewhere, with no bench over 15 minutes a corner there.
-     - ``.ci/run`` prints the run's wall and CPU time with the yardstick's figure (``.ci/yardstick``), and every bench prints ``cpu_s``. The README records the run: the CI run of 2e0d4f9 took 87.0 CPU-minutes against a budget of 64 where the yardstick takes 134 s, with no bench over the 383 s a corner that this scaling allows, so the item stands open in ``signoff/pending`` (``ci-cpu-time``).
+     - ``.ci/run`` prints the run's wall and CPU time with the yardstick's figure (``.ci/yardstick``), and every bench prints ``cpu_s``. The README records the run: the CI run of 38babd1 took 153.8 CPU-minutes against a budget of 74 where the yardstick takes 155 s, with no bench over the 444 s a corner that this scaling allows, so the item stands open in ``signoff/pending`` (``ci-cpu-time``).
    * - Y1
      - Running the change detector's window inside the closed loop moves the ring about 0.7% under the loop, which leaves 130 to 200 ps after 1 us, while the model starts from one VCTRL offset.
      - serious

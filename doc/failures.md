@@ -302,16 +302,16 @@ The whole loop's lock error at tt moves with reltol, because PF's numerical drif
 
 ### Band hold over temperature (band_hold_hot, band_hold_cold)
 
-At ss the code chosen at -40 C keeps 3.70% of margin at 125 C and the code chosen at 125 C misses 640 MHz at -40 C by 0.27% (CI run of 2e0d4f9). The ring's drift at fixed current moves with the supply (Drift follows the supply), so one temperature slope of the band current cannot hold every process and supply corner. The three reworked cells of `doc/attempts/README.md` were the attempts, and the third is installed. In the behavioural loop at ss the drift of band 7 (+21.9% from -40 to 125 C) still leaves lock held through the ramp (`doc/crossings.md`), but without the row's 5% margin. The remedy is a regulated ring supply.
+At ss the code chosen at -40 C keeps 3.70% of margin at 125 C and the code chosen at 125 C misses 640 MHz at -40 C by 0.27% (CI runs of 2e0d4f9 and 38babd1). The ring's drift at fixed current moves with the supply (Drift follows the supply), so one temperature slope of the band current cannot hold every process and supply corner. The three reworked cells of `doc/attempts/README.md` were the attempts, and the third is installed. In the behavioural loop at ss the drift of band 7 (+21.9% from -40 to 125 C) still leaves lock held through the ramp (`doc/crossings.md`), but without the row's 5% margin. The remedy is a regulated ring supply.
 
 ### Held bandwidth at ff (bandwidth_high_held)
 
-N = 15 in band 1, chosen at 125 C at ff and held at -40 C, locks at 0.68 V, where the ring gives 768 MHz/V (the fit's curve 596), and ICP 16 gives 4.24 MHz against 4 MHz (model_held by hand on the extraction). The same entry serves band 1 at ss at 125 C, which holds 600 MHz near the top of its window and which the bandwidth_low row judges on the fit's curve (241 MHz/V). There ICP 16 gives 1.03 MHz, so the entry would need a bandwidth ratio of 4.12 where the rows allow 4. The attempts, each from the fits of `make trim`, were ICP 18 (the table centred over tt, ss and ff, 4.74 MHz at ff), ICP 16 (the code centred over the corners and the held cases at the common target, and the code of most headroom with the corners kept within their bounds, 4.24 MHz) and ICP 15 (4.02 MHz, with bandwidth_low at ss at 0.99 MHz, not installed). The ring itself gives 264 MHz/V at the ss case (two runs 40 mV apart at 1.17 V), which would leave ICP 14 inside both rows (1.02 and 3.76 MHz). The remedy is a tuning-curve model whose slope follows the ring near the window ends (`model-kvco-slope` in `signoff/pending`).
+N = 15 in band 1, chosen at 125 C at ff and held at -40 C, locks at 0.68 V, where the ring gives 768 MHz/V (the fit's curve 596), and ICP 16 gives 4.24 MHz against 4 MHz (model_held in the CI run of 38babd1). The same entry serves band 1 at ss at 125 C, which holds 600 MHz near the top of its window and which the bandwidth_low row judges on the fit's curve (241 MHz/V). There ICP 16 gives 1.03 MHz, so the entry would need a bandwidth ratio of 4.12 where the rows allow 4. The attempts, each from the fits of `make trim`, were ICP 18 (the table centred over tt, ss and ff, 4.74 MHz at ff), ICP 16 (the code centred over the corners and the held cases at the common target, and the code of most headroom with the corners kept within their bounds, 4.24 MHz) and ICP 15 (4.02 MHz, with bandwidth_low at ss at 0.99 MHz, not installed). The ring itself gives 264 MHz/V at the ss case (two runs 40 mV apart at 1.17 V), which would leave ICP 14 inside both rows (1.02 and 3.76 MHz). The remedy is a tuning-curve model whose slope follows the ring near the window ends (`model-kvco-slope` in `signoff/pending`).
 
 ### Jitter (jitter)
 
-The noise estimate gives 17.27 ps at ss against 15 ps (14.52 ps at tt, 14.59 ps at ff, CI run of 2e0d4f9). The ring's own noise is the largest share (14.1 ps at tt and 17.3 ps at ss alone, against its 8 ps budget). The three reworked cells of `doc/attempts/README.md` brought the bias noise from 42.8 to 16.3 Hz/rtHz at 1 MHz at tt, and between the CI runs of c1521e4 and 92bb215, which brought the trim centred over three corners, the estimate at ss fell from 18.90 to 17.27 ps. The ring's stages must be resized for lower flicker and thermal noise.
+The noise estimate gives 17.27 ps at ss against 15 ps (14.52 ps at tt, 14.59 ps at ff, CI runs of 2e0d4f9 and 38babd1). The ring's own noise is the largest share (14.1 ps at tt and 17.3 ps at ss alone, against its 8 ps budget). The three reworked cells of `doc/attempts/README.md` brought the bias noise from 42.8 to 16.3 Hz/rtHz at 1 MHz at tt, and between the CI runs of c1521e4 and 92bb215, which brought the trim centred over three corners, the estimate at ss fell from 18.90 to 17.27 ps. The ring's stages must be resized for lower flicker and thermal noise.
 
 ### CI time (ci-cpu-time)
 
-CI must stay within 150 CPU-minutes where the yardstick takes 314 s. The CI run of 2e0d4f9 took 87.0 CPU-minutes against a yardstick of 134 s, 1.36 times its budget of 64 CPU-minutes, down from 102.5 CPU-minutes and 1.7 times in the CI run of 92bb215. Every bench runs at the corners of its rows, and benches share no results, so the block fit is made 18 times a run (model, loop, noise and bringup at three corners, and the two circuit faults' reruns of the model bench), about a quarter of the whole. The attempts that were kept are the osc benches read over four periods in one ngspice process, the divider clocked from a kit-buffered source with its NDIV drivers cut to the flop's output stage, the loop bench's two-run substitute with KLU in its short run, the noise bench's source-stepped frozen ring, and the kicked points stopped at their last edge. The attempts tried and rejected, each with its figures above, are bypass, six steps a CKV period in the divider, start-up cases ended early, every statics option and order of the fit's sweep, the ring held in the statics and detector decks, a coarser settling step, and plain Newton on the frozen ring. A tuning point of the fit costs about 0.5 s of operating point and 2.0 s of transient, 93% of it device evaluation (model bench at tt on af97861).
+CI must stay within 150 CPU-minutes where the yardstick takes 314 s. The CI run of 2e0d4f9 took 87.0 CPU-minutes against a yardstick of 134 s, 1.36 times its budget of 64 CPU-minutes, down from 102.5 CPU-minutes and 1.7 times in the CI run of 92bb215. The CI run of 38babd1, which adds the model_held bench (882 CPU-s), took 153.8 CPU-minutes against a yardstick of 155 s, 2.08 times its budget of 74 CPU-minutes, and the benches it shares with the run of 2e0d4f9 took 1.3 to 1.9 times their CPU there, more than the yardstick moved. Every bench runs at the corners of its rows, and benches share no results, so the block fit is made 24 times a run (model, loop, noise and bringup at three corners, model_held twice at each, and the two circuit faults' reruns of the model bench), about a third of the whole. The attempts that were kept are the osc benches read over four periods in one ngspice process, the divider clocked from a kit-buffered source with its NDIV drivers cut to the flop's output stage, the loop bench's two-run substitute with KLU in its short run, the noise bench's source-stepped frozen ring, and the kicked points stopped at their last edge. The attempts tried and rejected, each with its figures above, are bypass, six steps a CKV period in the divider, start-up cases ended early, every statics option and order of the fit's sweep, the ring held in the statics and detector decks, a coarser settling step, and plain Newton on the frozen ring. A tuning point of the fit costs about 0.5 s of operating point and 2.0 s of transient, 93% of it device evaluation (model bench at tt on af97861).
