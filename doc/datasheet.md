@@ -18,7 +18,7 @@ Between ladclk_ctrl and the analog core run EN, BAND[2:0], ICP[4:0], NDIV[4:0], 
 
 ## Registers
 
-Addresses are byte addresses of 16-bit registers. An unaligned or unmapped address is refused with PSLVERR on read and write. A refused write changes nothing. The registers take transfers from the third rising edge of CKREF after RST_N rises, because the CKREF-domain reset is released through two flops. A transfer whose access phase ends on the first or second edge is ignored without PSLVERR, since PREADY is always high, so a write of DIVN there is lost and the loop locks at the reset value.
+Addresses are byte addresses of 16-bit registers. An unaligned or unmapped address is refused with PSLVERR on read and write. A refused write changes nothing. The registers take transfers from the third rising edge of CKREF after RST_N rises, because the CKREF-domain reset is released through two flops. A transfer whose access phase ends on the first or second edge is ignored without PSLVERR, since PREADY is always high, so a write of DIVN there is lost and the loop locks at the reset value, N = 16.
 
 | Address | Register | Bits | Reset | Access |
 |---|---|---|---|---|
