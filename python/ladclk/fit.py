@@ -463,7 +463,6 @@ class BlockFit:
                         kvco=self.kvco(band, target), n=ndiv, fref=self.fref)
 
 
-
 def park_choice(fit, bands, target):
     """The code the band search takes: frequency at VPARK nearest the target, ties to the higher code."""
     distance = {band: abs(fit.frequency(band, fit.vpark) - target) for band in bands}

@@ -88,19 +88,20 @@ def held_run(setup):
     setups = {temp: held.setup_at(setup, temp) for temp in held.ENDS}
     fits = {temp: fitting.characterize(setups[temp], kick=False) for temp in held.ENDS}
     figures = {"fit_cpu_s": cpu_seconds()}
-    holding, outside = held.inside(fits, held.cases(fits))
+    holding, _ = held.inside(fits, held.cases(fits))
     gains = {}
     for temp in held.ENDS:
         gains[temp], _ = held.ring_gains(setups[temp], fits[temp],
                                          [case for case in holding if case.held and case.at == temp])
-    rows, _ = held_points(fits, gains)
+    rows, outside = held_points(fits, gains)
     figures.update(loop_figures(rows))
     figures["held_points"] = sum(1 for row in rows if row["at"] != row["chosen"])
     for row in rows:
         if row["at"] != row["chosen"]:
             label = f"n{row['ndiv']}_b{row['band']}_{'cold' if row['at'] == held.COLD else 'hot'}"
             figures[f"kvco_{label}_mhz_per_v"] = row["kvco"] / 1e6
-            figures[f"kvco_{label}_fit_mhz_per_v"] = fits[row["at"]].kvco(row["band"], row["ndiv"] * fits[row["at"]].fref) / 1e6
+            fit = fits[row["at"]]
+            figures[f"kvco_{label}_fit_mhz_per_v"] = fit.kvco(row["band"], row["ndiv"] * fit.fref) / 1e6
 
     # a band that misses N x fref at the other end cannot lock there; band_hold_hot and band_hold_cold judge it
     figures["out_of_band"] = len(outside)
