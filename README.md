@@ -110,7 +110,7 @@ Configuration ladclk_vco, CI run of commit 38babd1:
 
 <!-- end of rows -->
 
-The tables above are those of the CI run of commit 38babd1 on a clean clone (`bash .ci/run` with an empty HOME on an 8-core machine of this kind), on the drawn VCO; the commits after it change documents, comments, the datasheet generator and its test only. It ended in SIGNOFF PASS for ladclk_vco and SIGNOFF OPEN for ladclk, with exit status 0. The same machine runs at different speeds over a day, so each CI run is set against the yardstick taken alone beside it. The run took 28.4 minutes of wall time and 153.8 CPU-minutes, children included, and the yardstick alone right after it took 155 s, so the run is over its budget of 150 × 155 / 314 = 74 CPU-minutes by a factor of 2.08 (`ci-cpu-time` in `signoff/pending`). The benches that this run shares with the CI run of 2e0d4f9 took 1.2 to 1.9 times their CPU there (startup 897 against 463 s), while the yardstick rose only from 134 to 155 s, so the machine's speed moved between the runs by more than the yardstick shows. Every bench stays within the 444 s a corner that the same scaling allows, the longest being startup at ff (439 s), then the loop at tt (381 s). The benches printed 1225 s for the divider over five corners, 978 s for osc over 17 runs, 1094 s for the loop, 897 s for startup, 882 s for model_held, 871 s for noise, 637 s for the model, 582 s for the bring-up, 302 s for the flow, 251 s for osc over nine runs in the VCO's own configuration and 113 s for osc_temp, and the two circuit faults' reruns of the model bench took 1173 s. Benches share no results, so the block fits are made again in the model, model_held, loop, noise and bringup benches and under each fault. The rows that are not met stand in `signoff/pending` with their figures: band hold at ss, where the ring drifts 11% and more from -40 to 125 C, jitter at ss, led by the ring's own noise, and the held bandwidth at ff, where one trim entry serves a held band of high gain at ff and a band of low gain at ss.
+The tables above are those of the CI run of commit 38babd1 on a clean clone (`bash .ci/run` with an empty HOME on an 8-core machine of this kind), on the drawn VCO; the commits after it change documents, comments, the datasheet generator and its test only. It ended in SIGNOFF PASS for ladclk_vco and SIGNOFF OPEN for ladclk, with exit status 0. The same machine runs at different speeds over a day, so each CI run is set against the yardstick taken alone beside it. The run took 28.4 minutes of wall time and 153.8 CPU-minutes, children included, and the yardstick alone right after it took 155 s, so the run is over its budget of 150 × 155 / 314 = 74 CPU-minutes by a factor of 2.08 (`ci-cpu-time` in `signoff/pending`). The benches that this run shares with the CI run of 2e0d4f9 took 1.2 to 1.9 times their CPU there (startup 897 against 463 s), while the yardstick rose only from 134 to 155 s, so the machine's speed moved between the runs by more than the yardstick shows. Every bench stays within the 444 s a corner that the same scaling allows, the longest being startup at ff (439 s), then the loop at tt (381 s). The CI run of 66e45cf an hour later, whose changes after 38babd1 are the datasheet generator, a tidy of model_held that reads its out-of-band cases once, and documents, gave the same rows in 35.7 minutes of wall time and 183.3 CPU-minutes against a yardstick of 227 s alone right after it, 1.69 times its budget of 108 CPU-minutes. The benches printed 1225 s for the divider over five corners, 978 s for osc over 17 runs, 1094 s for the loop, 897 s for startup, 882 s for model_held, 871 s for noise, 637 s for the model, 582 s for the bring-up, 302 s for the flow, 251 s for osc over nine runs in the VCO's own configuration and 113 s for osc_temp, and the two circuit faults' reruns of the model bench took 1173 s. Benches share no results, so the block fits are made again in the model, model_held, loop, noise and bringup benches and under each fault. The rows that are not met stand in `signoff/pending` with their figures: band hold at ss, where the ring drifts 11% and more from -40 to 125 C, jitter at ss, led by the ring's own noise, and the held bandwidth at ff, where one trim entry serves a held band of high gain at ff and a band of low gain at ss.
 
 The whole transistor loop from the 2.5 ns step, on the extracted VCO with the other blocks' schematics, from its make targets run side by side on commit 2e0d4f9 (`make loop-corners` and `make loop-tolerance`, four runs on an 8-core machine of this kind). Agreement is that of the model started in step with the transistor loop over the whole record. `make lock`, run alone on a clean clone of commit af97861 with an empty HOME, drew and extracted the layout and gave the same tt figures in 17.6 minutes of wall time and 1001 CPU-seconds (`/usr/bin/time`), and drew `doc/lock_tt.png`.
 

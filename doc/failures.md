@@ -314,4 +314,4 @@ The noise estimate gives 17.27 ps at ss against 15 ps (14.52 ps at tt, 14.59 ps 
 
 ### CI time (ci-cpu-time)
 
-CI must stay within 150 CPU-minutes where the yardstick takes 314 s. The CI run of 2e0d4f9 took 87.0 CPU-minutes against a yardstick of 134 s, 1.36 times its budget of 64 CPU-minutes, down from 102.5 CPU-minutes and 1.7 times in the CI run of 92bb215. The CI run of 38babd1, which adds the model_held bench (882 CPU-s), took 153.8 CPU-minutes against a yardstick of 155 s, 2.08 times its budget of 74 CPU-minutes, and the benches it shares with the run of 2e0d4f9 took 1.2 to 1.9 times their CPU there, more than the yardstick moved. Every bench runs at the corners of its rows, and benches share no results, so the block fit is made 24 times a run (model, loop, noise and bringup at three corners, model_held twice at each, and the two circuit faults' reruns of the model bench), about a third of the whole. The attempts that were kept are the osc benches read over four periods in one ngspice process, the divider clocked from a kit-buffered source with its NDIV drivers cut to the flop's output stage, the loop bench's two-run substitute with KLU in its short run, the noise bench's source-stepped frozen ring, and the kicked points stopped at their last edge. The attempts tried and rejected, each with its figures above, are bypass, six steps a CKV period in the divider, start-up cases ended early, every statics option and order of the fit's sweep, the ring held in the statics and detector decks, a coarser settling step, and plain Newton on the frozen ring. A tuning point of the fit costs about 0.5 s of operating point and 2.0 s of transient, 93% of it device evaluation (model bench at tt on af97861).
+CI must stay within 150 CPU-minutes where the yardstick takes 314 s. The CI run of 2e0d4f9 took 87.0 CPU-minutes against a yardstick of 134 s, 1.36 times its budget of 64 CPU-minutes, down from 102.5 CPU-minutes and 1.7 times in the CI run of 92bb215. The CI run of 38babd1, which adds the model_held bench (882 CPU-s), took 153.8 CPU-minutes against a yardstick of 155 s, 2.08 times its budget of 74 CPU-minutes, and the benches it shares with the run of 2e0d4f9 took 1.2 to 1.9 times their CPU there, more than the yardstick moved. The CI run of 66e45cf an hour later took 183.3 CPU-minutes against a yardstick of 227 s, 1.69 times its budget of 108 CPU-minutes, with model_held at 1153 CPU-s. Every bench runs at the corners of its rows, and benches share no results, so the block fit is made 24 times a run (model, loop, noise and bringup at three corners, model_held twice at each, and the two circuit faults' reruns of the model bench), about a third of the whole. The attempts that were kept are the osc benches read over four periods in one ngspice process, the divider clocked from a kit-buffered source with its NDIV drivers cut to the flop's output stage, the loop bench's two-run substitute with KLU in its short run, the noise bench's source-stepped frozen ring, and the kicked points stopped at their last edge. The attempts tried and rejected, each with its figures above, are bypass, six steps a CKV period in the divider, start-up cases ended early, every statics option and order of the fit's sweep, the ring held in the statics and detector decks, a coarser settling step, and plain Newton on the frozen ring. A tuning point of the fit costs about 0.5 s of operating point and 2.0 s of transient, 93% of it device evaluation (model bench at tt on af97861).
