@@ -3,12 +3,15 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
+from ladclk import fit as fitting
 from ladclk import held
-from ladclk.fit import BlockFit, park_choice
-from ladclk.held import COLD, HOT, Case, HeldError
-from ladclk.model import held_points, loop_figures
+from ladclk.fit import BlockFit
+from ladclk.held import COLD, HOT, Case, Gain, HeldError
+from ladclk.model import case_label, held_points, loop_figures
 
 POINTS = np.array([0.45, 0.85, 1.25])
+ROOM = 27.0
+FREF = 40e6
 
 
 def ring_fit(temp, step, bottom=400e6, span=(0.70, 1.0, 1.30)):
@@ -21,46 +24,188 @@ def ring_fit(temp, step, bottom=400e6, span=(0.70, 1.0, 1.30)):
                     band_current={band: 40e-6 for band in range(8)}, pump_up=pump, pump_down=pump, park_ohm=730.0)
 
 
-def ends(hot_scale=1.07):
+def ring_fits(hot_scale=1.07, span=(0.70, 1.0, 1.30)):
     # the ring runs faster hot, so that a band chosen hot ends high in its window cold
-    return {COLD: ring_fit(COLD, 1.10), HOT: ring_fit(HOT, 1.10, bottom=400e6 * hot_scale)}
+    middle = (1 + hot_scale) / 2
+    return {COLD: ring_fit(COLD, 1.10, span=span), ROOM: ring_fit(ROOM, 1.10, bottom=400e6 * middle, span=span),
+            HOT: ring_fit(HOT, 1.10, bottom=400e6 * hot_scale, span=span)}
 
 
-def test_cases_hold_each_end_choice_at_both_ends():
-    fits = ends()
-    found = held.cases(fits)
-    for ndiv in held.NDIVS:
-        for chosen in held.ENDS:
-            band = park_choice(fits[chosen], range(8), ndiv * 40e6)
-            for at in held.ENDS:
-                assert any(case.ndiv == ndiv and case.band == band and case.at == at for case in found)
+def park(fit):
+    return {band: fit.frequency(band, fit.vpark) for band in range(8)}
 
-    # one case for each N, band and temperature, a chosen one before a held one
+
+def found_cases(fits):
+    return held.cases(held.choices({temp: park(fit) for temp, fit in fits.items()}))
+
+
+def rising_park(counts, ndiv=15):
+    """Ring frequencies at VPARK that give the search these counts at N x fref."""
+    return {code: (value + 0.5) * ndiv * FREF / held.COUNT_CYCLES for code, value in counts.items()}
+
+
+# count and search
+
+def test_count_takes_the_whole_periods_in_the_gate():
+    assert held.count(15 * FREF, 15, FREF) == 32
+    assert held.count(15 * FREF * 0.999, 15, FREF) == 31
+    assert held.count(15 * FREF * 33 / 32, 15, FREF) == 33
+    assert held.count(15 * FREF * 33.99 / 32, 15, FREF) == 33
+    assert held.count(12 * FREF * 1.5, 12, FREF) == 48
+
+
+def test_search_halves_then_ends_where_the_neighbour_was_measured():
+    # 4 fast, 2 slow, 3 fast: code 2 was measured, so no fourth step
+    counts = {4: 40, 2: 30, 3: 33}
+    assert held.search(rising_park(counts), 15, FREF) == 3
+
+
+def test_search_ends_on_the_neighbour_step():
+    # 4, 2 and 1 all fast, so the last step runs code 0, which counts nearest 32
+    counts = {0: 31, 1: 34, 2: 37, 4: 44}
+    assert held.search(rising_park(counts), 15, FREF) == 0
+
+    # and keeps code 1 where code 0 counts further off
+    counts[0] = 28
+    assert held.search(rising_park(counts), 15, FREF) == 1
+
+
+@pytest.mark.parametrize("counts, code", [({4: 31, 6: 35, 5: 33}, 5), ({4: 33, 2: 29, 3: 31}, 4)])
+def test_search_ties_go_to_the_higher_code(counts, code):
+    assert held.search(rising_park(counts), 15, FREF) == code
+
+
+def test_search_refuses_a_code_never_run():
+    with pytest.raises(HeldError, match="code 0"):
+        held.search(rising_park({1: 34, 2: 37, 4: 44}), 15, FREF)
+    with pytest.raises(HeldError, match="code 4"):
+        held.search(rising_park({code: 32 for code in range(8) if code != 4}), 15, FREF)
+
+
+def test_search_of_a_rising_ring_takes_the_code_nearest_the_target_count():
+    rng = np.random.default_rng(7)
+    for _ in range(200):
+        frequencies = np.cumsum(rng.uniform(20e6, 120e6, 8)) + rng.uniform(300e6, 700e6)
+        parked = dict(enumerate(frequencies))
+        for ndiv in held.NDIVS:
+            counts = {code: held.count(value, ndiv, FREF) for code, value in parked.items()}
+            nearest = min(counts, key=lambda code: (abs(counts[code] - held.TARGET_COUNT), -code))
+            assert held.search(parked, ndiv, FREF) == nearest
+
+
+def test_choices_search_every_ratio_at_every_temperature():
+    fits = ring_fits()
+    chosen = held.choices({temp: park(fit) for temp, fit in fits.items()})
+    assert set(chosen) == set(fits)
+    for temp, fit in fits.items():
+        assert set(chosen[temp]) == set(held.NDIVS)
+        assert all(chosen[temp][ndiv] == held.search(park(fit), ndiv, FREF) for ndiv in held.NDIVS)
+
+    # the faster ring hot takes a lower code for some N
+    assert any(chosen[HOT][ndiv] < chosen[COLD][ndiv] for ndiv in held.NDIVS)
+
+
+# cases
+
+def test_cases_hold_each_temperature_choice_at_every_temperature():
+    chosen = {temp: {ndiv: 3 for ndiv in held.NDIVS} for temp in held.TEMPS}
+    chosen[COLD][15], chosen[ROOM][15], chosen[HOT][15] = 5, 4, 4
+    found = held.cases(chosen)
+
+    # one case for each N, band and temperature
     keys = [(case.ndiv, case.band, case.at) for case in found]
     assert len(keys) == len(set(keys))
+    for ndiv in held.NDIVS:
+        bands = {chosen[temp][ndiv] for temp in held.TEMPS}
+        assert {(case.band, case.at) for case in found if case.ndiv == ndiv} == {
+            (band, at) for band in bands for at in held.TEMPS}
+
+    # held exactly where the search took another band, naming a temperature that took it
     for case in found:
-        if case.held:
-            assert park_choice(fits[case.at], range(8), case.ndiv * 40e6) != case.band
+        assert case.held == (chosen[case.at][case.ndiv] != case.band)
+        assert chosen[case.chosen][case.ndiv] == case.band
+    assert {(case.band, case.chosen, case.at) for case in found if case.ndiv == 15} == {
+        (5, COLD, COLD), (5, COLD, ROOM), (5, COLD, HOT), (4, ROOM, COLD), (4, ROOM, ROOM), (4, HOT, HOT)}
 
 
-def test_a_band_chosen_at_both_ends_is_never_marked_held():
-    fits = {COLD: ring_fit(COLD, 1.10), HOT: ring_fit(HOT, 1.10)}
-    assert not any(case.held for case in held.cases(fits))
+def test_a_band_chosen_at_every_temperature_is_never_marked_held():
+    chosen = {temp: {ndiv: ndiv - 12 for ndiv in held.NDIVS} for temp in held.TEMPS}
+    found = held.cases(chosen)
+    assert len(found) == len(held.NDIVS) * len(held.TEMPS)
+    assert not any(case.held for case in found)
 
 
-def test_cases_refuse_a_missing_end():
+def test_cases_from_the_search_over_three_temperatures():
+    fits = ring_fits()
+    found = found_cases(fits)
+    assert {case.at for case in found} == set(held.TEMPS)
+    assert any(case.held for case in found)
+    for case in found:
+        assert case.held == (held.search(park(fits[case.at]), case.ndiv, FREF) != case.band)
+
+
+def test_cases_refuse_no_temperatures():
     with pytest.raises(HeldError):
-        held.cases({COLD: ring_fit(COLD, 1.10)})
-    with pytest.raises(HeldError):
-        held.cases({COLD: ring_fit(COLD, 1.10), 27.0: ring_fit(27.0, 1.10)})
+        held.cases({})
 
+
+# setup
+
+def test_setup_at_rewrites_the_temperature(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ss\n.option seed=1\n.temp 125\n.param vdd=1.71\n")
+    setup = SimpleNamespace(header=header, folder=tmp_path, vdd=1.71)
+    moved = held.setup_at(setup, COLD)
+    assert moved.folder == tmp_path / "t-40"
+    assert ".temp -40\n" in moved.header.read_text()
+    assert ".temp 125" not in moved.header.read_text()
+    assert ".param vdd=1.71\n" in moved.header.read_text() and moved.vdd == 1.71
+    assert setup.header == header and ".temp 125" in header.read_text()
+
+
+def test_setup_at_rewrites_the_supply_too(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ff\n.temp 27\n.param vdd=1.71\n.option seed=1\n")
+    setup = SimpleNamespace(header=header, folder=tmp_path, vdd=1.71)
+    moved = held.setup_at(setup, HOT, vdd=1.89)
+    assert moved.folder == tmp_path / "v1.89_t125"
+    text = moved.header.read_text()
+    assert ".temp 125\n" in text and ".param vdd=1.89\n" in text
+    assert ".param vdd=1.71" not in text and ".option seed=1" in text
+    assert moved.vdd == 1.89 and setup.vdd == 1.71
+    assert (moved.folder / ".spiceinit").read_text() == "set num_threads=1\n"
+    assert ".param vdd=1.71" in header.read_text()
+
+
+@pytest.mark.parametrize("text", ["* no temperature\n.param vdd=1.71\n", ".temp 27\n.temp 125\n.param vdd=1.71\n",
+                                  "* no supply\n.temp 27\n", ".temp 27\n.param vdd=1.71\n.param vdd=1.89\n"])
+def test_setup_at_refuses_a_header_without_one_temperature_and_supply(tmp_path, text):
+    header = tmp_path / "header.spice"
+    header.write_text(text)
+    with pytest.raises(HeldError):
+        held.setup_at(SimpleNamespace(header=header, folder=tmp_path, vdd=1.71), HOT, vdd=1.89)
+
+
+def test_held_fit_spans_the_codes_the_search_takes(monkeypatch):
+    calls = []
+
+    def characterize(setup, **options):
+        calls.append(options)
+        return "fit"
+
+    monkeypatch.setattr(fitting, "characterize", characterize)
+    chosen = {COLD: {12: 2, 18: 5}, ROOM: {12: 1, 18: 4}, HOT: {12: 1, 18: 3}}
+    assert held.held_fit(SimpleNamespace(), chosen) == "fit"
+    assert calls == [{"bands": range(1, 6), "kick": False, "reach": held.FIT_REACH}]
+
+
+# ring gain
 
 @pytest.mark.parametrize("bottom, ndiv, end", [(400e6, 15, None), (389e6, 18, "top"), (478e6, 12, "bottom")])
-def test_gain_points_span_the_locked_vctrl_inside_the_window(bottom, ndiv, end):
+def test_gain_points_span_the_centre_inside_the_window(bottom, ndiv, end):
     fit = ring_fit(COLD, 1.10, bottom=bottom)
-    case = Case(ndiv=ndiv, band=0, chosen=HOT, at=COLD)
-    locked = fit.vctrl_for(0, ndiv * 40e6)
-    first, second = held.gain_points(case, fit)
+    locked = fit.vctrl_for(0, ndiv * FREF)
+    first, second = held.gain_points(fit, 0, locked)
     assert second - first == pytest.approx(held.GAIN_SPAN)
     assert POINTS[0] <= first < second <= POINTS[-1]
     if end is None:
@@ -71,23 +216,116 @@ def test_gain_points_span_the_locked_vctrl_inside_the_window(bottom, ndiv, end):
         assert locked < POINTS[0] + held.GAIN_SPAN / 2 and first == pytest.approx(POINTS[0])
 
 
-def test_setup_at_rewrites_the_temperature(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text("* ss\n.option seed=1\n.temp 125\n.param vdd=1.71\n")
-    setup = SimpleNamespace(header=header, folder=tmp_path, vdd=1.71)
-    moved = held.setup_at(setup, COLD)
-    assert moved.folder == tmp_path / "t-40"
-    assert ".temp -40\n" in moved.header.read_text()
-    assert ".temp 125" not in moved.header.read_text()
-    assert setup.header == header and ".temp 125" in header.read_text()
+def test_gain_points_clamp_a_centre_outside_the_window():
+    fit = ring_fit(COLD, 1.10)
+    assert held.gain_points(fit, 3, 1.6) == pytest.approx((POINTS[-1] - held.GAIN_SPAN, POINTS[-1]))
+    assert held.gain_points(fit, 3, 0.1) == pytest.approx((POINTS[0], POINTS[0] + held.GAIN_SPAN))
 
 
-@pytest.mark.parametrize("text", ["* no temperature\n", ".temp 27\n.temp 125\n"])
-def test_setup_at_refuses_a_header_without_one_temperature(tmp_path, text):
-    header = tmp_path / "header.spice"
-    header.write_text(text)
+def test_lock_estimate_between_the_runs_that_bracket_the_target():
+    runs = [(1.2, 600e6), (0.9, 480e6), (1.04, 520e6), (1.0, 500e6)]
+    assert held.lock_estimate(runs, 510e6) == pytest.approx(1.02)
+    assert held.lock_estimate(runs, 540e6) == pytest.approx(1.08)
+    assert held.lock_estimate(runs, 520e6) == pytest.approx(1.04)
+
+
+def test_lock_estimate_extrapolates_from_the_two_runs_nearest_the_target():
+    runs = [(0.8, 400e6), (1.04, 520e6), (1.0, 500e6)]
+    assert held.lock_estimate(runs, 540e6) == pytest.approx(1.08)
+    assert held.lock_estimate(runs, 380e6) == pytest.approx(0.76)
+    assert held.lock_estimate(runs[::-1], 540e6) == pytest.approx(1.08)
+
+
+def fake_ring(monkeypatch, ring, cpu=1.5):
+    """Ring runs read from `ring(band, VCTRL, round)` in place of ngspice; returns the decks' names."""
+    names = []
+
+    def run(folder, name, deck):
+        names.append(name)
+        return cpu
+
+    def read(setup, fit, pairs):
+        return {key: [(vctrl, ring(key[1], vctrl, len(names))) for vctrl in pair] for key, pair in pairs.items()}
+
+    monkeypatch.setattr(held, "run_ngspice", run)
+    monkeypatch.setattr(held, "gain_deck", lambda setup, fit, pairs: "")
+    monkeypatch.setattr(held, "read_pairs", read)
+    return names
+
+
+def linear_ring(fit, scale):
+    # the fixture's bands are straight, so the ring is the fit's line carried past the window
+    def ring(band, vctrl, number):
+        curve = fit.curve(band)
+        slope = (curve.high - curve.low) / (POINTS[-1] - POINTS[0])
+        return scale * (curve.low + slope * (vctrl - POINTS[0]))
+    return ring
+
+
+def test_ring_gains_recentre_a_pair_that_misses_the_lock(tmp_path, monkeypatch):
+    fit = ring_fit(COLD, 1.10)
+    ring = linear_ring(fit, 1.03)
+    names = fake_ring(monkeypatch, ring)
+    cases = [Case(15, 0, HOT, COLD), Case(16, 1, COLD, COLD)]
+    gains, cpu = held.ring_gains(SimpleNamespace(folder=tmp_path), fit, cases)
+    assert set(gains) == {(15, 0), (16, 1)}
+    assert names == ["held_gain", "held_gain2"] and cpu == pytest.approx(3.0)
+    for (ndiv, band), found in gains.items():
+        assert found.rounds == 2
+        assert ring(band, found.vctrl, 0) == pytest.approx(ndiv * FREF)
+        assert found.kvco == pytest.approx(ring(band, 1.0, 0) - ring(band, 0.0, 0))
+        assert abs(found.vctrl - fit.vctrl_for(band, ndiv * FREF)) > held.GAIN_SPAN / 2
+
+
+def test_ring_gains_take_the_first_pair_that_spans_the_lock(tmp_path, monkeypatch):
+    fit = ring_fit(COLD, 1.10)
+    names = fake_ring(monkeypatch, linear_ring(fit, 1.0))
+    gains, cpu = held.ring_gains(SimpleNamespace(folder=tmp_path), fit, [Case(15, 0, COLD, COLD)])
+    assert names == ["held_gain"] and cpu == pytest.approx(1.5)
+    assert gains[(15, 0)].rounds == 1
+    assert gains[(15, 0)].vctrl == pytest.approx(fit.vctrl_for(0, 15 * FREF))
+    assert gains[(15, 0)].kvco == pytest.approx(fit.kvco(0, 15 * FREF))
+
+
+def test_ring_gains_keep_the_end_pair_for_a_lock_past_the_window(tmp_path, monkeypatch):
+    fit = ring_fit(COLD, 1.10)
+    ring = linear_ring(fit, 0.95)
+    fake_ring(monkeypatch, ring)
+    gains, _ = held.ring_gains(SimpleNamespace(folder=tmp_path), fit, [Case(18, 0, HOT, COLD)])
+    found = gains[(18, 0)]
+    assert found.rounds == 2
+    assert found.vctrl > POINTS[-1]
+    assert ring(0, found.vctrl, 0) == pytest.approx(18 * FREF)
+
+
+def test_ring_gains_refuse_a_falling_ring(tmp_path, monkeypatch):
+    fit = ring_fit(COLD, 1.10)
+    fake_ring(monkeypatch, lambda band, vctrl, number: 900e6 - 100e6 * vctrl)
+    with pytest.raises(HeldError, match="falls"):
+        held.ring_gains(SimpleNamespace(folder=tmp_path), fit, [Case(15, 0, HOT, COLD)])
+
+
+def test_ring_gains_fail_where_the_lock_keeps_moving(tmp_path, monkeypatch):
+    fit = ring_fit(COLD, 1.10)
+    rising = linear_ring(fit, 1.0)
+    fake_ring(monkeypatch, lambda band, vctrl, number: rising(band, vctrl, number) * (1 + 0.05 * number))
+    with pytest.raises(HeldError, match="moved outside"):
+        held.ring_gains(SimpleNamespace(folder=tmp_path), fit, [Case(15, 0, HOT, COLD)])
+
+
+def test_ring_gains_refuse_cases_at_another_temperature(tmp_path):
+    fit = ring_fit(COLD, 1.10)
+    assert held.ring_gains(SimpleNamespace(folder=tmp_path), fit, []) == ({}, 0.0)
     with pytest.raises(HeldError):
-        held.setup_at(SimpleNamespace(header=header, folder=tmp_path), HOT)
+        held.ring_gains(SimpleNamespace(folder=tmp_path), fit, [Case(16, 3, COLD, HOT)])
+
+
+def test_gain_takes_the_ring_gain_of_every_case():
+    gains = {(15, 2): Gain(310e6, 0.9, 1), (16, 2): Gain(290e6, 1.1, 2)}
+    assert held.gain(Case(15, 2, COLD, COLD), gains) == 310e6
+    assert held.gain(Case(16, 2, HOT, COLD), gains) == 290e6
+    with pytest.raises(HeldError, match="no ring gain"):
+        held.gain(Case(17, 2, COLD, COLD), gains)
 
 
 def test_shortfall_on_either_side_of_the_band():
@@ -99,29 +337,27 @@ def test_shortfall_on_either_side_of_the_band():
         held.shortfall_pct(fit, 0, (top + bottom) / 2)
 
 
-def test_ring_gains_refuse_cases_at_another_temperature(tmp_path):
-    fit = ring_fit(COLD, 1.10)
-    assert held.ring_gains(SimpleNamespace(folder=tmp_path), fit, []) == ({}, 0.0)
-    with pytest.raises(HeldError):
-        held.ring_gains(SimpleNamespace(folder=tmp_path), fit, [Case(16, 3, COLD, HOT)])
+# loop over the cases
+
+def gains_for(fits, found, held_kvco):
+    """The fit's own gain for a band chosen where it runs, and `held_kvco` for a held one."""
+    holding, _ = held.inside(fits, found)
+    gains = {temp: {} for temp in fits}
+    for case in holding:
+        fit = fits[case.at]
+        kvco = held_kvco if case.held else fit.kvco(case.band, case.ndiv * FREF)
+        gains[case.at][(case.ndiv, case.band)] = Gain(kvco, fit.vctrl_for(case.band, case.ndiv * FREF), 1)
+    return gains
 
 
-def gains_for(fits, value):
-    holding, _ = held.inside(fits, held.cases(fits))
-    return {temp: {(case.ndiv, case.band): value for case in holding if case.held and case.at == temp}
-            for temp in held.ENDS}
-
-
-def fit_gain(fits, row):
-    return fits[row["at"]].kvco(row["band"], row["ndiv"] * 40e6)
-
-
-def test_held_points_take_the_ring_gain_of_a_held_band_and_name_the_worst_case():
-    fits = ends()
+def test_held_points_take_the_ring_gain_of_every_case_and_name_the_worst():
+    fits = ring_fits()
+    found = found_cases(fits)
 
     # held bands with a third of the fit's gain set the narrowest loop
-    rows, _ = held_points(fits, gains_for(fits, 150e6), lambda ndiv, band: 12)
-    assert all(row["kvco"] == (150e6 if row["at"] != row["chosen"] else fit_gain(fits, row)) for row in rows)
+    gains = gains_for(fits, found, 150e6)
+    rows, _ = held_points(fits, gains, found, lambda ndiv, band: 12)
+    assert all(row["kvco"] == gains[row["at"]][(row["ndiv"], row["band"])].kvco for row in rows)
     narrow = min(rows, key=lambda row: row["bandwidth"])
     assert narrow["at"] != narrow["chosen"]
     figures = loop_figures(rows)
@@ -129,31 +365,46 @@ def test_held_points_take_the_ring_gain_of_a_held_band_and_name_the_worst_case()
     assert (figures["bw_min_at_c"], figures["bw_min_chosen_c"]) == (narrow["at"], narrow["chosen"])
 
     # with five times the fit's gain they set the widest, and a band chosen where it runs the narrowest
-    rows, _ = held_points(fits, gains_for(fits, 2500e6), lambda ndiv, band: 12)
+    rows, _ = held_points(fits, gains_for(fits, found, 2500e6), found, lambda ndiv, band: 12)
     wide = max(rows, key=lambda row: row["bandwidth"])
     narrow = min(rows, key=lambda row: row["bandwidth"])
     assert wide["at"] != wide["chosen"] and narrow["at"] == narrow["chosen"]
 
 
-def test_a_held_band_without_its_ring_gain_fails():
-    fits = ends()
-    gains = gains_for(fits, 300e6)
-    dropped = next(iter(gains[COLD]))
-    del gains[COLD][dropped]
+def test_held_points_judge_only_the_cases_given():
+    fits = ring_fits()
+    found = [case for case in found_cases(fits) if case.at == ROOM]
+    rows, outside = held_points(fits, gains_for(fits, found, 300e6), found, lambda ndiv, band: 12)
+    assert {row["at"] for row in rows} == {ROOM}
+    assert len(rows) + len(outside) == len(found)
+
+
+@pytest.mark.parametrize("held_case", [True, False])
+def test_a_case_without_its_ring_gain_fails(held_case):
+    fits = ring_fits()
+    found = found_cases(fits)
+    gains = gains_for(fits, found, 300e6)
+    dropped = next(case for case in held.inside(fits, found)[0] if case.held == held_case)
+    del gains[dropped.at][(dropped.ndiv, dropped.band)]
     with pytest.raises(HeldError, match="no ring gain"):
-        held_points(fits, gains, lambda ndiv, band: 12)
+        held_points(fits, gains, found, lambda ndiv, band: 12)
+
+
+def test_case_labels_name_both_temperatures():
+    assert case_label(15, 4, COLD, HOT) == "n15_b4_cm40_at125"
+    assert case_label(12, 0, ROOM, COLD) == "n12_b0_c27_atm40"
 
 
 def test_a_band_that_misses_the_frequency_held_is_listed_not_judged():
     # hot runs 20% faster than cold, more than a band reaches above VPARK, so a band chosen hot misses
     # N x fref cold
-    narrow = (0.85, 1.0, 1.15)
-    fits = {COLD: ring_fit(COLD, 1.10, span=narrow), HOT: ring_fit(HOT, 1.10, bottom=480e6, span=narrow)}
-    holding, outside = held.inside(fits, held.cases(fits))
+    fits = ring_fits(hot_scale=1.20, span=(0.85, 1.0, 1.15))
+    found = found_cases(fits)
+    holding, outside = held.inside(fits, found)
     assert any(case.held for case in outside)
     for case in outside:
-        assert not fits[case.at].holds(case.band, case.ndiv * 40e6)
-    rows, missing = held_points(fits, gains_for(fits, 400e6), lambda ndiv, band: 12)
+        assert not fits[case.at].holds(case.band, case.ndiv * FREF)
+    rows, missing = held_points(fits, gains_for(fits, found, 400e6), found, lambda ndiv, band: 12)
     assert missing == outside
     assert len(rows) == len(holding)
     assert not any((row["ndiv"], row["band"], row["at"]) == (case.ndiv, case.band, case.at)

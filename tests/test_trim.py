@@ -1,13 +1,15 @@
 import math
 import re
+from concurrent.futures import Future
 
 import numpy as np
 import pytest
 
-from ladclk import trim
+from ladclk import held, trim
 from ladclk.fit import BlockFit
 from ladclk.trim import (Entry, Generator, Point, TrimError, band_gain, calfail_bounds, centred_code, entry,
-                         headroom, icp_for, nearest_code, reach, render_svh, render_table, with_bounds)
+                         headroom, icp_for, nearest_code, reach, render_svh, render_table, room,
+                         with_bounds)
 
 POINTS = np.array([0.446, 0.846, 1.246])
 
@@ -307,47 +309,115 @@ def held_case(name, fit, ndiv, band, scale):
     return trim.HeldCase(name, fit, scale * kvco)
 
 
-def test_an_entry_inside_the_bounds_with_its_held_cases_keeps_its_centred_code():
-    fit = flat_fit()
-    generator = Generator({"tt": fit}, {(15, 4): [held_case("tt -40 C", fit, 15, 4, 1.2)]})
+def entry_room(generator, key, code):
+    points = [generator.point(corner, *key, code) for corner in generator.held[key]]
+    points += [generator.held_point(case, *key, code) for case in generator.held_cases[key]]
+    return room(points)
+
+
+def sized_code(fit, scales, key=(15, 4)):
+    cases = [held_case(f"tt 1.71 V {temp:g} C", fit, *key, scale) for temp, scale in zip(held.TEMPS, scales)]
+    generator = Generator({"tt": fit}, {key: cases})
     centred = generator.table(1.2e6)
-    rows = generator.sized(centred)
-    assert rows[(15, 4)].code == centred[(15, 4)].code
-    assert rows[(15, 4)].over == ("tt -40 C",)
-    assert all(rows[key] == centred[key] for key in rows if key != (15, 4))
+    return generator, centred[key].code, generator.sized(centred)[key].code
 
 
-def test_a_held_case_below_the_bounds_raises_the_code_with_the_corners_kept_inside():
+def test_room_names_the_worst_point_in_either_order():
+    inside = Point(crossover=1.2e6, bandwidth=2.0e6, margin=57.0)
+    assert room([inside]) == pytest.approx(math.radians(7.0))
+    narrow = Point(crossover=0.5e6, bandwidth=0.9e6, margin=60.0)
+    assert room([inside, narrow]) == pytest.approx(math.log(0.9))
+    assert room([narrow, inside]) == pytest.approx(math.log(0.9))
+    wide = Point(crossover=2.5e6, bandwidth=4.4e6, margin=60.0)
+    assert room([wide, inside]) == pytest.approx(math.log(4.0 / 4.4))
+    flat = Point(crossover=1.2e6, bandwidth=2.0e6, margin=48.0)
+    assert room([inside, flat]) == pytest.approx(math.radians(-2.0))
+
+
+def test_room_takes_the_rows_bounds_not_the_aim():
+    # inside 1 to 4 MHz and 50 degrees, outside the aim on bandwidth, crossover and margin
+    point = Point(crossover=0.6e6, bandwidth=1.1e6, margin=52.0)
+    assert room([point]) == pytest.approx(min(math.log(1.1), math.radians(2.0)))
+    assert headroom([point]) < 0 < room([point])
+
+
+def test_an_entry_inside_the_bounds_with_its_held_cases_still_moves_to_the_most_room():
     fit = flat_fit()
-    generator = Generator({"tt": fit}, {(15, 4): [held_case("tt -40 C", fit, 15, 4, 0.4)]})
-    centred = generator.table(1.2e6)
-    code = generator.sized(centred)[(15, 4)].code
-    assert code > centred[(15, 4)].code
-    own = generator.point("tt", 15, 4, code)
-    weak = generator.held_point(generator.held_cases[(15, 4)][0], 15, 4, code)
-    assert trim.within_limits(own) and trim.within_limits(weak)
+    generator, centred, code = sized_code(fit, [1.2])
+    case = generator.held_cases[(15, 4)][0]
+    assert trim.within_limits(generator.point("tt", 15, 4, centred))
+    assert trim.within_limits(generator.held_point(case, 15, 4, centred))
+    assert code != centred
+    assert entry_room(generator, (15, 4), code) == max(entry_room(generator, (15, 4), other) for other in trim.CODES)
 
-    # the most headroom over both: one code either way leaves one of them with less
-    room = headroom([own, weak])
+    table = generator.table(1.2e6)
+    rows = generator.sized(table)
+    assert rows[(15, 4)].over == ("tt 1.71 V -40 C",)
+    assert rows[(15, 4)].held == ("tt",)
+    assert all(rows[key] == table[key] for key in rows if key != (15, 4))
+
+
+def test_a_held_case_below_the_bounds_raises_the_code_to_the_most_room():
+    fit = flat_fit()
+    generator, centred, code = sized_code(fit, [0.4])
+    case = generator.held_cases[(15, 4)][0]
+    assert not trim.within_limits(generator.held_point(case, 15, 4, centred))
+    assert code > centred
+    assert trim.within_limits(generator.point("tt", 15, 4, code))
+    assert trim.within_limits(generator.held_point(case, 15, 4, code))
+
+    # one code either way leaves the corner or the case with less room
     for other in (code - 1, code + 1):
-        points = [generator.point("tt", 15, 4, other),
-                  generator.held_point(generator.held_cases[(15, 4)][0], 15, 4, other)]
-        assert headroom(points) <= room
+        assert entry_room(generator, (15, 4), other) < entry_room(generator, (15, 4), code)
 
 
 @pytest.mark.parametrize("scale", [0.15, 6.0])
-def test_a_held_case_out_of_reach_never_takes_the_corners_outside_the_bounds(scale):
+def test_a_held_case_out_of_reach_may_take_the_corners_outside_the_bounds(scale):
     fit = flat_fit()
-    generator = Generator({"tt": fit}, {(15, 4): [held_case("tt 125 C", fit, 15, 4, scale)]})
-    code = generator.sized(generator.table(1.2e6))[(15, 4)].code
-    assert trim.within_limits(generator.point("tt", 15, 4, code))
-    assert not trim.within_limits(generator.held_point(generator.held_cases[(15, 4)][0], 15, 4, code))
+    generator, centred, code = sized_code(fit, [scale])
+    case = generator.held_cases[(15, 4)][0]
+    assert trim.within_limits(generator.point("tt", 15, 4, centred))
+    assert not trim.within_limits(generator.point("tt", 15, 4, code))
+    assert not trim.within_limits(generator.held_point(case, 15, 4, code))
+    assert (code > centred) == (scale < 1)
+    assert entry_room(generator, (15, 4), code) == max(entry_room(generator, (15, 4), other) for other in trim.CODES)
+
+
+def test_a_weak_and_a_strong_case_on_one_entry_land_between_them():
+    fit = flat_fit()
+    _, _, weak = sized_code(fit, [0.5])
+    _, _, strong = sized_code(fit, [1.8])
+    generator, centred, code = sized_code(fit, [0.5, 1.8])
+    assert strong < code < weak
+    assert code != centred
+    assert entry_room(generator, (15, 4), code) == max(entry_room(generator, (15, 4), other) for other in trim.CODES)
+
+    # the weak case alone is too narrow at the centred code, and both fit at the shared one
+    low, high = generator.held_cases[(15, 4)]
+    assert generator.held_point(low, 15, 4, centred).bandwidth < trim.BANDWIDTH_LIMIT[0]
+    assert all(trim.within_limits(generator.held_point(case, 15, 4, code)) for case in (low, high))
+
+
+def test_sized_ties_go_to_the_code_nearest_the_centred_one():
+    fit = flat_fit()
+    generator = Generator({"tt": fit}, {(15, 4): [held_case("tt 1.71 V -40 C", fit, 15, 4, 1.0)]})
+    centred = generator.table(1.2e6)
+    assert centred[(15, 4)].code > 8
+
+    # codes 5 to 8 share the most room, so the one nearest the centred code wins
+    generator.point = lambda corner, ndiv, band, code: Point(1.2e6, 2.0e6, 60.0)
+    generator.held_point = lambda case, ndiv, band, code: Point(1.2e6, 2.0e6 if 5 <= code <= 8 else 0.9e6, 60.0)
+    assert generator.sized(centred)[(15, 4)].code == 8
+
+    # every code alike keeps the centred one
+    generator.held_point = lambda case, ndiv, band, code: Point(1.2e6, 0.9e6, 60.0)
+    assert generator.sized(centred)[(15, 4)].code == centred[(15, 4)].code
 
 
 def test_held_cases_take_no_part_in_the_target():
     fit = flat_fit()
     alone = Generator({"tt": fit}).choose(np.geomspace(0.5e6, 3.0e6, 40))
-    both = Generator({"tt": fit}, {(15, 4): [held_case("tt -40 C", fit, 15, 4, 0.4)]}).choose(
+    both = Generator({"tt": fit}, {(15, 4): [held_case("tt 1.71 V -40 C", fit, 15, 4, 0.4)]}).choose(
         np.geomspace(0.5e6, 3.0e6, 40))
     assert alone[0] == both[0] and alone[1] == both[1]
 
@@ -355,12 +425,97 @@ def test_held_cases_take_no_part_in_the_target():
 def test_a_held_case_for_an_entry_the_table_lacks_fails():
     fit = flat_fit()
     with pytest.raises(TrimError):
-        Generator({"tt": fit}, {(19, 4): [held_case("tt -40 C", fit, 15, 4, 1.0)]})
+        Generator({"tt": fit}, {(19, 4): [held_case("tt 1.71 V -40 C", fit, 15, 4, 1.0)]})
 
 
 def test_the_table_lists_the_entries_sized_over_held_cases():
-    rows = {(12, 0): Entry(9, ("tt",)), (12, 1): Entry(7, ("tt",), "", ("ss -40 C", "ss 125 C"))}
+    rows = {(12, 0): Entry(9, ("tt",)), (12, 1): Entry(7, ("tt",), "", ("ss 1.71 V -40 C", "ss 1.89 V 125 C"))}
     namespace = {}
     exec(render_table(rows, 1.2e6, ("tt",), {"tt": (20e-6, 40e-6)}, True), namespace)
-    assert namespace["HELD_CASES"] == {(12, 1): ("ss -40 C", "ss 125 C")}
+    assert namespace["HELD_CASES"] == {(12, 1): ("ss 1.71 V -40 C", "ss 1.89 V 125 C")}
     assert namespace["ICP"] == {(12, 0): 9, (12, 1): 7}
+
+
+class InlinePool:
+    """Runs each job at once, in place of the process pool."""
+
+    def submit(self, function, *args):
+        future = Future()
+        future.set_result(function(*args))
+        return future
+
+    def map(self, function, *iterables):
+        return list(map(function, *iterables))
+
+
+def fake_grid(monkeypatch, hot=None):
+    """The grid's runs in place of ngspice: the ring at VPARK 4% faster a step up the temperature range,
+    flat fits, and a ring gain that names the temperature; returns the calls of each."""
+    calls = {"fit": [], "gain": []}
+    fits = {}
+
+    def park_grid(corner, vdd, temp):
+        return {code: 520e6 * 1.04 ** held.TEMPS.index(temp) * 1.1 ** code for code in trim.BANDS}
+
+    def fit_grid(corner, vdd, temp, chosen):
+        calls["fit"].append((corner, vdd, temp, chosen))
+        fits[(corner, vdd, temp)] = hot if hot is not None and temp == held.HOT else flat_fit(corner=corner)
+        return fits[(corner, vdd, temp)], False
+
+    def gains_at(corner, vdd, temp, fit, cases):
+        calls["gain"].append((corner, vdd, temp, fit, list(cases)))
+        return {(case.ndiv, case.band): held.Gain(300e6 + 1e6 * temp, 0.85, 1) for case in cases}
+
+    monkeypatch.setattr(trim, "park_grid", park_grid)
+    monkeypatch.setattr(trim, "fit_grid", fit_grid)
+    monkeypatch.setattr(trim, "gains_at", gains_at)
+    return calls, fits, park_grid
+
+
+def test_grid_covers_both_supplies_and_three_temperatures():
+    points = trim.grid(("tt", "ss"))
+    assert len(points) == len(set(points)) == 2 * len(held.VDDS) * len(held.TEMPS)
+    assert {vdd for _, vdd, _ in points} == {1.71, 1.89}
+    assert {temp for _, _, temp in points} == {-40.0, 27.0, 125.0}
+
+
+def test_held_cases_name_each_case_by_corner_supply_and_temperature(monkeypatch):
+    calls, fits, park_grid = fake_grid(monkeypatch)
+    result, views, outside = trim.held_cases(("tt", "ss"), InlinePool())
+    assert outside == [] and views == {False}
+    assert len(calls["fit"]) == len(calls["gain"]) == 2 * len(held.VDDS) * len(held.TEMPS)
+
+    # each fit sees its supply's choices at every temperature
+    chosen = held.choices({temp: park_grid("tt", 1.71, temp) for temp in held.TEMPS})
+    assert all(found == chosen for *_, found in calls["fit"])
+
+    # every band the search takes for N, at every temperature of each process and supply
+    for corner in ("tt", "ss"):
+        for vdd in held.VDDS:
+            for ndiv in trim.NDIVS:
+                for band in {chosen[temp][ndiv] for temp in held.TEMPS}:
+                    names = {case.name for case in result[(ndiv, band)]}
+                    assert {f"{corner} {vdd:g} V {temp:g} C" for temp in held.TEMPS} <= names
+
+    # each job takes the cases at its own temperature, and each case its ring gain there
+    for corner, vdd, temp, fit, cases in calls["gain"]:
+        assert fit is fits[(corner, vdd, temp)]
+        assert cases and all(case.at == temp for case in cases)
+    for cases in result.values():
+        for case in cases:
+            corner, vdd, _, temp, _ = case.name.split()
+            assert case.fit is fits[(corner, float(vdd), float(temp))]
+            assert case.kvco == pytest.approx(300e6 + 1e6 * float(temp))
+    assert sum(len(cases) for cases in result.values()) == sum(len(call[4]) for call in calls["gain"])
+
+
+def test_held_cases_list_a_band_that_misses_the_frequency_apart(monkeypatch):
+    hot = flat_fit(frequencies=(500e6, 600e6, 760e6))
+    fake_grid(monkeypatch, hot)
+    result, _, outside = trim.held_cases(("tt",), InlinePool())
+    assert {label for label, _ in outside} == {"tt 1.71 V", "tt 1.89 V"}
+    for _, case in outside:
+        assert case.at == held.HOT and not hot.holds(case.band, case.ndiv * hot.fref)
+    judged = {(ndiv, band, float(case.name.split()[3])) for (ndiv, band), cases in result.items() for case in cases}
+    assert judged
+    assert not any((case.ndiv, case.band, case.at) in judged for _, case in outside)

@@ -471,11 +471,11 @@ def park_choice(fit, bands, target):
 
 # decks
 
-def hand_setup(corner, folder, temp=None):
+def hand_setup(corner, folder, temp=None, vdd=None):
     """A run set up as Setup sets one up by hand, with the project's blocks, in a folder of the caller's,
-    at the corner's own temperature unless `temp` is given."""
+    at the corner's own temperature and supply unless `temp` or `vdd` is given."""
     try:
-        text = corner_header(corner, temp=temp)
+        text = corner_header(corner, temp=temp, vdd=vdd)
     except ValueError as error:
         raise FitError(str(error)) from None
 
@@ -691,13 +691,14 @@ def point_lines(name, band, vdd, level, kind, guess, window, push=None, reach=1.
     return lines + ["destroy all"]
 
 
-def tuning_deck(setup, plan, chain=False, reference=None):
+def tuning_deck(setup, plan, chain=False, reference=None, reach=1.0):
     """Transients of the oscillator fixture, each from its own operating point, written to tune_INDEX.txt.
 
     plan holds (band, vctrl) pairs, vctrl a number or a control variable such as $fit_bottom.
     With chain, the plan's points come in threes (bottom, VREF, top) per band, and each run is
     sized from the last of its kind; else every run has fixed settings. With a reference band,
     that band's VREF point runs twice more, each with one filtered line pushed (push_nf.txt, push_pf.txt).
+    Each chained run is long enough for a period up to `reach` times its guess.
     """
     vdd = setup.vdd
     level = vdd / 2
@@ -726,7 +727,7 @@ def tuning_deck(setup, plan, chain=False, reference=None):
             guess = f"${kind}_period/{BAND_STEP ** (band - previous):.6g}"
         window = vctrl if isinstance(vctrl, str) else f"{vctrl:.5f}"
         lines += point_lines(f"tune_{index}", band, vdd, level, kind, guess, window,
-                             reach=FIRST_REACH if previous is None and kind != "mid" else 1.0)
+                             reach=FIRST_REACH * reach if previous is None and kind != "mid" else reach)
         if chain and kind == "top":
             previous = band
             if band == reference:
@@ -942,7 +943,7 @@ def detector_timing(time, ckref, up, vdd):
     return float(delay), float(width)
 
 
-def characterize(setup, bands=range(8), kick=True):
+def characterize(setup, bands=range(8), kick=True, reach=1.0):
     bands = sorted(set(int(band) for band in bands))
     if not bands or any(band not in BANDS for band in bands):
         raise FitError(f"bands must be codes from 0 to 7, got {bands}")
@@ -953,7 +954,8 @@ def characterize(setup, bands=range(8), kick=True):
     reference = bands[len(bands) // 2]
     tuned = tuned_bands(bands)
     plan = [(band, f"$fit_{kind}") for band in tuned for kind in KINDS]
-    cpu = {"tuning": run_ngspice(setup.folder, "fit_tuning", tuning_deck(setup, plan, chain=True, reference=reference))}
+    deck = tuning_deck(setup, plan, chain=True, reference=reference, reach=reach)
+    cpu = {"tuning": run_ngspice(setup.folder, "fit_tuning", deck)}
     park = read_echoes((setup.folder / "fit_tuning.log").read_text(), ["vpark", "vref_park", "vref"])
     vref = park["vref"]
     readings = {band: {} for band in tuned}

@@ -1,4 +1,5 @@
 import copy
+import math
 import re
 from dataclasses import dataclass
 
@@ -9,13 +10,24 @@ from ladclk.spicerun import run_ngspice
 COLD = -40.0
 HOT = 125.0
 ENDS = (COLD, HOT)
+TEMPS = (COLD, 27.0, HOT)
+VDDS = (1.71, 1.89)
 NDIVS = range(12, 19)
+BANDS = range(8)
 
-# A held band can lock near a window end, where the fit's quadratic missed the ring's slope (123 against
-# 192 MHz/V at 1.19 V, band 5 at ss and -40 C), so its gain is the secant of two ring runs this far apart
-# about its locked VCTRL. A band chosen at the loop's own temperature is judged on the fit's curve, as the
-# model bench judges it.
+# band search of ladclk_ctrl
+COUNT_CYCLES = 32
+TARGET_COUNT = 32
+SEARCH_START = 4
+
+# The fit's quadratic misses the ring's slope by up to 82% near a window end, so every case takes its
+# gain from two ring runs this far apart about its locked VCTRL.
 GAIN_SPAN = 0.04
+GAIN_ROUNDS = 3
+
+# a neighbouring code sizes each tuning run of the fit, and code 7 at ss, 1.71 V and -40 C takes 4.2 ns
+# to start at the top of its window, so the runs are made longer
+FIT_REACH = 1.3
 
 
 class HeldError(ValueError):
@@ -40,83 +52,223 @@ class Case:
         return f"N {self.ndiv}, band {self.band} chosen at {self.chosen:g} C, at {self.at:g} C"
 
 
-def setup_at(setup, temp):
-    """A copy of a run's setup whose header sets `temp`, in a folder of its own."""
+TEMP_LINE = re.compile(r"^\s*\.temp\s+\S+\s*$", flags=re.MULTILINE | re.IGNORECASE)
+VDD_LINE = re.compile(r"^\s*\.param\s+vdd\s*=\s*\S+\s*$", flags=re.MULTILINE | re.IGNORECASE)
+
+
+def setup_at(setup, temp, vdd=None):
+    """A copy of a run's setup whose header sets `temp` (and `vdd` where given), in a folder of its own."""
     text = setup.header.read_text()
-    found = re.findall(r"^\s*\.temp\s+\S+\s*$", text, flags=re.MULTILINE | re.IGNORECASE)
-    if len(found) != 1:
-        raise HeldError(f"{setup.header} holds {len(found)} .temp lines, one is needed")
+    for name, pattern in (("temperature", TEMP_LINE), ("supply", VDD_LINE)):
+        found = pattern.findall(text)
+        if len(found) != 1:
+            raise HeldError(f"{setup.header} holds {len(found)} {name} lines, one is needed")
     moved = copy.copy(setup)
-    moved.folder = setup.folder / f"t{temp:g}"
+    text = TEMP_LINE.sub(f".temp {temp:g}", text)
+    if vdd is not None:
+        text = VDD_LINE.sub(f".param vdd={vdd:g}", text)
+        moved.vdd = float(vdd)
+    moved.folder = setup.folder / (f"t{temp:g}" if vdd is None else f"v{vdd:g}_t{temp:g}")
     moved.folder.mkdir(parents=True, exist_ok=True)
     moved.header = moved.folder / "header.spice"
-    moved.header.write_text(re.sub(r"^\s*\.temp\s+\S+\s*$", f".temp {temp:g}", text, flags=re.MULTILINE | re.IGNORECASE))
+    moved.header.write_text(text)
     (moved.folder / ".spiceinit").write_text("set num_threads=1\n")
     return moved
 
 
-def cases(fits):
-    """Every N's band chosen at each end of the temperature range, at both ends, from the fits
-    {COLD: fit, HOT: fit}; a band chosen at both ends appears once at each."""
-    if sorted(fits) != sorted(ENDS):
-        raise HeldError(f"fits at {sorted(ENDS)} C are needed, got {sorted(fits)}")
+def count(frequency, ndiv, fref):
+    """CKFB edges that the search counts in its gate of COUNT_CYCLES reference cycles, taken as the
+    whole periods that fit in it."""
+    return math.floor(COUNT_CYCLES * frequency / (ndiv * fref) + 1e-9)
+
+
+def search(park, ndiv, fref):
+    """The code that ladclk_ctrl's search settles on from the ring's frequencies at VPARK ({code: Hz}):
+    a binary search from code 4 with a last step to a neighbour, keeping the count nearest
+    TARGET_COUNT, ties to the higher code."""
+    trial, step, best, measured = SEARCH_START, 0, None, set()
+    while True:
+        if trial not in park:
+            raise HeldError(f"the search reached code {trial}, which was not run at VPARK")
+        result = count(park[trial], ndiv, fref)
+        measured.add(trial)
+        distance = abs(result - TARGET_COUNT)
+        if best is None or distance < best[0] or (distance == best[0] and trial > best[1]):
+            best = (distance, trial)
+        faster = result > TARGET_COUNT
+        if step == 0:
+            following = 2 if faster else 6
+        else:
+            following = trial - 1 if faster else trial + 1
+        if step == 3 or (step == 2 and (following not in BANDS or following in measured)):
+            return best[1]
+        trial, step = following, step + 1
+
+
+def park_deck(setup):
+    """The park level, then one ring run a code with VCTRL held there, each sized from the run below it.
+
+    The deck takes nothing from a block fit, so that every run that needs a temperature's choice of
+    band reads the same frequencies."""
+    vdd = setup.vdd
+    lines = fitting.tuning_preamble(setup, "ladclk held bands, ring at VPARK")
+    lines += vcofixture.circuit(vdd, f"dc {vdd}", ["dc 0"] * 3, "dc 0", "tie")
+    lines += [".save " + " ".join(fitting.POINT_VECTORS), ".control", "set wr_singlescale", "set wr_vecnames"]
+    lines += vcofixture.band_alters(BANDS[0], vdd) + [f"alter vpark dc = {vdd}", "op"]
+    lines += fitting.echo("vpark", "v(vctrl)") + ['let x = v(vctrl)', 'set park_level = "$&x"', "destroy all"]
+    for band in BANDS:
+        guess = None if band == BANDS[0] else f"$point_period/{vcofixture.BAND_STEP:.6g}"
+        lines += fitting.point_lines(f"park_{band}", band, vdd, vdd / 2, "point", guess, "$park_level")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def park_frequencies(setup):
+    """The ring's frequency of every code at VPARK ({code: Hz}), as run from its operating point, and the
+    run's CPU time."""
+    cpu = run_ngspice(setup.folder, "held_park", park_deck(setup))
+    vpark = fitting.read_echoes((setup.folder / "held_park.log").read_text(), ["vpark"])["vpark"]
+    park = {}
+    for band in BANDS:
+        reading = fitting.read_point(setup.folder, f"park_{band}", setup.vdd / 2)
+        if abs(reading.vctrl - vpark) > fitting.WINDOW_TOLERANCE:
+            raise HeldError(f"code {band} ran at {reading.vctrl:.4f} V, not at VPARK {vpark:.4f} V")
+        park[band] = reading.frequency
+    return park, cpu
+
+
+def corrected(fit, reading):
+    return reading.frequency if fit.sensitivity is None else fit.sensitivity.corrected(reading.frequency,
+                                                                                          reading.deviation())
+
+
+def held_fit(setup, chosen):
+    """Block fit without the ring's kick over the codes from the lowest to the highest that the search
+    takes ({temp: {N: code}}). Codes above them are left out, because at ff and 1.71 V codes 6 and 7 bend
+    back at the top of their window (code 7 runs 949, 1268 and 1466 MHz over it at 125 C)."""
+    codes = sorted({code for found in chosen.values() for code in found.values()})
+    return fitting.characterize(setup, bands=range(codes[0], codes[-1] + 1), kick=False, reach=FIT_REACH)
+
+
+def choices(parks, fref=fitting.FREF):
+    """{temp: {N: code}} that the search takes at each temperature from {temp: {code: Hz}}."""
+    return {temp: {ndiv: search(park, ndiv, fref) for ndiv in NDIVS} for temp, park in parks.items()}
+
+
+def cases(chosen):
+    """Every N's band chosen at each temperature ({temp: {N: code}}), at every temperature; a band
+    chosen where its loop runs is never marked held."""
+    temps = sorted(chosen)
+    if not temps:
+        raise HeldError("no temperatures to hold bands over")
+    for temp in temps:
+        if set(chosen[temp]) != set(NDIVS):
+            raise HeldError(f"the search's codes at {temp:g} C do not cover N = {NDIVS[0]} to {NDIVS[-1]}")
     found = {}
     for ndiv in NDIVS:
-        for chosen in ENDS:
-            fit = fits[chosen]
-            band = fitting.park_choice(fit, sorted(fit.curves), ndiv * fit.fref)
-            for at in ENDS:
+        for temp in temps:
+            band = chosen[temp][ndiv]
+            for at in temps:
                 key = (ndiv, band, at)
-                if key not in found or found[key].held:
-                    found[key] = Case(ndiv, band, chosen, at)
+                if key not in found or (found[key].held and temp == at):
+                    found[key] = Case(ndiv, band, temp, at)
     return [found[key] for key in sorted(found)]
 
 
-def gain_points(case, fit):
-    """The two VCTRL of a case's secant, GAIN_SPAN apart about its locked VCTRL, inside the window."""
-    curve = fit.curve(case.band)
-    locked = curve.vctrl_for(case.ndiv * fit.fref)
-    low = min(max(locked - GAIN_SPAN / 2, curve.points[0]), curve.points[-1] - GAIN_SPAN)
+def gain_points(fit, band, centre):
+    """The two VCTRL of a secant, GAIN_SPAN apart about `centre`, inside the band's window."""
+    curve = fit.curve(band)
+    low = min(max(centre - GAIN_SPAN / 2, curve.points[0]), curve.points[-1] - GAIN_SPAN)
     return low, low + GAIN_SPAN
 
 
-def gain_deck(setup, fit, chosen):
-    """Two ring runs a case, each from its own operating point and sized from the fit's period."""
+def gain_deck(setup, fit, pairs):
+    """Two ring runs a case ({(N, band): (VCTRL, VCTRL)}), each from its own operating point and sized
+    from the fit's period."""
     vdd = setup.vdd
     lines = fitting.tuning_preamble(setup, "ladclk held bands, ring gain at the locked VCTRL")
     lines += vcofixture.circuit(vdd, f"dc {vdd}", ["dc 0"] * 3, "dc 0", "tie")
     lines += [".save " + " ".join(fitting.POINT_VECTORS), ".control", "set wr_singlescale", "set wr_vecnames"]
-    for index, case in enumerate(chosen):
-        for side, vctrl in zip("ab", gain_points(case, fit)):
-            period = 1 / fit.frequency(case.band, vctrl)
-            lines += fitting.point_lines(f"gain_{index}{side}", case.band, vdd, vdd / 2, "point",
+    for index, ((_, band), points) in enumerate(sorted(pairs.items())):
+        for side, vctrl in zip("ab", points):
+            period = 1 / fit.frequency(band, vctrl)
+            lines += fitting.point_lines(f"gain_{index}{side}", band, vdd, vdd / 2, "point",
                                          f"{period:.6g}", f"{vctrl:.5f}")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
+@dataclass(frozen=True)
+class Gain:
+    """The ring's secant gain (Hz/V) about a case's lock, and the VCTRL at which it meets N x fref."""
+
+    kvco: float
+    vctrl: float
+    rounds: int
+
+
+def read_pairs(setup, fit, pairs):
+    """Each pair's two (VCTRL, Hz) readings, GAIN_SPAN apart."""
+    found = {}
+    for index, ((ndiv, band), points) in enumerate(sorted(pairs.items())):
+        readings = [fitting.read_point(setup.folder, f"gain_{index}{side}", setup.vdd / 2) for side in "ab"]
+        rise = readings[1].vctrl - readings[0].vctrl
+        if abs(rise - GAIN_SPAN) > fitting.WINDOW_TOLERANCE:
+            raise HeldError(f"N {ndiv}, band {band} at {fit.temp:g} C: the runs are {rise * 1e3:.1f} mV apart, "
+                            f"not {GAIN_SPAN * 1e3:.0f} mV")
+        found[(ndiv, band)] = [(reading.vctrl, corrected(fit, reading)) for reading in readings]
+    return found
+
+
+def lock_estimate(runs, target):
+    """VCTRL at which the runs so far ([(VCTRL, Hz)]) meet the target: between the two nearest runs that
+    bracket it, else on the secant of the two nearest it."""
+    runs = sorted(runs)
+    for (low, low_f), (high, high_f) in zip(runs, runs[1:]):
+        if low_f <= target <= high_f:
+            return low + (target - low_f) * (high - low) / (high_f - low_f)
+    (first, first_f), (second, second_f) = sorted(runs, key=lambda run: abs(run[1] - target))[:2]
+    if first_f == second_f:
+        raise HeldError(f"two runs at {first:.4f} and {second:.4f} V give the same frequency")
+    return first + (target - first_f) * (second - first) / (second_f - first_f)
+
+
 def ring_gains(setup, fit, chosen):
-    """Kvco in Hz/V of each case ({(N, band): Hz/V}) at the fit's temperature, from the ring, and the
-    run's CPU time."""
+    """The ring's gain of each case at the fit's temperature ({(N, band): Gain}) and the runs' CPU time.
+
+    The first pair of runs is centred on the fit's lock VCTRL. Where the ring meets N x fref outside a
+    pair, the next pair is centred on the lock read from every run so far, so that each secant spans
+    the lock."""
     if not chosen:
         return {}, 0.0
     if any(case.at != fit.temp for case in chosen):
         raise HeldError(f"the fit at {fit.temp:g} C was given cases at other temperatures")
-    cpu = run_ngspice(setup.folder, "held_gain", gain_deck(setup, fit, chosen))
-    gains = {}
-    for index, case in enumerate(chosen):
-        readings = [fitting.read_point(setup.folder, f"gain_{index}{side}", setup.vdd / 2) for side in "ab"]
-        frequencies = [reading.frequency if fit.sensitivity is None
-                       else fit.sensitivity.corrected(reading.frequency, reading.deviation()) for reading in readings]
-        rise = readings[1].vctrl - readings[0].vctrl
-        if abs(rise - GAIN_SPAN) > fitting.WINDOW_TOLERANCE:
-            raise HeldError(f"{case.label()}: the runs are {rise * 1e3:.1f} mV apart, not {GAIN_SPAN * 1e3:.0f} mV")
-        gain = (frequencies[1] - frequencies[0]) / rise
-        if not gain > 0:
-            raise HeldError(f"{case.label()}: the ring falls from {frequencies[0] / 1e6:.2f} to "
-                            f"{frequencies[1] / 1e6:.2f} MHz as VCTRL rises")
-        gains[(case.ndiv, case.band)] = gain
-    return gains, cpu
+    centres = {(case.ndiv, case.band): fit.vctrl_for(case.band, case.ndiv * fit.fref) for case in chosen}
+    runs = {key: [] for key in centres}
+    gains, cpu = {}, 0.0
+    for number in range(1, GAIN_ROUNDS + 1):
+        pairs = {key: gain_points(fit, key[1], centre) for key, centre in centres.items()}
+        cpu += run_ngspice(setup.folder, "held_gain" if number == 1 else f"held_gain{number}",
+                           gain_deck(setup, fit, pairs))
+        centres = {}
+        for key, pair in read_pairs(setup, fit, pairs).items():
+            (low, low_f), (high, high_f) = pair
+            slope = (high_f - low_f) / (high - low)
+            if not slope > 0:
+                raise HeldError(f"N {key[0]}, band {key[1]} at {fit.temp:g} C: the ring falls from "
+                                f"{low_f / 1e6:.2f} to {high_f / 1e6:.2f} MHz as VCTRL rises")
+            runs[key] += pair
+            target = key[0] * fit.fref
+            locked = lock_estimate(runs[key], target)
+            if low_f <= target <= high_f or gain_points(fit, key[1], locked) == pairs[key]:
+                gains[key] = Gain(slope, low + (target - low_f) / slope, number)
+            else:
+                centres[key] = locked
+        if not centres:
+            return gains, cpu
+    ndiv, band = sorted(centres)[0]
+    raise HeldError(f"N {ndiv}, band {band} at {fit.temp:g} C: the ring's lock moved outside its runs "
+                    f"after {GAIN_ROUNDS} pairs")
 
 
 def shortfall_pct(fit, band, frequency):
@@ -129,14 +281,11 @@ def shortfall_pct(fit, band, frequency):
     raise HeldError(f"band {band} holds {frequency / 1e6:.1f} MHz")
 
 
-def gain(fit, case, gains):
-    """Kvco of a case: the ring's for a held band ({(N, band): Hz/V} at the fit's temperature), the fit's
-    for a band chosen at that temperature."""
-    if not case.held:
-        return fit.kvco(case.band, case.ndiv * fit.fref)
+def gain(case, gains):
+    """The ring's gain of a case ({(N, band): Gain} at the temperature of its loop), in Hz/V."""
     if (case.ndiv, case.band) not in gains:
         raise HeldError(f"{case.label()}: no ring gain was read")
-    return gains[(case.ndiv, case.band)]
+    return gains[(case.ndiv, case.band)].kvco
 
 
 def loop(fit, ndiv, band, icp, kvco):

@@ -65,16 +65,15 @@ def loop_figures(rows):
     return figures
 
 
-def held_points(fits, gains, icp_for=trim.icp_for):
-    """The linear loop at each N's band chosen at -40 C and at 125 C, at both temperatures, with ICP from
-    the trim table, and the cases whose band misses N x fref. A held band takes the ring's gain at its
-    locked VCTRL from gains ({temp: {(N, band): Hz/V}})."""
-    holding, outside = held.inside(fits, held.cases(fits))
+def held_points(fits, gains, found, icp_for=trim.icp_for):
+    """The linear loop at each case that holds N x fref, with ICP from the trim table and the ring's gain
+    at its locked VCTRL ({temp: {(N, band): Gain}}), and the cases whose band misses N x fref."""
+    holding, outside = held.inside(fits, found)
     rows = []
     for case in holding:
         fit = fits[case.at]
         icp = icp_for(case.ndiv, case.band)
-        kvco = held.gain(fit, case, gains[case.at])
+        kvco = held.gain(case, gains[case.at])
         loop = held.loop(fit, case.ndiv, case.band, icp, kvco)
         rows.append({"ndiv": case.ndiv, "band": case.band, "icp": icp, "at": case.at, "chosen": case.chosen,
                      "kvco": kvco, "crossover": loop.crossover(), "bandwidth": loop.bandwidth(),
@@ -82,32 +81,48 @@ def held_points(fits, gains, icp_for=trim.icp_for):
     return rows, outside
 
 
+def case_label(ndiv, band, chosen, at):
+    return f"n{ndiv}_b{band}_c{chosen:g}_at{at:g}".replace("-", "m")
+
+
 def held_run(setup):
-    """Fits at -40 C and 125 C at the corner's process and supply, then the loop over the bands chosen at
-    either end and held at the other."""
-    setups = {temp: held.setup_at(setup, temp) for temp in held.ENDS}
-    fits = {temp: fitting.characterize(setups[temp], kick=False) for temp in held.ENDS}
+    """The band that the search takes for each N at -40 C, 27 C and 125 C at the run's process and supply,
+    and the loop over every such band at the run's own temperature."""
+    own = fitting.header_temp(setup.header)
+    if own not in held.TEMPS:
+        raise ModelError(f"model_held runs at {', '.join(f'{temp:g}' for temp in held.TEMPS)} C, not at {own:g} C")
+    parks = {temp: held.park_frequencies(held.setup_at(setup, temp))[0] for temp in held.TEMPS}
+    chosen = held.choices(parks)
+    fits = {own: held.held_fit(setup, chosen)}
     figures = {"fit_cpu_s": cpu_seconds()}
-    holding, _ = held.inside(fits, held.cases(fits))
-    gains = {}
-    for temp in held.ENDS:
-        gains[temp], _ = held.ring_gains(setups[temp], fits[temp],
-                                         [case for case in holding if case.held and case.at == temp])
-    rows, outside = held_points(fits, gains)
+    found = [case for case in held.cases(chosen) if case.at == own]
+    holding, _ = held.inside(fits, found)
+    gains = {own: held.ring_gains(setup, fits[own], holding)[0]}
+    rows, outside = held_points(fits, gains, found)
     figures.update(loop_figures(rows))
     figures["held_points"] = sum(1 for row in rows if row["at"] != row["chosen"])
+    figures["later_pairs"] = sum(1 for gain in gains[own].values() if gain.rounds > 1)
+    for temp in held.TEMPS:
+        label = f"{temp:g}".replace("-", "m")
+        for ndiv in NDIVS:
+            figures[f"band_n{ndiv}_t{label}"] = chosen[temp][ndiv]
+        for band, frequency in parks[temp].items():
+            figures[f"park_b{band}_t{label}_mhz"] = frequency / 1e6
     for row in rows:
-        if row["at"] != row["chosen"]:
-            label = f"n{row['ndiv']}_b{row['band']}_{'cold' if row['at'] == held.COLD else 'hot'}"
-            figures[f"kvco_{label}_mhz_per_v"] = row["kvco"] / 1e6
-            fit = fits[row["at"]]
-            figures[f"kvco_{label}_fit_mhz_per_v"] = fit.kvco(row["band"], row["ndiv"] * fit.fref) / 1e6
+        label = case_label(row["ndiv"], row["band"], row["chosen"], row["at"])
+        fit = fits[row["at"]]
+        gain = gains[row["at"]][(row["ndiv"], row["band"])]
+        figures[f"kvco_{label}_mhz_per_v"] = row["kvco"] / 1e6
+        figures[f"kvco_{label}_fit_mhz_per_v"] = fit.kvco(row["band"], row["ndiv"] * fit.fref) / 1e6
+        figures[f"vctrl_{label}_v"] = gain.vctrl
+        figures[f"bw_{label}_mhz"] = row["bandwidth"] / 1e6
+        figures[f"pm_{label}_deg"] = row["margin"]
 
-    # a band that misses N x fref at the other end cannot lock there; band_hold_hot and band_hold_cold judge it
+    # a band that misses N x fref at another temperature cannot lock there; band_hold_hot and band_hold_cold judge it
     figures["out_of_band"] = len(outside)
     for case in outside:
         fit = fits[case.at]
-        label = f"n{case.ndiv}_b{case.band}_{'cold' if case.at == held.COLD else 'hot'}"
+        label = case_label(case.ndiv, case.band, case.chosen, case.at)
         figures[f"out_of_band_{label}_pct"] = held.shortfall_pct(fit, case.band, case.ndiv * fit.fref)
     figures["cpu_s"] = cpu_seconds()
     return figures
@@ -167,14 +182,20 @@ def run(setup):
 def main():
     parser = argparse.ArgumentParser(description="block fits and the linear and behavioural loop at one corner")
     parser.add_argument("--corner", default="tt", help="corner of a run by hand, outside signoff")
+    parser.add_argument("--vdd", type=float, help="supply of a run by hand, outside signoff")
+    parser.add_argument("--temp", type=float, help="temperature of a run by hand, outside signoff")
     parser.add_argument("--held", action="store_true",
-                        help="model_held: the loop over each band chosen at -40 C or 125 C and held at the other")
+                        help="model_held: the loop over each band chosen at -40 C, 125 C or the corner's own "
+                             "temperature and held at the others")
     args = parser.parse_args()
     try:
         if os.environ.get("SIGNOFF_HEADER"):
             setup = Setup()
         else:
-            setup = fitting.hand_setup(args.corner, ROOT / ("build/model/held" if args.held else "build/model/bench"))
+            folder = ROOT / ("build/model/held" if args.held else "build/model/bench")
+            if args.vdd is not None or args.temp is not None:
+                folder = folder / f"v{args.vdd or 0:g}_t{args.temp or 0:g}"
+            setup = fitting.hand_setup(args.corner, folder, temp=args.temp, vdd=args.vdd)
         figures = held_run(setup) if args.held else run(setup)
     except FAILURES as error:
         sys.exit(f"model: {error}")
