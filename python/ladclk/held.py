@@ -9,7 +9,6 @@ from ladclk.spicerun import run_ngspice
 
 COLD = -40.0
 HOT = 125.0
-ENDS = (COLD, HOT)
 TEMPS = (COLD, 27.0, HOT)
 VDDS = (1.71, 1.89)
 NDIVS = range(12, 19)
