@@ -62,10 +62,10 @@ Before design work the plan was checked against the requirements by working conc
    * - m1
      - The closed-loop bandwidth was stated as 2.0 MHz, but the plan's G(s) gives 2.46 MHz with 1.8 dB of peaking, because the crossover formula dropped C1/(C1+C2).
      - minor
-     - The loop was resized to fc 1.2 MHz, bandwidth 2.0 MHz, R 8 kOhm, C1 66 pF and C2 4.1 pF.
+     - The loop was resized to fc 1.2 MHz, bandwidth 2.0 MHz and R 8 kOhm; C1 and C2 are now 42 pF and 1.44 pF (Z4).
      - The ``model`` bench evaluates the closed-loop bandwidth from H(s) at every N and band after trim (``bandwidth_low``, ``bandwidth_high``).
    * - m2
-     - VPARK cannot settle C1 in 8 reference cycles, because C1 follows through R with 455 ns.
+     - VPARK cannot settle C1 in 8 reference cycles, because C1 follows through R with 336 ns.
      - minor
      - VPARK holds VCTRL within 20 mV at the first count, which is what the search needs, and C1 has settled before CLOSE.
      - The fitted park source (0.6 to 0.9 kOhm) is part of the ``model`` bench's behavioural loop. The ``bringup`` bench's repeat_search step compares a first and a repeated search (the same band and a count within one) at tt, ss and ff.
@@ -214,3 +214,8 @@ Before design work the plan was checked against the requirements by working conc
      - serious
      - The pump trim is sized over held bands.
      - The ``model_held`` bench at tt, ss and ff.
+   * - Z4
+     - Held bands: 46.7 deg at ss, 1.89 V, 125 C; 4.68 MHz at ff, 1.89 V, -40 C.
+     - minor
+     - C1 42 pF, C2 1.44 pF, trim over both supplies on the ring's gain.
+     - ``model_held`` at tt, ss and ff.

@@ -5,8 +5,8 @@ module ladclk_lpf_model(VCTRL, ZERO, VSS);
     electrical VCTRL, ZERO, VSS;
 
     parameter real r = 8e3;
-    parameter real c1 = 66e-12;
-    parameter real c2 = 4.1e-12;
+    parameter real c1 = 42e-12;
+    parameter real c2 = 1.44e-12;
 
     analog begin
         I(VCTRL, ZERO) <+ V(VCTRL, ZERO) / r;

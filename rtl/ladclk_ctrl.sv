@@ -6,7 +6,7 @@ module ladclk_ctrl #(
     parameter int COUNT_CYCLES   = 32,
     parameter int TARGET_COUNT   = 32,
     parameter int RESULT_TIMEOUT = 16,
-    // least reach from VPARK less one count, code 0 down 1.457 (46.6 counts) and code 7 up 1.160
+    // least reach from VPARK less one count, code 0 down 1.457 (46.6 counts) and code 7 up 1.161
     // (27.6 counts), written by `python3 -m ladclk.trim` from the block fits at tt, ss, ff
     // on the VCO's extraction named by LADCLK_VCO
     parameter int CALFAIL_ABOVE  = 45,

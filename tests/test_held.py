@@ -46,33 +46,54 @@ def rising_park(counts, ndiv=15):
 
 # count and search
 
-def test_count_takes_the_whole_periods_in_the_gate():
-    assert held.count(15 * FREF, 15, FREF) == 32
-    assert held.count(15 * FREF * 0.999, 15, FREF) == 31
-    assert held.count(15 * FREF * 33 / 32, 15, FREF) == 33
-    assert held.count(15 * FREF * 33.99 / 32, 15, FREF) == 33
-    assert held.count(12 * FREF * 1.5, 12, FREF) == 48
+def test_counts_take_the_whole_periods_in_the_gate_or_one_more():
+    assert held.counts(15 * FREF, 15, FREF) == (32, 33)
+    assert held.counts(15 * FREF * 0.999, 15, FREF) == (31, 32)
+    assert held.counts(15 * FREF * 33 / 32, 15, FREF) == (33, 34)
+    assert held.counts(15 * FREF * 33.99 / 32, 15, FREF) == (33, 34)
+    assert held.counts(12 * FREF * 1.5, 12, FREF) == (48, 49)
+
+
+def single_search(counted):
+    """ladclk_ctrl's search over one count a code ({code: count}), written out step by step."""
+    trial, step, best, measured = held.SEARCH_START, 0, None, set()
+    while True:
+        result = counted[trial]
+        measured.add(trial)
+        distance = abs(result - held.TARGET_COUNT)
+        if best is None or distance < best[0] or (distance == best[0] and trial > best[1]):
+            best = (distance, trial)
+        if step == 0:
+            following = 2 if result > held.TARGET_COUNT else 6
+        else:
+            following = trial - 1 if result > held.TARGET_COUNT else trial + 1
+        if step == 3 or (step == 2 and (following not in held.BANDS or following in measured)):
+            return best[1]
+        trial, step = following, step + 1
 
 
 def test_search_halves_then_ends_where_the_neighbour_was_measured():
-    # 4 fast, 2 slow, 3 fast: code 2 was measured, so no fourth step
+    # 4 fast, 2 slow, 3 fast: code 2 was measured, so no fourth step; code 2 counting 31 and code 3
+    # counting 34 leaves code 2 nearest
     counts = {4: 40, 2: 30, 3: 33}
-    assert held.search(rising_park(counts), 15, FREF) == 3
+    assert held.search(rising_park(counts), 15, FREF) == (2, 3)
 
 
 def test_search_ends_on_the_neighbour_step():
     # 4, 2 and 1 all fast, so the last step runs code 0, which counts nearest 32
     counts = {0: 31, 1: 34, 2: 37, 4: 44}
-    assert held.search(rising_park(counts), 15, FREF) == 0
+    assert held.search(rising_park(counts), 15, FREF) == (0,)
 
     # and keeps code 1 where code 0 counts further off
     counts[0] = 28
-    assert held.search(rising_park(counts), 15, FREF) == 1
+    assert held.search(rising_park(counts), 15, FREF) == (1,)
 
 
-@pytest.mark.parametrize("counts, code", [({4: 31, 6: 35, 5: 33}, 5), ({4: 33, 2: 29, 3: 31}, 4)])
-def test_search_ties_go_to_the_higher_code(counts, code):
-    assert held.search(rising_park(counts), 15, FREF) == code
+@pytest.mark.parametrize("counts, codes", [({4: 31, 6: 35, 5: 33}, (4, 5)), ({4: 33, 2: 29, 3: 31}, (3, 4))])
+def test_search_ties_go_to_the_higher_code(counts, codes):
+    # the higher code of each pair is the tie's (31 and 33, one off 32 each); the lower is taken where
+    # the higher counts one more, or the lower counts 32
+    assert held.search(rising_park(counts), 15, FREF) == codes
 
 
 def test_search_refuses_a_code_never_run():
@@ -82,15 +103,23 @@ def test_search_refuses_a_code_never_run():
         held.search(rising_park({code: 32 for code in range(8) if code != 4}), 15, FREF)
 
 
-def test_search_of_a_rising_ring_takes_the_code_nearest_the_target_count():
+def test_search_of_a_rising_ring_takes_the_end_of_every_way_of_counting():
     rng = np.random.default_rng(7)
-    for _ in range(200):
+    for _ in range(40):
         frequencies = np.cumsum(rng.uniform(20e6, 120e6, 8)) + rng.uniform(300e6, 700e6)
         parked = dict(enumerate(frequencies))
         for ndiv in held.NDIVS:
-            counts = {code: held.count(value, ndiv, FREF) for code, value in parked.items()}
-            nearest = min(counts, key=lambda code: (abs(counts[code] - held.TARGET_COUNT), -code))
-            assert held.search(parked, ndiv, FREF) == nearest
+            options = {code: held.counts(value, ndiv, FREF) for code, value in parked.items()}
+            ends = set()
+            for ways in range(2 ** 8):
+                ends.add(single_search({code: options[code][(ways >> code) & 1] for code in options}))
+            assert held.search(parked, ndiv, FREF) == tuple(sorted(ends))
+
+            # counted the same way at every code, the search takes the code nearest the target count
+            for way in (0, 1):
+                counted = {code: options[code][way] for code in options}
+                nearest = min(counted, key=lambda code: (abs(counted[code] - held.TARGET_COUNT), -code))
+                assert nearest in ends
 
 
 def test_choices_search_every_ratio_at_every_temperature():
@@ -102,34 +131,39 @@ def test_choices_search_every_ratio_at_every_temperature():
         assert all(chosen[temp][ndiv] == held.search(park(fit), ndiv, FREF) for ndiv in held.NDIVS)
 
     # the faster ring hot takes a lower code for some N
-    assert any(chosen[HOT][ndiv] < chosen[COLD][ndiv] for ndiv in held.NDIVS)
+    assert any(chosen[HOT][ndiv][0] < chosen[COLD][ndiv][0] for ndiv in held.NDIVS)
 
 
 # cases
 
 def test_cases_hold_each_temperature_choice_at_every_temperature():
-    chosen = {temp: {ndiv: 3 for ndiv in held.NDIVS} for temp in held.TEMPS}
-    chosen[COLD][15], chosen[ROOM][15], chosen[HOT][15] = 5, 4, 4
+    chosen = {temp: {ndiv: (3,) for ndiv in held.NDIVS} for temp in held.TEMPS}
+    chosen[COLD][15], chosen[ROOM][15], chosen[HOT][15] = (5,), (4,), (4,)
+    chosen[HOT][17] = (3, 4)
     found = held.cases(chosen)
 
     # one case for each N, band and temperature
     keys = [(case.ndiv, case.band, case.at) for case in found]
     assert len(keys) == len(set(keys))
     for ndiv in held.NDIVS:
-        bands = {chosen[temp][ndiv] for temp in held.TEMPS}
+        bands = {band for temp in held.TEMPS for band in chosen[temp][ndiv]}
         assert {(case.band, case.at) for case in found if case.ndiv == ndiv} == {
             (band, at) for band in bands for at in held.TEMPS}
 
     # held exactly where the search took another band, naming a temperature that took it
     for case in found:
-        assert case.held == (chosen[case.at][case.ndiv] != case.band)
-        assert chosen[case.chosen][case.ndiv] == case.band
+        assert case.held == (case.band not in chosen[case.at][case.ndiv])
+        assert case.band in chosen[case.chosen][case.ndiv]
     assert {(case.band, case.chosen, case.at) for case in found if case.ndiv == 15} == {
         (5, COLD, COLD), (5, COLD, ROOM), (5, COLD, HOT), (4, ROOM, COLD), (4, ROOM, ROOM), (4, HOT, HOT)}
 
+    # both codes that the search can take hot are cases, band 4 held at -40 and 27 C
+    assert {(case.band, case.chosen, case.at) for case in found if case.ndiv == 17} == {
+        (3, COLD, COLD), (3, ROOM, ROOM), (3, HOT, HOT), (4, HOT, COLD), (4, HOT, ROOM), (4, HOT, HOT)}
+
 
 def test_a_band_chosen_at_every_temperature_is_never_marked_held():
-    chosen = {temp: {ndiv: ndiv - 12 for ndiv in held.NDIVS} for temp in held.TEMPS}
+    chosen = {temp: {ndiv: (ndiv - 12,) for ndiv in held.NDIVS} for temp in held.TEMPS}
     found = held.cases(chosen)
     assert len(found) == len(held.NDIVS) * len(held.TEMPS)
     assert not any(case.held for case in found)
@@ -141,7 +175,7 @@ def test_cases_from_the_search_over_three_temperatures():
     assert {case.at for case in found} == set(held.TEMPS)
     assert any(case.held for case in found)
     for case in found:
-        assert case.held == (held.search(park(fits[case.at]), case.ndiv, FREF) != case.band)
+        assert case.held == (case.band not in held.search(park(fits[case.at]), case.ndiv, FREF))
 
 
 def test_cases_refuse_no_temperatures():
@@ -194,9 +228,9 @@ def test_held_fit_spans_the_codes_the_search_takes(monkeypatch):
         return "fit"
 
     monkeypatch.setattr(fitting, "characterize", characterize)
-    chosen = {COLD: {12: 2, 18: 5}, ROOM: {12: 1, 18: 4}, HOT: {12: 1, 18: 3}}
+    chosen = {COLD: {12: (2,), 18: (5, 6)}, ROOM: {12: (1,), 18: (4,)}, HOT: {12: (1,), 18: (3,)}}
     assert held.held_fit(SimpleNamespace(), chosen) == "fit"
-    assert calls == [{"bands": range(1, 6), "kick": False, "reach": held.FIT_REACH}]
+    assert calls == [{"bands": range(1, 7), "kick": False, "reach": held.FIT_REACH}]
 
 
 # ring gain

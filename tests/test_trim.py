@@ -372,15 +372,30 @@ def test_a_held_case_below_the_bounds_raises_the_code_to_the_most_room():
 
 
 @pytest.mark.parametrize("scale", [0.15, 6.0])
-def test_a_held_case_out_of_reach_may_take_the_corners_outside_the_bounds(scale):
+def test_a_held_case_out_of_reach_keeps_the_corners_inside_the_bounds(scale):
     fit = flat_fit()
     generator, centred, code = sized_code(fit, [scale])
     case = generator.held_cases[(15, 4)][0]
     assert trim.within_limits(generator.point("tt", 15, 4, centred))
-    assert not trim.within_limits(generator.point("tt", 15, 4, code))
+    assert trim.within_limits(generator.point("tt", 15, 4, code))
     assert not trim.within_limits(generator.held_point(case, 15, 4, code))
     assert (code > centred) == (scale < 1)
-    assert entry_room(generator, (15, 4), code) == max(entry_room(generator, (15, 4), other) for other in trim.CODES)
+
+    # the most room among the codes that keep the corner inside, at the end of them nearest the case
+    inside = [other for other in trim.CODES if trim.within_limits(generator.point("tt", 15, 4, other))]
+    assert code in inside and code in (inside[0], inside[-1])
+    assert entry_room(generator, (15, 4), code) == max(entry_room(generator, (15, 4), other) for other in inside)
+
+
+def test_corners_outside_at_every_code_take_the_code_nearest_inside():
+    fit = flat_fit()
+    generator = Generator({"tt": fit}, {(15, 4): [held_case("tt 1.71 V -40 C", fit, 15, 4, 1.0)]})
+    centred = generator.table(1.2e6)
+
+    # the corner is under 1 MHz at every code and nearest it at code 31; the case fits only at code 3
+    generator.point = lambda corner, ndiv, band, code: Point(0.5e6, 0.5e6 * (1 + code / 31), 60.0)
+    generator.held_point = lambda case, ndiv, band, code: Point(1.2e6, 2.0e6 if code == 3 else 0.9e6, 60.0)
+    assert generator.sized(centred)[(15, 4)].code == 31
 
 
 def test_a_weak_and_a_strong_case_on_one_entry_land_between_them():
@@ -493,7 +508,7 @@ def test_held_cases_name_each_case_by_corner_supply_and_temperature(monkeypatch)
     for corner in ("tt", "ss"):
         for vdd in held.VDDS:
             for ndiv in trim.NDIVS:
-                for band in {chosen[temp][ndiv] for temp in held.TEMPS}:
+                for band in {band for temp in held.TEMPS for band in chosen[temp][ndiv]}:
                     names = {case.name for case in result[(ndiv, band)]}
                     assert {f"{corner} {vdd:g} V {temp:g} C" for temp in held.TEMPS} <= names
 

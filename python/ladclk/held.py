@@ -22,7 +22,7 @@ SEARCH_START = 4
 # The fit's quadratic misses the ring's slope by up to 82% near a window end, so every case takes its
 # gain from two ring runs this far apart about its locked VCTRL.
 GAIN_SPAN = 0.04
-GAIN_ROUNDS = 3
+GAIN_ROUNDS = 4
 
 # a neighbouring code sizes each tuning run of the fit, and code 7 at ss, 1.71 V and -40 C takes 4.2 ns
 # to start at the top of its window, so the runs are made longer
@@ -75,33 +75,40 @@ def setup_at(setup, temp, vdd=None):
     return moved
 
 
-def count(frequency, ndiv, fref):
-    """CKFB edges that the search counts in its gate of COUNT_CYCLES reference cycles, taken as the
-    whole periods that fit in it."""
-    return math.floor(COUNT_CYCLES * frequency / (ndiv * fref) + 1e-9)
+def counts(frequency, ndiv, fref):
+    """The CKFB edges that the search can count in its gate of COUNT_CYCLES reference cycles: the whole
+    periods that fit in it, or one more, as the free-running CKFB's phase falls against the gate."""
+    whole = math.floor(COUNT_CYCLES * frequency / (ndiv * fref) + 1e-9)
+    return (whole, whole + 1)
 
 
 def search(park, ndiv, fref):
-    """The code that ladclk_ctrl's search settles on from the ring's frequencies at VPARK ({code: Hz}):
-    a binary search from code 4 with a last step to a neighbour, keeping the count nearest
-    TARGET_COUNT, ties to the higher code."""
-    trial, step, best, measured = SEARCH_START, 0, None, set()
-    while True:
+    """Every code that ladclk_ctrl's search can settle on from the ring's frequencies at VPARK
+    ({code: Hz}), as a sorted tuple: a binary search from code 4 with a last step to a neighbour, keeping
+    the count nearest TARGET_COUNT, ties to the higher code, with each count taken both ways."""
+    ends = set()
+
+    def follow(trial, step, best, measured):
         if trial not in park:
             raise HeldError(f"the search reached code {trial}, which was not run at VPARK")
-        result = count(park[trial], ndiv, fref)
-        measured.add(trial)
-        distance = abs(result - TARGET_COUNT)
-        if best is None or distance < best[0] or (distance == best[0] and trial > best[1]):
-            best = (distance, trial)
-        faster = result > TARGET_COUNT
-        if step == 0:
-            following = 2 if faster else 6
-        else:
-            following = trial - 1 if faster else trial + 1
-        if step == 3 or (step == 2 and (following not in BANDS or following in measured)):
-            return best[1]
-        trial, step = following, step + 1
+        measured = measured | {trial}
+        for result in counts(park[trial], ndiv, fref):
+            distance = abs(result - TARGET_COUNT)
+            kept = best
+            if kept is None or distance < kept[0] or (distance == kept[0] and trial > kept[1]):
+                kept = (distance, trial)
+            faster = result > TARGET_COUNT
+            if step == 0:
+                following = 2 if faster else 6
+            else:
+                following = trial - 1 if faster else trial + 1
+            if step == 3 or (step == 2 and (following not in BANDS or following in measured)):
+                ends.add(kept[1])
+            else:
+                follow(following, step + 1, kept, measured)
+
+    follow(SEARCH_START, 0, None, frozenset())
+    return tuple(sorted(ends))
 
 
 def park_deck(setup):
@@ -143,20 +150,21 @@ def corrected(fit, reading):
 
 def held_fit(setup, chosen):
     """Block fit without the ring's kick over the codes from the lowest to the highest that the search
-    takes ({temp: {N: code}}). Codes above them are left out, because at ff and 1.71 V codes 6 and 7 bend
-    back at the top of their window (code 7 runs 949, 1268 and 1466 MHz over it at 125 C)."""
-    codes = sorted({code for found in chosen.values() for code in found.values()})
+    can take ({temp: {N: (code, ...)}}). Codes above them are left out, because at ff and 1.71 V codes 6
+    and 7 bend back at the top of their window (code 7 runs 949, 1268 and 1466 MHz over it at 125 C)."""
+    codes = sorted({code for found in chosen.values() for codes in found.values() for code in codes})
     return fitting.characterize(setup, bands=range(codes[0], codes[-1] + 1), kick=False, reach=FIT_REACH)
 
 
 def choices(parks, fref=fitting.FREF):
-    """{temp: {N: code}} that the search takes at each temperature from {temp: {code: Hz}}."""
+    """{temp: {N: (code, ...)}}, the codes that the search can take at each temperature, from
+    {temp: {code: Hz}}."""
     return {temp: {ndiv: search(park, ndiv, fref) for ndiv in NDIVS} for temp, park in parks.items()}
 
 
 def cases(chosen):
-    """Every N's band chosen at each temperature ({temp: {N: code}}), at every temperature; a band
-    chosen where its loop runs is never marked held."""
+    """Every band that the search can take for each N at each temperature ({temp: {N: (code, ...)}}), at
+    every temperature; a band that can be chosen where its loop runs is never marked held."""
     temps = sorted(chosen)
     if not temps:
         raise HeldError("no temperatures to hold bands over")
@@ -166,11 +174,11 @@ def cases(chosen):
     found = {}
     for ndiv in NDIVS:
         for temp in temps:
-            band = chosen[temp][ndiv]
-            for at in temps:
-                key = (ndiv, band, at)
-                if key not in found or (found[key].held and temp == at):
-                    found[key] = Case(ndiv, band, temp, at)
+            for band in chosen[temp][ndiv]:
+                for at in temps:
+                    key = (ndiv, band, at)
+                    if key not in found or (found[key].held and temp == at):
+                        found[key] = Case(ndiv, band, temp, at)
     return [found[key] for key in sorted(found)]
 
 

@@ -86,8 +86,8 @@ def case_label(ndiv, band, chosen, at):
 
 
 def held_run(setup):
-    """The band that the search takes for each N at -40 C, 27 C and 125 C at the run's process and supply,
-    and the loop over every such band at the run's own temperature."""
+    """The bands that the search can take for each N at -40 C, 27 C and 125 C at the run's process and
+    supply (lowest and highest code), and the loop over every such band at the run's own temperature."""
     own = fitting.header_temp(setup.header)
     if own not in held.TEMPS:
         raise ModelError(f"model_held runs at {', '.join(f'{temp:g}' for temp in held.TEMPS)} C, not at {own:g} C")
@@ -105,7 +105,8 @@ def held_run(setup):
     for temp in held.TEMPS:
         label = f"{temp:g}".replace("-", "m")
         for ndiv in NDIVS:
-            figures[f"band_n{ndiv}_t{label}"] = chosen[temp][ndiv]
+            figures[f"band_n{ndiv}_t{label}"] = chosen[temp][ndiv][0]
+            figures[f"band_n{ndiv}_t{label}_high"] = chosen[temp][ndiv][-1]
         for band, frequency in parks[temp].items():
             figures[f"park_b{band}_t{label}_mhz"] = frequency / 1e6
     for row in rows:
