@@ -6,7 +6,7 @@ module ladclk_lpf_model(VCTRL, ZERO, VSS);
 
     parameter real r = 8e3;
     parameter real c1 = 42e-12;
-    parameter real c2 = 1.44e-12;
+    parameter real c2 = 1.76e-12;
 
     analog begin
         I(VCTRL, ZERO) <+ V(VCTRL, ZERO) / r;

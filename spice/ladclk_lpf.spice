@@ -27,8 +27,9 @@ XC1_19 zero VSS sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ 2.0 pF unit, 21 mak
 XC1_20 zero VSS sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ 2.0 pF unit, 21 make C1
 XC1_21 zero VSS sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ 2.0 pF unit, 21 make C1
 
-* C2, 1.44 pF: a 29th of C1, so that the margin stays over 50 deg up to about 2.5 MHz of crossover
-XC2_1 VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w=26.7 l=26.7 $ one unit, 26.7 um square
+* C2, 1.76 pF: a 24th of C1, so that the margin stays over 50 deg up to about 2.5 MHz of crossover, and
+* VCTRL moves little enough through a 5 ns pulse that the pump's current stays within 5% at ss_rlow
+XC2_1 VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5 $ one unit, 29.5 um square
 
 * wire loads
 cw_zero zero VSS 3f

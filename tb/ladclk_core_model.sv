@@ -5,7 +5,7 @@ module ladclk_core_model #(
     parameter real VDD         = 1.8,
     parameter real R_FILTER    = 8.0e3,
     parameter real C1          = 42.0e-12,
-    parameter real C2          = 1.44e-12,
+    parameter real C2          = 1.76e-12,
     parameter real WINDOW      = 0.40,
     parameter real RESET_DELAY = 0.215,
     parameter real BIAS_DELAY  = 300.0,

@@ -25,7 +25,7 @@ Each analog block is a hand-written SPICE subcircuit in `spice/`, with the reaso
 |---|---|
 | ladclk_pfd | tri-state detector of dynamic edge stages, reset by the NOR of the two, 215 ps reset at tt |
 | ladclk_cp | current-steering pump of (ICP+1)/16 times the band current, replica amplifier matching the source to the sink at VCTRL seen through a 0.3 us low-pass, buffer holding the idle branch at VCTRL, park divider to 0.47 VDD, VCTRL grounded while EN is low |
-| ladclk_lpf | 8 kOhm res_high_po with C1 of 42 pF and C2 of 1.44 pF in cap_mim_m3_1 units |
+| ladclk_lpf | 8 kOhm res_high_po with C1 of 42 pF and C2 of 1.76 pF in cap_mim_m3_1 units |
 | ladclk_vco | Vgs/R band bias with an eight-tap ladder and decoder, start-up, the band current copied onto fixed reference lines (NF, PF) filtered through 10 MOhm and onto steered lines (NS, PS), a change detector on EN and the band bits that shorts the filters for about 0.5 us, steering pair referenced to VREF with its tails on their own diode line (NT), five-stage current-starved ring, restore to CKV, IBCP to the pump |
 | ladclk_div | 2/3 true single-phase prescaler and a self-correcting divide-by-6 counter (N = 12 + S), every NDIV code clamped to 12 to 18, ratio sampled twice early in the count and loaded in state 4 only when the samples agree |
 | ladclk_buf | NAND with EN and a tapered chain into 100 fF, held low while EN is low |
