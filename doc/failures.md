@@ -300,7 +300,7 @@ These rows and the CI time are still unmet and stand in `signoff/pending` with t
 
 ### Whole loop against the simulator's tolerance (whole-loop-tolerance)
 
-The whole loop's lock error at tt moves with reltol, because PF's numerical drift in the closed loop sets CKFB's steady offset. The attempts were the 1 mOhm supply feed and the step placed on CKFB's second rise (Filtered lines drift in transients at the default reltol, Whole loop depends on the simulator's tolerance), then Gear's method, chgtol 1e-16 and largest steps of 10 and 5 ps on the closed-loop deck (same entry). The pair stands at 87.5 and 60.1 ps (`make loop-tolerance` on 2e0d4f9, 85.9 and 60.5 ps on d0dfb1a). Only reltol 1e-6 holds PF within 0.03 mV/us, at eight times the CPU of 1e-3.
+The whole loop's lock error at tt moves with reltol, because PF's numerical drift in the closed loop sets CKFB's steady offset. The attempts were the 1 mOhm supply feed and the step placed on CKFB's second rise (Filtered lines drift in transients at the default reltol, Whole loop depends on the simulator's tolerance), then Gear's method, chgtol 1e-16 and largest steps of 10 and 5 ps on the closed-loop deck (same entry). The pair stands at 87.5 and 60.1 ps (`make loop-tolerance` on 2e0d4f9, 85.9 and 60.5 ps on d0dfb1a). Only reltol 1e-6 holds PF within 0.03 mV/us, at eight times the CPU of 1e-3. On commit 0dd4fdd, with C1 42 pF and C2 1.76 pF, the run at 1e-3 gave 43.1 ps and the run at 1e-4 stopped before its transistor run, because its running lines' two probes, 0.7 mV apart, read the ring's gain as 223 MHz/V against the fit's 474 MHz/V, so the pair was not read on that filter.
 
 ### Band hold over temperature (band_hold_hot, band_hold_cold)
 
@@ -312,4 +312,4 @@ N = 15 in band 1, chosen at 125 C at ff and 1.89 V and held at -40 C, gives 4.49
 
 ### CI time (ci-cpu-time)
 
-CI must stay within 150 CPU-minutes where the yardstick takes 314 s. The CI run of 2e0d4f9 took 87.0 CPU-minutes against a yardstick of 134 s, 1.36 times its budget of 64 CPU-minutes, down from 102.5 CPU-minutes and 1.7 times in the CI run of 92bb215. The CI run of 38babd1, which adds the model_held bench (882 CPU-s), took 153.8 CPU-minutes against a yardstick of 155 s, 2.08 times its budget of 74 CPU-minutes, and the benches it shares with the run of 2e0d4f9 took 1.2 to 1.9 times their CPU there, more than the yardstick moved. The CI run of 66e45cf an hour later took 183.3 CPU-minutes against a yardstick of 227 s, 1.69 times its budget of 108 CPU-minutes, with model_held at 1153 CPU-s. Every bench runs at the corners of its rows, and benches share no results, so the block fit is made 24 times a run (model, loop, noise and bringup at three corners, model_held twice at each, and the two circuit faults' reruns of the model bench), about a third of the whole. The attempts that were kept are the osc benches read over four periods in one ngspice process, the divider clocked from a kit-buffered source with its NDIV drivers cut to the flop's output stage, the loop bench's two-run substitute with KLU in its short run, the noise bench's source-stepped frozen ring, and the kicked points stopped at their last edge. The attempts tried and rejected, each with its figures above, are bypass, six steps a CKV period in the divider, start-up cases ended early, every statics option and order of the fit's sweep, the ring held in the statics and detector decks, a coarser settling step, and plain Newton on the frozen ring. A tuning point of the fit costs about 0.5 s of operating point and 2.0 s of transient, 93% of it device evaluation (model bench at tt on af97861).
+CI must stay within 150 CPU-minutes where the yardstick takes 314 s. The CI run of 2e0d4f9 took 87.0 CPU-minutes against a yardstick of 134 s, 1.36 times its budget of 64 CPU-minutes, down from 102.5 CPU-minutes and 1.7 times in the CI run of 92bb215. The CI run of 38babd1, which adds the model_held bench (882 CPU-s), took 153.8 CPU-minutes against a yardstick of 155 s, 2.08 times its budget of 74 CPU-minutes, and the benches it shares with the run of 2e0d4f9 took 1.2 to 1.9 times their CPU there, more than the yardstick moved. The CI run of 66e45cf an hour later took 183.3 CPU-minutes against a yardstick of 227 s, 1.69 times its budget of 108 CPU-minutes, with model_held at 1153 CPU-s. The CI run of 0dd4fdd, whose model_held takes every band that the search can take at 1.71 and 1.89 V and three temperatures (18 runs), took 152.4 CPU-minutes against a yardstick of 127 s, 2.51 times its budget of 61 CPU-minutes, with model_held at 4334 CPU-s, 47% of the run, and 370 s at ff, 1.89 V and -40 C, over the 364 s a corner that the same scaling allows. Every bench runs at the corners of its rows, and benches share no results, so the block fit is made 24 times a run (model, loop, noise and bringup at three corners, model_held twice at each, and the two circuit faults' reruns of the model bench), about a third of the whole. The attempts that were kept are the osc benches read over four periods in one ngspice process, the divider clocked from a kit-buffered source with its NDIV drivers cut to the flop's output stage, the loop bench's two-run substitute with KLU in its short run, the noise bench's source-stepped frozen ring, and the kicked points stopped at their last edge. The attempts tried and rejected, each with its figures above, are bypass, six steps a CKV period in the divider, start-up cases ended early, every statics option and order of the fit's sweep, the ring held in the statics and detector decks, a coarser settling step, and plain Newton on the frozen ring. A tuning point of the fit costs about 0.5 s of operating point and 2.0 s of transient, 93% of it device evaluation (model bench at tt on af97861).
