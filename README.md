@@ -110,7 +110,7 @@ Configuration ladclk_vco, CI run of commit 0dd4fdd:
 
 <!-- end of rows -->
 
-The tables above are those of the CI run of commit 0dd4fdd on a clean clone (`bash .ci/run` with an empty HOME on an 8-core machine of this kind), on the drawn VCO; the commits after it change documents, the attempts' records named by the held bandwidth row and the yardstick's record only. It ended in SIGNOFF PASS for ladclk_vco and SIGNOFF OPEN for ladclk, with exit status 0. The same machine runs at different speeds over a day, so each CI run is set against the yardstick taken alone beside it. The run took 24.4 minutes of wall time and 152.4 CPU-minutes, children included, and the yardstick alone right after it took 127 s, so the run is over its budget of 150 × 127 / 314 = 61 CPU-minutes by a factor of 2.51 (`ci-cpu-time` in `signoff/pending`). The benches printed 4334 s for model_held over 18 runs, 684 s for osc over 17 runs, 677 s for the divider over five corners, 611 s for the loop, 509 s for noise, 432 s for startup, 329 s for the model, 297 s for the bring-up, 228 s for the flow and 70 s for osc_temp, and the three faults' reruns took 237 s. model_held at ff, 1.89 V and -40 C took 370 s, over the 364 s a corner that the same scaling allows; every other bench a corner is within it. Benches share no results, so the block fits are made again in the model, model_held, loop, noise and bringup benches and under each fault. The rows that are not met stand in `signoff/pending` with their figures: band hold at ss, where the ring drifts 11% and more from -40 to 125 C, and the held bandwidth at ff, where one trim entry serves a held band of high gain at ff and a band of low gain at ss (out of reach, with three attempts).
+The tables above are those of the CI run of commit 0dd4fdd on a clean clone (`bash .ci/run` with an empty HOME on an 8-core machine of this kind), on the drawn VCO; the commit after it adds the attempts' records that the held bandwidth row names, and changes documents, the pending list and the yardstick's record only. It ended in SIGNOFF PASS for ladclk_vco and SIGNOFF OPEN for ladclk, with exit status 0, and so did the CI run of commit 45d08b0 after it (26.9 minutes of wall time, 166.9 CPU-minutes, no yardstick taken beside it), in which bandwidth_high_held reads as unmet and out of reach. The same machine runs at different speeds over a day, so each CI run is set against the yardstick taken alone beside it. The run took 24.4 minutes of wall time and 152.4 CPU-minutes, children included, and the yardstick alone right after it took 127 s, so the run is over its budget of 150 × 127 / 314 = 61 CPU-minutes by a factor of 2.51 (`ci-cpu-time` in `signoff/pending`). The benches printed 4334 s for model_held over 18 runs, 684 s for osc over 17 runs, 677 s for the divider over five corners, 611 s for the loop, 509 s for noise, 432 s for startup, 329 s for the model, 297 s for the bring-up, 228 s for the flow and 70 s for osc_temp, and the three faults' reruns took 237 s. model_held at ff, 1.89 V and -40 C took 370 s, over the 364 s a corner that the same scaling allows; every other bench a corner is within it. Benches share no results, so the block fits are made again in the model, model_held, loop, noise and bringup benches and under each fault. The rows that are not met stand in `signoff/pending` with their figures: band hold at ss, where the ring drifts 11% and more from -40 to 125 C, and the held bandwidth at ff, where one trim entry serves a held band of high gain at ff and a band of low gain at ss (out of reach, with three attempts).
 
 The whole transistor loop from the 2.5 ns step, on the extracted VCO with the other blocks' schematics, from the commands of its make targets run side by side on commit 0dd4fdd (`make lock` at tt, which drew `doc/lock_tt.png`, and the ss, ff and tt at reltol 1e-4 runs of `make loop-corners` and `make loop-tolerance`, four runs on an 8-core machine of this kind beside the crossings runs). Agreement is that of the model started in step with the transistor loop over the whole record.
 

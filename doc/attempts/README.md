@@ -218,3 +218,5 @@ These cells were simulated at one or two corners only, on the way to the cell ab
 | switches at twice attempt 2 | as the last, XFN1, XFP1 w=4 and XFN2, XFP2 w=8 | ss: band change -1.14% at 200 ns |
 
 Halving XQF and XNF did not move code 4 at VREF (682 MHz at tt), but left XQF at 100 um2, under the area rule, so the cell keeps both at their size in attempt 2.
+
+`held_bandwidth/` holds the records of the three attempts on the greatest bandwidth of the held bands at ff, which the `bandwidth_high_held` row of `signoff/ladclk.toml` names in its `out_of_reach`; the story is in `doc/failures.md` (Loop gain over held bands at the supply crossings).
