@@ -7,7 +7,7 @@ from ladclk import fit as fitting
 from ladclk import held
 from ladclk.fit import BlockFit
 from ladclk.held import COLD, HOT, Case, Gain, HeldError
-from ladclk.model import case_label, held_points, loop_figures
+from ladclk.model import ModelError, case_label, held_points, loop_figures
 
 POINTS = np.array([0.45, 0.85, 1.25])
 ROOM = 27.0
@@ -384,13 +384,19 @@ def gains_for(fits, found, held_kvco):
     return gains
 
 
+def loads_for(fits, gains, extra_c2=0.0, pump=1.0):
+    """The fit's own filter at every case, with `extra_c2` on C2, and its pump times `pump`."""
+    return {temp: {key: held.AtLock(fits[temp].r, fits[temp].c1, fits[temp].c2 + extra_c2, pump) for key in found}
+            for temp, found in gains.items()}
+
+
 def test_held_points_take_the_ring_gain_of_every_case_and_name_the_worst():
     fits = ring_fits()
     found = found_cases(fits)
 
     # held bands with a third of the fit's gain set the narrowest loop
     gains = gains_for(fits, found, 150e6)
-    rows, _ = held_points(fits, gains, found, lambda ndiv, band: 12)
+    rows, _ = held_points(fits, gains, loads_for(fits, gains), found, lambda ndiv, band: 12)
     assert all(row["kvco"] == gains[row["at"]][(row["ndiv"], row["band"])].kvco for row in rows)
     narrow = min(rows, key=lambda row: row["bandwidth"])
     assert narrow["at"] != narrow["chosen"]
@@ -399,7 +405,8 @@ def test_held_points_take_the_ring_gain_of_every_case_and_name_the_worst():
     assert (figures["bw_min_at_c"], figures["bw_min_chosen_c"]) == (narrow["at"], narrow["chosen"])
 
     # with five times the fit's gain they set the widest, and a band chosen where it runs the narrowest
-    rows, _ = held_points(fits, gains_for(fits, found, 2500e6), found, lambda ndiv, band: 12)
+    gains = gains_for(fits, found, 2500e6)
+    rows, _ = held_points(fits, gains, loads_for(fits, gains), found, lambda ndiv, band: 12)
     wide = max(rows, key=lambda row: row["bandwidth"])
     narrow = min(rows, key=lambda row: row["bandwidth"])
     assert wide["at"] != wide["chosen"] and narrow["at"] == narrow["chosen"]
@@ -408,7 +415,8 @@ def test_held_points_take_the_ring_gain_of_every_case_and_name_the_worst():
 def test_held_points_judge_only_the_cases_given():
     fits = ring_fits()
     found = [case for case in found_cases(fits) if case.at == ROOM]
-    rows, outside = held_points(fits, gains_for(fits, found, 300e6), found, lambda ndiv, band: 12)
+    gains = gains_for(fits, found, 300e6)
+    rows, outside = held_points(fits, gains, loads_for(fits, gains), found, lambda ndiv, band: 12)
     assert {row["at"] for row in rows} == {ROOM}
     assert len(rows) + len(outside) == len(found)
 
@@ -419,9 +427,45 @@ def test_a_case_without_its_ring_gain_fails(held_case):
     found = found_cases(fits)
     gains = gains_for(fits, found, 300e6)
     dropped = next(case for case in held.inside(fits, found)[0] if case.held == held_case)
+    loads = loads_for(fits, gains)
     del gains[dropped.at][(dropped.ndiv, dropped.band)]
     with pytest.raises(HeldError, match="no ring gain"):
-        held_points(fits, gains, found, lambda ndiv, band: 12)
+        held_points(fits, gains, loads, found, lambda ndiv, band: 12)
+
+
+def test_a_case_without_its_admittance_fails():
+    fits = ring_fits()
+    found = found_cases(fits)
+    gains = gains_for(fits, found, 300e6)
+    loads = loads_for(fits, gains)
+    dropped = next(case for case in held.inside(fits, found)[0] if case.held)
+    del loads[dropped.at][(dropped.ndiv, dropped.band)]
+    with pytest.raises(ModelError, match="no pump or admittance"):
+        held_points(fits, gains, loads, found, lambda ndiv, band: 12)
+
+
+def test_the_load_on_vctrl_lowers_every_margin():
+    # the ring's steering gate and the pump's sensing line on VCTRL lower the filter's pole
+    fits = ring_fits()
+    found = found_cases(fits)
+    gains = gains_for(fits, found, 300e6)
+    bare, _ = held_points(fits, gains, loads_for(fits, gains), found, lambda ndiv, band: 12)
+    loaded, _ = held_points(fits, gains, loads_for(fits, gains, 0.4e-12), found, lambda ndiv, band: 12)
+    assert len(bare) == len(loaded)
+    for plain, heavy in zip(bare, loaded):
+        assert heavy["c2"] == pytest.approx(plain["c2"] + 0.4e-12)
+        assert heavy["margin"] < plain["margin"]
+
+
+def test_the_pump_at_the_lock_scales_the_loop_gain():
+    fits = ring_fits()
+    found = found_cases(fits)
+    gains = gains_for(fits, found, 300e6)
+    plain, _ = held_points(fits, gains, loads_for(fits, gains), found, lambda ndiv, band: 12)
+    weak, _ = held_points(fits, gains, loads_for(fits, gains, pump=0.9), found, lambda ndiv, band: 12)
+    for bare, scaled in zip(plain, weak):
+        assert scaled["icp_a"] == pytest.approx(0.9 * fits[bare["at"]].pump_current(12, bare["band"]))
+        assert scaled["crossover"] < bare["crossover"] and scaled["bandwidth"] < bare["bandwidth"]
 
 
 def test_case_labels_name_both_temperatures():
@@ -438,8 +482,91 @@ def test_a_band_that_misses_the_frequency_held_is_listed_not_judged():
     assert any(case.held for case in outside)
     for case in outside:
         assert not fits[case.at].holds(case.band, case.ndiv * FREF)
-    rows, missing = held_points(fits, gains_for(fits, found, 400e6), found, lambda ndiv, band: 12)
+    gains = gains_for(fits, found, 400e6)
+    rows, missing = held_points(fits, gains, loads_for(fits, gains), found, lambda ndiv, band: 12)
     assert missing == outside
     assert len(rows) == len(holding)
     assert not any((row["ndiv"], row["band"], row["at"]) == (case.ndiv, case.band, case.at)
                    for row in rows for case in outside)
+
+
+# pump and filter with its loads at each lock
+
+def lock_log(gains, wanted, up, down):
+    lines = []
+    for index, key in enumerate(sorted(gains)):
+        lines += [f"fit lock{index}_up = {up[key]:.10g}", f"fit lock{index}_dn = {down[key]:.10g}"]
+        for point, frequency in enumerate(held.LOAD_FREQUENCIES):
+            value = fitting.lpf_admittance(frequency, *wanted[key])
+            lines += [f"fit lock{index}_f{point} = {frequency:.10g}", f"fit lock{index}_re{point} = {value.real:.10g}",
+                      f"fit lock{index}_im{point} = {value.imag:.10g}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_at_locks_fit_each_case_from_its_own_analysis(tmp_path, monkeypatch):
+    # two cases, each read with its own C2 (the filter and a load that the fit takes into C2) and pump
+    fit = ring_fit(COLD, 1.10)
+    gains = {(15, 2): Gain(300e6, 0.95, 1), (18, 3): Gain(285e6, 1.06, 1)}
+    wanted = {(15, 2): (8e3, 42e-12, 2.0e-12), (18, 3): (8e3, 42e-12, 2.2e-12)}
+    up = {(15, 2): 0.97 * 13 / 16 * 40e-6, (18, 3): 1.02 * 13 / 16 * 40e-6}
+    down = {(15, 2): 0.95 * 13 / 16 * 40e-6, (18, 3): 1.00 * 13 / 16 * 40e-6}
+    decks = []
+
+    def run(folder, name, deck):
+        decks.append(deck)
+        (folder / f"{name}.log").write_text(lock_log(gains, wanted, up, down))
+        return 2.0
+
+    monkeypatch.setattr(held, "run_ngspice", run)
+    monkeypatch.setattr(held, "lock_deck", lambda setup, locks: repr(sorted(locks.items())))
+    found, cpu = held.at_locks(SimpleNamespace(folder=tmp_path), fit, gains, lambda ndiv, band: 12)
+    assert cpu == 2.0 and len(decks) == 1
+    assert decks[0] == repr([((15, 2), (0.95, 12)), ((18, 3), (1.06, 12))])
+    for key, (r, c1, c2) in wanted.items():
+        assert (found[key].r, found[key].c1, found[key].c2) == pytest.approx((r, c1, c2), rel=1e-6)
+    assert found[(15, 2)].pump == pytest.approx(0.96)
+    assert found[(18, 3)].pump == pytest.approx(1.01)
+
+
+def test_at_locks_fail_on_a_missing_reading_or_a_pump_that_gives_nothing(tmp_path, monkeypatch):
+    fit = ring_fit(COLD, 1.10)
+    gains = {(15, 2): Gain(300e6, 0.95, 1)}
+    wanted = {(15, 2): (8e3, 42e-12, 2.0e-12)}
+    monkeypatch.setattr(held, "lock_deck", lambda setup, locks: "")
+
+    def run_with(text):
+        def run(folder, name, deck):
+            (folder / f"{name}.log").write_text(text)
+            return 1.0
+        monkeypatch.setattr(held, "run_ngspice", run)
+
+    run_with("fit lock0_f0 = 1000\n")
+    with pytest.raises(fitting.FitError, match="printed no"):
+        held.at_locks(SimpleNamespace(folder=tmp_path), fit, gains, lambda ndiv, band: 12)
+    run_with(lock_log(gains, wanted, {(15, 2): 30e-6}, {(15, 2): -1e-9}))
+    with pytest.raises(HeldError, match="pump gives"):
+        held.at_locks(SimpleNamespace(folder=tmp_path), fit, gains, lambda ndiv, band: 12)
+
+
+def test_lock_deck_holds_vctrl_at_each_lock_with_its_band_and_icp(tmp_path):
+    setup = fitting.hand_setup("tt", tmp_path)
+    deck = held.lock_deck(setup, {(15, 2): (0.95, 12), (18, 3): (1.06, 5)})
+    assert "xlpf vctrl 0 ladclk_lpf" in deck and "xcp vdda 0" in deck and "xvco vdda 0" in deck
+    assert "vwin" not in deck
+    assert deck.count("ac dec 1 1000 1e+08") == 2
+    first, second = deck.split("alter vctl dc = ")[1:]
+    assert first.startswith("0.95000") and second.startswith("1.06000")
+
+    # band 2 at ICP 12, then band 3 at ICP 5, each set before its own runs
+    cases = deck.split(".control")[1].split("ac dec")
+    assert "alter vband0 dc = 0\nalter vband1 dc = 1.8\nalter vband2 dc = 0" in cases[0]
+    assert "\n".join(f"alter vicp{bit} dc = {level}" for bit, level in enumerate((0, 0, 1.8, 1.8, 0))) in cases[0]
+    assert "alter vband0 dc = 1.8\nalter vband1 dc = 1.8\nalter vband2 dc = 0" in cases[1]
+    assert "\n".join(f"alter vicp{bit} dc = {level}" for bit, level in enumerate((1.8, 0, 1.8, 0, 0))) in cases[1]
+
+    # each side alone, then both idle for the analysis
+    assert cases[0].index("alter vup dc = 1.8\nalter vupb dc = 0\nop") < cases[0].index("alter vup dc = 0")
+    assert cases[0].index("alter vdn dc = 1.8\nalter vdnb dc = 0\nop") < cases[0].index("alter vdn dc = 0")
+    assert cases[0].rstrip().endswith("alter vdn dc = 0\nalter vdnb dc = 1.8\ndestroy all")
+    for name, level in (("up", 0), ("upb", 1.8), ("dn", 0), ("dnb", 1.8)):
+        assert f"v{name} {name}_supply 0 dc {level}" in deck

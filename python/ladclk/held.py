@@ -5,6 +5,7 @@ from dataclasses import dataclass
 
 from ladclk import fit as fitting
 from ladclk import pll, vcofixture
+from ladclk.blocks import bits
 from ladclk.spicerun import run_ngspice
 
 COLD = -40.0
@@ -23,6 +24,13 @@ SEARCH_START = 4
 # gain from two ring runs this far apart about its locked VCTRL.
 GAIN_SPAN = 0.04
 GAIN_ROUNDS = 4
+
+# VCTRL's admittance is read with the filter, the pump and the ring on it as in ladclk_core, because the
+# ring's steering gate (XPA) and the pump's sensing line (300 kOhm into 1 pF) load it too: at tt, 1.71 V
+# and -40 C with VCTRL at 1.06 V they add 1.40 pF at 1 kHz and 0.41 pF from 3 to 100 MHz. The analysis
+# stops at 100 MHz, because above about 30 MHz the steering stage's source follower shows a negative
+# conductance, far above every crossover, while the fit takes C2 from the highest point.
+LOAD_FREQUENCIES = (1e3, 1e4, 1e5, 1e6, 1e7, 1e8)
 
 # a neighbouring code sizes each tuning run of the fit, and code 7 at ss, 1.71 V and -40 C takes 4.2 ns
 # to start at the top of its window, so the runs are made longer
@@ -278,6 +286,77 @@ def ring_gains(setup, fit, chosen):
                     f"after {GAIN_ROUNDS} pairs")
 
 
+@dataclass(frozen=True)
+class AtLock:
+    """A case's filter fitted to the admittance at VCTRL with its loads, and the pump's current at its
+    locked VCTRL over the fit's at VREF, as the linear loop takes them."""
+
+    r: float
+    c1: float
+    c2: float
+    pump: float
+
+
+def lock_deck(setup, locks):
+    """The filter, the pump and the ring on VCTRL, loaded as in ladclk_core, with VCTRL held by a source at
+    each case's lock ({(N, band): (V, ICP)}): the pump's source and sink currents there at the case's band
+    and ICP, then an AC analysis about the idle operating point."""
+    vdd = setup.vdd
+    lines = fitting.tuning_preamble(setup, "ladclk held bands, pump and admittance at VCTRL at each lock")
+    lines += vcofixture.circuit(vdd, f"dc {vdd}", ["dc 0"] * 3, "dc 0", "tie", window=False, pump_supplies=True)
+    lines += [f"vctl vctrl 0 dc {vdd / 2:.4f} ac 1", ".control"]
+    for index, ((_, band), (vctrl, code)) in enumerate(sorted(locks.items())):
+        lines += vcofixture.band_alters(band, vdd)
+        lines += [f"alter vicp{bit} dc = {vdd if value else 0}" for bit, value in enumerate(bits(code, 5))]
+        lines.append(f"alter vctl dc = {vctrl:.5f}")
+
+        # source and sink, each alone
+        for side, sign in (("up", ""), ("dn", "-")):
+            lines += [f"alter v{side} dc = {vdd}", f"alter v{side}b dc = 0", "op"]
+            lines += fitting.echo(f"lock{index}_{side}", f"{sign}i(vctl)")
+            lines += [f"alter v{side} dc = 0", f"alter v{side}b dc = {vdd}", "destroy all"]
+
+        # idle admittance
+        lines += [f"ac dec 1 {LOAD_FREQUENCIES[0]:g} {LOAD_FREQUENCIES[-1]:g}", "let y = -i(vctl)"]
+        for point, _ in enumerate(LOAD_FREQUENCIES):
+            lines += fitting.echo(f"lock{index}_f{point}", f"real(frequency[{point}])")
+            lines += fitting.echo(f"lock{index}_re{point}", f"real(y[{point}])")
+            lines += fitting.echo(f"lock{index}_im{point}", f"imag(y[{point}])")
+        lines.append("destroy all")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def at_locks(setup, fit, gains, codes):
+    """Each case's filter with its loads and pump at its lock ({(N, band): Gain}, with ICP from `codes`), as
+    {(N, band): AtLock}, and the run's CPU time."""
+    if not gains:
+        return {}, 0.0
+    locks = {key: (gain.vctrl, codes(*key)) for key, gain in gains.items()}
+    cpu = run_ngspice(setup.folder, "held_lock", lock_deck(setup, locks))
+    names = [f"lock{index}_{part}" for index, _ in enumerate(locks) for part in ("up", "dn")]
+    names += [f"lock{index}_{part}{point}" for index, _ in enumerate(locks) for point, _ in enumerate(LOAD_FREQUENCIES)
+              for part in ("f", "re", "im")]
+    values = fitting.read_echoes((setup.folder / "held_lock.log").read_text(), names)
+    found = {}
+    for index, key in enumerate(sorted(locks)):
+        vctrl, code = locks[key]
+        label = f"N {key[0]}, band {key[1]} at {vctrl:.4f} V"
+        frequencies = [values[f"lock{index}_f{point}"] for point, _ in enumerate(LOAD_FREQUENCIES)]
+        admittances = [complex(values[f"lock{index}_re{point}"], values[f"lock{index}_im{point}"])
+                       for point, _ in enumerate(LOAD_FREQUENCIES)]
+        try:
+            r, c1, c2 = fitting.filter_values(frequencies, admittances)
+            pump = (values[f"lock{index}_up"] + values[f"lock{index}_dn"]) / 2 / fit.pump_current(code, key[1])
+        except fitting.FitError as error:
+            raise HeldError(f"{label}: {error}") from None
+        if not min(values[f"lock{index}_up"], values[f"lock{index}_dn"]) > 0:
+            raise HeldError(f"{label}: the pump gives {values[f'lock{index}_up']:.4g} A up and "
+                            f"{values[f'lock{index}_dn']:.4g} A down at ICP {code}")
+        found[key] = AtLock(r, c1, c2, pump)
+    return found, cpu
+
+
 def shortfall_pct(fit, band, frequency):
     """How far a band's range misses a frequency outside it, in percent, negative."""
     curve = fit.curve(band)
@@ -295,9 +374,10 @@ def gain(case, gains):
     return gains[(case.ndiv, case.band)].kvco
 
 
-def loop(fit, ndiv, band, icp, kvco):
-    """The linear loop at the fit's pump and filter with a given ring gain."""
-    return pll.Loop(icp=fit.pump_current(icp, band), r=fit.r, c1=fit.c1, c2=fit.c2, kvco=kvco, n=ndiv, fref=fit.fref)
+def loop(fit, ndiv, band, icp, kvco, lock):
+    """The linear loop with a given ring gain, and the pump and the filter with its loads at the lock."""
+    return pll.Loop(icp=fit.pump_current(icp, band) * lock.pump, r=lock.r, c1=lock.c1, c2=lock.c2, kvco=kvco,
+                    n=ndiv, fref=fit.fref)
 
 
 def inside(fits, found):

@@ -65,18 +65,22 @@ def loop_figures(rows):
     return figures
 
 
-def held_points(fits, gains, found, icp_for=trim.icp_for):
-    """The linear loop at each case that holds N x fref, with ICP from the trim table and the ring's gain
-    at its locked VCTRL ({temp: {(N, band): Gain}}), and the cases whose band misses N x fref."""
+def held_points(fits, gains, locks, found, icp_for=trim.icp_for):
+    """The linear loop at each case that holds N x fref, with ICP from the trim table, the ring's gain at its
+    locked VCTRL ({temp: {(N, band): Gain}}) and the pump and the filter with its loads there ({temp:
+    {(N, band): AtLock}}), and the cases whose band misses N x fref."""
     holding, outside = held.inside(fits, found)
     rows = []
     for case in holding:
         fit = fits[case.at]
         icp = icp_for(case.ndiv, case.band)
         kvco = held.gain(case, gains[case.at])
-        loop = held.loop(fit, case.ndiv, case.band, icp, kvco)
+        key = (case.ndiv, case.band)
+        if key not in locks[case.at]:
+            raise ModelError(f"{case.label()}: no pump or admittance at its lock was read")
+        loop = held.loop(fit, case.ndiv, case.band, icp, kvco, locks[case.at][key])
         rows.append({"ndiv": case.ndiv, "band": case.band, "icp": icp, "at": case.at, "chosen": case.chosen,
-                     "kvco": kvco, "crossover": loop.crossover(), "bandwidth": loop.bandwidth(),
+                     "kvco": kvco, "icp_a": loop.icp, "c2": loop.c2, "crossover": loop.crossover(), "bandwidth": loop.bandwidth(),
                      "margin": loop.phase_margin()})
     return rows, outside
 
@@ -98,7 +102,8 @@ def held_run(setup):
     found = [case for case in held.cases(chosen) if case.at == own]
     holding, _ = held.inside(fits, found)
     gains = {own: held.ring_gains(setup, fits[own], holding)[0]}
-    rows, outside = held_points(fits, gains, found)
+    locks = {own: held.at_locks(setup, fits[own], gains[own], trim.icp_for)[0]}
+    rows, outside = held_points(fits, gains, locks, found)
     figures.update(loop_figures(rows))
     figures["held_points"] = sum(1 for row in rows if row["at"] != row["chosen"])
     figures["later_pairs"] = sum(1 for gain in gains[own].values() if gain.rounds > 1)
@@ -116,6 +121,8 @@ def held_run(setup):
         figures[f"kvco_{label}_mhz_per_v"] = row["kvco"] / 1e6
         figures[f"kvco_{label}_fit_mhz_per_v"] = fit.kvco(row["band"], row["ndiv"] * fit.fref) / 1e6
         figures[f"vctrl_{label}_v"] = gain.vctrl
+        figures[f"icp_{label}_ua"] = row["icp_a"] * 1e6
+        figures[f"c2_{label}_pf"] = row["c2"] * 1e12
         figures[f"bw_{label}_mhz"] = row["bandwidth"] / 1e6
         figures[f"pm_{label}_deg"] = row["margin"]
 

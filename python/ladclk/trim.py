@@ -64,11 +64,12 @@ class Entry:
 @dataclass(frozen=True)
 class HeldCase:
     """A band that the search takes for N at one temperature, with the loop at the fit's supply and
-    temperature and the ring's gain there, read at the locked VCTRL."""
+    temperature, and the ring's gain, the pump and the filter with its loads there, read at the locked VCTRL."""
 
     name: str
     fit: object
     kvco: float
+    lock: object
 
 
 def band_gain(fit, band, frequency):
@@ -202,7 +203,7 @@ class Generator:
     def held_point(self, case, ndiv, band, code):
         key = (case.name, ndiv, band, code)
         if key not in self._points:
-            loop = held.loop(case.fit, ndiv, band, code, case.kvco)
+            loop = held.loop(case.fit, ndiv, band, code, case.kvco, case.lock)
             self._points[key] = Point(loop.crossover(), loop.bandwidth(), loop.phase_margin())
         return self._points[key]
 
@@ -444,7 +445,11 @@ def fit_grid(corner, vdd, temp, chosen):
 
 
 def gains_at(corner, vdd, temp, fit, cases):
-    return held.ring_gains(grid_setup(corner, vdd, temp), fit, cases)[0]
+    """The ring's gain of each case at its lock, and the pump at the table's ICP and the filter with its loads
+    there."""
+    setup = grid_setup(corner, vdd, temp)
+    gains = held.ring_gains(setup, fit, cases)[0]
+    return gains, held.at_locks(setup, fit, gains, icp_for)[0]
 
 
 def grid(corners):
@@ -474,10 +479,11 @@ def held_cases(corners, pool):
             jobs[(corner, vdd, temp)] = (found, pool.submit(gains_at, corner, vdd, temp, group[temp], found))
     result = {}
     for (corner, vdd, temp), (found, job) in jobs.items():
-        gains = job.result()
+        gains, locks = job.result()
         for case in found:
             result.setdefault((case.ndiv, case.band), []).append(
-                HeldCase(f"{corner} {vdd:g} V {temp:g} C", fits[(corner, vdd, temp)], held.gain(case, gains)))
+                HeldCase(f"{corner} {vdd:g} V {temp:g} C", fits[(corner, vdd, temp)], held.gain(case, gains),
+                         locks[(case.ndiv, case.band)]))
     return result, views, outside
 
 

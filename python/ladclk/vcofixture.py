@@ -276,14 +276,15 @@ def divider_input_stage(text):
 
 # test fixture
 
-def circuit(vdd, supply, band_supplies, park_supply, enable, window=True, kick=False):
+def circuit(vdd, supply, band_supplies, park_supply, enable, window=True, kick=False, pump_supplies=False):
     """The VCO with its real loads and drivers.
 
     supply: source of VDD and of the logic's supply; band_supplies and park_supply:
     sources of the tie cells of BAND0..2 and PARK; enable: 'tie' for EN from a tie
     cell, or the source behind the kit buffer that raises EN; window: whether vwin
     can drive VCTRL; kick: a charge into one ring node at the start of every transient,
-    which is zero at the operating point.
+    which is zero at the operating point; pump_supplies: whether the tie cells of UP, UPB,
+    DN, DNB and ICP0..4 have supplies of their own (v<name>), as the band's do.
     """
     lines = [f"vsup vsup 0 {supply}", "rsup vsup vdda 1", f"vdig vdig 0 {supply}"]
 
@@ -302,6 +303,10 @@ def circuit(vdd, supply, band_supplies, park_supply, enable, window=True, kick=F
         lines += [f"venable enable_source 0 {enable}", "renable enable_source enable_in 50",
                   "xenable enable_in 0 0 vdig vdig en sky130_fd_sc_hd__buf_2"]
     for name, value in static:
+        if pump_supplies and name != "en":
+            lines += [f"v{name} {name}_supply 0 dc {vdd if value else 0}",
+                      f"xtie{name} 0 0 {name}_supply {name}_supply {name} {name}_low sky130_fd_sc_hd__conb_1"]
+            continue
         high, low = (name, f"{name}_low") if value else (f"{name}_high", name)
         lines.append(f"xtie{name} 0 0 vdig vdig {high} {low} sky130_fd_sc_hd__conb_1")
 
