@@ -25,11 +25,14 @@ SEARCH_START = 4
 GAIN_SPAN = 0.04
 GAIN_ROUNDS = 4
 
-# VCTRL's admittance is read with the filter, the pump and the ring on it as in ladclk_core, because the
-# ring's steering gate (XPA) and the pump's sensing line (300 kOhm into 1 pF) load it too: at tt, 1.71 V
-# and -40 C with VCTRL at 1.06 V they add 1.40 pF at 1 kHz and 0.41 pF from 3 to 100 MHz. The analysis
-# stops at 100 MHz, because above about 30 MHz the steering stage's source follower shows a negative
-# conductance, far above every crossover, while the fit takes C2 from the highest point.
+# at tt, 1.89 V and 125 C band 0's third and fourth cycles still differ by 0.33% as PF takes the ring's
+# start, so the gain runs are read two cycles later than the fit's
+GAIN_SETTLE = fitting.SETTLE_PERIODS + 2
+GAIN_REACH = (fitting.RUN_PERIODS + 2) / fitting.RUN_PERIODS
+
+# the ring's steering gate (XPA) and the pump's sensing line (300 kOhm into 1 pF) load VCTRL too, so each
+# case's filter is fitted to the admittance at VCTRL of all three. The analysis stops at 100 MHz, where the
+# fit takes C2, because above about 30 MHz the steering stage's source follower shows a negative conductance.
 LOAD_FREQUENCIES = (1e3, 1e4, 1e5, 1e6, 1e7, 1e8)
 
 # a neighbouring code sizes each tuning run of the fit, and code 7 at ss, 1.71 V and -40 C takes 4.2 ns
@@ -208,7 +211,7 @@ def gain_deck(setup, fit, pairs):
         for side, vctrl in zip("ab", points):
             period = 1 / fit.frequency(band, vctrl)
             lines += fitting.point_lines(f"gain_{index}{side}", band, vdd, vdd / 2, "point",
-                                         f"{period:.6g}", f"{vctrl:.5f}")
+                                         f"{period:.6g}", f"{vctrl:.5f}", reach=GAIN_REACH)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -226,7 +229,8 @@ def read_pairs(setup, fit, pairs):
     """Each pair's two (VCTRL, Hz) readings, GAIN_SPAN apart."""
     found = {}
     for index, ((ndiv, band), points) in enumerate(sorted(pairs.items())):
-        readings = [fitting.read_point(setup.folder, f"gain_{index}{side}", setup.vdd / 2) for side in "ab"]
+        readings = [fitting.read_point(setup.folder, f"gain_{index}{side}", setup.vdd / 2, GAIN_SETTLE)
+                    for side in "ab"]
         rise = readings[1].vctrl - readings[0].vctrl
         if abs(rise - GAIN_SPAN) > fitting.WINDOW_TOLERANCE:
             raise HeldError(f"N {ndiv}, band {band} at {fit.temp:g} C: the runs are {rise * 1e3:.1f} mV apart, "
