@@ -131,11 +131,11 @@ Figures of the blocks from their hand benches (`bench/run.sh DECK CORNER`): the 
 
 | Block | Figure | tt | ss | ff |
 |---|---|---|---|---|
-| ladclk_pfd, ladclk_cp | lowest and highest Icp that the trim table gives (`make cp` on 0dd4fdd), as measured | 28.1, 47.2 uA | 22.1, 38.2 uA | 35.9, 50.2 uA |
-| | static offset at VREF - 0.4 V, VREF, VREF + 0.4 V, lowest Icp | -18.5, -1.8, 34.0 ps | -42.8, -22.5, 36.5 ps | -14.3, 2.0, 31.4 ps |
-| | same, highest Icp | 2.7, 14.8, 28.4 ps | -8.8, 4.5, 27.5 ps | -2.3, 11.7, 29.4 ps |
-| | largest deviation of the source and sink currents from static through a 5 ns pulse, same points, lowest and highest Icp | 1.8, 2.4% | 1.7, 2.4% | 1.9, 2.3% |
-| | largest deviation of the charge of a 5 ns pulse from the static current times 5 ns, lowest and highest Icp | 1.8, 2.0% | 1.7, 2.0% | 1.6, 1.9% |
+| ladclk_pfd, ladclk_cp | lowest and highest Icp that the trim table gives (`make cp` on 365fa09), as measured | 24.4, 47.2 uA | 19.2, 37.3 uA | 31.0, 47.7 uA |
+| | static offset at VREF - 0.4 V, VREF, VREF + 0.4 V, lowest Icp | -25.5, -7.8, 34.2 ps | -52.4, -30.8, 36.9 ps | -20.3, -3.1, 31.7 ps |
+| | same, highest Icp | 2.7, 14.8, 28.4 ps | -10.1, 3.5, 28.6 ps | -4.0, 10.4, 29.9 ps |
+| | largest deviation of the source and sink currents from static through a 5 ns pulse, same points, lowest and highest Icp | 1.7, 2.4% | 1.7, 2.4% | 1.9, 2.3% |
+| | largest deviation of the charge of a 5 ns pulse from the static current times 5 ns, lowest and highest Icp | 1.7, 2.0% | 1.7, 2.0% | 1.6, 1.8% |
 | | reset delay (`ladclk_pfd_reset.sp`) | 215 ps | 277 ps | 167 ps |
 | ladclk_vco | band 4 at VPARK - 0.4 V, VPARK, VPARK + 0.4 V (`ladclk_vco_tune.sp`) | 541, 763, 924 MHz | 457, 630, 772 MHz | 653, 951, 1140 MHz |
 | | code 0 bottom, code 7 top | 363, 1145 MHz | 297, 947 MHz | 439, 1425 MHz |
