@@ -7,7 +7,7 @@ x1 vctrl 0 ladclk_lpf
 
 * copy of the zero resistor on its own, for its dc value
 vres rtop 0 dc 0.1
-xr rtop 0 0 sky130_fd_pr__res_high_po_1p41 l=35.2
+xr rtop 0 0 sky130_fd_pr__res_high_po_1p41 l=33.5
 
 .control
 op

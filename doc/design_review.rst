@@ -62,7 +62,7 @@ Before design work the plan was checked against the requirements by working conc
    * - m1
      - The closed-loop bandwidth was stated as 2.0 MHz, but the plan's G(s) gives 2.46 MHz with 1.8 dB of peaking, because the crossover formula dropped C1/(C1+C2).
      - minor
-     - The loop was resized to fc 1.2 MHz, bandwidth 2.0 MHz and R 8 kOhm; R, C1 and C2 are now 8.4 kOhm, 44 pF and 1.76 pF (Z4, Z5).
+     - The loop was resized to fc 1.2 MHz, bandwidth 2.0 MHz and R 8 kOhm; C1 and C2 are now 42 pF and 1.76 pF (Z4).
      - The ``model`` bench evaluates the closed-loop bandwidth from H(s) at every N and band after trim (``bandwidth_low``, ``bandwidth_high``).
    * - m2
      - VPARK cannot settle C1 in 8 reference cycles, because C1 follows through R with 336 ns.
@@ -222,5 +222,5 @@ Before design work the plan was checked against the requirements by working conc
    * - Z5
      - Held band at tt, 1.71 V, -40 C: 49.1 deg with the ring's gate and the pump on VCTRL.
      - minor
-     - Pump and loaded filter read at each lock; R 8.4 kOhm, C1 44 pF.
+     - None kept. R and C1 at 1.05 times held it but cost jitter at ss (pending).
      - ``model_held`` at tt, ss and ff.

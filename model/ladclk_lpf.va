@@ -4,8 +4,8 @@ module ladclk_lpf_model(VCTRL, ZERO, VSS);
     inout VCTRL, ZERO, VSS;
     electrical VCTRL, ZERO, VSS;
 
-    parameter real r = 8.4e3;
-    parameter real c1 = 44e-12;
+    parameter real r = 8e3;
+    parameter real c1 = 42e-12;
     parameter real c2 = 1.76e-12;
 
     analog begin

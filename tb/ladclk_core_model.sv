@@ -3,8 +3,8 @@
 // times are in ns and frequencies in GHz, so ring cycles are their product
 module ladclk_core_model #(
     parameter real VDD         = 1.8,
-    parameter real R_FILTER    = 8.4e3,
-    parameter real C1          = 44.0e-12,
+    parameter real R_FILTER    = 8.0e3,
+    parameter real C1          = 42.0e-12,
     parameter real C2          = 1.76e-12,
     parameter real WINDOW      = 0.40,
     parameter real RESET_DELAY = 0.215,

@@ -98,7 +98,7 @@ def test_every_crossing_runs_every_block():
     for crossing in CROSSINGS:
         found = benches(ROWS, crossing)
         assert {bench.name for bench in found} == names
-        assert sorted(bench.icp for bench in found if bench.name == "cp_charge") == [18.03, 46.97]
+        assert sorted(bench.icp for bench in found if bench.name == "cp_charge") == [20.89, 49.54]
         assert all(crossing in bench.command for bench in found if bench.command[0] == "bench/run.sh")
         assert {bench.name for bench in found if bench.extracted} == {"divider", "startup", "osc"}
 

@@ -502,19 +502,6 @@ def test_a_run_is_read_over_the_cycles_after_its_start():
     assert cut.frequency == pytest.approx(reading.frequency, rel=1e-9)
 
 
-def test_a_run_read_after_more_cycles_skips_them():
-    from ladclk.fit import MEASURE_PERIODS, read_run, settled_window
-    wave = ring_record(first=1.2)
-    window = settled_window(wave["time"], wave["v(ckv)"], 0.9, settle=4)
-    assert window.size == MEASURE_PERIODS + 1
-    assert window[0] == pytest.approx(2.5e-9 + 1.8e-9 + 3.25 * 1.5e-9, abs=2e-12)
-    assert read_run(wave["time"], wave, 0.9, settle=4).frequency == pytest.approx(1 / 1.5e-9, rel=1e-5)
-
-    # a record with too few cycles for the later window fails
-    with pytest.raises(FitError, match="at least 9 are needed"):
-        read_run(wave["time"], wave, 0.9, end=window[-1] - 0.5e-9, settle=4)
-
-
 def test_a_drifting_ring_fails():
     wave = ring_record(drift=0.2, stop=15e-9)
     from ladclk.fit import read_run

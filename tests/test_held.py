@@ -570,3 +570,11 @@ def test_lock_deck_holds_vctrl_at_each_lock_with_its_band_and_icp(tmp_path):
     assert cases[0].rstrip().endswith("alter vdn dc = 0\nalter vdnb dc = 1.8\ndestroy all")
     for name, level in (("up", 0), ("upb", 1.8), ("dn", 0), ("dnb", 1.8)):
         assert f"v{name} {name}_supply 0 dc {level}" in deck
+
+
+def test_a_loop_without_its_lock_readings_takes_the_fit_alone():
+    fit = ring_fit(COLD, 1.10)
+    bare = held.loop(fit, 15, 2, 12, 300e6)
+    read = held.loop(fit, 15, 2, 12, 300e6, held.AtLock(fit.r, fit.c1, fit.c2 + 0.4e-12, 0.97))
+    assert (bare.r, bare.c1, bare.c2, bare.icp) == (fit.r, fit.c1, fit.c2, fit.pump_current(12, 2))
+    assert read.c2 == pytest.approx(fit.c2 + 0.4e-12) and read.icp == pytest.approx(0.97 * bare.icp)

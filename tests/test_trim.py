@@ -306,7 +306,7 @@ def test_swept_crossovers_agree_with_the_loop_at_each_current():
 def held_case(name, fit, ndiv, band, scale):
     """A held case at the fit's pump and filter whose gain is `scale` times the fit's own."""
     kvco, _ = band_gain(fit, band, ndiv * fit.fref)
-    return trim.HeldCase(name, fit, scale * kvco, held.AtLock(fit.r, fit.c1, fit.c2, 1.0))
+    return trim.HeldCase(name, fit, scale * kvco)
 
 
 def entry_room(generator, key, code):
@@ -465,7 +465,7 @@ class InlinePool:
 
 def fake_grid(monkeypatch, hot=None):
     """The grid's runs in place of ngspice: the ring at VPARK 4% faster a step up the temperature range,
-    flat fits, and a ring gain and a loaded C2 that name the temperature; returns the calls of each."""
+    flat fits, and a ring gain that names the temperature; returns the calls of each."""
     calls = {"fit": [], "gain": []}
     fits = {}
 
@@ -479,9 +479,7 @@ def fake_grid(monkeypatch, hot=None):
 
     def gains_at(corner, vdd, temp, fit, cases):
         calls["gain"].append((corner, vdd, temp, fit, list(cases)))
-        gains = {(case.ndiv, case.band): held.Gain(300e6 + 1e6 * temp, 0.85, 1) for case in cases}
-        loads = {(case.ndiv, case.band): held.AtLock(fit.r, fit.c1, 2e-12 + 1e-15 * temp, 1.0) for case in cases}
-        return gains, loads
+        return {(case.ndiv, case.band): held.Gain(300e6 + 1e6 * temp, 0.85, 1) for case in cases}
 
     monkeypatch.setattr(trim, "park_grid", park_grid)
     monkeypatch.setattr(trim, "fit_grid", fit_grid)
@@ -523,7 +521,6 @@ def test_held_cases_name_each_case_by_corner_supply_and_temperature(monkeypatch)
             corner, vdd, _, temp, _ = case.name.split()
             assert case.fit is fits[(corner, float(vdd), float(temp))]
             assert case.kvco == pytest.approx(300e6 + 1e6 * float(temp))
-            assert case.lock.c2 == pytest.approx(2e-12 + 1e-15 * float(temp))
     assert sum(len(cases) for cases in result.values()) == sum(len(call[4]) for call in calls["gain"])
 
 
@@ -537,15 +534,3 @@ def test_held_cases_list_a_band_that_misses_the_frequency_apart(monkeypatch):
     judged = {(ndiv, band, float(case.name.split()[3])) for (ndiv, band), cases in result.items() for case in cases}
     assert judged
     assert not any((case.ndiv, case.band, case.at) in judged for _, case in outside)
-
-
-def test_a_held_case_is_judged_on_its_own_loaded_filter():
-    fit = flat_fit()
-    bare = held_case("tt 1.71 V -40 C", fit, 15, 4, 1.0)
-    loaded = trim.HeldCase("tt 1.71 V 125 C", fit, bare.kvco, held.AtLock(fit.r, fit.c1, fit.c2 + 0.4e-12, 1.0))
-    generator = Generator({"tt": fit}, {(15, 4): [bare, loaded]})
-    for code in (4, 16, 28):
-        plain, heavy = generator.held_point(bare, 15, 4, code), generator.held_point(loaded, 15, 4, code)
-        assert heavy.margin < plain.margin
-        # with the fit's own filter and gain the case is the corner's point
-        assert plain.margin == pytest.approx(generator.point("tt", 15, 4, code).margin, abs=0.05)

@@ -752,16 +752,16 @@ class Reading:
         return {line: self.diodes[line] - self.lines[line] for line in filtered.FILTERED}
 
 
-def settled_window(time, ckv, level, end=None, settle=SETTLE_PERIODS):
-    """The MEASURE_PERIODS cycles of CKV that follow its first `settle` cycles, all before `end`,
+def settled_window(time, ckv, level, end=None):
+    """The MEASURE_PERIODS cycles of CKV that follow its first SETTLE_PERIODS cycles, all before `end`,
     failing on a stalled, bursting or drifting ring."""
     edges = measure.crossings(time, ckv, level, "rise")
     if end is not None:
         edges = edges[edges <= end]
-    needed = settle + MEASURE_PERIODS + 1
+    needed = SETTLE_PERIODS + MEASURE_PERIODS + 1
     if edges.size < needed:
         raise FitError(f"CKV has {edges.size} rising edges, at least {needed} are needed")
-    window = edges[settle:needed]
+    window = edges[SETTLE_PERIODS:needed]
     periods = np.diff(window)
     typical = float(np.median(periods))
     if np.max(np.abs(periods - typical)) > vcofixture.PERIOD_SPREAD * typical:
@@ -774,18 +774,18 @@ def settled_window(time, ckv, level, end=None, settle=SETTLE_PERIODS):
     return window
 
 
-def read_run(time, wave, level, end=None, settle=SETTLE_PERIODS):
-    """Reading of one ring run from its record, cut at `end` where given, after `settle` cycles."""
-    window = settled_window(time, wave["v(ckv)"], level, end, settle)
+def read_run(time, wave, level, end=None):
+    """Reading of one ring run from its record, cut at `end` where given."""
+    window = settled_window(time, wave["v(ckv)"], level, end)
     lines, diodes = filtered.window_means(time, wave, window)
     return Reading(frequency=float(MEASURE_PERIODS / (window[-1] - window[0])), vctrl=float(wave["v(vctrl)"][0]),
                    vref=float(wave["v(xvco.vref)"][0]), lines=lines, diodes=diodes)
 
 
-def read_point(folder, name, level, settle=SETTLE_PERIODS):
+def read_point(folder, name, level):
     wave = measure.load_wrdata(folder / f"{name}.txt", POINT_VECTORS)
     try:
-        return read_run(wave["time"], wave, level, settle=settle)
+        return read_run(wave["time"], wave, level)
     except (FitError, filtered.LinesError) as error:
         raise FitError(f"{name}: {error}") from None
 

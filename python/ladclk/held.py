@@ -25,11 +25,6 @@ SEARCH_START = 4
 GAIN_SPAN = 0.04
 GAIN_ROUNDS = 4
 
-# at tt, 1.89 V and 125 C band 0's third and fourth cycles still differ by 0.33% as PF takes the ring's
-# start, so the gain runs are read two cycles later than the fit's
-GAIN_SETTLE = fitting.SETTLE_PERIODS + 2
-GAIN_REACH = (fitting.RUN_PERIODS + 2) / fitting.RUN_PERIODS
-
 # the ring's steering gate (XPA) and the pump's sensing line (300 kOhm into 1 pF) load VCTRL too, so each
 # case's filter is fitted to the admittance at VCTRL of all three. The analysis stops at 100 MHz, where the
 # fit takes C2, because above about 30 MHz the steering stage's source follower shows a negative conductance.
@@ -211,7 +206,7 @@ def gain_deck(setup, fit, pairs):
         for side, vctrl in zip("ab", points):
             period = 1 / fit.frequency(band, vctrl)
             lines += fitting.point_lines(f"gain_{index}{side}", band, vdd, vdd / 2, "point",
-                                         f"{period:.6g}", f"{vctrl:.5f}", reach=GAIN_REACH)
+                                         f"{period:.6g}", f"{vctrl:.5f}")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -229,8 +224,7 @@ def read_pairs(setup, fit, pairs):
     """Each pair's two (VCTRL, Hz) readings, GAIN_SPAN apart."""
     found = {}
     for index, ((ndiv, band), points) in enumerate(sorted(pairs.items())):
-        readings = [fitting.read_point(setup.folder, f"gain_{index}{side}", setup.vdd / 2, GAIN_SETTLE)
-                    for side in "ab"]
+        readings = [fitting.read_point(setup.folder, f"gain_{index}{side}", setup.vdd / 2) for side in "ab"]
         rise = readings[1].vctrl - readings[0].vctrl
         if abs(rise - GAIN_SPAN) > fitting.WINDOW_TOLERANCE:
             raise HeldError(f"N {ndiv}, band {band} at {fit.temp:g} C: the runs are {rise * 1e3:.1f} mV apart, "
@@ -378,8 +372,11 @@ def gain(case, gains):
     return gains[(case.ndiv, case.band)].kvco
 
 
-def loop(fit, ndiv, band, icp, kvco, lock):
-    """The linear loop with a given ring gain, and the pump and the filter with its loads at the lock."""
+def loop(fit, ndiv, band, icp, kvco, lock=None):
+    """The linear loop with a given ring gain, with the pump and the filter with its loads read at the lock
+    (AtLock) where given, else with the fit's pump at VREF and its filter alone."""
+    if lock is None:
+        lock = AtLock(fit.r, fit.c1, fit.c2, 1.0)
     return pll.Loop(icp=fit.pump_current(icp, band) * lock.pump, r=lock.r, c1=lock.c1, c2=lock.c2, kvco=kvco,
                     n=ndiv, fref=fit.fref)
 

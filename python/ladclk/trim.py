@@ -64,12 +64,11 @@ class Entry:
 @dataclass(frozen=True)
 class HeldCase:
     """A band that the search takes for N at one temperature, with the loop at the fit's supply and
-    temperature, and the ring's gain, the pump and the filter with its loads there, read at the locked VCTRL."""
+    temperature and the ring's gain there, read at the locked VCTRL."""
 
     name: str
     fit: object
     kvco: float
-    lock: object
 
 
 def band_gain(fit, band, frequency):
@@ -203,7 +202,7 @@ class Generator:
     def held_point(self, case, ndiv, band, code):
         key = (case.name, ndiv, band, code)
         if key not in self._points:
-            loop = held.loop(case.fit, ndiv, band, code, case.kvco, case.lock)
+            loop = held.loop(case.fit, ndiv, band, code, case.kvco)
             self._points[key] = Point(loop.crossover(), loop.bandwidth(), loop.phase_margin())
         return self._points[key]
 
@@ -445,11 +444,7 @@ def fit_grid(corner, vdd, temp, chosen):
 
 
 def gains_at(corner, vdd, temp, fit, cases):
-    """The ring's gain of each case at its lock, and the pump at the table's ICP and the filter with its loads
-    there."""
-    setup = grid_setup(corner, vdd, temp)
-    gains = held.ring_gains(setup, fit, cases)[0]
-    return gains, held.at_locks(setup, fit, gains, icp_for)[0]
+    return held.ring_gains(grid_setup(corner, vdd, temp), fit, cases)[0]
 
 
 def grid(corners):
@@ -479,11 +474,10 @@ def held_cases(corners, pool):
             jobs[(corner, vdd, temp)] = (found, pool.submit(gains_at, corner, vdd, temp, group[temp], found))
     result = {}
     for (corner, vdd, temp), (found, job) in jobs.items():
-        gains, locks = job.result()
+        gains = job.result()
         for case in found:
             result.setdefault((case.ndiv, case.band), []).append(
-                HeldCase(f"{corner} {vdd:g} V {temp:g} C", fits[(corner, vdd, temp)], held.gain(case, gains),
-                         locks[(case.ndiv, case.band)]))
+                HeldCase(f"{corner} {vdd:g} V {temp:g} C", fits[(corner, vdd, temp)], held.gain(case, gains)))
     return result, views, outside
 
 

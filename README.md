@@ -25,7 +25,7 @@ Each analog block is a hand-written SPICE subcircuit in `spice/`, with the reaso
 |---|---|
 | ladclk_pfd | tri-state detector of dynamic edge stages, reset by the NOR of the two, 215 ps reset at tt |
 | ladclk_cp | current-steering pump of (ICP+1)/16 times the band current, replica amplifier matching the source to the sink at VCTRL seen through a 0.3 us low-pass, buffer holding the idle branch at VCTRL, park divider to 0.47 VDD, VCTRL grounded while EN is low |
-| ladclk_lpf | 8.4 kOhm res_high_po with C1 of 44 pF and C2 of 1.76 pF in cap_mim_m3_1 units |
+| ladclk_lpf | 8 kOhm res_high_po with C1 of 42 pF and C2 of 1.76 pF in cap_mim_m3_1 units |
 | ladclk_vco | Vgs/R band bias with an eight-tap ladder and decoder, start-up, the band current copied onto fixed reference lines (NF, PF) filtered through 10 MOhm and onto steered lines (NS, PS), a change detector on EN and the band bits that shorts the filters for about 0.5 us, steering pair referenced to VREF with its tails on their own diode line (NT), five-stage current-starved ring, restore to CKV, IBCP to the pump |
 | ladclk_div | 2/3 true single-phase prescaler and a self-correcting divide-by-6 counter (N = 12 + S), every NDIV code clamped to 12 to 18, ratio sampled twice early in the count and loaded in state 4 only when the samples agree |
 | ladclk_buf | NAND with EN and a tapered chain into 100 fF, held low while EN is low |
@@ -46,7 +46,7 @@ In the models configuration `signoff/ladclk.toml` the VCO has its layout too, so
 
 The behavioural loop runs in ngspice. A Verilog-A oscillator (`model/ladclk_vco.va`, compiled by OpenVAF) integrates phase from each band's fitted tuning curve and gives CKV and the divided clock, a Verilog-A filter (`model/ladclk_lpf.va`) holds R, C1 and C2, the detector and pump are XSPICE parts with the measured delays and currents, and ladclk_ctrl runs through d_cosim with Verilator (`model/ladclk_ctrl_cosim.sv`). `python/ladclk/fit.py` measures the blocks at the bench's corner: three points of the tuning curve of four bands of the set (the other bands follow from a cubic in the band code fitted to the log of each point's frequency, which came within 0.05% at tt, 0.07% at ss and 0.15% at ff of the points of an earlier fit that tuned all eight) with the ring's real loads, and a fourth point on the middle band for the curve's shape. Each tuning run is read over four cycles from its second and taken to the frequency that the ring has with its filtered lines NF and PF at their running values, from two further runs with a line pushed, because the operating point sets those lines with the ring stopped (`python/ladclk/lines.py`). The fit also measures the ring's lag behind a 5 ns VCTRL ramp (a fast share, and a slow one as VREF is pulled along and settles back), the band currents, the pump current at every code that the trim table gives each band, the park source, the detector's delay and reset, and the filter. `python/ladclk/pll.py` holds the loop's equations, G(s) = Icp Z(s) Kvco/(N s) exp(-s Tref/2), with its crossover, phase margin, bandwidth and phase-step response.
 
-The sequencer does not search again while it stays locked, so a band chosen at one end of the temperature range is held, with its trim, as the die moves to the other end. The model_held bench (`python3 -m ladclk.model --held`) fits the blocks at -40 C and 125 C at its corner's process and supply, takes each N's band at each end as the search takes it (the frequency at VPARK nearest N × 40 MHz, ties to the higher code), and evaluates the linear loop with the trim table's ICP at both ends. A band chosen at one end is judged on the fit's curve there. Held at the other end it can lock near a window end, where the fit's quadratic misses the ring's slope, so its Kvco is the secant of two runs of the ring 40 mV apart about its locked VCTRL (`python/ladclk/held.py`). At that VCTRL every case also takes the pump's source and sink currents at its ICP, and R, C1 and C2 fitted to the admittance at VCTRL with the filter, the pump and the ring on it as in ladclk_core, because the ring's steering gate and the pump's sensing line add about 0.4 pF to C2 above 3 MHz. The trim generator sizes the held cases on the same readings. A held band that no longer reaches N × 40 MHz cannot lock, and the bench counts it in `out_of_band` with its shortfall, since the band-hold rows judge it. Its rows (`bandwidth_low_held`, `bandwidth_high_held`, `phase_margin_held`) are in `signoff/ladclk.toml` and hold the same limits as the loop-dynamics rows.
+The sequencer does not search again while it stays locked, so a band chosen at one end of the temperature range is held, with its trim, as the die moves to the other end. The model_held bench (`python3 -m ladclk.model --held`) fits the blocks at -40 C and 125 C at its corner's process and supply, takes each N's band at each end as the search takes it (the frequency at VPARK nearest N × 40 MHz, ties to the higher code), and evaluates the linear loop with the trim table's ICP at both ends. A band chosen at one end is judged on the fit's curve there. Held at the other end it can lock near a window end, where the fit's quadratic misses the ring's slope, so its Kvco is the secant of two runs of the ring 40 mV apart about its locked VCTRL (`python/ladclk/held.py`). At that VCTRL every case also takes the pump's source and sink currents at its ICP, and R, C1 and C2 fitted to the admittance at VCTRL with the filter, the pump and the ring on it as in ladclk_core, because the ring's steering gate and the pump's sensing line add about 0.4 pF to C2 above 3 MHz. The trim generator still sizes the held cases on the fit's filter alone and its pump at VREF. A held band that no longer reaches N × 40 MHz cannot lock, and the bench counts it in `out_of_band` with its shortfall, since the band-hold rows judge it. Its rows (`bandwidth_low_held`, `bandwidth_high_held`, `phase_margin_held`) are in `signoff/ladclk.toml` and hold the same limits as the loop-dynamics rows.
 
 The whole transistor loop takes 30 to 40 CPU-minutes a corner on the drawn VCO, so the loop bench gives the lock rows by the specification's two-run substitute, and every figure it prints names its run:
 
@@ -131,11 +131,11 @@ Figures of the blocks from their hand benches (`bench/run.sh DECK CORNER`): the 
 
 | Block | Figure | tt | ss | ff |
 |---|---|---|---|---|
-| ladclk_pfd, ladclk_cp | lowest and highest Icp that the trim table gives (`make cp` on 365fa09), as measured | 24.4, 47.2 uA | 19.2, 37.3 uA | 31.0, 47.7 uA |
-| | static offset at VREF - 0.4 V, VREF, VREF + 0.4 V, lowest Icp | -25.5, -7.8, 34.2 ps | -52.4, -30.8, 36.9 ps | -20.3, -3.1, 31.7 ps |
-| | same, highest Icp | 2.7, 14.8, 28.4 ps | -10.1, 3.5, 28.6 ps | -4.0, 10.4, 29.9 ps |
-| | largest deviation of the source and sink currents from static through a 5 ns pulse, same points, lowest and highest Icp | 1.7, 2.4% | 1.7, 2.4% | 1.9, 2.3% |
-| | largest deviation of the charge of a 5 ns pulse from the static current times 5 ns, lowest and highest Icp | 1.7, 2.0% | 1.7, 2.0% | 1.6, 1.8% |
+| ladclk_pfd, ladclk_cp | lowest and highest Icp that the trim table gives (`make cp` on 0dd4fdd), as measured | 28.1, 47.2 uA | 22.1, 38.2 uA | 35.9, 50.2 uA |
+| | static offset at VREF - 0.4 V, VREF, VREF + 0.4 V, lowest Icp | -18.5, -1.8, 34.0 ps | -42.8, -22.5, 36.5 ps | -14.3, 2.0, 31.4 ps |
+| | same, highest Icp | 2.7, 14.8, 28.4 ps | -8.8, 4.5, 27.5 ps | -2.3, 11.7, 29.4 ps |
+| | largest deviation of the source and sink currents from static through a 5 ns pulse, same points, lowest and highest Icp | 1.8, 2.4% | 1.7, 2.4% | 1.9, 2.3% |
+| | largest deviation of the charge of a 5 ns pulse from the static current times 5 ns, lowest and highest Icp | 1.8, 2.0% | 1.7, 2.0% | 1.6, 1.9% |
 | | reset delay (`ladclk_pfd_reset.sp`) | 215 ps | 277 ps | 167 ps |
 | ladclk_vco | band 4 at VPARK - 0.4 V, VPARK, VPARK + 0.4 V (`ladclk_vco_tune.sp`) | 541, 763, 924 MHz | 457, 630, 772 MHz | 653, 951, 1140 MHz |
 | | code 0 bottom, code 7 top | 363, 1145 MHz | 297, 947 MHz | 439, 1425 MHz |

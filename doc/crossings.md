@@ -2,7 +2,7 @@
 
 Each block's shortest bench runs once at four crossings of the specification's ranges: slow and cold (ss_cold), fast and hot at the low supply (ff_hot), and passives against transistors (ss_rlow, ff_rhigh). CI runs the divider bench alone at ff_hot and ss_rlow. The benches that hold the VCO (divider, startup and osc) simulate its extraction, build/extracted/ladclk_vco.spice, and each of their decks is checked for it. The other blocks are simulated from their schematics.
 
-This file is written by `python3 -m ladclk.crossings` (`make crossings`). The runs were made on commit 365fa09.
+This file is written by `python3 -m ladclk.crossings` (`make crossings`). The runs were made on commit 50fd791 with uncommitted changes.
 
 | Crossing | Transistors | Resistors and capacitors | VDD (V) | Temperature (C) |
 |---|---|---|---|---|
@@ -13,7 +13,7 @@ This file is written by `python3 -m ladclk.crossings` (`make crossings`). The ru
 
 ## Limits
 
-A row of signoff/ladclk.limits.toml judges the benches that CI also runs. The detector, pump and buffer decks are held to the bounds of their blocks, and the filter's values have no bound of their own. The pump runs at 18.03 and 46.97 uA, the lowest and the highest current that the trim table gives at any corner. A run that stops or lacks a figure has failed.
+A row of signoff/ladclk.limits.toml judges the benches that CI also runs. The detector, pump and buffer decks are held to the bounds of their blocks, and the filter's values have no bound of their own. The pump runs at 20.89 and 49.54 uA, the lowest and the highest current that the trim table gives at any corner. A run that stops or lacks a figure has failed.
 
 | Bench | Limit | From |
 |---|---|---|
@@ -36,74 +36,74 @@ A row of signoff/ladclk.limits.toml judges the benches that CI also runs. The de
 
 ## Results
 
-Of 40 runs, 39 pass, 0 miss and 1 failed, for 4974 s of CPU in all.
+Of 40 runs, 39 pass, 0 miss and 1 failed, for 3131 s of CPU in all.
 
 ### Divider
 
 | Crossing | count_errors | n_periods_checked | ring_fastest_mhz | clock_mhz | Verdict | cpu_s |
 |---|---|---|---|---|---|---|
-| ss_cold | 0 | 157 | 824.2 | 989.1 | pass | 223.6 |
-| ff_hot | 0 | 162 | 1513 | 1815 | pass | 183.7 |
-| ss_rlow | 0 | 160 | 1124 | 1349 | pass | 170.5 |
-| ff_rhigh | 0 | 159 | 1220 | 1464 | pass | 539.9 |
+| ss_cold | 0 | 157 | 824.2 | 989.1 | pass | 157.3 |
+| ff_hot | 0 | 162 | 1513 | 1815 | pass | 138 |
+| ss_rlow | 0 | 160 | 1124 | 1349 | pass | 133.2 |
+| ff_rhigh | 0 | 159 | 1220 | 1464 | pass | 399.2 |
 
 ### Bias start-up
 
 | Crossing | settle_us | ib_c0_ua | ib_c7_ua | Verdict | cpu_s |
 |---|---|---|---|---|---|
-| ss_cold | - | - | - | failed: exit 1: startup: fast ramp, code 7: I_B is 50.19 uA 1.194 us after the ramp ends, -10.04% from its final 55.80 uA, so it has not settled within the record; slow ramp, code 7: I_B is 50.67 uA 1.191 us after EN rises, -9.20% from its final 55.80 uA, so it has not settled within the record; no figure settle_us, ib_c0_ua, ib_c7_ua | 712.5 |
-| ff_hot | 0.1775 | 31.14 | 60.95 | pass | 182.6 |
-| ss_rlow | 0.2286 | 31.75 | 62.62 | pass | 151 |
-| ff_rhigh | 0.2064 | 29.46 | 56.49 | pass | 272.2 |
+| ss_cold | - | - | - | failed: exit 1: startup: fast ramp, code 7: I_B is 50.19 uA 1.194 us after the ramp ends, -10.04% from its final 55.80 uA, so it has not settled within the record; slow ramp, code 7: I_B is 50.67 uA 1.191 us after EN rises, -9.20% from its final 55.80 uA, so it has not settled within the record; no figure settle_us, ib_c0_ua, ib_c7_ua | 524.1 |
+| ff_hot | 0.1775 | 31.14 | 60.95 | pass | 144.9 |
+| ss_rlow | 0.2287 | 31.75 | 62.62 | pass | 112.1 |
+| ff_rhigh | 0.18 | 29.46 | 56.49 | pass | 185.1 |
 
 ### VCO
 
 | Crossing | cover_low_mhz | cover_high_mhz | overlap_min_pct | f_c0_bottom_mhz | f_c0_vpark_mhz | f_c7_top_mhz | Verdict | cpu_s |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold | 283 | 791.4 | 40 | 283 | 381.4 | 791.4 | pass | 51.07 |
-| ff_hot | 403.6 | 1453 | 46.83 | 403.6 | 612.2 | 1453 | pass | 42.55 |
-| ss_rlow | 416 | 1089 | 34 | 416 | 574.6 | 1089 | pass | 54.54 |
-| ff_rhigh | 305 | 1109 | 55.14 | 305 | 456.5 | 1109 | pass | 78.34 |
+| ss_cold | 283 | 791.4 | 40 | 283 | 381.4 | 791.4 | pass | 34.79 |
+| ff_hot | 403.6 | 1453 | 46.83 | 403.6 | 612.2 | 1453 | pass | 28.39 |
+| ss_rlow | 416 | 1089 | 34 | 416 | 574.6 | 1089 | pass | 31.05 |
+| ff_rhigh | 305 | 1109 | 55.14 | 305 | 456.5 | 1109 | pass | 57.66 |
 
 ### Detector and pump
 
 | Crossing | Icp (uA) | icp_ua | offset_low_ps | offset_mid_ps | offset_high_ps | q_low_fc | q_mid_fc | q_high_fc | Verdict | cpu_s |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | 18.03 | 18.13 | -7.836 | 12.11 | 10.13 | -0.1421 | 0.2196 | 0.1837 | pass | 57.4 |
-| ss_cold | 46.97 | 45.73 | 15.88 | 17.5 | -0.4952 | 0.7259 | 0.8004 | -0.02264 | pass | 56.3 |
-| ff_hot | 18.03 | 19.24 | -27.69 | -11.69 | 42.85 | -0.5327 | -0.2248 | 0.8244 | pass | 50.2 |
-| ff_hot | 46.97 | 48.12 | 3.127 | 12.5 | 28.17 | 0.1505 | 0.6015 | 1.356 | pass | 49.7 |
-| ss_rlow | 18.03 | 19.16 | -52.4 | -30.84 | 36.89 | -1.004 | -0.5909 | 0.7068 | pass | 42.9 |
-| ss_rlow | 46.97 | 47.58 | 0.8634 | 9.738 | 14.02 | 0.04108 | 0.4633 | 0.6672 | pass | 63.3 |
-| ff_rhigh | 18.03 | 19.04 | -42.99 | -23.1 | 32.4 | -0.8185 | -0.4398 | 0.6169 | pass | 49 |
-| ff_rhigh | 46.97 | 47.75 | -3.976 | 10.41 | 29.86 | -0.1898 | 0.4969 | 1.426 | pass | 74 |
+| ss_cold | 20.89 | 20.88 | -0.8147 | 16.97 | 13.21 | -0.01701 | 0.3543 | 0.2759 | pass | 34.6 |
+| ss_cold | 49.54 | 48.17 | 14.12 | 14.21 | -4.66 | 0.68 | 0.6845 | -0.2245 | pass | 36.2 |
+| ff_hot | 20.89 | 22.15 | -23.21 | -7.264 | 41.53 | -0.5141 | -0.1609 | 0.9197 | pass | 32.9 |
+| ff_hot | 49.54 | 50.64 | 4.553 | 13.3 | 26.18 | 0.2306 | 0.6737 | 1.326 | pass | 32.7 |
+| ss_rlow | 20.89 | 22.02 | -42.84 | -22.56 | 36.56 | -0.9433 | -0.4968 | 0.805 | pass | 33.5 |
+| ss_rlow | 49.54 | 50.07 | 2.476 | 9.874 | 9.886 | 0.124 | 0.4944 | 0.4949 | pass | 34.9 |
+| ff_rhigh | 20.89 | 21.93 | -36.1 | -16.89 | 32.23 | -0.7916 | -0.3704 | 0.7068 | pass | 33.1 |
+| ff_rhigh | 49.54 | 50.25 | -2.331 | 11.67 | 29.34 | -0.1171 | 0.5862 | 1.474 | pass | 42.4 |
 
 | Crossing | Icp (uA) | pulse_worst_pct | charge_worst_pct | Verdict | cpu_s |
 |---|---|---|---|---|---|
-| ss_cold | 18.03 | 1.738 | 1.634 | pass | 252.5 |
-| ss_cold | 46.97 | 2.557 | 1.744 | pass | 244.6 |
-| ff_hot | 18.03 | 1.728 | 1.606 | pass | 239.8 |
-| ff_hot | 46.97 | 3.279 | 2.568 | pass | 213 |
-| ss_rlow | 18.03 | 1.927 | 1.922 | pass | 216.2 |
-| ss_rlow | 46.97 | 3.83 | 2.873 | pass | 199.8 |
-| ff_rhigh | 18.03 | 1.509 | 1.201 | pass | 191.9 |
-| ff_rhigh | 46.97 | 2.058 | 1.554 | pass | 191.3 |
+| ss_cold | 20.89 | 1.788 | 1.653 | pass | 109.2 |
+| ss_cold | 49.54 | 2.632 | 1.806 | pass | 108.2 |
+| ff_hot | 20.89 | 1.764 | 1.666 | pass | 79.9 |
+| ff_hot | 49.54 | 3.522 | 2.683 | pass | 107.8 |
+| ss_rlow | 20.89 | 1.953 | 1.943 | pass | 97.9 |
+| ss_rlow | 49.54 | 4.149 | 3.027 | pass | 99.3 |
+| ff_rhigh | 20.89 | 1.538 | 1.231 | pass | 97.7 |
+| ff_rhigh | 49.54 | 2.097 | 1.575 | pass | 109 |
 
 | Crossing | reset_ps | dn_width_ps | lead_up_ps | lag_dn_ps | Verdict | cpu_s |
 |---|---|---|---|---|---|---|
-| ss_cold | 292 | 294.7 | 1282 | 1311 | pass | 32.3 |
-| ff_hot | 210.7 | 212.6 | 1192 | 1219 | pass | 26.7 |
-| ss_rlow | 277.2 | 279.9 | 1260 | 1290 | pass | 26.5 |
-| ff_rhigh | 166.8 | 168.1 | 1160 | 1181 | pass | 28.2 |
+| ss_cold | 292 | 294.7 | 1282 | 1311 | pass | 22.3 |
+| ff_hot | 210.7 | 212.6 | 1192 | 1219 | pass | 22.9 |
+| ss_rlow | 277.2 | 279.9 | 1260 | 1290 | pass | 23 |
+| ff_rhigh | 166.8 | 168.1 | 1160 | 1181 | pass | 22.5 |
 
 ### Filter
 
 | Crossing | r_kohm | c1_pf | c2_pf | c_total_pf | Verdict | cpu_s |
 |---|---|---|---|---|---|---|
-| ss_cold | 9.206 | 49.35 | 1.981 | 51.33 | pass | 0.2 |
-| ff_hot | 7.639 | 38.92 | 1.562 | 40.49 | pass | 0.2 |
-| ss_rlow | 7.52 | 38.92 | 1.562 | 40.49 | pass | 0.2 |
-| ff_rhigh | 9.35 | 49.35 | 1.981 | 51.33 | pass | 0.3 |
+| ss_cold | 8.776 | 47.11 | 1.981 | 49.09 | pass | 0.2 |
+| ff_hot | 7.282 | 37.15 | 1.562 | 38.72 | pass | 0.2 |
+| ss_rlow | 7.169 | 37.15 | 1.562 | 38.72 | pass | 0.2 |
+| ff_rhigh | 8.914 | 47.11 | 1.981 | 49.09 | pass | 0.2 |
 
 ### Buffer
 
@@ -111,8 +111,8 @@ Of 40 runs, 39 pass, 0 miss and 1 failed, for 4974 s of CPU in all.
 |---|---|---|---|---|---|---|---|---|
 | ss_cold | 107.6 | 77.13 | 48.49 | 319.2 | 0.3367 | 0.005557 | pass | 1 |
 | ff_hot | 88.81 | 79.33 | 48.72 | 246.2 | 0.3552 | 0.2769 | pass | 1 |
-| ss_rlow | 104.5 | 93.51 | 49.24 | 323.2 | 0.3474 | 0.01363 | pass | 1.2 |
-| ff_rhigh | 73.99 | 55.12 | 48.98 | 199.7 | 0.4149 | 0.007009 | pass | 1.5 |
+| ss_rlow | 104.5 | 93.51 | 49.24 | 323.2 | 0.3474 | 0.01363 | pass | 1 |
+| ff_rhigh | 73.99 | 55.12 | 48.98 | 199.7 | 0.4149 | 0.007009 | pass | 1 |
 
 ## Temperature ramp in the behavioural loop
 

@@ -220,3 +220,5 @@ These cells were simulated at one or two corners only, on the way to the cell ab
 Halving XQF and XNF did not move code 4 at VREF (682 MHz at tt), but left XQF at 100 um2, under the area rule, so the cell keeps both at their size in attempt 2.
 
 `held_bandwidth/` holds the records of the three attempts on the greatest bandwidth of the held bands at ff, which the `bandwidth_high_held` row of `signoff/ladclk.toml` names in its `out_of_reach`; the story is in `doc/failures.md` (Loop gain over held bands at the supply crossings).
+
+`held_margin/` holds the records of the three attempts on the least phase margin of the held bands with the ring's steering gate and the pump on VCTRL, which the `phase_margin_held` row of `signoff/ladclk.toml` names in its `out_of_reach`; the story is in `doc/failures.md` (Held margin with the loads on VCTRL).
