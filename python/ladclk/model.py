@@ -80,8 +80,8 @@ def held_points(fits, gains, locks, found, icp_for=trim.icp_for):
             raise ModelError(f"{case.label()}: no pump or admittance at its lock was read")
         loop = held.loop(fit, case.ndiv, case.band, icp, kvco, locks[case.at][key])
         rows.append({"ndiv": case.ndiv, "band": case.band, "icp": icp, "at": case.at, "chosen": case.chosen,
-                     "kvco": kvco, "icp_a": loop.icp, "c2": loop.c2, "crossover": loop.crossover(), "bandwidth": loop.bandwidth(),
-                     "margin": loop.phase_margin()})
+                     "kvco": kvco, "icp_a": loop.icp, "c2": loop.c2, "crossover": loop.crossover(),
+                     "bandwidth": loop.bandwidth(), "margin": loop.phase_margin()})
     return rows, outside
 
 
