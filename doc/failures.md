@@ -105,7 +105,7 @@ The bench therefore reads each held band's Kvco on the ring at its locked VCTRL,
 
 **Loop gain over held bands at the supply crossings.** The entries raised for the held bands were sized on the fit's tuning curve, whose slope misses the ring's (model-kvco-slope), at tt 1.8 V, ss 1.71 V and ff 1.89 V only. Spread over 1.71 and 1.89 V at -40, 27 and 125 C with the ring's own gain, the model_held bench gave 46.7 degrees at ss, 1.89 V and 125 C (N = 18 in band 6 chosen at -40 C, ring 691 MHz/V), 4.68 MHz at ff, 1.89 V and -40 C (N = 16 in band 2 chosen at 125 C), and 0.996 MHz, 4.30 MHz and 48.5 degrees at tt, 1.71 V and -40 C (`python3 -m ladclk.model --held` by hand on the extraction, commit 83c26da). The bench now takes every code that the search can end on, each count being the whole CKFB periods in the gate or one more, so that at ss, 1.71 V and 125 C N = 18 can take band 5 or 6; and it reads up to four pairs of ring runs about a lock, because at ff, 1.71 V and -40 C N = 12 in band 0 locks where band 0 flattens and needed a fourth. The cause is the spread of Kvco x Icp over one entry's cases. For N = 15 in band 1 the ring gives 818 MHz/V at ff, 1.89 V and -40 C (held from 125 C, 43 uA) and the fit's curve 241 MHz/V at ss and 125 C (26 uA), where the locked bandwidth_low row judges every band that holds N x 40 MHz, a gain ratio of 5.6. With the zero at 0.25 MHz and C2 a sixteenth of C1, a crossover of 0.64 MHz gives 1 MHz of bandwidth, and 4 MHz or 50 degrees come at about 2.2 and 1.7 MHz of crossover, a span of under 3. The attempts were each judged on one run of the trim generator's grid (its fits and ring gains at 1.71 and 1.89 V, -40, 27 and 125 C, working tree of 83c26da with the search's second count) with the filter's fitted values scaled and every entry at its best code, its corners kept inside the rows: (1) the trim alone, 4.52 MHz at ff, 1.89 V, -40 C (N = 15, band 1), 1.00 MHz and 48.1 degrees at ss (N = 18, band 6); (2) C2 halved, 5.06 MHz and 0.96 MHz, because a loop that peaks less needs more pump at the low end; (3) C1 at 0.7 and C2 at 0.5 of their values, 4.45 and 0.99 MHz with every margin over 50 degrees. C1 of 21 units (42 pF) and C2 of one 1.44 pF unit, which put the zero near 0.45 MHz and let the low end peak to 1 MHz at less crossover, gave 4.40 MHz on the grid, and after `make trim` 4.48 MHz by hand at ff, 1.89 V, -40 C with every other held case inside, 14.21, 14.81 and 14.08 ps of jitter at tt, ss and ff (17.27 ps at ss before), and spurs of -58.7, -51.1 and -52.3 dBc. But VCTRL then moved so far through a 5 ns pulse that the pump's current left its 5% bound at ss_rlow (5.18% at 49.34 uA, `python3 -m ladclk.crossings` on the working tree of 83c26da with that filter), so C2 is one 1.76 pF unit (4.45 MHz on the grid). `make trim` on it leaves only held cases at ff and 1.89 V over 4 MHz (4.49 MHz for N = 15 in band 1 and 4.13 MHz held at 27 C, 4.04 MHz for N = 18 in band 3). By hand on the extraction with that filter and table, model_held gave 1.54 to 3.87 MHz and 57.4 degrees at ss, 1.89 V, 125 C, 1.15 to 3.82 MHz and 50.04 degrees at tt, 1.71 V, -40 C, and 2.63 to 4.49 MHz and 55.2 degrees at ff, 1.89 V, -40 C; the model bench 1.32 to 3.50, 1.003 to 2.55 and 1.99 to 3.63 MHz with 53.0, 54.6 and 52.8 degrees at tt, ss and ff; the noise bench 14.93, 14.95 and 14.20 ps; the loop bench spurs of -58.2, -51.3 and -53.8 dBc (-63.1, -55.0 and -60.0 before) and agreements of 7.2, 6.2 and 6.1%. That bench took the filter's model from ladclk_lpf alone (see Held margin with the loads on VCTRL).
 
-**Held margin with the loads on VCTRL.** model_held took Z(s) from the fit of ladclk_lpf alone and the pump's current at VREF. On VCTRL the ring's steering gate (XPA) adds 0.41 pF from 3 to 100 MHz and the pump's sensing line (300 kOhm into 1 pF) a lossy branch near 0.5 MHz, 1.40 pF in all at 1 kHz (tt, 1.71 V, -40 C, VCTRL at 1.06 V, band 3, an AC analysis about the idle operating point on the extraction). At the case below the gate costs 0.93 degrees and the sensing line 0.12. With the pump's currents and the filter's admittance read at each case's lock, N = 18 in band 3, chosen at 125 C and held at tt, 1.71 V and -40 C, gave 49.10 degrees (VCTRL 1.072 V, ring 285 MHz/V, 33.6 uA, C2 with its loads 2.18 pF; `python3 -m ladclk.model --held` by hand on the extraction, commit 259a576) against 50.04 on the filter alone. The entry's cases at ICP 12 ran from 1.14 MHz there to 4.01 MHz at ff, 1.89 V and -40 C. The attempts, with the trim generator's held cases taken on the same readings, are recorded in `doc/attempts/held_margin/`: (1) the trim alone, 49.2 degrees; (2) C2 at 0.9 of its value, 49.6 degrees; (3) R 8.4 kOhm and C1 44 pF, which held every case at 50.66 degrees or more but moved N = 16 in band 4 from ICP 13 to 11 and took the jitter at ss to 15.48 ps against 15 (CI run of 900bead). On the grid the loaded sizing moves that entry to ICP 11 with the installed filter too. The jitter row counts for more than a held case 0.9 degrees short, so the filter and the trim table stay as they were, and phase_margin_held stands in `signoff/pending` with its figures, 49.10 degrees at that case and 49.78 at ff, 1.71 V, 27 C (N = 12 in band 0, CI run of ae1222b).
+**Held margin with the loads on VCTRL.** model_held took Z(s) from the fit of ladclk_lpf alone and the pump's current at VREF. On VCTRL the ring's steering gate (XPA) adds 0.41 pF from 3 to 100 MHz and the pump's sensing line (300 kOhm into 1 pF) a lossy branch near 0.5 MHz, 1.40 pF in all at 1 kHz (tt, 1.71 V, -40 C, VCTRL at 1.06 V, band 3, an AC analysis about the idle operating point on the extraction). At the case below the gate costs 0.93 degrees and the sensing line 0.12. With the pump's currents and the filter's admittance read at each case's lock, N = 18 in band 3, chosen at 125 C and held at tt, 1.71 V and -40 C, gave 49.10 degrees (VCTRL 1.072 V, ring 285 MHz/V, 33.6 uA, C2 with its loads 2.18 pF; `python3 -m ladclk.model --held` by hand on the extraction, commit 259a576) against 50.04 on the filter alone. The entry's cases at ICP 12 ran from 1.14 MHz there to 4.01 MHz at ff, 1.89 V and -40 C. The attempts, with the trim generator's held cases taken on the same readings, are recorded in `doc/attempts/held_margin/`: (1) the trim alone, 49.2 degrees; (2) C2 at 0.9 of its value, 49.6 degrees (both on the grid, with the pump's change over its window taken from `make cp` at tt for every corner); (3) R 8.4 kOhm and C1 44 pF, which held every case at 50.66 degrees or more but moved N = 16 in band 4 from ICP 13 to 11 and took the jitter at ss to 15.48 ps against 15 (CI run of 900bead). On the grid the loaded sizing moves that entry to ICP 11 with the installed filter too. The jitter row counts for more than a held case 0.9 degrees short, so the filter and the trim table stay as they were, and phase_margin_held stands in `signoff/pending` with its figures, 49.10 degrees at that case and 49.78 at ff, 1.71 V, 27 C (N = 12 in band 0, CI run of ae1222b).
 
 ## Benches and model
 

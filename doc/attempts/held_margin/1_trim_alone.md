@@ -7,8 +7,9 @@ ring, read at its lock.
 
 Judged on one run of the trim generator's grid (block fits, ring gains and the admittance at VCTRL at each
 lock over tt, ss and ff at 1.71 and 1.89 V and -40, 27 and 125 C) on the working tree of commit 259a576,
-with the pump's change over its window taken from `make cp` on 0dd4fdd; model of the extracted VCO, other
-blocks schematic.
+with the pump's change over its window taken at every corner as a quadratic through the three points of
+`make cp` at tt on 0dd4fdd (-3.4% at VREF - 0.4 V, +0.8% at VREF + 0.4 V), not read at each case's corner;
+model of the extracted VCO, other blocks schematic.
 
 | Figure | Value | Case |
 |---|---|---|

@@ -4,8 +4,8 @@ Change: C2 from 1.76 to 1.58 pF, about the least that keeps the pump within 5% t
 ss_rlow by the crossings runs at 1.44 and 1.76 pF (5.18% and 4.15%). R 8 kOhm and C1 42 pF. Every trim
 entry with held cases takes its best code as in attempt 1.
 
-Judged on the grid of attempt 1 with the filter's fitted C2 scaled and the loads at VCTRL kept, on the
-working tree of commit 259a576; model of the extracted VCO, other blocks schematic.
+Judged on the grid of attempt 1 with the filter's fitted C2 scaled, the loads at VCTRL kept and the pump's
+change taken as there, on the working tree of commit 259a576; model of the extracted VCO, other blocks schematic.
 
 | Figure | Value | Case |
 |---|---|---|
